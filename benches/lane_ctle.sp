@@ -1,0 +1,34 @@
+* CTLE output through the channel at one boost code, for the lane's code search
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/channel/@CHANNEL@.sp
+
+vdd vdd 0 dc @VDD@
+iref vdd iref dc 50u
+@CODES@
+vstart start 0 dc @VDD@
+
+@TRANSMITTER@
+xchannel txp txn padp padn @CHANNEL@
+
+xpad padp padn vcm vdd 0 rx_pad
+xbias iref band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
++ vbn vbn_ctle vbn_buf vbn_smp vbn_clk vcm vdd 0 bias
+xctle padp padn ctp ctn boost0 boost1 boost2 vbn_ctle vdd 0 ctle
+
+* the line's buffer is the real load; the ring is held by start
+xline ctp ctn t0p t0n t1p t1n t2p t2n t3p t3n rkp rkn vbn vbn_buf start vdd 0 delay_ring
+cwpadp padp 0 9f
+cwpadn padn 0 9f
+cwctp ctp 0 6f
+cwctn ctn 0 6f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(ctp) v(ctn)
+tran 2p @STOP@ 0 10p
+wrdata @WAVES@ v(ctp) v(ctn)
+quit
+.endc
+.end

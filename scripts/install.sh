@@ -1,0 +1,19 @@
+#!/usr/bin/env bash
+# Packages the benches, tests and plots use; the EDA tools come with the machine and are only checked.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+missing=()
+for tool in make rsync; do command -v "$tool" >/dev/null || missing+=("$tool"); done
+if [ ${#missing[@]} -gt 0 ]; then
+  apt-get update -qq
+  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${missing[@]}"
+fi
+
+python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+
+for tool in ngspice signoff; do
+  command -v "$tool" >/dev/null || { echo "install.sh: $tool is not on PATH; the lane and sign-off need it" >&2; exit 1; }
+done
+[ -f "${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/combined/sky130.lib.spice" ] || {
+  echo "install.sh: no sky130A models under $PDK_ROOT" >&2; exit 1; }

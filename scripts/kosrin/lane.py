@@ -1,0 +1,363 @@
+"""Transistor lane at one corner: code search, pilot run and main run."""
+
+import json
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, prbs, spice, stimulus, waves
+
+ROOT = spice.ROOT
+BENCHES = ROOT / "benches"
+
+TARGET_HZ = 500e6
+BIT_RATE = 2e9
+T0 = 1 / BIT_RATE
+RELEASE = 8e-9          # start falls once vbp and the tails have settled
+PREAMBLE_END = 40e-9    # both runs send 1100 up to here
+MARKER = [1] * 8 + [0] * 8
+SWEEP_BITS = 160
+SWEEP_SLOW = 0.01
+PILOT_CYCLES = 20
+MAIN_BITS = 320
+COMPARE_AFTER = 10e-9   # words after this long past the first PRBS crossing hold no preamble bits
+MAX_STEP = "5p"
+RETUNE_PPM = 5000
+JOBS = int(os.environ.get("KOSRIN_JOBS", "2"))    # ngspice runs at once in the boost search, one thread each
+
+
+class LaneError(RuntimeError):
+    pass
+
+
+class Corner:
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+                   if not os.environ.get(name)]
+        if missing:
+            raise LaneError(f"the lane runs under signoff; {', '.join(missing)} not set "
+                            "(use: signoff sim signoff/kosrin.toml lane --corner tt_025C_1v80)")
+        self.name = os.environ["SIGNOFF_CORNER"]
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.vcm = self.vdd * 2 / 3
+        self.channel = os.environ.get("KOSRIN_CHANNEL", "channel_16db")
+
+    def fields(self, **more):
+        return dict(header=self.header, netlist=self.netlist, root=ROOT, vdd=self.vdd, channel=self.channel, **more)
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+# Ring code search
+
+def ring_mhz(corner, band, fine):
+    name = f"ring_b{band}_f{fine}"
+    waves_path = corner.folder / f"{name}.txt"
+    deck = spice.fill(BENCHES / "lane_ring.sp", **corner.fields(
+        codes=stimulus.code_sources(corner.vdd, band=band, fine=fine), release="3n", stop=spice.stop_time(64e-9), waves=waves_path))
+    spice.run(deck, corner.folder, name)
+    data = waves.read_wrdata(waves_path, ["v(rkp)", "v(rkn)"], repeated_times=True)
+    return 1e-6 / measure.period(data["time"], data["v(rkp)"] - data["v(rkn)"], 10, 30e-9)
+
+
+def search_ring(corner):
+    """Band for 500 MHz at mid fine, then fine by bisection; returns band, fine, MHz and the LSB in ppm."""
+    memo = {}
+
+    def frequency(band, fine):
+        if (band, fine) not in memo:
+            memo[band, fine] = ring_mhz(corner, band, fine)
+            log(f"ring band {band} fine {fine}: {memo[band, fine]:.2f} MHz")
+        return memo[band, fine]
+
+    target = TARGET_HZ / 1e6
+    low, high = 0, 15
+    while low < high:
+        band = (low + high) // 2
+        if frequency(band, 128) < target:
+            low = band + 1
+        else:
+            high = band
+    band = low
+    if band > 0 and abs(frequency(band - 1, 128) - target) < abs(frequency(band, 128) - target):
+        band -= 1
+
+    if frequency(band, 0) > target or frequency(band, 255) < target:
+        raise LaneError(f"no fine code of band {band} reaches 500 MHz: {frequency(band, 0):.1f} to "
+                        f"{frequency(band, 255):.1f} MHz")
+    low, high = 0, 255
+    while high - low > 1:
+        fine = (low + high) // 2
+        if frequency(band, fine) < target:
+            low = fine
+        else:
+            high = fine
+    fine = min((low, high), key=lambda code: abs(frequency(band, code) - target))
+    lsb_ppm = (frequency(band, 255) - frequency(band, 0)) / 255 / target * 1e6
+    return band, fine, frequency(band, fine), lsb_ppm
+
+
+# Boost code search
+
+def ctle_eye(corner, band, fine, boost):
+    name = f"ctle_boost{boost}"
+    waves_path = corner.folder / f"{name}.txt"
+    bits = prbs.prbs7(127 + 40)
+    start = 2e-9
+    starts = stimulus.segments((start, T0, bits))
+    deck = spice.fill(BENCHES / "lane_ctle.sp", **corner.fields(
+        codes=stimulus.code_sources(corner.vdd, band=band, fine=fine, boost=boost),
+        transmitter=stimulus.transmitter(starts, corner.vcm), stop=spice.stop_time(start + len(bits) * T0 + 12e-9),
+        waves=waves_path))
+    spice.run(deck, corner.folder, name)
+    data = waves.read_wrdata(waves_path, ["v(ctp)", "v(ctn)"], repeated_times=True)
+    t, v = data["time"], data["v(ctp)"] - data["v(ctn)"]
+    first = measure.align_waveform(t, v, bits, T0, start, start + 14e-9, 2e-12)
+    skip = 30
+    height, _ = measure.eye_height(t, v, bits[skip:], first + skip * T0, T0)
+    width = measure.eye_width(t, v, T0, first + skip * T0, first + len(bits) * T0)
+    return height, width
+
+
+def search_boost(corner, band, fine):
+    """The boost code with the widest eye at the CTLE output, as the crossing spread is what the taps sample."""
+    with ThreadPoolExecutor(JOBS) as pool:
+        eyes = dict(zip(range(8), pool.map(lambda boost: ctle_eye(corner, band, fine, boost), range(8))))
+    for boost, (height, width) in eyes.items():
+        log(f"boost {boost}: CTLE eye {height * 1e3:.1f} mV, {width:.3f} UI")
+    return max(eyes, key=lambda boost: (round(eyes[boost][1], 2), eyes[boost][0])), eyes
+
+
+# Lane runs
+
+SAVE_PILOT = ["v(xslice.ckp)", "v(xslice.ckn)", "v(xslice.t1p)", "v(xslice.t1n)", "v(xslice.t3p)", "v(xslice.t3n)",
+              "v(xslice.qr1p)", "v(xslice.qr1n)", "v(xslice.qr3p)", "v(xslice.qr3n)"]
+SAVE_MAIN = SAVE_PILOT[:6] + ["v(xslice.ctp)", "v(xslice.ctn)", "v(clk250)",
+                          "i(vdd)"] + [f"v(data{k})" for k in range(8)] + [f"v(edge{k})" for k in range(8)]
+
+
+def lane_run(corner, name, codes, starts, stop, save):
+    waves_path = corner.folder / f"{name}.txt"
+    deck = spice.fill(BENCHES / "lane.sp", **corner.fields(
+        codes=stimulus.code_sources(corner.vdd, **codes), release=f"{RELEASE:.4e}",
+        transmitter=stimulus.transmitter(starts, corner.vcm), save=" ".join(save), step="2p",
+        stop=spice.stop_time(stop), maxstep=MAX_STEP, waves=waves_path))
+    spice.run(deck, corner.folder, name)
+    return waves.read_wrdata(waves_path, save, repeated_times=True)
+
+
+def pilot(corner, codes):
+    """Ring period, the latency to tap 1, and where the edge samplers really sample against the clock.
+
+    After the marker the transmitter sends PRBS7 one per cent slower than four times the ring, so tap 1's
+    crossings slide across the rising edges. The latency is the median over those crossings, since the main
+    run's PRBS crosses with the same spread, and the tap 1 and tap 3 rising-edge samplers' decisions show the
+    offset from the clock's crossing at which a vote turns from early to late.
+    """
+    head = stimulus.preamble(int(PREAMBLE_END / T0))
+    sweep_start = PREAMBLE_END + len(MARKER) * T0
+    sweep_ui = T0 * (1 + SWEEP_SLOW)
+    sweep = prbs.prbs7(SWEEP_BITS, seed=0x35)
+    starts = stimulus.segments((0.0, T0, head), (PREAMBLE_END, T0, MARKER), (sweep_start, sweep_ui, sweep))
+    sweep_end = sweep_start + SWEEP_BITS * sweep_ui
+    stop = sweep_end + 9e-9
+    data = lane_run(corner, "pilot", codes, starts, stop, SAVE_PILOT)
+    t = data["time"]
+    clock = data["v(xslice.ckp)"] - data["v(xslice.ckn)"]
+    tap1 = data["v(xslice.t1p)"] - data["v(xslice.t1n)"]
+
+    settled = RELEASE + 12e-9
+    cycles = max(PILOT_CYCLES, int((stop - 2e-9 - settled) / (1.02 / TARGET_HZ)))
+    period = measure.period(t, clock, cycles, settled)
+    rising = measure.crossings(t, clock, 0.0, +1)
+    edge = rising[rising < PREAMBLE_END][-1]
+
+    # the marker's first rising crossing is the first one followed by a 4 ns gap
+    crossings = measure.crossings(t, tap1, 0.0, 0)
+    later = crossings[crossings > PREAMBLE_END]
+    long = np.nonzero(np.abs(np.diff(later) - len(MARKER) / 2 * T0) < 0.5e-9)[0]
+    if not len(long):
+        raise LaneError("the pilot found no marker at tap 1: the line passes no data")
+    first = later[long[0]]
+    if np.interp(first + 0.2e-9, t, tap1) < 0:
+        raise LaneError("the marker arrived at tap 1 with its sign swapped")
+    marker_latency = first - PREAMBLE_END
+
+    # median latency of the sweep's PRBS transitions
+    sent = sweep_start + sweep_ui * np.nonzero(np.diff(sweep))[0] + sweep_ui
+    arrived = [crossings[np.argmin(np.abs(crossings - time - marker_latency))] - time for time in sent]
+    arrived = [delay for delay in arrived if abs(delay - marker_latency) < 0.4 * sweep_ui]
+    if len(arrived) < len(sent) // 2:
+        raise LaneError(f"only {len(arrived)} of the sweep's {len(sent)} transitions reached tap 1 near the marker's latency")
+    latency = float(np.median(arrived))
+
+    # votes of the rising-edge samplers at taps 1 and 3 against their crossings
+    offsets, lates = [], []
+    for tap in (1, 3):
+        wave = data[f"v(xslice.t{tap}p)"] - data[f"v(xslice.t{tap}n)"]
+        decision = data[f"v(xslice.qr{tap}p)"] - data[f"v(xslice.qr{tap}n)"]
+        where = measure.crossings(t, wave, 0.0, 0)
+        delay = (tap - 1) * 0.5 * T0
+        for time in rising[(rising > sweep_start + latency + delay + 3e-9) & (rising < sweep_end + latency + delay - 1e-9)]:
+            nearest = where[np.argmin(np.abs(where - time))]
+            if abs(time - nearest) > 0.4 * sweep_ui:
+                continue
+            old = np.interp(nearest - sweep_ui / 2, t, wave) > 0
+            new = np.interp(nearest + sweep_ui / 2, t, wave) > 0
+            if old == new:
+                continue
+            offsets.append(time - nearest)
+            lates.append((np.interp(time + 1e-9, t, decision) > 0) == new)
+    aperture = measure.aperture_offset(np.array(offsets), np.array(lates))
+    log(f"pilot: marker latency {marker_latency * 1e9:.4f} ns, median {latency * 1e9:.4f} ns; {len(offsets)} votes, "
+        f"the samplers decide {aperture * 1e12:+.1f} ps from the clock's crossing")
+    return period, edge, latency, aperture
+
+
+def receive(data, t_from, vdd):
+    """Data and edge bits in time order, read at clk250's rising edges after t_from."""
+    t = data["time"]
+    samples = measure.crossings(t, data["v(clk250)"] - vdd / 2, 0.0, +1)
+    samples = samples[(samples > t_from) & (samples < t[-1] - 0.5e-9)]
+    if len(samples) < 8:
+        raise LaneError(f"only {len(samples)} clk250 edges after {t_from * 1e9:.1f} ns: the deserializer is not running")
+    read = lambda name: (np.interp(samples, t, data[name]) > vdd / 2).astype(int)
+    words = np.array([read(f"v(data{k})") for k in range(8)]).T
+    edges = np.array([read(f"v(edge{k})") for k in range(8)]).T
+    return words.reshape(-1), edges.reshape(-1)
+
+
+def main_run(corner, codes, period, edge, latency, aperture):
+    ui = period / 4
+    t0 = PREAMBLE_END + (edge - aperture - latency - PREAMBLE_END) % ui
+    head = stimulus.preamble(int(PREAMBLE_END / T0))
+    sent = prbs.prbs7(MAIN_BITS)
+    starts = stimulus.segments((0.0, T0, head), (t0, ui, sent))
+    arrival = t0 + latency
+    stop = arrival + MAIN_BITS * ui + 16e-9
+    log(f"main run: UI {ui * 1e12:.4f} ps, PRBS from {t0 * 1e9:.5f} ns, latency {latency * 1e9:.4f} ns")
+    data = lane_run(corner, "main", codes, starts, stop, SAVE_MAIN)
+    figures = analyse(data, corner.vdd, sent, ui, t0, latency, period)
+    figures["start_ns"] = t0 * 1e9
+    return figures
+
+
+def analyse(data, vdd, sent, ui, t0, latency, period):
+    """The main run's figures from its waveforms."""
+    t = data["time"]
+    arrival = t0 + latency
+    end = arrival + MAIN_BITS * ui
+    window = (arrival + 10e-9, end - 1e-9)
+    figures = {}
+
+    # bits at the slice's outputs
+    bits, edges = receive(data, arrival + COMPARE_AFTER, vdd)
+    shift, errors, compared = measure.align_bits(sent, bits, 64)
+    figures["errors"] = errors
+    figures["bits"] = compared
+
+    # phase from the edge samplers' votes on tap 1's crossing spread
+    late, early, invalid = measure.votes(bits[:compared], edges[:compared])
+    tap1 = data["v(xslice.t1p)"] - data["v(xslice.t1n)"]
+    offsets = measure.crossing_offsets(t, tap1, ui, *window)
+    figures["votes_late"] = late
+    figures["votes_early"] = early
+    figures["votes_invalid"] = invalid
+    try:
+        figures["phase_ui"] = measure.phase_from_votes(late, early, invalid, offsets)
+    except ValueError as error:
+        figures["phase_error"] = str(error)
+
+    # rate against the ring
+    clock = data["v(xslice.ckp)"] - data["v(xslice.ckn)"]
+    cycles = int((window[1] - window[0]) / period) - 2
+    ring_period = measure.period(t, clock, cycles, window[0])
+    figures["ring_mhz"] = 1e-6 / ring_period
+    figures["tx_ppm"] = (ring_period / 4 / ui - 1) * 1e6
+    figures["rate_pct"] = (1 / ui / BIT_RATE - 1) * 100
+
+    # eyes
+    ctle = data["v(xslice.ctp)"] - data["v(xslice.ctn)"]
+    first = measure.align_waveform(t, ctle, sent, ui, t0 + latency - 2e-9, t0 + latency + 0.5e-9, 2e-12)
+    skip = 20
+    height, _ = measure.eye_height(t, ctle, sent[skip:], first + skip * ui, ui)
+    figures["ctle_eye_mv"] = height * 1e3
+    figures["ctle_eye_ui"] = measure.eye_width(t, ctle, ui, first + skip * ui, first + MAIN_BITS * ui - 1e-9)
+    tap3 = data["v(xslice.t3p)"] - data["v(xslice.t3n)"]
+    figures["tap3_eye_ui"] = measure.eye_width(t, tap3, ui, *window)
+
+    # energy over the compared window
+    window = (window[0], window[0] + int((window[1] - window[0]) / ui) * ui)
+    bits_in_window = int(round((window[1] - window[0]) / ui))
+    figures["energy_pj"] = measure.energy_pj(t, -data["i(vdd)"], vdd, *window, bits_in_window)
+    figures["ui_ps"] = ui * 1e12
+    figures["latency_ns"] = latency * 1e9
+    figures["bit_shift"] = shift
+    return figures
+
+
+def lane(corner):
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    band, fine, search_mhz, lsb_ppm = search_ring(corner)
+    log(f"ring codes band {band} fine {fine}: {search_mhz:.2f} MHz, LSB {lsb_ppm:.0f} ppm")
+    boost, eyes = search_boost(corner, band, fine)
+    log(f"boost code {boost}")
+
+    # the pilot's own ring sets the bit time; fine moves only when the rate would stray toward 1 %
+    for attempt in range(3):
+        codes = dict(band=band, fine=fine, boost=boost)
+        period, edge, latency, aperture = pilot(corner, codes)
+        error_ppm = (1 / period / TARGET_HZ - 1) * 1e6
+        log(f"pilot {attempt}: fine {fine}, ring {1e-6 / period:.3f} MHz ({error_ppm:+.0f} ppm), latency {latency * 1e9:.3f} ns")
+        step = int(round(-error_ppm / lsb_ppm)) if lsb_ppm > 0 else 0
+        if abs(error_ppm) < RETUNE_PPM or step == 0 or not 0 <= fine + step <= 255:
+            break
+        fine += step
+
+    figures = main_run(corner, codes, period, edge, latency, aperture)
+    figures["aperture_ps"] = aperture * 1e12
+    figures.update(band=band, fine=fine, boost=boost, search_mhz=search_mhz, lsb_ppm=lsb_ppm,
+                   pilot_mhz=1e-6 / period)
+    return figures
+
+
+def main():
+    try:
+        corner = Corner()
+        figures = lane(corner)
+    except (LaneError, spice.SimulationError, ValueError, FileNotFoundError) as error:
+        log(f"lane failed: {error}")
+        return 2
+
+    (corner.folder / "lane_figures.json").write_text(json.dumps(figures, indent=1, default=float))
+    for name, value in figures.items():
+        if isinstance(value, str):
+            log(f"{name}: {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+
+    # the run says nothing of the design unless the pilot placed the phase and the rate
+    problems = []
+    if "phase_ui" not in figures:
+        problems.append(f"the phase could not be placed: {figures.get('phase_error')}")
+    elif abs(figures["phase_ui"]) > 0.1:
+        problems.append(f"phase {figures['phase_ui']:+.3f} UI is outside 0.1 UI")
+    if abs(figures["tx_ppm"]) > 100:
+        problems.append(f"transmitter {figures['tx_ppm']:+.0f} ppm off four times the ring")
+    if abs(figures["rate_pct"]) > 1:
+        problems.append(f"rate {figures['rate_pct']:+.2f} % off 2 GBd")
+    for problem in problems:
+        log(f"lane check out: {problem}")
+    return 3 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

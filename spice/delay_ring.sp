@@ -1,0 +1,108 @@
+* Kosrin delay line and ring oscillator
+
+.subckt delay_stage inp inn outp outn vbn vbp vdd vss
+xinp outn inp tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.18 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ wide for gm/Id near 15, 0.18 um for output resistance
+xinn outp inn tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.18 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ wide for gm/Id near 15, 0.18 um for output resistance
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16 $ a third of the bias diode, 103 uA at the 500 MHz code
+xloadp outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ triode load, 3 um leaves vbp headroom at the top band at ss
+xloadn outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ triode load, 3 um leaves vbp headroom at the top band at ss
+.ends delay_stage
+
+* Every cell output carries a hold device, used only in ring cell 0, so that all cell loads match.
+.subckt delay_cell inp inn outp outn hold vbn vbp vdd vss
+xfirst inp inn midp midn vbn vbp vdd vss delay_stage
+xsecond midp midn outp outn vbn vbp vdd vss delay_stage
+
+xholdp outp hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um sinks about 0.4 mA and overpowers the load
+xholdn outn vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the load of xholdp
+
+* wire to the next cell, 20 um
+cw_nextp outp vss 3f
+cw_nextn outn vss 3f
+
+* tap run, 30 um, also in front of the dummy loads
+cw_tapp outp vss 4.5f
+cw_tapn outn vss 4.5f
+.ends delay_cell
+
+.subckt tap_dummy inp inn vss
+xdummyp vss inp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two sampler inputs of 2 um
+xdummyn vss inn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two sampler inputs of 2 um
+.ends tap_dummy
+
+.subckt line_predriver inp inn outp outn vbn_buf vdd vss
+xinp outn inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ gain about 1.7 at 150 uA a side
+xinn outp inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ gain about 1.7 at 150 uA a side
+xtail tail vbn_buf vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ 300 uA at 10 uA/um
+xloadp vdd outp vss sky130_fd_pr__res_high_po w=1 l=2 $ about 1 kohm for 300 mV at 300 uA
+xloadn vdd outn vss sky130_fd_pr__res_high_po w=1 l=2 $ about 1 kohm for 300 mV at 300 uA
+.ends line_predriver
+
+.subckt swing_replica vbn vbn_buf vbp vdd vss
+* replica stage
+xstage vdd vss idle sense vbn vbp vdd vss delay_stage
+
+* swing reference, vdd/6 below vdd
+xreftop vdd ref vss sky130_fd_pr__res_high_po w=1 l=20 $ 6.9 kohm unit, 43 uA in the divider
+xref1 ref ref1 vss sky130_fd_pr__res_high_po w=1 l=20 $ same unit for ratio matching
+xref2 ref1 ref2 vss sky130_fd_pr__res_high_po w=1 l=20 $ same unit for ratio matching
+xref3 ref2 ref3 vss sky130_fd_pr__res_high_po w=1 l=20 $ same unit for ratio matching
+xref4 ref3 ref4 vss sky130_fd_pr__res_high_po w=1 l=20 $ same unit for ratio matching
+xref5 ref4 vss vss sky130_fd_pr__res_high_po w=1 l=20 $ same unit for ratio matching
+
+* error amplifier
+xsense mirror sense common vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long channel for gain and offset
+xrefin amp ref common vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long channel for gain and offset
+xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold leaves the pair 0.4 V of drain headroom
+xmirrorout amp mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold, matches xmirror
+xamptail common vbn_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 uA at 10 uA/um
+
+xcomp amp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF, dominant pole for a loop bandwidth near 100 MHz
+
+* The follower shifts the amplifier output down to the 0.3 to 0.8 V that vbp needs and drives the loads' gates with a low impedance.
+xfollow vdd amp vbp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ low threshold keeps amp near the mirror voltage, 1 mS for a fast vbp
+xfollowtail vbp vbn_buf vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 100 uA at 10 uA/um
+.ends swing_replica
+
+.subckt delay_ring inp inn t0p t0n t1p t1n t2p t2n t3p t3n clkp clkn vbn vbn_buf start vdd vss
+xreplica vbn vbn_buf vbp vdd vss swing_replica
+
+* line
+xpredriver inp inn prep pren vbn_buf vdd vss line_predriver
+xcopy prep pren t0p t0n vss vbn vbp vdd vss delay_cell
+xline1 t0p t0n l1p l1n vss vbn vbp vdd vss delay_cell
+xline2 l1p l1n t1p t1n vss vbn vbp vdd vss delay_cell
+xline3 t1p t1n l3p l3n vss vbn vbp vdd vss delay_cell
+xline4 l3p l3n t2p t2n vss vbn vbp vdd vss delay_cell
+xline5 t2p t2n l5p l5n vss vbn vbp vdd vss delay_cell
+xline6 l5p l5n t3p t3n vss vbn vbp vdd vss delay_cell
+
+* line dummy loads
+xtapload1 l1p l1n vss tap_dummy
+xtapload3 l3p l3n vss tap_dummy
+xtapload5 l5p l5n vss tap_dummy
+xlineend t3p t3n endp endn vbn vbp vdd vss delay_stage
+
+* wire from the predriver, 20 um
+cw_prep prep vss 3f
+cw_pren pren vss 3f
+
+* ring, crossed once between r7 and r0
+xring0 clkn clkp r0p r0n start vbn vbp vdd vss delay_cell
+xring1 r0p r0n r1p r1n vss vbn vbp vdd vss delay_cell
+xring2 r1p r1n r2p r2n vss vbn vbp vdd vss delay_cell
+xring3 r2p r2n r3p r3n vss vbn vbp vdd vss delay_cell
+xring4 r3p r3n r4p r4n vss vbn vbp vdd vss delay_cell
+xring5 r4p r4n r5p r5n vss vbn vbp vdd vss delay_cell
+xring6 r5p r5n r6p r6n vss vbn vbp vdd vss delay_cell
+xring7 r6p r6n clkp clkn vss vbn vbp vdd vss delay_cell
+
+* ring dummy loads, the clock buffer loads r7
+xtapload_r0 r0p r0n vss tap_dummy
+xtapload_r1 r1p r1n vss tap_dummy
+xtapload_r2 r2p r2n vss tap_dummy
+xtapload_r3 r3p r3n vss tap_dummy
+xtapload_r4 r4p r4n vss tap_dummy
+xtapload_r5 r5p r5n vss tap_dummy
+xtapload_r6 r6p r6n vss tap_dummy
+.ends delay_ring

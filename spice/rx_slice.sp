@@ -1,0 +1,109 @@
+* Kosrin receiver slice, blocks joined with the floorplan's wire estimates
+
+.subckt rx_slice padp padn iref band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 boost0 boost1 boost2 start data0
++ data1 data2 data3 data4 data5 data6 data7 edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 clk250 vdd vss
+
+* pad and equaliser
+xpad padp padn vcm vdd vss rx_pad
+xctle padp padn ctp ctn boost0 boost1 boost2 vbn_ctle vdd vss ctle
+
+* bias, line and ring
+xbias iref band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 vbn vbn_ctle vbn_buf vbn_smp vbn_clk vcm vdd vss bias
+xline ctp ctn t0p t0n t1p t1n t2p t2n t3p t3n rkp rkn vbn vbn_buf start vdd vss delay_ring
+xclk rkp rkn ckp ckn vbn_clk vdd vss clock_buffer
+
+* rising-edge samplers, master-slave
+xsr0 t0p t0n ckp ckn qr0p qr0n vbn_smp vdd vss sampler
+xsr1 t1p t1n ckp ckn qr1p qr1n vbn_smp vdd vss sampler
+xsr2 t2p t2n ckp ckn qr2p qr2n vbn_smp vdd vss sampler
+xsr3 t3p t3n ckp ckn qr3p qr3n vbn_smp vdd vss sampler
+
+* falling-edge samplers, a latch open while the clock is high ahead of a master-slave flop
+xlf0 t0p t0n ckp ckn mf0p mf0n vbn_smp vdd vss cml_latch
+xsf0 mf0p mf0n ckp ckn qf0p qf0n vbn_smp vdd vss sampler
+xlf1 t1p t1n ckp ckn mf1p mf1n vbn_smp vdd vss cml_latch
+xsf1 mf1p mf1n ckp ckn qf1p qf1n vbn_smp vdd vss sampler
+xlf2 t2p t2n ckp ckn mf2p mf2n vbn_smp vdd vss cml_latch
+xsf2 mf2p mf2n ckp ckn qf2p qf2n vbn_smp vdd vss sampler
+xlf3 t3p t3n ckp ckn mf3p mf3n vbn_smp vdd vss cml_latch
+xsf3 mf3p mf3n ckp ckn qf3p qf3n vbn_smp vdd vss sampler
+
+* to CMOS
+xcr0 qr0p qr0n q0 vbn_smp vdd vss cml2cmos
+xcr1 qr1p qr1n q1 vbn_smp vdd vss cml2cmos
+xcr2 qr2p qr2n q2 vbn_smp vdd vss cml2cmos
+xcr3 qr3p qr3n q3 vbn_smp vdd vss cml2cmos
+xcf0 qf0p qf0n q4 vbn_smp vdd vss cml2cmos
+xcf1 qf1p qf1n q5 vbn_smp vdd vss cml2cmos
+xcf2 qf2p qf2n q6 vbn_smp vdd vss cml2cmos
+xcf3 qf3p qf3n q7 vbn_smp vdd vss cml2cmos
+xcck ckp ckn ck500 vbn_smp vdd vss cml2cmos
+
+xdes q0 q1 q2 q3 q4 q5 q6 q7 ck500 data0 data1 data2 data3 data4 data5 data6 data7 edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 clk250 vdd vss deserializer
+
+* wire estimates, 0.15 fF/um over the floorplan's lengths
+cw_padp padp vss 9f $ 60 um
+cw_padn padn vss 9f $ 60 um
+cw_ctp ctp vss 6f $ 40 um
+cw_ctn ctn vss 6f $ 40 um
+cw_t0p t0p vss 7.5f $ 50 um
+cw_t0n t0n vss 7.5f $ 50 um
+cw_t1p t1p vss 7.5f $ 50 um
+cw_t1n t1n vss 7.5f $ 50 um
+cw_t2p t2p vss 7.5f $ 50 um
+cw_t2n t2n vss 7.5f $ 50 um
+cw_t3p t3p vss 7.5f $ 50 um
+cw_t3n t3n vss 7.5f $ 50 um
+cw_rkp rkp vss 9f $ 60 um
+cw_rkn rkn vss 9f $ 60 um
+cw_qr0p qr0p vss 3f $ 20 um
+cw_qf0p qf0p vss 3f $ 20 um
+cw_qr0n qr0n vss 3f $ 20 um
+cw_qf0n qf0n vss 3f $ 20 um
+cw_qr1p qr1p vss 3f $ 20 um
+cw_qf1p qf1p vss 3f $ 20 um
+cw_qr1n qr1n vss 3f $ 20 um
+cw_qf1n qf1n vss 3f $ 20 um
+cw_qr2p qr2p vss 3f $ 20 um
+cw_qf2p qf2p vss 3f $ 20 um
+cw_qr2n qr2n vss 3f $ 20 um
+cw_qf2n qf2n vss 3f $ 20 um
+cw_qr3p qr3p vss 3f $ 20 um
+cw_qf3p qf3p vss 3f $ 20 um
+cw_qr3n qr3n vss 3f $ 20 um
+cw_qf3n qf3n vss 3f $ 20 um
+cw_q0 q0 vss 9f $ 60 um
+cw_q1 q1 vss 9f $ 60 um
+cw_q2 q2 vss 9f $ 60 um
+cw_q3 q3 vss 9f $ 60 um
+cw_q4 q4 vss 9f $ 60 um
+cw_q5 q5 vss 9f $ 60 um
+cw_q6 q6 vss 9f $ 60 um
+cw_q7 q7 vss 9f $ 60 um
+cw_ck500 ck500 vss 9f $ 60 um
+cw_ckp ckp vss 4.5f $ 30 um
+cw_ckn ckn vss 4.5f $ 30 um
+cw_vbn vbn vss 45f $ 300 um
+cw_vbn_ctle vbn_ctle vss 45f $ 300 um
+cw_vbn_buf vbn_buf vss 45f $ 300 um
+cw_vbn_smp vbn_smp vss 45f $ 300 um
+cw_vbn_clk vbn_clk vss 45f $ 300 um
+cw_data0 data0 vss 6f $ 40 um
+cw_edge0 edge0 vss 6f $ 40 um
+cw_data1 data1 vss 6f $ 40 um
+cw_edge1 edge1 vss 6f $ 40 um
+cw_data2 data2 vss 6f $ 40 um
+cw_edge2 edge2 vss 6f $ 40 um
+cw_data3 data3 vss 6f $ 40 um
+cw_edge3 edge3 vss 6f $ 40 um
+cw_data4 data4 vss 6f $ 40 um
+cw_edge4 edge4 vss 6f $ 40 um
+cw_data5 data5 vss 6f $ 40 um
+cw_edge5 edge5 vss 6f $ 40 um
+cw_data6 data6 vss 6f $ 40 um
+cw_edge6 edge6 vss 6f $ 40 um
+cw_data7 data7 vss 6f $ 40 um
+cw_edge7 edge7 vss 6f $ 40 um
+cw_clk250 clk250 vss 6f $ 40 um
+
+.ends rx_slice

@@ -1,0 +1,30 @@
+* CML latch and master-slave sampler
+
+* Transparent while ckp is above ckn, holds while ckp is below ckn.
+.subckt cml_latch dp dn ckp ckn qp qn vbn_smp vdd vss
+
+* loads
+xrp vdd qp vss sky130_fd_pr__res_high_po w=1 l=1.14 $ 750 ohm, 300 mV per side at 0.4 mA
+xrn vdd qn vss sky130_fd_pr__res_high_po w=1 l=1.14 $ 750 ohm, 300 mV per side at 0.4 mA
+
+* tracking pair
+xm1 qn dp track vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fixed input load, the delay line's dummies copy it
+xm2 qp dn track vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fixed input load, the delay line's dummies copy it
+
+* regenerative pair
+xm3 qn qp hold vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ loop gain near 2 at 0.4 mA, full swing held at ss
+xm4 qp qn hold vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ loop gain near 2 at 0.4 mA, full swing held at ss
+
+* clock steering
+xm5 track ckp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt and 8 um so a 300 mV clock steers 0.4 mA with the stack at 1.71 V
+xm6 hold ckn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt and 8 um so a 300 mV clock steers 0.4 mA with the stack at 1.71 V
+
+* tail
+xm7 tail vbn_smp vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 0.4 mA at 10 uA/um
+.ends cml_latch
+
+* Rising-edge flop. The master holds from the rising edge of ckp-ckn, so the slave shows the decision just after it.
+.subckt sampler dp dn ckp ckn qp qn vbn_smp vdd vss
+xmaster dp dn ckn ckp mp mn vbn_smp vdd vss cml_latch
+xslave mp mn ckp ckn qp qn vbn_smp vdd vss cml_latch
+.ends sampler
