@@ -34,5 +34,11 @@ signoff:
 	cat signoff/pending
 	signoff run $(CONFIG) -j $$(nproc)
 
+channel:
+	$(MAKE) -C channel netlists
+
+plots:
+	$(MAKE) -C channel plot
+
 clean:
 	rm -rf build

@@ -6,7 +6,6 @@
 vdd vdd 0 dc @VDD@
 iref vdd iref dc 50u
 @CODES@
-vstart start 0 dc @VDD@
 
 @TRANSMITTER@
 xchannel txp txn padp padn @CHANNEL@
@@ -16,8 +15,10 @@ xbias iref band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fin
 + vbn vbn_ctle vbn_buf vbn_smp vbn_clk vcm vdd 0 bias
 xctle padp padn ctp ctn boost0 boost1 boost2 vbn_ctle vdd 0 ctle
 
-* the line's buffer is the real load; the ring is held by start
-xline ctp ctn t0p t0n t1p t1n t2p t2n t3p t3n rkp rkn vbn vbn_buf start vdd 0 delay_ring
+* the line's pre-driver inside delay_ring is the real load
+xpredriver ctp ctn prep pren vbn_buf vdd 0 line_predriver
+cwprep prep 0 3f
+cwpren pren 0 3f
 cwpadp padp 0 9f
 cwpadn padn 0 9f
 cwctp ctp 0 6f

@@ -2,7 +2,7 @@
 .include spice/bias.sp
 .include spice/delay_ring.sp
 
-.param band=6 fine=94
+.param band=6 fine=88
 
 * code bits
 .param band0={band-2*floor(band/2)} band1={floor(band/2)-2*floor(band/4)}
@@ -76,16 +76,17 @@ xclk_loadn vdd clk_outn 0 sky130_fd_pr__res_high_po w=1 l=4 $ about 1.7 kohm for
 
 * sampler inputs at the taps
 .subckt sampler_inputs inp inn sink vss
-xap sink inp sink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sampler input device
-xbp sink inp sink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sampler input device
-xan sink inn sink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sampler input device
-xbn sink inn sink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sampler input device
+xap sink inp sink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sampler input, fixed at 2 um
+xbp sink inp sink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sampler input, fixed at 2 um
+xan sink inn sink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sampler input, fixed at 2 um
+xbn sink inn sink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sampler input, fixed at 2 um
 .ends sampler_inputs
 xtap0 t0p t0n 0 0 sampler_inputs
 xtap1 t1p t1n 0 0 sampler_inputs
 xtap2 t2p t2n 0 0 sampler_inputs
 xtap3 t3p t3n 0 0 sampler_inputs
 
+* The step is capped at 20 ps, because a 40 ps cap moved the ring frequency by 1.6 %.
 .tran 5p 71n 0 20p
 
 .control

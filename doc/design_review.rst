@@ -82,8 +82,9 @@ names that test and stays on ``signoff/pending`` until it exists.
      - minor
      - The replica inside ``delay_ring`` is the only driver of ``vbp``.
        ``vbn_buf`` feeds the line's pre-driver.
-     - The operating-point run of ``rx_slice`` at tt (``make op``), which
-       lists the devices on ``vbp`` and the four tap swings.
+     - The ``slice_op`` bench, an operating point of ``rx_slice`` at every
+       corner. Its goals hold ``vbp_drivers`` at exactly 1 and tap 0's swing
+       within 10 % of the mean of taps 1 to 3. Later, LVS of ``delay_ring``.
    * - C1
      - Nothing forces the ring into its fundamental mode. Sixteen
        sub-stages can also hold the third mode.

@@ -26,8 +26,6 @@ net                                            length um  load fF
 =============================================  =========  ========
 pad to CTLE input                              60         9
 CTLE output to line buffer                     40         6
-tap to its two samplers                        50         7.5
-ring node to clock buffer input                60         9
 sampler output to its cml2cmos                 20         3
 cml2cmos output to the deserializer            60         9
 clock buffer output to the clock cml2cmos      30         4.5
@@ -39,5 +37,9 @@ deserializer outputs to the slice ports        40         6
 
 Wires inside a block (delay cell to delay cell, the clock spine along the
 samplers, the taps' runs inside ``delay_ring``) are estimated in that block's
-own netlist with the same 0.15 fF/um. Once ``delay_ring`` is drawn its own
+own netlist with the same 0.15 fF/um. Each tap's two samplers, and the clock
+buffer's input at its ring cell, sit within the 30 um run that ``delay_ring``
+already carries on every cell output, so no wire is added on those nets here.
+Every cell output of the line and the ring then carries the same wire, and a
+tap's spacing follows the ring's period. Once ``delay_ring`` is drawn its own
 estimates are dropped in favour of the extracted capacitance.

@@ -13,7 +13,7 @@ xloadn outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 
 xfirst inp inn midp midn vbn vbp vdd vss delay_stage
 xsecond midp midn outp outn vbn vbp vdd vss delay_stage
 
-xholdp outp hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um sinks about 0.4 mA and overpowers the load
+xholdp outp hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um is enough to stop the ring while start is high
 xholdn outn vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the load of xholdp
 
 * wire to the next cell, 20 um
@@ -57,7 +57,7 @@ xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58
 xmirrorout amp mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold, matches xmirror
 xamptail common vbn_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 uA at 10 uA/um
 
-xcomp amp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF, dominant pole for a loop bandwidth near 100 MHz
+xcomp amp vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 70 fF, dominant pole of the replica loop
 
 * The follower shifts the amplifier output down to the 0.3 to 0.8 V that vbp needs and drives the loads' gates with a low impedance.
 xfollow vdd amp vbp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ low threshold keeps amp near the mirror voltage, 1 mS for a fast vbp

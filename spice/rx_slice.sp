@@ -46,16 +46,6 @@ cw_padp padp vss 9f $ 60 um
 cw_padn padn vss 9f $ 60 um
 cw_ctp ctp vss 6f $ 40 um
 cw_ctn ctn vss 6f $ 40 um
-cw_t0p t0p vss 7.5f $ 50 um
-cw_t0n t0n vss 7.5f $ 50 um
-cw_t1p t1p vss 7.5f $ 50 um
-cw_t1n t1n vss 7.5f $ 50 um
-cw_t2p t2p vss 7.5f $ 50 um
-cw_t2n t2n vss 7.5f $ 50 um
-cw_t3p t3p vss 7.5f $ 50 um
-cw_t3n t3n vss 7.5f $ 50 um
-cw_rkp rkp vss 9f $ 60 um
-cw_rkn rkn vss 9f $ 60 um
 cw_qr0p qr0p vss 3f $ 20 um
 cw_qf0p qf0p vss 3f $ 20 um
 cw_qr0n qr0n vss 3f $ 20 um

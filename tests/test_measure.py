@@ -465,3 +465,38 @@ def test_aperture_garbled_input_raises():
         measure.aperture_offset(bad, lates)
     with pytest.raises(ValueError):
         measure.aperture_offset(offsets, lates.astype(int))
+
+
+# edge imbalance of the boost search
+
+def shifted_nrz(bits, ui, run_shift, single_shift, step=1e-12):
+    """NRZ whose transitions after a run come run_shift late and after a single bit single_shift late."""
+    t = np.arange(0, (len(bits) + 1) * ui, step)
+    v = np.full(t.size, 2.0 * bits[0] - 1)
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            shift = run_shift if k >= 2 and bits[k - 2] == bits[k - 1] else single_shift
+            v[t >= k * ui + shift] = 2.0 * bits[k] - 1
+    return t, v
+
+
+def test_edge_imbalance_known_shift_both_signs():
+    bits = prbs7(127)
+    ui = 500e-12
+    t, v = shifted_nrz(bits, ui, 40e-12, 10e-12)
+    assert measure.edge_imbalance(t, v, bits, 0.0, ui) == pytest.approx(30e-12, abs=2e-12)
+    t, v = shifted_nrz(bits, ui, 10e-12, 40e-12)
+    assert measure.edge_imbalance(t, v, bits, 0.0, ui) == pytest.approx(-30e-12, abs=2e-12)
+
+
+def test_edge_imbalance_balanced_line_is_zero():
+    bits = prbs7(127)
+    t, v = shifted_nrz(bits, 500e-12, 25e-12, 25e-12)
+    assert abs(measure.edge_imbalance(t, v, bits, 0.0, 500e-12)) < 2e-12
+
+
+def test_edge_imbalance_without_enough_crossings_raises():
+    bits = np.array([0, 0, 0, 1, 1, 1, 0, 0, 0, 1] * 2)
+    t, v = shifted_nrz(bits, 500e-12, 0.0, 0.0)
+    with pytest.raises(ValueError, match="single bits"):
+        measure.edge_imbalance(t, v, bits, 0.0, 500e-12)

@@ -31,6 +31,11 @@ def test_a_second_driver_is_found():
     assert netlist.channel_drivers(netlist.subcircuits(text), "ring", "vbp") == ["xamp", "xextra"]
 
 
+def test_a_resistor_drives_a_capacitor_does_not():
+    text = RING.replace(".ends ring", "xpull vdd vbp vss sky130_fd_pr__res_high_po w=1 l=2\nxcap vbp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5\n.ends ring")
+    assert netlist.channel_drivers(netlist.subcircuits(text), "ring", "vbp") == ["xamp", "xpull"]
+
+
 def test_gate_only_net_has_no_driver():
     text = RING.replace("xamp ref sense vbp", "xamp vbp sense other")
     assert netlist.channel_drivers(netlist.subcircuits(text), "ring", "vbp") == []

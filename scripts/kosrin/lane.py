@@ -17,14 +17,14 @@ TARGET_HZ = 500e6
 BIT_RATE = 2e9
 T0 = 1 / BIT_RATE
 RELEASE = 8e-9          # start falls once vbp and the tails have settled
-PREAMBLE_END = 40e-9    # both runs send 1100 up to here
+PREAMBLE_END = 32e-9    # both runs send 1100 up to here
 MARKER = [1] * 8 + [0] * 8
 SWEEP_BITS = 160
 SWEEP_SLOW = 0.01
 PILOT_CYCLES = 20
 MAIN_BITS = 320
 COMPARE_AFTER = 10e-9   # words after this long past the first PRBS crossing hold no preamble bits
-MAX_STEP = "5p"
+MAX_STEP = "10p"   # 5 ps took 1.8 times as long and moved data-path crossings by under 1 ps
 RETUNE_PPM = 5000
 JOBS = int(os.environ.get("KOSRIN_JOBS", "2"))    # ngspice runs at once in the boost search, one thread each
 
@@ -62,14 +62,14 @@ def ring_mhz(corner, band, fine):
     name = f"ring_b{band}_f{fine}"
     waves_path = corner.folder / f"{name}.txt"
     deck = spice.fill(BENCHES / "lane_ring.sp", **corner.fields(
-        codes=stimulus.code_sources(corner.vdd, band=band, fine=fine), release="3n", stop=spice.stop_time(64e-9), waves=waves_path))
+        codes=stimulus.code_sources(corner.vdd, band=band, fine=fine), release="3n", stop=spice.stop_time(44e-9), waves=waves_path))
     spice.run(deck, corner.folder, name)
     data = waves.read_wrdata(waves_path, ["v(rkp)", "v(rkn)"], repeated_times=True)
-    return 1e-6 / measure.period(data["time"], data["v(rkp)"] - data["v(rkn)"], 10, 30e-9)
+    return 1e-6 / measure.period(data["time"], data["v(rkp)"] - data["v(rkn)"], 8, 18e-9)
 
 
 def search_ring(corner):
-    """Band for 500 MHz at mid fine, then fine by bisection; returns band, fine, MHz and the LSB in ppm."""
+    """Band for 500 MHz at mid fine, then fine by interpolation; returns band, fine, MHz and the LSB in ppm."""
     memo = {}
 
     def frequency(band, fine):
@@ -93,14 +93,23 @@ def search_ring(corner):
     if frequency(band, 0) > target or frequency(band, 255) < target:
         raise LaneError(f"no fine code of band {band} reaches 500 MHz: {frequency(band, 0):.1f} to "
                         f"{frequency(band, 255):.1f} MHz")
+
+    # the fine DAC is close to linear, so interpolate and correct twice on the local slope
     low, high = 0, 255
-    while high - low > 1:
-        fine = (low + high) // 2
+    fine = 128
+    for _ in range(3):
+        slope = (frequency(band, high) - frequency(band, low)) / (high - low)
+        guess = int(round(low + (target - frequency(band, low)) / slope))
+        guess = min(max(guess, 0), 255)
+        if guess in (low, high) or (band, guess) in memo:
+            fine = guess
+            break
+        fine = guess
         if frequency(band, fine) < target:
             low = fine
         else:
             high = fine
-    fine = min((low, high), key=lambda code: abs(frequency(band, code) - target))
+    fine = min({low, high, fine}, key=lambda code: abs(frequency(band, code) - target))
     lsb_ppm = (frequency(band, 255) - frequency(band, 0)) / 255 / target * 1e6
     return band, fine, frequency(band, fine), lsb_ppm
 
@@ -124,16 +133,21 @@ def ctle_eye(corner, band, fine, boost):
     skip = 30
     height, _ = measure.eye_height(t, v, bits[skip:], first + skip * T0, T0)
     width = measure.eye_width(t, v, T0, first + skip * T0, first + len(bits) * T0)
-    return height, width
+    imbalance = measure.edge_imbalance(t, v, bits[skip - 2:], first + (skip - 2) * T0, T0)
+    return height, width, imbalance
 
 
 def search_boost(corner, band, fine):
-    """The boost code with the widest eye at the CTLE output, as the crossing spread is what the taps sample."""
+    """As the logic's search does: among codes with an open eye, the one whose crossings after a run and after
+    a single bit come closest together. Limiting hides over-equalisation from the eye height."""
     with ThreadPoolExecutor(JOBS) as pool:
         eyes = dict(zip(range(8), pool.map(lambda boost: ctle_eye(corner, band, fine, boost), range(8))))
-    for boost, (height, width) in eyes.items():
-        log(f"boost {boost}: CTLE eye {height * 1e3:.1f} mV, {width:.3f} UI")
-    return max(eyes, key=lambda boost: (round(eyes[boost][1], 2), eyes[boost][0])), eyes
+    for boost, (height, width, imbalance) in eyes.items():
+        log(f"boost {boost}: CTLE eye {height * 1e3:.1f} mV, {width:.3f} UI, edge imbalance {imbalance * 1e12:+.1f} ps")
+    open_codes = [boost for boost, eye in eyes.items() if eye[0] > 0]
+    if not open_codes:
+        raise LaneError("no boost code opens the eye at the CTLE output")
+    return min(open_codes, key=lambda boost: abs(eyes[boost][2])), eyes
 
 
 # Lane runs

@@ -289,6 +289,33 @@ def phase_from_votes(late, early, invalid, offsets_ui):
     return float(np.quantile(offsets_ui, late / decided))
 
 
+def edge_imbalance(t, v, bits, t_first, ui):
+    """Mean crossing time after a run of two or more equal bits minus that after a single bit, in seconds.
+
+    Positive when the line is under-equalised: a long run charges it further, so its crossing comes late.
+    Each crossing is taken within half a UI of its bit boundary.
+    """
+    t, v = check_trace(t, v)
+    bits = _bit_array(bits, "bits")
+    ui = _positive(ui, "ui")
+    found = crossings(t, v, 0.0, 0)
+    after_run, after_single = [], []
+    for k in range(2, bits.size):
+        if bits[k] == bits[k - 1]:
+            continue
+        boundary = t_first + k * ui
+        if boundary - ui / 2 < t[0] or boundary + ui / 2 > t[-1]:
+            continue
+        near = found[np.abs(found - boundary) < ui / 2]
+        if near.size != 1:
+            continue
+        (after_run if bits[k - 2] == bits[k - 1] else after_single).append(near[0] - boundary)
+    if len(after_run) < 4 or len(after_single) < 4:
+        raise ValueError(f"{len(after_run)} crossings after runs and {len(after_single)} after single bits; "
+                         "at least 4 of each are needed")
+    return float(np.mean(after_run) - np.mean(after_single))
+
+
 def aperture_offset(offsets, lates, max_wrong=0.2):
     """The clock-to-crossing offset at which a crossing sampler's vote turns from early to late.
 

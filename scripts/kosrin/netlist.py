@@ -3,6 +3,17 @@
 import re
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet\w*$", re.I)
+RESISTOR = re.compile(r"sky130_fd_pr__res_\w*$", re.I)
+KIT = re.compile(r"sky130_fd_pr__\w+$", re.I)
+
+
+def conducts(model, nodes, net):
+    """Whether a kit device carries current into the net: a MOSFET by drain or source, a resistor by either end."""
+    if MOS.match(model):
+        return net in (nodes[0], nodes[2])
+    if RESISTOR.match(model):
+        return net in nodes[:2]
+    return False
 
 
 def logical_lines(text):
@@ -51,8 +62,8 @@ def channel_drivers(circuits, top, net):
         for words in instances:
             if words[0][0].lower() == "x":
                 model, nodes = words[-1].lower(), [node.lower() for node in words[1:-1]]
-                if MOS.match(model):
-                    if net in (nodes[0], nodes[2]):
+                if KIT.match(model):
+                    if conducts(model, nodes, net):
                         return True
                 elif model in circuits:
                     inner = circuits[model][0]
@@ -70,8 +81,8 @@ def channel_drivers(circuits, top, net):
         if words[0][0].lower() != "x":
             continue
         model, nodes = words[-1].lower(), [node.lower() for node in words[1:-1]]
-        if MOS.match(model):
-            if net in (nodes[0], nodes[2]):
+        if KIT.match(model):
+            if conducts(model, nodes, net):
                 result.append(words[0])
         elif model in circuits:
             inner = circuits[model][0]
