@@ -4,6 +4,29 @@ Design notes
 Each note records a design failure met while building the slice, with its
 cause and the fix that went in. Figures name the run that showed them.
 
+Closing the lane
+----------------
+
+The lane was closed first with the behavioural stand-ins of
+``benches/standins.sp`` and then with the transistor cells swapped in a few
+at a time (``make lane-behavioural SWAPPED="..."``, at tt). Each step ran the
+same lane bench, and each closed with no errors before the next swap.
+
+=====================================================  ==============  ===========
+cells as transistors                                   errors / bits   phase
+=====================================================  ==============  ===========
+none (all stand-ins)                                   0 / 315         -0.03 UI
+rx_pad, ctle, clock_buffer, sampler, cml2cmos          0 / 308         -0.08 UI
+the above and deserializer                             0 / 308         +0.02 UI
+every cell (``signoff sim``, tt, ss, ff)               0 / 311, 311,   +0.005,
+                                                       310             -0.001,
+                                                                       +0.027 UI
+=====================================================  ==============  ===========
+
+The second row still used the pilot's alternating sweep, and the last row
+followed the two fixes noted below under the ring's wire and the falling-edge
+samplers.
+
 Channel
 -------
 
@@ -130,6 +153,17 @@ The clock pair did not switch fully
    300 mV clock can't turn the other side off. A w=8 low-threshold clock pair
    and a clock common mode 0.15 V lower fixed it. Drops of 0.45 V or more
    starve the tail at ss.
+
+The falling-edge samplers failed at ss in the whole lane
+   The first whole-lane run at ss_125C_1v71 made 74 errors in 308 bits, all
+   in the four bits from the falling-edge samplers, while the eyes were
+   open (344 mVppd at the CTLE, 0.78 UI at tap 3). The MSM's first latch
+   opens at the rising edge just as the master of the flop behind it
+   closes. At ss its held value of about 240 mV was too weak against its
+   input pair, still partly on while the clock steered, and it followed the
+   first latch's new value. A 70 ns run at ss counted 14 wrong falling-edge
+   decisions in 28. A clock swing raised from 504 to 660 mVppd left the 14,
+   and a cross-coupled pair widened from 8 to 12 um brought them to none.
 
 Lane bench
 ----------

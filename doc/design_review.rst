@@ -27,16 +27,19 @@ names that test and stays on ``signoff/pending`` until it exists.
        really decide. The main run sets the bit time to a quarter period
        and places the crossings there.
      - The lane's ``phase_ui``, ``tx_ppm`` and ``rate_pct``, with the bench
-       failing when one is out. Tests of the phase measure with known +0.2
-       and -0.2 UI offsets, a misordered stream standing for a swapped clock
-       polarity, and a truncated waveform (``tests/test_measure.py``).
+       failing when one is out (+0.005 UI, -1.5 ppm and -0.003 % at tt).
+       Tests of the phase measure with known +0.2 and -0.2 UI offsets, a
+       misordered stream standing for a swapped clock polarity, and a
+       truncated waveform, and of the pilot's aperture split
+       (``tests/test_measure.py``).
    * - R2
      - A 125 ps single-pole cell makes the line's delay depend on the data.
      - serious
      - Each delay cell is two limiting sub-stages of about 62 ps, and the
        line's buffer ends in a copy of the cell.
-     - Pending: the taps bench (spacing and tap 0 to tap 3 jitter at every
-       corner), ``lane.tap3_eye_ui`` at ss, and the ring bench's start-up.
+     - ``lane.tap3_eye_ui`` at ss, 0.78 UI on the schematic. Pending: the
+       taps bench (spacing and tap 0 to tap 3 jitter at every corner) and
+       the ring bench's start-up.
    * - R3
      - The counter frequency detector can't reach 500 ppm in 12 us.
      - serious
@@ -83,8 +86,10 @@ names that test and stays on ``signoff/pending`` until it exists.
      - The replica inside ``delay_ring`` is the only driver of ``vbp``.
        ``vbn_buf`` feeds the line's pre-driver.
      - The ``slice_op`` bench, an operating point of ``rx_slice`` at every
-       corner. Its goals hold ``vbp_drivers`` at exactly 1 and tap 0's swing
-       within 10 % of the mean of taps 1 to 3. Later, LVS of ``delay_ring``.
+       corner, and the project's rows ``vbp_single_driver`` (exactly one
+       instance inside ``delay_ring`` conducts onto ``vbp``) and
+       ``tap0_swing_match`` (tap 0 within 10 % of taps 1 to 3). Later, LVS
+       of ``delay_ring``.
    * - C1
      - Nothing forces the ring into its fundamental mode. Sixteen
        sub-stages can also hold the third mode.

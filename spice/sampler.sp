@@ -12,8 +12,8 @@ xm1 qn dp track vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xm2 qp dn track vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fixed input load, the delay line's dummies copy it
 
 * regenerative pair
-xm3 qn qp hold vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ loop gain near 2 at 0.4 mA, full swing held at ss
-xm4 qp qn hold vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ loop gain near 2 at 0.4 mA, full swing held at ss
+xm3 qn qp hold vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 12 um so a held decision outweighs the input pair while the clock is still steering at ss
+xm4 qp qn hold vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 12 um so a held decision outweighs the input pair while the clock is still steering at ss
 
 * clock steering
 xm5 track ckp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt and 8 um so a 300 mV clock steers 0.4 mA with the stack at 1.71 V
