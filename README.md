@@ -9,6 +9,19 @@ Kosrin is a 2 GBd NRZ receiver slice on SKY130 at 1.8 V. It takes a differential
                                                       start ─► ring
 ```
 
+## Ports of `rx_slice`
+
+| port | direction | meaning |
+| --- | --- | --- |
+| `padp`, `padn` | in | the line, terminated in 2 × 50 ohm to `vcm` (2/3 of vdd), DC-coupled |
+| `iref` | in | 50 uA reference current, sunk by the slice |
+| `band[3:0]`, `fine[7:0]` | in | ring and line tail current, 1.8 V logic |
+| `boost[2:0]` | in | CTLE peaking, code 0 flat |
+| `start` | in | high holds the ring while the bias settles, its fall starts it in the fundamental mode |
+| `data[7:0]`, `edge[7:0]` | out | data0 is the oldest bit, `edge[k]` the crossing just before `data[k]`, changing on the falling edge of `clk250` |
+| `clk250` | out | the ring clock divided by two |
+| `vdd`, `vss` | supply | 1.8 V ± 5 % |
+
 ## How the lane works
 
 The transistor lane holds its codes, so nothing in it sets the sampling phase or the rate. The `lane` bench therefore works in three steps at each corner, all in one netlist, `spice/rx_slice.sp` with the cells that signoff supplies:
