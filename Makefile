@@ -6,21 +6,16 @@ CORNER ?= tt_025C_1v80
 export PYTHONPATH := $(CURDIR)/scripts
 export SPICE_USERINIT_DIR ?= $(CURDIR)/scripts/spiceinit
 
-.PHONY: lane lane-behavioural check test signoff channel plots clean
+.PHONY: lane model logic check test signoff channel plots clean
 
 lane:
-	signoff sim $(CONFIG) lane --corner $(CORNER) --out build/lane
+	signoff sim $(CONFIG) lane --corner $(CORNER) --samples 0 -j 2 --out build/lane
 
-# the same lane deck with behavioural stand-ins in place of the cells not named in SWAPPED
-SWAPPED ?=
-BEHAVIOURAL_DIR ?= build/lane-behavioural
-lane-behavioural:
-	mkdir -p $(BEHAVIOURAL_DIR)
-	scripts/corner_header.sh tt > $(BEHAVIOURAL_DIR)/header.spice
-	$(PYTHON) -m kosrin.standins $(SWAPPED) > $(BEHAVIOURAL_DIR)/cells.spice
-	SIGNOFF_HEADER=$(CURDIR)/$(BEHAVIOURAL_DIR)/header.spice SIGNOFF_NETLIST=$(CURDIR)/$(BEHAVIOURAL_DIR)/cells.spice \
-	SIGNOFF_DIR=$(CURDIR)/$(BEHAVIOURAL_DIR) SIGNOFF_VDD=1.8 SIGNOFF_CORNER=tt_025C_1v80 \
-	$(PYTHON) -m kosrin.lane
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 -j 2 --out build/model
+
+logic:
+	signoff sim $(CONFIG) logic reset -j 2 --out build/logic
 
 check:
 	bash scripts/install.sh

@@ -95,19 +95,23 @@ The replica loop oscillated
    Without compensation ``vbp`` swung from 0.28 to 0.60 V under data and the
    tap 0 to tap 3 jitter was 160 ps. A MIM capacitor on the amplifier's output
    fixed it. It was trimmed from 200 to 70 fF so that ss settles within 8 ns
-   while ff stays stable under data.
+   while ff stays stable under data. It is 65 fF now, after the amplifier was
+   rebuilt for mismatch (see the replica loop wandering at ff, -40 C, below).
 
 ``vbn`` recovered slowly after a fine step
    Turning a long fine leg off kicked the shared gate line of about 20 pF,
    which took about 30 ns to recover. Each fine leg now steers its current
-   between a trim diode and an equal dump diode on a gate line of its own,
-   and the ``vbn`` diode is three times wider.
+   between a trim diode and an equal dump diode on a gate line of its own, and
+   the ``vbn`` diode is three times wider. That did not yet settle ``vbp`` in
+   time at ss, 125 C, which the note on ``vbp`` settling below covers.
 
 Stage gain below 2 at ss
    The first pair (w=6, l=0.15) gave a gain of 1.88 at tt and 1.64 at ss. A
    w=10, l=0.18 pair gives 2.23 and 1.77 at 1.4 times the current. The slow
-   corner is still short of 2, and a small cross-coupled pair on the loads is
-   the next step.
+   corner is still short of 2. No cross-coupled pair was added to the loads in
+   the end. The ring bench (every locked corner, schematic) now loses a third
+   mode seeded at band 0, fine 0 within 0.9 to 3.7 ns and ends at its
+   fundamental.
 
 A model check failed at ff
    nfet_01v8 with w=6, l=0.15 and nf of 2 or 3 fails the BSIM4 parameter check
@@ -117,6 +121,58 @@ A model check failed at ff
 A gap between bands 7 and 8
    The band DAC's top leg was about 2 uA large through the narrow-width
    effect, which left a 1 MHz gap at tt. The band 3 leg's width was trimmed.
+
+Start did not hold the ring at -40 C
+   With ``start`` high the ring still ran at ss and ff at -40 C (scratch ring
+   deck at ss, -40 C, band 0, fine 0, schematic, 437 mVpp after 26 ns). The
+   hold NMOS on cell 0's ``outp`` also dragged the next sub-stage's tail down,
+   which starved cell 1 and left a high-gain balance point where the loop could
+   run. The hold now lifts ``outp`` to vdd with a PMOS and sinks one
+   tail-current copy from ``outn``. No clock then moved over 100 ns at ss or
+   ff, -40 C.
+
+``vbp`` settled slowly after a 16-code fine step (R11)
+   At ss, 125 C, band 8, ``vbp`` took over 57 ns to settle to 1 % from fine 0
+   to 16 (scratch ring deck, schematic). The idle trim diode carried almost no
+   current, and the switched leg's drain kicked the 20 pF fine gate line. Each
+   diode now carries 64 standing units and every leg has a cascode
+   (``fine_cascode``). The ring bench at ss, 125 C (schematic) still reads
+   8.04 ns from fine 239 to 255, 0.04 ns over the 8 ns row. Note that the 1.2
+   to 1.6 mV step needs reltol 1e-6.
+
+Ring frequency spread over mismatch (R13)
+   Twelve mismatch samples at tt gave 2.8 % sigma (band 6, fine 77, scratch
+   ring deck, schematic), following the replica amplifier's offset and ``vbn``
+   against a 5/0.5 um iref diode that fed 1 um legs. Iref and its copy are now
+   20/2 um, every base and band leg is 2 um long, the amplifier's pair is
+   4/1 um and the replica is two delay stages, written out because ``m=2`` did
+   not act as two stages in ngspice. The ``ring_spread`` run (30 seeds at tt,
+   schematic) reads 1.906 % sigma over mean against the row's 2 %.
+
+The replica loop wandered at ff, -40 C
+   A 4/1 um mirror in the replica amplifier let ``vbp`` oscillate slowly with
+   the ring running, and the period wandered by 1 to 3 % at ff, -40 C (scratch
+   ring deck, schematic). Its pole and the heavily loaded ``vbp`` node sat too
+   close to the loop's crossing, and the 150 fF that calmed it slowed settling
+   at ss, 125 C to 10.8 to 11.3 ns. The mirror is back at 2/0.5 um, the
+   follower and its tail are doubled (2 mS, 200 uA), and 65 fF holds the
+   periods within 0.1 % at ff, -40 C.
+
+The fine LSB spreads too far over the corners
+   The ring bench (schematic) reads a fine LSB of 397 ppm at ff, -40 C, outside
+   its 200 to 350 ppm design range, and 214 ppm at ss, 125 C. The ratio of 1.86
+   is more than the 1.75 that the window allows, so no scaling of the fine span
+   brings both in. The fine legs run in weak inversion from their own gate line
+   while the band legs run in strong inversion. A fix would derive the fine
+   unit from the base leg's current. That was not attempted.
+
+The taps run 6 to 7 % long
+   With the preamplifiers on the taps the mean tap spacing at 500 MHz is 265.9
+   to 266.8 ps at tt and 267.2 to 267.9 ps at ss, 125 C (taps bench,
+   schematic). That is inside the specification's 225 to 275 ps but more than
+   the 5 % above 250 ps we designed for. A line cell on PRBS7 edges is slower
+   than a ring cell, because a ring stage switches before its input has
+   finished its swing.
 
 Deserializer
 ------------
@@ -138,21 +194,48 @@ The capture window was measured one way only
    edges are captured up to 80 ps earlier, so the bench probes both
    directions and reports the worse, 0.70 ns.
 
-Samplers and clock buffer
--------------------------
+Preamplifier
+------------
+
+Body effect ate the follower's headroom
+   The first preamplifier (lvt follower 12/0.4, body on ground) sat 0.87 V
+   below the tap at tt, left 0.11 V on the gain pair's tail and gave a gain of
+   1.7 (preamplifier ac and op decks, schematic). Body effect at 0.8 V of
+   source voltage caused it. Each follower now sits in its own p-well inside
+   deep n-well with its body on its source.
+
+The bootstrap was lost at the line's frequencies
+   With a 40/0.5 follower and a 24/0.3 gain pair the tap load read 13 fF at
+   100 MHz and 43 fF at 3 GHz (schematic), from the wide follower's overlap and
+   an output pole near 6 GHz. A 20/0.5 follower at 0.3 mA into a 16/0.3 pair
+   gives 6.6 fF at 100 MHz and 9.7 fF at 1 GHz at tt. ``tap_dummy`` went from
+   4/0.15 (6.0 fF) to 5/0.2 a side (9.5 fF) to match.
+
+Kit well diodes stall the transient
+   With ``sky130_fd_pr__model__parasitic__diode_pw2dn`` or
+   ``sky130_fd_pr__diode_pw2nd_05v5`` on the follower outputs a 3.9 ns
+   transient took steps near 1e-14 s and did not finish in minutes, against
+   1.7 s without (sampler bench at tt, schematic). Both models' series
+   resistance scales to about 1e-11 ohm. The junction (about 20 fF a side,
+   1.4 fF of tap load at 1 GHz) is left out, and the netlist says so.
+
+Samplers
+--------
 
 The first latch did not regenerate
    With nfet_01v8 throughout and a w=3 cross-coupled pair, the outputs sat
    at 2 mV. The kit's nfet has an effective threshold near 0.65 V, so at
-   0.4 mA the pair ran at 0.3 to 0.5 V of overdrive and gm R stayed below 1.
-   A w=8 low-threshold cross-coupled pair brings the loop gain to about 2.
+   0.4 mA the pair ran at 0.3 to 0.5 V of overdrive and gm R stayed below 1. A
+   w=8 low-threshold cross-coupled pair brings the loop gain to about 2. The
+   pair was later widened to 12 um for the falling-edge samplers (below).
 
 The clock pair did not switch fully
    With a w=4 clock pair the 0.4 mA tail split only 75/25 at ss, and the held
    swing fell to 0.1 to 0.17 V. The stacked clock device sits in triode and a
    300 mV clock can't turn the other side off. A w=8 low-threshold clock pair
    and a clock common mode 0.15 V lower fixed it. Drops of 0.45 V or more
-   starve the tail at ss.
+   starve the tail at ss. The clock buffer's common-mode resistor was later
+   raised from 53 to 79 ohm for the crossed corners (see Clock buffer).
 
 The falling-edge samplers failed at ss in the whole lane
    The first whole-lane run at ss_125C_1v71 made 74 errors in 308 bits, all
@@ -162,8 +245,161 @@ The falling-edge samplers failed at ss in the whole lane
    closes. At ss its held value of about 240 mV was too weak against its
    input pair, still partly on while the clock steered, and it followed the
    first latch's new value. A 70 ns run at ss counted 14 wrong falling-edge
-   decisions in 28. A clock swing raised from 504 to 660 mVppd left the 14,
-   and a cross-coupled pair widened from 8 to 12 um brought them to none.
+   decisions in 28. A clock swing raised from 504 to 660 mVppd left the 14, and
+   a cross-coupled pair widened from 8 to 12 um brought them to none. The clock
+   swing has grown again since (see Clock buffer).
+
+The latch stopped tracking on the preamplifier's common mode
+   At tt and 125 C the offset search returned -18.25 and +17.75 mV for nominal
+   devices (sampler bench, schematic). The preamplifier's outputs sit 0.2 V
+   below the taps, which pulled the latch's track node down until the clock
+   pair no longer steered, and the hold pair of the transparent latch kept 290
+   of 390 uA. PMOS bleeders on the outputs cut the preamplifier's gain to 2.5.
+   An nfet_01v8_lvt 4/0.15 tracking pair in place of nfet_01v8 2/0.15 lifts the
+   track node, and the hold pair now keeps 147 uA.
+
+The lvt tracking pair in two fingers failed the model check
+   At ff and -40 C ngspice stopped on a fatal BSIM4 parameter check (Pclm
+   negative, ``nlowvt_model.24``) with 2 um fingers of nfet_01v8_lvt 4/0.15.
+   The tracking pair is one 4 um finger.
+
+Clock buffer
+------------
+
+The latches stopped holding at hot corners with low resistance
+   At ff_125C_1v71 the master latch did not hold, and at ss_125C_1v71_rclow
+   neither latch held (sampler bench, schematic). The clock at the latches had
+   fallen to +-0.179 V and +-0.168 V about 1.43 V, so each idle clock device
+   carried 72 to 81 uA of its 0.39 mA. At 125 C the first stage's swing no
+   longer steered the 32 um output pair fully. The stage loads went from 750 to
+   965 ohm and from 105 to 130 ohm, the output pair to 64/0.15 and the
+   common-mode resistor from 53 to 79 ohm. Both corners now pass with +-0.308 V
+   about 1.32 V, at a cost of resolution (0.112 against 0.083 ns at ss, 125 C).
+
+Logic
+-----
+
+Kp one step too high at an LSB of 200 ppm
+   The first fine search took the LSB from its 1 us and 2 us windows only, and
+   the 1 us count steps by 2000 ppm. On the synthetic 200 ppm table it read
+   182 ppm, so Kp came out 4 instead of 3 and the dither rose to 0.093 UI
+   (logic bench lock case, RTL). The LSB now comes from the first and last
+   windows over 32 codes or more. A sweep of the target over a band step still
+   gives -21 % to +18 %, so Kp can land one step off.
+
+Locked dither over the budget
+   With both words' votes registered in the gearbox, the dither on the 200 ppm
+   table was 0.070 to 0.074 UI against 0.067 UI for (2D + 1) x 16 UI x Kp x LSB
+   at D = 3 (logic bench, RTL, Kp 3). The newer word's votes now reach the
+   ``clk125`` flops directly, and the loop prepares both outcomes so that the
+   vote sign only selects, which saves one ``clk250`` cycle. The dither fell to
+   0.057 to 0.062 UI at 200 ppm and 0.072 to 0.076 UI at 350 ppm.
+
+The 30 dB channel reached ready
+   On the synthetic 30 dB channel the training ended in ``ready`` with every
+   boost code judged open. An eye closed by ISI alone gives smooth, wrong
+   decisions, so the lock windows saw plenty of crossings and no invalid
+   pattern. The CTLE search now also bounds the imbalance between crossings
+   after a run and after a single bit at 96 of 512, and the case ends in
+   ``eye closed`` 7.9 us into the CTLE search (logic bench, RTL).
+
+The model's delay line stopped while start held the ring
+   With ``start`` held for 256 ns the model's delay line asserted that tap 0
+   held 256 segments not yet sampled, because the transmitter kept sending
+   while the ring was stopped. ``START_HOLD`` now resets to 8 reference cycles
+   (64 ns, eight times the transistor lane's 8 ns).
+
+Simulator keywords
+   Icarus 13 does not read ``inside``, and Verilator rejects ``before`` and
+   ``checker`` as names. The sequencer's state tests use comparisons, and the
+   names were changed.
+
+A failure at its time-out read as late
+   With the vote sign fault the 30 dB case failed at 12.01 us in a state whose
+   time-out is 12 us, because the time-out's own register and the bench's state
+   watcher add a few reference cycles. The failure cases now allow 0.05 us past
+   the time-out, which the bench reads from ``TIMEOUT``.
+
+Lock dropped while tracking jitter
+   In the model bench's jitter tolerance run ``locked`` fell from 0.4 UIpp at
+   1 MHz upward while the data stayed error-free (model). Tracking jitter
+   unbalances the votes and moves the integral path by more than a code a
+   window. Balanced votes and a still integral path are now needed only to
+   declare lock, and with 0.2 to 0.8 UIpp applied after ``ready``, ``locked``
+   then stayed high for 20 us (model).
+
+A ring that cannot reach 500 MHz still reached ready
+   With a quarter of the fine span (band 7 stops at 499.68 MHz) the model bench
+   reached ``ready`` and ``locked`` with a -3439 ppm hand-over and 17293 errors
+   in 76240 bits (model). The 37 ppm LSB was under the measurement's 100 ppm
+   floor, so every jump fell short, and the loop sat at fine code 255 slipping
+   cycles while its votes balanced. The fine search now ends in
+   ``fine out of range`` when a 1.2 us check window at the hand-over code
+   counts two or more off its 600. A window that pushed the integral path to
+   code 0 or 255 neither declares nor keeps lock (logic bench, RTL).
+
+A shorter divider moved the hand-over
+   Cutting the divider to its ten significant bits, to win back time for the
+   check window, shifted the later fine windows against the ring and moved one
+   hand-over from +74 to +668 ppm (logic bench, RTL, 200 ppm table). Both
+   figures are chance, because the LSB estimate can be 24 % off. The divider
+   was put back, so every hand-over code stays as verified.
+
+Hand-over and dither still over budget
+   The model bench (model characterised from the schematic) reads hand-over
+   errors of 392.8 ppm at tt_025C_1v80, 198.4 ppm at ss_125C_1v71 and 854.8 ppm
+   at ff_n40C_1v89, against the 500 ppm of R3, and dither of 0.084, 0.082 and
+   0.152 UI against 0.07 UI. Neither is fixed. The LSB measurement still needs
+   work, and its error can set Kp one step off.
+
+Model
+-----
+
+The CTLE output was not a sum of steps
+   The first model summed measured step responses, and its PRBS7 eye at tt came
+   out 200 mV at boost 4 where the transistor lane measured 303 mV. The CTLE's
+   output stage runs near its limit, so a sum of its compressed steps puts too
+   much of the long runs' level into the ISI of isolated bits. The model is now
+   a linear sum u followed by S tanh(u/S). With S = 287 mV, bisected to match
+   the transistors' eye at boost 4, the eyes follow the lane within about 10 %
+   at codes 3 to 7 (characterisation at tt, schematic and model).
+
+The ring table cost too much
+   A stepped ring sweep over every band took 243 CPU s at tt, against 180 s for
+   the whole characterisation. Because the replica holds the swing, the
+   frequency is a smooth function of the tail current. Forty operating points
+   of the bias block (2 CPU s) now give the current at all 4096 codes by
+   superposition, within 0.17 % of 2,500 codes simulated directly, and a few
+   ring codes give the frequency law.
+
+The pre-driver is not a limiter
+   The characterisation stopped because the line's pre-driver delays the CTLE's
+   crossings by 20 ps at tt while its output slope gives a 39 ps time constant,
+   which a single-pole limiter can only match with a negative delay. The
+   pre-driver is a resistor-loaded stage with a gain of about 1.7 on a signal
+   not yet limited. The model takes it as a pure delay (``buffer_delay_ps``)
+   and keeps limiters for the six line cells and the buffer's copy.
+
+The replica settling fit read a slow tail
+   The replica's time constant read 0.69 ns on one netlist and 3.7 ns on the
+   next, because the fit took its end value 8 ns after the 16-code step, before
+   ``vbp`` had settled. It now fits a + b exp(-t/tau) over 12 ns after the
+   step, with tau on a log grid from 50 ps to 50 ns. The same run reads
+   1.51 ns.
+
+Ring windows failed their check
+   The stepped ring run failed its 1 % window check twice (characterisation,
+   schematic). At tt the cycles spread 1515 to 1571 ps after a step to the top
+   code with 3 ns of settling, and 2010 to 2059 ps with 6 ns, because the
+   period rings by about 2 % for over 10 ns after a large step. At ff_n40C_1v89
+   the lowest code alternated between cycles of 2736 to 2814 ps, which is the
+   ring's own behaviour. The sweep now runs four codes 10 % of the log current
+   range inside its ends, highest first, with 10 ns of settling each.
+
+An ngspice note garbled an operating-point line
+   The first model bench run at ss_n40C_1v71 stopped on an operating-point line
+   that an ngspice note on stderr had split. The currents now go to a file of
+   their own with ``print ... >> file``, and every line is checked.
 
 Lane bench
 ----------
@@ -189,11 +425,12 @@ The pilot's 1010 sweep placed the clock 0.08 UI early
 
 The boost search by eye height chose the most boost
    At the CTLE output the eye height kept rising up to code 7, because the
-   second stage limits and hides over-equalisation, while the eye width
-   barely moved. The lane's search now does what the logic's search will
-   do. Among codes with an open eye it takes the one whose crossings after a
-   run and after a single bit come closest together, which is code 4 at tt
-   (-8 ps, against +16 ps at code 3 and -26 ps at code 5).
+   second stage limits and hides over-equalisation, while the eye width barely
+   moved. The lane's search then took, among codes with an open eye, the one
+   whose crossings after a run and after a single bit come closest together,
+   which is code 4 at tt (-8 ps, against +16 ps at code 3 and -26 ps at code
+   5). The lane has since dropped its own boost and ring searches and runs on
+   the codes of the logic's training, whose CTLE search uses the same rule.
 
 ngspice stopped at a round stop time
    A CTLE run aborted with a timestep too small exactly at its 97.5 ns stop
@@ -209,6 +446,71 @@ The whole lane's ring ran 1.8 % slow against the code search
    7.5 fF on each tap, on top of the 30 um run that ``delay_ring`` already
    carries on every cell output. One heavier node in sixteen slowed the ring,
    and heavier taps would have pulled the tap spacing off the ring's period.
-   The samplers and the clock buffer's input now sit within that 30 um run,
-   so the slice adds no wire there and every cell output carries the same
-   load.
+   The samplers and the clock buffer's input now sit within that 30 um run, so
+   the slice adds no wire there. The taps now carry 9.5 fF of preamplifier
+   against about 6 fF at the clock buffer, which speeds the ring slightly.
+
+The eye width ignored the bits (R14)
+   ``measure.eye_width`` returned one minus the spread of whatever crossings it
+   found, so a 1 GHz tone read 1.000 UI whatever bits were sent and missing
+   crossings simply dropped out. It now takes the sent bits aligned to the
+   trace and returns the widest run of phases, on a 1/1000 UI grid, at which
+   every bit has the right sign. It reads 0 unless exactly one crossing lies
+   within half a UI of every sent transition.
+
+``vbp`` drivers went uncounted (R15, R22)
+   The driver count walked only the X cards of ``$SIGNOFF_NETLIST``, so a
+   source, resistor or kit diode on ``vbp`` inside ``delay_ring`` was missed,
+   and a flat extracted netlist would count each follower finger.
+   ``netlist.drivers`` counts every card that can carry current into the net
+   and fails on an unknown kind. ``slice_op`` reads the schematic
+   ``spice/delay_ring.sp``, so the row keeps its meaning after extraction.
+
+Codes printed that were never simulated (R17, R23)
+   When the third pilot still asked for a retune, ``fine`` moved after the main
+   run's codes were fixed and the bench printed the new code. The lane now
+   takes band, fine and boost from the logic's training on the model and never
+   retunes. The pilot measures the ring those codes give, and the 1 % bound on
+   ``rate_pct`` stays, so a model table far off the transistors fails the
+   bench.
+
+Crossed corners
+---------------
+
+CI runs the locked corners only. The benches below were also run once, outside
+CI, from a scratch copy whose limits file adds four crossed corners. That copy
+was never committed. The corners are ss at -40 C and 1.71 V (``ss_n40C_1v71``),
+ff at 125 C and 1.71 V (``ff_125C_1v71``), ss at 125 C with resistors and
+capacitors low (``ss_125C_1v71_rclow``) and ff at -40 C and 1.89 V with
+resistors and capacitors high (``ff_n40C_1v89_rchigh``).
+
+Only the samplers failed. Their latches stopped holding at ``ff_125C_1v71`` and
+``ss_125C_1v71_rclow`` because the clock swing fell, which the clock buffer now
+mends (see Clock buffer). The table gives the figures after that change, all
+from the schematic except the model bench's.
+
+==================================  =============  =============  ==================  ===================
+figure                              ss_n40C_1v71   ff_125C_1v71   ss_125C_1v71_rclow  ff_n40C_1v89_rchigh
+==================================  =============  =============  ==================  ===================
+sampler resolve rise / fall (ns)    0.081 / 0.077  0.111 / 0.110  0.142 / 0.139       0.071 / 0.067
+pad ``rl_min_db`` (boost 7)         21.02          22.59          22.09               21.10
+``slice_op`` tap 0 swing (%)        0.00           -4.24          -3.37               0.00
+deserializer setup / hold (ns)      0.72 / 1.14    0.70 / 1.18    0.72 / 1.12         0.68 / 1.22
+tap spacing (ps)                    264.1..265.0   266.2..267.2   266.7..267.4        263.8..265.1
+tap jitter (ps)                     3.7            3.0            4.0                 8.4
+model ``lock_us``                   14.91          15.79          15.94               15.94
+model ``jtol_1mhz_uipp``            0.75           0.60           0.55                0.95
+model ``handover_abs_ppm``          165.7          411.3          248.2               740.8
+model ``dither_ui``                 0.094          0.098          0.055               0.161
+model ``ber_log10``                 under -40      under -40      under -40           under -40
+==================================  =============  =============  ==================  ===================
+
+The pad, operating-point and deserializer benches held every row. The model
+bench's error rate is an estimate with 1 ps rms of random transmitter jitter,
+0.2 ps rms a cycle of ring jitter as a random walk, 1 mV rms of sampler noise
+and sampler offsets drawn once from 7 mV sigma (seed 11). As at the locked
+corners, the hand-over misses the 500 ppm of R3 at ``ff_n40C_1v89_rchigh`` and
+the dither exceeds 0.07 UI at three corners. The logic bench runs the RTL on
+synthetic tables and has no corners, so the training inside the model bench is
+the logic's result here. The taps bench ran at the crossed corners, and the
+ring and lane benches were not run there.

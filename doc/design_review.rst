@@ -3,10 +3,12 @@ Design review
 
 The plan was reviewed before design work began, by reading it against the
 specification with hand calculation and small numerical integrations of its
-own equations. A second reading of the plan added three cases (C1 to C3). Each
-row gives the failing case, its severity, the fix now in the design and the
-test or run that covers it. A row whose covering test belongs to a later part
-names that test and stays on ``signoff/pending`` until it exists.
+own equations. A second reading of the plan added three cases (C1 to C3). The
+first transistor lane was then read as a design review (R10 to R18), and the
+plan for the logic, the model, the layout and the flow once more (R19 to R23).
+Each row gives the failing case, its severity, the fix now in the design and
+the test or run that covers it. A row whose covering test belongs to a later
+part names that test and stays on ``signoff/pending`` until it exists.
 
 .. list-table::
    :header-rows: 1
@@ -115,3 +117,105 @@ names that test and stays on ``signoff/pending`` until it exists.
        gearbox captures on the rising edge with half a period either side.
      - The deserializer's block bench. Pending: its delays measured at every
        corner as the flow's input delays.
+   * - R10
+     - The sampler's offset is about 70 mV at 3 sigma (21.5 mV sigma for the
+       MS sampler and 24.6 mV for the MSM in a 30-sample run at tt).
+     - blocking
+     - A preamplifier per tap (``preamp``) with a gain of 3.3 to 5, shared by
+       the tap's two samplers. Large bootstrapped followers carry the input
+       area, so the latches' offset is divided by the gain.
+     - ``sampler.offset_rise_mv`` and ``offset_fall_mv`` over 30 fixed-seed
+       mismatch samples at tt (@OFFSET@).
+   * - R11
+     - ``vbp`` settles in 12.3 ns after a fine step at low codes, because the
+       trim diode's gm follows the fine code.
+     - serious
+     - Standing units in the trim and dump diodes and a cascode on every fine
+       leg, so no leg drain moves when it steers.
+     - The ring bench's ``vbp`` settling row at low, middle and high codes at
+       every corner (@VBP@).
+   * - R12
+     - Fine DAC steps are uneven at the carries into bit 4 (three times the
+       other steps at 15 to 16).
+     - serious
+     - Every fine leg is m copies of one unit finger.
+     - The ring bench's fine-step rows (largest and smallest step against the
+       mean LSB, and the mean LSB in ppm) at every corner (@STEPS@).
+   * - R13
+     - The ring spreads 3.1 % sigma with mismatch at one code, so the bands
+       miss at 3 sigma.
+     - serious
+     - Longer iref, base and band legs, a larger replica amplifier pair and
+       mirror, and a replica of two stages. The swing reference stays.
+     - The 30-sample spread row at tt and the band coverage rows with the
+       stated 3-sigma bound at every corner (@SPREAD@). Supply pushing is
+       printed by the ring bench.
+   * - R14
+     - The eye width counted crossings without comparing data (a tone read
+       1.000 UI).
+     - serious, cheap
+     - The eye width is the span of sampling phases at which every sent bit's
+       sign is right, with exactly one crossing near every sent transition.
+     - Tests in ``tests/test_measure.py``: a tone, offset waveforms, a
+       low-passed offset PRBS7 and jittered PRBS with known widths, and
+       garbled inputs that must fail.
+   * - R15
+     - The ``vbp`` driver count saw only subcircuit cards.
+     - minor
+     - Every element card that can carry current into the net counts,
+       capacitors aside, and an unknown kind is an error.
+     - Tests in ``tests/test_netlist.py`` with V, B, E, R and diode cards on
+       ``vbp``.
+   * - R16
+     - Return loss was taken on ``rx_pad`` alone.
+     - minor, cheap
+     - The pad bench runs the ac with the CTLE, the bias and the wire
+       attached, at every boost code, and reports the worst.
+     - ``pad.rl_min_db`` (@RL@).
+   * - R17
+     - A printed code may never have been simulated.
+     - minor
+     - The lane prints the codes handed to both runs and never retunes.
+     - ``tests/test_lane.py`` runs the lane's bookkeeping with stand-in runs.
+   * - R18
+     - CI had no room left for the logic, the model and the block benches.
+     - serious
+     - Characterisation in one ngspice start a block, parallel workers inside
+       a bench, a shorter pilot and a cheaper main run.
+     - CI's time on a clean clone, recorded on every landing (@CI@).
+   * - R19
+     - A swing reference from ``iref`` into a poly resistor would break band
+       coverage at the resistor corners.
+     - serious
+     - The supply-derived swing reference stays.
+     - The ring rows at every corner and both temperatures.
+   * - R20
+     - A larger sampler input would slow every cell of the line and the ring.
+     - serious
+     - The offset is bought with the preamplifier, whose bootstrapped input
+       loads each tap with about 9.5 fF a side. ``tap_dummy`` copies it on
+       every other cell output, and the bands were re-centred.
+     - The ring and taps rows at ss, and the sampler offset rows.
+   * - R21
+     - A bench with no corners can't hold cases that need each corner's ring
+       table.
+     - serious
+     - R3's hand-over and R4's dither run in the ``model`` bench at each corner.
+       The logic bench keeps its corner-free cases on stated synthetic tables.
+     - The ``model`` bench's hand-over and dither rows (@MODELROWS@), and the
+       ``logic`` bench's cases on tables of 200 and 350 ppm.
+   * - R22
+     - The ``vbp`` driver count would read 2 or 4 on an extracted
+       ``delay_ring``.
+     - serious, cheap
+     - The count reads the schematic ``spice/delay_ring.sp``, and LVS is left
+       to check the layout.
+     - ``slice_op.vbp_drivers`` on the schematic. Pending: LVS of the drawn
+       block.
+   * - R23
+     - The lane could still retune away from the logic's code.
+     - serious
+     - With the logic's codes the lane never retunes, and the transmitter
+       follows the ring's measured frequency.
+     - The lane's row of the model's ring against the pilot's, within 0.4 %,
+       at every corner (@RINGROW@).

@@ -10,8 +10,8 @@ fi
 
 python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 
-for tool in ngspice signoff; do
-  command -v "$tool" >/dev/null || { echo "install.sh: $tool is not on PATH; the lane and sign-off need it" >&2; exit 1; }
+for tool in ngspice signoff verilator iverilog vvp yosys; do
+  command -v "$tool" >/dev/null || { echo "install.sh: $tool is not on PATH; the benches and sign-off need it" >&2; exit 1; }
 done
 [ -f "${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/combined/sky130.lib.spice" ] || {
   echo "install.sh: no sky130A models under $PDK_ROOT" >&2; exit 1; }

@@ -2,8 +2,8 @@
 
 .subckt bias iref band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 vbn vbn_ctle vbn_buf vbn_smp vbn_clk vcm vdd vss
 * reference
-xiref iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 50 uA at 10 uA/um
-xpsink pbias iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1:1 copy of iref
+xiref iref iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32 $ 50 uA, 40 um2 and the legs' length, so the legs copy it within about 1 %
+xpsink pbias iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32 $ 1:1 copy of iref
 xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA/um keeps the PMOS in strong inversion
 
 * fixed tails
@@ -17,11 +17,11 @@ xclk_src vbn_clk pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as
 xclk vbn_clk vbn_clk vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 50 uA at 10 uA/um
 
 * base and band legs
-xbase coarse iref vss vss sky130_fd_pr__nfet_01v8 w=9.76 l=1 nf=2 ad=1.415 as=2.83 pd=10.34 ps=20.68 $ 63 uA, 340 MHz at band 0
-xband0 band0_leg iref vss vss sky130_fd_pr__nfet_01v8 w=1.13 l=1 nf=1 ad=0.3277 as=0.3277 pd=2.84 ps=2.84 $ one band step, 6.2 uA
-xband1 band1_leg iref vss vss sky130_fd_pr__nfet_01v8 w=2.12 l=1 nf=1 ad=0.6148 as=0.6148 pd=4.82 ps=4.82 $ two steps, narrow-width effect trimmed
-xband2 band2_leg iref vss vss sky130_fd_pr__nfet_01v8 w=3.98 l=1 nf=1 ad=1.154 as=1.154 pd=8.54 ps=8.54 $ four steps, narrow-width effect trimmed
-xband3 band3_leg iref vss vss sky130_fd_pr__nfet_01v8 w=7.53 l=1 nf=1 ad=2.184 as=2.184 pd=15.64 ps=15.64 $ eight steps, narrow-width effect trimmed
+xbase coarse iref vss vss sky130_fd_pr__nfet_01v8 w=27.24 l=2 nf=4 ad=3.95 as=5.925 pd=28.96 ps=43.44 $ 68 uA, 335 MHz at band 0
+xband0 band0_leg iref vss vss sky130_fd_pr__nfet_01v8 w=3.12 l=2 nf=1 ad=0.9048 as=0.9048 pd=6.82 ps=6.82 $ one band step, 7.8 uA
+xband1 band1_leg iref vss vss sky130_fd_pr__nfet_01v8 w=6.23 l=2 nf=1 ad=1.807 as=1.807 pd=13.04 ps=13.04 $ two steps
+xband2 band2_leg iref vss vss sky130_fd_pr__nfet_01v8 w=12.46 l=2 nf=2 ad=1.807 as=3.613 pd=13.04 ps=26.08 $ four steps
+xband3 band3_leg iref vss vss sky130_fd_pr__nfet_01v8 w=24.93 l=2 nf=4 ad=3.615 as=5.422 pd=26.18 ps=39.27 $ eight steps
 xband0_sw coarse band0 band0_leg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 xband1_sw coarse band1 band1_leg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 xband2_sw coarse band2 band2_leg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 24 uA with a small drop
@@ -33,14 +33,36 @@ xcoarse_out vbn coarse vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=8.7 as=1
 * The fine legs have their own gate line and are steered between two equal diodes, never switched off. A long leg whose drain jumps kicks the gate line, which then takes tens of ns to recover.
 xfine_src fine_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 uA, copy of pbias
 xfine_gate fine_gate fine_gate vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same density as iref
-xfine0 fine0_leg fine_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for a 0.25 uA unit
-xfine1 fine1_leg fine_gate vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=16 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two units
-xfine2 fine2_leg fine_gate vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=16 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four units
-xfine3 fine3_leg fine_gate vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=16 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ eight units
-xfine4 fine4_leg fine_gate vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=16 nf=1 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ 16 units
-xfine5 fine5_leg fine_gate vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=16 nf=2 ad=1.949 as=3.898 pd=14.02 ps=28.04 $ 32 units
-xfine6 fine6_leg fine_gate vss vss sky130_fd_pr__nfet_01v8 w=26.88 l=16 nf=4 ad=3.898 as=5.846 pd=28.04 ps=42.06 $ 64 units
-xfine7 fine7_leg fine_gate vss vss sky130_fd_pr__nfet_01v8 w=53.76 l=16 nf=8 ad=7.795 as=9.744 pd=56.08 ps=70.1 $ 128 units
+* Every leg is m copies of the bit-0 finger, so the binary weights hold whatever the narrow-width effect does.
+xfine0 fine0_tail fine_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit finger, about 0.22 uA
+xfine1 fine1_tail fine_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two units
+xfine2 fine2_tail fine_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four units
+xfine3 fine3_tail fine_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ eight units
+xfine4 fine4_tail fine_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 16 units
+xfine5 fine5_tail fine_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 32 units
+xfine6 fine6_tail fine_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 64 units
+xfine7 fine7_tail fine_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 m=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 128 units
+
+* standing legs
+* Both diodes carry 64 units on top of the code. Without it the trim diode at a low code and the dump diode at a high code run near zero current, and vbp then took 12 to 18 ns to settle after a 16-code step.
+xfine_standing standing_tail fine_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 64 units, keeps the trim diode's gm up at fine 0
+xdump_standing dump_tail fine_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 64 units, keeps the dump diode's gm up at fine 255
+
+* leg cascodes
+* The cascodes hold every leg's drain still when its switch steers. A long leg whose drain swung 150 mV put 2 fC on the 20 pF gate line, and its recovery left vbp 1 % off for 12 ns.
+xcascode_src fine_cascode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 uA, so a step's kick on the cascode gates dies in a few ns
+xcascode_bias fine_cascode fine_cascode vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ about 0.65 V, leaves the legs 0.25 V
+xstanding_cascode trim fine_cascode standing_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one finger a leg finger
+xdump_cascode dump fine_cascode dump_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one finger a leg finger
+xfine0_cascode fine0_leg fine_cascode fine0_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one finger a leg finger
+xfine1_cascode fine1_leg fine_cascode fine1_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one finger a leg finger
+xfine2_cascode fine2_leg fine_cascode fine2_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one finger a leg finger
+xfine3_cascode fine3_leg fine_cascode fine3_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one finger a leg finger
+xfine4_cascode fine4_leg fine_cascode fine4_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one finger a leg finger
+xfine5_cascode fine5_leg fine_cascode fine5_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one finger a leg finger
+xfine6_cascode fine6_leg fine_cascode fine6_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one finger a leg finger
+xfine7_cascode fine7_leg fine_cascode fine7_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 m=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one finger a leg finger
+
 xfine0_sw trim fine0 fine0_leg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 xfine0_dump dump fine0_off fine0_leg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches its switch
 xfine1_sw trim fine1 fine1_leg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
@@ -78,9 +100,9 @@ xfine7_invn fine7_off fine7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 a
 
 * fine scale-down
 * The fine sum is mirrored down about 3:8 into vbn, because a leg as small as one step (95 nA in the diode) would not mirror well.
-xtrim trim trim vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ wide, so trim sits high enough for the 16 um legs
-xtrim_out vbn trim vdd vdd sky130_fd_pr__pfet_01v8 w=7.4 l=1 nf=2 ad=1.073 as=2.146 pd=7.98 ps=15.96 $ sets the fine span to 1.3 band steps
-xdump dump dump vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ copy of xtrim, so a leg drain moves little when steered
+xtrim trim trim vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ wide for headroom under the cascodes, 0.5 um so trim settles in about 0.5 ns
+xtrim_out vbn trim vdd vdd sky130_fd_pr__pfet_01v8 w=15.4 l=0.5 nf=4 ad=2.233 as=3.35 pd=16.46 ps=24.7 $ sets the fine span to 1.4 band steps
+xdump dump dump vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ copy of xtrim
 
 * tail line of the delay cells
 * The diode carries three times the code current and each tail mirrors a third of it, because vbn must settle within 8 ns of a fine step.

@@ -8,13 +8,18 @@ xloadp outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 
 xloadn outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ triode load, 3 um leaves vbp headroom at the top band at ss
 .ends delay_stage
 
-* Every cell output carries a hold device, used only in ring cell 0, so that all cell loads match.
-.subckt delay_cell inp inn outp outn hold vbn vbp vdd vss
+* Every cell carries the hold devices, used only in ring cell 0, so that all cell loads match.
+.subckt delay_cell inp inn outp outn hold hold_n vbn vbp vdd vss
 xfirst inp inn midp midn vbn vbp vdd vss delay_stage
 xsecond midp midn outp outn vbn vbp vdd vss delay_stage
 
-xholdp outp hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um is enough to stop the ring while start is high
-xholdn outn vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the load of xholdp
+* hold
+* The hold lifts outp to vdd and sinks one tail current from outn, so the cell shows at least the full swing whatever the band. A fixed pull-down lost to the tail at the top bands, and an NMOS that pulled outp to vss dragged the tail and both outputs low, and at -40 C the ring ran through either.
+xholdp outp hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds outp at vdd against the tail current
+xholdn outn hold hold_sink vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch for the sink
+xhold_sink hold_sink vbn vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16 $ copy of a stage tail
+xholdp_dummy outn vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the load of xholdp
+xholdn_dummy outp vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the load of xholdn
 
 * wire to the next cell, 20 um
 cw_nextp outp vss 3f
@@ -25,9 +30,11 @@ cw_tapp outp vss 4.5f
 cw_tapn outn vss 4.5f
 .ends delay_cell
 
+* One tap preamplifier input. The follower's bootstrapped gate reads 6.6 fF at 100 MHz and 9.7 fF at 1 GHz at tt,
+* and this gate in inversion gives the 1 GHz figure, where the line's edges put their energy.
 .subckt tap_dummy inp inn vss
-xdummyp vss inp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two sampler inputs of 2 um
-xdummyn vss inn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two sampler inputs of 2 um
+xdummyp vss inp vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.2 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ 9.5 fF at a 1.65 V gate
+xdummyn vss inn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.2 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ 9.5 fF at a 1.65 V gate
 .ends tap_dummy
 
 .subckt line_predriver inp inn outp outn vbn_buf vdd vss
@@ -40,7 +47,9 @@ xloadn vdd outn vss sky130_fd_pr__res_high_po w=1 l=2 $ about 1 kohm for 300 mV 
 
 .subckt swing_replica vbn vbn_buf vbp vdd vss
 * replica stage
-xstage vdd vss idle sense vbn vbp vdd vss delay_stage
+* Two stages in parallel halve the replica's own mismatch against the ring's average.
+xstage1 vdd vss idle sense vbn vbp vdd vss delay_stage
+xstage2 vdd vss idle sense vbn vbp vdd vss delay_stage
 
 * swing reference, vdd/6 below vdd
 xreftop vdd ref vss sky130_fd_pr__res_high_po w=1 l=20 $ 6.9 kohm unit, 43 uA in the divider
@@ -51,31 +60,35 @@ xref4 ref3 ref4 vss sky130_fd_pr__res_high_po w=1 l=20 $ same unit for ratio mat
 xref5 ref4 vss vss sky130_fd_pr__res_high_po w=1 l=20 $ same unit for ratio matching
 
 * error amplifier
-xsense mirror sense common vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long channel for gain and offset
-xrefin amp ref common vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long channel for gain and offset
-xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold leaves the pair 0.4 V of drain headroom
+xsense mirror sense common vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um2 for about 2 mV of offset sigma; 16 um2 made the loop ring
+xrefin amp ref common vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um2 for about 2 mV of offset sigma
+xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold leaves the pair 0.4 V of drain headroom; 4/1 put a pole low enough to make vbp ring at ff, -40 C
 xmirrorout amp mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold, matches xmirror
 xamptail common vbn_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 uA at 10 uA/um
 
-xcomp amp vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 70 fF, dominant pole of the replica loop
+xcomp amp vss sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 $ about 65 fF, dominant pole of the replica loop
 
 * The follower shifts the amplifier output down to the 0.3 to 0.8 V that vbp needs and drives the loads' gates with a low impedance.
-xfollow vdd amp vbp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ low threshold keeps amp near the mirror voltage, 1 mS for a fast vbp
-xfollowtail vbp vbn_buf vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 100 uA at 10 uA/um
+xfollow vdd amp vbp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ low threshold keeps amp near the mirror voltage, 2 mS puts the vbp pole well above the loop's crossing
+xfollowtail vbp vbn_buf vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 200 uA at 10 uA/um
 .ends swing_replica
 
 .subckt delay_ring inp inn t0p t0n t1p t1n t2p t2n t3p t3n clkp clkn vbn vbn_buf start vdd vss
 xreplica vbn vbn_buf vbp vdd vss swing_replica
 
+* start inverter for the hold
+xstart_invp start_n start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+xstart_invn start_n start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+
 * line
 xpredriver inp inn prep pren vbn_buf vdd vss line_predriver
-xcopy prep pren t0p t0n vss vbn vbp vdd vss delay_cell
-xline1 t0p t0n l1p l1n vss vbn vbp vdd vss delay_cell
-xline2 l1p l1n t1p t1n vss vbn vbp vdd vss delay_cell
-xline3 t1p t1n l3p l3n vss vbn vbp vdd vss delay_cell
-xline4 l3p l3n t2p t2n vss vbn vbp vdd vss delay_cell
-xline5 t2p t2n l5p l5n vss vbn vbp vdd vss delay_cell
-xline6 l5p l5n t3p t3n vss vbn vbp vdd vss delay_cell
+xcopy prep pren t0p t0n vss vdd vbn vbp vdd vss delay_cell
+xline1 t0p t0n l1p l1n vss vdd vbn vbp vdd vss delay_cell
+xline2 l1p l1n t1p t1n vss vdd vbn vbp vdd vss delay_cell
+xline3 t1p t1n l3p l3n vss vdd vbn vbp vdd vss delay_cell
+xline4 l3p l3n t2p t2n vss vdd vbn vbp vdd vss delay_cell
+xline5 t2p t2n l5p l5n vss vdd vbn vbp vdd vss delay_cell
+xline6 l5p l5n t3p t3n vss vdd vbn vbp vdd vss delay_cell
 
 * line dummy loads
 xtapload1 l1p l1n vss tap_dummy
@@ -88,14 +101,14 @@ cw_prep prep vss 3f
 cw_pren pren vss 3f
 
 * ring, crossed once between r7 and r0
-xring0 clkn clkp r0p r0n start vbn vbp vdd vss delay_cell
-xring1 r0p r0n r1p r1n vss vbn vbp vdd vss delay_cell
-xring2 r1p r1n r2p r2n vss vbn vbp vdd vss delay_cell
-xring3 r2p r2n r3p r3n vss vbn vbp vdd vss delay_cell
-xring4 r3p r3n r4p r4n vss vbn vbp vdd vss delay_cell
-xring5 r4p r4n r5p r5n vss vbn vbp vdd vss delay_cell
-xring6 r5p r5n r6p r6n vss vbn vbp vdd vss delay_cell
-xring7 r6p r6n clkp clkn vss vbn vbp vdd vss delay_cell
+xring0 clkn clkp r0p r0n start start_n vbn vbp vdd vss delay_cell
+xring1 r0p r0n r1p r1n vss vdd vbn vbp vdd vss delay_cell
+xring2 r1p r1n r2p r2n vss vdd vbn vbp vdd vss delay_cell
+xring3 r2p r2n r3p r3n vss vdd vbn vbp vdd vss delay_cell
+xring4 r3p r3n r4p r4n vss vdd vbn vbp vdd vss delay_cell
+xring5 r4p r4n r5p r5n vss vdd vbn vbp vdd vss delay_cell
+xring6 r5p r5n r6p r6n vss vdd vbn vbp vdd vss delay_cell
+xring7 r6p r6n clkp clkn vss vdd vbn vbp vdd vss delay_cell
 
 * ring dummy loads, the clock buffer loads r7
 xtapload_r0 r0p r0n vss tap_dummy

@@ -12,20 +12,26 @@ xbias iref band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fin
 xline ctp ctn t0p t0n t1p t1n t2p t2n t3p t3n rkp rkn vbn vbn_buf start vdd vss delay_ring
 xclk rkp rkn ckp ckn vbn_clk vdd vss clock_buffer
 
+* tap preamplifiers, each shared by its tap's two samplers
+xpre0 t0p t0n p0p p0n vbn_smp vdd vss preamp
+xpre1 t1p t1n p1p p1n vbn_smp vdd vss preamp
+xpre2 t2p t2n p2p p2n vbn_smp vdd vss preamp
+xpre3 t3p t3n p3p p3n vbn_smp vdd vss preamp
+
 * rising-edge samplers, master-slave
-xsr0 t0p t0n ckp ckn qr0p qr0n vbn_smp vdd vss sampler
-xsr1 t1p t1n ckp ckn qr1p qr1n vbn_smp vdd vss sampler
-xsr2 t2p t2n ckp ckn qr2p qr2n vbn_smp vdd vss sampler
-xsr3 t3p t3n ckp ckn qr3p qr3n vbn_smp vdd vss sampler
+xsr0 p0p p0n ckp ckn qr0p qr0n vbn_smp vdd vss sampler
+xsr1 p1p p1n ckp ckn qr1p qr1n vbn_smp vdd vss sampler
+xsr2 p2p p2n ckp ckn qr2p qr2n vbn_smp vdd vss sampler
+xsr3 p3p p3n ckp ckn qr3p qr3n vbn_smp vdd vss sampler
 
 * falling-edge samplers, a latch open while the clock is high ahead of a master-slave flop
-xlf0 t0p t0n ckp ckn mf0p mf0n vbn_smp vdd vss cml_latch
+xlf0 p0p p0n ckp ckn mf0p mf0n vbn_smp vdd vss cml_latch
 xsf0 mf0p mf0n ckp ckn qf0p qf0n vbn_smp vdd vss sampler
-xlf1 t1p t1n ckp ckn mf1p mf1n vbn_smp vdd vss cml_latch
+xlf1 p1p p1n ckp ckn mf1p mf1n vbn_smp vdd vss cml_latch
 xsf1 mf1p mf1n ckp ckn qf1p qf1n vbn_smp vdd vss sampler
-xlf2 t2p t2n ckp ckn mf2p mf2n vbn_smp vdd vss cml_latch
+xlf2 p2p p2n ckp ckn mf2p mf2n vbn_smp vdd vss cml_latch
 xsf2 mf2p mf2n ckp ckn qf2p qf2n vbn_smp vdd vss sampler
-xlf3 t3p t3n ckp ckn mf3p mf3n vbn_smp vdd vss cml_latch
+xlf3 p3p p3n ckp ckn mf3p mf3n vbn_smp vdd vss cml_latch
 xsf3 mf3p mf3n ckp ckn qf3p qf3n vbn_smp vdd vss sampler
 
 * to CMOS
@@ -46,6 +52,14 @@ cw_padp padp vss 9f $ 60 um
 cw_padn padn vss 9f $ 60 um
 cw_ctp ctp vss 6f $ 40 um
 cw_ctn ctn vss 6f $ 40 um
+cw_p0p p0p vss 3f $ 20 um
+cw_p0n p0n vss 3f $ 20 um
+cw_p1p p1p vss 3f $ 20 um
+cw_p1n p1n vss 3f $ 20 um
+cw_p2p p2p vss 3f $ 20 um
+cw_p2n p2n vss 3f $ 20 um
+cw_p3p p3p vss 3f $ 20 um
+cw_p3n p3n vss 3f $ 20 um
 cw_qr0p qr0p vss 3f $ 20 um
 cw_qf0p qf0p vss 3f $ 20 um
 cw_qr0n qr0n vss 3f $ 20 um

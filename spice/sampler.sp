@@ -8,8 +8,8 @@ xrp vdd qp vss sky130_fd_pr__res_high_po w=1 l=1.14 $ 750 ohm, 300 mV per side a
 xrn vdd qn vss sky130_fd_pr__res_high_po w=1 l=1.14 $ 750 ohm, 300 mV per side at 0.4 mA
 
 * tracking pair
-xm1 qn dp track vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fixed input load, the delay line's dummies copy it
-xm2 qp dn track vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fixed input load, the delay line's dummies copy it
+xm1 qn dp track vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt and 4 um keep track high enough on the preamp's 1.45 V common mode for the clock pair to steer
+xm2 qp dn track vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt and 4 um keep track high enough on the preamp's 1.45 V common mode for the clock pair to steer
 
 * regenerative pair
 xm3 qn qp hold vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 12 um so a held decision outweighs the input pair while the clock is still steering at ss

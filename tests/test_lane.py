@@ -1,3 +1,6 @@
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -65,3 +68,79 @@ def test_code_out_of_range_raises():
         stimulus.code_sources(1.8, band=16)
     assert "vfine7 fine7 0 dc 1.8" in stimulus.code_sources(1.8, fine=128)
     assert "vfine0 fine0 0 dc 0" in stimulus.code_sources(1.8, fine=128)
+
+
+# code bookkeeping
+
+class Ring:
+    """A pilot stand-in whose ring runs error_ppm off 500 MHz whatever the codes."""
+
+    def __init__(self, error_ppm):
+        self.error_ppm = error_ppm
+        self.codes = []
+
+    def __call__(self, corner, codes):
+        self.codes.append(dict(codes))
+        return 1 / (lane.TARGET_HZ * (1 + self.error_ppm * 1e-6)), 30e-9, 5e-9, 10e-12
+
+
+TRAINED = dict(band=6, fine=100, boost=4, ring_mhz=500.5, tap_spacing_ps=240.0)
+
+
+def fake_lane(monkeypatch, tmp_path, error_ppm, eye_mv=300.0, spacing_ps=250.0, model_eye_mv=330.0):
+    ring = Ring(error_ppm)
+    simulated = []
+
+    def main_run(corner, codes, period, *found):
+        simulated.append(dict(codes))
+        return {"errors": 0, "ctle_eye_mv": eye_mv, "tap_spacing_ps": spacing_ps, "ui_ps": period / 4 * 1e12}
+
+    class Corner:
+        folder = tmp_path
+
+    codes = {name: TRAINED[name] for name in ("band", "fine", "boost")}
+    monkeypatch.setattr(lane, "logic_codes", lambda corner, timer: (dict(codes), dict(TRAINED), tmp_path / "model.params"))
+    monkeypatch.setattr(lane, "pilot", ring)
+    monkeypatch.setattr(lane, "main_run", main_run)
+    monkeypatch.setattr(lane.model_bench, "ctle_eye_mv", lambda params, boost, bits, ui: model_eye_mv)
+    return lane.lane(Corner(), lane.Timer()), ring, simulated
+
+
+@pytest.mark.parametrize("error_ppm", [8000, -8000, 0])
+def test_lane_runs_and_prints_the_logic_codes_without_retuning(monkeypatch, tmp_path, error_ppm):
+    figures, ring, simulated = fake_lane(monkeypatch, tmp_path, error_ppm)
+    trained = dict(band=6, fine=100, boost=4)
+    assert ring.codes == [trained]
+    assert simulated == [trained]
+    assert {name: figures[name] for name in trained} == trained
+    assert figures["pilot_mhz"] == pytest.approx(500 * (1 + error_ppm * 1e-6))
+
+
+def test_agreement_figures_known_answers(monkeypatch, tmp_path):
+    figures, _, _ = fake_lane(monkeypatch, tmp_path, 0, eye_mv=300.0, spacing_ps=250.0, model_eye_mv=330.0)
+    assert figures["eye_agreement_pct"] == pytest.approx(10.0)
+    assert figures["tap_agreement_pct"] == pytest.approx(4.0)
+    assert figures["ring_model_error_pct"] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("model, transistors, expected", [(110.0, 100.0, 10.0), (90.0, 100.0, 10.0), (100.0, 110.0, 9.0909)])
+def test_agreement_is_a_magnitude_in_either_order(model, transistors, expected):
+    assert lane.agreement_pct(model, transistors) == pytest.approx(expected, abs=1e-4)
+
+
+def test_agreement_against_a_closed_eye_fails():
+    with pytest.raises(lane.LaneError, match="not positive"):
+        lane.agreement_pct(100.0, -5.0)
+    with pytest.raises(lane.LaneError, match="not positive"):
+        lane.agreement_pct(100.0, float("nan"))
+
+
+def test_timer_counts_the_cpu_of_finished_children():
+    burn = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.3:\n    pass\n"
+    timer = lane.Timer()
+    with timer.part("child"):
+        subprocess.run([sys.executable, "-c", burn], check=True)
+    with timer.part("idle"):
+        pass
+    assert 0.3 <= timer.parts["child"] < 3.0
+    assert timer.parts["idle"] < 0.05

@@ -253,37 +253,98 @@ def jittered_crossings(bits, low, high, seed=7):
     return jitter
 
 
-@pytest.mark.parametrize("t0", [0.37 * UI, 0.0], ids=["mid", "wrap"])
-def test_eye_width_of_uniform_jitter(t0):
-    bits = np.tile(prbs7(127), 4)
+@pytest.mark.parametrize("misplaced", [0.0, 0.3, -0.3])
+def test_eye_width_of_uniform_jitter(misplaced):
+    bits = np.tile(prbs7(127), 3)
     jitter = jittered_crossings(bits, -0.1, 0.1)
-    t, v = nrz(bit_levels(bits), t0=t0, jitter=jitter)
+    t, v = nrz(bit_levels(bits), t0=2e-9, jitter=jitter)
 
-    width = eye_width(t, v, UI, t[0], t[-1])
+    width = eye_width(t, v, bits, 2e-9 + misplaced * UI, UI)
 
-    assert width == pytest.approx(0.8, abs=1e-9)
+    assert width == pytest.approx(0.8, abs=2e-3)
 
 
-@pytest.mark.parametrize("outlier", [0.2, -0.2])
-def test_eye_width_of_one_sided_spread(outlier):
+@pytest.mark.parametrize("low, high, expected", [(-0.05, 0.15, 0.8), (-0.2, 0.05, 0.75)])
+def test_eye_width_of_lopsided_jitter(low, high, expected):
     bits = np.tile(prbs7(127), 2)
-    jitter = np.zeros(bits.size)
-    jitter[40] = outlier
-    t, v = nrz(bit_levels(bits), jitter=jitter)
+    t, v = nrz(bit_levels(bits), jitter=jittered_crossings(bits, low, high))
 
-    assert bits[39] != bits[40]
-    assert eye_width(t, v, UI, t[0], t[-1]) == pytest.approx(0.8, abs=1e-9)
+    assert eye_width(t, v, bits, 0.0, UI) == pytest.approx(expected, abs=2e-3)
 
 
-def test_eye_width_of_truncated_waveform():
+def test_eye_width_of_a_tone_depends_on_the_bits():
+    t = np.arange(0, 200 * UI, UI / 100)
+    tone = 0.2 * np.sin(2 * np.pi * t / (2 * UI))
+    clock_pattern = np.tile([1, 0], 100)
+
+    assert eye_width(t, tone, clock_pattern, 0.0, UI) == pytest.approx(1.0, abs=2e-3)
+    assert eye_width(t, tone, prbs7(200), 0.0, UI) == 0.0
+
+
+@pytest.mark.parametrize("offset, expected", [(0.03, 0.96), (-0.06, 0.92)])
+def test_eye_width_of_offset_edges(offset, expected):
+    # 0.2 UI ramps across 0.3 V: an offset moves rising and falling crossings 0.0667 UI/100 mV apart
+    bits = np.tile(prbs7(127), 2)
+    t, v = nrz(bit_levels(bits), edge=0.2)
+
+    assert eye_width(t, v + offset, bits, 0.0, UI) == pytest.approx(expected, abs=2e-3)
+
+
+def test_eye_width_of_low_passed_offset_prbs_is_closed():
+    # single bits barely reach the far rail, so the offset swallows about half of the crossings
+    bits = prbs7(280, seed=0x21)
+    step = UI / 50
+    t = np.arange(0, bits.size * UI, step)
+    drive = bit_levels(bits)[(t // UI).astype(int)]
+    v = np.empty_like(drive)
+    v[0] = drive[0]
+    alpha = step / (0.6 * UI)
+    for i in range(1, t.size):
+        v[i] = v[i - 1] + alpha * (drive[i] - v[i - 1])
+    shifted = v + 0.14
+
+    transitions = np.count_nonzero(np.diff(bits))
+    assert crossings(t, shifted).size < 0.8 * transitions
+    assert eye_width(t, shifted, bits, 0.0, UI) == 0.0
+    assert eye_width(t, v, bits, 0.0, UI) > 0.5
+
+
+def test_eye_width_closed_by_a_narrow_glitch():
+    bits = np.tile(prbs7(127), 2)
+    t, v = nrz(bit_levels(bits))
+    run = int(np.flatnonzero((bits[1:] == bits[:-1]) & (bits[1:] == 1))[5]) + 1
+    centre = run * UI
+    glitch = np.array([centre - 0.3e-12, centre, centre + 0.3e-12])
+    t2 = np.concatenate((t, glitch))
+    v2 = np.concatenate((v, [AMPLITUDE, -AMPLITUDE, AMPLITUDE]))
+    order = np.argsort(t2)
+
+    assert eye_width(t, v, bits, 0.0, UI) == pytest.approx(1.0, abs=2e-3)
+    assert eye_width(t2[order], v2[order], bits, 0.0, UI) == 0.0
+
+
+def test_eye_width_of_bits_a_whole_ui_off_is_closed():
+    bits = np.tile(prbs7(127), 2)
+    t, v = nrz(bit_levels(bits))
+
+    assert eye_width(t, v, bits, UI, UI) == 0.0
+
+
+def test_eye_width_of_missing_or_garbled_input():
     bits = prbs7(127)
     t, v = nrz(bit_levels(bits))
     short = t < 9 * UI
 
-    with pytest.raises(ValueError, match="crossings"):
-        eye_width(t[short], v[short], UI, 0.0, t[short][-1])
-    with pytest.raises(ValueError, match="outside"):
-        eye_width(t, v, UI, 0.0, 2 * t[-1])
+    with pytest.raises(ValueError, match="bits lie inside"):
+        eye_width(t[short], v[short], bits, 0.0, UI)
+    with pytest.raises(ValueError, match="NaN"):
+        eye_width(t, np.where(t > 20 * UI, np.nan, v), bits, 0.0, UI)
+    with pytest.raises(ValueError, match="other than 0 and 1"):
+        eye_width(t, v, 2 * bits, 0.0, UI)
+    with pytest.raises(ValueError, match="both ones and zeros"):
+        eye_width(t, v, np.ones(bits.size, dtype=int), 0.0, UI)
+    with pytest.raises(ValueError, match="positive"):
+        eye_width(t, v, bits, 0.0, -UI)
 
 
 # Alexander votes
@@ -500,3 +561,53 @@ def test_edge_imbalance_without_enough_crossings_raises():
     t, v = shifted_nrz(bits, 500e-12, 0.0, 0.0)
     with pytest.raises(ValueError, match="single bits"):
         measure.edge_imbalance(t, v, bits, 0.0, 500e-12)
+
+
+# delay between taps
+
+def delayed(bits, rise, fall):
+    """NRZ of bits and a copy whose rising edges come rise later and its falling edges fall later."""
+    levels = bit_levels(bits)
+    up = np.concatenate(([False], np.diff(bits) > 0))
+    jitter = np.where(up, rise, fall) / UI
+    return nrz(levels), nrz(levels, jitter=jitter)
+
+
+def on_grid(*traces, step=1e-12):
+    grid = np.arange(0, min(t[-1] for t, _ in traces), step)
+    return grid, [np.interp(grid, t, v) for t, v in traces]
+
+
+def test_mean_delay_known_answer():
+    grid, (first, second) = on_grid(*delayed(prbs7(127), 750e-12, 750e-12))
+    assert measure.mean_delay(grid, first, second, 750e-12, 2e-9, 40e-9) == pytest.approx(750e-12, abs=1e-12)
+    assert measure.mean_delay(grid, first, second, 900e-12, 2e-9, 40e-9) == pytest.approx(750e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("rise, fall", [(700e-12, 800e-12), (800e-12, 700e-12)])
+def test_mean_delay_averages_both_edges_in_either_order(rise, fall):
+    bits = prbs7(127)
+    grid, (first, second) = on_grid(*delayed(bits, rise, fall))
+    window = (grid >= 2e-9) & (grid <= 40e-9)
+    ups = measure.crossings(grid[window], first[window], 0.0, +1).size
+    downs = measure.crossings(grid[window], first[window], 0.0, -1).size
+    expected = (ups * rise + downs * fall) / (ups + downs)
+    assert measure.mean_delay(grid, first, second, 750e-12, 2e-9, 40e-9) == pytest.approx(expected, abs=1e-12)
+
+
+def test_mean_delay_of_a_swapped_pair_fails():
+    grid, (first, second) = on_grid(*delayed(prbs7(127), 750e-12, 750e-12))
+    with pytest.raises(ValueError, match="matches"):
+        measure.mean_delay(grid, second, first, 750e-12, 2e-9, 40e-9)
+
+
+def test_mean_delay_of_missing_or_garbled_input():
+    grid, (first, second) = on_grid(*delayed(prbs7(127), 750e-12, 750e-12))
+    with pytest.raises(ValueError, match="matches"):
+        measure.mean_delay(grid, first, np.full(grid.size, 0.1), 750e-12, 2e-9, 40e-9)
+    with pytest.raises(ValueError, match="too close to the end"):
+        measure.mean_delay(grid, first, second, 750e-12, 2e-9, grid[-1] - 1e-10)
+    with pytest.raises(ValueError, match="NaN"):
+        measure.mean_delay(grid, first, np.where(grid > 5e-9, np.nan, second), 750e-12, 2e-9, 40e-9)
+    with pytest.raises(ValueError, match="positive"):
+        measure.mean_delay(grid, first, second, 0.0, 2e-9, 40e-9)

@@ -1,14 +1,15 @@
-"""Transistor lane at one corner: code search, pilot run and main run."""
+"""Transistor lane at one corner on the codes that the logic found on the model: pilot run and main run."""
 
 import json
 import os
+import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, prbs, spice, stimulus, waves
+from . import characterise, measure, model_bench, prbs, spice, stimulus, waves
 
 ROOT = spice.ROOT
 BENCHES = ROOT / "benches"
@@ -17,16 +18,17 @@ TARGET_HZ = 500e6
 BIT_RATE = 2e9
 T0 = 1 / BIT_RATE
 RELEASE = 8e-9          # start falls once vbp and the tails have settled
-PREAMBLE_END = 32e-9    # both runs send 1100 up to here
+PREAMBLE_END = 24e-9    # both runs send 1100 up to here
 MARKER = [1] * 8 + [0] * 8
-SWEEP_BITS = 160
+SWEEP_BITS = 120        # at 1 % slow, tap 1's crossings slide 1.2 UI past the clock
 SWEEP_SLOW = 0.01
 PILOT_CYCLES = 20
 MAIN_BITS = 320
+TAIL = 8e-9             # the last bits reach data[7:0] within this
 COMPARE_AFTER = 10e-9   # words after this long past the first PRBS crossing hold no preamble bits
-MAX_STEP = "10p"   # 5 ps took 1.8 times as long and moved data-path crossings by under 1 ps
-RETUNE_PPM = 5000
-JOBS = int(os.environ.get("KOSRIN_JOBS", "2"))    # ngspice runs at once in the boost search, one thread each
+# 5 ps took 1.8 times as long and moved data-path crossings by under 1 ps. 20 ps ran 1.8 times faster but
+# slowed the ring by 1,200 ppm, and the model's ring table is swept at 10 ps too.
+MAX_STEP = "10p"
 
 
 class LaneError(RuntimeError):
@@ -56,105 +58,11 @@ def log(message):
     print(message, file=sys.stderr, flush=True)
 
 
-# Ring code search
-
-def ring_mhz(corner, band, fine):
-    name = f"ring_b{band}_f{fine}"
-    waves_path = corner.folder / f"{name}.txt"
-    deck = spice.fill(BENCHES / "lane_ring.sp", **corner.fields(
-        codes=stimulus.code_sources(corner.vdd, band=band, fine=fine), release="3n", stop=spice.stop_time(44e-9), waves=waves_path))
-    spice.run(deck, corner.folder, name)
-    data = waves.read_wrdata(waves_path, ["v(rkp)", "v(rkn)"], repeated_times=True)
-    return 1e-6 / measure.period(data["time"], data["v(rkp)"] - data["v(rkn)"], 8, 18e-9)
-
-
-def search_ring(corner):
-    """Band for 500 MHz at mid fine, then fine by interpolation; returns band, fine, MHz and the LSB in ppm."""
-    memo = {}
-
-    def frequency(band, fine):
-        if (band, fine) not in memo:
-            memo[band, fine] = ring_mhz(corner, band, fine)
-            log(f"ring band {band} fine {fine}: {memo[band, fine]:.2f} MHz")
-        return memo[band, fine]
-
-    target = TARGET_HZ / 1e6
-    low, high = 0, 15
-    while low < high:
-        band = (low + high) // 2
-        if frequency(band, 128) < target:
-            low = band + 1
-        else:
-            high = band
-    band = low
-    if band > 0 and abs(frequency(band - 1, 128) - target) < abs(frequency(band, 128) - target):
-        band -= 1
-
-    if frequency(band, 0) > target or frequency(band, 255) < target:
-        raise LaneError(f"no fine code of band {band} reaches 500 MHz: {frequency(band, 0):.1f} to "
-                        f"{frequency(band, 255):.1f} MHz")
-
-    # the fine DAC is close to linear, so interpolate and correct twice on the local slope
-    low, high = 0, 255
-    fine = 128
-    for _ in range(3):
-        slope = (frequency(band, high) - frequency(band, low)) / (high - low)
-        guess = int(round(low + (target - frequency(band, low)) / slope))
-        guess = min(max(guess, 0), 255)
-        if guess in (low, high) or (band, guess) in memo:
-            fine = guess
-            break
-        fine = guess
-        if frequency(band, fine) < target:
-            low = fine
-        else:
-            high = fine
-    fine = min({low, high, fine}, key=lambda code: abs(frequency(band, code) - target))
-    lsb_ppm = (frequency(band, 255) - frequency(band, 0)) / 255 / target * 1e6
-    return band, fine, frequency(band, fine), lsb_ppm
-
-
-# Boost code search
-
-def ctle_eye(corner, band, fine, boost):
-    name = f"ctle_boost{boost}"
-    waves_path = corner.folder / f"{name}.txt"
-    bits = prbs.prbs7(127 + 40)
-    start = 2e-9
-    starts = stimulus.segments((start, T0, bits))
-    deck = spice.fill(BENCHES / "lane_ctle.sp", **corner.fields(
-        codes=stimulus.code_sources(corner.vdd, band=band, fine=fine, boost=boost),
-        transmitter=stimulus.transmitter(starts, corner.vcm), stop=spice.stop_time(start + len(bits) * T0 + 12e-9),
-        waves=waves_path))
-    spice.run(deck, corner.folder, name)
-    data = waves.read_wrdata(waves_path, ["v(ctp)", "v(ctn)"], repeated_times=True)
-    t, v = data["time"], data["v(ctp)"] - data["v(ctn)"]
-    first = measure.align_waveform(t, v, bits, T0, start, start + 14e-9, 2e-12)
-    skip = 30
-    height, _ = measure.eye_height(t, v, bits[skip:], first + skip * T0, T0)
-    width = measure.eye_width(t, v, T0, first + skip * T0, first + len(bits) * T0)
-    imbalance = measure.edge_imbalance(t, v, bits[skip - 2:], first + (skip - 2) * T0, T0)
-    return height, width, imbalance
-
-
-def search_boost(corner, band, fine):
-    """As the logic's search does: among codes with an open eye, the one whose crossings after a run and after
-    a single bit come closest together. Limiting hides over-equalisation from the eye height."""
-    with ThreadPoolExecutor(JOBS) as pool:
-        eyes = dict(zip(range(8), pool.map(lambda boost: ctle_eye(corner, band, fine, boost), range(8))))
-    for boost, (height, width, imbalance) in eyes.items():
-        log(f"boost {boost}: CTLE eye {height * 1e3:.1f} mV, {width:.3f} UI, edge imbalance {imbalance * 1e12:+.1f} ps")
-    open_codes = [boost for boost, eye in eyes.items() if eye[0] > 0]
-    if not open_codes:
-        raise LaneError("no boost code opens the eye at the CTLE output")
-    return min(open_codes, key=lambda boost: abs(eyes[boost][2])), eyes
-
-
 # Lane runs
 
 SAVE_PILOT = ["v(xslice.ckp)", "v(xslice.ckn)", "v(xslice.t1p)", "v(xslice.t1n)", "v(xslice.t3p)", "v(xslice.t3n)",
               "v(xslice.qr1p)", "v(xslice.qr1n)", "v(xslice.qr3p)", "v(xslice.qr3n)"]
-SAVE_MAIN = SAVE_PILOT[:6] + ["v(xslice.ctp)", "v(xslice.ctn)", "v(clk250)",
+SAVE_MAIN = ["v(xslice.t0p)", "v(xslice.t0n)"] + SAVE_PILOT[:6] + ["v(xslice.ctp)", "v(xslice.ctn)", "v(clk250)",
                           "i(vdd)"] + [f"v(data{k})" for k in range(8)] + [f"v(edge{k})" for k in range(8)]
 
 
@@ -256,7 +164,7 @@ def main_run(corner, codes, period, edge, latency, aperture):
     sent = prbs.prbs7(MAIN_BITS)
     starts = stimulus.segments((0.0, T0, head), (t0, ui, sent))
     arrival = t0 + latency
-    stop = arrival + MAIN_BITS * ui + 16e-9
+    stop = arrival + MAIN_BITS * ui + TAIL
     log(f"main run: UI {ui * 1e12:.4f} ps, PRBS from {t0 * 1e9:.5f} ns, latency {latency * 1e9:.4f} ns")
     data = lane_run(corner, "main", codes, starts, stop, SAVE_MAIN)
     figures = analyse(data, corner.vdd, sent, ui, t0, latency, period)
@@ -304,9 +212,17 @@ def analyse(data, vdd, sent, ui, t0, latency, period):
     skip = 20
     height, _ = measure.eye_height(t, ctle, sent[skip:], first + skip * ui, ui)
     figures["ctle_eye_mv"] = height * 1e3
-    figures["ctle_eye_ui"] = measure.eye_width(t, ctle, ui, first + skip * ui, first + MAIN_BITS * ui - 1e-9)
+    figures["ctle_eye_ui"] = measure.eye_width(t, ctle, sent[skip:], first + skip * ui, ui)
+
+    # tap 3 lies a UI behind tap 1, where the pilot's latency was taken
     tap3 = data["v(xslice.t3p)"] - data["v(xslice.t3n)"]
-    figures["tap3_eye_ui"] = measure.eye_width(t, tap3, ui, *window)
+    first = measure.align_waveform(t, tap3, sent, ui, arrival, arrival + 2 * ui, 2e-12)
+    figures["tap3_eye_ui"] = measure.eye_width(t, tap3, sent[skip:], first + skip * ui, ui)
+    figures["tap3_latency_ns"] = (first - t0) * 1e9
+
+    # mean tap spacing, tap 0 to tap 3 over three gaps
+    tap0 = data["v(xslice.t0p)"] - data["v(xslice.t0n)"]
+    figures["tap_spacing_ps"] = measure.mean_delay(t, tap0, tap3, 3 * ui / 2, *window) / 3 * 1e12
 
     # energy over the compared window
     window = (window[0], window[0] + int((window[1] - window[0]) / ui) * ui)
@@ -318,39 +234,93 @@ def analyse(data, vdd, sent, ui, t0, latency, period):
     return figures
 
 
-def lane(corner):
+class Timer:
+    """CPU seconds of the ngspice runs and of this process, part by part."""
+
+    def __init__(self):
+        self.parts = {}
+
+    @staticmethod
+    def now():
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+    @contextmanager
+    def part(self, name):
+        begun = self.now()
+        try:
+            yield
+        finally:
+            self.parts[name] = self.parts.get(name, 0.0) + self.now() - begun
+
+
+def logic_codes(corner, timer):
+    """The codes that the logic trained to on the model at this corner, the model's figures there, and the
+    parameter file that the model ran on."""
+    with timer.part("characterise"):
+        params = characterise.characterise(corner)
+    path = Path(params["params_path"])
+    with timer.part("training"):
+        trained = model_bench.train(corner, path)
+    codes = {name: int(trained[name]) for name in ("band", "fine", "boost")}
+    log(f"logic codes on the model: band {codes['band']} fine {codes['fine']} boost {codes['boost']}, "
+        f"model ring {trained['ring_mhz']:.3f} MHz, tap spacing {trained['tap_spacing_ps']:.1f} ps")
+    return codes, trained, path
+
+
+def agreement_pct(model, transistors):
+    """How far the model's figure lies from the transistors', in per cent of the latter."""
+    if not transistors > 0:
+        raise LaneError(f"the transistors' figure {transistors!r} is not positive, so the model can't be compared")
+    return abs(model - transistors) / transistors * 100
+
+
+def lane(corner, timer):
+    """The pilot and main run on the logic's codes, and the model against them.
+
+    The codes are never retuned here: the transmitter follows whatever ring the pilot measures, and the
+    rate bound in main() catches a ring too far from 500 MHz.
+    """
     corner.folder.mkdir(parents=True, exist_ok=True)
-    band, fine, search_mhz, lsb_ppm = search_ring(corner)
-    log(f"ring codes band {band} fine {fine}: {search_mhz:.2f} MHz, LSB {lsb_ppm:.0f} ppm")
-    boost, eyes = search_boost(corner, band, fine)
-    log(f"boost code {boost}")
+    codes, trained, params = logic_codes(corner, timer)
 
-    # the pilot's own ring sets the bit time; fine moves only when the rate would stray toward 1 %
-    for attempt in range(3):
-        codes = dict(band=band, fine=fine, boost=boost)
+    with timer.part("pilot"):
         period, edge, latency, aperture = pilot(corner, codes)
-        error_ppm = (1 / period / TARGET_HZ - 1) * 1e6
-        log(f"pilot {attempt}: fine {fine}, ring {1e-6 / period:.3f} MHz ({error_ppm:+.0f} ppm), latency {latency * 1e9:.3f} ns")
-        step = int(round(-error_ppm / lsb_ppm)) if lsb_ppm > 0 else 0
-        if abs(error_ppm) < RETUNE_PPM or step == 0 or not 0 <= fine + step <= 255:
-            break
-        fine += step
+    log(f"pilot: ring {1e-6 / period:.3f} MHz, model {trained['ring_mhz']:.3f} MHz")
+    with timer.part("main"):
+        figures = main_run(corner, codes, period, edge, latency, aperture)
 
-    figures = main_run(corner, codes, period, edge, latency, aperture)
+    # model against transistors, same codes, bits and bit time
+    with timer.part("model_eye"):
+        model_eye = model_bench.ctle_eye_mv(params, codes["boost"], prbs.prbs7(MAIN_BITS), period / 4)
+    figures["model_eye_mv"] = model_eye
+    figures["model_tap_spacing_ps"] = trained["tap_spacing_ps"]
+    figures["model_ring_mhz"] = trained["ring_mhz"]
+    figures["pilot_mhz"] = 1e-6 / period
+    figures["eye_agreement_pct"] = agreement_pct(model_eye, figures["ctle_eye_mv"])
+    figures["tap_agreement_pct"] = agreement_pct(trained["tap_spacing_ps"], figures["tap_spacing_ps"])
+    figures["ring_model_error_pct"] = agreement_pct(trained["ring_mhz"], figures["pilot_mhz"])
+
+    # the codes printed are the ones both runs simulated
+    figures.update(codes)
     figures["aperture_ps"] = aperture * 1e12
-    figures.update(band=band, fine=fine, boost=boost, search_mhz=search_mhz, lsb_ppm=lsb_ppm,
-                   pilot_mhz=1e-6 / period)
     return figures
 
 
 def main():
     try:
         corner = Corner()
-        figures = lane(corner)
-    except (LaneError, spice.SimulationError, ValueError, FileNotFoundError) as error:
+        timer = Timer()
+        figures = lane(corner, timer)
+    except (RuntimeError, ValueError, FileNotFoundError) as error:
         log(f"lane failed: {error}")
         return 2
 
+    for part, seconds in timer.parts.items():
+        figures[f"cpu_s_{part}"] = seconds
+    figures["cpu_s"] = timer.now()
+    figures["cpu_s_per_bit"] = timer.parts["main"] / MAIN_BITS
     (corner.folder / "lane_figures.json").write_text(json.dumps(figures, indent=1, default=float))
     for name, value in figures.items():
         if isinstance(value, str):

@@ -214,12 +214,79 @@ def align_waveform(t, v, bits, ui, t_lo, t_hi, step):
     return float((candidates[starts[longest]] + candidates[stops[longest]]) / 2)
 
 
-def eye_width(t, v, ui, t_start, t_stop, level=0.0):
-    """Horizontal eye opening in UI: 1 minus the spread of the folded crossings."""
+def eye_width(t, v, bits, t_first, ui, resolution=1e-3):
+    """Horizontal eye opening in UI: the widest span of sampling phases at which every bit reads right.
+
+    Bit k occupies [t_first + k*ui, t_first + (k+1)*ui) and is sampled at t_first + (k + phase)*ui for
+    phases from -0.5 to 1.5, so an eye that straddles the bit boundary is still found.  The eye counts as
+    closed (0) unless the waveform crosses exactly once within half a UI of every sent transition and not
+    at all near a boundary with no transition, since a grid of phases can step over a narrow glitch.
+    Only bits whose phases all lie inside the data are used.
+    """
     t, v = check_trace(t, v)
-    found, ui = _window_crossings(t, v - float(level), ui, t_start, t_stop)
-    folded = _fold(found, ui)
-    return float(1.0 - (folded.max() - folded.min()))
+    bits = _bit_array(bits, "bits")
+    ui = _positive(ui, "ui")
+    resolution = _positive(resolution, "resolution")
+    t_first = float(t_first)
+
+    k = np.arange(bits.size)
+    inside = (t_first + (k - 0.5) * ui >= t[0]) & (t_first + (k + 1.5) * ui <= t[-1])
+    k = k[inside]
+    if k.size < MIN_EYE_BITS:
+        raise ValueError(f"{k.size} bits lie inside the data, at least {MIN_EYE_BITS} are needed")
+    if np.any(np.diff(k) != 1):
+        raise ValueError("the bits inside the data are not consecutive")
+    if bits[k].all() or not bits[k].any():
+        raise ValueError("the bits inside the data need both ones and zeros")
+
+    # crossings near each boundary between used bits
+    found = crossings(t, v)
+    boundaries = t_first + k[1:] * ui
+    near = np.searchsorted(found, boundaries + ui / 2) - np.searchsorted(found, boundaries - ui / 2)
+    if np.any(near != np.abs(np.diff(bits[k]))):
+        return 0.0
+
+    # sign of every bit at every phase
+    phases = np.arange(-0.5, 1.5, resolution)
+    samples = np.interp(t_first + (k[None, :] + phases[:, None]) * ui, t, v)
+    right = np.all((samples > 0) == (bits[k] == 1)[None, :], axis=1)
+    if not right.any():
+        return 0.0
+
+    # widest run of good phases
+    edges = np.diff(np.concatenate(([0], right.astype(int), [0])))
+    starts = np.flatnonzero(edges == 1)
+    stops = np.flatnonzero(edges == -1)
+    return float(np.max(stops - starts) * resolution)
+
+
+def mean_delay(t, first, second, expected, t_start, t_stop):
+    """Mean delay from the crossings of first to the matching crossings of second, in seconds.
+
+    Each crossing of first in the window is matched to the crossing of second in the same direction
+    nearest to it plus expected, within half of expected. Every crossing must find its match, since a
+    line that drops or adds a crossing has no single delay.
+    """
+    t, first = check_trace(t, first)
+    t, second = check_trace(t, second)
+    expected = _positive(expected, "expected delay")
+    t_start, t_stop = _window(t, t_start, t_stop)
+    if t_stop + 1.5 * expected > t[-1]:
+        raise ValueError("the window ends too close to the end of the data to match its last crossings")
+
+    delays = []
+    for direction in (+1, -1):
+        sources = crossings(t, first, 0.0, direction)
+        sources = sources[(sources >= t_start) & (sources <= t_stop)]
+        targets = crossings(t, second, 0.0, direction)
+        for time in sources:
+            near = targets[np.abs(targets - time - expected) < expected / 2]
+            if near.size != 1:
+                raise ValueError(f"the crossing at {time:.6g} has {near.size} matches near {expected:.3g} s later")
+            delays.append(near[0] - time)
+    if len(delays) < MIN_CROSSINGS:
+        raise ValueError(f"only {len(delays)} crossings in the window, at least {MIN_CROSSINGS} are needed")
+    return float(np.mean(delays))
 
 
 def votes(data, edges):

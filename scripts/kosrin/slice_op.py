@@ -45,7 +45,9 @@ def main():
     spice.run(deck, folder, "slice_op")
     swings, current = tap_swings(out.read_text())
 
-    drivers = netlist.channel_drivers(netlist.subcircuits(cells.read_text()), "delay_ring", "vbp")
+    # An extracted delay_ring is flat, so its follower and tail fingers would each count. The count reads
+    # the schematic, and LVS checks that the layout has the same connectivity.
+    drivers = netlist.drivers(netlist.schematic(ROOT / "spice", "delay_ring"), "delay_ring", "vbp")
     print(f"vbp drivers: {' '.join(drivers) or 'none'}", file=sys.stderr)
     for tap, swing in enumerate(swings):
         print(f"tap{tap}_mv = {swing * 1e3:.2f}")

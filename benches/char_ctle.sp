@@ -1,4 +1,4 @@
-* CTLE output through the channel at one boost code, for the lane's code search
+* Channel, pad and CTLE driven by the bench transmitter, for the model's step responses
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/channel/@CHANNEL@.sp
@@ -6,6 +6,9 @@
 vdd vdd 0 dc @VDD@
 iref vdd iref dc 50u
 @CODES@
+vboost0 boost0 0 dc 0
+vboost1 boost1 0 dc 0
+vboost2 boost2 0 dc 0
 
 @TRANSMITTER@
 xchannel txp txn padp padn @CHANNEL@
@@ -15,7 +18,7 @@ xbias iref band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fin
 + vbn vbn_ctle vbn_buf vbn_smp vbn_clk vcm vdd 0 bias
 xctle padp padn ctp ctn boost0 boost1 boost2 vbn_ctle vdd 0 ctle
 
-* the line's pre-driver inside delay_ring is the real load
+* the line's pre-driver is the CTLE's load
 xpredriver ctp ctn prep pren vbn_buf vdd 0 line_predriver
 cwprep prep 0 3f
 cwpren pren 0 3f
@@ -24,12 +27,5 @@ cwpadn padn 0 9f
 cwctp ctp 0 6f
 cwctn ctn 0 6f
 
-.control
-set wr_singlescale
-set wr_vecnames
-save v(ctp) v(ctn)
-tran 2p @STOP@ 0 10p
-wrdata @WAVES@ v(ctp) v(ctn)
-quit
-.endc
+@CONTROL@
 .end

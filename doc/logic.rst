@@ -1,0 +1,511 @@
+Receiver logic
+==============
+
+The logic trains the slice and then recovers its clock. A training releases
+the ring with ``start``, finds the band and the fine code with a counter
+frequency detector against the 125 MHz reference, closes a bang-bang loop on
+the Alexander votes of the slice's data and edge samples, picks the CTLE
+boost code, locks again with the eye checked and asserts ``ready``. Every
+step counts its own evidence, and a step that can't succeed ends the training
+in a failure code, never in ``ready``. After training the loop keeps tracking
+in mission mode, checks a received PRBS in self-check mode, or freezes every
+code in loop-hold mode.
+
+The RTL is in ``rtl/``, one synthesisable module a file, read in the order of
+``rtl/files.f``. The top is ``rx_logic``.
+
+Clocks
+------
+
+=============  ==========================  =========================================================
+clock          source                      logic
+=============  ==========================  =========================================================
+``ref_clk``    bench reference, 125 MHz    APB registers, sequencer, frequency detector's windows
+``clk250``     slice, ring divided by two  gearbox, the detector's two edge counters
+``clk125``     ``clk250`` divided by two   bang-bang loop, CTLE search, PRBS checker, ``rx_word``
+=============  ==========================  =========================================================
+
+Signals cross between the reference side and the ring side through two-flop
+synchronisers, and the ring count crosses as two Gray counters (rising and
+falling edges of ``clk250``). Wider status from ``clk125`` (the loop's fine
+code, lock statistics, PRBS counters) is copied into a shadow register every
+16 cycles, held, and taken on the reference side when a toggle flag arrives
+through a synchroniser.
+
+During band search the ring may run well above 500 MHz (up to about 800 MHz
+at the fast corner, so ``clk250`` near 400 MHz). Only the two edge counters
+run then. Everything else on ``clk250`` and ``clk125`` is held in reset until
+band search is over, and the ``clk125`` divider stays stopped.
+
+The gearbox captures ``data`` and ``edges`` on the rising edge of ``clk250``,
+half a period after they change. It takes the older word of a pair where
+``clk125`` rises and the newer one where it falls, so the 16-bit word and the
+votes seen by the ``clk125`` flops never change on their own clock edge.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 6 64
+
+   * - port
+     - dir
+     - meaning
+   * - ``ref_clk``
+     - in
+     - 125 MHz reference
+   * - ``rst_n``
+     - in
+     - asynchronous assert, synchronous release
+   * - ``psel``, ``penable``, ``pwrite``, ``paddr[7:0]``, ``pwdata[31:0]``
+     - in
+     - APB3 slave on ``ref_clk``
+   * - ``prdata[31:0]``, ``pready``, ``pslverr``
+     - out
+     - APB3, no wait states, ``pslverr`` on an unmapped address
+   * - ``clk250``, ``data[7:0]``, ``edges[7:0]``
+     - in
+     - from the slice, ``data[0]`` oldest, ``edges[k]`` the crossing just before ``data[k]``
+   * - ``band[3:0]``, ``fine[7:0]``, ``boost[2:0]``
+     - out
+     - codes to the slice
+   * - ``start``
+     - out
+     - high holds the ring, its fall starts it
+   * - ``clk125``, ``rx_word[15:0]``
+     - out
+     - recovered word, oldest bit in bit 0
+   * - ``ready``
+     - out
+     - training done
+   * - ``locked``
+     - out
+     - CDR locked during and after training
+   * - ``failure[3:0]``
+     - out
+     - failure code, 0 while none
+   * - ``state[3:0]``
+     - out
+     - sequencer state
+
+Training
+--------
+
+Writing 1 to ``CONTROL.train`` starts a training from any state, including
+``READY`` and ``FAILED``. The states follow in this order. Each state has its
+own time-out, counted from its entry and set in ``TIMEOUT`` at twice its
+budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 65 15
+
+   * - state
+     - name
+     - what happens
+     - time-out
+   * - 0
+     - IDLE
+     - after reset, codes from ``START_CODES``
+     - none
+   * - 1
+     - START
+     - ``start`` high for ``START_HOLD`` cycles (64 ns) at the start codes, ring-side logic in reset
+     - none
+   * - 2
+     - BAND
+     - band search
+     - 4 us
+   * - 3
+     - FINE
+     - fine search, the ring-side logic released
+     - 24 us
+   * - 4
+     - LOCK
+     - loop closed at the start boost code until ``locked``
+     - 12 us
+   * - 5
+     - CTLE
+     - boost search with the loop tracking
+     - 16 us
+   * - 6
+     - RELOCK
+     - lock qualified again with the eye checked
+     - 12 us
+   * - 7
+     - READY
+     - ``ready`` high, mode as set in ``CONTROL``
+     - none
+   * - 8
+     - FAILED
+     - ``failure`` holds the code until the next training
+     - none
+
+The lock time ``lock_us`` runs from the write of ``train`` to the first rise
+of ``locked`` in state 4. The budgets are 2 us for band search, 12 us for
+fine search and 6 us for the loop, 20 us in all.
+
+A band, fine or boost override in ``OVERRIDE`` skips its search and drives
+the written code instead. With the fine code overridden, the loop starts from
+it with the Kp of the last fine search (2 after reset), unless ``LOOP`` forces
+one.
+
+Frequency detector
+------------------
+
+The detector counts both edges of ``clk250``, so a ring at exactly 500 MHz
+gives 500 counts a microsecond against the reference. Every window starts
+after 8 reference cycles of settling.
+
+Band search is a successive approximation over the four band bits at the
+fine code of ``START_CODES`` (128 at reset), with windows of 32 reference cycles (0.256 us, 128
+counts on target). A band is kept when its count is at or below the target.
+The band found and the band above it are then both measured, and the one
+whose count lies closer to 128 wins. Six windows take 1.9 us. A window with
+fewer than a quarter of the target count ends the training with ``no clock``.
+
+Fine search takes three windows of 1, 2 and 6 us (125, 250 and 750 reference
+cycles). Each count is scaled to the 6 us window, where the target is 3000
+counts and one count is 333 ppm. After each window ``fine`` jumps by the
+error over the LSB, rounded. The first jump uses a nominal LSB of 275 ppm.
+After the second and third windows the LSB is measured from the count
+difference to the first window, when the codes lie at least 32 codes apart,
+and is kept between 100 and 700 ppm. A measured LSB outside that range is
+dropped and the nominal one stays.
+
+The last jump is not trusted blindly. A final jump that leaves the 0 to 255
+range ends the training with ``fine out of range`` at once. Otherwise a check
+window of 1.2 us (150 reference cycles, 600 counts on target) is counted at
+the hand-over code, and a count two or more away from 600 also ends in
+``fine out of range``. One count is 1667 ppm, so the check never fails a ring
+within 1667 ppm and always fails one 3333 ppm or more away. It catches a
+search that went wrong, for example on a ring whose fine LSB is so small that
+the measured LSB was dropped and the nominal one made the jumps far too
+short. FINE_ERROR then holds the check window's error. The search takes
+about 11.5 us and normally hands the loop a ring within 500 ppm of 500 MHz.
+
+Kp is the smallest of 2, 3 and 4 with Kp times the measured LSB at least
+550 ppm, for example 3 at an LSB of 200 ppm and 2 at 350 ppm. ``FINE_LSB``
+reads both.
+
+Note that the measured LSB rests on the 1 us window, whose count steps by
+2000 ppm. We ran the bench's lock case (band 0, +300 ppm) on synthetic tables
+of 200, 275 and 350 ppm with 500 MHz placed from 0 to 0.9 of a band step
+above a band's centre, 30 scratch runs on the slice model. The hand-over
+stayed within 318 ppm, but the measured LSB lay between -24 % and +7 % of
+the true one, so Kp can come out one step away from the value that the true
+LSB would give. With a 30 % error on a last jump of a few thousand ppm the
+hand-over can pass 500 ppm, which the check window does not catch.
+
+Bang-bang loop
+--------------
+
+For each pair of words the gearbox adds up the votes of every crossing: +1
+when the edge sample equals the newer bit (the clock is late, so ``fine``
+goes up and the ring speeds up) and -1 when it equals the older bit. Each
+``clk125`` cycle the sign of the sum moves an integral path by 2^-ki_shift of
+an LSB (1/32 at reset) and sets a proportional offset of Kp codes, and
+``fine`` is the registered sum of the two. The vote sign only selects
+between outcomes prepared from registered values, so the path from the
+gearbox stays short. Between the capture of a word and ``fine`` the logic
+adds one ``clk250`` cycle for the newer word of a pair and two for the older
+one. With the slice's deserializer and the ``vbp`` settling this keeps the
+latency D within 3 ``clk125`` cycles, and the locked dither within
+(2D + 1) x 16 UI x Kp x LSB, about 0.07 UI at an LSB of 200 ppm.
+
+The lock detector works on windows of 64 ``clk125`` cycles (1024 UI). To
+declare lock, a window must hold at least 128 crossings, a vote sum of at most
+a quarter of the crossings, an integral path that moved by at most one code,
+and invalid patterns (an edge sample that differs from two equal neighbours)
+under the bound. The bound is ``LOOP.lock_bound``/16 of the crossings in
+state 4 (2/16 at reset) and ``LOOP.eye_bound``/16 from state 6 on (1/16). Two
+such windows in a row raise ``locked``. Once locked, only the crossing floor
+and the invalid bound count (with the rail rule below), because tracking
+sinusoidal jitter unbalances the votes and moves the integral path, and four
+failing windows in a row drop ``locked``. A window under the crossing floor
+ends the training with ``no data``.
+
+Note that the first lock needs that still integral path, so a training under
+strong sinusoidal jitter can end in ``no lock``. In a scratch run on the
+200 ppm table, 0.2 UIpp at 1 MHz during training still reached ``ready`` and
+0.4 and 0.6 UIpp did not. Applied after ``ready`` (a scratch run of the
+model bench's jitter step on the same table, 25 us at each amplitude),
+0.1 to 1.0 UIpp left ``locked`` high at the end of every step, and the PRBS7
+checker counted no error up to 0.9 UIpp.
+
+A window also fails, both to declare and to keep lock, when a vote pushed the
+integral path against code 0 or 255 and the step was clamped. A ring that
+cannot reach the data rate slips cycles with the integral path pinned at the
+rail, and the votes of a slip cycle can balance well enough to pass the other
+tests. In normal tracking the integral path stays well inside the range, so
+the rule never fires. If state 4 or 6 times out while the last window was
+clamped, the failure is ``fine out of range`` rather than ``no lock``.
+
+CTLE search
+-----------
+
+The search runs with the loop tracking. For each boost code from 0 to 7 it
+waits 32 ``clk125`` cycles and then adds the votes of the first 256 crossings
+that follow a run (the two bits before the crossing are equal) and of the
+first 256 that follow a single bit, for at most 128 cycles. The imbalance is
+the difference of the two vote sums. A well equalised eye puts both kinds of
+crossing in the same place, so its imbalance is near zero. A code's eye is
+open when both kinds reached 256, invalid patterns stay under the eye bound
+and the imbalance is at most ``LOOP.imbalance_bound`` (96 at reset). The open
+code with the smallest imbalance wins. With no open code the training ends
+with ``eye closed``.
+
+The imbalance bound is there because an eye closed by inter-symbol
+interference alone gives smooth, wrong decisions with almost no invalid
+patterns. On the synthetic 30 dB channel every code read 0 invalid patterns
+and an imbalance of 141 to 311, against 0 to 65 for the open codes of the
+16 dB channel.
+
+Failure codes
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 20 72
+
+   * - code
+     - name
+     - cause
+   * - 0
+     - none
+     -
+   * - 1
+     - no clock
+     - a band or fine window, or the clock monitor from state 4 on, counted under a quarter of the target
+   * - 2
+     - band time-out
+     - band search did not finish in time
+   * - 3
+     - fine out of range
+     - the final fine jump left 0 to 255, the check window counted 2 or more off, or state 4 or 6 timed out with the loop's integral path clamped at code 0 or 255
+   * - 4
+     - fine time-out
+     - fine search did not finish in time
+   * - 5
+     - no data
+     - a lock window held fewer than 128 crossings
+   * - 6
+     - no lock
+     - state 4 timed out with the eye bound met and the loop inside the fine range
+   * - 7
+     - eye closed
+     - no boost code had an open eye, or a lock state timed out with invalid patterns over the bound
+   * - 8
+     - CTLE time-out
+     - the boost search did not finish in time
+   * - 9
+     - relock time-out
+     - state 6 timed out with the eye bound met and the loop inside the fine range
+
+``ready`` is high in state 7 alone and ``failure`` is nonzero in state 8
+alone, so no failure ever comes with ``ready``.
+
+Modes and the PRBS checker
+--------------------------
+
+``CONTROL.mode`` selects mission (0), PRBS self-check (1) or loop-hold (2).
+Loop-hold freezes ``fine`` at the integral path's code, without the
+proportional offset, and the other codes do not move after training anyway.
+Set it after ``ready``.
+
+The checker runs on ``rx_word`` with PRBS7 (x^7 + x^6 + 1) or, with
+``CONTROL.prbs31``, PRBS31 (x^31 + x^28 + 1). Out of sync, each bit is
+predicted from the bits received before it. Four clean words in a row load a
+reference generator, which then runs free, so one flipped bit counts as
+exactly one error. Four words in a row with 6 or more errors drop the sync.
+The error and bit counters count in self-check mode only, saturate, and
+clear when ``CONTROL.prbs_clear`` rises.
+
+Registers
+---------
+
+All registers are 32 bits wide. Fields not listed read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 14 6 55 16
+
+   * - address
+     - name
+     - type
+     - fields
+     - reset
+   * - 0x00
+     - CONTROL
+     - RW
+     - [0] train (write 1, reads 0), [3:2] mode, [4] prbs31, [5] prbs_clear
+     - 0
+   * - 0x04
+     - STATUS
+     - RO
+     - [0] ready, [1] locked, [7:4] failure, [11:8] state, [12] PRBS in sync, [13] clock monitor sees ``clk250``
+     -
+   * - 0x08
+     - CODES
+     - RO
+     - [3:0] band, [15:8] fine, [18:16] boost, as driven now
+     -
+   * - 0x0C
+     - START_CODES
+     - RW
+     - [3:0] band, [15:8] fine, [18:16] boost, driven before and at the start of a training
+     - band 8, fine 128, boost 0
+   * - 0x10
+     - OVERRIDE
+     - RW
+     - [3:0] band, [15:8] fine, [18:16] boost, [24] band, [25] fine and [26] boost enables
+     - 0
+   * - 0x14
+     - LOOP
+     - RW
+     - [3:0] ki_shift, [6:4] Kp forced (0 follows the LSB), [11:8] lock_bound, [15:12] eye_bound, [23:16] imbalance_bound
+     - 5, 0, 2, 1, 96
+   * - 0x18
+     - TIMEOUT
+     - RW
+     - [7:0] band, [15:8] fine, [23:16] lock and relock, [31:24] CTLE, in microseconds
+     - 4, 24, 12, 16
+   * - 0x1C
+     - START_HOLD
+     - RW
+     - [7:0] ``start`` high time in reference cycles
+     - 8
+   * - 0x20
+     - FINE_LSB
+     - RO
+     - [15:0] measured LSB in ppm, [18:16] Kp in use
+     -
+   * - 0x24
+     - FINE_ERROR
+     - RO
+     - last fine window's error in ppm, signed (the check window's, in steps of 1667 ppm, after a full search)
+     -
+   * - 0x28
+     - WINDOW
+     - RO
+     - [15:0] last band or fine window's count
+     -
+   * - 0x2C
+     - LOCK_STATS
+     - RO
+     - [10:0] crossings and [26:16] invalid patterns of the last lock window
+     -
+   * - 0x30
+     - CTLE_RESULT
+     - RO
+     - [7:0] codes with an open eye, [10:8] chosen code, [12] done
+     -
+   * - 0x34
+     - LOCK_TIME
+     - RO
+     - reference cycles from ``train`` to the first ``locked``
+     -
+   * - 0x38
+     - READY_TIME
+     - RO
+     - reference cycles from ``train`` to ``ready``
+     -
+   * - 0x3C
+     - PRBS_ERRORS
+     - RO
+     - error count
+     -
+   * - 0x40
+     - PRBS_BITS
+     - RO
+     - bits checked
+     -
+
+``benches/rx_logic_apb.svh`` holds these addresses, the ``CONTROL`` fields,
+the state and failure codes, and ``apb_write`` and ``apb_read`` tasks for any
+SystemVerilog bench.
+
+Verification
+------------
+
+The ``logic`` command bench (``scripts/kosrin/logic_bench.py``) builds
+``rx_logic`` with the slice model in Verilator and runs one case a run. The
+ring tables are the stated synthetic ones of ``kosrin.model_params.synthetic``
+(LSB 200 or 350 ppm, 16 bands each 1.3 band steps wide, 500 MHz half a band
+step from band 8's centre), with the 16 dB or 30 dB synthetic channel. The
+transmitter sends PRBS7 unless a case says otherwise.
+
+Two cases use a short-span table instead, which the bench writes itself
+because ``synthetic`` ties the band step to the fine span. It is the 200 ppm
+table with every band's fine span cut to a quarter (an LSB of 50 ppm) around
+its code 128, and the bands placed so that band 7 ends 700 ppm under 500 MHz
+at fine 255 and band 8 starts 2.5 % above 500 MHz. No band reaches 500 MHz.
+
+A case passes when:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - case
+     - passes when
+   * - lock (8 cases)
+     - ``ready`` from band 0 or 15 at +300 or -300 ppm with an LSB of 200 or 350 ppm, hand-over within 500 ppm of 500 MHz, ``lock_us`` at most 20 us
+   * - dither_lsb200
+     - as a lock case, with the peak-to-peak phase of ``clk250`` against the transmitter's bits over 1000 cycles at most 0.07 UI
+   * - idle_transmitter
+     - failure 5 within its state's time-out, never ``ready``
+   * - channel_30db
+     - failure 7 within its state's time-out, never ``ready``
+   * - stopped_clk250
+     - failure 1 within its state's time-out, never ``ready``
+   * - fine_unreachable
+     - on the short-span table, failure 3 in state 3 within its time-out, never ``locked`` or ``ready``
+   * - loop_rail
+     - on the short-span table with band 7 and fine 255 overridden, so that the loop alone meets the rail, failure 3 in state 4 within its time-out, never ``locked`` or ``ready``
+   * - drift_to_rail
+     - ``ready`` at 0 ppm, then the bit rate rises by 250 ppm/us: ``locked`` stays high while ``fine`` is below 250, ``fine`` reaches 255, and ``locked`` is low 7 us after that
+   * - loop_hold
+     - the codes change in 4 us of mission and never in 8 us of loop-hold
+   * - prbs31_self_check
+     - exactly the 5 injected errors counted, in sync
+   * - clk250_counters_400mhz
+     - ``clk250`` from a 400 MHz bench clock counts within one edge of 204.8 in a band window and of 800 in a 1 us window, and ``clk125`` does not run during band search
+
+Results of ``signoff sim signoff/kosrin.toml logic --corner tt_025C_1v80``,
+run on 2026-12-20 on the slice model and the synthetic tables (model
+figures). The hand-over is the ring at the hand-over codes against 500 MHz,
+the detector's own target. Against the transmitter it adds the case's
++-300 ppm, which the loop pulls in.
+
+=======================================  =========  ================  ==============
+case                                     hand-over  ``lock_us``       dither
+=======================================  =========  ================  ==============
+LSB 200 ppm, band 0 and 15, +-300 ppm    -26 ppm    14.77 us          0.057-0.061 UI
+LSB 350 ppm, band 0 and 15, +-300 ppm    -152 ppm   14.77-15.28 us    0.070-0.074 UI
+dither_lsb200 (band 8, +300 ppm)         -222 ppm   15.28 us          0.057 UI
+=======================================  =========  ================  ==============
+
+``ready`` followed at 22.1 to 22.6 us in every lock case. The idle
+transmitter ended in ``no data`` 0.55 us into state 4, the 30 dB channel in
+``eye closed`` 7.9 us into state 5, and the stopped clock in ``no clock``
+0.34 us into state 2. On the short-span table the check window ended the
+search in ``fine out of range`` 11.3 us into state 3, and with the codes
+overridden the loop ran into the rail and ended in ``fine out of range`` at
+the 12 us time-out of state 4, never locked. In drift_to_rail ``fine``
+reached 255 with the bit rate 5375 ppm up, ``locked`` stayed high until
+then and was low 7 us later. Loop-hold held every code for 8 us, the PRBS31
+checker counted 5 errors of 5 injected in 15936 bits, and the counters read
+204 and 800 edges at 400 MHz. All 18 cases passed. Each run covers a few
+tens of microseconds, so the runs show that the sequences work and prove no
+error rate.
+
+With the planted fault of ``signoff/faults/logic_vote_sign.patch`` (the vote
+sign reversed in the loop) 13 of the 18 cases fail: none of the lock cases reaches
+``ready``, the loop-hold, PRBS and drift cases never get there either, and
+loop_rail ends in ``no lock`` because the loop never reaches the rail.
+
+The ``reset`` command bench (``scripts/kosrin/reset_bench.py``) runs
+``rx_logic`` in Icarus with both clocks running and checks all 77 output bits
+for X or Z in reset and 1 us after its release. None was unknown.

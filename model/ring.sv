@@ -1,0 +1,69 @@
+`timescale 1ps/1fs
+// Ring oscillator: integrates its frequency from the band and fine table.
+// The replica's vbp follows a code change as a first-order lag, so the frequency moves as
+// f(t) = f_code + (f_0 - f_code) * exp(-t / ring_settle_ps), and every period adds a random walk step.
+// The ring stops with clock low while start is high and restarts from its fall.
+module ring (
+  input  logic [3:0] band,
+  input  logic [7:0] fine,
+  input  logic       start,
+  output logic       clock,
+  output real        frequency_mhz,
+  output real        cell_delay_ps
+);
+  import model_pkg::*;
+
+  longint unsigned random_state;
+  real updated_ps;
+
+  // phase in cycles gained over time_ps from frequency f0 heading for f_code (cycles per ps)
+  function automatic real cycles(real f0, real f_code, real time_ps);
+    return f_code * time_ps + (f0 - f_code) * ring_settle_ps * (1 - $exp(-time_ps / ring_settle_ps));
+  endfunction
+
+  function automatic void follow(real f_code_mhz, real time_ps);
+    frequency_mhz = f_code_mhz + (frequency_mhz - f_code_mhz) * $exp(-time_ps / ring_settle_ps);
+    cell_delay_ps = line_delay_ratio * 1e6 / (16 * frequency_mhz);
+  endfunction
+
+  // time to the next half cycle, Newton on the lagged phase
+  function automatic real half_period_ps(real f_code_mhz);
+    real f0 = frequency_mhz * 1e-6;
+    real f_code = f_code_mhz * 1e-6;
+    real time_ps = 0.5 / f_code;
+    real slope;
+    for (int k = 0; k < 4; k++) begin
+      slope = f_code + (f0 - f_code) * $exp(-time_ps / ring_settle_ps);
+      time_ps -= (cycles(f0, f_code, time_ps) - 0.5) / slope;
+    end
+    return time_ps;
+  endfunction
+
+  initial begin
+    real f_code_mhz;
+    real half_ps;
+    real step_ps;
+
+    load();
+    random_state = seed_stream(2);
+    clock = 0;
+    frequency_mhz = table_mhz(band, fine);
+    follow(frequency_mhz, 0);
+    forever begin
+      if (start) begin
+        clock = 0;
+        wait (!start);
+        follow(table_mhz(band, fine), $realtime - updated_ps);
+        updated_ps = $realtime;
+      end
+      f_code_mhz = table_mhz(band, fine);
+      half_ps = half_period_ps(f_code_mhz);
+      step_ps = half_ps + ring_jitter_ps * 0.7071067811865476 * gauss(random_state);
+      if (step_ps < 0.25 * half_ps) step_ps = 0.25 * half_ps;
+      #(step_ps) clock = !clock;
+      follow(f_code_mhz, half_ps);
+      updated_ps = $realtime;
+    end
+  end
+
+endmodule

@@ -1,0 +1,42 @@
+// PRBS7 (x^7 + x^6 + 1) and PRBS31 (x^31 + x^28 + 1), 16 bits a cycle, oldest bit in bit 0
+module prbs_gen (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        prbs31,
+  input  logic        load,
+  input  logic [30:0] seed,
+  output logic [15:0] word
+);
+
+  logic [30:0] state;
+
+  // history[i] is the bit i + 1 places before the word, so state[0] is the newest bit
+  function automatic logic [15:0] next_word(input logic [30:0] history, input logic long);
+    logic [46:0] bits;
+    for (int i = 0; i < 31; i++)
+      bits[i] = history[30-i];
+    for (int j = 31; j < 47; j++)
+      bits[j] = long ? bits[j-31] ^ bits[j-28] : bits[j-7] ^ bits[j-6];
+    return bits[46:31];
+  endfunction
+
+  function automatic logic [30:0] shift_in(input logic [14:0] history, input logic [15:0] bits);
+    logic [30:0] shifted;
+    shifted[30:16] = history;
+    for (int j = 0; j < 16; j++)
+      shifted[15-j] = bits[j];
+    return shifted;
+  endfunction
+
+  assign word = next_word(state, prbs31);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      state <= '1;
+    else if (load)
+      state <= seed;
+    else
+      state <= shift_in(state[14:0], word);
+  end
+
+endmodule

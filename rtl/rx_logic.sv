@@ -1,0 +1,226 @@
+// Kosrin receiver logic: training, clock recovery and PRBS checking for one slice
+module rx_logic (
+  input  logic        ref_clk,
+  input  logic        rst_n,
+
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [7:0]  paddr,
+  input  logic [31:0] pwdata,
+  output logic [31:0] prdata,
+  output logic        pready,
+  output logic        pslverr,
+
+  input  logic        clk250,
+  input  logic [7:0]  data,
+  input  logic [7:0]  edges,
+  output logic [3:0]  band,
+  output logic [7:0]  fine,
+  output logic [2:0]  boost,
+  output logic        start,
+
+  output logic        clk125,
+  output logic [15:0] rx_word,
+  output logic        ready,
+  output logic        locked,
+  output logic [3:0]  failure,
+  output logic [3:0]  state
+);
+
+  // Reference clock domain
+  logic ref_rst_n;
+
+  logic       train, prbs31, prbs_clear;
+  logic [1:0] mode;
+  logic [3:0] start_band, override_band;
+  logic [7:0] start_fine, override_fine;
+  logic [2:0] start_boost, override_boost;
+  logic       band_override, fine_override, boost_override;
+  logic [3:0] ki_shift, lock_bound, eye_bound;
+  logic [7:0] imbalance_bound;
+  logic [2:0] kp_force;
+  logic [7:0] band_timeout, fine_timeout, lock_timeout, ctle_timeout, start_hold;
+
+  logic        follow, band_go, fine_go, ring_run, loop_run, eye_check, ctle_run;
+  logic        band_done, fine_done, no_clock, fine_range, clock_ok;
+  logic [3:0]  search_band;
+  logic [7:0]  search_fine;
+  logic [15:0] lsb_ppm, window_count;
+  logic signed [15:0] error_ppm;
+  logic [2:0]  measured_kp, kp;
+  logic [31:0] lock_cycles, ready_cycles;
+
+  synchronizer reference_reset (.clk(ref_clk), .rst_n(rst_n), .d(1'b1), .q(ref_rst_n));
+
+  // Ring clock domains
+  logic        ring_run_q, ring_rst_n, clk250_rst_n, clk125_rst_n;
+  logic [15:0] word;
+  logic signed [5:0] vote, run_vote, single_vote;
+  logic [4:0]  crossings, invalid, run_crossings, single_crossings;
+
+  logic        loop_active, loop_locked, no_data, eye_bad, loop_railed;
+  logic [7:0]  loop_fine;
+  logic [10:0] lock_crossings, lock_invalid;
+  logic        ctle_active, ctle_done, ctle_eye_closed;
+  logic [2:0]  ctle_boost;
+  logic [7:0]  ctle_open;
+  logic        prbs_synced;
+  logic [31:0] prbs_errors, prbs_bits;
+
+  // Status copies on the reference side
+  logic [7:0]  shadow_fine;
+  logic [2:0]  shadow_ctle_boost;
+  logic [10:0] shadow_lock_crossings, shadow_lock_invalid;
+  logic [7:0]  shadow_ctle_open;
+  logic        shadow_ctle_done, shadow_prbs_synced;
+  logic [31:0] shadow_prbs_errors, shadow_prbs_bits;
+  logic        loop_active_sync, ctle_active_sync;
+  logic [7:0]  codes_fine;
+  logic [2:0]  codes_boost;
+
+  registers register_block (
+    .ref_clk(ref_clk), .rst_n(ref_rst_n),
+    .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
+    .prdata(prdata), .pready(pready), .pslverr(pslverr),
+    .train(train), .mode(mode), .prbs31(prbs31), .prbs_clear(prbs_clear),
+    .start_band(start_band), .start_fine(start_fine), .start_boost(start_boost),
+    .override_band(override_band), .override_fine(override_fine), .override_boost(override_boost),
+    .band_override(band_override), .fine_override(fine_override), .boost_override(boost_override),
+    .ki_shift(ki_shift), .kp_force(kp_force), .lock_bound(lock_bound), .eye_bound(eye_bound),
+    .imbalance_bound(imbalance_bound),
+    .band_timeout(band_timeout), .fine_timeout(fine_timeout), .lock_timeout(lock_timeout),
+    .ctle_timeout(ctle_timeout), .start_hold(start_hold),
+    .ready(ready), .locked(locked), .failure(failure), .state(state),
+    .prbs_synced(shadow_prbs_synced), .clock_ok(clock_ok),
+    .band(band), .fine(codes_fine), .boost(codes_boost),
+    .lsb_ppm(lsb_ppm), .kp(kp), .error_ppm(error_ppm), .window_count(window_count),
+    .lock_crossings(shadow_lock_crossings), .lock_invalid(shadow_lock_invalid),
+    .ctle_open(shadow_ctle_open), .ctle_boost(shadow_ctle_boost), .ctle_done(shadow_ctle_done),
+    .lock_cycles(lock_cycles), .ready_cycles(ready_cycles),
+    .prbs_errors(shadow_prbs_errors), .prbs_bits(shadow_prbs_bits));
+
+  sequencer training (
+    .ref_clk(ref_clk), .rst_n(ref_rst_n), .train(train), .start_hold(start_hold),
+    .band_timeout(band_timeout), .fine_timeout(fine_timeout), .lock_timeout(lock_timeout),
+    .ctle_timeout(ctle_timeout),
+    .band_override(band_override), .fine_override(fine_override), .boost_override(boost_override),
+    .band_done(band_done), .fine_done(fine_done), .no_clock(no_clock), .fine_range(fine_range),
+    .clock_ok(clock_ok), .loop_locked(loop_locked), .no_data(no_data), .eye_bad(eye_bad),
+    .loop_railed(loop_railed), .ctle_done(ctle_done), .ctle_eye_closed(ctle_eye_closed),
+    .state(state), .failure(failure), .ready(ready), .locked(locked), .start(start),
+    .follow(follow), .band_go(band_go), .fine_go(fine_go), .ring_run(ring_run),
+    .loop_run(loop_run), .eye_check(eye_check), .ctle_run(ctle_run),
+    .lock_cycles(lock_cycles), .ready_cycles(ready_cycles));
+
+  freq_detector frequency (
+    .ref_clk(ref_clk), .rst_n(ref_rst_n), .clk250(clk250),
+    .follow(follow), .band_go(band_go), .fine_go(fine_go),
+    .start_band(start_band), .start_fine(start_fine),
+    .band(search_band), .fine(search_fine),
+    .band_done(band_done), .fine_done(fine_done), .no_clock(no_clock), .fine_range(fine_range),
+    .clock_ok(clock_ok), .lsb_ppm(lsb_ppm), .kp(measured_kp), .error_ppm(error_ppm),
+    .window_count(window_count));
+
+  assign kp = kp_force != 0 ? kp_force : measured_kp;
+
+  // Everything on clk250 except the edge counters stays in reset until band
+  // search is over, because the ring may then run far above 500 MHz.
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n)
+      ring_run_q <= 1'b0;
+    else
+      ring_run_q <= ring_run;
+  end
+
+  assign ring_rst_n = rst_n && ring_run_q;
+
+  synchronizer clk250_reset (.clk(clk250), .rst_n(ring_rst_n), .d(1'b1), .q(clk250_rst_n));
+  synchronizer clk125_reset (.clk(clk125), .rst_n(clk250_rst_n), .d(1'b1), .q(clk125_rst_n));
+
+  gearbox deserialized (
+    .clk250(clk250), .rst_n(clk250_rst_n), .data(data), .edges(edges),
+    .clk125(clk125), .word(word), .vote(vote), .crossings(crossings), .invalid(invalid),
+    .run_crossings(run_crossings), .run_vote(run_vote),
+    .single_crossings(single_crossings), .single_vote(single_vote));
+
+  always_ff @(posedge clk125 or negedge clk125_rst_n) begin
+    if (!clk125_rst_n)
+      rx_word <= '0;
+    else
+      rx_word <= word;
+  end
+
+  bb_loop loop (
+    .clk125(clk125), .rst_n(clk125_rst_n), .run(loop_run), .hold(mode == 2'd2), .eye_check(eye_check),
+    .start_fine(fine_override ? override_fine : search_fine), .kp(kp), .ki_shift(ki_shift),
+    .lock_bound(lock_bound), .eye_bound(eye_bound),
+    .vote(vote), .crossings(crossings), .invalid(invalid),
+    .active(loop_active), .fine(loop_fine), .locked(loop_locked), .no_data(no_data), .eye_bad(eye_bad),
+    .railed(loop_railed), .window_crossings(lock_crossings), .window_invalid(lock_invalid));
+
+  ctle_search equaliser (
+    .clk125(clk125), .rst_n(clk125_rst_n), .run(ctle_run), .eye_bound(eye_bound),
+    .imbalance_bound(imbalance_bound),
+    .crossings(crossings), .invalid(invalid),
+    .run_crossings(run_crossings), .run_vote(run_vote),
+    .single_crossings(single_crossings), .single_vote(single_vote),
+    .active(ctle_active), .boost(ctle_boost), .done(ctle_done), .eye_closed(ctle_eye_closed),
+    .open_codes(ctle_open));
+
+  prbs_check pattern_check (
+    .clk125(clk125), .rst_n(clk125_rst_n), .enable(mode == 2'd1), .prbs31(prbs31), .clear(prbs_clear),
+    .word(rx_word), .synced(prbs_synced), .errors(prbs_errors), .bits(prbs_bits));
+
+  // Codes to the slice. Each switch-over happens when the new source
+  // already holds the old value, so the codes never glitch.
+  assign band = band_override ? override_band : search_band;
+  assign fine = loop_active ? loop_fine : fine_override ? override_fine : search_fine;
+  assign boost = boost_override ? override_boost : ctle_active ? ctle_boost : start_boost;
+
+  // Status from clk125, copied every 16 cycles and held while the reference side takes it
+  localparam int SHADOW_WIDTH = 8 + 3 + 11 + 11 + 8 + 1 + 1 + 32 + 32;
+
+  logic [3:0]              shadow_timer;
+  logic                    shadow_toggle, shadow_toggle_sync, shadow_toggle_last;
+  logic [SHADOW_WIDTH-1:0] shadow, shadow_ref;
+
+  always_ff @(posedge clk125 or negedge clk125_rst_n) begin
+    if (!clk125_rst_n) begin
+      shadow_timer <= '0;
+      shadow_toggle <= 1'b0;
+      shadow <= '0;
+    end else begin
+      shadow_timer <= shadow_timer + 1'b1;
+      if (shadow_timer == 4'd15) begin
+        shadow <= {loop_fine, ctle_boost, lock_crossings, lock_invalid, ctle_open, ctle_done, prbs_synced,
+                   prbs_errors, prbs_bits};
+        shadow_toggle <= ~shadow_toggle;
+      end
+    end
+  end
+
+  synchronizer shadow_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(shadow_toggle), .q(shadow_toggle_sync));
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      shadow_toggle_last <= 1'b0;
+      shadow_ref <= '0;
+    end else begin
+      shadow_toggle_last <= shadow_toggle_sync;
+      if (shadow_toggle_sync != shadow_toggle_last)
+        shadow_ref <= shadow;
+    end
+  end
+
+  assign {shadow_fine, shadow_ctle_boost, shadow_lock_crossings, shadow_lock_invalid, shadow_ctle_open,
+          shadow_ctle_done, shadow_prbs_synced, shadow_prbs_errors, shadow_prbs_bits} = shadow_ref;
+
+  // CODES reads the loop's fine code and the searched boost from the shadow
+  synchronizer #(.WIDTH(2)) active_sync (
+    .clk(ref_clk), .rst_n(ref_rst_n), .d({loop_active, ctle_active}), .q({loop_active_sync, ctle_active_sync}));
+
+  assign codes_fine = loop_active_sync ? shadow_fine : fine_override ? override_fine : search_fine;
+  assign codes_boost = boost_override ? override_boost : ctle_active_sync ? shadow_ctle_boost : start_boost;
+
+endmodule

@@ -1,0 +1,517 @@
+"""Ring oscillator: frequency at many codes from one stepped transient, and the ring bench."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import spice, waves
+from .measure import crossings
+
+ROOT = spice.ROOT
+SLICE = ROOT / "spice" / "rx_slice.sp"
+
+# rx_slice without the pad, the equaliser and the deserializer
+DROPPED = ("rx_pad", "ctle", "deserializer")
+SAMPLING = ("sampler", "cml_latch", "cml2cmos")
+PORTS = ("ctp ctn iref band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 start vdd vss")
+
+# twenty latch clock pairs, 8 um lvt a side each, about 200 fF a side
+CLOCK_LOAD = [
+    "xclock_loadp ckp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+    "xclock_loadn ckn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+]
+
+EDGE = 100e-12          # code bits and start move on 100 ps ramps
+SUPPLY_RAMP = 1e-9
+RELEASE = 5e-9          # start falls once the bias has settled
+STARTUP = 12e-9         # first segment, from the release to its window
+SETTLE = 10e-9          # from a code change to its window
+WINDOW = 8e-9
+MAX_STEP = "10p"        # the lane's own step, so both read the same ring
+LEAST_CROSSINGS = 4     # one and a half cycles
+LEAST_SWING = 0.3       # differential volts peak to peak
+PERIOD_SPREAD = 0.01    # every cycle of a window within 1 % of its mean
+
+
+class RingError(RuntimeError):
+    pass
+
+
+# Ring slice deck
+
+def slice_subcircuit(text=None, clock_load="equal"):
+    """rx_slice's body with the pad, CTLE and deserializer taken out, as subcircuit ring_slice.
+
+    With clock_load "full" the samplers and converters stay as they are in the slice. With "equal" the
+    samplers and the data converters give way to kit capacitors that carry the twenty latch clock pairs'
+    charge, and the clock converter stays; the ring then runs three times faster in ngspice and within
+    10 ppm of the full load. Wire estimates on nets that no kept instance reaches go too.
+    """
+    if clock_load not in ("equal", "full"):
+        raise ValueError(f"clock_load is 'equal' or 'full', not {clock_load!r}")
+    text = SLICE.read_text() if text is None else text
+    lines = []
+    for line in text.splitlines():
+        if lines and line.startswith("+"):
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+
+    body = None
+    for line in lines:
+        if re.match(r"\.subckt\s+rx_slice\b", line, re.I):
+            body = []
+        elif body is not None and re.match(r"\.ends\b", line, re.I):
+            break
+        elif body is not None:
+            body.append(line)
+    else:
+        raise RingError("no complete rx_slice subcircuit in the slice netlist")
+
+    kept, wires, used = [], [], set()
+    for line in body:
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        kind = words[0][0].lower()
+        if kind == "x":
+            cell = words[-1].lower()
+            if cell in DROPPED:
+                continue
+            if clock_load == "equal" and cell in SAMPLING and words[1:3] != ["ckp", "ckn"]:
+                continue
+            kept.append(" ".join(words))
+            used.update(words[1:-1])
+        elif kind == "c":
+            wires.append(words)
+        else:
+            raise RingError(f"unexpected card in rx_slice: {line}")
+    if not any(line.split()[-1] == "delay_ring" for line in kept):
+        raise RingError("rx_slice holds no delay_ring instance")
+    used.update(PORTS.split())
+    kept += [" ".join(words) for words in wires if words[1] in used and words[2] in used]
+    if clock_load == "equal":
+        kept += CLOCK_LOAD
+    return "\n".join([f".subckt ring_slice {PORTS}", *kept, ".ends ring_slice"])
+
+
+def code_bits(band, fine):
+    if not (0 <= band < 16 and 0 <= fine < 256):
+        raise ValueError(f"code band {band} fine {fine} is out of range")
+    bits = {f"band{k}": band >> k & 1 for k in range(4)}
+    bits.update({f"fine{k}": fine >> k & 1 for k in range(8)})
+    return bits
+
+
+def schedule(count, startup=STARTUP, settle=SETTLE, window=WINDOW, release=RELEASE):
+    """Code change times, measurement windows and the stop time of a stepped run."""
+    changes, windows = [0.0], []
+    end = release + startup + window
+    windows.append((end - window, end))
+    for _ in range(1, count):
+        changes.append(end)
+        end += settle + window
+        windows.append((end - window, end))
+    return changes, windows, end
+
+
+def pwl(name, node, points):
+    body = " ".join(f"{time:.6e} {volts:.4g}" for time, volts in points)
+    return f"{name} {node} 0 pwl({body})"
+
+
+def code_sources(codes, changes, vdd):
+    """One PWL source a code bit, moving on a ramp at each change time where that bit changes."""
+    lines = []
+    for bit in code_bits(0, 0):
+        levels = [code_bits(*code)[bit] * vdd for code in codes]
+        points = [(0.0, levels[0])]
+        for time, before, after in zip(changes[1:], levels, levels[1:]):
+            if before != after:
+                points += [(time, before), (time + EDGE, after)]
+        lines.append(pwl(f"v{bit}", bit, points))
+    return "\n".join(lines)
+
+
+DECK = """\
+* Ring frequency over a list of codes, one stepped transient
+.include @HEADER@
+.include @NETLIST@
+.include @SLICE@
+.options klu @OPTIONS@
+
+@SUPPLY@
+iref vdd iref dc 50u
+@CODES@
+@START@
+
+* line input held still through 50 ohm a side
+vinp inp_src 0 dc '@VDD@-0.15'
+vinn inn_src 0 dc '@VDD@-0.35'
+rinp inp_src inp 50
+rinn inn_src inn 50
+
+xslice inp inn iref band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 start vdd 0 ring_slice
+@EXTRA@
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xslice.rkp) v(xslice.rkn) @SAVES@
+tran 2p @STOP@ 0 @MAX_STEP@ @UIC@
+let clock = v(xslice.rkp)-v(xslice.rkn)
+wrdata @WAVES@ clock @SAVES@
+quit
+.endc
+.end
+"""
+
+
+def stepped_run(header, netlist, folder, vdd, codes, name, saves=(), extra="", start=None, release=RELEASE,
+                startup=STARTUP, settle=SETTLE, window=WINDOW, max_step=MAX_STEP, uic=False, clock_load="equal",
+                supplies=None, options="", minutes=20):
+    """Run the stepped transient; return the waveforms (clock and saves) and the measurement windows.
+
+    supplies gives vdd for each code's segment (default: vdd throughout); the code bits stay at vdd.
+    """
+    codes = [tuple(code) for code in codes]
+    if not codes:
+        raise ValueError("no codes to sweep")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    slice_path = folder / f"{name}_slice.sp"
+    slice_path.write_text(slice_subcircuit(clock_load=clock_load) + "\n")
+    changes, windows, stop = schedule(len(codes), startup, settle, window, release)
+    if start is None:
+        start = pwl("vstart", "start", [(0, vdd), (release, vdd), (release + EDGE, 0)])
+    if supplies is None:
+        supply = f"vdd vdd 0 dc {vdd}"
+    else:
+        if len(supplies) != len(codes):
+            raise ValueError(f"{len(supplies)} supplies for {len(codes)} codes")
+        points = [(0.0, supplies[0])]
+        for time, before, after in zip(changes[1:], supplies, supplies[1:]):
+            if before != after:
+                points += [(time, before), (time + SUPPLY_RAMP, after)]
+        supply = pwl("vdd", "vdd", points)
+    waves_path = folder / f"{name}.txt"
+    deck = spice.fill(DECK, header=header, netlist=netlist, slice=slice_path, vdd=vdd, supply=supply,
+                      options=options,
+                      codes=code_sources(codes, changes, vdd), start=start, extra=extra,
+                      saves=" ".join(saves), stop=spice.stop_time(stop), max_step=max_step,
+                      uic="uic" if uic else "", waves=waves_path)
+    spice.run(deck, folder, name, minutes=minutes)
+    data = waves.read_wrdata(waves_path, ["clock", *saves], repeated_times=True)
+    return data, windows
+
+
+def window_mhz(t, v, start, stop):
+    """Ring frequency in one window from a straight-line fit of its zero crossings, both directions.
+
+    Fails on a window with too few cycles, too little swing or uneven cycles, which is what a ring
+    still settling, a mode other than the fundamental or a garbled trace looks like.
+    """
+    t, v = waves.check_trace(t, v)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise ValueError(f"window {start:.4g} to {stop:.4g} s is outside the trace")
+    where = f"in {start * 1e9:.1f} to {stop * 1e9:.1f} ns"
+    inside = (t >= start) & (t <= stop)
+    swing = np.ptp(v[inside]) if inside.any() else 0.0
+    if swing < LEAST_SWING:
+        raise ValueError(f"swing {swing * 1e3:.0f} mVppd {where}")
+    times = crossings(t, v, 0.0, 0)
+    times = times[(times >= start) & (times <= stop)]
+    if times.size < LEAST_CROSSINGS:
+        raise ValueError(f"{times.size} crossings {where}, at least {LEAST_CROSSINGS} are needed")
+
+    # full periods, so that a duty-cycle error does not read as spread
+    periods = times[2:] - times[:-2]
+    mean = periods.mean()
+    if np.max(np.abs(periods / mean - 1)) > PERIOD_SPREAD:
+        raise ValueError(f"cycles {where} spread {periods.min() * 1e12:.1f} to {periods.max() * 1e12:.1f} ps")
+    half = np.polyfit(np.arange(times.size), times, 1)[0]
+    return 0.5e-6 / half
+
+
+def sweep(header, netlist, folder, vdd, codes, name, **options):
+    """Ring frequency in MHz at each (band, fine) of codes, from one stepped transient in one ngspice start.
+
+    The ring sits in rx_slice's own surroundings: bias, delay_ring, clock_buffer and the samplers'
+    clock pairs. Options: startup, settle and window (seconds), max_step, minutes.
+    """
+    data, windows = stepped_run(header, netlist, folder, vdd, codes, name, **options)
+    return [window_mhz(data["time"], data["clock"], *window) for window in windows]
+
+
+# vbp settling
+
+SETTLE_TOLERANCE = 0.01
+LEAST_STEP = 20e-6      # volts; a smaller step is lost in the solver's tolerance
+
+
+def settling_time(t, v, change, end, tolerance=SETTLE_TOLERANCE, average=1e-9):
+    """Time from a step at change until v stays within tolerance of the step from its final value.
+
+    The levels before and after are the means over the last `average` seconds before change and end.
+    A trace that is still moving in its last 2 ns, or a step too small to read, fails.
+    """
+    t, v = waves.check_trace(t, v)
+    if not (t[0] <= change - average and change < end - 2 * average and end <= t[-1]):
+        raise ValueError(f"step at {change:.4g} s to {end:.4g} s does not fit the trace")
+    before = v[(t >= change - average) & (t <= change)].mean()
+    after = v[(t >= end - average) & (t <= end)].mean()
+    step = after - before
+    if abs(step) < LEAST_STEP:
+        raise ValueError(f"step of {step * 1e6:.1f} uV at {change * 1e9:.1f} ns is too small to time")
+    drift = v[(t >= end - 2e-9 - average) & (t <= end - 2e-9)].mean() - after
+    if abs(drift) > tolerance * abs(step):
+        raise ValueError(f"not settled within {tolerance:.0%} by {end * 1e9:.1f} ns, still moving")
+    span = (t > change) & (t <= end)
+    outside = np.flatnonzero(np.abs(v[span] - after) > tolerance * abs(step))
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    times, values = t[span], v[span]
+    if last + 1 >= times.size or times[last] > end - 2e-9:
+        raise ValueError(f"not settled within {tolerance:.0%} by {end * 1e9:.1f} ns")
+
+    # interpolate where the trace enters the band for good
+    edge = after + np.sign(values[last] - after) * tolerance * abs(step)
+    fraction = (values[last] - edge) / (values[last] - values[last + 1])
+    return times[last] + fraction * (times[last + 1] - times[last]) - change
+
+
+# Fine DAC steps
+
+DAC_DECK = """\
+* Fine DAC: the current of one delay-cell tail at every fine code, operating points
+.include @HEADER@
+.include @NETLIST@
+.options reltol=1e-6 abstol=1e-15 vntol=1e-9
+
+vdd vdd 0 dc @VDD@
+iref vdd iref dc 50u
+@CODES@
+
+xbias iref band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
++ vbn vbn_ctle vbn_buf vbn_smp vbn_clk vcm vdd 0 bias
+
+* one ring tail, its drain held where the running cell keeps it
+xtail tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=11 l=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16
+vtail tail 0 dc 0.45
+
+.control
+@STEPS@
+quit
+.endc
+.end
+"""
+
+
+def dac_currents(header, netlist, folder, vdd, band, name, minutes=10):
+    """Tail current in amperes at fine codes 0 to 255 of one band, one operating point a code."""
+    folder = Path(folder).resolve()
+    steps = []
+    previous = None
+    for fine in range(256):
+        bits = code_bits(band, fine)
+        for bit, level in bits.items():
+            if previous is None or previous[bit] != level:
+                steps.append(f"alter v{bit} dc={level * vdd}")
+        previous = bits
+        steps += ["op", "print i(vtail)", "destroy all"]
+    codes = "\n".join(f"v{bit} {bit} 0 dc {level * vdd}" for bit, level in code_bits(band, 0).items())
+    text = spice.run(spice.fill(DAC_DECK, header=header, netlist=netlist, vdd=vdd, codes=codes,
+                                steps="\n".join(steps)), folder, name, minutes=minutes)
+    values = [abs(float(value)) for value in re.findall(r"^i\(vtail\)\s*=\s*(\S+)", text, re.M)]
+    if len(values) != 256:
+        raise RingError(f"{len(values)} of 256 operating points printed in {folder / name}.log")
+    return np.array(values)
+
+
+def dac_steps(currents):
+    """Largest and smallest fine step against the mean step, from the current at every code."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.ndim != 1 or currents.size < 3 or not np.all(np.isfinite(currents)):
+        raise ValueError("the fine DAC needs a finite current at three codes or more")
+    steps = np.diff(currents)
+    mean = (currents[-1] - currents[0]) / steps.size
+    if mean <= 0:
+        raise ValueError("the fine DAC current does not rise from its first code to its last")
+    return steps.max() / mean, steps.min() / mean
+
+
+# Band coverage
+
+def band_figures(lows, highs, span=(400.0, 600.0)):
+    """Lowest and highest frequency, and the widest gap inside span that no band reaches (0 if none)."""
+    lows = np.asarray(lows, dtype=float)
+    highs = np.asarray(highs, dtype=float)
+    if lows.shape != highs.shape or lows.size == 0 or not np.all(np.isfinite(lows) & np.isfinite(highs)):
+        raise ValueError("every band needs a finite lowest and highest frequency")
+    if np.any(highs <= lows):
+        raise ValueError("a band's highest frequency is not above its lowest")
+    gap, reached = 0.0, span[0]
+    for low, high in sorted(zip(lows, highs)):
+        if low > reached:
+            gap = max(gap, min(low, span[1]) - reached)
+        reached = max(reached, high)
+        if reached >= span[1]:
+            break
+    gap = max(gap, span[1] - reached)
+    return float(lows.min()), float(highs.max()), max(gap, 0.0)
+
+
+def lsb_ppm(lows, highs, target=500.0):
+    """Mean fine LSB in ppm of the target for every band whose fine range holds the target."""
+    values = [(high - low) / 255 / target * 1e6 for low, high in zip(lows, highs) if low <= target <= high]
+    if not values:
+        raise ValueError(f"no band reaches {target:.0f} MHz")
+    return values
+
+
+# Ring bench
+
+SPREAD = 0.06           # design bound on the ring's 3-sigma mismatch spread at one code
+SPREAD_CODE = (8, 64)
+PUSH_CODE = (8, 128)
+PUSH_SUPPLIES = (1.71, 1.80, 1.89)
+SETTLE_BAND = 8
+SETTLE_STEPS = ((0, 16), (120, 136), (239, 255))
+THIRD_CODE = (0, 0)
+# cell output signs with three sign changes around the crossed loop
+THIRD_SIGNS = (1, 1, 1, -1, -1, -1, 1, 1)
+RING_NODES = ("r0", "r1", "r2", "r3", "r4", "r5", "r6", "clk")
+TIGHT = "reltol=1e-6 vntol=1e-10 abstol=1e-15"
+
+
+def settling_codes():
+    """Codes for the vbp steps: each step's start code is held for two segments first."""
+    codes, steps = [], []
+    for low, high in SETTLE_STEPS:
+        codes += [(SETTLE_BAND, low), (SETTLE_BAND, low)]
+        steps.append(len(codes))
+        codes.append((SETTLE_BAND, high))
+        steps.append(len(codes))
+        codes.append((SETTLE_BAND, low))
+    return codes, steps
+
+
+def third_mode_ic(vdd, swing=0.3):
+    lines = []
+    for node, sign in zip(RING_NODES, THIRD_SIGNS):
+        high, low = (f"{node}p", f"{node}n") if sign > 0 else (f"{node}n", f"{node}p")
+        prefix = "xslice." if node == "clk" else "xslice.xline."
+        high, low = (("xslice.rk" + name[3:]) if node == "clk" else prefix + name for name in (high, low))
+        lines.append(f".ic v({high})={vdd:.4f} v({low})={vdd - swing:.4f}")
+    return "\n".join(lines)
+
+
+def ring_bench(corner, jobs):
+    from concurrent.futures import ThreadPoolExecutor
+
+    header, netlist, folder, vdd = corner.header, corner.netlist, corner.folder, corner.vdd
+    low_half = [(band, fine) for band in range(8) for fine in (0, 255)]
+    high_half = [(band, fine) for band in range(8, 16) for fine in (0, 255)]
+    push = [PUSH_CODE] * len(PUSH_SUPPLIES)
+    settle_codes, settle_steps = settling_codes()
+
+    def bands_low():
+        return sweep(header, netlist, folder, vdd, low_half + push, "bands_low",
+                     supplies=[vdd] * len(low_half) + list(PUSH_SUPPLIES), settle=8e-9, window=7e-9)
+
+    def bands_high():
+        return sweep(header, netlist, folder, vdd, high_half, "bands_high", settle=8e-9, window=7e-9)
+
+    def settling():
+        data, windows = stepped_run(header, netlist, folder, vdd, settle_codes, "vbp_steps",
+                                    saves=("v(xslice.xline.vbp)",), start=f"vstart start 0 dc {vdd}",
+                                    startup=10e-9, settle=12e-9, window=2e-9, max_step="50p", options=TIGHT)
+        changes, _, _ = schedule(len(settle_codes), 10e-9, 12e-9, 2e-9)
+        return [settling_time(data["time"], data["v(xslice.xline.vbp)"], changes[k], windows[k][1])
+                for k in settle_steps]
+
+    def third_mode():
+        data, windows = stepped_run(header, netlist, folder, vdd, [THIRD_CODE], "third_mode",
+                                    start="vstart start 0 dc 0", extra=third_mode_ic(vdd), release=0.0,
+                                    startup=40e-9, window=8e-9)
+        t, clock = data["time"], data["clock"]
+        final = window_mhz(t, clock, *windows[0])
+        rising = crossings(t, clock, 0.0, +1)
+        periods = np.diff(rising)
+        off = np.flatnonzero(np.abs(periods * final * 1e6 - 1) > 0.01)
+        settled = rising[off[-1] + 1] if off.size else rising[0]
+        return clock[0], settled, final
+
+    def dac():
+        return dac_steps(dac_currents(header, netlist, folder, vdd, SETTLE_BAND, "fine_dac"))
+
+    with ThreadPoolExecutor(jobs) as pool:
+        futures = {name: pool.submit(job) for name, job in (("bands_low", bands_low), ("bands_high", bands_high),
+                                                            ("settling", settling), ("third", third_mode),
+                                                            ("dac", dac))}
+        results = {name: future.result() for name, future in futures.items()}
+
+    low_result = results["bands_low"]
+    frequencies = low_result[:len(low_half)] + results["bands_high"]
+    pushed = low_result[len(low_half):]
+    lows, highs = frequencies[0::2], frequencies[1::2]
+    lowest, highest, gap = band_figures(lows, highs)
+    lsbs = lsb_ppm(lows, highs)
+    step_max, step_min = results["dac"]
+    seeded, settled, end_mhz = results["third"]
+    if abs(seeded - THIRD_SIGNS[-1] * 0.3) > 0.03:
+        raise RingError(f"the seeded ring began at {seeded:.3f} V on the clock, not at its seed")
+
+    figures = {"lowest_mhz": lowest, "highest_mhz": highest, "gap_mhz": gap,
+               "lowest_spread_mhz": lowest * (1 + SPREAD), "highest_spread_mhz": highest * (1 - SPREAD),
+               "startup_mhz": lows[0], "third_mode_settle_ns": settled * 1e9,
+               "third_mode_ratio": end_mhz / lows[0],
+               "vbp_settle_ns": max(results["settling"]) * 1e9,
+               "fine_step_max_lsb": step_max, "fine_step_min_lsb": step_min,
+               "fine_lsb_min_ppm": min(lsbs), "fine_lsb_max_ppm": max(lsbs),
+               "pushing_pct": (max(pushed) - min(pushed)) / pushed[1] * 100}
+    for (band, fine), value in zip(low_half + high_half, frequencies):
+        figures[f"band{band}_fine{fine}_mhz"] = value
+    for supply, value in zip(PUSH_SUPPLIES, pushed):
+        figures[f"push_{supply * 100:.0f}_mhz"] = value
+    for (low, high), up, down in zip(SETTLE_STEPS, results["settling"][0::2], results["settling"][1::2]):
+        figures[f"vbp_up_{low}_ns"] = up * 1e9
+        figures[f"vbp_down_{high}_ns"] = down * 1e9
+    return figures
+
+
+def spread_bench(corner):
+    """One mismatch sample: the ring at SPREAD_CODE."""
+    (mhz,) = sweep(corner.header, corner.netlist, corner.folder, corner.vdd, [SPREAD_CODE], "spread",
+                   release=3e-9, startup=10e-9, window=6e-9)
+    return {"spread_mhz": mhz}
+
+
+def main(argv=None):
+    import os
+    import sys
+
+    from .lane import Corner, LaneError
+
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        corner = Corner()
+        jobs = int(os.environ.get("KOSRIN_JOBS", "2"))
+        if argv == ["spread"]:
+            figures = spread_bench(corner)
+        elif not argv:
+            figures = ring_bench(corner, jobs)
+        else:
+            raise ValueError(f"unknown arguments {argv}; none for the ring bench, 'spread' for one mismatch sample")
+    except (LaneError, RingError, ValueError, FileNotFoundError, spice.SimulationError) as error:
+        print(f"ring failed: {error}", file=sys.stderr)
+        return 2
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,226 @@
+import numpy as np
+import pytest
+
+from kosrin import ring
+
+STEP = 10e-12
+
+
+def clock(segments, amplitude=0.3, step=STEP):
+    """Differential ring clock as a clipped sine, one (duration, MHz) after another with continuous phase."""
+    t = np.arange(0, sum(duration for duration, _ in segments), step)
+    frequency = np.empty_like(t)
+    start = 0.0
+    for duration, mhz in segments:
+        frequency[(t >= start) & (t < start + duration + step / 2)] = mhz * 1e6
+        start += duration
+    phase = 2 * np.pi * np.cumsum(frequency) * step
+    return t, amplitude * np.clip(1.5 * np.sin(phase), -1, 1)
+
+
+# frequency in a window
+
+def test_window_reads_known_frequency():
+    t, v = clock([(30e-9, 500.0)])
+    assert ring.window_mhz(t, v, 10e-9, 29e-9) == pytest.approx(500.0, rel=2e-5)
+
+
+def test_window_reads_a_slow_ring_with_few_cycles():
+    t, v = clock([(30e-9, 337.5)])
+    assert ring.window_mhz(t, v, 20e-9, 28e-9) == pytest.approx(337.5, rel=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [(450.0, 550.0), (550.0, 450.0)])
+def test_stepped_windows_in_both_orders(first, second):
+    t, v = clock([(20e-9, first), (20e-9, second)])
+    assert ring.window_mhz(t, v, 8e-9, 19e-9) == pytest.approx(first, rel=1e-4)
+    assert ring.window_mhz(t, v, 28e-9, 39e-9) == pytest.approx(second, rel=1e-4)
+
+
+def test_window_across_a_step_fails():
+    t, v = clock([(20e-9, 450.0), (20e-9, 550.0)])
+    with pytest.raises(ValueError, match="spread"):
+        ring.window_mhz(t, v, 12e-9, 28e-9)
+
+
+def test_flat_trace_fails():
+    t = np.arange(0, 20e-9, STEP)
+    with pytest.raises(ValueError, match="swing"):
+        ring.window_mhz(t, np.full_like(t, 0.01), 5e-9, 15e-9)
+
+
+def test_too_few_cycles_fail():
+    t, v = clock([(20e-9, 100.0)])
+    with pytest.raises(ValueError, match="crossings"):
+        ring.window_mhz(t, v, 10e-9, 18e-9)
+
+
+def test_window_outside_trace_fails():
+    t, v = clock([(20e-9, 500.0)])
+    with pytest.raises(ValueError, match="outside"):
+        ring.window_mhz(t, v, 15e-9, 25e-9)
+
+
+def test_garbled_trace_fails():
+    t, v = clock([(20e-9, 500.0)])
+    v[500] = np.nan
+    with pytest.raises(ValueError):
+        ring.window_mhz(t, v, 5e-9, 15e-9)
+
+
+# deck pieces
+
+def test_codes_become_bits():
+    bits = ring.code_bits(6, 77)
+    assert [bits[f"band{k}"] for k in range(4)] == [0, 1, 1, 0]
+    assert [bits[f"fine{k}"] for k in range(8)] == [1, 0, 1, 1, 0, 0, 1, 0]
+    with pytest.raises(ValueError):
+        ring.code_bits(16, 0)
+    with pytest.raises(ValueError):
+        ring.code_bits(0, 256)
+
+
+def test_code_sources_move_only_changed_bits():
+    changes, _, _ = ring.schedule(2)
+    text = ring.code_sources([(0, 15), (0, 16)], changes, 1.8)
+    lines = {line.split()[0]: line for line in text.splitlines()}
+    assert lines["vfine4"].count("e-") + lines["vfine4"].count("e+") == 3
+    assert lines["vband0"] == "vband0 band0 0 pwl(0.000000e+00 0)"
+    assert "1.8" in lines["vfine0"].split("pwl(")[1].split()[1]
+
+
+def test_schedule_windows_follow_changes():
+    changes, windows, stop = ring.schedule(3, startup=10e-9, settle=5e-9, window=8e-9, release=4e-9)
+    assert changes == pytest.approx([0, 22e-9, 35e-9])
+    assert np.ravel(windows) == pytest.approx([14e-9, 22e-9, 27e-9, 35e-9, 40e-9, 48e-9])
+    assert stop == pytest.approx(48e-9)
+
+
+SLICE = """* a slice
+.subckt rx_slice padp padn iref start vdd vss
+xpad padp padn vcm vdd vss rx_pad
+xctle padp padn ctp ctn vbn_ctle vdd vss ctle
+xbias iref vbn vbn_ctle vbn_buf vbn_smp vbn_clk vcm vdd vss bias
+xline ctp ctn t0p t0n rkp rkn vbn vbn_buf start vdd vss delay_ring
+xclk rkp rkn ckp ckn vbn_clk vdd vss clock_buffer
+xsr0 t0p t0n ckp ckn qr0p qr0n vbn_smp vdd vss sampler
+xcr0 qr0p qr0n q0 vbn_smp vdd vss cml2cmos
+xcck ckp ckn ck500 vbn_smp vdd vss cml2cmos
+xdes q0 ck500 data0 clk250 vdd vss deserializer
+cw_padp padp vss 9f $ 60 um
+cw_qr0p qr0p vss 3f $ 20 um
+cw_ckp ckp vss 4.5f $ 30 um
+.ends rx_slice
+"""
+
+
+def test_equal_clock_load_keeps_the_ring_and_its_buffer():
+    text = ring.slice_subcircuit(SLICE)
+    names = [line.split()[0] for line in text.splitlines()[1:-1]]
+    assert names[:4] == ["xbias", "xline", "xclk", "xcck"]
+    assert "cw_ckp" in names and "xclock_loadp" in names
+    for gone in ("xpad", "xctle", "xdes", "xsr0", "xcr0", "cw_padp", "cw_qr0p"):
+        assert gone not in names
+
+
+def test_full_clock_load_keeps_the_samplers():
+    names = [line.split()[0] for line in ring.slice_subcircuit(SLICE, "full").splitlines()]
+    assert {"xsr0", "xcr0", "xcck", "cw_qr0p"} <= set(names)
+    assert "xclock_loadp" not in names
+
+
+def test_slice_without_ring_or_end_fails():
+    with pytest.raises(ring.RingError):
+        ring.slice_subcircuit(SLICE.replace("delay_ring", "other_block"))
+    with pytest.raises(ring.RingError):
+        ring.slice_subcircuit(SLICE.replace(".ends rx_slice", ""))
+    with pytest.raises(ring.RingError):
+        ring.slice_subcircuit(SLICE.replace("cw_ckp", "rw_ckp"))
+    with pytest.raises(ValueError):
+        ring.slice_subcircuit(SLICE, "none")
+
+
+def test_the_slice_netlist_gives_a_ring_slice():
+    text = ring.slice_subcircuit()
+    assert text.startswith(".subckt ring_slice ctp ctn iref")
+    assert " delay_ring" in text and " clock_buffer" in text and " bias" in text
+
+
+# band coverage
+
+def test_band_figures_known_gap():
+    lows = [350, 420, 470, 560]
+    highs = [410, 480, 540, 620]
+    assert ring.band_figures(lows, highs) == pytest.approx((350, 620, 20))
+
+
+def test_band_figures_in_either_order():
+    lows, highs = [350, 420, 470, 560], [410, 480, 540, 620]
+    assert ring.band_figures(lows[::-1], highs[::-1]) == pytest.approx((350, 620, 20))
+
+
+def test_band_figures_covered_and_short():
+    assert ring.band_figures([380, 450], [460, 640]) == pytest.approx((380, 640, 0))
+    assert ring.band_figures([420, 450], [460, 640])[2] == pytest.approx(20)
+    assert ring.band_figures([380, 450], [460, 590])[2] == pytest.approx(10)
+
+
+def test_band_figures_garbled_fail():
+    with pytest.raises(ValueError):
+        ring.band_figures([400, 500], [450])
+    with pytest.raises(ValueError):
+        ring.band_figures([400, np.nan], [450, 550])
+    with pytest.raises(ValueError):
+        ring.band_figures([460], [450])
+
+
+def test_lsb_from_the_band_that_holds_500():
+    values = ring.lsb_ppm([450, 480, 560], [505, 540, 620])
+    assert values == pytest.approx([55 / 255 / 500 * 1e6, 60 / 255 / 500 * 1e6])
+    with pytest.raises(ValueError):
+        ring.lsb_ppm([300, 520], [480, 600])
+
+
+# fine DAC steps
+
+def test_dac_steps_known_answer():
+    currents = np.arange(256) * 1.0
+    currents[16:] += 0.5
+    high, low = ring.dac_steps(currents)
+    mean = 255.5 / 255
+    assert high == pytest.approx(1.5 / mean)
+    assert low == pytest.approx(1 / mean)
+
+
+def test_dac_steps_garbled_fail():
+    with pytest.raises(ValueError):
+        ring.dac_steps([1.0, 2.0])
+    with pytest.raises(ValueError):
+        ring.dac_steps(np.arange(256)[::-1] * 1.0)
+    with pytest.raises(ValueError):
+        ring.dac_steps([0.0, np.nan, 2.0, 3.0])
+
+
+# settling
+
+def first_order(tau, step=1e-3, change=10e-9, end=40e-9, direction=+1):
+    t = np.arange(0, end, 10e-12)
+    v = 0.5 + direction * step * np.where(t > change, 1 - np.exp(-(t - change) / tau), 0)
+    return t, v
+
+
+@pytest.mark.parametrize("direction", [+1, -1])
+def test_settling_of_a_first_order_step(direction):
+    t, v = first_order(1e-9, direction=direction)
+    assert ring.settling_time(t, v, 10e-9, 40e-9) * 1e9 == pytest.approx(np.log(100), rel=0.01)
+
+
+def test_settling_fails_when_still_moving_or_too_small():
+    t, v = first_order(10e-9)
+    with pytest.raises(ValueError, match="not settled"):
+        ring.settling_time(t, v, 10e-9, 40e-9)
+    t, v = first_order(1e-9, step=1e-6)
+    with pytest.raises(ValueError, match="too small"):
+        ring.settling_time(t, v, 10e-9, 40e-9)
+    with pytest.raises(ValueError):
+        ring.settling_time(t, v, 10e-9, 50e-9)
