@@ -7,10 +7,11 @@ cause and the fix that went in. Figures name the run that showed them.
 Closing the lane
 ----------------
 
-The lane was closed first with the behavioural stand-ins of
-``benches/standins.sp`` and then with the transistor cells swapped in a few
-at a time (``make lane-behavioural SWAPPED="..."``, at tt). Each step ran the
-same lane bench, and each closed with no errors before the next swap.
+The first lane was closed with behavioural stand-ins of every cell and then
+with the transistor cells swapped in a few at a time, at tt. Each step ran the
+same lane bench, and each closed with no errors before the next swap. The
+stand-ins were removed once the lane took its codes from the logic's training
+on the model, because that training characterises the real cells.
 
 =====================================================  ==============  ===========
 cells as transistors                                   errors / bits   phase
@@ -263,6 +264,16 @@ The lvt tracking pair in two fingers failed the model check
    negative, ``nlowvt_model.24``) with 2 um fingers of nfet_01v8_lvt 4/0.15.
    The tracking pair is one 4 um finger.
 
+The planted regeneration fault crashed the sampler bench
+   With the latch's regenerative pair wired as two diodes, the whole CI run
+   at ss and 125 C ended the sampler deck with an error instead of a figure,
+   so signoff counted the fault as not caught. The offset search had run to
+   the end of its +-64 mV range and the deck quit on it. A search that ends
+   there has found an offset of at least 64 mV, so the deck now prints the
+   range end, which fails the offset rows, and measures the resolution there.
+   The faulty sampler then reads 1.9 ns at -40 and 125 C against 1.0 ns, and
+   the sound one reads as before.
+
 Clock buffer
 ------------
 
@@ -484,9 +495,9 @@ ff at 125 C and 1.71 V (``ff_125C_1v71``), ss at 125 C with resistors and
 capacitors low (``ss_125C_1v71_rclow``) and ff at -40 C and 1.89 V with
 resistors and capacitors high (``ff_n40C_1v89_rchigh``).
 
-Only the samplers failed. Their latches stopped holding at ``ff_125C_1v71`` and
-``ss_125C_1v71_rclow`` because the clock swing fell, which the clock buffer now
-mends (see Clock buffer). The table gives the figures after that change, all
+The samplers stopped working there. Their latches stopped holding at
+``ff_125C_1v71`` and ``ss_125C_1v71_rclow`` because the clock swing fell, which
+the clock buffer now mends (see Clock buffer). The table gives the figures after that change, all
 from the schematic except the model bench's.
 
 ==================================  =============  =============  ==================  ===================
@@ -512,5 +523,13 @@ and sampler offsets drawn once from 7 mV sigma (seed 11). As at the locked
 corners, the hand-over misses the 500 ppm of R3 at ``ff_n40C_1v89_rchigh`` and
 the dither exceeds 0.07 UI at three corners. The logic bench runs the RTL on
 synthetic tables and has no corners, so the training inside the model bench is
-the logic's result here. The taps bench ran at the crossed corners, and the
-ring and lane benches were not run there.
+the logic's result here.
+
+The ring bench ran at every crossed corner, at ``ff_125C_1v71`` at both
+temperatures and at the other three at the corner's own temperature only. Every
+row held except the fine LSB at ff and -40 C (403 ppm at ``ff_125C_1v71`` and
+397.5 ppm at ``ff_n40C_1v89_rchigh``, against 350), the same miss as at the
+locked ff corner. The ring barely notices the resistor corner, since only the
+swing reference's ratio depends on it (``ss_125C_1v71_rclow`` reads 320.0 to
+645.7 MHz against 319.9 to 645.6 MHz at the locked ss corner). The lane bench
+was not run at the crossed corners.

@@ -39,38 +39,46 @@ part names that test and stays on ``signoff/pending`` until it exists.
      - serious
      - Each delay cell is two limiting sub-stages of about 62 ps, and the
        line's buffer ends in a copy of the cell.
-     - ``lane.tap3_eye_ui`` at ss, 0.78 UI on the schematic. Pending: the
-       taps bench (spacing and tap 0 to tap 3 jitter at every corner) and
-       the ring bench's start-up.
+     - The ``taps`` bench at every corner (mean spacing of each tap pair
+       263.3 to 267.9 ps, tap 0 to tap 3 jitter 1.4 to 9.1 ps),
+       ``lane.tap3_eye_ui`` at ss, and the ring bench's start-up and seeded
+       third mode.
    * - R3
      - The counter frequency detector can't reach 500 ppm in 12 us.
      - serious
      - Both edges counted, a measured fine LSB and a jump by the measured
        error, windows of 1, 2 and 6 us.
-     - Pending: the logic bench and ``model.lock_us``.
+     - The logic bench's lock cases from band 0 and band 15 at +-300 ppm on
+       tables of 200 and 350 ppm (hand-over within 222 ppm), and
+       ``model.lock_us`` at every corner (15.3 to 15.4 us). The model's
+       hand-over row misses at ff and stays pending.
    * - R4
      - Loop latency and dither eat the jitter tolerance.
      - serious
      - At most 3 clk125 cycles of latency, ``vbp`` settling to 1 % in 8 ns,
        Kp chosen from the measured LSB.
-     - Pending: ``model.jtol_1mhz_uipp`` and the ring bench's ``vbp``
-       settling.
+     - ``model.jtol_1mhz_uipp`` at every corner (0.6 to 1.05 UIpp), the ring
+       bench's ``vbp`` settling row and the model's dither row. The dither
+       misses at tt and ff and stays pending.
    * - R5
      - Calibration that can't succeed still ends in ready.
      - serious
      - Evidence is counted: a crossing floor, a bound on invalid Alexander
        patterns and a stopped-clock failure, none of which asserts ready.
-     - Pending: logic-bench cases for an idle transmitter, a 30 dB channel
-       and a stopped ``clk250``.
+     - The logic bench's cases for an idle transmitter, a 30 dB channel, a
+       stopped ``clk250``, a ring whose fine range can't reach 500 MHz and a
+       loop held at a rail of the fine code, each ending in its own failure
+       code within its time-out with ``ready`` low.
    * - R6
      - The falling-edge sampler's resolution was measured after
        realignment.
      - serious, cheap
      - Resolution is measured at the second latch's output for both
        samplers.
-     - Pending: the sampler bench. The block bench of the sampler reads
-       0.17 to 0.18 ns at ss and 125 C, and 1.07 ns at the realigned output
-       as its known answer.
+     - The sampler bench's ``resolve_rise_ns`` and ``resolve_fall_ns`` at ss
+       at -40 and 125 C (0.08 to 0.11 ns), and the known-answer row
+       ``sampler_realigned_known_answer``: the same measure at the realigned
+       output reads the half period plus 0.08 to 0.10 ns.
    * - R7
      - CI runs 45 to 50 minutes as first planned.
      - minor
@@ -81,7 +89,9 @@ part names that test and stays on ``signoff/pending`` until it exists.
      - A tap-spacing error moves the tap-0 data sample by delta UI.
      - minor
      - Carried in the timing budget and the model's sampling instants.
-     - Pending: the model bench with forced spacings.
+     - The model bench with spacings forced to 0.45 and 0.55 UI prints the
+       data-sample offsets (tap 0 at -0.10 and +0.09 UI, tap 2 within
+       0.004 UI) and the jitter tolerance (0.55 UIpp or more).
    * - R9
      - Two drivers on ``vbp``, no load on ``vbn_buf``.
      - minor
@@ -99,8 +109,10 @@ part names that test and stays on ``signoff/pending`` until it exists.
      - ``delay_ring`` has a ``start`` input that holds one ring cell while
        the bias settles and then releases a single edge. Every ring cell
        carries the same hold device.
-     - The lane releases the ring with ``start``. Pending: the ring bench
-       from a seeded third mode at every corner.
+     - The lane releases the ring with ``start``. The ring bench's
+       ``ring_third_mode_decay`` row: seeded with three edges, the ring ends
+       at its fundamental (ratio 1.000) at every corner and both
+       temperatures.
    * - C2
      - Band search runs the divided clock well above the 250 MHz at which
        the logic is timed.
@@ -108,7 +120,9 @@ part names that test and stays on ``signoff/pending`` until it exists.
      - The ``clk250`` counters are to be constrained at the fastest ring
        frequency of any corner, and the other ring-clocked logic held in
        reset during band search.
-     - Pending: the flow's constraints and a clock-path run at the top band.
+     - The logic bench's case at a 400 MHz ``clk250`` (edge counts exact,
+       ``clk125`` stopped during band search). Pending: the flow's
+       constraints and a clock-path run at the top band.
    * - C3
      - The timing between the deserializer's outputs and the gearbox is
        undefined.
@@ -125,7 +139,7 @@ part names that test and stays on ``signoff/pending`` until it exists.
        the tap's two samplers. Large bootstrapped followers carry the input
        area, so the latches' offset is divided by the gain.
      - ``sampler.offset_rise_mv`` and ``offset_fall_mv`` over 30 fixed-seed
-       mismatch samples at tt (@OFFSET@).
+       mismatch samples at tt (sigma 6.4 mV for the MS sampler and 7.7 mV for the MSM, so 3 sigma is 19 and 23 mV, on the schematic).
    * - R11
      - ``vbp`` settles in 12.3 ns after a fine step at low codes, because the
        trim diode's gm follows the fine code.
@@ -133,14 +147,14 @@ part names that test and stays on ``signoff/pending`` until it exists.
      - Standing units in the trim and dump diodes and a cascode on every fine
        leg, so no leg drain moves when it steers.
      - The ring bench's ``vbp`` settling row at low, middle and high codes at
-       every corner (@VBP@).
+       every corner (5.6 to 7.0 ns, except 8.04 ns after the step up from fine 239 at ss and 125 C, which stays pending).
    * - R12
      - Fine DAC steps are uneven at the carries into bit 4 (three times the
        other steps at 15 to 16).
      - serious
      - Every fine leg is m copies of one unit finger.
      - The ring bench's fine-step rows (largest and smallest step against the
-       mean LSB, and the mean LSB in ppm) at every corner (@STEPS@).
+       mean LSB, and the mean LSB in ppm) at every corner (every step 0.82 to 1.04 LSB. The mean LSB is 214 to 331 ppm except 397 ppm at ff and -40 C, which stays pending).
    * - R13
      - The ring spreads 3.1 % sigma with mismatch at one code, so the bands
        miss at 3 sigma.
@@ -148,7 +162,7 @@ part names that test and stays on ``signoff/pending`` until it exists.
      - Longer iref, base and band legs, a larger replica amplifier pair and
        mirror, and a replica of two stages. The swing reference stays.
      - The 30-sample spread row at tt and the band coverage rows with the
-       stated 3-sigma bound at every corner (@SPREAD@). Supply pushing is
+       stated 3-sigma bound at every corner (1.91 % sigma over 30 samples at band 8, fine 64, against the 2 % that the stated 6 % bound on 3 sigma allows). Supply pushing is
        printed by the ring bench.
    * - R14
      - The eye width counted crossings without comparing data (a tone read
@@ -171,7 +185,7 @@ part names that test and stays on ``signoff/pending`` until it exists.
      - minor, cheap
      - The pad bench runs the ac with the CTLE, the bias and the wire
        attached, at every boost code, and reports the worst.
-     - ``pad.rl_min_db`` (@RL@).
+     - ``pad.rl_min_db`` (19.2 dB at ss, boost 6, and 24.1 dB at tt).
    * - R17
      - A printed code may never have been simulated.
      - minor
@@ -202,7 +216,7 @@ part names that test and stays on ``signoff/pending`` until it exists.
      - serious
      - R3's hand-over and R4's dither run in the ``model`` bench at each corner.
        The logic bench keeps its corner-free cases on stated synthetic tables.
-     - The ``model`` bench's hand-over and dither rows (@MODELROWS@), and the
+     - The ``model`` bench's hand-over and dither rows (the hand-over is 393 ppm at tt and 90 ppm at ss and stays pending at 825 ppm at ff. The dither is 0.068 UI at ss and stays pending at 0.084 UI at tt and 0.132 UI at ff), and the
        ``logic`` bench's cases on tables of 200 and 350 ppm.
    * - R22
      - The ``vbp`` driver count would read 2 or 4 on an extracted

@@ -3,11 +3,13 @@
 Kosrin is a 2 GBd NRZ receiver slice on SKY130 at 1.8 V. It takes a differential pad through a CTLE into a delay line whose four taps are sampled by one 500 MHz ring clock, a one-stage 1:4 demultiplex, and delivers eight data and eight edge bits at 250 MHz. The delay line is built from the ring's own cell on the ring's own tail bias, so when the ring runs at 500 MHz every tap sits half a UI from the next.
 
 ```
- pad ─► rx_pad ─► ctle ─► buffer ─► delay line (6 cells) ─► taps 0..3 ─► 4 MS + 4 MSM samplers ─► 9 × cml2cmos ─► deserializer ─► data[7:0], edge[7:0], clk250
-                   ▲ boost[2:0]        ▲ vbn, vbp                         ▲ 500 MHz CML clock                       ▲ ck500
- iref ─► bias ─► vbn (band[3:0], fine[7:0]) ─► replica ─► vbp ─► ring (8 cells) ─► clock_buffer ──────────────────┘
+ pad ─► rx_pad ─► ctle ─► buffer ─► delay line (6 cells) ─► taps 0..3 ─► 4 preamps ─► 4 MS + 4 MSM samplers ─► 9 × cml2cmos ─► deserializer ─► data[7:0], edge[7:0], clk250
+                   ▲ boost[2:0]        ▲ vbn, vbp                                       ▲ 500 MHz CML clock                       ▲ ck500
+ iref ─► bias ─► vbn (band[3:0], fine[7:0]) ─► replica ─► vbp ─► ring (8 cells) ─► clock_buffer ──────────────────────────────┘
                                                       start ─► ring
 ```
+
+The slice is trained by the SystemVerilog logic in `rtl/` (top `rx_logic`), which drives `band`, `fine`, `boost` and `start` from the slice's own `data`, `edge` and `clk250`. A real-number SystemVerilog model of every block and of the channel (`model/`, top `rx_slice_model`) takes its parameters from simulations of the cells at each corner, and the logic trains on it.
 
 ## Ports of `rx_slice`
 
@@ -24,41 +26,91 @@ Kosrin is a 2 GBd NRZ receiver slice on SKY130 at 1.8 V. It takes a differential
 
 ## How the lane works
 
-The transistor lane holds its codes, so nothing in it sets the sampling phase or the rate. The `lane` bench therefore works in three steps at each corner, all in one netlist, `spice/rx_slice.sp` with the cells that signoff supplies:
+The transistor lane holds its codes, so nothing in it sets the sampling phase or the rate. The `lane` bench therefore works in three steps at each corner, all on `spice/rx_slice.sp` with the cells that signoff supplies:
 
-1. It finds the ring's band and fine codes for 500 MHz from short ring-only runs, and the boost code from a sweep of the eight codes through the channel, picking the open eye whose crossings after a run and after a single bit come closest together. These codes stand in for the logic's training until the logic and the model exist.
-2. A pilot run sends the 1100 preamble during start-up, a marker, then PRBS7 one per cent slower than four times the ring. It measures the ring's period at the sampler clock, the latency from the transmitter to tap 1, and the offset from the clock's crossing at which the edge samplers' votes turn from early to late.
-3. The main run repeats the same start-up, then sends 320 bits of PRBS7 at a quarter of the ring's period, started so that tap 1's crossings sit where the samplers decide. It compares the bits at `data[7:0]` with those sent and prints the phase from the edge samplers' votes, the rate against the ring and against 2 GBd, the eyes and the energy.
+1. It characterises the model at the corner (`kosrin.characterise`) and trains the logic on it with the transmitter at 2 GBd (`kosrin.model_bench.train`). Band, fine and boost come from that training and are never changed afterwards.
+2. A pilot run sends the 1100 preamble during start-up, a marker, then 120 bits of PRBS7 one per cent slower than four times the ring. It measures the ring's period at the sampler clock, the latency from the transmitter to tap 1, and the offset from the clock's crossing at which the edge samplers' votes turn from early to late.
+3. The main run repeats the same start-up, then sends 320 bits of PRBS7 at a quarter of the ring's period, started so that tap 1's crossings sit where the samplers decide. It compares the bits at `data[7:0]` with those sent and prints the phase from the edge samplers' votes, the rate against the ring and against 2 GBd, the eyes, the mean tap spacing and the energy.
 
-The bench exits non-zero when the pilot can't place the phase, or when `phase_ui`, `tx_ppm` or `rate_pct` is out of its bound, since its errors would then say nothing about the design.
+The model then runs the same bits at the same bit time through its CTLE, and the bench prints the model against the transistors: CTLE eye height (`eye_agreement_pct`), mean tap spacing (`tap_agreement_pct`) and the ring frequency at the trained codes against the pilot's (`ring_model_error_pct`), each as a magnitude in per cent.
+
+An eye width is the span of sampling phases at which every sent bit reads right, with exactly one crossing near every sent transition, so a closed or offset eye reads 0. The bench exits non-zero when the pilot can't place the phase, or when `phase_ui`, `tx_ppm` or `rate_pct` is out of its bound, since its errors would then say nothing about the design. A ring that the model's table puts off 500 MHz is not corrected on the transistors: the transmitter follows it and the 1 % bound on the rate decides.
+
+## Logic and model
+
+`doc/logic.rst` describes the logic: its clocks, ports, register map, training states, time-outs and failure codes. A training pulses `start`, binary-searches the band against the 125 MHz reference, measures the fine LSB and jumps to the 500 MHz code, closes a second-order bang-bang loop on the Alexander votes, picks the CTLE boost code by the imbalance between crossings after a run and after a single bit, locks again and asserts `ready`. A training that can't succeed (no clock, no data, a closed eye, a ring that can't reach 500 MHz) ends in its own failure code and never asserts `ready`.
+
+The model (`model/`, one block a file) forms the CTLE output as the sum of one characterised step response per boost code for every transmitted transition, passes it through single-pole limiters for the buffer and the line cells, samples it with the ring's clock integrated from a table over all 4096 band and fine codes (with the replica's settling as a first-order lag and a random-walk jitter), and adds sampler offset and noise. `kosrin.characterise` measures the step responses, the ring table, the replica's settling and the line's delay and bandwidth from the corner's cells in one ngspice start a block. The sampler's offset sigma (7 mV), noise (1 mV rms) and resolution and the deserializer's delays are stated values for now.
 
 ## Results
 
-Runs: `signoff run signoff/kosrin.toml -j 8` started 2026-12-19 23:41 UTC for the lane and pad rows, and `signoff sim signoff/kosrin.toml slice_op` for the operating point, both with signoff 1.6c on the schematic of every cell. The lane's codes come from the bench's own searches, not yet from the logic.
+Run: `.ci/run` on a clean clone of commit 239ef91, started 2026-12-20 06:32 UTC, which ran `signoff run signoff/kosrin.toml -j 8` with signoff 1.6c. Every transistor figure comes from the schematic of every cell (kit transistors, junction areas and estimated wire loads, no layout yet). Model figures come from the real-number model, characterised in the same run from the corner's cells, with the logic trained on it. They are estimates with the stated jitter and noise: 1 ps rms transmitter jitter, 0.2 ps rms a ring cycle as a random walk, 1 mV rms sampler noise and sampler offsets drawn from 7 mV sigma.
+
+### The lane on transistors, with the codes the logic found on the model
 
 | figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | specification |
 | --- | --- | --- | --- | --- |
-| lane bit errors (`lane.errors`) | 0 | 0 | 0 | 0 |
-| bits compared (`lane.bits`) | 311 | 311 | 310 | at least 250 |
-| sampling phase from the edge votes (`lane.phase_ui`) | +0.005 UI | -0.001 UI | +0.027 UI | bench bound 0.1 UI |
-| transmitter against four times the ring (`lane.tx_ppm`) | -1.5 ppm | -5.4 ppm | -4.0 ppm | bench bound 100 ppm |
-| rate against 2 GBd (`lane.rate_pct`) | -0.003 % | +0.010 % | -0.008 % | bench bound 1 % |
-| CTLE output eye height (`lane.ctle_eye_mv`) | 310 mVppd | 344 mVppd | 285 mVppd | at least 90 at ss |
-| CTLE output eye width (`lane.ctle_eye_ui`) | 0.80 UI | 0.79 UI | 0.78 UI | at least 0.45 at ss |
-| tap 3 eye width (`lane.tap3_eye_ui`) | 0.79 UI | 0.78 UI | 0.75 UI | at least 0.40 at ss, extracted |
-| energy per bit (`lane.energy_pj`) | 20.1 pJ | 19.0 pJ | 21.4 pJ | at most 90 at tt |
-| ring codes for 500 MHz, band and fine | 6, 77 | 8, 46 | 4, 183 | |
-| fine LSB | 249 ppm | 207 ppm | 296 ppm | |
-| boost code | 4 | 3 | 5 | |
-| worst differential return loss to 1 GHz (`pad.rl_min_db`) | 30.0 dB | 20.7 dB | 21.1 dB | at least 10 dB |
-| drivers of `vbp` (`slice_op.vbp_drivers`) | 1 | 1 | 1 | 1 |
-| tap 0 swing against taps 1 to 3 (`slice_op.tap0_swing_error_pct`) | -0.06 % | +0.07 % | -0.01 % | within 10 % |
+| codes from the training, band, fine, boost | 5, 171, 4 | 7, 124, 3 | 4, 119, 6 | |
+| bit errors (`lane.errors`) | 0 | 0 | 0 | 0 |
+| bits compared (`lane.bits`) | 309 | 309 | 313 | at least 250 |
+| sampling phase from the edge votes (`lane.phase_ui`) | -0.028 UI | -0.032 UI | -0.020 UI | bench bound 0.1 UI |
+| transmitter against four times the ring (`lane.tx_ppm`) | -14.3 ppm | -4.4 ppm | -5.8 ppm | bench bound 100 ppm |
+| rate against 2 GBd (`lane.rate_pct`) | -0.026 % | -0.146 % | -0.004 % | bench bound 1 % |
+| CTLE output eye height (`lane.ctle_eye_mv`) | 312 mVppd | 347 mVppd | 329 mVppd | at least 90 at ss |
+| CTLE output eye width (`lane.ctle_eye_ui`) | 0.80 UI | 0.79 UI | 0.81 UI | at least 0.45 at ss |
+| tap 3 eye width (`lane.tap3_eye_ui`) | 0.79 UI | 0.78 UI | 0.81 UI | at least 0.40 at ss, extracted |
+| energy per bit (`lane.energy_pj`) | 24.0 pJ | 22.5 pJ | 25.7 pJ | at most 90 at tt |
+| model against transistors, CTLE eye height (`lane.eye_agreement_pct`) | 10.1 % | 11.3 % | 10.9 % | at most 20 % |
+| model against transistors, mean tap spacing (`lane.tap_agreement_pct`) | 0.16 % | 0.04 % | 0.30 % | at most 20 % |
+| model's ring at the codes against the pilot's (`lane.ring_model_error_pct`) | 0.006 % | 0.139 % | 0.003 % | project row, at most 0.4 % |
+| CPU seconds of the bench, and of the main run a bit | 1,341, 2.27 | 1,369, 2.23 | 1,373, 2.34 | plan: 1 a bit |
 
-The channel loses 16.00 dB at 1 GHz (18.00 dB for the stretch variant), and its transient pulse agrees with the inverse FFT of its S21 within 0.11 % of the peak (`tests/test_channel.py`). A lane bench takes about 1,350 CPU seconds at each corner: 230 s of ring runs, 60 s of CTLE sweep, 415 s of pilot and 640 s of main run, so the main run costs 2 CPU seconds a bit. Rows of the specification that have no bench yet, the logic, the model, the layout and the faults stand on `signoff/pending` with their reasons.
+The lane is a short run of 320 bits with no noise, so it shows the eye is open at that corner and proves no low error rate.
+
+### Block benches on transistors
+
+| figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | specification |
+| --- | --- | --- | --- | --- |
+| lowest ring frequency at -40 and 125 C (`ring.lowest_mhz`) | 351.3, 322.1 MHz | 347.4, 319.9 MHz | 354.1, 322.5 MHz | at most 400 |
+| highest ring frequency at -40 and 125 C (`ring.highest_mhz`) | 778.2, 681.7 MHz | 724.6, 645.6 MHz | 803.6, 694.7 MHz | at least 600 |
+| gap between 400 and 600 MHz (`ring.gap_mhz`) | 0 | 0 | 0 | 0 |
+| the same ends with the 6 % bound on the 3-sigma spread | 372.4 to 640.8 MHz | 368.2 to 606.9 MHz | 375.4 to 653.0 MHz | project rows, 400 and 600 |
+| fine LSB at 500 MHz, -40 and 125 C | 331, 257 ppm | 264, 214 ppm | 397, 296 ppm | project rows, 200 to 350 |
+| fine steps against the mean LSB | 0.88 to 1.04 | 0.82 to 1.04 | 0.91 to 1.04 | project rows, 0.5 to 1.5 |
+| slowest `vbp` settling to 1 % after a 16-code step | 6.6 ns | 8.04 ns | 6.4 ns | project row, at most 8 |
+| seeded third mode, frequency against the fundamental | 1.000 | 1.000 | 1.000 | project row, 0.97 to 1.03 |
+| supply pushing, 1.71 to 1.89 V, band 8 fine 128 | 0.50 to 0.54 % | 0.49 to 0.56 % | 0.56 to 0.63 % | printed |
+| tap spacing, shortest and longest pair (`taps.spacing_min_ps`, `spacing_max_ps`) | 265.9, 266.8 ps | 267.2, 267.9 ps | 263.3, 264.6 ps | 225 to 275, extracted |
+| tap 0 to tap 3 jitter | 1.4 ps | 4.9 ps | 9.1 ps | printed |
+| sampler resolution at -40 and 125 C, rise and fall (`sampler.resolve_*_ns`) | | 0.081, 0.077 ns; 0.112, 0.109 ns | | at most 1.0 at ss |
+| worst differential return loss to 1 GHz with the CTLE attached (`pad.rl_min_db`) | 24.1 dB | 19.2 dB | 20.3 dB | at least 10 dB |
+| drivers of `vbp` in the `delay_ring` schematic (`slice_op.vbp_drivers`) | 1 | 1 | 1 | project row, 1 |
+| tap 0 swing against taps 1 to 3 (`slice_op.tap0_swing_error_pct`) | -0.06 % | +0.06 % | -0.01 % | project row, within 10 % |
+| supply current at the operating point | 27.9 mA | 26.9 mA | 28.5 mA | |
+
+The sampler's offset over 30 fixed-seed mismatch samples at tt is 6.4 mV sigma for the rising-edge (MS) sampler and 7.7 mV for the falling-edge (MSM) one, so 3 sigma is 19 and 23 mV against the specification's 30 mV. The ring's spread over 30 mismatch samples at tt, band 8, fine 64, is 1.91 % sigma (531.9 to 582.1 MHz), under the 2 % that the stated 6 % bound on 3 sigma allows.
+
+### The model and the logic
+
+| figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | specification |
+| --- | --- | --- | --- | --- |
+| lock from the worst start band at +-300 ppm (`model.lock_us`) | 15.28 us | 15.43 us | 15.42 us | at most 40 |
+| 1 MHz jitter tolerance (`model.jtol_1mhz_uipp`), about 100,000 bits an amplitude | 0.60 UIpp | 0.60 UIpp | 1.05 UIpp | at least 0.3 |
+| estimated error rate at the locked phase (`model.ber_log10`) | under -40 | under -40 | under -40 | stretch, at most -12 |
+| frequency detector's hand-over against 500 MHz | 393 ppm | 90 ppm | 825 ppm | project row, at most 500 |
+| locked dither, peak to peak | 0.084 UI | 0.068 UI | 0.132 UI | project row, at most 0.07 |
+| fine LSB the logic measured, and its Kp | 318 ppm, 2 | 274 ppm, 3 | 274 ppm, 3 | |
+| model bits a CPU second, with the logic | 434,000 | 436,000 | 345,000 | plan: 1,000,000 |
+
+The logic bench (Verilator, loops closed on the model with stated synthetic ring tables of 200 and 350 ppm) ran 18 cases with no failure: lock from band 0 and band 15 at +-300 ppm with the hand-over within 222 ppm, the locked dither at 200 ppm (0.057 UI), an idle transmitter, a 30 dB channel, a stopped `clk250`, a ring that can't reach 500 MHz and a loop held at a rail (each ending in its own failure code with `ready` low), loop-hold, PRBS31 self-check counting exactly 5 injected errors, and the `clk250` counters at 400 MHz. The reset test (Icarus) found no unknown bit among the 77 output bits of `rx_logic`. Yosys reads the RTL with `read_slang` with no error.
+
+The channel loses 16.00 dB at 1 GHz (18.00 dB for the stretch variant), and its transient pulse agrees with the inverse FFT of its S21 within 0.11 % of the peak (`tests/test_channel.py`).
 
 ![Channel loss](doc/channel_loss.png)
 
-Every figure above comes from the schematic (kit transistors, junction areas and estimated wire loads, no layout yet) in the run named beside it. The lane is a short run of 320 bits with no noise, so it shows the eye is open at that corner and proves no low error rate.
+### Open items
+
+Four project rows miss on the design and stand on `signoff/pending` with their best figures: the model's locked dither at tt and ff, the frequency detector's hand-over at ff, the fine LSB at ff and -40 C, and `vbp` settling at ss and 125 C (8.04 ns against 8). The layout, its analog configuration, the logic's flow, the packaged model, the datasheet, the 18 dB lane and the layout fault are not built yet. The model's sampler and deserializer parameters are stated rather than measured, the model runs under its 1 Mbit/s aim, and the lane and ring benches take more CPU than planned. Each stands on `signoff/pending` with its reason.
 
 ## Sign-off
 
@@ -68,9 +120,10 @@ The project needs the `signoff` command, which is installed on the machine and i
 
 | command | what it does |
 | --- | --- |
-| `make lane` | runs the transistor lane at typical (`signoff sim` of the `lane` bench) and prints its figures |
+| `make lane` | runs the transistor lane at typical (`signoff sim` of the `lane` bench, `CORNER=` another corner) and prints its figures |
+| `make model` | characterises the cells at typical, trains the logic on the model and prints the model bench's figures |
+| `make logic` | runs the logic's self-checking bench on the model (Verilator) and its reset test (Icarus) |
 | `make check` | installs the Python packages and checks the tools (`scripts/install.sh`), runs the tests, then `signoff run` on `signoff/kosrin.toml` |
-| `make lane-behavioural` | the same lane deck with the behavioural stand-ins of `benches/standins.sp` in place of the cells |
 | `make -C channel netlists plot` | regenerates the channel netlists and `doc/channel_loss.png` |
 
 `.ci/run` calls `make check`.
@@ -80,9 +133,11 @@ The project needs the `signoff` command, which is installed on the machine and i
 | folder | contents |
 | --- | --- |
 | `spice/` | one block a file, hand-written transistor netlists, and `rx_slice.sp`, which joins them with the floorplan's wire loads |
+| `rtl/` | the logic, one synthesisable SystemVerilog module a file, in the order of `rtl/files.f` |
+| `model/` | the real-number SystemVerilog model, one block a file, in the order of `model/files.f` |
 | `channel/` | the generated coupled RLGC channels, 16 dB and 18 dB at 1 GHz |
-| `benches/` | ngspice decks of the lane, its code searches, the slice's operating point and the block benches |
-| `scripts/kosrin/` | the lane bench, the channel generator and the measurements |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | floorplan, design notes, design review table, plots |
-| `tests/` | tests of the measurements and the channel; `tests/cases/` holds their inputs |
+| `benches/` | ngspice decks of the lane, the pad, the sampler, the characterisation and the slice's operating point, the deserializer's and CTLE's block benches, and the SystemVerilog benches of the logic and the model |
+| `scripts/kosrin/` | the command benches (lane, model, ring, taps, logic, reset, operating point), the characterisation, the channel generator and the measurements |
+| `signoff/` | the configuration, the locked limits, the pending list and the fault patches |
+| `doc/` | logic, floorplan, design notes, design review table, plots |
+| `tests/` | tests of the measurements, the characterisation, the model's parameters, the logic's judges and the channel; `tests/cases/` holds their inputs |
