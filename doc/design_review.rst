@@ -196,7 +196,7 @@ part names that test and stays on ``signoff/pending`` until it exists.
      - serious
      - Characterisation in one ngspice start a block, parallel workers inside
        a bench, a shorter pilot and a cheaper main run.
-     - CI's time on a clean clone, recorded on every landing (@CI@).
+     - CI's time on a clean clone, recorded on every landing (44 minutes on 8 cores for the run of the lane on the logic's codes, against an aim of 30; the lane's and the ring's CPU budgets stay pending).
    * - R19
      - A swing reference from ``iref`` into a poly resistor would break band
        coverage at the resistor corners.
@@ -232,4 +232,4 @@ part names that test and stays on ``signoff/pending`` until it exists.
      - With the logic's codes the lane never retunes, and the transmitter
        follows the ring's measured frequency.
      - The lane's row of the model's ring against the pilot's, within 0.4 %,
-       at every corner (@RINGROW@).
+       at every corner (0.003 to 0.139 %).

@@ -44,7 +44,7 @@ The model (`model/`, one block a file) forms the CTLE output as the sum of one c
 
 ## Results
 
-Run: `.ci/run` on a clean clone of commit 239ef91, started 2026-12-20 06:32 UTC, which ran `signoff run signoff/kosrin.toml -j 8` with signoff 1.6c. Every transistor figure comes from the schematic of every cell (kit transistors, junction areas and estimated wire loads, no layout yet). Model figures come from the real-number model, characterised in the same run from the corner's cells, with the logic trained on it. They are estimates with the stated jitter and noise: 1 ps rms transmitter jitter, 0.2 ps rms a ring cycle as a random walk, 1 mV rms sampler noise and sampler offsets drawn from 7 mV sigma.
+Run: `.ci/run` on a clean clone of commit 85143ac, started 2026-12-20 07:11 UTC, which ran `signoff run signoff/kosrin.toml -j 8` with signoff 1.6c and ended SIGNOFF OPEN in 44 minutes on 8 cores. An earlier clean-clone run of commit 239ef91 gave the same figures to the last digit, apart from CPU times. Every transistor figure comes from the schematic of every cell (kit transistors, junction areas and estimated wire loads, no layout yet). Model figures come from the real-number model, characterised in the same run from the corner's cells, with the logic trained on it. They are estimates with the stated jitter and noise: 1 ps rms transmitter jitter, 0.2 ps rms a ring cycle as a random walk, 1 mV rms sampler noise and sampler offsets drawn from 7 mV sigma.
 
 ### The lane on transistors, with the codes the logic found on the model
 
@@ -63,7 +63,7 @@ Run: `.ci/run` on a clean clone of commit 239ef91, started 2026-12-20 06:32 UTC,
 | model against transistors, CTLE eye height (`lane.eye_agreement_pct`) | 10.1 % | 11.3 % | 10.9 % | at most 20 % |
 | model against transistors, mean tap spacing (`lane.tap_agreement_pct`) | 0.16 % | 0.04 % | 0.30 % | at most 20 % |
 | model's ring at the codes against the pilot's (`lane.ring_model_error_pct`) | 0.006 % | 0.139 % | 0.003 % | project row, at most 0.4 % |
-| CPU seconds of the bench, and of the main run a bit | 1,341, 2.27 | 1,369, 2.23 | 1,373, 2.34 | plan: 1 a bit |
+| CPU seconds of the bench, and of the main run a bit | 1,618, 2.67 | 1,641, 2.72 | 1,644, 2.67 | budget: 1 a bit |
 
 The lane is a short run of 320 bits with no noise, so it shows the eye is open at that corner and proves no low error rate.
 
@@ -100,7 +100,7 @@ The sampler's offset over 30 fixed-seed mismatch samples at tt is 6.4 mV sigma f
 | frequency detector's hand-over against 500 MHz | 393 ppm | 90 ppm | 825 ppm | project row, at most 500 |
 | locked dither, peak to peak | 0.084 UI | 0.068 UI | 0.132 UI | project row, at most 0.07 |
 | fine LSB the logic measured, and its Kp | 318 ppm, 2 | 274 ppm, 3 | 274 ppm, 3 | |
-| model bits a CPU second, with the logic | 434,000 | 436,000 | 345,000 | plan: 1,000,000 |
+| model bits a CPU second, with the logic | 293,000 | 273,000 | 242,000 | budget: 1,000,000 |
 
 The logic bench (Verilator, loops closed on the model with stated synthetic ring tables of 200 and 350 ppm) ran 18 cases with no failure: lock from band 0 and band 15 at +-300 ppm with the hand-over within 222 ppm, the locked dither at 200 ppm (0.057 UI), an idle transmitter, a 30 dB channel, a stopped `clk250`, a ring that can't reach 500 MHz and a loop held at a rail (each ending in its own failure code with `ready` low), loop-hold, PRBS31 self-check counting exactly 5 injected errors, and the `clk250` counters at 400 MHz. The reset test (Icarus) found no unknown bit among the 77 output bits of `rx_logic`. Yosys reads the RTL with `read_slang` with no error.
 
