@@ -4,6 +4,9 @@
 .include @ROOT@/spice/rx_slice.sp
 .include @ROOT@/channel/@CHANNEL@.sp
 
+* KLU, as in the ring sweeps. It matches Sparse 1.3's waveforms to 0.03 ps and factors and solves in a third of the time.
+.options klu
+
 * supply, reference and codes
 vdd vdd 0 dc @VDD@
 iref vdd iref dc 50u

@@ -127,7 +127,7 @@ module logic_bench;
     figure("handover_mhz", handover_mhz);
     apb_read(RX_FINE_LSB, value);
     figure("lsb_ppm", value[15:0]);
-    figure("kp", value[18:16]);
+    figure("kp", value[23:16] / 8.0);
     apb_read(RX_CODES, value);
     figure("band", value[3:0]);
     figure("fine", value[15:8]);

@@ -204,7 +204,7 @@ module model_bench;
         figure("failure", failure);
         figure("ready_us", ($realtime - train_ps) * 1e-6);
         figure("lsb_ppm", word[15:0]);
-        figure("kp", word[18:16]);
+        figure("kp", word[23:16] / 8.0);
         if (handover_mhz > 0) figure("handover_ppm", (handover_mhz / TARGET_MHZ - 1.0) * 1e6);
         figure("boost", boost);
         if (!ready) begin

@@ -356,12 +356,51 @@ A shorter divider moved the hand-over
    figures are chance, because the LSB estimate can be 24 % off. The divider
    was put back, so every hand-over code stays as verified.
 
-Hand-over and dither still over budget
-   The model bench (model characterised from the schematic) reads hand-over
+Hand-over and dither over budget on the first fine search
+   The model bench (model characterised from the schematic) then read hand-over
    errors of 392.8 ppm at tt_025C_1v80, 198.4 ppm at ss_125C_1v71 and 854.8 ppm
    at ff_n40C_1v89, against the 500 ppm of R3, and dither of 0.084, 0.082 and
-   0.152 UI against 0.07 UI. Neither is fixed. The LSB measurement still needs
-   work, and its error can set Kp one step off.
+   0.152 UI against 0.07 UI. The next note has the fix.
+
+Hand-over and dither past their rows at ff (R3, R4)
+   At ff, band search left 500 MHz 13 codes from fine 128, so the first jump
+   was shorter than the 32 codes that the LSB measurement needs. The nominal
+   275 ppm stayed against a true 404 ppm, every jump came out 30 % short, and
+   Kp came out 3 (1,212 ppm). ``FINE_LSB`` read 274 ppm at ss and ff, which was
+   the nominal value. The dither also grew with Kp x LSB at every corner: with
+   Kp forced through ``LOOP`` it was 0.052 UI at 300 ppm and 0.083 UI at
+   600 ppm at tt (scratch runs of the model bench's jitter step, seed 1), and
+   the phase swung with a period of 16 ``clk125`` cycles, a loop latency of
+   about 3.5 cycles.
+
+   We tried three things, each on the model bench's lock and jitter steps:
+
+   1. A first-order noise shaper on ``fine`` with Kp in eighths of an LSB, the
+      loop still on ``clk125``. At tt it gave 0.061 to 0.079 UI at the 550 to
+      600 ppm that R4 asks for (seeds 1 to 3), so this alone misses the row.
+   2. The proportional path and the noise shaper on ``clk250``, from each
+      word's votes, with the integral path and the lock detector left on
+      ``clk125``. The proportional path then waits one ``clk250`` cycle and
+      each update covers 8 UI. At tt it gave 0.044 to 0.048 UI at 600 ppm, and
+      at ff 0.049 to 0.052 UI at 606 ppm, with the jitter tolerance at 0.45 to
+      0.75 UIpp. Kp is the smallest number of eighths of an LSB, from 1 to 4
+      LSB, with Kp x LSB of at least 550 ppm.
+   3. A new fine search. Two 1 us windows at codes 0 and 255 measure the LSB
+      over the whole range (4 % at 400 ppm, 9 % at 170 ppm). The search jumps
+      to the predicted code, then counts one unbroken 10 us span and jumps
+      again at its middle from the first 4 us. The span's count less the
+      jump's known effect sets a last trim, so the hand-over is within one
+      count of 10 us (200 ppm) plus half an LSB. The second half of the span
+      is the check against a failed search.
+
+   The third step failed at first on synthetic tables with a 170 ppm LSB: 4 to
+   7 of 32 cases ended in "fine out of range", because the band windows
+   resolve 7,800 ppm and band search picked a band whose reach ends at
+   500 MHz. When the end windows put 500 MHz within 16 codes of either end,
+   the search now moves once to the band on that side (2.2 us). 66 synthetic
+   tables (LSB 170 to 420 ppm, 500 MHz across a band step) then all locked,
+   with hand-over within 318 ppm. Lock takes 17.4 to 17.9 us on the model,
+   against 15.4 us before, since the fine search takes 13 us instead of 12.
 
 Model
 -----
@@ -411,6 +450,59 @@ An ngspice note garbled an operating-point line
    The first model bench run at ss_n40C_1v71 stopped on an operating-point line
    that an ngspice note on stderr had split. The currents now go to a file of
    their own with ``print ... >> file``, and every line is checked.
+
+The sampler's offset readings were not linear
+   The sampler block reads the sampler's balance point with each device's
+   threshold nudged, and takes the offset sigma from those shifts and each
+   device's threshold sigma from the kit's mismatch constants for its W and L.
+   The first runs read the shifts where the step run had grown to 20 and
+   40 mV, with a 1 mV step and 2 mV moves, and the balanced run decided fully
+   within 150 ps, so the two readings disagreed (6.1 against 4.8 mV, tt,
+   schematic). The step is now 0.2 mV, the threshold moves 0.5 mV and the
+   resistor moves 0.1 %, read at 4 and 8 mV of growth, and a run fails once
+   any output passes 30 mV before it is read.
+
+The MSM read two thirds of the MS's sensitivity
+   Both samplers share the preamplifier, and the MS master starts tracking
+   again at the MSM's sampling edge from a decision whose sign changed from run
+   to run, so its kickback changed too. The MSM's sensitivity to the
+   preamplifier's devices came out 0.56 against 0.99 for the MS. Each sampler
+   now gets its own runs, with the ring started so that its own edge comes
+   first, and both read 1.0.
+
+The deserializer slowed every sampler run sixfold
+   With the deserializer in the sampler deck, each short run took 7 ms a time
+   point against 0.5 ms without it. The deserializer is now a second circuit
+   in the same ngspice start, on its own clock buffer and converter, and its
+   delay from the ring is the first circuit's ring-to-``ck500`` delay plus the
+   second's ``ck500``-to-``clk250`` delay. At ss, ``clk250`` rises 461 ps and
+   falls 494 ps after ``ck500``, so the first check, which asked every edge to
+   agree within 30 ps, stopped the bench. Each edge's delays must now agree
+   within 10 ps, and the model takes the mean of the rising and falling delay.
+
+The model runs under 1 Mbit a CPU second
+   The model with the logic ran 0.24 to 0.44 Mbit a CPU second in CI. A
+   profile of the training run shows about 3 simulator time slots a ns (ring
+   edges, transmitter transitions, the deserializer's delayed outputs and the
+   reference clock), each costing about 7,300 instructions, of which
+   Verilator's scheduling takes 46 %. Three attempts, each on the model bench
+   at tt:
+
+   1. Verilator and compiler flags (``-O3``, ``--x-assign fast``,
+      ``--x-initial fast``, ``-fno-math-errno``): 2.19 to 2.00 CPU s for the
+      jitter step, output identical.
+   2. Exact trims (one exponential a Newton step in the ring and none while it
+      is settled, the tap segments keep the crossing the line already works
+      out, no sine without sinusoidal jitter): no change above the 5 % spread
+      from run to run.
+   3. A cubic for the CTLE's exponential tails while a crossing is refined:
+      2.00 to 1.83 CPU s, every figure the same except ``tap2_offset_ui``
+      (1.3e-8 UI).
+
+   The best figure is 0.68 Mbit a CPU second (model bench, tt, lighter load).
+   Fewer time slots would need the transmitter to hand its transitions to the
+   channel in batches, which changes the model's ``tx_bit`` input. That is
+   not done, and ``model_speed`` stays pending.
 
 Lane bench
 ----------
@@ -484,6 +576,41 @@ Codes printed that were never simulated (R17, R23)
    retunes. The pilot measures the ring those codes give, and the 1 % bound on
    ``rate_pct`` stays, so a model table far off the transistors fails the
    bench.
+
+The lane ran on Sparse 1.3
+   Every time step of the pilot and main run sits at the 10 ps maximum step,
+   each takes about 3.1 Newton iterations, and about three quarters of the time
+   goes to loading the 1,031 MOSFETs. The lane deck set no solver, so it ran
+   Sparse 1.3, while the ring sweeps behind the model's table ran KLU. With
+   ``.options klu`` the pilot deck took 145 CPU s against 197 s, with the same
+   33,764 iterations and its ring period and tap crossings within 0.03 ps, and
+   side by side the main deck took 416 against 561 CPU s with the same figures.
+   The lane now runs KLU and takes its step from ``ring.MAX_STEP``.
+
+The main run over its CPU budget
+   After KLU the main run printed 1.18 CPU s a bit (lane bench,
+   ss_125C_1v71, loaded machine) and 1.20 with Sparse at tt, against 1 CPU s a
+   bit. Five more attempts, each on copies of the lane's decks at tt:
+
+   1. Device bypass cut a 60 ns pilot from 78 to 68 CPU s, but its operating
+      point took 20,000 iterations and the ring ran 497 ppm fast.
+   2. Looser tolerances (``abstol=1e-10 vntol=1e-5``, ``reltol=2e-3``) cut
+      the iterations by 1 to 2.4 % and moved the ring 47 ppm.
+   3. A 20 ps step with ``trtol=1`` still moved the ring 1,336 ppm. The
+      ring's frequency goes as the square of the step (+553 ppm at 5 ps,
+      -707 ppm at 14 ps and -2,172 ppm at 20 ps against 10 ps), and the model's
+      ring sweep moves with it within 25 ppm. At 14 ps the main run took
+      0.90 CPU s a bit and at 20 ps 0.73, both with no errors. We kept 10 ps,
+      because 14 ps costs about 700 ppm of the ring's accuracy, two fine LSBs,
+      against a converged step.
+   4. A snapshot of the shared start-up (operating point and 24 ns of
+      preamble, 14 % of the main run): ``snload`` then ``resume`` crashed on
+      signal 11 under KLU, and under Sparse the resumed taps were 0.3 V off an
+      uninterrupted run by 12 ns.
+   5. A shorter pilot: its 28 votes scale with the sweep's length, and 16 are
+      the least that ``aperture_offset`` takes.
+
+   ``lane_cpu`` stays pending with 1.18 CPU s a bit as its best bench figure.
 
 Crossed corners
 ---------------

@@ -17,13 +17,13 @@ The RTL is in ``rtl/``, one synthesisable module a file, read in the order of
 Clocks
 ------
 
-=============  ==========================  =========================================================
+=============  ==========================  =================================================================
 clock          source                      logic
-=============  ==========================  =========================================================
+=============  ==========================  =================================================================
 ``ref_clk``    bench reference, 125 MHz    APB registers, sequencer, frequency detector's windows
-``clk250``     slice, ring divided by two  gearbox, the detector's two edge counters
-``clk125``     ``clk250`` divided by two   bang-bang loop, CTLE search, PRBS checker, ``rx_word``
-=============  ==========================  =========================================================
+``clk250``     slice, ring divided by two  gearbox, the detector's two edge counters, the loop's ``fine`` code
+``clk125``     ``clk250`` divided by two   loop's integral path and lock detector, CTLE search, PRBS checker
+=============  ==========================  =================================================================
 
 Signals cross between the reference side and the ring side through two-flop
 synchronisers, and the ring count crosses as two Gray counters (rising and
@@ -143,8 +143,9 @@ budget.
      - none
 
 The lock time ``lock_us`` runs from the write of ``train`` to the first rise
-of ``locked`` in state 4. The budgets are 2 us for band search, 12 us for
-fine search and 6 us for the loop, 20 us in all.
+of ``locked`` in state 4. The budgets are 2 us for band search, 13 us for
+fine search and 6 us for the loop. A fine search that moves to the next band
+takes 2.2 us more.
 
 A band, fine or boost override in ``OVERRIDE`` skips its search and drives
 the written code instead. With the fine code overridden, the loop starts from
@@ -165,54 +166,79 @@ The band found and the band above it are then both measured, and the one
 whose count lies closer to 128 wins. Six windows take 1.9 us. A window with
 fewer than a quarter of the target count ends the training with ``no clock``.
 
-Fine search takes three windows of 1, 2 and 6 us (125, 250 and 750 reference
-cycles). Each count is scaled to the 6 us window, where the target is 3000
-counts and one count is 333 ppm. After each window ``fine`` jumps by the
-error over the LSB, rounded. The first jump uses a nominal LSB of 275 ppm.
-After the second and third windows the LSB is measured from the count
-difference to the first window, when the codes lie at least 32 codes apart,
-and is kept between 100 and 700 ppm. A measured LSB outside that range is
-dropped and the nominal one stays.
+Fine search starts with two windows of 1 us (125 reference cycles), at codes
+0 and 255. Their counts are scaled to a 10 us span, where the target is 5000
+counts and one count is 200 ppm. The LSB is their count difference over the
+255 codes between them, and ``fine`` then jumps from 255 by the error over
+that LSB, rounded. Each end window is good to 2000 ppm, so the LSB comes out
+within about 4 % at 400 ppm and 9 % at 170 ppm. A measured LSB outside 100 to
+700 ppm is dropped and a nominal 275 ppm is used instead.
 
-The last jump is not trusted blindly. A final jump that leaves the 0 to 255
-range ends the training with ``fine out of range`` at once. Otherwise a check
-window of 1.2 us (150 reference cycles, 600 counts on target) is counted at
-the hand-over code, and a count two or more away from 600 also ends in
-``fine out of range``. One count is 1667 ppm, so the check never fails a ring
-within 1667 ppm and always fails one 3333 ppm or more away. It catches a
-search that went wrong, for example on a ring whose fine LSB is so small that
-the measured LSB was dropped and the nominal one made the jumps far too
-short. FINE_ERROR then holds the check window's error. The search takes
-about 11.5 us and normally hands the loop a ring within 500 ppm of 500 MHz.
+The search then counts one unbroken span of 10 us (1250 reference cycles).
+After the first 4 us it jumps again by the error of those 4 us. The jump is
+made 3 cycles before the middle of the span, which is the counter's own
+latency, so the new code's edges are counted from the middle on. The count of
+the whole span, less the half span at the old code (the jump times half an
+LSB), gives the error at the new code, and a last trim by that error over the
+LSB sets the hand-over code. The span is good to one count, so the hand-over
+is within 200 ppm plus half an LSB, or 400 ppm at an LSB of 400 ppm. For
+example, on an earlier ff table with an LSB of 400 ppm, a span that read
+216 ppm slow at a code 15 ppm under 500 MHz trimmed one code up and handed
+over at 389 ppm.
 
-Kp is the smallest of 2, 3 and 4 with Kp times the measured LSB at least
-550 ppm, for example 3 at an LSB of 200 ppm and 2 at 350 ppm. ``FINE_LSB``
-reads both.
+The band windows resolve only 7800 ppm, so band search can pick a band whose
+reach ends just short of 500 MHz. When the end windows put 500 MHz above code
+239 or below code 16, the search moves once to the band on that side and
+measures both ends again, which costs 2.2 us. The 16 codes leave the loop room
+to follow the transmitter's 300 ppm. With the band overridden the search
+never moves. Without the move, 7 of the 32 lock cases
+failed on a synthetic table with an LSB of 170 ppm and 500 MHz 0.3 of a band
+step above band 8's centre.
 
-Note that the measured LSB rests on the 1 us window, whose count steps by
-2000 ppm. We ran the bench's lock case (band 0, +300 ppm) on synthetic tables
-of 200, 275 and 350 ppm with 500 MHz placed from 0 to 0.9 of a band step
-above a band's centre, 30 scratch runs on the slice model. The hand-over
-stayed within 318 ppm, but the measured LSB lay between -24 % and +7 % of
-the true one, so Kp can come out one step away from the value that the true
-LSB would give. With a 30 % error on a last jump of a few thousand ppm the
-hand-over can pass 500 ppm, which the check window does not catch.
+The search is checked, not trusted. A last trim that leaves 0 to 255 ends the
+training with ``fine out of range``. So does a second half of the span whose
+own count (625 cycles, 400 ppm a count) is 6 or more off its target of 2500.
+That check never fails a ring within 2000 ppm and always fails one 2800 ppm
+or more away. It catches a search that went wrong, for example on a ring
+whose fine LSB is so small that the measured LSB was dropped and the nominal
+one made the jumps far too short. FINE_ERROR holds the span's error. The
+search takes 13 us.
+
+Kp is counted in eighths of an LSB. It is the smallest value from 1 to 4 LSB
+with Kp times the measured LSB at least 550 ppm, for example 2.875 at an LSB
+of 196 ppm and 1.375 at 400 ppm. ``FINE_LSB`` reads both. Whole LSBs would
+round Kp x LSB up to as much as 800 ppm at an LSB of 400 ppm, and the dither
+grows with it.
+
+We ran the model bench's lock step (16 start bands at +-300 ppm) on synthetic
+tables with LSBs of 170, 200, 275, 350 and 420 ppm and 500 MHz placed from 0
+to 0.9 of a band step above band 8's centre, 50 scratch runs. Every case
+locked, and the hand-over stayed within 318 ppm.
 
 Bang-bang loop
 --------------
 
-For each pair of words the gearbox adds up the votes of every crossing: +1
-when the edge sample equals the newer bit (the clock is late, so ``fine``
-goes up and the ring speeds up) and -1 when it equals the older bit. Each
-``clk125`` cycle the sign of the sum moves an integral path by 2^-ki_shift of
-an LSB (1/32 at reset) and sets a proportional offset of Kp codes, and
-``fine`` is the registered sum of the two. The vote sign only selects
-between outcomes prepared from registered values, so the path from the
-gearbox stays short. Between the capture of a word and ``fine`` the logic
-adds one ``clk250`` cycle for the newer word of a pair and two for the older
-one. With the slice's deserializer and the ``vbp`` settling this keeps the
-latency D within 3 ``clk125`` cycles, and the locked dither within
-(2D + 1) x 16 UI x Kp x LSB, about 0.07 UI at an LSB of 200 ppm.
+For each word the gearbox adds up the votes of every crossing: +1 when the
+edge sample equals the newer bit (the clock is late, so ``fine`` goes up and
+the ring speeds up) and -1 when it equals the older bit. The loop has two
+paths on two clocks. Each ``clk125`` cycle the sign of the votes of a word
+pair moves an integral path by 2^-ki_shift of an LSB (1/32 at reset). Each
+``clk250`` cycle the sign of the votes of the last word adds Kp to the
+integral path or takes it off, and a first-order noise shaper rounds the sum
+to ``fine`` and carries the fraction to the next cycle. The code toggles
+between neighbouring values, so the fractions of an LSB in both paths reach
+the ring on average. The vote sign only selects between outcomes prepared
+from registered values, so the path from the gearbox stays short.
+
+The latency sets the dither. From the capture of a word to ``fine`` the
+proportional path adds one ``clk250`` cycle for either word of a pair, where
+a loop on ``clk125`` alone adds one for the newer word and two for the older.
+The bang-bang limit cycle is (2D + 1) x 16 UI x Kp x LSB, with the latency D
+in ``clk125`` cycles, and the faster path also halves the step of each
+update. In scratch runs of the model bench at tt with Kp forced to 2 LSB
+(600 ppm, three seeds), the locked dither was 0.073 to 0.079 UI with the whole
+loop on ``clk125`` and 0.044 to 0.048 UI with the proportional path on
+``clk250``.
 
 The lock detector works on windows of 64 ``clk125`` cycles (1024 UI). To
 declare lock, a window must hold at least 128 crossings, a vote sum of at most
@@ -227,12 +253,8 @@ failing windows in a row drop ``locked``. A window under the crossing floor
 ends the training with ``no data``.
 
 Note that the first lock needs that still integral path, so a training under
-strong sinusoidal jitter can end in ``no lock``. In a scratch run on the
-200 ppm table, 0.2 UIpp at 1 MHz during training still reached ``ready`` and
-0.4 and 0.6 UIpp did not. Applied after ``ready`` (a scratch run of the
-model bench's jitter step on the same table, 25 us at each amplitude),
-0.1 to 1.0 UIpp left ``locked`` high at the end of every step, and the PRBS7
-checker counted no error up to 0.9 UIpp.
+strong sinusoidal jitter can end in ``no lock``. The tolerance after ``ready``
+is what the model bench measures, given under Verification below.
 
 A window also fails, both to declare and to keep lock, when a vote pushed the
 integral path against code 0 or 255 and the step was clamped. A ring that
@@ -283,7 +305,7 @@ Failure codes
      - band search did not finish in time
    * - 3
      - fine out of range
-     - the final fine jump left 0 to 255, the check window counted 2 or more off, or state 4 or 6 timed out with the loop's integral path clamped at code 0 or 255
+     - the last fine trim left 0 to 255, the second half of the span counted 6 or more off, or state 4 or 6 timed out with the loop's integral path clamped at code 0 or 255
    * - 4
      - fine time-out
      - fine search did not finish in time
@@ -311,7 +333,8 @@ Modes and the PRBS checker
 
 ``CONTROL.mode`` selects mission (0), PRBS self-check (1) or loop-hold (2).
 Loop-hold freezes ``fine`` at the integral path's code, without the
-proportional offset, and the other codes do not move after training anyway.
+proportional offset or the noise shaper, and the other codes do not move
+after training anyway.
 Set it after ``ready``.
 
 The checker runs on ``rx_word`` with PRBS7 (x^7 + x^6 + 1) or, with
@@ -364,8 +387,8 @@ All registers are 32 bits wide. Fields not listed read 0.
    * - 0x14
      - LOOP
      - RW
-     - [3:0] ki_shift, [6:4] Kp forced (0 follows the LSB), [11:8] lock_bound, [15:12] eye_bound, [23:16] imbalance_bound
-     - 5, 0, 2, 1, 96
+     - [3:0] ki_shift, [11:8] lock_bound, [15:12] eye_bound, [23:16] imbalance_bound, [31:24] Kp forced in eighths of an LSB (0 follows the LSB)
+     - 5, 2, 1, 96, 0
    * - 0x18
      - TIMEOUT
      - RW
@@ -379,17 +402,17 @@ All registers are 32 bits wide. Fields not listed read 0.
    * - 0x20
      - FINE_LSB
      - RO
-     - [15:0] measured LSB in ppm, [18:16] Kp in use
+     - [15:0] measured LSB in ppm, [23:16] Kp in use, in eighths of an LSB
      -
    * - 0x24
      - FINE_ERROR
      - RO
-     - last fine window's error in ppm, signed (the check window's, in steps of 1667 ppm, after a full search)
+     - last fine window's error in ppm, signed (the span's at its last code, in steps of about 200 ppm, after a full search)
      -
    * - 0x28
      - WINDOW
      - RO
-     - [15:0] last band or fine window's count
+     - [15:0] last band window's, end window's or span's count
      -
    * - 0x2C
      - LOCK_STATS
@@ -482,29 +505,47 @@ the detector's own target. Against the transmitter it adds the case's
 =======================================  =========  ================  ==============
 case                                     hand-over  ``lock_us``       dither
 =======================================  =========  ================  ==============
-LSB 200 ppm, band 0 and 15, +-300 ppm    -26 ppm    14.77 us          0.057-0.061 UI
-LSB 350 ppm, band 0 and 15, +-300 ppm    -152 ppm   14.77-15.28 us    0.070-0.074 UI
-dither_lsb200 (band 8, +300 ppm)         -222 ppm   15.28 us          0.057 UI
+LSB 200 ppm, band 0 and 15, +-300 ppm    -26 ppm    16.38 us          0.036-0.038 UI
+LSB 350 ppm, band 0 and 15, +-300 ppm    +186 ppm,  16.38-16.90 us    0.038-0.039 UI
+                                         -152 ppm
+dither_lsb200 (band 8, +300 ppm)         -26 ppm    16.90 us          0.036 UI
 =======================================  =========  ================  ==============
 
-``ready`` followed at 22.1 to 22.6 us in every lock case. The idle
-transmitter ended in ``no data`` 0.55 us into state 4, the 30 dB channel in
-``eye closed`` 7.9 us into state 5, and the stopped clock in ``no clock``
-0.34 us into state 2. On the short-span table the check window ended the
-search in ``fine out of range`` 11.3 us into state 3, and with the codes
+The measured LSB was 196 ppm on the 200 ppm table (Kp 2.875) and 337 ppm on
+the 350 ppm table (Kp 1.75). ``ready`` followed at 23.7 to 24.2 us in every
+lock case. The idle transmitter ended in ``no data`` 0.55 us into state 4,
+the 30 dB channel in ``eye closed`` 7.9 us into state 5, and the stopped
+clock in ``no clock`` 0.34 us into state 2. On the short-span table the
+search moved from band 7 to band 8, found 500 MHz out of reach there too and
+ended in ``fine out of range`` 15.2 us into state 3. With the codes
 overridden the loop ran into the rail and ended in ``fine out of range`` at
 the 12 us time-out of state 4, never locked. In drift_to_rail ``fine``
-reached 255 with the bit rate 5375 ppm up, ``locked`` stayed high until
-then and was low 7 us later. Loop-hold held every code for 8 us, the PRBS31
-checker counted 5 errors of 5 injected in 15936 bits, and the counters read
-204 and 800 edges at 400 MHz. All 18 cases passed. Each run covers a few
-tens of microseconds, so the runs show that the sequences work and prove no
-error rate.
+reached 255 with the bit rate 5475 ppm up, ``locked`` stayed high until then
+and was low 7 us later. Loop-hold held every code for 8 us, the PRBS31
+checker counted 5 errors of 5 injected in 15808 bits, and the counters read
+204 and 800 edges at 400 MHz. All 18 cases passed, in 36 CPU s. Each run
+covers a few tens of microseconds, so the runs show that the sequences work
+and prove no error rate.
 
 With the planted fault of ``signoff/faults/logic_vote_sign.patch`` (the vote
-sign reversed in the loop) 13 of the 18 cases fail: none of the lock cases reaches
-``ready``, the loop-hold, PRBS and drift cases never get there either, and
-loop_rail ends in ``no lock`` because the loop never reaches the rail.
+sign reversed in both paths of the loop) 12 of the 18 cases fail: none of
+the lock cases reaches ``ready``, and the loop-hold, PRBS and drift cases
+never get there either.
+
+The hand-over and the dither on each corner's own ring table are rows of the
+``model`` bench (``signoff sim signoff/kosrin.toml model --corner C``), which
+characterises the cells and then trains the logic on the model. Results of
+2026-12-20, with the corner's measured sampler and deserializer delays:
+
+==================================  ==============  ==============  ==============
+figure                              tt_025C_1v80    ss_125C_1v71    ff_n40C_1v89
+==================================  ==============  ==============  ==============
+measured LSB, Kp                    289 ppm, 2      196 ppm, 2.875  306 ppm, 1.875
+``handover_abs_ppm`` (limit 500)    224             147             18
+``dither_ui`` (limit 0.07)          0.037           0.039           0.050
+``jtol_1mhz_uipp`` (at least 0.3)   0.60            0.60            0.60
+``lock_us`` (limit 40)              17.92           17.92           17.41
+==================================  ==============  ==============  ==============
 
 The ``reset`` command bench (``scripts/kosrin/reset_bench.py``) runs
 ``rx_logic`` in Icarus with both clocks running and checks all 77 output bits

@@ -36,6 +36,10 @@ module channel_ctle (
   real checked_ps = 0;
   real checked_mv;
 
+  // the tails across the present grid step as a cubic, while a crossing is refined
+  bit  cubic_ready = 0;
+  real cubic[4];
+
   initial begin
     load();
     for (int i = 0; i < TAILS_MAX; i++) begin
@@ -81,8 +85,13 @@ module channel_ctle (
     int base = b * step_points;
     real total = 0.5 * settled_level * settled_mv[b];
     bit on_grid = time_ps == checked_ps + GRID_PS;
-    for (int i = 0; i < tail_count; i++)
-      total -= tail_mv[b][i] * tail_sum[i] * (on_grid ? grid_decay[i] : $exp(-(time_ps - checked_ps) / tail_tau_ps[i]));
+    if (cubic_ready && !on_grid) begin
+      automatic real s = (time_ps - checked_ps) / GRID_PS;
+      total -= cubic[0] + s * (cubic[1] + s * (cubic[2] + s * cubic[3]));
+    end
+    else
+      for (int i = 0; i < tail_count; i++)
+        total -= tail_mv[b][i] * tail_sum[i] * (on_grid ? grid_decay[i] : $exp(-(time_ps - checked_ps) / tail_tau_ps[i]));
     // transitions still in flight add nothing yet
     for (int n = 0; n < count; n++) begin
       automatic int k = (oldest + n) % HISTORY;
@@ -90,6 +99,29 @@ module channel_ctle (
       total += transition_level[k] * table_mv(base, time_ps - transition_ps[k]);
     end
     return total;
+  endfunction
+
+  // Between grid points the tails follow the cubic through both ends' values and slopes. Its error is about
+  // 1e-4 of the shortest tail's part, which moves a crossing far less than RESOLUTION_PS, and it saves the
+  // exponentials of every refining step.
+  function automatic void fit_cubic();
+    int b = int'(boost);
+    real start_mv = 0;
+    real end_mv = 0;
+    real start_slope = 0;
+    real end_slope = 0;
+    for (int i = 0; i < tail_count; i++) begin
+      automatic real part = tail_mv[b][i] * tail_sum[i];
+      start_mv += part;
+      end_mv += part * grid_decay[i];
+      start_slope -= part * GRID_PS / tail_tau_ps[i];
+      end_slope -= part * grid_decay[i] * GRID_PS / tail_tau_ps[i];
+    end
+    cubic[0] = start_mv;
+    cubic[1] = start_slope;
+    cubic[2] = 3 * (end_mv - start_mv) - 2 * start_slope - end_slope;
+    cubic[3] = 2 * (start_mv - end_mv) + start_slope + end_slope;
+    cubic_ready = 1;
   endfunction
 
   // Illinois false position between two points of opposite sign
@@ -135,8 +167,10 @@ module channel_ctle (
       fold_tail();
       v_next = voltage(checked_ps + GRID_PS);
       if ((v_next >= 0) != (checked_mv >= 0)) begin
+        fit_cubic();
         crossing_ps.push_back(refine(checked_ps, checked_mv, checked_ps + GRID_PS, v_next));
         crossing_level.push_back(v_next >= 0 ? 1 : -1);
+        cubic_ready = 0;
       end
       checked_ps += GRID_PS;
       checked_mv = v_next;

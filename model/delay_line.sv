@@ -27,6 +27,7 @@ module delay_line (
   real tap_start_mv[TAPS][KEPT];
   int  tap_target[TAPS][KEPT];
   real tap_tau_ps[TAPS][KEPT];
+  real tap_segment_zero_ps[TAPS][KEPT];
   int  tap_first[TAPS];
   int  tap_count[TAPS];
 
@@ -59,7 +60,7 @@ module delay_line (
     return rail + (start_mv - rail) * $exp(-(time_ps - start_ps) / tau_ps);
   endfunction
 
-  function automatic void keep_tap(int tap, real start_ps, real start_mv, int target, real tau_ps);
+  function automatic void keep_tap(int tap, real start_ps, real start_mv, int target, real tau_ps, real zero_ps);
     int slot;
     // while the ring is held nothing samples, so the oldest segment goes
     if (tap_count[tap] == KEPT) begin
@@ -71,6 +72,7 @@ module delay_line (
     tap_start_mv[tap][slot] = start_mv;
     tap_target[tap][slot] = target;
     tap_tau_ps[tap][slot] = tau_ps;
+    tap_segment_zero_ps[tap][slot] = zero_ps;
     tap_count[tap]++;
   endfunction
 
@@ -100,7 +102,7 @@ module delay_line (
       crossing_pending[stage] = start_mv * level < 0;
       if (crossing_pending[stage])
         segment_zero_ps[stage] = start_ps + tau_ps * $ln(1 + magnitude(start_mv) / tap_swing_mv);
-      if (stage % 2 == 0) keep_tap(stage / 2, start_ps, start_mv, level, tau_ps);
+      if (stage % 2 == 0) keep_tap(stage / 2, start_ps, start_mv, level, tau_ps, segment_zero_ps[stage]);
 
       if (!passes) break;
       stage++;
@@ -127,10 +129,8 @@ module delay_line (
   endfunction
 
   function automatic void note_zero(int tap, int slot, real time_ps);
-    real zero_ps;
     if (tap_start_mv[tap][slot] * tap_target[tap][slot] >= 0) return;
-    zero_ps = tap_start_ps[tap][slot] + tap_tau_ps[tap][slot] * $ln(1 + magnitude(tap_start_mv[tap][slot]) / tap_swing_mv);
-    if (zero_ps <= time_ps) tap_zero_ps[tap] = zero_ps;
+    if (tap_segment_zero_ps[tap][slot] <= time_ps) tap_zero_ps[tap] = tap_segment_zero_ps[tap][slot];
   endfunction
 
   // Differential tap voltage; queries at one tap must come in time order

@@ -16,11 +16,6 @@ module ring (
   longint unsigned random_state;
   real updated_ps;
 
-  // phase in cycles gained over time_ps from frequency f0 heading for f_code (cycles per ps)
-  function automatic real cycles(real f0, real f_code, real time_ps);
-    return f_code * time_ps + (f0 - f_code) * ring_settle_ps * (1 - $exp(-time_ps / ring_settle_ps));
-  endfunction
-
   function automatic void follow(real f_code_mhz, real time_ps);
     frequency_mhz = f_code_mhz + (frequency_mhz - f_code_mhz) * $exp(-time_ps / ring_settle_ps);
     cell_delay_ps = line_delay_ratio * 1e6 / (16 * frequency_mhz);
@@ -31,10 +26,13 @@ module ring (
     real f0 = frequency_mhz * 1e-6;
     real f_code = f_code_mhz * 1e-6;
     real time_ps = 0.5 / f_code;
-    real slope;
+    real decay;
     for (int k = 0; k < 4; k++) begin
-      slope = f_code + (f0 - f_code) * $exp(-time_ps / ring_settle_ps);
-      time_ps -= (cycles(f0, f_code, time_ps) - 0.5) / slope;
+      // A settled ring multiplies the decay by zero, so it is not worked out.
+      decay = f0 == f_code ? 0.0 : $exp(-time_ps / ring_settle_ps);
+
+      // phase gained less half a cycle, over the frequency
+      time_ps -= (f_code * time_ps + (f0 - f_code) * ring_settle_ps * (1 - decay) - 0.5) / (f_code + (f0 - f_code) * decay);
     end
     return time_ps;
   endfunction

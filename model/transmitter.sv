@@ -51,7 +51,7 @@ module transmitter (
   endfunction
 
   function automatic real edge_offset_ps(real time_ps);
-    real sinusoid = 0.5 * sj_uipp * ui_ps * $sin(6.283185307179586e-6 * sj_mhz * time_ps);
+    real sinusoid = sj_uipp == 0 ? 0.0 : 0.5 * sj_uipp * ui_ps * $sin(6.283185307179586e-6 * sj_mhz * time_ps);
     return sinusoid + rj_ps * gauss(random_state);
   endfunction
 

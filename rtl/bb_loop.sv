@@ -1,22 +1,28 @@
 // Second-order bang-bang loop on the fine code, with its lock detector.
-// Each clk125 cycle the sign of the summed Alexander votes moves the integral
-// path by 2^-ki_shift LSB and sets the proportional offset of kp LSB, and the
-// sum is registered once into fine. The detector counts evidence over windows
-// of 64 cycles (1024 UI): crossings above a floor, few invalid patterns and
-// no integral step clamped at an end of the fine range keep lock, and
-// balanced votes and a still integral path must join them to declare it.
+// Each clk125 cycle the sign of the votes of a word pair moves the integral
+// path by 2^-ki_shift LSB. Each clk250 cycle the sign of the last word's votes
+// adds or takes off the proportional offset of kp/8 LSB, and a first-order
+// noise shaper turns the sum into the fine code, so fractions of an LSB in
+// either path reach the ring on average. The detector counts evidence over
+// windows of 64 cycles (1024 UI): crossings above a floor, few invalid
+// patterns and no integral step clamped at an end of the fine range keep
+// lock, and balanced votes and a still integral path must join them to
+// declare it.
 module bb_loop (
   input  logic              clk125,
   input  logic              rst_n,
+  input  logic              clk250,
+  input  logic              clk250_rst_n,
   input  logic              run,
   input  logic              hold,
   input  logic              eye_check,
   input  logic [7:0]        start_fine,
-  input  logic [2:0]        kp,
+  input  logic [7:0]        kp,
   input  logic [3:0]        ki_shift,
   input  logic [3:0]        lock_bound,
   input  logic [3:0]        eye_bound,
   input  logic signed [5:0] vote,
+  input  logic signed [4:0] word_vote,
   input  logic [4:0]        crossings,
   input  logic [4:0]        invalid,
   output logic              active,
@@ -37,28 +43,16 @@ module bb_loop (
   synchronizer #(.WIDTH(3)) control_sync (
     .clk(clk125), .rst_n(rst_n), .d({run, hold, eye_check}), .q({run_sync, hold_sync, eye_check_sync}));
 
-  // Loop filter. The vote sign arrives late from the gearbox, so both
-  // outcomes are prepared from registered values and the sign only selects.
+  // Integral path
   localparam logic signed [19:0] INTEGRAL_MAX = 20'sd262143;   // code 255 and all fraction bits
 
   logic signed [19:0] integral;
   logic signed [19:0] step;
-  logic signed [19:0] integral_up, integral_down;
-  logic [7:0]         fine_up, fine_down, integral_code;
+  logic [7:0]         integral_code;
   logic               clamped;
 
-  function automatic logic [7:0] clamp_code(input logic signed [10:0] code);
-    return code < 0 ? 8'd0 : code > 255 ? 8'd255 : 8'(code);
-  endfunction
-
-  always_comb begin
-    step = 20'sd1 <<< (10 - ki_shift);
-    integral_up = integral > INTEGRAL_MAX - step ? INTEGRAL_MAX : integral + step;
-    integral_down = integral < step ? 20'sd0 : integral - step;
-    fine_up = clamp_code(11'(integral_up >>> 10) + 11'(kp));
-    fine_down = clamp_code(11'(integral_down >>> 10) - 11'(kp));
-    integral_code = 8'(integral >>> 10);
-  end
+  assign step = 20'sd1 <<< (10 - ki_shift);
+  assign integral_code = 8'(integral >>> 10);
 
   // votes pushing the integral path past code 0 or 255
   assign clamped = active && !hold_sync &&
@@ -68,21 +62,53 @@ module bb_loop (
     if (!rst_n) begin
       active <= 1'b0;
       integral <= '0;
-      fine <= 8'd128;
     end else if (!run_sync) begin
       active <= 1'b0;
     end else if (!active) begin
       active <= 1'b1;
       integral <= {2'b00, start_fine, 10'h200};
+    end else if (!hold_sync && vote > 0) begin
+      integral <= integral > INTEGRAL_MAX - step ? INTEGRAL_MAX : integral + step;
+    end else if (!hold_sync && vote < 0) begin
+      integral <= integral < step ? 20'sd0 : integral - step;
+    end
+  end
+
+  // Proportional path and noise shaper. The word's vote arrives late from the
+  // gearbox, so the three outcomes are prepared from registered values and
+  // the vote's sign only selects.
+  logic signed [20:0] proportional, sum_up, sum_down, sum_still;
+  logic [9:0]         residue;
+
+  function automatic logic [7:0] clamp_code(input logic signed [20:0] value);
+    return value < 0 ? 8'd0 : value > 21'(INTEGRAL_MAX) ? 8'd255 : 8'(value >>> 10);
+  endfunction
+
+  always_comb begin
+    proportional = 21'(kp) <<< 7;
+    sum_up = 21'(integral) + proportional + 21'(residue);
+    sum_down = 21'(integral) - proportional + 21'(residue);
+    sum_still = 21'(integral) + 21'(residue);
+  end
+
+  always_ff @(posedge clk250 or negedge clk250_rst_n) begin
+    if (!clk250_rst_n) begin
+      residue <= '0;
+      fine <= 8'd128;
+    end else if (!active) begin
+      residue <= '0;
       fine <= start_fine;
-    end else if (hold_sync || vote == 0) begin
+    end else if (hold_sync) begin
       fine <= integral_code;
-    end else if (vote > 0) begin
-      integral <= integral_up;
-      fine <= fine_up;
+    end else if (word_vote > 0) begin
+      residue <= sum_up[9:0];
+      fine <= clamp_code(sum_up);
+    end else if (word_vote < 0) begin
+      residue <= sum_down[9:0];
+      fine <= clamp_code(sum_down);
     end else begin
-      integral <= integral_down;
-      fine <= fine_down;
+      residue <= sum_still[9:0];
+      fine <= clamp_code(sum_still);
     end
   end
 

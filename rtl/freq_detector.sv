@@ -1,11 +1,10 @@
 // Counter frequency detector for the ring, run from the reference clock.
-// Both edges of clk250 are counted by Gray counters and summed in reference
-// windows. The band is found by successive approximation in 0.256 us windows
-// with the fine code at its start value. The fine search then jumps by the
-// measured error over the fine LSB in windows of 1, 2 and 6 us, measuring
-// the LSB between the first window's code and the later ones, and lands the
-// ring within 500 ppm of twice the reference frequency. A last window of
-// 1.2 us at the hand-over code catches a jump that missed by far.
+// Both edges of clk250 are counted by Gray counters, and the band is found by
+// successive approximation in 0.256 us windows. The fine search measures the
+// LSB from 1 us windows at codes 0 and 255, jumps to the code they predict and
+// then counts one unbroken 10 us span, jumping again at its middle by what the
+// first 4 us measured. The whole span, less the known effect of that jump, sets
+// the last trim, so the hand-over carries the quantisation of 10 us.
 module freq_detector (
   input  logic               ref_clk,
   input  logic               rst_n,
@@ -13,6 +12,7 @@ module freq_detector (
   input  logic               follow,
   input  logic               band_go,
   input  logic               fine_go,
+  input  logic               band_fixed,
   input  logic [3:0]         start_band,
   input  logic [7:0]         start_fine,
   output logic [3:0]         band,
@@ -23,32 +23,48 @@ module freq_detector (
   output logic               fine_range,
   output logic               clock_ok,
   output logic [15:0]        lsb_ppm,
-  output logic [2:0]         kp,
+  output logic [7:0]         kp,
   output logic signed [15:0] error_ppm,
   output logic [15:0]        window_count
 );
 
-  // Window lengths in reference cycles and their target counts (clk250 at
-  // 250 MHz gives 4 edges a reference cycle). Fine counts are scaled to the
-  // 6 us window, where one count is 333 ppm.
+  // Windows in reference cycles (clk250 at 250 MHz gives 4 edges a cycle)
   localparam int SETTLE = 8;
   localparam int BAND_WINDOW = 32;
   localparam int BAND_TARGET = 128;
-  localparam int FINE_TARGET = 3000;
   localparam int MONITOR_WINDOW = 32;
 
-  // The check window resolves 1667 ppm a count. Two counts off fails the
-  // hand-over, which never happens within 1667 ppm and always from 3333 ppm.
-  localparam int CHECK_WINDOW = 150;
-  localparam int CHECK_TARGET = 4 * CHECK_WINDOW;
-  localparam int CHECK_BOUND = 2;
+  // Fine counts are scaled to the 10 us span, where the target is 5000
+  // counts and one count is 200 ppm.
+  localparam int END_WINDOW = 125;
+  localparam int END_SCALE = 10;
+  localparam int SPAN = 1250;
+  localparam int SPAN_TARGET = 4 * SPAN;
+  localparam int PROBE = 500;
+  localparam int HALF = 625;
 
-  // Fine LSB in counts of the 6 us window per code, times 256
-  localparam logic [9:0] LSB_NOMINAL = 10'd211;   // 275 ppm
-  localparam logic [9:0] LSB_LOWEST = 10'd77;     // 100 ppm
-  localparam logic [9:0] LSB_HIGHEST = 10'd538;   // 700 ppm
-  localparam logic [9:0] LSB_KP2 = 10'd212;       // 2 LSB reach 550 ppm
-  localparam logic [9:0] LSB_KP3 = 10'd141;       // 3 LSB reach 550 ppm
+  // Codes kept clear of the ends of the range at the band's choice
+  localparam int EDGE_MARGIN = 16;
+
+  // A new code reaches cycle_edges through the Gray synchroniser and the
+  // difference register 3 cycles late, so the mid-span jump is made that
+  // much early to split the counts at the half.
+  localparam int COUNT_DELAY = 3;
+
+  // The second half alone resolves 400 ppm a count. Six counts off fails the
+  // search, which never happens within 2000 ppm and always from 2800 ppm.
+  localparam int CHECK_TARGET = 4 * (SPAN - HALF);
+  localparam int CHECK_BOUND = 6;
+
+  // Fine LSB in span counts per code, times 256 (one unit is 0.78 ppm)
+  localparam logic [9:0] LSB_NOMINAL = 10'd352;   // 275 ppm
+  localparam logic [9:0] LSB_LOWEST = 10'd128;    // 100 ppm
+  localparam logic [9:0] LSB_HIGHEST = 10'd896;   // 700 ppm
+
+  // Kp in eighths of an LSB, the smallest with Kp x LSB of at least 550 ppm
+  localparam int KP_RULE = 5632;                  // 8 x 550 ppm in LSB units
+  localparam logic [7:0] KP_LOWEST = 8'd8;
+  localparam logic [7:0] KP_HIGHEST = 8'd32;
 
   // Edge counters on clk250
   logic       count_rst_n;
@@ -129,17 +145,46 @@ module freq_detector (
     end
   end
 
+  // Span counter, free of the search steps so that no edge is lost
+  logic        span_start, span_running;
+  logic [10:0] span_timer;
+  logic [14:0] span_count, half_count;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      span_running <= 1'b0;
+      span_timer <= '0;
+      span_count <= '0;
+      half_count <= '0;
+    end else if (span_start) begin
+      span_running <= 1'b1;
+      span_timer <= '0;
+      span_count <= '0;
+    end else if (span_running) begin
+      span_count <= span_count + 15'(cycle_edges);
+      span_timer <= span_timer + 1'b1;
+      if (span_timer == 11'(HALF))
+        half_count <= span_count;
+      if (span_timer == 11'(SPAN - 1))
+        span_running <= 1'b0;
+    end
+  end
+
   // Search
   typedef enum logic [3:0] {
-    IDLE, SETTLE_WAIT, COUNT, BAND_STEP, FINE_STEP, DIVIDE, JUMP, LSB_UPDATE, DONE
+    IDLE, SETTLE_WAIT, COUNT, BAND_STEP, FINE_STEP, DIVIDE, LSB_UPDATE, JUMP, APPLY, SPAN_WAIT, SPAN_END,
+    KP_UPDATE
   } step_t;
 
   typedef enum logic [2:0] {
-    BAND_SAR, BAND_UPPER, BAND_LOWER, FINE_FIRST, FINE_SECOND, FINE_THIRD, FINE_CHECK
+    BAND_SAR, BAND_UPPER, BAND_LOWER, FINE_LOW, FINE_HIGH, FINE_PROBE, FINE_SPAN
   } phase_t;
 
-  step_t  step;
-  phase_t phase;
+  typedef enum logic [1:0] {FOR_LSB, FOR_JUMP, FOR_KP} purpose_t;
+
+  step_t    step;
+  phase_t   phase;
+  purpose_t purpose;
 
   logic [9:0]  timer;
   logic [9:0]  window;
@@ -148,52 +193,42 @@ module freq_detector (
   logic [3:0]  band_best;
   logic        lower_known;
   logic [13:0] lower_count, upper_count;
+  logic        band_moved;
 
-  logic signed [15:0] error_counts;
-  logic signed [15:0] first_scaled;
-  logic [7:0]         first_fine;
+  logic signed [15:0] low_scaled;
+  logic signed [24:0] error;          // span counts, times 256
+  logic signed [8:0]  span_jump;
   logic [9:0]         lsb;
 
   // Sequential divider: quotient = dividend / divisor
-  logic [21:0] dividend, quotient;
+  logic [23:0] dividend, quotient;
   logic [9:0]  remainder;
   logic [10:0] remainder_next;
   logic [9:0]  divisor;
   logic [4:0]  divide_bit;
   logic        divide_negative;
-  logic        divide_for_lsb;
 
   assign remainder_next = {remainder, dividend[divide_bit]};
 
-  // scaled count and its error for the window just ended
-  logic signed [15:0] scaled;
-  always_comb begin
-    case (phase)
-      FINE_FIRST:  scaled = 16'(count) * 16'sd6;
-      FINE_SECOND: scaled = 16'(count) * 16'sd3;
-      default:     scaled = 16'(count);
-    endcase
-  end
+  // end window's count on the span's scale, and its error
+  logic signed [15:0] scaled, scaled_error;
+  assign scaled = 16'(count) * 16'(END_SCALE);
+  assign scaled_error = scaled - 16'(SPAN_TARGET);
 
-  // distances between the first window and this one, and the error's size
-  logic [15:0] scaled_span;
-  logic [7:0]  code_span;
-  logic [15:0] error_magnitude;
-  always_comb begin
-    scaled_span = scaled > first_scaled ? 16'(scaled - first_scaled) : 16'(first_scaled - scaled);
-    code_span = fine > first_fine ? fine - first_fine : first_fine - fine;
-    error_magnitude = error_counts < 0 ? 16'(-error_counts) : 16'(error_counts);
-  end
+  // errors of the probe, scaled by 2.5 to the span, and of the whole span
+  // less the first half's offset from the mid-span jump
+  logic signed [24:0] probe_error, span_error;
+  logic signed [15:0] check_error;
+  assign probe_error = ($signed({10'd0, span_count}) - 25'(4 * PROBE)) * 25'sd640;
+  assign span_error = ($signed({10'd0, span_count}) - 25'(SPAN_TARGET)) * 25'sd256 +
+                      ((25'(span_jump) * $signed({15'd0, lsb})) >>> 1);
+  assign check_error = 16'(span_count) - 16'(half_count) - 16'(CHECK_TARGET);
 
   // fine code after the jump, before clamping
-  logic signed [23:0] target;
-  assign target = 24'(fine) + (divide_negative ? 24'(quotient) : -24'(quotient));
-
-  // check window's error in its own counts
-  logic signed [15:0] check_error;
-  logic [15:0]        check_magnitude;
-  assign check_error = 16'(count) - 16'(CHECK_TARGET);
-  assign check_magnitude = check_error < 0 ? 16'(-check_error) : 16'(check_error);
+  logic signed [24:0] target;
+  logic [7:0]         clamped;
+  assign target = 25'(fine) + (divide_negative ? 25'(quotient) : -25'(quotient));
+  assign clamped = target < 0 ? 8'd0 : target > 255 ? 8'd255 : 8'(target);
 
   function automatic logic [13:0] distance(input logic [13:0] value);
     return value > 14'(BAND_TARGET) ? value - 14'(BAND_TARGET) : 14'(BAND_TARGET) - value;
@@ -208,10 +243,15 @@ module freq_detector (
       return 16'(value);
   endfunction
 
+  function automatic logic [23:0] magnitude(input logic signed [24:0] value);
+    return value < 0 ? 24'(-value) : 24'(value);
+  endfunction
+
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       step <= IDLE;
       phase <= BAND_SAR;
+      purpose <= FOR_JUMP;
       band <= 4'd8;
       fine <= 8'd128;
       band_done <= 1'b0;
@@ -219,20 +259,22 @@ module freq_detector (
       no_clock <= 1'b0;
       fine_range <= 1'b0;
       lsb_ppm <= '0;
-      kp <= 3'd2;
+      kp <= 8'd16;
       error_ppm <= '0;
       window_count <= '0;
+      span_start <= 1'b0;
       timer <= '0;
       window <= '0;
       count <= '0;
       bit_index <= '0;
       band_best <= '0;
       lower_known <= 1'b0;
+      band_moved <= 1'b0;
       lower_count <= '0;
       upper_count <= '0;
-      error_counts <= '0;
-      first_scaled <= '0;
-      first_fine <= '0;
+      low_scaled <= '0;
+      error <= '0;
+      span_jump <= '0;
       lsb <= LSB_NOMINAL;
       dividend <= '0;
       quotient <= '0;
@@ -240,10 +282,10 @@ module freq_detector (
       divisor <= '0;
       divide_bit <= '0;
       divide_negative <= 1'b0;
-      divide_for_lsb <= 1'b0;
     end else begin
       band_done <= 1'b0;
       fine_done <= 1'b0;
+      span_start <= 1'b0;
 
       case (step)
         IDLE: begin
@@ -263,12 +305,13 @@ module freq_detector (
             timer <= '0;
             step <= SETTLE_WAIT;
           end else if (fine_go) begin
-            phase <= FINE_FIRST;
-            first_fine <= fine;
+            phase <= FINE_LOW;
+            fine <= 8'd0;
             lsb <= LSB_NOMINAL;
+            band_moved <= 1'b0;
             no_clock <= 1'b0;
             fine_range <= 1'b0;
-            window <= 10'd125;
+            window <= 10'(END_WINDOW);
             timer <= '0;
             step <= SETTLE_WAIT;
           end
@@ -279,7 +322,12 @@ module freq_detector (
           if (timer == 10'(SETTLE - 1)) begin
             timer <= '0;
             count <= '0;
-            step <= COUNT;
+            if (phase == FINE_PROBE) begin
+              span_start <= 1'b1;
+              step <= SPAN_WAIT;
+            end else begin
+              step <= COUNT;
+            end
           end
         end
 
@@ -343,47 +391,50 @@ module freq_detector (
           end
         end
 
+        // windows at codes 0 and 255
         FINE_STEP: begin
           window_count <= 16'(count);
-          error_counts <= scaled - 16'(FINE_TARGET);
-          error_ppm <= saturate_ppm(32'(scaled - 16'(FINE_TARGET)) * 32'sd333);
-          if (phase == FINE_CHECK) begin
-            error_ppm <= saturate_ppm(32'(check_error) * 32'sd1667);
-            if (count < 14'(CHECK_TARGET / 4))
-              no_clock <= 1'b1;
-            else if (check_magnitude >= 16'(CHECK_BOUND))
-              fine_range <= 1'b1;
-            else
-              fine_done <= 1'b1;
-            step <= IDLE;
-          end else if (scaled < 16'(FINE_TARGET / 4)) begin
+          error_ppm <= saturate_ppm(32'(scaled_error) * 32'sd200);
+          timer <= '0;
+          if (scaled < 16'(SPAN_TARGET / 4)) begin
             no_clock <= 1'b1;
             step <= IDLE;
-          end else if (phase != FINE_FIRST && code_span >= 8'd32) begin
-            // LSB between the first window and this one. Closer than 32 codes the
-            // 1 us window's count step would swamp it, so the nominal LSB stays.
-            dividend <= 22'(scaled_span) * 22'd256 + 22'(code_span >> 1);
-            divisor <= 10'(code_span);
-            divide_negative <= (scaled > first_scaled) != (fine > first_fine);
-            divide_for_lsb <= 1'b1;
-            remainder <= '0;
-            divide_bit <= 5'd21;
-            step <= DIVIDE;
+          end else if (phase == FINE_LOW) begin
+            low_scaled <= scaled;
+            fine <= 8'd255;
+            phase <= FINE_HIGH;
+            step <= SETTLE_WAIT;
           end else begin
-            if (phase == FINE_FIRST)
-              first_scaled <= scaled;
-            step <= JUMP;
+            error <= 25'(scaled_error) * 25'sd256;
+            if (scaled > low_scaled) begin
+              dividend <= 24'(scaled - low_scaled) * 24'd256 + 24'd127;
+              divisor <= 10'd255;
+              divide_negative <= 1'b0;
+              purpose <= FOR_LSB;
+              remainder <= '0;
+              divide_bit <= 5'd23;
+              step <= DIVIDE;
+            end else begin
+              step <= JUMP;
+            end
           end
         end
 
-        // set up the jump by error over LSB
+        // A measured LSB outside 100 to 700 ppm is dropped and the nominal one stays
+        LSB_UPDATE: begin
+          if (quotient >= 24'(LSB_LOWEST) && quotient <= 24'(LSB_HIGHEST))
+            lsb <= 10'(quotient);
+          step <= JUMP;
+        end
+
+        // set up the jump by error over LSB, rounded
         JUMP: begin
-          dividend <= 22'(error_magnitude) * 22'd256 + 22'(lsb >> 1);
+          dividend <= magnitude(error) + 24'(lsb >> 1);
           divisor <= lsb;
-          divide_negative <= error_counts < 0;
-          divide_for_lsb <= 1'b0;
+          divide_negative <= error < 0;
+          purpose <= FOR_JUMP;
           remainder <= '0;
-          divide_bit <= 5'd21;
+          divide_bit <= 5'd23;
           step <= DIVIDE;
         end
 
@@ -396,49 +447,103 @@ module freq_detector (
             quotient[divide_bit] <= 1'b0;
           end
           divide_bit <= divide_bit - 1'b1;
-          if (divide_bit == 0 && divide_for_lsb)
-            step <= LSB_UPDATE;
-          else if (divide_bit == 0)
-            step <= DONE;
+          if (divide_bit == 0) begin
+            case (purpose)
+              FOR_LSB:  step <= LSB_UPDATE;
+              FOR_JUMP: step <= APPLY;
+              default:  step <= KP_UPDATE;
+            endcase
+          end
         end
 
-        LSB_UPDATE: begin
-          if (!divide_negative && quotient >= 22'(LSB_LOWEST) && quotient <= 22'(LSB_HIGHEST))
-            lsb <= 10'(quotient);
-          step <= JUMP;
-        end
-
-        // apply the jump and start the next window
-        DONE: begin
-          if (target < 0)
-            fine <= 8'd0;
-          else if (target > 255)
-            fine <= 8'd255;
-          else
-            fine <= 8'(target);
-
-          timer <= '0;
-          step <= SETTLE_WAIT;
+        APPLY: begin
           case (phase)
-            FINE_FIRST: begin
-              phase <= FINE_SECOND;
-              window <= 10'd250;
+            // The band windows resolve only 7800 ppm, so near the edge of a
+            // band's reach the search may have picked the wrong neighbour.
+            // When the end windows put 500 MHz within 16 codes of an end of
+            // the range or beyond it, the search moves once to the band on
+            // that side and starts again, which leaves the loop its headroom.
+            FINE_HIGH: begin
+              timer <= '0;
+              step <= SETTLE_WAIT;
+              if (!band_fixed && !band_moved && target > 25'(255 - EDGE_MARGIN) && band != 4'd15) begin
+                band <= band + 1'b1;
+                band_moved <= 1'b1;
+                fine <= 8'd0;
+                lsb <= LSB_NOMINAL;
+                phase <= FINE_LOW;
+              end else if (!band_fixed && !band_moved && target < 25'(EDGE_MARGIN) && band != 4'd0) begin
+                band <= band - 1'b1;
+                band_moved <= 1'b1;
+                fine <= 8'd0;
+                lsb <= LSB_NOMINAL;
+                phase <= FINE_LOW;
+              end else begin
+                fine <= clamped;
+                phase <= FINE_PROBE;
+              end
             end
-            FINE_SECOND: begin
-              phase <= FINE_THIRD;
-              window <= 10'd750;
+
+            FINE_PROBE: begin
+              if (!span_running || span_timer >= 11'(HALF - COUNT_DELAY - 1)) begin
+                fine <= clamped;
+                span_jump <= 9'(clamped) - 9'(fine);
+                phase <= FINE_SPAN;
+                step <= SPAN_WAIT;
+              end
             end
+
             default: begin
-              phase <= FINE_CHECK;
-              window <= 10'(CHECK_WINDOW);
-              lsb_ppm <= 16'((26'(lsb) * 26'd1333) >> 10);
-              kp <= lsb >= LSB_KP2 ? 3'd2 : lsb >= LSB_KP3 ? 3'd3 : 3'd4;
               if (target < 0 || target > 255) begin
                 fine_range <= 1'b1;
                 step <= IDLE;
+              end else begin
+                fine <= clamped;
+                lsb_ppm <= 16'((20'(lsb) * 20'd25) >> 5);
+                dividend <= 24'(KP_RULE);
+                divisor <= lsb;
+                purpose <= FOR_KP;
+                remainder <= '0;
+                divide_bit <= 5'd23;
+                step <= DIVIDE;
               end
             end
           endcase
+        end
+
+        SPAN_WAIT: begin
+          if (phase == FINE_PROBE && span_running && span_timer == 11'(PROBE)) begin
+            window_count <= 16'(span_count);
+            error <= probe_error;
+            error_ppm <= saturate_ppm(32'(probe_error) * 32'sd25 >>> 5);
+            step <= JUMP;
+          end else if (phase == FINE_SPAN && !span_running) begin
+            step <= SPAN_END;
+          end
+        end
+
+        // the second half alone checks the search, then the whole span sets the trim
+        SPAN_END: begin
+          window_count <= 16'(span_count);
+          error <= span_error;
+          error_ppm <= saturate_ppm(32'(span_error) * 32'sd25 >>> 5);
+          if (check_error >= 16'sd0 ? check_error >= 16'(CHECK_BOUND) : -check_error >= 16'(CHECK_BOUND)) begin
+            fine_range <= 1'b1;
+            step <= IDLE;
+          end else begin
+            step <= JUMP;
+          end
+        end
+
+        KP_UPDATE: begin
+          if (quotient + 24'(remainder != 0) < 24'(KP_LOWEST))
+            kp <= KP_LOWEST;
+          else if (quotient + 24'(remainder != 0) > 24'(KP_HIGHEST))
+            kp <= KP_HIGHEST;
+          else
+            kp <= 8'(quotient + 24'(remainder != 0));
+          fine_done <= 1'b1;
+          step <= IDLE;
         end
 
         default: step <= IDLE;

@@ -2,7 +2,8 @@
 // The older word of each pair is captured where clk125 rises and the newer one
 // where it falls, so nothing read on clk125 changes on its own edge. The
 // Alexander votes are formed at 250 MHz, and the newer word's are added on the
-// way to the clk125 flops to keep the loop's latency down.
+// way to the clk125 flops to keep the loop's latency down. The votes of the
+// word captured last also go straight to the loop's proportional path.
 module gearbox (
   input  logic              clk250,
   input  logic              rst_n,
@@ -11,6 +12,7 @@ module gearbox (
   output logic              clk125,
   output logic [15:0]       word,
   output logic signed [5:0] vote,
+  output logic signed [4:0] word_vote,
   output logic [4:0]        crossings,
   output logic [4:0]        invalid,
   output logic [4:0]        run_crossings,
@@ -65,11 +67,13 @@ module gearbox (
   logic [7:0] newer_data, newer_edges;
   logic [7:0] older_word;
   logic [1:0] older_tail;
-  votes_t     older_votes, newer_votes;
+  votes_t     older_votes, older_next, newer_votes;
+  logic       older_latest;
 
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n) begin
       clk125 <= 1'b0;
+      older_latest <= 1'b0;
       older_data <= '0;
       older_edges <= '0;
       newer_data <= '0;
@@ -79,6 +83,7 @@ module gearbox (
       older_votes <= '0;
     end else begin
       clk125 <= ~clk125;
+      older_latest <= ~older_latest;
       if (!clk125) begin
         older_data <= data;
         older_edges <= edges;
@@ -87,12 +92,16 @@ module gearbox (
         newer_edges <= edges;
         older_word <= older_data;
         older_tail <= older_data[7:6];
-        older_votes <= count_votes(older_data, older_edges, newer_data[7:6]);
+        older_votes <= older_next;
       end
     end
   end
 
+  assign older_next = count_votes(older_data, older_edges, newer_data[7:6]);
   assign newer_votes = count_votes(newer_data, newer_edges, older_tail);
+
+  // older_latest copies clk125 so that no clock net is used as data
+  assign word_vote = older_latest ? older_next.vote : newer_votes.vote;
 
   assign word = {newer_data, older_word};
   assign vote = 6'(older_votes.vote) + 6'(newer_votes.vote);

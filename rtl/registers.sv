@@ -25,7 +25,7 @@ module registers (
   output logic        fine_override,
   output logic        boost_override,
   output logic [3:0]  ki_shift,
-  output logic [2:0]  kp_force,
+  output logic [7:0]  kp_force,
   output logic [3:0]  lock_bound,
   output logic [3:0]  eye_bound,
   output logic [7:0]  imbalance_bound,
@@ -45,7 +45,7 @@ module registers (
   input  logic [7:0]  fine,
   input  logic [2:0]  boost,
   input  logic [15:0] lsb_ppm,
-  input  logic [2:0]  kp,
+  input  logic [7:0]  kp,
   input  logic [15:0] error_ppm,
   input  logic [15:0] window_count,
   input  logic [10:0] lock_crossings,
@@ -96,10 +96,10 @@ module registers (
       START_CODES: read_data = {13'd0, start_boost, start_fine, 4'd0, start_band};
       OVERRIDE:    read_data = {5'd0, boost_override, fine_override, band_override, 5'd0, override_boost,
                                 override_fine, 4'd0, override_band};
-      LOOP:        read_data = {8'd0, imbalance_bound, eye_bound, lock_bound, 1'b0, kp_force, ki_shift};
+      LOOP:        read_data = {kp_force, imbalance_bound, eye_bound, lock_bound, 4'd0, ki_shift};
       TIMEOUT:     read_data = {ctle_timeout, lock_timeout, fine_timeout, band_timeout};
       START_HOLD:  read_data = {24'd0, start_hold};
-      FINE_LSB:    read_data = {13'd0, kp, lsb_ppm};
+      FINE_LSB:    read_data = {8'd0, kp, lsb_ppm};
       FINE_ERROR:  read_data = {{16{error_ppm[15]}}, error_ppm};
       WINDOW:      read_data = {16'd0, window_count};
       LOCK_STATS:  read_data = {5'd0, lock_invalid, 5'd0, lock_crossings};
@@ -139,7 +139,7 @@ module registers (
       fine_override <= 1'b0;
       boost_override <= 1'b0;
       ki_shift <= 4'd5;
-      kp_force <= 3'd0;
+      kp_force <= 8'd0;
       lock_bound <= 4'd2;
       eye_bound <= 4'd1;
       imbalance_bound <= 8'd96;
@@ -173,10 +173,10 @@ module registers (
           end
           LOOP: begin
             ki_shift <= pwdata[3:0];
-            kp_force <= pwdata[6:4];
             lock_bound <= pwdata[11:8];
             eye_bound <= pwdata[15:12];
             imbalance_bound <= pwdata[23:16];
+            kp_force <= pwdata[31:24];
           end
           TIMEOUT: begin
             band_timeout <= pwdata[7:0];

@@ -39,7 +39,7 @@ module rx_logic (
   logic       band_override, fine_override, boost_override;
   logic [3:0] ki_shift, lock_bound, eye_bound;
   logic [7:0] imbalance_bound;
-  logic [2:0] kp_force;
+  logic [7:0] kp_force;
   logic [7:0] band_timeout, fine_timeout, lock_timeout, ctle_timeout, start_hold;
 
   logic        follow, band_go, fine_go, ring_run, loop_run, eye_check, ctle_run;
@@ -48,7 +48,7 @@ module rx_logic (
   logic [7:0]  search_fine;
   logic [15:0] lsb_ppm, window_count;
   logic signed [15:0] error_ppm;
-  logic [2:0]  measured_kp, kp;
+  logic [7:0]  measured_kp, kp;
   logic [31:0] lock_cycles, ready_cycles;
 
   synchronizer reference_reset (.clk(ref_clk), .rst_n(rst_n), .d(1'b1), .q(ref_rst_n));
@@ -57,6 +57,7 @@ module rx_logic (
   logic        ring_run_q, ring_rst_n, clk250_rst_n, clk125_rst_n;
   logic [15:0] word;
   logic signed [5:0] vote, run_vote, single_vote;
+  logic signed [4:0] word_vote;
   logic [4:0]  crossings, invalid, run_crossings, single_crossings;
 
   logic        loop_active, loop_locked, no_data, eye_bad, loop_railed;
@@ -115,7 +116,7 @@ module rx_logic (
 
   freq_detector frequency (
     .ref_clk(ref_clk), .rst_n(ref_rst_n), .clk250(clk250),
-    .follow(follow), .band_go(band_go), .fine_go(fine_go),
+    .follow(follow), .band_go(band_go), .fine_go(fine_go), .band_fixed(band_override),
     .start_band(start_band), .start_fine(start_fine),
     .band(search_band), .fine(search_fine),
     .band_done(band_done), .fine_done(fine_done), .no_clock(no_clock), .fine_range(fine_range),
@@ -140,8 +141,8 @@ module rx_logic (
 
   gearbox deserialized (
     .clk250(clk250), .rst_n(clk250_rst_n), .data(data), .edges(edges),
-    .clk125(clk125), .word(word), .vote(vote), .crossings(crossings), .invalid(invalid),
-    .run_crossings(run_crossings), .run_vote(run_vote),
+    .clk125(clk125), .word(word), .vote(vote), .word_vote(word_vote),
+    .crossings(crossings), .invalid(invalid), .run_crossings(run_crossings), .run_vote(run_vote),
     .single_crossings(single_crossings), .single_vote(single_vote));
 
   always_ff @(posedge clk125 or negedge clk125_rst_n) begin
@@ -152,10 +153,11 @@ module rx_logic (
   end
 
   bb_loop loop (
-    .clk125(clk125), .rst_n(clk125_rst_n), .run(loop_run), .hold(mode == 2'd2), .eye_check(eye_check),
+    .clk125(clk125), .rst_n(clk125_rst_n), .clk250(clk250), .clk250_rst_n(clk250_rst_n),
+    .run(loop_run), .hold(mode == 2'd2), .eye_check(eye_check),
     .start_fine(fine_override ? override_fine : search_fine), .kp(kp), .ki_shift(ki_shift),
     .lock_bound(lock_bound), .eye_bound(eye_bound),
-    .vote(vote), .crossings(crossings), .invalid(invalid),
+    .vote(vote), .word_vote(word_vote), .crossings(crossings), .invalid(invalid),
     .active(loop_active), .fine(loop_fine), .locked(loop_locked), .no_data(no_data), .eye_bad(eye_bad),
     .railed(loop_railed), .window_crossings(lock_crossings), .window_invalid(lock_invalid));
 

@@ -31,10 +31,13 @@ xcoarse_out vbn coarse vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=8.7 as=1
 
 * fine legs
 * The fine legs have their own gate line and are steered between two equal diodes, never switched off. A long leg whose drain jumps kicks the gate line, which then takes tens of ns to recover.
-xfine_src fine_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 uA, copy of pbias
-xfine_gate fine_gate fine_gate vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same density as iref
+* The gate line's diode is built from the legs' own unit finger and fed from iref, so a unit stays a fixed share of iref at every corner, like a band step. A 5/0.5 diode let the weak-inversion legs run 1.5 times stronger at ff, -40 C than at ss.
+xfine_sink fine_ref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 12 uA, a quarter of iref
+xfine_ref fine_ref fine_ref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ long, so the copy loses little to its lower drain voltage
+xfine_src fine_gate fine_ref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 1:1 copy of fine_ref
+xfine_gate fine_gate fine_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 m=81 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 81 unit fingers, sets the unit to about 0.15 uA and the fine span to 1.4 band steps
 * Every leg is m copies of the bit-0 finger, so the binary weights hold whatever the narrow-width effect does.
-xfine0 fine0_tail fine_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit finger, about 0.22 uA
+xfine0 fine0_tail fine_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit finger
 xfine1 fine1_tail fine_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two units
 xfine2 fine2_tail fine_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four units
 xfine3 fine3_tail fine_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ eight units
@@ -51,7 +54,9 @@ xdump_standing dump_tail fine_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 n
 * leg cascodes
 * The cascodes hold every leg's drain still when its switch steers. A long leg whose drain swung 150 mV put 2 fC on the 20 pF gate line, and its recovery left vbp 1 % off for 12 ns.
 xcascode_src fine_cascode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 uA, so a step's kick on the cascode gates dies in a few ns
-xcascode_bias fine_cascode fine_cascode vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ about 0.65 V, leaves the legs 0.25 V
+xcascode_bias fine_cascode fine_cascode vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.0 to 1.1 V, leaves the legs 0.28 V at ss, -40 C; at 10/1 they sat in triode there
+* A steered leg kicks the cascode gates through its cascode, and the line's 3 ns recovery put a 2 % bump on vbp at ff, -40 C. The capacitor holds the line still.
+xcascode_cap fine_cascode vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
 xstanding_cascode trim fine_cascode standing_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one finger a leg finger
 xdump_cascode dump fine_cascode dump_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one finger a leg finger
 xfine0_cascode fine0_leg fine_cascode fine0_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one finger a leg finger
@@ -77,7 +82,7 @@ xfine5_sw trim fine5 fine5_leg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad
 xfine5_dump dump fine5_off fine5_leg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches its switch
 xfine6_sw trim fine6 fine6_leg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 xfine6_dump dump fine6_off fine6_leg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches its switch
-xfine7_sw trim fine7 fine7_leg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 32 uA with a small drop
+xfine7_sw trim fine7 fine7_leg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 19 uA with a small drop
 xfine7_dump dump fine7_off fine7_leg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches its switch
 
 * fine bit inverters

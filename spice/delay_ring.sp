@@ -62,11 +62,13 @@ xref5 ref4 vss vss sky130_fd_pr__res_high_po w=1 l=20 $ same unit for ratio matc
 * error amplifier
 xsense mirror sense common vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um2 for about 2 mV of offset sigma; 16 um2 made the loop ring
 xrefin amp ref common vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um2 for about 2 mV of offset sigma
-xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold leaves the pair 0.4 V of drain headroom; 4/1 put a pole low enough to make vbp ring at ff, -40 C
-xmirrorout amp mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold, matches xmirror
+xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low threshold leaves the pair 0.4 V of drain headroom; 2.25 um2 cut the ring's spread from 2.00 to 1.86 %, and 4/1 made vbp ring at ff, -40 C
+xmirrorout amp mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low threshold, matches xmirror
 xamptail common vbn_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 uA at 10 uA/um
 
-xcomp amp vss sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 $ about 65 fF, dominant pole of the replica loop
+* The resistor's zero, near 1.3 GHz, damps the loop's second pole at ff, -40 C, so the capacitor can be smaller and ss settles faster. 40 fF alone rang there.
+xcomp comp vss sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47 $ about 40 fF, dominant pole of the replica loop
+xcomp_res amp comp vss sky130_fd_pr__res_high_po w=1 l=8 $ about 3 kohm
 
 * The follower shifts the amplifier output down to the 0.3 to 0.8 V that vbp needs and drives the loads' gates with a low impedance.
 xfollow vdd amp vbp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ low threshold keeps amp near the mirror voltage, 2 mS puts the vbp pole well above the loop's crossing

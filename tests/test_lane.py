@@ -144,3 +144,27 @@ def test_timer_counts_the_cpu_of_finished_children():
         pass
     assert 0.3 <= timer.parts["child"] < 3.0
     assert timer.parts["idle"] < 0.05
+
+
+# deck options shared with the ring sweeps
+
+def test_lane_deck_uses_the_ring_sweeps_solver_and_step(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(lane.spice, "run", lambda deck, folder, name: decks.append(deck))
+    monkeypatch.setattr(lane.waves, "read_wrdata", lambda path, names, repeated_times: {})
+
+    class Corner:
+        folder = tmp_path
+        vdd = 1.8
+        vcm = 1.2
+
+        def fields(self, **more):
+            return dict(header="h.spice", netlist="n.spice", root=lane.ROOT, vdd=self.vdd, channel="channel_16db", **more)
+
+    starts = stimulus.segments((0.0, 0.5e-9, [1, 1, 0, 0]))
+    lane.lane_run(Corner(), "main", dict(band=5, fine=171, boost=4), starts, 10e-9, ["v(clk250)"])
+    lines = decks[0].splitlines()
+    assert ".options klu" in lines
+    assert "klu" in lane.ring.DECK.split(".options", 1)[1].splitlines()[0]
+    tran = [line.split() for line in lines if line.startswith("tran ")]
+    assert len(tran) == 1 and tran[0][4] == lane.ring.MAX_STEP == lane.MAX_STEP

@@ -96,6 +96,29 @@ def test_schedule_windows_follow_changes():
     assert stop == pytest.approx(48e-9)
 
 
+def test_schedule_takes_a_settle_time_a_code():
+    changes, windows, stop = ring.schedule(3, startup=10e-9, settle=[0, 16e-9, 8e-9], window=5e-9, release=5e-9)
+    assert changes == pytest.approx([0, 20e-9, 41e-9])
+    assert windows[2] == pytest.approx((49e-9, 54e-9))
+    assert stop == pytest.approx(54e-9)
+    with pytest.raises(ValueError):
+        ring.schedule(3, settle=[8e-9, 8e-9])
+
+
+def test_band_pairs_and_their_settle_times():
+    codes = ring.band_pairs(range(2, 4))
+    assert codes == [(2, 0), (2, 255), (3, 0), (3, 255)]
+    times = ring.settle_times(codes)
+    assert times == [0.0, ring.FINE_SETTLE, ring.BAND_SETTLE, ring.FINE_SETTLE]
+    assert ring.BAND_SETTLE > ring.FINE_SETTLE
+
+
+def test_a_supply_change_settles_as_a_band_step():
+    codes = [(8, 128)] * 3
+    assert ring.settle_times(codes, [1.8, 1.71, 1.71]) == [0.0, ring.BAND_SETTLE, ring.FINE_SETTLE]
+    assert ring.settle_times([(8, 255), (8, 128)], [1.8, 1.8]) == [0.0, ring.FINE_SETTLE]
+
+
 SLICE = """* a slice
 .subckt rx_slice padp padn iref start vdd vss
 xpad padp padn vcm vdd vss rx_pad

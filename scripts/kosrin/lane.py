@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, measure, model_bench, prbs, spice, stimulus, waves
+from . import characterise, measure, model_bench, prbs, ring, spice, stimulus, waves
 
 ROOT = spice.ROOT
 BENCHES = ROOT / "benches"
@@ -26,9 +26,9 @@ PILOT_CYCLES = 20
 MAIN_BITS = 320
 TAIL = 8e-9             # the last bits reach data[7:0] within this
 COMPARE_AFTER = 10e-9   # words after this long past the first PRBS crossing hold no preamble bits
-# 5 ps took 1.8 times as long and moved data-path crossings by under 1 ps. 20 ps ran 1.8 times faster but
-# slowed the ring by 1,200 ppm, and the model's ring table is swept at 10 ps too.
-MAX_STEP = "10p"
+# The model's ring table is swept at this same step. Both rings move with it, 550 ppm faster at 5 ps and
+# 2,200 ppm slower at 20 ps than at 10 ps, and nearly every time step of the lane sits at this bound.
+MAX_STEP = ring.MAX_STEP
 
 
 class LaneError(RuntimeError):

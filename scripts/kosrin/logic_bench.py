@@ -20,7 +20,7 @@ SEED = 1
 
 # Limits the cases hold the logic to
 HANDOVER_PPM = 500.0          # frequency detector's hand-over to the loop
-LOCK_US = 20.0                # band 2, fine 12 and BB 6 us
+LOCK_US = 20.0                # the architecture's lock budget
 DITHER_UI = 0.07              # locked dither at the smallest LSB
 TIMEOUT_FIGURES = {2: "timeout_band_us", 3: "timeout_fine_us", 4: "timeout_lock_us", 5: "timeout_ctle_us",
                    6: "timeout_lock_us"}    # sequencer state: its time-out register field
@@ -182,7 +182,7 @@ def judge_lock(figures, ui_ps, edges_path):
     passed = (ready == 1 and failure == 0 and figures.get("ready_with_failure", 1) == 0
               and abs(handover) <= HANDOVER_PPM and 0 < lock_us <= LOCK_US)
     summary = (f"hand-over {handover:+.0f} ppm ({from_transmitter:+.0f} ppm from the transmitter), lock {lock_us:.2f} us, ready {figures.get('ready_us', -1):.2f} us, "
-               f"measured LSB {lsb:.0f} ppm, Kp {kp:.0f}, dither {dither:.3f} UI")
+               f"measured LSB {lsb:.0f} ppm, Kp {kp:g}, dither {dither:.3f} UI")
     return passed, summary, dict(handover_ppm=handover, lock_us=lock_us, dither_ui=dither)
 
 

@@ -64,9 +64,11 @@ def build(folder):
         raise ModelBenchError("verilator is not installed")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    # The model's hot loops gain about a tenth from -O3. No -march=native, which gcc 12.2 miscompiles on some hosts.
     command = [verilator, "--binary", "--timing", "--timescale", "1ps/1fs", "-Wno-fatal", "-Wno-lint",
                "-Wno-style", "--top-module", TOP, f"-I{ROOT / 'benches'}", "-Mdir", str(folder / "obj"),
-               "-MAKEFLAGS", "OPT_FAST=-O2 OPT_SLOW=-O1 OPT_GLOBAL=-O1", "-j", str(JOBS)] + sources()
+               "-O3", "--x-assign", "fast", "--x-initial", "fast", "-CFLAGS", "-fno-math-errno",
+               "-MAKEFLAGS", "OPT_FAST=-O3 OPT_SLOW=-O1 OPT_GLOBAL=-O2", "-j", str(JOBS)] + sources()
     result = subprocess.run(command, capture_output=True, text=True)
     (folder / "verilator.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -251,10 +253,16 @@ def spacing_params(params, folder, spacing_ui):
     return model_params.write(Path(folder) / f"model_spacing{spacing_ui:.2f}.params", forced)
 
 
+MEASURED_SAMPLER = ["sampler_noise_mv", "sampler_tau_ps", "sampler_window_ps", "sampler_aperture_ps", "clk250_delay_ps",
+                    "output_delay_ps"]
+
+
 def run_bench(corner):
     params = characterise.characterise(corner)
     figures = model_figures(params, params["params_path"], Path(corner.folder))
-    return dict(char_cpu_s=params["char_cpu_s"], **figures)
+    measured = {name: params[name] for name in MEASURED_SAMPLER}
+    measured["sampler_offset_sigma_mv"] = max(params["sampler_check"]["offset_sigma_mv"].values())
+    return dict(char_cpu_s=params["char_cpu_s"], **measured, **figures)
 
 
 def model_figures(params, params_path, folder):

@@ -105,13 +105,19 @@ def code_bits(band, fine):
 
 
 def schedule(count, startup=STARTUP, settle=SETTLE, window=WINDOW, release=RELEASE):
-    """Code change times, measurement windows and the stop time of a stepped run."""
+    """Code change times, measurement windows and the stop time of a stepped run.
+
+    settle is one time for every change or a list with one time a code (the first is not used).
+    """
+    settles = [settle] * count if np.isscalar(settle) else list(settle)
+    if len(settles) != count:
+        raise ValueError(f"{len(settles)} settle times for {count} codes")
     changes, windows = [0.0], []
     end = release + startup + window
     windows.append((end - window, end))
-    for _ in range(1, count):
+    for wait in settles[1:]:
         changes.append(end)
-        end += settle + window
+        end += wait + window
         windows.append((end - window, end))
     return changes, windows, end
 
@@ -377,6 +383,12 @@ SPREAD = 0.06           # design bound on the ring's 3-sigma mismatch spread at 
 SPREAD_CODE = (8, 64)
 PUSH_CODE = (8, 128)
 PUSH_SUPPLIES = (1.71, 1.80, 1.89)
+# A band step kicks the iref gate line, and its 4 ns recovery still leaves about 400 ppm at 16 ns at
+# ss, 125 C. A fine step alone is within about 100 ppm at 8 ns.
+BAND_SETTLE = 16e-9
+FINE_SETTLE = 8e-9
+# 15 ps reads the ring 0.02 to 0.15 % below the lane's 10 ps and the LSB within 1 %, in a third fewer steps
+BAND_STEP = "15p"
 SETTLE_BAND = 8
 SETTLE_STEPS = ((0, 16), (120, 136), (239, 255))
 THIRD_CODE = (0, 0)
@@ -408,21 +420,38 @@ def third_mode_ic(vdd, swing=0.3):
     return "\n".join(lines)
 
 
+def band_pairs(bands):
+    """Each band's lowest then highest code."""
+    return [(band, fine) for band in bands for fine in (0, 255)]
+
+
+def settle_times(codes, supplies=None):
+    """A band or supply change settles for BAND_SETTLE, a fine-only change for FINE_SETTLE."""
+    supplies = [None] * len(codes) if supplies is None else supplies
+    times = [0.0]
+    for (before, after), (old, new) in zip(zip(codes, codes[1:]), zip(supplies, supplies[1:])):
+        times.append(BAND_SETTLE if before[0] != after[0] or old != new else FINE_SETTLE)
+    return times
+
+
 def ring_bench(corner, jobs):
     from concurrent.futures import ThreadPoolExecutor
 
     header, netlist, folder, vdd = corner.header, corner.netlist, corner.folder, corner.vdd
-    low_half = [(band, fine) for band in range(8) for fine in (0, 255)]
-    high_half = [(band, fine) for band in range(8, 16) for fine in (0, 255)]
+    low_half = band_pairs(range(8))
+    high_half = band_pairs(range(8, 16))
     push = [PUSH_CODE] * len(PUSH_SUPPLIES)
+    high_supplies = [vdd] * len(high_half) + list(PUSH_SUPPLIES)
     settle_codes, settle_steps = settling_codes()
 
+    # 6.5 ns windows hold four crossings of a 310 MHz ring
     def bands_low():
-        return sweep(header, netlist, folder, vdd, low_half + push, "bands_low",
-                     supplies=[vdd] * len(low_half) + list(PUSH_SUPPLIES), settle=8e-9, window=7e-9)
+        return sweep(header, netlist, folder, vdd, low_half, "bands_low", settle=settle_times(low_half),
+                     window=6.5e-9, max_step=BAND_STEP)
 
     def bands_high():
-        return sweep(header, netlist, folder, vdd, high_half, "bands_high", settle=8e-9, window=7e-9)
+        return sweep(header, netlist, folder, vdd, high_half + push, "bands_high", supplies=high_supplies,
+                     settle=settle_times(high_half + push, high_supplies), window=5e-9, max_step=BAND_STEP)
 
     def settling():
         data, windows = stepped_run(header, netlist, folder, vdd, settle_codes, "vbp_steps",
@@ -435,7 +464,7 @@ def ring_bench(corner, jobs):
     def third_mode():
         data, windows = stepped_run(header, netlist, folder, vdd, [THIRD_CODE], "third_mode",
                                     start="vstart start 0 dc 0", extra=third_mode_ic(vdd), release=0.0,
-                                    startup=40e-9, window=8e-9)
+                                    startup=40e-9, window=8e-9, max_step=BAND_STEP)
         t, clock = data["time"], data["clock"]
         final = window_mhz(t, clock, *windows[0])
         rising = crossings(t, clock, 0.0, +1)
@@ -453,9 +482,9 @@ def ring_bench(corner, jobs):
                                                             ("dac", dac))}
         results = {name: future.result() for name, future in futures.items()}
 
-    low_result = results["bands_low"]
-    frequencies = low_result[:len(low_half)] + results["bands_high"]
-    pushed = low_result[len(low_half):]
+    high_result = results["bands_high"]
+    frequencies = results["bands_low"] + high_result[:len(high_half)]
+    pushed = high_result[len(high_half):]
     lows, highs = frequencies[0::2], frequencies[1::2]
     lowest, highest, gap = band_figures(lows, highs)
     lsbs = lsb_ppm(lows, highs)
