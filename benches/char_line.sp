@@ -2,6 +2,8 @@
 .include @HEADER@
 .include @NETLIST@
 .include @SLICE@
+* KLU runs this transient a quarter faster than the sparse solver
+.options klu
 
 vdd vdd 0 dc @VDD@
 iref vdd iref dc 50u

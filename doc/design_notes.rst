@@ -175,6 +175,68 @@ The taps run 6 to 7 % long
    than a ring cell, because a ring stage switches before its input has
    finished its swing.
 
+The fine LSB spread too far over the corners
+   The ring bench read a fine LSB of 213.6 ppm at ss, 125 C and 397.4 ppm at
+   ff, -40 C (schematic), wider than the 200 to 350 ppm the loop is designed
+   for. Operating points of the bias block showed why. One fine unit gave
+   33.1 nA of tail current at ss and 49.7 nA at ff, -40 C, while the band step
+   moved by under 10 %, because the weak-inversion legs followed their own
+   5/0.5 diode at a fixed 50 uA rather than iref. At ss, -40 C the legs also
+   sat in triode, with 0.11 V on their drains under the cascodes.
+
+   A first fix fed a diode of 86 unit fingers from a 2.5/0.5 copy of
+   ``pbias``, with a 2/1 cascode bias diode. The drains rose to 0.28 to
+   0.46 V, but the short PMOS copy still lost 8 % at ss to its lower drain
+   voltage. The diode is now fed from iref through a 5/2 NMOS and a 20/2 PMOS
+   mirror, so a fine unit is a fixed share of iref as a band step is. The unit
+   spreads 32.6 to 36.7 nA over the corners, and with 81 fingers the ring bench
+   reads an LSB of 244.3 to 303.8 ppm at every corner and temperature.
+
+``vbp`` settled in 8.04 ns at ss, 125 C
+   After the fine-leg change it settled in 7.63 ns there, and at ff, -40 C
+   every step near fine 239 left a 2 % bump on ``vbp`` 3 to 6 ns later. The
+   steered leg kicks the cascode gate line, which recovered in about 3 ns. A
+   1 pF MIM capacitor on ``fine_cascode`` removed the bump. Smaller
+   compensation capacitors then set the pace at ss, 125 C (single parts of the
+   ring bench on scratch copies of the cells): 50 fF gave 6.88 ns, and 40 fF
+   gave 6.41 ns but rang at about 700 MHz at ff, -40 C with wiggles of 3 % of
+   the step. 40 fF with 3 kohm of res_high_po in series settles in 6.83 ns
+   with a monotonic response and went in. The ring bench now reads 4.02 to
+   6.63 ns at every corner and temperature.
+
+The ring's spread reached 2.0007 %
+   After these changes ``ring_spread`` (30 seeds at tt, schematic) read
+   2.0007 % against 2 %. New devices change every sample's draw, so the run is
+   not paired with the one before. The replica amplifier's lvt mirror went
+   from 2/0.5 to 3/0.75, and the same 30 seeds read 1.858 %.
+
+A band step settles in 20 ns, not 8
+   A band change kicks the iref gate line by 3 mV through the channel charge
+   of the band switch, and it recovers with a 4 ns time constant. At ss,
+   125 C the ring was +4,200 ppm off 8 ns after band 4 to 5, +1,300 ppm at
+   13 ns and +100 ppm at 21 ns, while a fine step alone was within 125 ppm at
+   9 ns. The old ring bench gave each code 8 ns, so every band's lowest code
+   read 0.1 to 0.5 % high. The logic's 0.25 us band windows do not notice.
+   Steering the band legs as the fine legs are would shrink the kick, and is
+   not tried yet.
+
+The ring bench over its CPU budget
+   The ring bench took 329 CPU s a corner and temperature (tt, one worker, old
+   and new benches run side by side) against 240 s. Three attempts:
+
+   1. Codes in rising frequency with 5 ns of settling. Every code then follows
+      a band change, and codes read 0.3 to 0.6 % off a 12 ns run. Dropped.
+   2. Each band's fine 0 then fine 255, 16 ns after a band or supply change and
+      8 ns after a fine-only change, shorter windows, and a 15 ps step for the
+      band and third-mode runs. Against a 10 ps run with 28 ns after every
+      change it reads frequencies 0.02 to 0.15 % low and the LSB within 1 %
+      (ss, 125 C). This went in and takes 279 CPU s.
+   3. A 20 ps step halved the band runs but read the ring up to 0.37 % low
+      and the LSB up to 2 % low. Not taken.
+
+   The band step's 4 ns tail takes 15 of each 16 ns settle, so ``ring_cpu``
+   stays pending at 279 CPU s.
+
 Deserializer
 ------------
 
@@ -480,6 +542,21 @@ The deserializer slowed every sampler run sixfold
    agree within 30 ps, stopped the bench. Each edge's delays must now agree
    within 10 ps, and the model takes the mean of the rising and falling delay.
 
+The model's fine LSB read 20 % low at ss
+   In the CI run of 19dcaf3 the logic measured a fine LSB of 196 ppm on the
+   model at ss_125C_1v71, where the ring bench measures 244 ppm on the
+   transistors. The model's band 7 spanned 488.7 to 513.8 MHz against 486.3 to
+   517.4 MHz. The ring table's curve ran through the four sweep points and the
+   line bench's code near 500 MHz, and at ss that code (band 7, fine 126,
+   502.3 MHz) lay 67 codes from a sweep point (band 7, fine 193, 508.0 MHz).
+   Each sweep point still carries a few tenths of a per cent from the band step
+   before it, so the curve between the two close points bent to 167 ppm a
+   code. The curve now runs through the sweep points alone, and the whole table
+   is scaled to pass through the line bench's code. The same CI data then give
+   242 ppm at ss, and the model bench read 235 ppm (ss), 274 ppm (tt) and
+   306 ppm (ff), with the hand-over at 3.5 to 223 ppm and the dither at 0.038
+   to 0.046 UI (model bench, characterised from the schematic).
+
 The model runs under 1 Mbit a CPU second
    The model with the logic ran 0.24 to 0.44 Mbit a CPU second in CI. A
    profile of the training run shows about 3 simulator time slots a ns (ring
@@ -610,7 +687,9 @@ The main run over its CPU budget
    5. A shorter pilot: its 28 votes scale with the sweep's length, and 16 are
       the least that ``aperture_offset`` takes.
 
-   ``lane_cpu`` stays pending with 1.18 CPU s a bit as its best bench figure.
+   In the clean-clone CI run of 19dcaf3 the main run took 1.16 to 1.25 CPU s
+   a bit, against 2.2 to 2.7 before KLU, and the whole CI took 25 minutes
+   against 44. ``lane_cpu`` stays pending with those figures.
 
 Crossed corners
 ---------------

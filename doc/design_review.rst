@@ -10,6 +10,11 @@ Each row gives the failing case, its severity, the fix now in the design and
 the test or run that covers it. A row whose covering test belongs to a later
 part names that test and stays on ``signoff/pending`` until it exists.
 
+The fixes of R3 and R4 now differ from the reviewed plan: the fine search
+measures its LSB over the whole fine range and ends on a 10 us span, and the
+loop's proportional path runs on clk250 with Kp in eighths of an LSB. These
+changes have not yet been read as a design review.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 10 30 24
@@ -46,20 +51,25 @@ part names that test and stays on ``signoff/pending`` until it exists.
    * - R3
      - The counter frequency detector can't reach 500 ppm in 12 us.
      - serious
-     - Both edges counted, a measured fine LSB and a jump by the measured
-       error, windows of 1, 2 and 6 us.
+     - Both edges counted. The fine LSB is measured from 1 us windows at
+       fine 0 and 255, the search jumps to the predicted code, and one
+       unbroken 10 us span sets a last trim, so the hand-over is within one
+       count of 10 us plus half an LSB. The fine search takes 13 us, one more
+       than first budgeted.
      - The logic bench's lock cases from band 0 and band 15 at +-300 ppm on
-       tables of 200 and 350 ppm (hand-over within 222 ppm), and
-       ``model.lock_us`` at every corner (15.3 to 15.4 us). The model's
-       hand-over row misses at ff and stays pending.
+       tables of 200 and 350 ppm (hand-over within 186 ppm), the model's
+       hand-over row at every corner (56 to 293 ppm), and ``model.lock_us``
+       at every corner (17.4 to 17.9 us).
    * - R4
      - Loop latency and dither eat the jitter tolerance.
      - serious
      - At most 3 clk125 cycles of latency, ``vbp`` settling to 1 % in 8 ns,
-       Kp chosen from the measured LSB.
-     - ``model.jtol_1mhz_uipp`` at every corner (0.6 to 1.05 UIpp), the ring
-       bench's ``vbp`` settling row and the model's dither row. The dither
-       misses at tt and ff and stays pending.
+       and Kp from the measured LSB. The proportional path and a first-order
+       noise shaper on ``fine`` run on clk250 from each word's votes, and Kp
+       is the smallest number of eighths of an LSB with Kp x LSB of at least
+       550 ppm.
+     - ``model.jtol_1mhz_uipp`` at every corner (0.6 UIpp), the ring bench's
+       ``vbp`` settling row and the model's dither row (0.038 to 0.052 UI).
    * - R5
      - Calibration that can't succeed still ends in ready.
      - serious
@@ -147,14 +157,14 @@ part names that test and stays on ``signoff/pending`` until it exists.
      - Standing units in the trim and dump diodes and a cascode on every fine
        leg, so no leg drain moves when it steers.
      - The ring bench's ``vbp`` settling row at low, middle and high codes at
-       every corner (5.6 to 7.0 ns, except 8.04 ns after the step up from fine 239 at ss and 125 C, which stays pending).
+       every corner (4.0 to 6.6 ns, with the fine legs' cascode gate line held by 1 pF and 40 fF with 3 kohm for the compensation).
    * - R12
      - Fine DAC steps are uneven at the carries into bit 4 (three times the
        other steps at 15 to 16).
      - serious
      - Every fine leg is m copies of one unit finger.
      - The ring bench's fine-step rows (largest and smallest step against the
-       mean LSB, and the mean LSB in ppm) at every corner (every step 0.82 to 1.04 LSB. The mean LSB is 214 to 331 ppm except 397 ppm at ff and -40 C, which stays pending).
+       mean LSB, and the mean LSB in ppm) at every corner (every step 0.978 to 1.040 LSB, and the mean LSB 244 to 304 ppm since the fine unit is a fixed share of iref).
    * - R13
      - The ring spreads 3.1 % sigma with mismatch at one code, so the bands
        miss at 3 sigma.
@@ -162,7 +172,7 @@ part names that test and stays on ``signoff/pending`` until it exists.
      - Longer iref, base and band legs, a larger replica amplifier pair and
        mirror, and a replica of two stages. The swing reference stays.
      - The 30-sample spread row at tt and the band coverage rows with the
-       stated 3-sigma bound at every corner (1.91 % sigma over 30 samples at band 8, fine 64, against the 2 % that the stated 6 % bound on 3 sigma allows). Supply pushing is
+       stated 3-sigma bound at every corner (1.86 % sigma over 30 samples at band 8, fine 64, against the 2 % that the stated 6 % bound on 3 sigma allows). Supply pushing is
        printed by the ring bench.
    * - R14
      - The eye width counted crossings without comparing data (a tone read
@@ -196,7 +206,7 @@ part names that test and stays on ``signoff/pending`` until it exists.
      - serious
      - Characterisation in one ngspice start a block, parallel workers inside
        a bench, a shorter pilot and a cheaper main run.
-     - CI's time on a clean clone, recorded on every landing (44 minutes on 8 cores for the run of the lane on the logic's codes, against an aim of 30; the lane's and the ring's CPU budgets stay pending).
+     - CI's time on a clean clone, recorded on every landing (25 minutes on 8 cores with the lane on KLU. The lane's main run at 1.16 to 1.25 CPU s a bit, the ring bench and the model's speed stay pending against their CPU budgets).
    * - R19
      - A swing reference from ``iref`` into a poly resistor would break band
        coverage at the resistor corners.
@@ -216,7 +226,7 @@ part names that test and stays on ``signoff/pending`` until it exists.
      - serious
      - R3's hand-over and R4's dither run in the ``model`` bench at each corner.
        The logic bench keeps its corner-free cases on stated synthetic tables.
-     - The ``model`` bench's hand-over and dither rows (the hand-over is 393 ppm at tt and 90 ppm at ss and stays pending at 825 ppm at ff. The dither is 0.068 UI at ss and stays pending at 0.084 UI at tt and 0.132 UI at ff), and the
+     - The ``model`` bench's hand-over and dither rows (hand-over 56 to 293 ppm and dither 0.038 to 0.052 UI), and the
        ``logic`` bench's cases on tables of 200 and 350 ppm.
    * - R22
      - The ``vbp`` driver count would read 2 or 4 on an extracted
@@ -232,4 +242,4 @@ part names that test and stays on ``signoff/pending`` until it exists.
      - With the logic's codes the lane never retunes, and the transmitter
        follows the ring's measured frequency.
      - The lane's row of the model's ring against the pilot's, within 0.4 %,
-       at every corner (0.003 to 0.139 %).
+       at every corner (0.001 to 0.116 %).

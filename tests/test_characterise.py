@@ -1,3 +1,7 @@
+import re
+from pathlib import Path
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -130,6 +134,33 @@ def test_ring_table_through_the_points():
         assert table[code] == pytest.approx(points[code], rel=1e-9)
 
 
+def test_ring_table_pinned_by_scaling():
+    currents = linear_currents()
+    law = lambda current: 500 * (current / 100e-6) ** 0.8
+    points = {code: law(currents[code]) for code in characterise.ring_codes(currents)}
+    free = characterise.ring_params(points, currents)["ring_mhz"]
+    pin_code = characterise.target_code(points, currents)
+
+    # a pin 0.4 % high moves every code by the same factor, so the fine LSB keeps the points' slope
+    pinned = characterise.ring_params(points, currents, pin=(pin_code, 1.004 * free[pin_code]))["ring_mhz"]
+    assert pinned[pin_code] == pytest.approx(1.004 * free[pin_code], rel=1e-12)
+    assert pinned / free == pytest.approx(np.full_like(free, 1.004), rel=1e-12)
+    band = pin_code[0]
+    assert pinned[band, 255] / pinned[band, 0] == pytest.approx(free[band, 255] / free[band, 0], rel=1e-12)
+
+    # a low pin scales down, not up
+    lower = characterise.ring_params(points, currents, pin=(pin_code, 0.99 * free[pin_code]))["ring_mhz"]
+    assert lower[0, 0] == pytest.approx(0.99 * free[0, 0], rel=1e-12)
+
+
+def test_ring_table_refuses_a_garbled_pin():
+    currents = linear_currents()
+    law = lambda current: 500 * (current / 100e-6) ** 0.8
+    points = {code: law(currents[code]) for code in characterise.ring_codes(currents)}
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.ring_params(points, currents, pin=((5, 100), float("nan")))
+
+
 def test_ring_table_refuses_a_ring_that_slows():
     currents = linear_currents()
     codes = characterise.ring_codes(currents)
@@ -157,6 +188,30 @@ def test_read_currents(tmp_path):
         characterise.read_currents(path, 1)
     with pytest.raises(characterise.CharacteriseError):
         characterise.read_currents(tmp_path / "missing.txt", 1)
+
+
+def test_bias_block_reads_every_code_and_drops_each_plot(tmp_path, monkeypatch):
+    law = lambda band, fine: 60e-6 + 6e-6 * band + 100e-9 * fine * (1 + 0.05 * band)
+
+    def fake_run(deck, folder, name):
+        levels, printed = {}, []
+        lines = deck[deck.index(".control"):].splitlines()
+        for index, line in enumerate(lines):
+            if found := re.fullmatch(r"alter v(band|fine)(\d) dc = (\S+)", line):
+                levels[found.group(1), int(found.group(2))] = float(found.group(3)) > 0.9
+            elif line == "op":
+                assert lines[index + 2] == "destroy all"
+                band = sum(levels["band", bit] << bit for bit in range(4))
+                fine = sum(levels["fine", bit] << bit for bit in range(8))
+                printed.append(f"i(vsense) = {-law(band, fine)!r}")
+        (Path(folder) / "bias_currents.txt").write_text("\n".join(printed) + "\n")
+        return ""
+
+    monkeypatch.setattr(characterise.spice, "run", fake_run)
+    corner = SimpleNamespace(vdd=1.8, header="header.spice", netlist="cells.spice")
+    table = characterise.bias_block(corner, tmp_path)
+    for band, fine in [(0, 0), (0, 77), (3, 128), (9, 1), (15, 255)]:
+        assert table[band, fine] == pytest.approx(law(band, fine), rel=1e-9)
 
 
 def test_target_code_takes_the_nearest_across_a_gap():

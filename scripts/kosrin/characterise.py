@@ -68,7 +68,8 @@ def bias_block(corner, folder):
     full sweep at typical. A band or fine leg with the wrong size shows in the table.
     """
     folder = Path(folder)
-    # ngspice's notes on stderr can land inside a printed line, so the currents go to a file of their own
+    # ngspice's notes on stderr can land inside a printed line, so the currents go to a file of their own.
+    # Each op's plot is destroyed once printed, because ngspice slows with every plot it keeps.
     results = folder / "bias_currents.txt"
     results.unlink(missing_ok=True)
     runs = ["set numdgt=10"]
@@ -76,7 +77,7 @@ def bias_block(corner, folder):
     for band, fine in codes:
         runs += [f"alter vband{bit} dc = {corner.vdd if band >> bit & 1 else 0}" for bit in range(4)]
         runs += [f"alter vfine{bit} dc = {corner.vdd if fine >> bit & 1 else 0}" for bit in range(8)]
-        runs += ["op", f"print i(vsense) >> {results}"]
+        runs += ["op", f"print i(vsense) >> {results}", "destroy all"]
     deck = spice.fill(BENCHES / "char_bias.sp", header=corner.header, netlist=corner.netlist, vdd=corner.vdd,
                       codes=stimulus.code_sources(corner.vdd, band=0, fine=0), tail_v=TAIL_V, runs="\n".join(runs))
     spice.run(deck, folder, "bias")
@@ -164,17 +165,28 @@ def frequency_of_current(points, currents):
     return law
 
 
-def ring_params(points, currents):
-    """The band and fine table at every code, from the tail currents and the measured points."""
-    for value in points.values():
+def ring_params(points, currents, pin=None):
+    """The band and fine table at every code, from the tail currents and the measured points.
+
+    pin, a (code, MHz) pair measured near 500 MHz, scales the whole table to pass through it. Taken as one
+    more point of the curve instead, a pin a few codes from a sweep point bent the curve between them: each
+    sweep point still carries a few tenths of a per cent from the band step before it, and at ss the fine LSB
+    above 500 MHz read 196 ppm where the ring bench measures 244.
+    """
+    measured = dict(points)
+    if pin is not None:
+        measured[pin[0]] = pin[1]
+    for value in measured.values():
         if not 50 < value < 5000:
             raise CharacteriseError(f"a ring frequency of {value} MHz")
     table = frequency_of_current(points, currents)(currents)
+    if pin is not None:
+        table = table * (pin[1] / table[pin[0]])
     for band, row in enumerate(table):
         if np.any(np.diff(row) <= 0):
             raise CharacteriseError(f"band {band}: the ring does not speed up with every fine code")
     return dict(ring_fine_codes=list(range(256)), ring_mhz=table,
-                ring_check=dict(measured={f"{band},{fine}": value for (band, fine), value in points.items()}))
+                ring_check=dict(measured={f"{band},{fine}": value for (band, fine), value in measured.items()}))
 
 
 def target_code(points, currents, target_mhz=TARGET_MHZ):
@@ -226,7 +238,7 @@ def ctle_block(corner, folder):
     for boost in range(model_params.BOOSTS):
         control += ["reset", *boost_sources(boost, corner.vdd),
                     f"tran {STEP_DT:.3g} {spice.stop_time(STEP_STOP)} 0 10p",
-                    f"wrdata {folder / f'ctle_step{boost}.txt'} v(ctp) v(ctn)"]
+                    f"wrdata {folder / f'ctle_step{boost}.txt'} v(ctp) v(ctn)", "destroy all"]
     control += [f"source {folder / 'ctle_prbs.sp'}", *boost_sources(PRBS_BOOST, corner.vdd), "save v(ctp) v(ctn)",
                 f"tran {STEP_DT:.3g} {spice.stop_time(PRBS_STOP)} 0 10p",
                 f"wrdata {folder / 'ctle_prbs.txt'} v(ctp) v(ctn)", "quit", ".endc"]
@@ -1115,9 +1127,8 @@ def characterise(corner):
         points = ring_block(corner, make(folder / "char_ring"), currents)
         line = line_block(corner, make(folder / "char_line"), target_code(points, currents))
         check = line.pop("line_check")
-        points[tuple(check["code"])] = check["ring_mhz"]
         line["line_check"] = check
-        return {**ring_params(points, currents), **line}
+        return {**ring_params(points, currents, pin=(tuple(check["code"]), check["ring_mhz"])), **line}
 
     with ThreadPoolExecutor(JOBS) as pool:
         futures = [pool.submit(ring_and_line), pool.submit(ctle_block, corner, make(folder / "char_ctle")),
