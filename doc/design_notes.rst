@@ -557,6 +557,24 @@ The model's fine LSB read 20 % low at ss
    306 ppm (ff), with the hand-over at 3.5 to 223 ppm and the dither at 0.038
    to 0.046 UI (model bench, characterised from the schematic).
 
+The characterisation went over its CPU budget
+   With the sampler block added, the CI run of 19dcaf3 printed ``char_cpu_s``
+   of 214 (tt), 198 (ss) and 214 (ff) against 180 CPU s a corner. Each block's
+   deck rerun alone from the CI's tt folder took 26.6 (bias), 44.0 (ring),
+   37.8 (line), 20.2 (CTLE) and 32.1 CPU s (sampler). The bias block's 286
+   operating points should take about 3 s. ngspice slowed with every plot it
+   kept (the first 36, 72, 144 and 286 points took 1.0, 1.9, 5.0 and 26.3 s),
+   so each point's plot is now destroyed once printed, and the block takes
+   3.8 s with a currents file identical to the CI's. The CTLE block drops its
+   plots too (21.1 to 19.0 s), and the line block runs KLU (37.5 to 27.5 s,
+   figures within 1e-9). Run side by side from two copies of the tree, the
+   characterisation took 107.8 against 138.5 CPU s at tt, with every line of
+   ``model.params`` the same at all three corners.
+
+   Shorter settling in the ring block was tried and not kept. With 7 ns
+   instead of 10 ns after each code change, every code after the first read
+   0.3 to 0.5 % lower, so the ring is still settling at 10 ns.
+
 The model runs under 1 Mbit a CPU second
    The model with the logic ran 0.24 to 0.44 Mbit a CPU second in CI. A
    profile of the training run shows about 3 simulator time slots a ns (ring
@@ -689,7 +707,10 @@ The main run over its CPU budget
 
    In the clean-clone CI run of 19dcaf3 the main run took 1.16 to 1.25 CPU s
    a bit, against 2.2 to 2.7 before KLU, and the whole CI took 25 minutes
-   against 44. ``lane_cpu`` stays pending with those figures.
+   against 44. The run of 4c15b3f, with the same lane decks, printed 0.85 to
+   0.94 CPU s a bit and took 21 minutes. The figure moves by a quarter with
+   the machine's load, so ``lane_cpu`` stays pending until it holds in every
+   run.
 
 Crossed corners
 ---------------
@@ -739,3 +760,10 @@ locked ff corner. The ring barely notices the resistor corner, since only the
 swing reference's ratio depends on it (``ss_125C_1v71_rclow`` reads 320.0 to
 645.7 MHz against 319.9 to 645.6 MHz at the locked ss corner). The lane bench
 was not run at the crossed corners.
+
+After the fine legs moved onto iref (see Delay line, ring and bias) the ring
+bench ran again at all four crossed corners, each at both temperatures, and
+held every row. The fine LSB read 244.4 to 306.1 ppm, ``vbp`` settled in 4.0
+to 6.6 ns, the ends with the spread bound were 375.97 MHz at most and
+609.45 MHz at least, and the fine steps stayed within 0.978 to 1.040 LSB
+(ring bench, schematic, scratch copy of 19dcaf3).

@@ -131,8 +131,10 @@ changes have not yet been read as a design review.
        frequency of any corner, and the other ring-clocked logic held in
        reset during band search.
      - The logic bench's case at a 400 MHz ``clk250`` (edge counts exact,
-       ``clk125`` stopped during band search). Pending: the flow's
-       constraints and a clock-path run at the top band.
+       ``clk125`` stopped during band search), and the ``clock_path``
+       bench, which runs the ring at band 15, fine 255 in the slice and
+       finds ``clk250`` at exactly half the ring (649 to 794 MHz) at every
+       corner and both temperatures. Pending: the flow's constraints.
    * - C3
      - The timing between the deserializer's outputs and the gearbox is
        undefined.
@@ -206,7 +208,7 @@ changes have not yet been read as a design review.
      - serious
      - Characterisation in one ngspice start a block, parallel workers inside
        a bench, a shorter pilot and a cheaper main run.
-     - CI's time on a clean clone, recorded on every landing (25 minutes on 8 cores with the lane on KLU. The lane's main run at 1.16 to 1.25 CPU s a bit, the ring bench and the model's speed stay pending against their CPU budgets).
+     - CI's time on a clean clone, recorded on every landing (21 and 25 minutes on 8 cores in the last two runs, with the lane on KLU. The lane's main run at 0.85 to 1.25 CPU s a bit over those runs, the ring bench and the model's speed stay pending against their CPU budgets).
    * - R19
      - A swing reference from ``iref`` into a poly resistor would break band
        coverage at the resistor corners.

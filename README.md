@@ -44,26 +44,26 @@ The model (`model/`, one block a file) forms the CTLE output as the sum of one c
 
 ## Results
 
-Run: `.ci/run` on a clean clone of commit 19dcaf3, started 2026-12-20 12:05 UTC with an empty HOME, which ran `signoff run signoff/kosrin.toml -j 8` and ended SIGNOFF OPEN in 25 minutes on 8 cores, with every item passed but the six rows of the logic's flow. Every transistor figure comes from the schematic of every cell (kit transistors, junction areas and estimated wire loads, no layout yet). Model figures come from the real-number model, characterised in the same run from the corner's cells, with the logic trained on it. They are estimates with the stated jitter (1 ps rms at the transmitter, 0.2 ps rms a ring cycle as a random walk) and the sampler noise and offset sigma that the characterisation measured at that corner (0.51 to 0.72 mV rms, 5.6 to 6.4 mV).
+Run: `.ci/run` on a clean clone of commit 4c15b3f, started 2026-12-20 12:48 UTC with an empty HOME, which ran `signoff run signoff/kosrin.toml -j 8` and ended SIGNOFF OPEN in 21 minutes on 8 cores, with every item passed but the six rows of the logic's flow. Every transistor figure comes from the schematic of every cell (kit transistors, junction areas and estimated wire loads, no layout yet). Model figures come from the real-number model, characterised in the same run from the corner's cells, with the logic trained on it. They are estimates with the stated jitter (1 ps rms at the transmitter, 0.2 ps rms a ring cycle as a random walk) and the sampler noise and offset sigma that the characterisation measured at that corner (0.51 to 0.72 mV rms, 5.6 to 6.4 mV).
 
 ### The lane on transistors, with the codes the logic found on the model
 
 | figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | specification |
 | --- | --- | --- | --- | --- |
-| codes from the training, band, fine, boost | 5, 194, 4 | 7, 102, 3 | 4, 180, 6 | |
+| codes from the training, band, fine, boost | 5, 194, 4 | 7, 107, 3 | 4, 181, 6 | |
 | bit errors (`lane.errors`) | 0 | 0 | 0 | 0 |
-| bits compared (`lane.bits`) | 313 | 309 | 313 | at least 250 |
-| sampling phase from the edge votes (`lane.phase_ui`) | -0.028 UI | -0.048 UI | -0.061 UI | bench bound 0.1 UI |
-| transmitter against four times the ring (`lane.tx_ppm`) | -11.1 ppm | -4.0 ppm | -42.8 ppm | bench bound 100 ppm |
-| rate against 2 GBd (`lane.rate_pct`) | -0.022 % | -0.130 % | -0.030 % | bench bound 1 % |
+| bits compared (`lane.bits`) | 313 | 309 | 309 | at least 250 |
+| sampling phase from the edge votes (`lane.phase_ui`) | -0.028 UI | -0.052 UI | -0.028 UI | bench bound 0.1 UI |
+| transmitter against four times the ring (`lane.tx_ppm`) | -11.1 ppm | -6.5 ppm | -1.2 ppm | bench bound 100 ppm |
+| rate against 2 GBd (`lane.rate_pct`) | -0.022 % | -0.007 % | -0.000 % | bench bound 1 % |
 | CTLE output eye height (`lane.ctle_eye_mv`) | 312 mVppd | 347 mVppd | 329 mVppd | at least 90 at ss |
 | CTLE output eye width (`lane.ctle_eye_ui`) | 0.80 UI | 0.79 UI | 0.81 UI | at least 0.45 at ss |
 | tap 3 eye width (`lane.tap3_eye_ui`) | 0.79 UI | 0.78 UI | 0.81 UI | at least 0.40 at ss, extracted |
 | energy per bit (`lane.energy_pj`) | 24.0 pJ | 22.5 pJ | 25.6 pJ | at most 90 at tt |
 | model against transistors, CTLE eye height (`lane.eye_agreement_pct`) | 10.1 % | 11.4 % | 10.9 % | at most 20 % |
-| model against transistors, mean tap spacing (`lane.tap_agreement_pct`) | 0.17 % | 0.01 % | 0.30 % | at most 20 % |
-| model's ring at the codes against the pilot's (`lane.ring_model_error_pct`) | 0.007 % | 0.116 % | 0.001 % | project row, at most 0.4 % |
-| CPU seconds of the bench, and of the main run a bit | 894, 1.17 | 839, 1.25 | 899, 1.16 | budget: 1 a bit |
+| model against transistors, mean tap spacing (`lane.tap_agreement_pct`) | 0.17 % | 0.09 % | 0.30 % | at most 20 % |
+| model's ring at the codes against the pilot's (`lane.ring_model_error_pct`) | 0.007 % | 0.005 % | 0.0004 % | project row, at most 0.4 % |
+| CPU seconds of the bench, and of the main run a bit | 636, 0.94 | 682, 0.85 | 626, 0.93 | budget: 1 a bit |
 
 The lane is a short run of 320 bits with no noise, so it shows the eye is open at that corner and proves no low error rate.
 
@@ -84,27 +84,29 @@ The lane is a short run of 320 bits with no noise, so it shows the eye is open a
 | tap 0 to tap 3 jitter | 1.4 ps | 5.1 ps | 9.2 ps | printed |
 | sampler resolution at -40 and 125 C, rise and fall (`sampler.resolve_*_ns`) | | 0.081, 0.077 ns; 0.112, 0.109 ns | | at most 1.0 at ss |
 | worst differential return loss to 1 GHz with the CTLE attached (`pad.rl_min_db`) | 24.1 dB | 19.2 dB | 20.3 dB | at least 10 dB |
+| ring at band 15, fine 255 in the slice, -40 and 125 C (`clock_path.ring_mhz`) | 775.7, 683.8 MHz | 728.6, 649.3 MHz | 793.8, 693.6 MHz | project row, at least 600 |
+| that ring over `clk250` (`clock_path.divide_ratio`) | 2.0000 | 2.0000 | 2.0000 | project row, 2 |
 | drivers of `vbp` in the `delay_ring` schematic (`slice_op.vbp_drivers`) | 1 | 1 | 1 | project row, 1 |
 | tap 0 swing against taps 1 to 3 (`slice_op.tap0_swing_error_pct`) | -0.06 % | +0.08 % | -0.01 % | project row, within 10 % |
 | supply current at the operating point | 27.7 mA | 26.9 mA | 28.5 mA | |
 
-The sampler's offset over 30 fixed-seed mismatch samples at tt is 6.4 mV sigma for the rising-edge (MS) sampler and 7.7 mV for the falling-edge (MSM) one, so 3 sigma is 19 and 23 mV against the specification's 30 mV. The ring's spread over 30 mismatch samples at tt, band 8, fine 64, is 1.86 % sigma (542.1 to 578.1 MHz), under the 2 % that the stated 6 % bound on 3 sigma allows.
+The two `clock_path` rows come from `signoff sim signoff/kosrin.toml clock_path` at each corner on the same cells, run before the bench joined the configuration. The sampler's offset over 30 fixed-seed mismatch samples at tt is 6.4 mV sigma for the rising-edge (MS) sampler and 7.7 mV for the falling-edge (MSM) one, so 3 sigma is 19 and 23 mV against the specification's 30 mV. The ring's spread over 30 mismatch samples at tt, band 8, fine 64, is 1.86 % sigma (542.1 to 578.1 MHz), under the 2 % that the stated 6 % bound on 3 sigma allows.
 
 ### The model and the logic
 
 | figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | specification |
 | --- | --- | --- | --- | --- |
-| lock from the worst start band at +-300 ppm (`model.lock_us`) | 17.92 us | 17.41 us | 17.92 us | at most 40 |
+| lock from the worst start band at +-300 ppm (`model.lock_us`) | 18.43 us | 17.41 us | 17.41 us | at most 40 |
 | 1 MHz jitter tolerance (`model.jtol_1mhz_uipp`), about 100,000 bits an amplitude | 0.60 UIpp | 0.60 UIpp | 0.60 UIpp | at least 0.3 |
 | estimated error rate at the locked phase (`model.ber_log10`) | under -40 | under -40 | under -40 | stretch, at most -12 |
-| frequency detector's hand-over against 500 MHz | 117 ppm | 56 ppm | 293 ppm | project row, at most 500 |
-| locked dither, peak to peak | 0.038 UI | 0.042 UI | 0.052 UI | project row, at most 0.07 |
-| fine LSB the logic measured, and its Kp | 282 ppm, 2 | 196 ppm, 2.875 | 314 ppm, 1.875 | |
+| frequency detector's hand-over against 500 MHz | 158 ppm | 223 ppm | 4 ppm | project row, at most 500 |
+| locked dither, peak to peak | 0.039 UI | 0.038 UI | 0.046 UI | project row, at most 0.07 |
+| fine LSB the logic measured, and its Kp | 274 ppm, 2.125 | 235 ppm, 2.375 | 306 ppm, 1.875 | |
 | sampler offset sigma and noise, characterised | 5.75 mV, 0.58 mV rms | 6.39 mV, 0.72 mV rms | 5.64 mV, 0.51 mV rms | |
 | sampler regeneration time constant and aperture after the ring's edge, characterised | 22.6 ps, 39.5 ps | 45.1 ps, 53.7 ps | 17.5 ps, 30.5 ps | |
 | `clk250` after the ring's falling edge, and outputs after `clk250` falls, characterised | 629 ps, 303 ps | 785 ps, 373 ps | 513 ps, 241 ps | |
-| CPU seconds of the characterisation | 214 | 198 | 214 | budget: 180 |
-| model bits a CPU second, with the logic | 420,000 | 406,000 | 395,000 | budget: 1,000,000 |
+| CPU seconds of the characterisation | 132 | 118 | 125 | budget: 180 |
+| model bits a CPU second, with the logic | 549,000 | 591,000 | 569,000 | budget: 1,000,000 |
 
 The logic bench (Verilator, loops closed on the model with stated synthetic ring tables of 200 and 350 ppm) ran 18 cases with no failure: lock from band 0 and band 15 at +-300 ppm with the hand-over within 186 ppm, the locked dither at 200 ppm (0.037 UI), an idle transmitter, a 30 dB channel, a stopped `clk250`, a ring that can't reach 500 MHz and a loop held at a rail (each ending in its own failure code with `ready` low), loop-hold, PRBS31 self-check counting exactly 5 injected errors, and the `clk250` counters at 400 MHz. The reset test (Icarus) found no unknown bit among the 77 output bits of `rx_logic`. Yosys reads the RTL with `read_slang` with no error.
 
@@ -114,7 +116,7 @@ The channel loses 16.00 dB at 1 GHz (18.00 dB for the stretch variant), and its 
 
 ### Open items
 
-Every row of the configuration is met but the six rows of the logic's flow. The layout, its analog configuration, the logic's flow, the packaged model, the datasheet, the 18 dB lane and the layout fault are not built yet. Three CPU budgets are missed after recorded attempts: the model runs 0.40 to 0.68 Mbit a CPU second against 1 Mbit, the lane's main run 1.16 to 1.25 CPU s a bit against 1, and the ring bench about 279 CPU s a corner and temperature against 240. Each stands on `signoff/pending` with its reason and best figure, and `doc/design_notes.rst` records the attempts.
+Every row of the configuration is met but the six rows of the logic's flow. The layout, its analog configuration, the logic's flow, the packaged model, the datasheet, the 18 dB lane and the layout fault are not built yet. Three CPU budgets are not held after recorded attempts: the model runs 0.40 to 0.59 Mbit a CPU second in CI against 1 Mbit, the lane's main run took 0.85 to 0.94 CPU s a bit in this run but 1.16 to 1.25 in the run before it on a commit with the same lane, against 1, and the ring bench takes about 279 CPU s a corner and temperature against 240. Each stands on `signoff/pending` with its reason and best figure, and `doc/design_notes.rst` records the attempts.
 
 ## Sign-off
 
@@ -141,7 +143,7 @@ The project needs the `signoff` command, which is installed on the machine and i
 | `model/` | the real-number SystemVerilog model, one block a file, in the order of `model/files.f` |
 | `channel/` | the generated coupled RLGC channels, 16 dB and 18 dB at 1 GHz |
 | `benches/` | ngspice decks of the lane, the pad, the sampler, the characterisation and the slice's operating point, the deserializer's and CTLE's block benches, and the SystemVerilog benches of the logic and the model |
-| `scripts/kosrin/` | the command benches (lane, model, ring, taps, logic, reset, operating point), the characterisation, the channel generator and the measurements |
+| `scripts/kosrin/` | the command benches (lane, model, ring, taps, clock path, logic, reset, operating point), the characterisation, the channel generator and the measurements |
 | `signoff/` | the configuration, the locked limits, the pending list and the fault patches |
 | `doc/` | logic, floorplan, design notes, design review table, plots |
 | `tests/` | tests of the measurements, the characterisation, the model's parameters, the logic's judges and the channel; `tests/cases/` holds their inputs |
