@@ -708,8 +708,9 @@ The main run over its CPU budget
    In the clean-clone CI run of 19dcaf3 the main run took 1.16 to 1.25 CPU s
    a bit, against 2.2 to 2.7 before KLU, and the whole CI took 25 minutes
    against 44. The run of 4c15b3f, with the same lane decks, printed 0.85 to
-   0.94 CPU s a bit and took 21 minutes. The figure moves by a quarter with
-   the machine's load, so ``lane_cpu`` stays pending until it holds in every
+   0.94 CPU s a bit and took 21 minutes, and the run of 86b2ab9 1.19 to
+   1.23 CPU s a bit in 21 minutes. The figure moves by a quarter with the
+   machine's load, so ``lane_cpu`` stays pending until it holds in every
    run.
 
 Crossed corners
@@ -767,3 +768,32 @@ held every row. The fine LSB read 244.4 to 306.1 ppm, ``vbp`` settled in 4.0
 to 6.6 ns, the ends with the spread bound were 375.97 MHz at most and
 609.45 MHz at least, and the fine steps stayed within 0.978 to 1.040 LSB
 (ring bench, schematic, scratch copy of 19dcaf3).
+
+The model bench, with the sampler and deserializer now characterised, ran
+again at the four crossed corners from a scratch copy of 86b2ab9. At
+``ss_125C_1v71_rclow`` the characterisation stopped: the resolve times of the
+five regeneration decisions read 104, 169, 255, 1070 and 1062 ps and did not
+fall as ln(level). With low resistors the latch regenerates slowly (tau about
+109 ps), and the 4 and 2 mV decisions were still open after half a period, so
+they came out through the next clock phase. The fit now takes only the
+decisions resolved inside half a period, at least three of them. The locked
+corners' parameters did not move (ss_125C_1v71 read tau 45.089 ps before and
+after).
+
+===============================  =============  =============  ==================  ===================
+figure (model bench)             ss_n40C_1v71   ff_125C_1v71   ss_125C_1v71_rclow  ff_n40C_1v89_rchigh
+===============================  =============  =============  ==================  ===================
+sampler tau (ps)                 18.3           89.4           109.0               9.9
+sampler offset sigma (mV)        5.91           7.36           8.30                5.23
+``clk250`` after the ring (ps)   750            615            764                 532
+``lock_us``                      17.41          17.92          17.41               17.92
+``jtol_1mhz_uipp``               0.55           0.60           0.60                0.50
+``handover_abs_ppm``             246.6          173.2          125.2               214.8
+``dither_ui``                    0.046          0.038          0.045               0.048
+``ber_log10``                    under -40      under -40      under -40           under -40
+===============================  =============  =============  ==================  ===================
+
+The hand-over and the dither now hold at every crossed corner as well. The
+figures at ``ss_n40C_1v71`` and ``ff_n40C_1v89_rchigh`` come from the run
+before the fit changed, in which every decision resolved inside half a
+period.

@@ -466,6 +466,27 @@ def test_regeneration_known_answer():
     assert characterise.regeneration(t, slow, edges, levels, 2e-9)[0] == pytest.approx(40e-12, rel=0.02)
 
 
+def test_regeneration_leaves_out_decisions_after_half_a_period():
+    t = np.arange(0, 14e-9, 0.5e-12)
+    edges = 1e-9 + 2e-9 * np.arange(5)
+    levels = np.array([32, -16, 8, -4, 2]) * 1e-3
+    # tau 90 ps: the 4 and 2 mV decisions land after 1 ns, as through the next clock phase
+    out = regenerating_output(t, edges, levels, 90e-12, 400e-12)
+    for edge in edges[3:]:
+        late = (t >= edge) & (t < edge + 1.95e-9)
+        out[late] = np.where(t[late] > edge + 1.07e-9, 0.3, 0.0) * np.sign(levels[list(edges).index(edge)])
+    tau, intercept = characterise.regeneration(t, out, edges, levels, 2e-9)
+    assert tau == pytest.approx(90e-12, rel=0.02)
+    assert intercept == pytest.approx(400e-12, rel=0.02)
+
+    # fewer than three decisions inside half a period can't give a fit
+    for edge in edges[2:]:
+        late = (t >= edge) & (t < edge + 1.95e-9)
+        out[late] = np.where(t[late] > edge + 1.07e-9, 0.3, 0.0) * np.sign(levels[list(edges).index(edge)])
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.regeneration(t, out, edges, levels, 2e-9)
+
+
 def test_regeneration_refuses_times_that_do_not_follow_the_level():
     t = np.arange(0, 14e-9, 0.5e-12)
     edges = 1e-9 + 2e-9 * np.arange(5)

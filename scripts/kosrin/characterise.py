@@ -970,16 +970,20 @@ def aperture(data, bounds):
 
 
 def regeneration(t, output, edges, levels, period):
-    """Time constant and intercept of the resolve time against the input level: t = a - tau*ln(v/1 mV)."""
+    """Time constant and intercept of the resolve time against the input level: t = a - tau*ln(v/1 mV).
+
+    A decision still open after half a period comes out through the next clock phase, about a half period
+    late, so it is left out. At ss, 125 C with low resistors the 2 and 4 mV decisions came out at 1.07 ns.
+    """
     from .sampler import resolve_time
     times, sizes = [], []
     for edge, level in zip(edges, levels):
         resolved = resolve_time(t, output, edge, 0.95 * period, 1 if level > 0 else -1)
-        if resolved < 0.95 * period:
+        if resolved < 0.5 * period:
             times.append(resolved)
             sizes.append(abs(level) * 1e3)
-    if len(times) < 4:
-        raise CharacteriseError(f"only {len(times)} of {len(levels)} decisions resolved inside the period")
+    if len(times) < 3:
+        raise CharacteriseError(f"only {len(times)} of {len(levels)} decisions resolved inside half a period")
     slope, intercept = np.polyfit(np.log(sizes), times, 1)
     fitted = intercept + slope * np.log(sizes)
     if not slope < 0 or np.max(np.abs(fitted - times)) > 0.15 * np.ptp(times) + 5e-12:
