@@ -708,8 +708,9 @@ The main run over its CPU budget
    In the clean-clone CI run of 19dcaf3 the main run took 1.16 to 1.25 CPU s
    a bit, against 2.2 to 2.7 before KLU, and the whole CI took 25 minutes
    against 44. The run of 4c15b3f, with the same lane decks, printed 0.85 to
-   0.94 CPU s a bit and took 21 minutes, and the run of 86b2ab9 1.19 to
-   1.23 CPU s a bit in 21 minutes. The figure moves by a quarter with the
+   0.94 CPU s a bit and took 21 minutes, the run of 86b2ab9 1.19 to
+   1.23 CPU s a bit in 21 minutes, and the run of 7d8872c 0.79 to 0.81 CPU s
+   a bit in 16 minutes. The figure moves by a quarter with the
    machine's load, so ``lane_cpu`` stays pending until it holds in every
    run.
 

@@ -116,7 +116,7 @@ The channel loses 16.00 dB at 1 GHz (18.00 dB for the stretch variant), and its 
 
 ### Open items
 
-Every row of the configuration is met but the six rows of the logic's flow. The layout, its analog configuration, the logic's flow, the packaged model, the datasheet, the 18 dB lane and the layout fault are not built yet. Three CPU budgets are not held after recorded attempts: the model runs 0.40 to 0.85 Mbit a CPU second in CI runs against 1 Mbit, the lane's main run took 0.85 to 0.94 CPU s a bit in this run but up to 1.25 in other clean-clone runs with the same lane, against 1, and the ring bench takes about 279 CPU s a corner and temperature against 240. Each stands on `signoff/pending` with its reason and best figure, and `doc/design_notes.rst` records the attempts.
+Every row of the configuration is met but the six rows of the logic's flow. The layout, its analog configuration, the logic's flow, the packaged model, the datasheet, the 18 dB lane and the layout fault are not built yet. Three CPU budgets are not held after recorded attempts: the model runs 0.40 to 0.85 Mbit a CPU second in CI runs against 1 Mbit, the lane's main run took 0.85 to 0.94 CPU s a bit in this run but 0.79 to 1.25 over four clean-clone runs with the same lane, against 1, and the ring bench takes about 279 CPU s a corner and temperature against 240. Each stands on `signoff/pending` with its reason and best figure, and `doc/design_notes.rst` records the attempts.
 
 ## Sign-off
 
