@@ -18,14 +18,16 @@ xbias iref band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fin
 + vbn vbn_ctle vbn_buf vbn_smp vbn_clk vcm vdd 0 bias
 xctle padp padn ctp ctn boost0 boost1 boost2 vbn_ctle vdd 0 ctle
 
-* the line's pre-driver is the CTLE's load
-xpredriver ctp ctn prep pren vbn_buf vdd 0 line_predriver
-cwprep prep 0 3f
-cwpren pren 0 3f
+* the drawn line is the CTLE's load, with its ring held by start
+xline ctp ctn t0p t0n t1p t1n t2p t2n t3p t3n rkp rkn vbn vbn_buf vdd vdd 0 delay_ring
 cwpadp padp 0 9f
 cwpadn padn 0 9f
 cwctp ctp 0 6f
 cwctn ctn 0 6f
+
+* The drawn line sits at its balanced point, where gmin and source stepping failed at ff, -40 C and the
+* transient fallback left the equaliser's output at zero. 1 Tohm shunts let the operating point converge.
+.options rshunt=1e12
 
 @CONTROL@
 .end

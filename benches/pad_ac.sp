@@ -48,6 +48,10 @@ cw_vbn_ctle vbn_ctle 0 45f
 edouble double 0 padp padn 2
 vunit inverse double dc 0 ac -1
 
+* The drawn line sits at its balanced point, where gmin stepping failed at ff, -40 C and the transient fallback
+* let the negative source resistors lift the pads to 3 V. 1 Tohm shunts let source stepping converge.
+.options rshunt=1e12
+
 * every boost code, since the switched capacitors change the input pairs' bootstrapping
 .control
 save v(inverse)

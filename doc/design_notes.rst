@@ -237,6 +237,110 @@ The ring bench over its CPU budget
    The band step's 4 ns tail takes 15 of each 16 ns settle, so ``ring_cpu``
    stays pending at 279 CPU s.
 
+Drawn delay_ring
+----------------
+
+``layout/delay_ring.tcl`` draws the block from the kit's device generators
+in Magic, and ``make layout`` writes ``build/layout/delay_ring.gds``. Every
+bench that lists the block simulates its extraction (capacitance only), and
+``signoff/delay_ring.toml`` judges its DRC, LVS and tap spacing on its own.
+
+The drawn wires slowed the ring by a third
+   The first drawn block had 14.1 to 16.6 fF of wiring on every cell output
+   and 7.4 to 7.6 fF on the cells' inner nodes, where the schematic carried
+   7.5 fF and nothing. The p to n coupling alone was 3.9 fF, and it counts
+   twice on a differential edge. The ``line`` bench (extraction, tt, ss, ff)
+   needed 456, 518 and 426 uA in the ``vbn`` diode for 500 MHz against 333,
+   363 and 314 uA on the schematic, and the ``taps`` bench at ss reached
+   500 MHz only at band 15, fine 171. Scratch copies of the schematic with
+   those wire loads and every cell device scaled by 1.5, 2 and 2.5 needed
+   413, 368 and 342 uA at ss. The pair, the tail, the loads, the hold devices
+   and the follower are now twice as wide, and each tail is two thirds of the
+   ``vbn`` diode.
+
+The doubled tails slowed ``vbn``
+   With twice the gate area on ``vbn`` and the same diode, the ring bench at
+   ss, 125 C (extraction) read a ``vbp`` settling time of 9.6 ns, and the top
+   band with the 6 % spread came to 567 MHz at ss, 125 C and 596 MHz at ff,
+   125 C. The ``vbn`` diode is now 66/0.5 um, three tails wide again, and the
+   coarse and fine copies into it are 6.6:1 and 33.88 um, 10 % over twice
+   their first ratios to re-centre the bands. That gave 626 MHz and 8.6 ns at
+   ss, 125 C, and the top band came no further with more current, because
+   ``vbp`` ran down into the follower tail's headroom. The loads are now
+   8 um wide, which gives 660 MHz (620 MHz with the spread).
+
+``vbp`` settled late on the doubled cells
+   With the amplifier's tail at 40 uA, ``vbp`` took 8.6 ns to settle to 1 %
+   after a 16-code fine step at ss, 125 C (ring bench, extraction). A
+   scratch run that saved the chain showed ``trim`` settling in about 4 ns,
+   ``vbn`` in 6 ns and ``vbp`` 2 ns after it, so the fine path and not the
+   replica loop set the time. The trials, all at ss, 125 C unless named:
+
+   ====================================================  ===============
+   change                                                ``vbp``, 1 %
+   ====================================================  ===============
+   amplifier tail 60 uA                                  8.3 ns
+   amplifier tail 80 uA                                  band 0 swung only 195 mVppd: the mirror had no headroom
+   40 fF to 33 fF and 3.6 kohm                           8.05 ns, and the loop wandered at ff, -40 C
+   40 fF to 36 fF and 3.3 kohm                           8.1 ns
+   follower tail doubled to 800 uA                       8.8 ns
+   ``vbn`` diode 1.5 times wider, copies to match        9.1 ns
+   ``xtrim`` and ``xtrim_out`` at 0.35 um, same W/L      7.0 ns, and 5.2 ns at ff, 125 C
+   ====================================================  ===============
+
+   The doubled ``xtrim_out`` had loaded ``trim`` with twice its gate. The
+   trim mirror now runs at 0.35 um with the amplifier's tail at 60 uA, and
+   the rest went back.
+
+A resistor's guard ring shorted vdd to the substrate
+   The layout script asked the generators for a metal 1 side on every guard
+   ring, which it meant for the MOS devices. A poly resistor's ring then
+   carried metal under the wire from its head to ``vdd``, and LVS found
+   ``vdd`` and ``vss`` shorted. Only MOS devices get the ring's metal side.
+
+Cuts on the half grid were lost
+   A via centred on a 2.5 nm half step came out 5 nm short, and Magic wrote no
+   cut for it, which left a resistor's head open. Cut centres are snapped to
+   the 5 nm grid first.
+
+Other first-pass faults
+   A via with 0.26 um of metal each way fails via.5a, so the metal is drawn
+   0.35 um long one way. A wire painted over a cut removed part of it, so
+   cuts are painted last in every cell. Unused gate pads grown upwards came
+   0.125 um from the strips' ends, so they grow sideways. The tap loads were
+   tied to ``vss`` only through the substrate, which the LVS check refuses,
+   so each has a metal tie. The replica's two mirror pfets sat 0.49 um apart
+   in separate wells, so the second moved out.
+
+The ring bench's window for the low bands
+   The bench's 6.5 ns windows for the low bands held four crossings down to
+   310 MHz. Band 0 at ss, 125 C now runs at 296 to 341 MHz, and a 296 MHz run
+   gave three crossings, so the windows are 8 ns.
+
+The balanced line lost its operating point at ff, -40 C
+   With the drawn line as the equaliser's load, the pad bench's operating
+   point at ff, -40 C failed gmin and source stepping at boost code 5, and
+   ngspice's transient fallback let the bench's negative source resistors
+   lift the pads to 3.06 V, so the return loss read 0.71 dB. The CTLE block of
+   the characterisation failed the same way, and its step response began at
+   zero. The seven cells sit at their balanced point with equal inputs. With
+   ``.options rshunt=1e12`` (1 pA a volt on every node) source stepping
+   converges in both decks, and the pad bench reads 20.3 dB at ff again.
+
+The characterisation went over its CPU budget again
+   With the drawn line as the CTLE block's load and the ring and line blocks
+   on the extraction, the characterisation took 282, 273 and 221 CPU s at tt,
+   ss and ff (``signoff run`` of the working tree) against 180 s a corner. It
+   stays on the pending list.
+
+The tap loads are lighter than the preamplifiers
+   A preamplifier's input reads 10.2 fF at 1 GHz but 38 fF at 10 GHz, and it
+   loads a tap more than the 9.5 fF tap_dummy does. On the schematic the line
+   then ran 5.9 to 7.3 % slow against the ring (``line`` bench), and it runs
+   2.5 to 3.1 % slow on the drawn block. Heavier dummies (10/0.2 um) would
+   bring it under 2.2 % at about 19 % more tail current. That was not done,
+   because the tap spacing rows hold with margin.
+
 Deserializer
 ------------
 

@@ -44,10 +44,10 @@ changes have not yet been read as a design review.
      - serious
      - Each delay cell is two limiting sub-stages of about 62 ps, and the
        line's buffer ends in a copy of the cell.
-     - The ``taps`` bench at every corner (mean spacing of each tap pair
-       263.3 to 267.9 ps, tap 0 to tap 3 jitter 1.4 to 9.1 ps),
-       ``lane.tap3_eye_ui`` at ss, and the ring bench's start-up and seeded
-       third mode.
+     - The ``taps`` bench at every corner on the extracted ``delay_ring``,
+       ``lane.tap3_eye_ui`` at ss on the same extraction, the ring bench's
+       start-up and seeded third mode, and ``line.spacing_error_pct`` of
+       ``signoff/delay_ring.toml`` (the drawn block on its own bench).
    * - R3
      - The counter frequency detector can't reach 500 ppm in 12 us.
      - serious
@@ -101,7 +101,9 @@ changes have not yet been read as a design review.
      - Carried in the timing budget and the model's sampling instants.
      - The model bench with spacings forced to 0.45 and 0.55 UI prints the
        data-sample offsets (tap 0 at -0.10 and +0.09 UI, tap 2 within
-       0.004 UI) and the jitter tolerance (0.55 UIpp or more).
+       0.004 UI) and the jitter tolerance (0.55 UIpp or more). The drawn
+       block's own spacing is ``drawn_tap_spacing`` in
+       ``signoff/delay_ring.toml``.
    * - R9
      - Two drivers on ``vbp``, no load on ``vbn_buf``.
      - minor
@@ -110,8 +112,10 @@ changes have not yet been read as a design review.
      - The ``slice_op`` bench, an operating point of ``rx_slice`` at every
        corner, and the project's rows ``vbp_single_driver`` (exactly one
        instance inside ``delay_ring`` conducts onto ``vbp``) and
-       ``tap0_swing_match`` (tap 0 within 10 % of taps 1 to 3). Later, LVS
-       of ``delay_ring``.
+       ``tap0_swing_match`` (tap 0 within 10 % of taps 1 to 3), and the
+       ``lvs`` check of ``signoff/delay_ring.toml``, which matches the drawn
+       block's ports and wiring, ``vbp`` and ``vbn_buf`` among them, to the
+       schematic.
    * - C1
      - Nothing forces the ring into its fundamental mode. Sixteen
        sub-stages can also hold the third mode.
@@ -220,7 +224,9 @@ changes have not yet been read as a design review.
      - serious
      - The offset is bought with the preamplifier, whose bootstrapped input
        loads each tap with about 9.5 fF a side. ``tap_dummy`` copies it on
-       every other cell output, and the bands were re-centred.
+       every other cell output, and the bands were re-centred. The drawn
+       wires added 21 to 24 fF a side on every cell output, so the cells were
+       doubled and the bands re-centred again on the extraction.
      - The ring and taps rows at ss, and the sampler offset rows.
    * - R21
      - A bench with no corners can't hold cases that need each corner's ring
@@ -236,8 +242,8 @@ changes have not yet been read as a design review.
      - serious, cheap
      - The count reads the schematic ``spice/delay_ring.sp``, and LVS is left
        to check the layout.
-     - ``slice_op.vbp_drivers`` on the schematic. Pending: LVS of the drawn
-       block.
+     - ``slice_op.vbp_drivers`` on the schematic, and the ``lvs`` check of
+       ``signoff/delay_ring.toml`` on the drawn block.
    * - R23
      - The lane could still retune away from the logic's code.
      - serious

@@ -27,7 +27,7 @@ xband1_sw coarse band1 band1_leg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 
 xband2_sw coarse band2 band2_leg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 24 uA with a small drop
 xband3_sw coarse band3 band3_leg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 48 uA with a small drop
 xcoarse coarse coarse vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ up to 160 uA, long for matching
-xcoarse_out vbn coarse vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ 3:1 copy into vbn
+xcoarse_out vbn coarse vdd vdd sky130_fd_pr__pfet_01v8 w=132 l=1 nf=12 ad=19.14 as=20.735 pd=135.48 ps=146.76 $ 6.6:1 copy into vbn, 10 % over twice the first ratio to re-centre the bands on the drawn ring
 
 * fine legs
 * The fine legs have their own gate line and are steered between two equal diodes, never switched off. A long leg whose drain jumps kicks the gate line, which then takes tens of ns to recover.
@@ -105,13 +105,13 @@ xfine7_invn fine7_off fine7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 a
 
 * fine scale-down
 * The fine sum is mirrored down about 3:8 into vbn, because a leg as small as one step (95 nA in the diode) would not mirror well.
-xtrim trim trim vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ wide for headroom under the cascodes, 0.5 um so trim settles in about 0.5 ns
-xtrim_out vbn trim vdd vdd sky130_fd_pr__pfet_01v8 w=15.4 l=0.5 nf=4 ad=2.233 as=3.35 pd=16.46 ps=24.7 $ sets the fine span to 1.4 band steps
-xdump dump dump vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ copy of xtrim
+xtrim trim trim vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.35 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 $ wide for headroom under the cascodes, 0.35 um so trim settles fast under the larger xtrim_out
+xtrim_out vbn trim vdd vdd sky130_fd_pr__pfet_01v8 w=23.72 l=0.35 nf=8 ad=3.439 as=4.299 pd=25.86 ps=32.32 $ sets the fine span to 1.4 band steps, scaled with xcoarse_out; 0.35 um halves the gate on trim
+xdump dump dump vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.35 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 $ copy of xtrim
 
 * tail line of the delay cells
-* The diode carries three times the code current and each tail mirrors a third of it, because vbn must settle within 8 ns of a fine step.
-xvbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=33 l=0.5 nf=6 ad=4.785 as=6.38 pd=34.74 ps=46.32 $ three tails wide, about 10 uA/um at the 500 MHz code
+* The diode is three tails wide and each tail mirrors a third of its current, because vbn must settle within 8 ns of a fine step.
+xvbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=66 l=0.5 nf=12 ad=9.57 as=11.165 pd=69.48 ps=81.06 $ three tails wide, about 10 uA/um at the 500 MHz code
 
 * pad common mode, 2/3 of vdd
 xvcm_top vdd vcm vss sky130_fd_pr__res_high_po w=0.35 l=20 $ about 21 kohm, 29 uA in the divider

@@ -1,11 +1,11 @@
 * Kosrin delay line and ring oscillator
 
 .subckt delay_stage inp inn outp outn vbn vbp vdd vss
-xinp outn inp tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.18 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ wide for gm/Id near 15, 0.18 um for output resistance
-xinn outp inn tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.18 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ wide for gm/Id near 15, 0.18 um for output resistance
-xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16 $ a third of the bias diode, 103 uA at the 500 MHz code
-xloadp outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ triode load, 3 um leaves vbp headroom at the top band at ss
-xloadn outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ triode load, 3 um leaves vbp headroom at the top band at ss
+xinp outn inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.18 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ twice the first sizing, for the drawn wires; gm/Id near 15, 0.18 um for output resistance
+xinn outp inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.18 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ as xinp
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.5 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16 $ a third of the bias diode, twice the first sizing for the drawn wires
+xloadp outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ triode load, wide enough that vbp keeps the follower's tail out of triode at the top band at ss, 125 C
+xloadn outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xloadp
 .ends delay_stage
 
 * Every cell carries the hold devices, used only in ring cell 0, so that all cell loads match.
@@ -15,19 +15,11 @@ xsecond midp midn outp outn vbn vbp vdd vss delay_stage
 
 * hold
 * The hold lifts outp to vdd and sinks one tail current from outn, so the cell shows at least the full swing whatever the band. A fixed pull-down lost to the tail at the top bands, and an NMOS that pulled outp to vss dragged the tail and both outputs low, and at -40 C the ring ran through either.
-xholdp outp hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds outp at vdd against the tail current
-xholdn outn hold hold_sink vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch for the sink
-xhold_sink hold_sink vbn vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16 $ copy of a stage tail
-xholdp_dummy outn vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the load of xholdp
-xholdn_dummy outp vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the load of xholdn
-
-* wire to the next cell, 20 um
-cw_nextp outp vss 3f
-cw_nextn outn vss 3f
-
-* tap run, 30 um, also in front of the dummy loads
-cw_tapp outp vss 4.5f
-cw_tapn outn vss 4.5f
+xholdp outp hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds outp at vdd against the tail current
+xholdn outn hold hold_sink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch for the sink
+xhold_sink hold_sink vbn vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.5 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16 $ copy of a stage tail
+xholdp_dummy outn vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the load of xholdp
+xholdn_dummy outp vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the load of xholdn
 .ends delay_cell
 
 * One tap preamplifier input. The follower's bootstrapped gate reads 6.6 fF at 100 MHz and 9.7 fF at 1 GHz at tt,
@@ -40,9 +32,9 @@ xdummyn vss inn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.2 nf=2 ad=0.725 as=1.45 
 .subckt line_predriver inp inn outp outn vbn_buf vdd vss
 xinp outn inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ gain about 1.7 at 150 uA a side
 xinn outp inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ gain about 1.7 at 150 uA a side
-xtail tail vbn_buf vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ 300 uA at 10 uA/um
-xloadp vdd outp vss sky130_fd_pr__res_high_po w=1 l=2 $ about 1 kohm for 300 mV at 300 uA
-xloadn vdd outn vss sky130_fd_pr__res_high_po w=1 l=2 $ about 1 kohm for 300 mV at 300 uA
+xtail tail vbn_buf vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=16.74 ps=22.32 $ 300 uA at 10 uA/um, six fingers to fit the cell height
+xloadp vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=3.26 $ about 1 kohm for 300 mV at 300 uA, 1.41 um is a width the kit draws
+xloadn vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=3.26 $ about 1 kohm for 300 mV at 300 uA
 .ends line_predriver
 
 .subckt swing_replica vbn vbn_buf vbp vdd vss
@@ -52,27 +44,27 @@ xstage1 vdd vss idle sense vbn vbp vdd vss delay_stage
 xstage2 vdd vss idle sense vbn vbp vdd vss delay_stage
 
 * swing reference, vdd/6 below vdd
-xreftop vdd ref vss sky130_fd_pr__res_high_po w=1 l=20 $ 6.9 kohm unit, 43 uA in the divider
-xref1 ref ref1 vss sky130_fd_pr__res_high_po w=1 l=20 $ same unit for ratio matching
-xref2 ref1 ref2 vss sky130_fd_pr__res_high_po w=1 l=20 $ same unit for ratio matching
-xref3 ref2 ref3 vss sky130_fd_pr__res_high_po w=1 l=20 $ same unit for ratio matching
-xref4 ref3 ref4 vss sky130_fd_pr__res_high_po w=1 l=20 $ same unit for ratio matching
-xref5 ref4 vss vss sky130_fd_pr__res_high_po w=1 l=20 $ same unit for ratio matching
+xreftop vdd ref vss sky130_fd_pr__res_high_po w=1.41 l=28.65 $ 6.9 kohm unit, 43 uA in the divider
+xref1 ref ref1 vss sky130_fd_pr__res_high_po w=1.41 l=28.65 $ same unit for ratio matching
+xref2 ref1 ref2 vss sky130_fd_pr__res_high_po w=1.41 l=28.65 $ same unit for ratio matching
+xref3 ref2 ref3 vss sky130_fd_pr__res_high_po w=1.41 l=28.65 $ same unit for ratio matching
+xref4 ref3 ref4 vss sky130_fd_pr__res_high_po w=1.41 l=28.65 $ same unit for ratio matching
+xref5 ref4 vss vss sky130_fd_pr__res_high_po w=1.41 l=28.65 $ same unit for ratio matching
 
 * error amplifier
 xsense mirror sense common vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um2 for about 2 mV of offset sigma; 16 um2 made the loop ring
 xrefin amp ref common vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um2 for about 2 mV of offset sigma
 xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low threshold leaves the pair 0.4 V of drain headroom; 2.25 um2 cut the ring's spread from 2.00 to 1.86 %, and 4/1 made vbp ring at ff, -40 C
 xmirrorout amp mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low threshold, matches xmirror
-xamptail common vbn_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 uA at 10 uA/um
+xamptail common vbn_buf vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 60 uA at 10 uA/um; 80 uA left the mirror too little headroom for vbp at band 0 at ss, 125 C
 
 * The resistor's zero, near 1.3 GHz, damps the loop's second pole at ff, -40 C, so the capacitor can be smaller and ss settles faster. 40 fF alone rang there.
 xcomp comp vss sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47 $ about 40 fF, dominant pole of the replica loop
-xcomp_res amp comp vss sky130_fd_pr__res_high_po w=1 l=8 $ about 3 kohm
+xcomp_res amp comp vss sky130_fd_pr__res_high_po w=1.41 l=11.72 $ about 3 kohm
 
 * The follower shifts the amplifier output down to the 0.3 to 0.8 V that vbp needs and drives the loads' gates with a low impedance.
-xfollow vdd amp vbp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ low threshold keeps amp near the mirror voltage, 2 mS puts the vbp pole well above the loop's crossing
-xfollowtail vbp vbn_buf vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 200 uA at 10 uA/um
+xfollow vdd amp vbp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ low threshold keeps amp near the mirror voltage, 4 mS puts the vbp pole well above the loop's crossing
+xfollowtail vbp vbn_buf vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 400 uA at 10 uA/um
 .ends swing_replica
 
 .subckt delay_ring inp inn t0p t0n t1p t1n t2p t2n t3p t3n clkp clkn vbn vbn_buf start vdd vss
@@ -97,10 +89,6 @@ xtapload1 l1p l1n vss tap_dummy
 xtapload3 l3p l3n vss tap_dummy
 xtapload5 l5p l5n vss tap_dummy
 xlineend t3p t3n endp endn vbn vbp vdd vss delay_stage
-
-* wire from the predriver, 20 um
-cw_prep prep vss 3f
-cw_pren pren vss 3f
 
 * ring, crossed once between r7 and r0
 xring0 clkn clkp r0p r0n start start_n vbn vbp vdd vss delay_cell

@@ -444,10 +444,10 @@ def ring_bench(corner, jobs):
     high_supplies = [vdd] * len(high_half) + list(PUSH_SUPPLIES)
     settle_codes, settle_steps = settling_codes()
 
-    # 6.5 ns windows hold four crossings of a 310 MHz ring
+    # 8 ns windows hold four crossings of a 250 MHz ring
     def bands_low():
         return sweep(header, netlist, folder, vdd, low_half, "bands_low", settle=settle_times(low_half),
-                     window=6.5e-9, max_step=BAND_STEP)
+                     window=8e-9, max_step=BAND_STEP)
 
     def bands_high():
         return sweep(header, netlist, folder, vdd, high_half + push, "bands_high", supplies=high_supplies,

@@ -132,8 +132,9 @@ quit
 """
 
 
-def prbs_sources(vdd, ui, first):
-    bits = prbs.prbs7(BITS)
+def prbs_sources(vdd, ui, first, bits=None):
+    """PRBS7 on both sides at the equaliser's levels, each change a stimulus.RAMP ramp on the bit boundary."""
+    bits = prbs.prbs7(BITS) if bits is None else bits
     starts = stimulus.segments((first, ui, bits))
     sides = []
     for name, node, sign in (("vinp", "inp_src", +1), ("vinn", "inn_src", -1)):

@@ -44,26 +44,26 @@ The model (`model/`, one block a file) forms the CTLE output as the sum of one c
 
 ## Results
 
-Run: `.ci/run` on a clean clone of commit 4c15b3f, started 2026-12-20 12:48 UTC with an empty HOME, which ran `signoff run signoff/kosrin.toml -j 8` and ended SIGNOFF OPEN in 21 minutes on 8 cores, with every item passed but the six rows of the logic's flow. Every transistor figure comes from the schematic of every cell (kit transistors, junction areas and estimated wire loads, no layout yet). Model figures come from the real-number model, characterised in the same run from the corner's cells, with the logic trained on it. They are estimates with the stated jitter (1 ps rms at the transmitter, 0.2 ps rms a ring cycle as a random walk) and the sampler noise and offset sigma that the characterisation measured at that corner (0.51 to 0.72 mV rms, 5.6 to 6.4 mV).
+Run: `signoff run signoff/kosrin.toml -j 8` on the working tree of this change, started 2026-12-20 17:40 UTC, with `delay_ring` drawn (`make layout`) and simulated as its extraction in every bench that lists it. Its ff lane and model bench stopped at the CTLE's operating point, which the note on the balanced line in `doc/design_notes.rst` covers; the ff columns below come from `signoff sim signoff/kosrin.toml lane` and `model` at ff after that fix, at 18:10 UTC. Transistor figures come from the extraction of `delay_ring` (capacitance only) and the schematics of the other cells (kit transistors, junction areas and estimated wire loads between blocks). Model figures come from the real-number model, characterised in the same run from the corner's cells, with the logic trained on it. They are estimates with the stated jitter (1 ps rms at the transmitter, 0.2 ps rms a ring cycle as a random walk) and the sampler noise and offset sigma that the characterisation measured at that corner (0.51 to 0.72 mV rms, 5.6 to 6.4 mV).
 
 ### The lane on transistors, with the codes the logic found on the model
 
 | figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | specification |
 | --- | --- | --- | --- | --- |
-| codes from the training, band, fine, boost | 5, 194, 4 | 7, 107, 3 | 4, 181, 6 | |
+| codes from the training, band, fine, boost | 5, 204, 4 | 7, 70, 3 | 4, 171, 5 | |
 | bit errors (`lane.errors`) | 0 | 0 | 0 | 0 |
-| bits compared (`lane.bits`) | 313 | 309 | 309 | at least 250 |
-| sampling phase from the edge votes (`lane.phase_ui`) | -0.028 UI | -0.052 UI | -0.028 UI | bench bound 0.1 UI |
-| transmitter against four times the ring (`lane.tx_ppm`) | -11.1 ppm | -6.5 ppm | -1.2 ppm | bench bound 100 ppm |
-| rate against 2 GBd (`lane.rate_pct`) | -0.022 % | -0.007 % | -0.000 % | bench bound 1 % |
-| CTLE output eye height (`lane.ctle_eye_mv`) | 312 mVppd | 347 mVppd | 329 mVppd | at least 90 at ss |
-| CTLE output eye width (`lane.ctle_eye_ui`) | 0.80 UI | 0.79 UI | 0.81 UI | at least 0.45 at ss |
-| tap 3 eye width (`lane.tap3_eye_ui`) | 0.79 UI | 0.78 UI | 0.81 UI | at least 0.40 at ss, extracted |
-| energy per bit (`lane.energy_pj`) | 24.0 pJ | 22.5 pJ | 25.6 pJ | at most 90 at tt |
-| model against transistors, CTLE eye height (`lane.eye_agreement_pct`) | 10.1 % | 11.4 % | 10.9 % | at most 20 % |
-| model against transistors, mean tap spacing (`lane.tap_agreement_pct`) | 0.17 % | 0.09 % | 0.30 % | at most 20 % |
-| model's ring at the codes against the pilot's (`lane.ring_model_error_pct`) | 0.007 % | 0.005 % | 0.0004 % | project row, at most 0.4 % |
-| CPU seconds of the bench, and of the main run a bit | 636, 0.94 | 682, 0.85 | 626, 0.93 | budget: 1 a bit |
+| bits compared (`lane.bits`) | 313 | 309 | 313 | at least 250 |
+| sampling phase from the edge votes (`lane.phase_ui`) | -0.020 UI | +0.001 UI | -0.004 UI | bench bound 0.1 UI |
+| transmitter against four times the ring (`lane.tx_ppm`) | -7.8 ppm | -6.2 ppm | -5.0 ppm | bench bound 100 ppm |
+| rate against 2 GBd (`lane.rate_pct`) | -0.019 % | -0.007 % | -0.005 % | bench bound 1 % |
+| CTLE output eye height (`lane.ctle_eye_mv`) | 312 mVppd | 347 mVppd | 287 mVppd | at least 90 at ss |
+| CTLE output eye width (`lane.ctle_eye_ui`) | 0.80 UI | 0.79 UI | 0.78 UI | at least 0.45 at ss |
+| tap 3 eye width (`lane.tap3_eye_ui`) | 0.78 UI | 0.78 UI | 0.77 UI | at least 0.40 at ss, extracted |
+| energy per bit (`lane.energy_pj`) | 28.8 pJ | 27.2 pJ | 30.5 pJ | at most 90 at tt |
+| model against transistors, CTLE eye height (`lane.eye_agreement_pct`) | 10.1 % | 11.4 % | 6.2 % | at most 20 % |
+| model against transistors, mean tap spacing (`lane.tap_agreement_pct`) | 0.17 % | 0.10 % | 0.30 % | at most 20 % |
+| model's ring at the codes against the pilot's (`lane.ring_model_error_pct`) | 0.010 % | 0.0004 % | 0.002 % | project row, at most 0.4 % |
+| CPU seconds of the bench, and of the main run a bit | 948, 1.23 | 957, 1.18 | 883, 1.33 | budget: 1 a bit |
 
 The lane is a short run of 320 bits with no noise, so it shows the eye is open at that corner and proves no low error rate.
 
@@ -71,42 +71,39 @@ The lane is a short run of 320 bits with no noise, so it shows the eye is open a
 
 | figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | specification |
 | --- | --- | --- | --- | --- |
-| lowest ring frequency at -40 and 125 C (`ring.lowest_mhz`) | 348.5, 319.0 MHz | 346.7, 318.3 MHz | 349.4, 318.4 MHz | at most 400 |
-| highest ring frequency at -40 and 125 C (`ring.highest_mhz`) | 773.7, 682.7 MHz | 726.9, 648.4 MHz | 791.8, 692.4 MHz | at least 600 |
+| lowest ring frequency at -40 and 125 C (`ring.lowest_mhz`) | 355.5, 332.4 MHz | 364.4, 341.2 MHz | 354.0, 326.3 MHz | at most 400 |
+| highest ring frequency at -40 and 125 C (`ring.highest_mhz`) | 768.5, 672.8 MHz | 742.4, 659.8 MHz | 780.3, 673.0 MHz | at least 600 |
 | gap between 400 and 600 MHz (`ring.gap_mhz`) | 0 | 0 | 0 | 0 |
-| the same ends with the 6 % bound on the 3-sigma spread | 369.4 to 641.7 MHz | 367.5 to 609.5 MHz | 370.4 to 650.8 MHz | project rows, 400 and 600 |
-| fine LSB at 500 MHz, -40 and 125 C | 288 to 293, 250 to 254 ppm | 279, 244 ppm | 299 to 304, 255 to 258 ppm | project rows, 200 to 350 |
-| fine steps against the mean LSB | 0.979 to 1.038 | 0.979 to 1.037 | 0.978 to 1.040 | project rows, 0.5 to 1.5 |
-| slowest `vbp` settling to 1 % after a 16-code step | 5.6 ns | 6.6 ns | 5.3 ns | project row, at most 8 |
+| the same ends with the 6 % bound on the 3-sigma spread | 376.9 to 632.4 MHz | 386.3 to 620.2 MHz | 375.3 to 632.6 MHz | project rows, 400 and 600 |
+| fine LSB at 500 MHz, -40 and 125 C | 278 to 284, 228 ppm | 277, 223 to 225 ppm | 290 to 296, 232 ppm | project rows, 200 to 350 |
+| fine steps against the mean LSB | 0.977 to 1.040 | 0.980 to 1.035 | 0.975 to 1.046 | project rows, 0.5 to 1.5 |
+| slowest `vbp` settling to 1 % after a 16-code step | 5.5 ns | 7.0 ns | 5.2 ns | project row, at most 8 |
 | seeded third mode, frequency against the fundamental | 1.000 | 1.000 | 1.000 | project row, 0.97 to 1.03 |
-| supply pushing, 1.71 to 1.89 V, band 8 fine 128 | 0.55 to 0.69 % | 0.54 to 0.64 % | 0.71 to 0.85 % | printed |
-| tap spacing, shortest and longest pair (`taps.spacing_min_ps`, `spacing_max_ps`) | 266.0, 266.9 ps | 267.1, 267.9 ps | 263.5, 264.8 ps | 225 to 275, extracted |
-| tap 0 to tap 3 jitter | 1.4 ps | 5.1 ps | 9.2 ps | printed |
+| tap spacing, shortest and longest pair (`taps.spacing_min_ps`, `spacing_max_ps`) | 254.8, 256.7 ps | 254.7, 256.8 ps | 253.4, 255.5 ps | 225 to 275, extracted |
 | sampler resolution at -40 and 125 C, rise and fall (`sampler.resolve_*_ns`) | | 0.081, 0.077 ns; 0.112, 0.109 ns | | at most 1.0 at ss |
 | worst differential return loss to 1 GHz with the CTLE attached (`pad.rl_min_db`) | 24.1 dB | 19.2 dB | 20.3 dB | at least 10 dB |
-| ring at band 15, fine 255 in the slice, -40 and 125 C (`clock_path.ring_mhz`) | 775.7, 683.8 MHz | 728.6, 649.3 MHz | 793.8, 693.6 MHz | project row, at least 600 |
-| that ring over `clk250` (`clock_path.divide_ratio`) | 2.0000 | 2.0000 | 2.0000 | project row, 2 |
+| ring over `clk250` at band 15, fine 255 (`clock_path.divide_ratio`) | 2.0000 | 2.0000 | 2.0000 | project row, 2 |
 | drivers of `vbp` in the `delay_ring` schematic (`slice_op.vbp_drivers`) | 1 | 1 | 1 | project row, 1 |
-| tap 0 swing against taps 1 to 3 (`slice_op.tap0_swing_error_pct`) | -0.06 % | +0.08 % | -0.01 % | project row, within 10 % |
-| supply current at the operating point | 27.7 mA | 26.9 mA | 28.5 mA | |
+| tap 0 swing against taps 1 to 3 (`slice_op.tap0_swing_error_pct`) | -0.12 % | +0.56 % | -0.03 % | project row, within 10 % |
+| drawn block alone, largest tap pair's distance from 250 ps (`line.spacing_error_pct`, `signoff/delay_ring.toml`, run at 18:26 UTC) | 2.7 % | 2.7 % | 2.2 % | at most 10 % |
 
-The two `clock_path` rows come from `signoff sim signoff/kosrin.toml clock_path` at each corner on the same cells, run before the bench joined the configuration. The sampler's offset over 30 fixed-seed mismatch samples at tt is 6.4 mV sigma for the rising-edge (MS) sampler and 7.7 mV for the falling-edge (MSM) one, so 3 sigma is 19 and 23 mV against the specification's 30 mV. The ring's spread over 30 mismatch samples at tt, band 8, fine 64, is 1.86 % sigma (542.1 to 578.1 MHz), under the 2 % that the stated 6 % bound on 3 sigma allows.
+The sampler's offset over 30 fixed-seed mismatch samples at tt reads 3 sigma of 21 mV for the rising-edge (MS) sampler and 23 mV for the falling-edge (MSM) one, against the specification's 30 mV.
 
 ### The model and the logic
 
 | figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | specification |
 | --- | --- | --- | --- | --- |
-| lock from the worst start band at +-300 ppm (`model.lock_us`) | 18.43 us | 17.41 us | 17.41 us | at most 40 |
-| 1 MHz jitter tolerance (`model.jtol_1mhz_uipp`), about 100,000 bits an amplitude | 0.60 UIpp | 0.60 UIpp | 0.60 UIpp | at least 0.3 |
+| lock from the worst start band at +-300 ppm (`model.lock_us`) | 17.92 us | 18.43 us | 17.41 us | at most 40 |
+| 1 MHz jitter tolerance (`model.jtol_1mhz_uipp`), about 100,000 bits an amplitude | 0.70 UIpp | 0.65 UIpp | 0.65 UIpp | at least 0.3 |
 | estimated error rate at the locked phase (`model.ber_log10`) | under -40 | under -40 | under -40 | stretch, at most -12 |
-| frequency detector's hand-over against 500 MHz | 158 ppm | 223 ppm | 4 ppm | project row, at most 500 |
-| locked dither, peak to peak | 0.039 UI | 0.038 UI | 0.046 UI | project row, at most 0.07 |
-| fine LSB the logic measured, and its Kp | 274 ppm, 2.125 | 235 ppm, 2.375 | 306 ppm, 1.875 | |
+| frequency detector's hand-over against 500 MHz | 159 ppm | 152 ppm | 322 ppm | project row, at most 500 |
+| locked dither, peak to peak | 0.055 UI | 0.057 UI | 0.048 UI | project row, at most 0.07 |
+| fine LSB the logic measured, and its Kp | 266 ppm, 2.125 | 235 ppm, 2.375 | 289 ppm, 2.0 | |
 | sampler offset sigma and noise, characterised | 5.75 mV, 0.58 mV rms | 6.39 mV, 0.72 mV rms | 5.64 mV, 0.51 mV rms | |
 | sampler regeneration time constant and aperture after the ring's edge, characterised | 22.6 ps, 39.5 ps | 45.1 ps, 53.7 ps | 17.5 ps, 30.5 ps | |
-| `clk250` after the ring's falling edge, and outputs after `clk250` falls, characterised | 629 ps, 303 ps | 785 ps, 373 ps | 513 ps, 241 ps | |
-| CPU seconds of the characterisation | 132 | 118 | 125 | budget: 180 |
-| model bits a CPU second, with the logic | 549,000 | 591,000 | 569,000 | budget: 1,000,000 |
+| `clk250` after the ring's falling edge, and outputs after `clk250` falls, characterised | 629 ps, 303 ps | 785 ps, 390 ps | 513 ps, 241 ps | |
+| CPU seconds of the characterisation | 282 | 273 | 221 | budget: 180 |
+| model bits a CPU second, with the logic | 770,000 | 772,000 | 721,000 | budget: 1,000,000 |
 
 The logic bench (Verilator, loops closed on the model with stated synthetic ring tables of 200 and 350 ppm) ran 18 cases with no failure: lock from band 0 and band 15 at +-300 ppm with the hand-over within 186 ppm, the locked dither at 200 ppm (0.037 UI), an idle transmitter, a 30 dB channel, a stopped `clk250`, a ring that can't reach 500 MHz and a loop held at a rail (each ending in its own failure code with `ready` low), loop-hold, PRBS31 self-check counting exactly 5 injected errors, and the `clk250` counters at 400 MHz. The reset test (Icarus) found no unknown bit among the 77 output bits of `rx_logic`. Yosys reads the RTL with `read_slang` with no error.
 
@@ -114,9 +111,15 @@ The channel loses 16.00 dB at 1 GHz (18.00 dB for the stretch variant), and its 
 
 ![Channel loss](doc/channel_loss.png)
 
+### The drawn delay_ring
+
+![delay_ring layout](doc/delay_ring_layout.png)
+
+`delay_ring` is the one drawn block: the line's pre-driver, seven delay cells and the end stage along the top, the eight-cell ring folded into two rows under them, and the replica with its swing reference to the right of the ring. It is drawn by `layout/delay_ring.tcl` from the kit's device generators in Magic, 329.95 x 95.59 um (31,540 um2), and passes the DRC and LVS checks of `signoff/delay_ring.toml`, whose `drawn_tap_spacing` row tunes the extracted ring to 500 MHz on bench bias and sends PRBS7 into the line. The picture comes from `make layout-png`.
+
 ### Open items
 
-Every row of the configuration is met but the six rows of the logic's flow. The layout, its analog configuration, the logic's flow, the packaged model, the datasheet, the 18 dB lane and the layout fault are not built yet. Three CPU budgets are not held after recorded attempts: the model runs 0.40 to 0.85 Mbit a CPU second in CI runs against 1 Mbit, the lane's main run took 0.85 to 0.94 CPU s a bit in this run but 0.79 to 1.25 over four clean-clone runs with the same lane, against 1, and the ring bench takes about 279 CPU s a corner and temperature against 240. Each stands on `signoff/pending` with its reason and best figure, and `doc/design_notes.rst` records the attempts.
+Every row of both configurations is met but the six rows of the logic's flow. The logic's flow, the deserializer's timing deck, the packaged model, the datasheet and the 18 dB lane are not built yet. Four CPU budgets are not held: the model runs 0.72 to 0.77 Mbit a CPU second against 1 Mbit, the lane's main run takes 1.18 to 1.33 CPU s a bit against 1 now that `delay_ring` is extracted, the ring bench took about 279 CPU s a corner and temperature against 240 on the schematic, and the characterisation takes 221 to 282 CPU s a corner against 180. Each stands on `signoff/pending` with its reason and best figure, and `doc/design_notes.rst` records the attempts.
 
 ## Sign-off
 
@@ -129,7 +132,9 @@ The project needs the `signoff` command, which is installed on the machine and i
 | `make lane` | runs the transistor lane at typical (`signoff sim` of the `lane` bench, `CORNER=` another corner) and prints its figures |
 | `make model` | characterises the cells at typical, trains the logic on the model and prints the model bench's figures |
 | `make logic` | runs the logic's self-checking bench on the model (Verilator) and its reset test (Icarus) |
-| `make check` | installs the Python packages and checks the tools (`scripts/install.sh`), runs the tests, then `signoff run` on `signoff/kosrin.toml` |
+| `make layout` | draws `delay_ring` in Magic from `layout/delay_ring.tcl` and writes `build/layout/delay_ring.gds` |
+| `make layout-png` | renders that GDS to `doc/delay_ring_layout.png` with KLayout |
+| `make check` | installs the Python packages and checks the tools (`scripts/install.sh`), runs the tests, draws the layout, then `signoff run` on `signoff/kosrin.toml` and on `signoff/delay_ring.toml` |
 | `make -C channel netlists plot` | regenerates the channel netlists and `doc/channel_loss.png` |
 
 `.ci/run` calls `make check`.
@@ -139,11 +144,12 @@ The project needs the `signoff` command, which is installed on the machine and i
 | folder | contents |
 | --- | --- |
 | `spice/` | one block a file, hand-written transistor netlists, and `rx_slice.sp`, which joins them with the floorplan's wire loads |
+| `layout/` | `delay_ring.tcl`, the Magic script of the one drawn block |
 | `rtl/` | the logic, one synthesisable SystemVerilog module a file, in the order of `rtl/files.f` |
 | `model/` | the real-number SystemVerilog model, one block a file, in the order of `model/files.f` |
 | `channel/` | the generated coupled RLGC channels, 16 dB and 18 dB at 1 GHz |
 | `benches/` | ngspice decks of the lane, the pad, the sampler, the characterisation and the slice's operating point, the deserializer's and CTLE's block benches, and the SystemVerilog benches of the logic and the model |
-| `scripts/kosrin/` | the command benches (lane, model, ring, taps, clock path, logic, reset, operating point), the characterisation, the channel generator and the measurements |
-| `signoff/` | the configuration, the locked limits, the pending list and the fault patches |
+| `scripts/kosrin/` | the command benches (lane, model, ring, taps, line, clock path, logic, reset, operating point), the characterisation, the channel generator, the measurements and the wiring-capacitance report; `scripts/layout_png.py` renders the layout picture |
+| `signoff/` | the two configurations (`kosrin.toml` of kind models, `delay_ring.toml` of kind analog), the locked limits, the pending list and the fault patches |
 | `doc/` | logic, floorplan, design notes, design review table, plots |
 | `tests/` | tests of the measurements, the characterisation, the model's parameters, the logic's judges and the channel; `tests/cases/` holds their inputs |
