@@ -330,8 +330,9 @@ The balanced line lost its operating point at ff, -40 C
 The characterisation went over its CPU budget again
    With the drawn line as the CTLE block's load and the ring and line blocks
    on the extraction, the characterisation took 282, 273 and 221 CPU s at tt,
-   ss and ff (``signoff run`` of the working tree) against 180 s a corner. It
-   stays on the pending list.
+   ss and ff (``signoff run`` of the working tree) and 341, 325 and 368 CPU s
+   in the clean-clone CI run of 014ec7f, against 180 s a corner. It stays on
+   the pending list.
 
 The tap loads are lighter than the preamplifiers
    A preamplifier's input reads 10.2 fF at 1 GHz but 38 fF at 10 GHz, and it

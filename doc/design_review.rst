@@ -212,7 +212,7 @@ changes have not yet been read as a design review.
      - serious
      - Characterisation in one ngspice start a block, parallel workers inside
        a bench, a shorter pilot and a cheaper main run.
-     - CI's time on a clean clone, recorded on every landing (16 to 25 minutes on 8 cores over the last four runs, with the lane on KLU. The lane's main run at 0.79 to 1.25 CPU s a bit over those runs, the ring bench and the model's speed stay pending against their CPU budgets).
+     - CI's time on a clean clone, recorded on every landing (16 to 25 minutes on 8 cores over four runs with the lane on KLU, and 32 minutes for both configurations with ``delay_ring`` extracted. The lane's main run at 0.79 to 1.25 CPU s a bit over those runs, the ring bench and the model's speed stay pending against their CPU budgets).
    * - R19
      - A swing reference from ``iref`` into a poly resistor would break band
        coverage at the resistor corners.

@@ -44,7 +44,7 @@ The model (`model/`, one block a file) forms the CTLE output as the sum of one c
 
 ## Results
 
-Run: `signoff run signoff/kosrin.toml -j 8` on the working tree of this change, started 2026-12-20 17:40 UTC, with `delay_ring` drawn (`make layout`) and simulated as its extraction in every bench that lists it. Its ff lane and model bench stopped at the CTLE's operating point, which the note on the balanced line in `doc/design_notes.rst` covers; the ff columns below come from `signoff sim signoff/kosrin.toml lane` and `model` at ff after that fix, at 18:10 UTC. Transistor figures come from the extraction of `delay_ring` (capacitance only) and the schematics of the other cells (kit transistors, junction areas and estimated wire loads between blocks). Model figures come from the real-number model, characterised in the same run from the corner's cells, with the logic trained on it. They are estimates with the stated jitter (1 ps rms at the transmitter, 0.2 ps rms a ring cycle as a random walk) and the sampler noise and offset sigma that the characterisation measured at that corner (0.51 to 0.72 mV rms, 5.6 to 6.4 mV).
+Run: `.ci/run` on a clean clone of commit 014ec7f, started 2026-12-20 18:28 UTC with an empty HOME, which ran `signoff run` on `signoff/kosrin.toml` and on `signoff/delay_ring.toml` with `-j 8` and ended in 32 minutes on 8 cores: SIGNOFF OPEN for the first, with every item passed but the six rows of the logic's flow, and SIGNOFF PASS for the second (no `../shared/lock` sat beside the clone, so the lock check was N/A). Every figure below but the CPU times is the same as in the `signoff run` of the working tree before that commit. Transistor figures come from the extraction of `delay_ring` (capacitance only) and the schematics of the other cells (kit transistors, junction areas and estimated wire loads between blocks). Model figures come from the real-number model, characterised in the same run from the corner's cells, with the logic trained on it. They are estimates with the stated jitter (1 ps rms at the transmitter, 0.2 ps rms a ring cycle as a random walk) and the sampler noise and offset sigma that the characterisation measured at that corner (0.51 to 0.72 mV rms, 5.6 to 6.4 mV).
 
 ### The lane on transistors, with the codes the logic found on the model
 
@@ -63,7 +63,7 @@ Run: `signoff run signoff/kosrin.toml -j 8` on the working tree of this change, 
 | model against transistors, CTLE eye height (`lane.eye_agreement_pct`) | 10.1 % | 11.4 % | 6.2 % | at most 20 % |
 | model against transistors, mean tap spacing (`lane.tap_agreement_pct`) | 0.17 % | 0.10 % | 0.30 % | at most 20 % |
 | model's ring at the codes against the pilot's (`lane.ring_model_error_pct`) | 0.010 % | 0.0004 % | 0.002 % | project row, at most 0.4 % |
-| CPU seconds of the bench, and of the main run a bit | 948, 1.23 | 957, 1.18 | 883, 1.33 | budget: 1 a bit |
+| CPU seconds of the main run a bit, in this run and in the working tree's | 1.20, 1.23 | 1.42, 1.18 | 1.19, 1.33 | budget: 1 a bit |
 
 The lane is a short run of 320 bits with no noise, so it shows the eye is open at that corner and proves no low error rate.
 
@@ -85,9 +85,9 @@ The lane is a short run of 320 bits with no noise, so it shows the eye is open a
 | ring over `clk250` at band 15, fine 255 (`clock_path.divide_ratio`) | 2.0000 | 2.0000 | 2.0000 | project row, 2 |
 | drivers of `vbp` in the `delay_ring` schematic (`slice_op.vbp_drivers`) | 1 | 1 | 1 | project row, 1 |
 | tap 0 swing against taps 1 to 3 (`slice_op.tap0_swing_error_pct`) | -0.12 % | +0.56 % | -0.03 % | project row, within 10 % |
-| drawn block alone, largest tap pair's distance from 250 ps (`line.spacing_error_pct`, `signoff/delay_ring.toml`, run at 18:26 UTC) | 2.7 % | 2.7 % | 2.2 % | at most 10 % |
+| drawn block alone, largest tap pair's distance from 250 ps (`line.spacing_error_pct`, `signoff/delay_ring.toml`) | 2.7 % | 2.7 % | 2.2 % | at most 10 % |
 
-The sampler's offset over 30 fixed-seed mismatch samples at tt reads 3 sigma of 21 mV for the rising-edge (MS) sampler and 23 mV for the falling-edge (MSM) one, against the specification's 30 mV.
+The sampler's offset over 30 fixed-seed mismatch samples at tt reads 3 sigma of 21 mV for the rising-edge (MS) sampler and 23 mV for the falling-edge (MSM) one, against the specification's 30 mV. The ring's spread over 30 mismatch samples at tt, band 8, fine 64, on the extraction is 1.62 % sigma over the mean, under the 2 % that the stated 6 % bound on 3 sigma allows.
 
 ### The model and the logic
 
@@ -102,8 +102,8 @@ The sampler's offset over 30 fixed-seed mismatch samples at tt reads 3 sigma of 
 | sampler offset sigma and noise, characterised | 5.75 mV, 0.58 mV rms | 6.39 mV, 0.72 mV rms | 5.64 mV, 0.51 mV rms | |
 | sampler regeneration time constant and aperture after the ring's edge, characterised | 22.6 ps, 39.5 ps | 45.1 ps, 53.7 ps | 17.5 ps, 30.5 ps | |
 | `clk250` after the ring's falling edge, and outputs after `clk250` falls, characterised | 629 ps, 303 ps | 785 ps, 390 ps | 513 ps, 241 ps | |
-| CPU seconds of the characterisation | 282 | 273 | 221 | budget: 180 |
-| model bits a CPU second, with the logic | 770,000 | 772,000 | 721,000 | budget: 1,000,000 |
+| CPU seconds of the characterisation, in this run and in the working tree's | 341, 282 | 325, 273 | 368, 221 | budget: 180 |
+| model bits a CPU second, with the logic, in this run and in the working tree's | 423,000, 770,000 | 440,000, 772,000 | 411,000, 721,000 | budget: 1,000,000 |
 
 The logic bench (Verilator, loops closed on the model with stated synthetic ring tables of 200 and 350 ppm) ran 18 cases with no failure: lock from band 0 and band 15 at +-300 ppm with the hand-over within 186 ppm, the locked dither at 200 ppm (0.037 UI), an idle transmitter, a 30 dB channel, a stopped `clk250`, a ring that can't reach 500 MHz and a loop held at a rail (each ending in its own failure code with `ready` low), loop-hold, PRBS31 self-check counting exactly 5 injected errors, and the `clk250` counters at 400 MHz. The reset test (Icarus) found no unknown bit among the 77 output bits of `rx_logic`. Yosys reads the RTL with `read_slang` with no error.
 
@@ -119,7 +119,7 @@ The channel loses 16.00 dB at 1 GHz (18.00 dB for the stretch variant), and its 
 
 ### Open items
 
-Every row of both configurations is met but the six rows of the logic's flow. The logic's flow, the deserializer's timing deck, the packaged model, the datasheet and the 18 dB lane are not built yet. Four CPU budgets are not held: the model runs 0.72 to 0.77 Mbit a CPU second against 1 Mbit, the lane's main run takes 1.18 to 1.33 CPU s a bit against 1 now that `delay_ring` is extracted, the ring bench took about 279 CPU s a corner and temperature against 240 on the schematic, and the characterisation takes 221 to 282 CPU s a corner against 180. Each stands on `signoff/pending` with its reason and best figure, and `doc/design_notes.rst` records the attempts.
+Every row of both configurations is met but the six rows of the logic's flow. The logic's flow, the deserializer's timing deck, the packaged model, the datasheet and the 18 dB lane are not built yet. Four CPU budgets are not held: the model runs 0.41 to 0.77 Mbit a CPU second against 1 Mbit, the lane's main run takes 1.18 to 1.42 CPU s a bit against 1 now that `delay_ring` is extracted, the ring bench took about 279 CPU s a corner and temperature against 240 on the schematic, and the characterisation takes 221 to 368 CPU s a corner against 180. Each stands on `signoff/pending` with its reason and best figure, and `doc/design_notes.rst` records the attempts.
 
 ## Sign-off
 
