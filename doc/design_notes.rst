@@ -292,6 +292,11 @@ The doubled tails slowed ``vbn``
    trim mirror now runs at 0.35 um with the amplifier's tail at 60 uA, and
    the rest went back.
 
+   Every step at ss, 125 C now settles without overshoot. At ff and tt, -40 C
+   the step from fine 136 to 120 (the major carry) overshoots by 11.7 and
+   9.9 % and rings at about 1 GHz for 3 ns, while the other steps stay within
+   0.6 %. The loop's phase margin has not been measured on its own.
+
 A resistor's guard ring shorted vdd to the substrate
    The layout script asked the generators for a metal 1 side on every guard
    ring, which it meant for the MOS devices. A poly resistor's ring then

@@ -104,7 +104,7 @@ xfine7_invp fine7_off fine7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 a
 xfine7_invn fine7_off fine7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 
 * fine scale-down
-* The fine sum is mirrored down about 3:8 into vbn, because a leg as small as one step (95 nA in the diode) would not mirror well.
+* The fine sum is mirrored into vbn at 1.7:1 (W/L of xtrim_out over xtrim). The legs stay larger than one step so that each mirrors well.
 xtrim trim trim vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.35 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 $ wide for headroom under the cascodes, 0.35 um so trim settles fast under the larger xtrim_out
 xtrim_out vbn trim vdd vdd sky130_fd_pr__pfet_01v8 w=23.72 l=0.35 nf=8 ad=3.439 as=4.299 pd=25.86 ps=32.32 $ sets the fine span to 1.4 band steps, scaled with xcoarse_out; 0.35 um halves the gate on trim
 xdump dump dump vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.35 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 $ copy of xtrim

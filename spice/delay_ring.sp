@@ -63,7 +63,7 @@ xcomp comp vss sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47 $ about 40 fF, dominant 
 xcomp_res amp comp vss sky130_fd_pr__res_high_po w=1.41 l=11.72 $ about 3 kohm
 
 * The follower shifts the amplifier output down to the 0.3 to 0.8 V that vbp needs and drives the loads' gates with a low impedance.
-xfollow vdd amp vbp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ low threshold keeps amp near the mirror voltage, 4 mS puts the vbp pole well above the loop's crossing
+xfollow vdd amp vbp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ low threshold keeps amp near the mirror voltage; twice the first size, for the doubled loads on vbp
 xfollowtail vbp vbn_buf vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 400 uA at 10 uA/um
 .ends swing_replica
 
