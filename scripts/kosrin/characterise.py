@@ -29,6 +29,7 @@ PRBS_BOOST = 4
 PRBS_STOP = 60e-9
 PRBS_FLIGHT = 12e-9      # the channel's delay lies inside this
 PRBS_SKIP = 10e-9        # bits left out of the eye while the channel's memory fills
+STEP_MAX = 20e-12        # twice the lane's step; the tables stay within 1.9 mV and the PRBS eye within 0.1 mV of 10 ps
 LIMIT_RANGE = (1.005, 20.0)
 LIMIT_STEPS = 14
 
@@ -237,10 +238,10 @@ def ctle_block(corner, folder):
                ".control", "set wr_singlescale", "set wr_vecnames", "save v(ctp) v(ctn)"]
     for boost in range(model_params.BOOSTS):
         control += ["reset", *boost_sources(boost, corner.vdd),
-                    f"tran {STEP_DT:.3g} {spice.stop_time(STEP_STOP)} 0 10p",
+                    f"tran {STEP_DT:.3g} {spice.stop_time(STEP_STOP)} 0 {STEP_MAX:.3g}",
                     f"wrdata {folder / f'ctle_step{boost}.txt'} v(ctp) v(ctn)", "destroy all"]
     control += [f"source {folder / 'ctle_prbs.sp'}", *boost_sources(PRBS_BOOST, corner.vdd), "save v(ctp) v(ctn)",
-                f"tran {STEP_DT:.3g} {spice.stop_time(PRBS_STOP)} 0 10p",
+                f"tran {STEP_DT:.3g} {spice.stop_time(PRBS_STOP)} 0 {STEP_MAX:.3g}",
                 f"wrdata {folder / 'ctle_prbs.txt'} v(ctp) v(ctn)", "quit", ".endc"]
     starts = stimulus.segments((0.0, STEP_AT, [0]), (STEP_AT, STEP_AT, [1]))
     spice.run(ctle_deck(corner, starts, "\n".join(control)), folder, "ctle")

@@ -3,6 +3,8 @@
 import os
 import re
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -15,6 +17,10 @@ FATAL = re.compile(r"^\s*(Error\b|ERROR\b|Fatal|FATAL)|simulation\(s\) aborted|T
 
 class SimulationError(RuntimeError):
     pass
+
+
+# CPU seconds of every run by its name, for the benches' breakdowns
+CPU_SECONDS = {}
 
 
 def environment():
@@ -42,6 +48,25 @@ def stop_time(seconds):
     return f"{seconds + 13.7e-12:.6e}"
 
 
+def wait(process, minutes):
+    """Exit code and CPU seconds of one child, or None for the code once it has run past minutes.
+
+    The child is reaped with wait4, so its own CPU time is read even while other runs share the process.
+    """
+    deadline = time.monotonic() + minutes * 60
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return process.returncode, usage.ru_utime + usage.ru_stime
+        if time.monotonic() > deadline:
+            process.kill()
+            _, _, usage = os.wait4(process.pid, 0)
+            process.returncode = -9
+            return None, usage.ru_utime + usage.ru_stime
+        time.sleep(0.2)
+
+
 def run(deck_text, folder, name, minutes=40):
     """Run one deck in batch mode in its own folder; return the log's text or raise."""
     folder = Path(folder)
@@ -50,14 +75,16 @@ def run(deck_text, folder, name, minutes=40):
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
     with log.open("w") as out:
-        try:
-            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, stdout=out, stderr=subprocess.STDOUT,
-                                  env=environment(), timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"ngspice ran past {minutes} minutes on {deck}") from None
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=ROOT, stdout=out, stderr=subprocess.STDOUT,
+                                   env=environment())
+        returncode, cpu_s = wait(process, minutes)
+    if returncode is None:
+        raise SimulationError(f"ngspice ran past {minutes} minutes on {deck}")
+    CPU_SECONDS[name] = CPU_SECONDS.get(name, 0.0) + cpu_s
+    print(f"ngspice {name}: {cpu_s:.1f} CPU s", file=sys.stderr, flush=True)
     text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice exited with {done.returncode} on {deck}; see {log}")
+    if returncode != 0:
+        raise SimulationError(f"ngspice exited with {returncode} on {deck}; see {log}")
     if found := FATAL.search(text):
         raise SimulationError(f"ngspice: '{found.group(0).strip()}' in {log}")
     return text
