@@ -685,6 +685,56 @@ The characterisation went over its CPU budget
    instead of 10 ns after each code change, every code after the first read
    0.3 to 0.5 % lower, so the ring is still settling at 10 ns.
 
+The CTLE block took half of the characterisation
+   With the drawn ``delay_ring`` in every block, the characterisation took 221
+   to 368 CPU s a corner in CI against its 180 s. Every ngspice run now prints
+   its own CPU seconds to stderr, read from the child's resource use when it
+   is reaped, and ``characterise.json`` keeps them by block. The model bench
+   at tt_025C_1v80 (extracted ``delay_ring``, machine shared with other runs)
+   took 208 CPU s for the characterisation: bias 4.4, ring 42.3, line 32.7,
+   CTLE 102.0 and sampler 26.8 s. The CTLE block carries the drawn line, 435
+   devices and 981 capacitors, through all nine of its transients, and ran
+   them at the lane's 10 ps step although it measures no ring.
+
+   Three changes were kept:
+
+   1. The CTLE block's step and PRBS runs use a 20 ps maximum step. The block
+      alone, run twice side by side at tt, took 82.9 CPU s against 133.9 s at
+      10 ps. The step tables moved by 1.9 mV at most (0.7 % of the 260 mV
+      step, under a picosecond at the edges), the PRBS eye from 299.9 to
+      299.8 mV and the compression from 293.1 to 292.8 mV.
+   2. The CTLE deck runs KLU. One step run took 2.62 s of transient analysis
+      against 3.12 s with Sparse 1.3, on the same 1,017 time points and with
+      its step within 0.2 uV.
+   3. The ring sweep and the line run release ``start`` at 1 ns instead of
+      5 ns, and every later time of the line run comes 4 ns earlier. Every
+      source is constant until the release, so the operating point already is
+      the held circuit's steady state. The four sweep frequencies came out the
+      same to 0.01 MHz, and the ring table within 8 ppm.
+
+   The lane bench at tt (same machine) then took 189 CPU s for the
+   characterisation: bias 5.2, ring 48.4, line 35.9, CTLE 65.3 and sampler
+   34.5 s, with every entry of ``model.params`` within 0.2 % of the 208 s run.
+   The ring, line and sampler decks were unchanged or shorter and still took
+   3 to 8 s more, so the machine's load moves each block's figure by up to a
+   fifth from run to run.
+
+   The sampler deck was profiled and left as it is. Of its 26 CPU s, the
+   twenty 0.85 ns offset runs take 9 s, the aperture bisection 6 s, the
+   regeneration run 2.7 s and the deserializer's words 2.9 s, and each serves
+   a model entry at the resolution it has now.
+
+   Two more attempts were not kept:
+
+   1. One ngspice start for the whole characterisation, as the plan has it.
+      Reading and expanding the CTLE deck costs 1.3 CPU s, a second circuit
+      brought in with ``source`` 1.3 s and each ``reset`` 0.4 s, so merging
+      the five decks would save about 5 s and would run the blocks one after
+      another instead of two at a time.
+   2. No ``reset`` between the CTLE step runs. Each operating point then
+      starts from where the previous run ended, and the boost 1 and 2 steps
+      moved by 16 and 56 mV.
+
 The model runs under 1 Mbit a CPU second
    The model with the logic ran 0.24 to 0.44 Mbit a CPU second in CI. A
    profile of the training run shows about 3 simulator time slots a ns (ring
@@ -823,6 +873,45 @@ The main run over its CPU budget
    a bit in 16 minutes. The figure moves by a quarter with the
    machine's load, so ``lane_cpu`` stays pending until it holds in every
    run.
+
+The lane's start-up ran longer than it needed
+   Both lane runs held ``start`` until 8 ns and sent the 1100 preamble up to
+   24 ns. The bias, ``vbp`` and the tails sit at the operating point from the
+   first time step, because every source but the transmitter is constant and
+   the transmitter's first transition reaches the pads after about 7 ns.
+   ``start`` now falls at 2 ns and the preamble ends at 18 ns, still 16 ns
+   after the release, so the pilot's period window (from 12 ns after the
+   release) and the edge it extrapolates from keep their place on the ring.
+   The main run also stops 4 ns after the last bit's arrival instead of 8 ns,
+   which leaves the last word in the deserializer.
+
+   With the logic's codes at tt (band 5, fine 204, boost 4) the pilot and main
+   run ran with both timings side by side on the same machine (lane bench and
+   a scratch copy of its two runs, extracted ``delay_ring``):
+
+   ==========================  ===========  ===========
+   figure                      8 and 24 ns  2 and 18 ns
+   ==========================  ===========  ===========
+   ``phase_ui``                -0.0203      -0.0203
+   ``tx_ppm``                  -7.8         -6.5
+   ``rate_pct``                -0.0194 %    -0.0193 %
+   pilot ring                  499.903 MHz  499.904 MHz
+   edge samplers' offset       +72.0 ps     +73.3 ps
+   ``bits`` (errors)           313 (0)      312 (0)
+   ``ctle_eye_mv``             311.7        311.6
+   ``tap3_eye_ui``             0.784        0.784
+   ``tap_spacing_ps``          255.23       255.23
+   ``energy_pj``               28.81        28.81
+   pilot time points           10,661       10,025
+   main run time points        20,994       19,957
+   pilot CPU s                 240.2        244.3
+   main run CPU s              395.9        374.7
+   ==========================  ===========  ===========
+
+   The pilot lost 6 % of its time points and still read 2 % more CPU, which
+   is the machine's load. The whole lane bench took 877 CPU s at tt
+   (characterisation 196, training 50, pilot 244, main run 375), against its
+   budget of 900 s a corner.
 
 Crossed corners
 ---------------

@@ -37,6 +37,7 @@ LIMIT_STEPS = 14
 TARGET_MHZ = 500.0
 RING_POINTS = 4
 RING_INSET = 0.1
+RING_RELEASE = 1e-9       # the operating point is the held ring's steady state
 RING_STARTUP = 16e-9
 RING_SETTLE = 10e-9
 RING_WINDOW = 7.6e-9      # five crossings at the slowest code
@@ -132,7 +133,7 @@ def ring_codes(currents, count=RING_POINTS):
 def ring_block(corner, folder, currents):
     """Ring frequency at codes spread over the tail current range, in one stepped transient."""
     codes = ring_codes(currents)
-    frequencies = ring.sweep(corner.header, corner.netlist, folder, corner.vdd, codes, "ring",
+    frequencies = ring.sweep(corner.header, corner.netlist, folder, corner.vdd, codes, "ring", release=RING_RELEASE,
                              startup=RING_STARTUP, settle=RING_SETTLE, window=RING_WINDOW)
     points = {code: float(value) for code, value in zip(codes, frequencies)}
     log("ring: " + ", ".join(f"band {band} fine {fine} {value:.2f} MHz" for (band, fine), value in points.items()))
@@ -326,13 +327,13 @@ def prbs_eye_mv(t, v, bits):
 
 # Buffer, line and replica bias
 
-LINE_RELEASE = 5e-9
-LINE_START = 10e-9
+LINE_RELEASE = 1e-9
+LINE_START = 6e-9
 LINE_BITS = 32
 LINE_UI = 500e-12
-VBP_STEP_AT = 27e-9
+VBP_STEP_AT = 23e-9
 VBP_STEP_CODES = 16
-LINE_STOP = 40e-9
+LINE_STOP = 36e-9
 LINE_SAVES = ["v(ctp)", "v(ctn)", "v(xslice.xline.prep)", "v(xslice.xline.pren)", "v(xslice.t0p)", "v(xslice.t0n)",
               "v(xslice.t1p)", "v(xslice.t1n)", "v(xslice.t2p)", "v(xslice.t2n)", "v(xslice.t3p)", "v(xslice.t3n)",
               "v(xslice.rkp)", "v(xslice.rkn)", "v(xslice.xline.vbp)"]
@@ -1125,6 +1126,7 @@ def characterise(corner):
     folder = Path(corner.folder)
     folder.mkdir(parents=True, exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    runs_before = dict(spice.CPU_SECONDS)
     started = time.time()
 
     def ring_and_line():
@@ -1149,9 +1151,12 @@ def characterise(corner):
                                                     params["tap_swing_mv"])
     path = model_params.write(folder / "model.params", params)
     checks = {key: value for key, value in params.items() if key.endswith("_check")}
-    (folder / "characterise.json").write_text(json.dumps(dict(cpu_s=cpu_s, wall_s=time.time() - started, **checks),
+    blocks = {name: round(seconds - runs_before.get(name, 0.0), 1) for name, seconds in spice.CPU_SECONDS.items()
+              if seconds > runs_before.get(name, 0.0)}
+    (folder / "characterise.json").write_text(json.dumps(dict(cpu_s=cpu_s, cpu_s_blocks=blocks,
+                                                              wall_s=time.time() - started, **checks),
                                                          indent=1, default=str))
-    log(f"characterised {corner.name} in {cpu_s:.0f} CPU s: {path}")
+    log(f"characterised {corner.name} in {cpu_s:.0f} CPU s ({', '.join(f'{name} {value:.0f}' for name, value in blocks.items())}): {path}")
     params["char_cpu_s"] = cpu_s
     params["params_path"] = path
     return params
