@@ -712,19 +712,53 @@ The CTLE block took half of the characterisation
       the held circuit's steady state. The four sweep frequencies came out the
       same to 0.01 MHz, and the ring table within 8 ppm.
 
-   The lane bench at tt (same machine) then took 189 CPU s for the
-   characterisation: bias 5.2, ring 48.4, line 35.9, CTLE 65.3 and sampler
-   34.5 s, with every entry of ``model.params`` within 0.2 % of the 208 s run.
-   The ring, line and sampler decks were unchanged or shorter and still took
-   3 to 8 s more, so the machine's load moves each block's figure by up to a
-   fifth from run to run.
+   The characterisation of the tree before these changes and after them, run
+   at the same time on the same machine with one ngspice process each, took
+   246 and 169 CPU s at tt:
+
+   ========  ======  =====
+   block     before  after
+   ========  ======  =====
+   bias      3.6     3.8
+   ring      37.5    39.2
+   line      30.6    29.0
+   CTLE      142.2   65.0
+   sampler   31.7    32.4
+   total     246     169
+   ========  ======  =====
+
+   Every entry of ``model.params`` stayed within 0.2 % at tt and ss, the ring
+   table within 8 ppm. Runs of the same decks at other times took 3 to 20 s
+   more or less a block, so the machine's load moves each block's figure by
+   up to a fifth. At ss the characterisation took 183 CPU s in the lane bench
+   and 223 s in the model bench, against 248 s for the earlier tree run alone
+   beside the lane.
+
+   The model bench's rows moved as follows (model bench, characterised from
+   the extracted ``delay_ring``; at ss the earlier parameters were rerun
+   through the same model runs):
+
+   ==================  ================  ================
+   figure              tt before, after  ss before, after
+   ==================  ================  ================
+   ``lock_us``         17.92, 17.41      18.43, 17.92
+   ``jtol_1mhz_uipp``  0.70, 0.70        0.65, 0.65
+   hand-over (ppm)     159.1, 166.6      152.4, 148.8
+   dither (UI)         0.055, 0.051      0.057, 0.057
+   fine LSB (ppm)      266, 266          235, 227
+   Kp                  2.125, 2.125      2.375, 2.5
+   ==================  ================  ================
+
+   The logic's own LSB measurement moved by 3 % at ss with a ring table that
+   moved by 4 ppm, so that figure carries a few per cent of count noise of its
+   own. Every row stays met.
 
    The sampler deck was profiled and left as it is. Of its 26 CPU s, the
    twenty 0.85 ns offset runs take 9 s, the aperture bisection 6 s, the
    regeneration run 2.7 s and the deserializer's words 2.9 s, and each serves
    a model entry at the resolution it has now.
 
-   Two more attempts were not kept:
+   Three more attempts were not kept:
 
    1. One ngspice start for the whole characterisation, as the plan has it.
       Reading and expanding the CTLE deck costs 1.3 CPU s, a second circuit
@@ -734,6 +768,10 @@ The CTLE block took half of the characterisation
    2. No ``reset`` between the CTLE step runs. Each operating point then
       starts from where the previous run ended, and the boost 1 and 2 steps
       moved by 16 and 56 mV.
+   3. Device bypass in the CTLE deck. One step run took 2.51 s of transient
+      analysis against 3.81 s without it, run one after the other, but its
+      step moved by 0.9 mV, and the operating point that needs the 1 Tohm
+      shunts at ff, -40 C was not tried with it.
 
 The model runs under 1 Mbit a CPU second
    The model with the logic ran 0.24 to 0.44 Mbit a CPU second in CI. A
