@@ -951,6 +951,34 @@ The lane's start-up ran longer than it needed
    (characterisation 196, training 50, pilot 244, main run 375), against its
    budget of 900 s a corner.
 
+   At ss_125C_1v71, with the codes band 7, fine 70, boost 3 and the same pair
+   of runs, the phase moved:
+
+   ==========================  ===========  ===========
+   figure                      8 and 24 ns  2 and 18 ns
+   ==========================  ===========  ===========
+   ``phase_ui``                +0.001       -0.028
+   votes late, early           78, 76       44, 109
+   edge samplers' offset       +95.8 ps     +81.7 ps
+   ``tx_ppm``                  -6.2         -5.9
+   pilot ring                  499.964 MHz  499.965 MHz
+   ``bits`` (errors)           309 (0)      304 (0)
+   ``ctle_eye_mv``             347.2        346.8
+   ``tap3_eye_ui``             0.775        0.775
+   ``energy_pj``               27.15        27.15
+   pilot CPU s                 244.6        215.0
+   main run CPU s              493.8        445.4
+   ==========================  ===========  ===========
+
+   The pilot's offset is the split of its 27 votes that the fewest disagree
+   with, taken midway between two neighbouring votes. Over the sweep's
+   0.8 UI or so those lie about 15 ps apart, and the earlier release moves
+   where the sweep's crossings fall against the clock, so the offset moved by
+   14 ps and the main run's phase by 0.029 UI. That is inside the bench's
+   0.1 UI, and it is the resolution the pilot already had. The whole lane bench
+   took 894 CPU s at ss (characterisation 183, training 37, pilot 215, main
+   run 446).
+
 Crossed corners
 ---------------
 
