@@ -972,10 +972,11 @@ The lane's start-up ran longer than it needed
 
    The pilot's offset is the split of its 27 votes that the fewest disagree
    with, taken midway between two neighbouring votes. Over the sweep's
-   0.8 UI or so those lie about 15 ps apart, and the earlier release moves
-   where the sweep's crossings fall against the clock, so the offset moved by
-   14 ps and the main run's phase by 0.029 UI. That is inside the bench's
-   0.1 UI, and it is the resolution the pilot already had. The whole lane bench
+   0.8 UI or so those lie about 15 ps apart. With the earlier release the
+   ring starts before the preamble reaches the pads, the votes fell at other
+   offsets, and the offset moved by 14 ps and the main run's phase by
+   0.029 UI. That is inside the bench's 0.1 UI and about the resolution the
+   pilot already had. The whole lane bench
    took 894 CPU s at ss (characterisation 183, training 37, pilot 215, main
    run 446).
 
