@@ -700,9 +700,9 @@ The CTLE block took half of the characterisation
 
    1. The CTLE block's step and PRBS runs use a 20 ps maximum step. The block
       alone, run twice side by side at tt, took 82.9 CPU s against 133.9 s at
-      10 ps. The step tables moved by 1.9 mV at most (0.7 % of the 260 mV
-      step, under a picosecond at the edges), the PRBS eye from 299.9 to
-      299.8 mV and the compression from 293.1 to 292.8 mV.
+      10 ps. The step tables moved by 1.9 mV at most, against steps of about
+      500 mV from the settled level before to the one after, the PRBS eye
+      from 299.9 to 299.8 mV and the compression from 293.1 to 292.8 mV.
    2. The CTLE deck runs KLU. One step run took 2.62 s of transient analysis
       against 3.12 s with Sparse 1.3, on the same 1,017 time points and with
       its step within 0.2 uV.

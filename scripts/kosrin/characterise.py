@@ -29,7 +29,7 @@ PRBS_BOOST = 4
 PRBS_STOP = 60e-9
 PRBS_FLIGHT = 12e-9      # the channel's delay lies inside this
 PRBS_SKIP = 10e-9        # bits left out of the eye while the channel's memory fills
-STEP_MAX = 20e-12        # twice the lane's step; the tables stay within 1.9 mV and the PRBS eye within 0.1 mV of 10 ps
+STEP_MAX = 20e-12        # twice the lane's step; at tt the tables stay within 1.9 mV of a 10 ps run
 LIMIT_RANGE = (1.005, 20.0)
 LIMIT_STEPS = 14
 

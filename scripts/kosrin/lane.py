@@ -24,7 +24,7 @@ SWEEP_BITS = 120        # at 1 % slow, tap 1's crossings slide 1.2 UI past the c
 SWEEP_SLOW = 0.01
 PILOT_CYCLES = 20
 MAIN_BITS = 320
-TAIL = 4e-9             # the last word or so stays in the deserializer, and about 305 bits are compared
+TAIL = 4e-9             # the last word or so stays in the deserializer, and over 300 bits are still compared
 COMPARE_AFTER = 10e-9   # words after this long past the first PRBS crossing hold no preamble bits
 # The model's ring table is swept at this same step. Both rings move with it, 550 ppm faster at 5 ps and
 # 2,200 ppm slower at 20 ps than at 10 ps, and nearly every time step of the lane sits at this bound.
