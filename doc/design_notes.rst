@@ -762,9 +762,10 @@ The CTLE block took half of the characterisation
 
    1. One ngspice start for the whole characterisation, as the plan has it.
       Reading and expanding the CTLE deck costs 1.3 CPU s, a second circuit
-      brought in with ``source`` 1.3 s and each ``reset`` 0.4 s, so merging
-      the five decks would save about 5 s and would run the blocks one after
-      another instead of two at a time.
+      brought in with ``source`` 1.3 s and each ``reset`` 0.4 s. A circuit
+      costs as much inside a shared start as in a start of its own, so
+      merging the five decks would save next to nothing and would run the
+      blocks one after another instead of two at a time.
    2. No ``reset`` between the CTLE step runs. Each operating point then
       starts from where the previous run ended, and the boost 1 and 2 steps
       moved by 16 and 56 mV.
