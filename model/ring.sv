@@ -1,7 +1,8 @@
 `timescale 1ps/1fs
 // Ring oscillator: integrates its frequency from the band and fine table.
 // The replica's vbp follows a code change as a first-order lag, so the frequency moves as
-// f(t) = f_code + (f_0 - f_code) * exp(-t / ring_settle_ps), and every period adds a random walk step.
+// f(t) = f_code + (f_0 - f_code) * exp(-t / ring_settle_ps), and every period adds a random walk step of
+// ring_jitter_ps rms, which the characterisation measures from the cells' and vbp's noise.
 // The ring stops with clock low while start is high and restarts from its fall.
 module ring (
   input  logic [3:0] band,

@@ -55,14 +55,39 @@ def test_errors_at_the_first_amplitude_tolerate_nothing():
 
 def test_dither_known_answer():
     ui = 500.0
-    k = np.arange(4000)
+    k = np.arange(5000)
     wobble = 0.03 * ui * np.sin(2 * np.pi * k / 97)
     edges = 1000.0 + 4 * ui * k + wobble
-    assert model_bench.dither_ui(edges, ui) == pytest.approx(0.06, rel=0.03)
+    assert model_bench.dither_ui(edges, ui) == (pytest.approx(0.06, rel=0.03), 19)
     # a steady frequency offset is not dither
     drifting = 1000.0 + 4 * ui * (1 + 50e-6) * k + wobble
-    assert model_bench.dither_ui(drifting, ui) == pytest.approx(0.06, rel=0.03)
-    assert model_bench.dither_ui(edges + 2 * wobble, ui) == pytest.approx(0.18, rel=0.03)
+    assert model_bench.dither_ui(drifting, ui)[0] == pytest.approx(0.06, rel=0.03)
+    assert model_bench.dither_ui(edges + 2 * wobble, ui)[0] == pytest.approx(0.18, rel=0.03)
+
+
+def test_dither_over_its_span_only():
+    # a slow swing of 0.4 UIpp over the whole record moves by about 0.04 UI in a 1024-UI window
+    ui = 500.0
+    k = np.arange(10240)
+    slow = 0.2 * ui * np.sin(2 * np.pi * k / 10240)
+    fast = 0.01 * ui * np.sign(np.sin(2 * np.pi * k / 56))
+    dither, windows = model_bench.dither_ui(1000.0 + 4 * ui * k + slow + fast, ui)
+    assert windows == 40
+    assert 0.02 < dither < 0.07
+    phase, edge_ui = model_bench.locked_phase(1000.0 + 4 * ui * k + slow + fast, ui)
+    assert edge_ui == pytest.approx(4.0)
+    assert np.ptp(phase) > 0.3
+
+
+def test_dither_takes_the_worst_window_in_either_order():
+    ui = 500.0
+    k = np.arange(4096)
+    calm = 0.005 * ui * np.sin(2 * np.pi * k / 50)
+    rough = 0.04 * ui * np.sin(2 * np.pi * k / 50)
+    early = np.where(k < 256, rough, calm)
+    late = np.where(k >= 4096 - 256, rough, calm)
+    for wobble in (early, late):
+        assert model_bench.dither_ui(1000.0 + 4 * ui * k + wobble, ui) == (pytest.approx(0.08, rel=0.03), 16)
 
 
 def test_dither_refuses_garbled_edges():
@@ -70,6 +95,9 @@ def test_dither_refuses_garbled_edges():
         model_bench.dither_ui([1.0, 3.0, 2.0] * 10, 500.0)
     with pytest.raises(model_bench.ModelBenchError):
         model_bench.dither_ui([1.0, 2.0], 500.0)
+    # too short a record for eight windows
+    with pytest.raises(model_bench.ModelBenchError):
+        model_bench.dither_ui(1000.0 + 2000.0 * np.arange(1000), 500.0)
 
 
 def test_figures_of_refuses_a_garbled_line():

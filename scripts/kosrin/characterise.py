@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, model_params, prbs, ring, spice, stimulus, waves
+from . import measure, model_params, prbs, ring, ring_noise, spice, stimulus, waves
 
 ROOT = spice.ROOT
 BENCHES = ROOT / "benches"
@@ -1100,10 +1100,7 @@ def sampler_params(offsets, sigmas, names, noise, apertures, resolve, halves, wo
                 clk250_delay_ps=clk250_delay * 1e12, output_delay_ps=output_delay * 1e12, sampler_check=check)
 
 
-# Stated parameters: the ring's jitter, which no block bench measures
-
 SAMPLER_OFFSET_SEED = 11
-STATED = dict(ring_jitter_ps=model_params.STATED["ring_jitter_ps"])
 
 
 def sampler_window_ps(tau_ps, smallest_mv, tap_swing_mv):
@@ -1132,7 +1129,12 @@ def characterise(corner):
         line = line_block(corner, make(folder / "char_line"), target_code(points, currents))
         check = line.pop("line_check")
         line["line_check"] = check
-        return {**ring_params(points, currents, pin=(tuple(check["code"]), check["ring_mhz"])), **line}
+        table = ring_params(points, currents, pin=(tuple(check["code"]), check["ring_mhz"]))
+
+        # ring jitter from the cells' noise, at the line bench's code and from its transient
+        jitter = ring_noise.ring_jitter(corner, make(folder / "char_ring_noise"), tuple(check["code"]),
+                                        table["ring_mhz"], folder / "char_line" / "line.txt")
+        return {**table, **line, **jitter}
 
     with ThreadPoolExecutor(JOBS) as pool:
         futures = [pool.submit(ring_and_line), pool.submit(ctle_block, corner, make(folder / "char_ctle")),
@@ -1141,7 +1143,7 @@ def characterise(corner):
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    params = dict(corner=corner.name, **STATED)
+    params = dict(corner=corner.name)
     for result in results:
         params.update(result)
     params["sampler_window_ps"] = sampler_window_ps(params["sampler_tau_ps"], params.pop("sampler_smallest_mv"),

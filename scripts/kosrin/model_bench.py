@@ -161,9 +161,9 @@ def jitter_tolerance(rows):
     return last["sj_uipp"], int(last["bits"])
 
 
-def dither_ui(edge_times_ps, ui_ps):
-    """Peak-to-peak phase of the ring's rising edges against the transmitter's bit grid, in UI, with the
-    drift of the first edge's phase to the last removed."""
+def locked_phase(edge_times_ps, ui_ps):
+    """Phase in UI of the ring's rising edges against the transmitter's bit grid, with the drift of the first
+    edge's phase to the last removed, and the mean number of UI from one edge to the next."""
     times = np.asarray(edge_times_ps, float)
     if times.ndim != 1 or times.size < 16 or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
         raise ModelBenchError("the clock edges are too few, not finite or out of order")
@@ -172,15 +172,36 @@ def dither_ui(edge_times_ps, ui_ps):
     phase = np.unwrap(2 * np.pi * times / ui_ps) / (2 * np.pi)
     index = np.arange(phase.size)
     phase = phase - np.polyval(np.polyfit(index, phase, 1), index)
-    return float(phase.max() - phase.min())
+    return phase, (times[-1] - times[0]) / (times.size - 1) / ui_ps
+
+
+DITHER_WINDOWS = 8
+
+
+def dither_ui(edge_times_ps, ui_ps, span_ui=model_params.LOCKED_SPAN_UI):
+    """The largest peak-to-peak locked phase in any window of span_ui, in UI, and the number of windows.
+
+    The ring's jitter is a random walk that the loop pulls back, so the peak-to-peak phase keeps growing with
+    the length it is taken over. The span is the lock detector's window, in which the loop's limit cycle runs
+    a few times and any wander that the loop has not yet pulled back shows. A longer record adds windows, not
+    length, and the error-rate estimate carries the ring's jitter beyond that.
+    """
+    phase, edge_ui = locked_phase(edge_times_ps, ui_ps)
+    per_window = int(round(span_ui / edge_ui))
+    windows = phase.size // per_window if per_window >= 2 else 0
+    if windows < DITHER_WINDOWS:
+        raise ModelBenchError(f"{phase.size} edges hold {windows} windows of {span_ui} UI, "
+                              f"at least {DITHER_WINDOWS} are needed")
+    spans = phase[:windows * per_window].reshape(windows, per_window)
+    return float(np.max(np.ptp(spans, axis=1))), windows
 
 
 def ber_estimate(params, boost, dither, offset_ui=0.0, bits=None):
     """log10 of the estimated error rate of the data samplers at the locked phase.
 
     The CTLE output of three PRBS7 periods is sampled half a UI after the mean crossing (moved by offset_ui
-    for a tap whose spacing is off), over a Gaussian spread of the sampling instant (transmitter 1 ps and
-    ring 2 ps rms) and the worst end of the dither. Sampler noise (1 mV rms) and the largest data sampler
+    for a tap whose spacing is off), over a Gaussian spread of the sampling instant (transmitter 1 ps and the
+    ring's measured jitter a period, rms) and the worst end of the dither. Sampler noise (1 mV rms) and the largest data sampler
     offset are taken at the CTLE output, which ignores the line's gain and so overstates them.
     """
     ui = BIT_PS * 1e-12
@@ -191,7 +212,7 @@ def ber_estimate(params, boost, dither, offset_ui=0.0, bits=None):
     if late.size < 50:
         raise ModelBenchError("the CTLE output crosses too rarely for a sampling phase")
     centre = float(np.angle(np.mean(np.exp(2j * np.pi * late / ui))) / (2 * np.pi) * ui) + 0.5 * ui
-    jitter_s = math.hypot(model_params.STATED["tx_rj_ps"], 2.0) * 1e-12
+    jitter_s = math.hypot(model_params.STATED["tx_rj_ps"], params["ring_jitter_ps"]) * 1e-12
     noise = params["sampler_noise_mv"] * 1e-3
     offset = max(abs(value) for value in np.asarray(params["sampler_offset_mv"])[[0, 2, 4, 6]]) * 1e-3
     first = int(np.ceil((late[0] - centre) / ui))
@@ -262,6 +283,7 @@ def run_bench(corner):
     figures = model_figures(params, params["params_path"], Path(corner.folder))
     measured = {name: params[name] for name in MEASURED_SAMPLER}
     measured["sampler_offset_sigma_mv"] = max(params["sampler_check"]["offset_sigma_mv"].values())
+    measured["ring_jitter_ps"] = params["ring_jitter_ps"]
     return dict(char_cpu_s=params["char_cpu_s"], **measured, **figures)
 
 
@@ -308,7 +330,11 @@ def model_figures(params, params_path, folder):
                    kp=trained["kp"])
 
     # dither and jitter tolerance
-    figures["dither_ui"] = dither_ui(np.loadtxt(folder / "locked.edges"), trained["ui_ps"])
+    edges = np.loadtxt(folder / "locked.edges")
+    figures["dither_ui"], figures["dither_windows"] = dither_ui(edges, trained["ui_ps"])
+    figures["dither_bits"] = model_params.LOCKED_SPAN_UI
+    phase, edge_ui = locked_phase(edges, trained["ui_ps"])
+    figures["dither_record_ui"], figures["dither_record_bits"] = float(np.ptp(phase)), round(edge_ui * (phase.size - 1))
     figures["jtol_1mhz_uipp"], figures["jtol_bits"] = jitter_tolerance(case_rows(texts["jtol"], JTOL_ROW))
 
     # statistical error rate at the boost that the training chose

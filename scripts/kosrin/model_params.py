@@ -18,7 +18,14 @@ TAIL_TAUS_PS = [250.0, 700.0, 2000.0, 6000.0]
 TAIL_FIT_ERROR = 0.01
 
 # Stated jitter and noise of every model run
-STATED = dict(tx_rj_ps=1.0, ring_jitter_ps=0.2, sampler_noise_mv=1.0)
+STATED = dict(tx_rj_ps=1.0, sampler_noise_mv=1.0)
+
+# The characterisation measures the ring's jitter at each corner. The logic bench's synthetic tables state one
+# at the top of the measured range.
+SYNTHETIC_RING_JITTER_PS = 0.2
+
+# Span of the locked phase that the loop answers for: the lock detector's window of 64 clk125 cycles
+LOCKED_SPAN_UI = 1024
 
 
 class ParamsError(ValueError):
@@ -262,7 +269,7 @@ def synthetic(lsb_ppm, channel_db=16, centre_mhz=500.0, band_offset_steps=0.5, o
         ring_fine_codes=codes,
         ring_mhz=np.array(table),
         ring_settle_ps=1740.0,
-        ring_jitter_ps=STATED["ring_jitter_ps"],
+        ring_jitter_ps=SYNTHETIC_RING_JITTER_PS,
         buffer_delay_ps=25.0,
         line_delay_ratio=1.0,
         cell_tau_ratio=0.4,
