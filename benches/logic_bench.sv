@@ -192,7 +192,7 @@ module logic_bench;
         training_figures();
         if (ready) begin
           #(1.0e6);
-          record_edges(1000);
+          record_edges(1100);
         end
       end
 

@@ -47,21 +47,25 @@ def triangle(count, peak_to_peak, period=12):
 
 @pytest.mark.parametrize("peak_to_peak", [0.06, 0.12])
 def test_dither_of_a_triangle(peak_to_peak):
-    edges = clock_edges(500.0, 0.2 + triangle(1000, peak_to_peak))
+    edges = clock_edges(500.0, 0.2 + triangle(1100, peak_to_peak))
 
-    assert bench.dither_ui(edges, 500.0) == pytest.approx(peak_to_peak, abs=1e-9)
+    assert bench.dither_ui(edges, 500.0) == pytest.approx(peak_to_peak, abs=1e-3)
 
 
 def test_dither_across_the_bit_boundary():
-    edges = clock_edges(499.85, 0.49 + triangle(1000, 0.06))
+    edges = clock_edges(499.85, 0.49 + triangle(1100, 0.06))
 
-    assert bench.dither_ui(edges, 499.85) == pytest.approx(0.06, abs=1e-9)
+    assert bench.dither_ui(edges, 499.85) == pytest.approx(0.06, abs=1e-3)
 
 
-def test_dither_against_the_wrong_bit_time_grows():
-    edges = clock_edges(500.0, triangle(1000, 0.06))
+def test_dither_against_the_wrong_bit_time_is_a_slip():
+    edges = clock_edges(500.0, triangle(1100, 0.06))
 
-    assert bench.dither_ui(edges, 500.0 * (1 + 300e-6)) > 0.06 + 1.0
+    with pytest.raises(bench.LogicBenchError):
+        bench.dither_ui(edges, 500.0 * (1 + 300e-6))
+    # eight windows of 1024 UI need 1024 edges of clk250
+    with pytest.raises(bench.LogicBenchError):
+        bench.dither_ui(clock_edges(500.0, triangle(1000, 0.06)), 500.0)
 
 
 @pytest.mark.parametrize("edges", [[], [1.0, 2.0], np.r_[clock_edges(500, np.zeros(100)), np.nan],

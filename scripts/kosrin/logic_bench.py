@@ -140,15 +140,25 @@ def offset_ppm(frequency_mhz, target_mhz=TARGET_MHZ):
     return (frequency_mhz / target_mhz - 1) * 1e6
 
 
+SLIP_UI = 0.25                # drift over the record that means the clock slips against the bits
+
+
 def dither_ui(edge_times_ps, ui_ps):
-    """Peak-to-peak phase of the clock edges against the transmitter's bit grid, in UI."""
-    times = np.asarray(edge_times_ps, float)
-    if times.ndim != 1 or times.size < 16 or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
-        raise LogicBenchError("the clock edges are too few, not finite or out of order")
-    if not ui_ps > 0:
-        raise LogicBenchError(f"bit time {ui_ps} ps")
-    phase = np.unwrap(2 * np.pi * times / ui_ps) / (2 * np.pi)
-    return float(phase.max() - phase.min())
+    """The model bench's measure: the largest peak-to-peak phase of the clock edges against the transmitter's
+    bit grid in any window of the lock detector's span, in UI.
+
+    That measure takes a steady drift out, so a clock that slips against the bits is refused here.
+    """
+    from .model_bench import ModelBenchError, dither_ui as windowed
+    try:
+        dither = windowed(edge_times_ps, ui_ps)[0]
+    except ModelBenchError as error:
+        raise LogicBenchError(str(error)) from None
+    phase = np.unwrap(2 * np.pi * np.asarray(edge_times_ps, float) / ui_ps) / (2 * np.pi)
+    drift = np.polyfit(np.arange(phase.size), phase, 1)[0] * (phase.size - 1)
+    if abs(drift) > SLIP_UI:
+        raise LogicBenchError(f"the clock drifts {drift:+.2f} UI against the bits over the record")
+    return dither
 
 
 def failure_time(states):

@@ -20,8 +20,8 @@ TAIL_FIT_ERROR = 0.01
 # Stated jitter and noise of every model run
 STATED = dict(tx_rj_ps=1.0, sampler_noise_mv=1.0)
 
-# The characterisation measures the ring's jitter at each corner. The logic bench's synthetic tables state one
-# at the top of the measured range.
+# The characterisation measures the ring's jitter at each corner. The logic bench's synthetic tables keep the
+# earlier stated 0.2 ps, so that its dither case checks the loop's own limit cycle.
 SYNTHETIC_RING_JITTER_PS = 0.2
 
 # Span of the locked phase that the loop answers for: the lock detector's window of 64 clk125 cycles

@@ -2,6 +2,7 @@
 
 import math
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -297,4 +298,7 @@ def ring_jitter(corner, folder, code, table_mhz, line_waves):
                  cells_ps=math.sqrt(TRANSITIONS) * transition * 1e12, vbp_uv=vbp_rms * 1e6,
                  vbp_slope_per_v=sensitivity, shared_ps=shared * 1e12, span_ns=span * 1e9,
                  largest_uv={device: value * 1e6 for device, value in largest})
+    print(f"ring noise: {noise_v * 1e3:.3f} mV rms over {slew * 1e-9:.2f} V/ns a crossing, {check['cells_ps']:.2f} ps "
+          f"a period from the cells, {shared * 1e12:.2f} ps from {vbp_rms * 1e6:.0f} uV on vbp, "
+          f"{jitter * 1e12:.2f} ps in all", file=sys.stderr, flush=True)
     return dict(ring_jitter_ps=jitter * 1e12, ring_noise_check=check)
