@@ -235,7 +235,9 @@ module logic_bench;
         training_figures();
         if (ready) begin
           #(2.0e6);
-          for (int k = 0; k < 600 && after_rail < 10; k++) begin
+          // The ramp runs on for 4 us (1000 ppm) once fine first reads 255, because the proportional path
+          // adds up to Kp x LSB (700 ppm here) on top of the integral path's code.
+          for (int k = 0; k < 600 && after_rail < 40; k++) begin
             #(100000);
             rate_ppm += 0.1 * ramp_ppm_us;
             ui_ps = 500.0 / (1.0 + rate_ppm * 1e-6);

@@ -709,6 +709,125 @@ The model runs under 1 Mbit a CPU second
    channel in batches, which changes the model's ``tx_bit`` input. That is
    not done, and ``model_speed`` stays pending.
 
+The ring's jitter was stated, not measured (R41)
+   The model's ring adds a random walk of ``ring_jitter_ps`` rms a period, and
+   that figure was a stated 0.2 ps. The characterisation now measures it at
+   every corner (``kosrin.ring_noise``, deck ``benches/char_ring_noise.sp``,
+   one ngspice start of about 6 CPU s). One ring cell is held at its crossing
+   on the corner's own bias block and the drawn block's replica, at the code
+   that the line bench runs (the ring's 500 MHz code). Its second sub-stage
+   drives the next cell, a tap load and the drawn wire of a ring node, taken
+   from the extraction by ``wire_caps``. The ring in the drawn block is held by
+   ``start`` so that no node of it sits at a metastable crossing. The cell's
+   differential output noise, integrated from 1 MHz to 20 GHz with flicker,
+   over the differential slope at the ring's crossing in the line bench's
+   transient, gives the time error of one crossing, and 32 crossings a period
+   add as independent.
+
+   Noise on ``vbp`` does not show at a crossing, because both loads see it.
+   It moves every cell's load resistance at once, so it moves the frequency,
+   and all 32 crossings of a period move together. The same run takes the
+   noise spectrum of ``vbp`` and, from two operating points 8 codes either
+   side, the slope of ln f against ``vbp`` along the ring table. The time that
+   this frequency noise adds up over n periods is integrated from its
+   spectrum, and the model's random walk is set to match the largest of those
+   variances over n up to the lock detector's 1024 UI. Inside that span the
+   walk is never smaller than the run, and slower wander is the loop's to
+   track. The two parts add in power.
+
+   =======================================  ==============  ==============  ==============
+   figure (characterisation, extracted)     tt_025C_1v80    ss_125C_1v71    ff_n40C_1v89
+   =======================================  ==============  ==============  ==============
+   code (band, fine)                        @TT_CODE@       @SS_CODE@       @FF_CODE@
+   cell noise at the crossing               @TT_MV@         @SS_MV@         @FF_MV@
+   slope at the ring's crossing             @TT_SLEW@       @SS_SLEW@       @FF_SLEW@
+   cells, 32 crossings a period             @TT_CELLS@      @SS_CELLS@      @FF_CELLS@
+   ``vbp`` noise, 1 MHz to 20 GHz           @TT_VBP@        @SS_VBP@        @FF_VBP@
+   d ln f / d ``vbp``                       @TT_K@          @SS_K@          @FF_K@
+   shared part as a walk a period           @TT_SHARED@     @SS_SHARED@     @FF_SHARED@
+   ``ring_jitter_ps``                       @TT_J@          @SS_J@          @FF_J@
+   =======================================  ==============  ==============  ==============
+
+   The cells' part agrees with the review's own run (1.28 ps at tt on fine
+   204). Both of its approximations lean the safe way. Every crossing is given
+   the load of a cell output with its tap load, while the mid nodes carry
+   about 12 fF less, and a crossing's time error grows as the square root of
+   its node's capacitance. The stage's flicker is counted as if it were white,
+   and a slow differential offset delays one crossing of a period as much as
+   it advances the other. The shared part takes the ring's frequency as
+   inversely proportional to the load resistance, which is the C V / I law
+   the ring table follows, and a cell whose swing grows also switches the
+   next one a little earlier, so this too errs high.
+
+The driving sub-stage doubled the cell's noise
+   The first noise run read 1.18 mV rms at the crossing (tt). The per-device
+   summary showed the cell's first sub-stage, which drives the one under test,
+   as the largest part: its noise reaches the output through the second
+   sub-stage's gain. That noise is the crossing before, which is counted on
+   its own, so the driver's devices are now left out of the sum (0.61 mV).
+   The kept devices must add up to the run's total within 1 % before any are
+   left out, and none may read negative or not a number, which is how the
+   kit's fully-on ``nfet_g5v0d10v5`` would show.
+
+The noise summary came from the wrong plot
+   ngspice numbers its plots across analyses (op1, op2, noise3, ...), so
+   ``setplot noise2`` after two operating points printed the spectral curves
+   (243,000 lines) and the next ``setplot`` failed. The deck prints the
+   integrated plot that a noise analysis leaves current, then steps to
+   ``setplot previous`` for its spectrum.
+
+``vbp``'s noise sets the ring's jitter
+   At tt, ``vbp`` carries 741 uV rms, about 25 nV/sqrt(Hz) up to 500 MHz and
+   rising to 70 nV/sqrt(Hz) at 1 MHz with flicker. With 2.38 /V of ln f a volt
+   this is 0.18 % rms of frequency noise. The largest parts are the replica
+   amplifier's input pair (300 and 287 uV), the bias block's iref mirror
+   (196 uV), the amplifier's mirror (168 uV) and tail (149 uV), the replica
+   stages' tails (133 uV each) and the swing divider's resistors (about
+   125 uV each), per device at ``vbp``. So the replica, which forces every
+   cell's swing to follow its own reference, hands its own and the bias
+   block's noise to every cell at once, inside a bandwidth of a few hundred
+   MHz. Taken over one period this part alone is 2.1 ps, and 3.6 ps as a walk
+   over the loop's span, against 1.17 ps from the cells (tt). Cutting it
+   needs less noise or less bandwidth in the replica loop (larger amplifier
+   devices, a quieter swing reference, or a filter on ``vbp`` that the 8 ns
+   settling row still allows). The replica belongs to ``delay_ring``, and
+   this characterisation measures whatever the drawn block holds.
+
+The locked dither misses its row with the measured jitter (R41, R4)
+   With the measured jitter the model bench at tt read 0.226 UI of dither in
+   the worst 1024-UI window (0.230 UI over the 20,000-UI record) against
+   0.07 UI, and the 1 MHz tolerance 0.45 UIpp, with the loop as it was
+   (Kp x LSB of at least 550 ppm, model bench, tt_025C_1v80, characterised
+   from the extraction). Scratch runs of the model bench's jitter step on
+   that corner's parameters, with the jitter set by hand, the loop changed
+   in a scratch copy and nothing else changed, gave:
+
+   =====================================  =========  ==========  ==================  ============
+   loop                                   jitter     seed        dither (1024 UI)    tolerance
+   =====================================  =========  ==========  ==================  ============
+   Kp x LSB 550 ppm (as it was)           1.17 ps    1           0.075 UI            0.6 UIpp
+   Kp x LSB 270 ppm                       1.17 ps    1           0.080 UI            0.5 UIpp
+   Kp x LSB 350 ppm                       1.17 ps    1           0.068 UI            0.5 UIpp
+   Kp x LSB 700 ppm                       1.17 ps    1           0.083 UI            0.7 UIpp
+   550 ppm, Kp halved at a vote of +-1    1.17 ps    1           0.073 UI            0.6 UIpp
+   700 ppm, Kp halved at a vote of +-1    1.17 ps    1           0.073 UI            0.7 UIpp
+   Kp x LSB 550 ppm (as it was)           3.76 ps    1, 2        0.235, 0.182 UI     0.2, 0.4 UIpp
+   Kp x LSB 700 ppm                       3.76 ps    1, 2, 3     0.193, 0.169, @S3D@   0.55, 0.5, @S3J@
+   Kp x LSB 860 ppm                       3.76 ps    1           0.190 UI            0.6 UIpp
+   700 ppm, Kp halved at a vote of +-1    3.76 ps    1           0.208 UI            0.55 UIpp
+   =====================================  =========  ==========  ==================  ============
+
+   The 1.17 ps rows are the cells' part alone, which the ring would show with
+   ``vbp``'s noise well under it. There the dither sits at 0.068 to 0.083 UI
+   for every gain, so even the cells alone leave no margin. With the whole
+   measured jitter no gain comes near the row. The loop's delay from a
+   sample to the ring is about 56 UI, and over that time the ring's walk
+   alone spreads 0.028 UI rms, about 0.17 UI peak to peak over a window,
+   which no loop of this delay can pull back. What the gain does decide is
+   the tolerance: at 550 ppm it fell to 0.2 UIpp on one seed, so Kp x LSB
+   is now at least 700 ppm, which held 0.5 UIpp or more on every seed run.
+   ``model_dither`` stays pending until ``vbp``'s noise is cut.
+
 Lane bench
 ----------
 

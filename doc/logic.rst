@@ -205,10 +205,11 @@ one made the jumps far too short. FINE_ERROR holds the span's error. The
 search takes 13 us.
 
 Kp is counted in eighths of an LSB. It is the smallest value from 1 to 4 LSB
-with Kp times the measured LSB at least 550 ppm, for example 2.875 at an LSB
-of 196 ppm and 1.375 at 400 ppm. ``FINE_LSB`` reads both. Whole LSBs would
-round Kp x LSB up to as much as 800 ppm at an LSB of 400 ppm, and the dither
-grows with it.
+with Kp times the measured LSB at least 700 ppm, for example 3.625 at an LSB
+of 196 ppm and 1.75 at 400 ppm. ``FINE_LSB`` reads both. Whole LSBs would
+round Kp x LSB up to as much as 1050 ppm at an LSB of 349 ppm, and the dither
+grows with it. The rule was 550 ppm until the ring's jitter was measured
+from its cells' noise (see the next section).
 
 We ran the model bench's lock step (16 start bands at +-300 ppm) on synthetic
 tables with LSBs of 170, 200, 275, 350 and 420 ppm and 500 MHz placed from 0
@@ -239,6 +240,27 @@ update. In scratch runs of the model bench at tt with Kp forced to 2 LSB
 (600 ppm, three seeds), the locked dither was 0.073 to 0.079 UI with the whole
 loop on ``clk125`` and 0.044 to 0.048 UI with the proportional path on
 ``clk250``.
+
+The ring's own jitter is a random walk that the loop has to pull back, and
+it sets the gain. The characterisation measures it at each corner (3.8 ps
+rms a period at tt, most of it from the noise that the replica puts on
+``vbp``, see the design notes). With Kp x LSB of 550 ppm that walk took the
+1 MHz tolerance down to between 0.2 and 0.45 UIpp over three seeds at tt,
+and with 700 ppm it held 0.5 to 0.55 UIpp. Gain cannot buy the dither back.
+From a sample to the ring the loop waits about 48 UI, and over that time the
+walk alone spreads 0.026 UI rms, so the locked dither reads 0.17 to 0.23 UI
+at any gain we tried, against 0.07 UI. With the cells' share of the jitter
+alone (1.2 ps) it reads 0.068 to 0.083 UI over gains from 270 to 700 ppm.
+
+The dither is the largest peak-to-peak phase of the ring against the data in
+any window of 1024 UI, the lock detector's window. A random walk's peak keeps
+growing with the span it is taken over, and the loop pulls it back only
+after its delay, so the span must be fixed. One window holds a few of the
+loop's limit cycles and whatever wander the loop has not yet pulled back,
+which is what the samplers see move. The model bench takes 19 windows
+(20,000 UI) and prints ``dither_bits`` (1024) and ``dither_windows`` beside
+``dither_ui``, and the whole record's figure as ``dither_record_ui``. The
+error-rate estimate carries the ring's jitter as a Gaussian beyond that.
 
 The lock detector works on windows of 64 ``clk125`` cycles (1024 UI). To
 declare lock, a window must hold at least 128 crossings, a vote sum of at most
@@ -457,7 +479,10 @@ The ``logic`` command bench (``scripts/kosrin/logic_bench.py``) builds
 ring tables are the stated synthetic ones of ``kosrin.model_params.synthetic``
 (LSB 200 or 350 ppm, 16 bands each 1.3 band steps wide, 500 MHz half a band
 step from band 8's centre), with the 16 dB or 30 dB synthetic channel. The
-transmitter sends PRBS7 unless a case says otherwise.
+transmitter sends PRBS7 unless a case says otherwise. These tables keep the
+ring's jitter at the 0.2 ps a period that the model stated before it was
+measured, so the dither case checks the loop's own limit cycle, and the model
+bench judges the dither with the measured jitter.
 
 Two cases use a short-span table instead, which the bench writes itself
 because ``synthetic`` ties the band step to the fine span. It is the 200 ppm
@@ -476,7 +501,7 @@ A case passes when:
    * - lock (8 cases)
      - ``ready`` from band 0 or 15 at +300 or -300 ppm with an LSB of 200 or 350 ppm, hand-over within 500 ppm of 500 MHz, ``lock_us`` at most 20 us
    * - dither_lsb200
-     - as a lock case, with the peak-to-peak phase of ``clk250`` against the transmitter's bits over 1000 cycles at most 0.07 UI
+     - as a lock case, with the largest peak-to-peak phase of ``clk250`` against the transmitter's bits in any 1024-UI window of 1100 cycles at most 0.07 UI, and no drift of more than 0.25 UI over the record
    * - idle_transmitter
      - failure 5 within its state's time-out, never ``ready``
    * - channel_30db
@@ -488,7 +513,7 @@ A case passes when:
    * - loop_rail
      - on the short-span table with band 7 and fine 255 overridden, so that the loop alone meets the rail, failure 3 in state 4 within its time-out, never ``locked`` or ``ready``
    * - drift_to_rail
-     - ``ready`` at 0 ppm, then the bit rate rises by 250 ppm/us: ``locked`` stays high while ``fine`` is below 250, ``fine`` reaches 255, and ``locked`` is low 7 us after that
+     - ``ready`` at 0 ppm, then the bit rate rises by 250 ppm/us: ``locked`` stays high while ``fine`` is below 250, ``fine`` reaches 255, the rate rises 4 us more and stops, and ``locked`` is low 6 us after that
    * - loop_hold
      - the codes change in 4 us of mission and never in 8 us of loop-hold
    * - prbs31_self_check

@@ -231,8 +231,8 @@ def judge_drift(figures):
     ready, reached, lost, locked_end = need(figures, "ready", "rail_reached", "lost_in_range", "locked_end")
     passed = ready == 1 and reached == 1 and lost == 0 and locked_end == 0
     rail = f"rail at {figures['rail_ppm']:+.0f} ppm" if "rail_ppm" in figures else "rail never reached"
-    return passed, (f"{rail}, locked low in {lost:.0f} samples below fine 250, locked {locked_end:.0f} 7 us "
-                    f"after the rail"), {}
+    return passed, (f"{rail}, locked low in {lost:.0f} samples below fine 250, locked {locked_end:.0f} 10 us "
+                    f"after fine first read 255"), {}
 
 
 def judge_hold(figures):

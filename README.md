@@ -40,7 +40,7 @@ An eye width is the span of sampling phases at which every sent bit reads right,
 
 `doc/logic.rst` describes the logic: its clocks, ports, register map, training states, time-outs and failure codes. A training pulses `start`, binary-searches the band against the 125 MHz reference, measures the fine LSB and jumps to the 500 MHz code, closes a second-order bang-bang loop on the Alexander votes, picks the CTLE boost code by the imbalance between crossings after a run and after a single bit, locks again and asserts `ready`. A training that can't succeed (no clock, no data, a closed eye, a ring that can't reach 500 MHz) ends in its own failure code and never asserts `ready`.
 
-The model (`model/`, one block a file) forms the CTLE output as the sum of one characterised step response per boost code for every transmitted transition, passes it through single-pole limiters for the buffer and the line cells, samples it with the ring's clock integrated from a table over all 4096 band and fine codes (with the replica's settling as a first-order lag and a random-walk jitter), and adds sampler offset and noise. `kosrin.characterise` measures the step responses, the ring table, the replica's settling and the line's delay and bandwidth from the corner's cells in one ngspice start a block. The sampler block measures the samplers' offset sigma (from each device's effect on the balance point and the kit's mismatch constants), their noise (a `.noise` run of the preamplifier and master latch), the regeneration time constant and window, the aperture against the ring's edge, and the deserializer's delays. Only the ring's jitter is stated.
+The model (`model/`, one block a file) forms the CTLE output as the sum of one characterised step response per boost code for every transmitted transition, passes it through single-pole limiters for the buffer and the line cells, samples it with the ring's clock integrated from a table over all 4096 band and fine codes (with the replica's settling as a first-order lag and a random-walk jitter), and adds sampler offset and noise. `kosrin.characterise` measures the step responses, the ring table, the replica's settling and the line's delay and bandwidth from the corner's cells in one ngspice start a block. The sampler block measures the samplers' offset sigma (from each device's effect on the balance point and the kit's mismatch constants), their noise (a `.noise` run of the preamplifier and master latch), the regeneration time constant and window, the aperture against the ring's edge, and the deserializer's delays. The ring's jitter comes from a `.noise` run of one ring cell held at its crossing on the corner's own bias and replica, which gives the cells' own noise over the ring's slope and the noise that `vbp` puts on every cell at once (`kosrin.ring_noise`). Only the transmitter's jitter (1 ps rms) is stated.
 
 ## Results
 
@@ -119,7 +119,7 @@ The channel loses 16.00 dB at 1 GHz (18.00 dB for the stretch variant), and its 
 
 ### Open items
 
-Every row of both configurations is met but the six rows of the logic's flow. The logic's flow, the deserializer's timing deck, the packaged model, the datasheet and the 18 dB lane are not built yet. Four CPU budgets are not held: the model runs 0.41 to 0.77 Mbit a CPU second against 1 Mbit, the lane's main run takes 1.18 to 1.42 CPU s a bit against 1 now that `delay_ring` is extracted, the ring bench took about 279 CPU s a corner and temperature against 240 on the schematic, and the characterisation takes 221 to 368 CPU s a corner against 180. Each stands on `signoff/pending` with its reason and best figure, and `doc/design_notes.rst` records the attempts.
+The figures above come from the run of 014ec7f, in which the model still stated 0.2 ps of ring jitter a period. With the jitter measured from the cells' and `vbp`'s noise (3.8 ps at tt, most of it from `vbp`) the locked dither reads 0.17 to 0.23 UI against its 0.07 UI row, and `model_dither` stands on `signoff/pending` until the replica's noise on `vbp` is cut; `doc/design_notes.rst` (Model) gives the runs. Every other row of both configurations is met but the six rows of the logic's flow. The logic's flow, the deserializer's timing deck, the packaged model, the datasheet and the 18 dB lane are not built yet. Four CPU budgets are not held: the model runs 0.41 to 0.77 Mbit a CPU second against 1 Mbit, the lane's main run takes 1.18 to 1.42 CPU s a bit against 1 now that `delay_ring` is extracted, the ring bench took about 279 CPU s a corner and temperature against 240 on the schematic, and the characterisation takes 221 to 368 CPU s a corner against 180. Each stands on `signoff/pending` with its reason and best figure, and `doc/design_notes.rst` records the attempts.
 
 ## Sign-off
 
