@@ -18,7 +18,8 @@ vinn inn_src 0 dc '@VDD@-0.35'
 rinp inp_src inp 50
 rinn inn_src inn 50
 
-* cell under test, its input held at the crossing's common mode
+* Cell under test, its input held at the crossing's common mode. Its first sub-stage drives the second one
+* through the real mid node, and the sum leaves the first one's noise out, since it belongs to the crossing before.
 vholdp holdp 0 dc @HOLD@ ac 1
 vholdn holdn 0 dc @HOLD@
 xcell holdp holdn outp outn 0 vdd vbn xring.vbp vdd 0 noise_delay_cell

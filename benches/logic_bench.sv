@@ -236,7 +236,7 @@ module logic_bench;
         if (ready) begin
           #(2.0e6);
           // The ramp runs on for 4 us (1000 ppm) once fine first reads 255, because the proportional path
-          // adds up to Kp x LSB (700 ppm here) on top of the integral path's code.
+          // adds up to Kp x LSB (784 ppm here) on top of the integral path's code.
           for (int k = 0; k < 600 && after_rail < 40; k++) begin
             #(100000);
             rate_ppm += 0.1 * ramp_ppm_us;

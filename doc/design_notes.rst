@@ -478,6 +478,15 @@ Locked dither over the budget
    vote sign only selects, which saves one ``clk250`` cycle. The dither fell to
    0.057 to 0.062 UI at 200 ppm and 0.072 to 0.076 UI at 350 ppm.
 
+The drift case failed with the larger Kp
+   With Kp x LSB of at least 700 ppm, ``drift_to_rail`` read ``locked`` still
+   high 7 us after ``fine`` first read 255 (logic bench, RTL, 200 ppm table,
+   Kp 3.625). The bench stopped its ramp 1 us (250 ppm) after that first 255,
+   but the proportional path reaches 700 ppm past the integral path's code, so
+   the ring could still follow and the loop rightly kept lock. The ramp now
+   runs 4 us (1000 ppm) past the first 255, and ``locked`` is low 6 us after
+   the ramp stops.
+
 The 30 dB channel reached ready
    On the synthetic 30 dB channel the training ended in ``ready`` with every
    boost code judged open. An eye closed by ISI alone gives smooth, wrong
@@ -738,18 +747,20 @@ The ring's jitter was stated, not measured (R41)
    =======================================  ==============  ==============  ==============
    figure (characterisation, extracted)     tt_025C_1v80    ss_125C_1v71    ff_n40C_1v89
    =======================================  ==============  ==============  ==============
-   code (band, fine)                        @TT_CODE@       @SS_CODE@       @FF_CODE@
-   cell noise at the crossing               @TT_MV@         @SS_MV@         @FF_MV@
-   slope at the ring's crossing             @TT_SLEW@       @SS_SLEW@       @FF_SLEW@
-   cells, 32 crossings a period             @TT_CELLS@      @SS_CELLS@      @FF_CELLS@
-   ``vbp`` noise, 1 MHz to 20 GHz           @TT_VBP@        @SS_VBP@        @FF_VBP@
-   d ln f / d ``vbp``                       @TT_K@          @SS_K@          @FF_K@
-   shared part as a walk a period           @TT_SHARED@     @SS_SHARED@     @FF_SHARED@
-   ``ring_jitter_ps``                       @TT_J@          @SS_J@          @FF_J@
+   code (band, fine)                        5, 217          7, 96           4, 178
+   cell noise at the crossing               0.611 mV rms    0.666 mV rms    0.563 mV rms
+   slope at the ring's crossing             2.96 V/ns       2.34 V/ns       3.18 V/ns
+   cells, 32 crossings a period             1.17 ps         1.61 ps         1.00 ps
+   ``vbp`` noise, 1 MHz to 20 GHz           741 uV rms      924 uV rms      861 uV rms
+   d ln f / d ``vbp``                       -2.38 /V        -1.63 /V        -3.33 /V
+   shared part as a walk a period           3.57 ps         4.33 ps         3.64 ps
+   ``ring_jitter_ps``                       3.76 ps         4.62 ps         3.77 ps
    =======================================  ==============  ==============  ==============
 
-   The cells' part agrees with the review's own run (1.28 ps at tt on fine
-   204). Both of its approximations lean the safe way. Every crossing is given
+   Each column comes from the characterisation inside the model bench at that
+   corner (``signoff sim signoff/kosrin.toml model --corner C``, ``delay_ring``
+   extracted, the other cells schematic). The cells' part agrees with the
+   1.28 ps of R41 (tt, fine 204). Both of its approximations lean the safe way. Every crossing is given
    the load of a cell output with its tap load, while the mid nodes carry
    about 12 fF less, and a crossing's time error grows as the square root of
    its node's capacitance. The stage's flicker is counted as if it were white,
@@ -811,8 +822,10 @@ The locked dither misses its row with the measured jitter (R41, R4)
    Kp x LSB 700 ppm                       1.17 ps    1           0.083 UI            0.7 UIpp
    550 ppm, Kp halved at a vote of +-1    1.17 ps    1           0.073 UI            0.6 UIpp
    700 ppm, Kp halved at a vote of +-1    1.17 ps    1           0.073 UI            0.7 UIpp
-   Kp x LSB 550 ppm (as it was)           3.76 ps    1, 2        0.235, 0.182 UI     0.2, 0.4 UIpp
-   Kp x LSB 700 ppm                       3.76 ps    1, 2, 3     0.193, 0.169, @S3D@   0.55, 0.5, @S3J@
+   Kp x LSB 550 ppm (as it was)           3.76 ps    1, 2, 3     0.229, 0.182,       0.2, 0.4,
+                                                                 0.201 UI            0.45 UIpp
+   Kp x LSB 700 ppm                       3.76 ps    1, 2, 3     0.193, 0.169,       0.55, 0.5,
+                                                                 0.184 UI            0.5 UIpp
    Kp x LSB 860 ppm                       3.76 ps    1           0.190 UI            0.6 UIpp
    700 ppm, Kp halved at a vote of +-1    3.76 ps    1           0.208 UI            0.55 UIpp
    =====================================  =========  ==========  ==================  ============
@@ -821,9 +834,9 @@ The locked dither misses its row with the measured jitter (R41, R4)
    ``vbp``'s noise well under it. There the dither sits at 0.068 to 0.083 UI
    for every gain, so even the cells alone leave no margin. With the whole
    measured jitter no gain comes near the row. The loop's delay from a
-   sample to the ring is about 56 UI, and over that time the ring's walk
-   alone spreads 0.028 UI rms, about 0.17 UI peak to peak over a window,
-   which no loop of this delay can pull back. What the gain does decide is
+   sample to the ring is about 3 ``clk125`` cycles (48 UI), and over that time
+   the ring's walk alone spreads 0.026 UI rms. Six times that is 0.16 UI,
+   close to what the runs read, and no loop of this delay can pull it back. What the gain does decide is
    the tolerance: at 550 ppm it fell to 0.2 UIpp on one seed, so Kp x LSB
    is now at least 700 ppm, which held 0.5 UIpp or more on every seed run.
    ``model_dither`` stays pending until ``vbp``'s noise is cut.

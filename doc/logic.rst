@@ -521,23 +521,23 @@ A case passes when:
    * - clk250_counters_400mhz
      - ``clk250`` from a 400 MHz bench clock counts within one edge of 204.8 in a band window and of 800 in a 1 us window, and ``clk125`` does not run during band search
 
-Results of ``signoff sim signoff/kosrin.toml logic --corner tt_025C_1v80``,
-run on 2026-12-20 on the slice model and the synthetic tables (model
-figures). The hand-over is the ring at the hand-over codes against 500 MHz,
-the detector's own target. Against the transmitter it adds the case's
-+-300 ppm, which the loop pulls in.
+Results of ``signoff sim signoff/kosrin.toml logic``, run on 2026-12-21 with
+Kp x LSB of at least 700 ppm, on the slice model and the synthetic tables
+(model figures). The hand-over is the ring at the hand-over codes against
+500 MHz, the detector's own target. Against the transmitter it adds the
+case's +-300 ppm, which the loop pulls in.
 
 =======================================  =========  ================  ==============
 case                                     hand-over  ``lock_us``       dither
 =======================================  =========  ================  ==============
-LSB 200 ppm, band 0 and 15, +-300 ppm    -26 ppm    16.38 us          0.036-0.038 UI
-LSB 350 ppm, band 0 and 15, +-300 ppm    +186 ppm,  16.38-16.90 us    0.038-0.039 UI
+LSB 200 ppm, band 0 and 15, +-300 ppm    -26 ppm    16.38 us          0.043-0.046 UI
+LSB 350 ppm, band 0 and 15, +-300 ppm    +186 ppm,  16.38-16.90 us    0.045-0.047 UI
                                          -152 ppm
-dither_lsb200 (band 8, +300 ppm)         -26 ppm    16.90 us          0.036 UI
+dither_lsb200 (band 8, +300 ppm)         -26 ppm    16.38 us          0.043 UI
 =======================================  =========  ================  ==============
 
-The measured LSB was 196 ppm on the 200 ppm table (Kp 2.875) and 337 ppm on
-the 350 ppm table (Kp 1.75). ``ready`` followed at 23.7 to 24.2 us in every
+The measured LSB was 196 ppm on the 200 ppm table (Kp 3.625) and 337 ppm on
+the 350 ppm table (Kp 2.125). ``ready`` followed at 23.7 to 24.2 us in every
 lock case. The idle transmitter ended in ``no data`` 0.55 us into state 4,
 the 30 dB channel in ``eye closed`` 7.9 us into state 5, and the stopped
 clock in ``no clock`` 0.34 us into state 2. On the short-span table the
@@ -545,10 +545,10 @@ search moved from band 7 to band 8, found 500 MHz out of reach there too and
 ended in ``fine out of range`` 15.2 us into state 3. With the codes
 overridden the loop ran into the rail and ended in ``fine out of range`` at
 the 12 us time-out of state 4, never locked. In drift_to_rail ``fine``
-reached 255 with the bit rate 5475 ppm up, ``locked`` stayed high until then
-and was low 7 us later. Loop-hold held every code for 8 us, the PRBS31
-checker counted 5 errors of 5 injected in 15808 bits, and the counters read
-204 and 800 edges at 400 MHz. All 18 cases passed, in 36 CPU s. Each run
+first read 255 with the bit rate 5300 ppm up, ``locked`` stayed high until
+then, and it was low 10 us later. Loop-hold held every code for 8 us, the
+PRBS31 checker counted 5 errors of 5 injected in 15808 bits, and the counters
+read 204 and 800 edges at 400 MHz. All 18 cases passed, in 37 CPU s. Each run
 covers a few tens of microseconds, so the runs show that the sequences work
 and prove no error rate.
 

@@ -61,9 +61,9 @@ module freq_detector (
   localparam logic [9:0] LSB_LOWEST = 10'd128;    // 100 ppm
   localparam logic [9:0] LSB_HIGHEST = 10'd896;   // 700 ppm
 
-  // Kp in eighths of an LSB, the smallest with Kp x LSB of at least 700 ppm.
-  // 550 ppm let the measured ring jitter take the 1 MHz tolerance down to 0.2 UIpp at tt.
-  localparam int KP_RULE = 7168;                  // 8 x 700 ppm in LSB units
+  // Kp in eighths of an LSB, the smallest with Kp x LSB of at least 860 ppm.
+  // With 550 ppm the ring's measured jitter took the 1 MHz tolerance down to 0.2 UIpp at tt.
+  localparam int KP_RULE = 8806;                  // 8 x 860 ppm in LSB units
   localparam logic [7:0] KP_LOWEST = 8'd8;
   localparam logic [7:0] KP_HIGHEST = 8'd32;
 
