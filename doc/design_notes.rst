@@ -826,9 +826,22 @@ The locked dither misses its row with the measured jitter (R41, R4)
                                                                  0.201 UI            0.45 UIpp
    Kp x LSB 700 ppm                       3.76 ps    1, 2, 3     0.193, 0.169,       0.55, 0.5,
                                                                  0.184 UI            0.5 UIpp
-   Kp x LSB 860 ppm                       3.76 ps    1           0.190 UI            0.6 UIpp
+   Kp x LSB 860 ppm                       3.76 ps    1, 2, 3     0.190, 0.168,       0.6, 0.65,
+                                                                 0.181 UI            0.65 UIpp
    700 ppm, Kp halved at a vote of +-1    3.76 ps    1           0.208 UI            0.55 UIpp
    =====================================  =========  ==========  ==================  ============
+
+   The same runs on the ss and ff parameters (4.62 and 3.77 ps), seeds 2
+   and 3 (seed 1 is the model bench's own run, in the next table):
+
+   =====================================  ==============  ==================  ===============
+   loop, corner                           seed            dither (1024 UI)    tolerance
+   =====================================  ==============  ==================  ===============
+   Kp x LSB 700 ppm, ss_125C_1v71         2, 3            0.207, 0.236 UI     0.3, 0.45 UIpp
+   Kp x LSB 700 ppm, ff_n40C_1v89         2, 3            0.174, 0.189 UI     0.5, 0.45 UIpp
+   Kp x LSB 860 ppm, ss_125C_1v71         2, 3            0.191, 0.227 UI     0.6, 0.65 UIpp
+   Kp x LSB 860 ppm, ff_n40C_1v89         2, 3            0.171, 0.196 UI     0.65, 0.65 UIpp
+   =====================================  ==============  ==================  ===============
 
    The 1.17 ps rows are the cells' part alone, which the ring would show with
    ``vbp``'s noise well under it. There the dither sits at 0.068 to 0.083 UI
@@ -836,10 +849,32 @@ The locked dither misses its row with the measured jitter (R41, R4)
    measured jitter no gain comes near the row. The loop's delay from a
    sample to the ring is about 3 ``clk125`` cycles (48 UI), and over that time
    the ring's walk alone spreads 0.026 UI rms. Six times that is 0.16 UI,
-   close to what the runs read, and no loop of this delay can pull it back. What the gain does decide is
-   the tolerance: at 550 ppm it fell to 0.2 UIpp on one seed, so Kp x LSB
-   is now at least 700 ppm, which held 0.5 UIpp or more on every seed run.
-   ``model_dither`` stays pending until ``vbp``'s noise is cut.
+   close to what the runs read, and no loop of this delay can pull it back.
+
+   What the gain does decide is the tolerance. At 550 ppm it fell to
+   0.2 UIpp on one seed at tt, and at 700 ppm to 0.3 UIpp on one seed at ss,
+   so Kp x LSB is now at least 860 ppm, which held 0.6 UIpp or more on
+   every seed run. At that gain the dither with the cells' jitter alone would
+   be a little over the 0.083 UI of 700 ppm. ``model_dither`` stays pending
+   until ``vbp``'s noise is cut.
+
+   ====================================  ==============  ==============  ==============
+   model bench, Kp x LSB 860 ppm         tt_025C_1v80    ss_125C_1v71    ff_n40C_1v89
+   ====================================  ==============  ==============  ==============
+   ``ring_jitter_ps``                    3.76 ps         4.62 ps         3.77 ps
+   measured LSB, Kp                      266 ppm, 3.25   227 ppm, 3.875  297 ppm, 3
+   ``dither_ui`` (1024 UI, 19 windows)   0.183 UI        0.248 UI        0.188 UI
+   ``dither_record_ui`` (20,000 UI)      0.192 UI        0.255 UI        0.188 UI
+   ``jtol_1mhz_uipp``                    0.60 UIpp       0.60 UIpp       0.65 UIpp
+   ``lock_us``                           17.92 us        18.43 us        17.42 us
+   ``handover_abs_ppm``                  159 ppm         152 ppm         322 ppm
+   ``ber_log10``                         under -40       under -40       under -40
+   ====================================  ==============  ==============  ==============
+
+   These are the model bench's own runs (``signoff sim signoff/kosrin.toml
+   model --corner C``, seed 1, characterised with ``delay_ring`` extracted),
+   which took 306 to 361 CPU s a corner, of which the characterisation took
+   238 to 285 and its ring noise run about 6.
 
 Lane bench
 ----------

@@ -251,3 +251,18 @@ changes have not yet been read as a design review.
        follows the ring's measured frequency.
      - The lane's row of the model's ring against the pilot's, within 0.4 %,
        at every corner (0.001 to 0.116 %).
+   * - R41
+     - The model stated 0.2 ps of ring jitter a period, six to nine times under
+       what the cells' own noise gives, and with 1.3 ps the locked dither
+       passed its 0.07 UI row.
+     - serious
+     - The characterisation measures the jitter at every corner from a noise
+       run of one ring cell on the ring's own bias and replica: the cells'
+       crossings as independent and ``vbp``'s noise as a frequency noise
+       shared by every cell. The dither is taken in 1024-UI windows, and
+       Kp x LSB rose from 550 to 860 ppm to hold the 1 MHz tolerance. The
+       measured jitter (3.8 to 4.6 ps) is mostly ``vbp``'s, and no loop gain
+       brings the dither under 0.07 UI with it, so ``model_dither`` is
+       pending until the replica's noise is cut.
+     - ``ring_jitter_ps`` and ``dither_ui`` in the ``model`` bench at every
+       corner, ``tests/test_ring_noise.py``, and the design notes' runs.

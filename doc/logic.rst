@@ -205,11 +205,12 @@ one made the jumps far too short. FINE_ERROR holds the span's error. The
 search takes 13 us.
 
 Kp is counted in eighths of an LSB. It is the smallest value from 1 to 4 LSB
-with Kp times the measured LSB at least 700 ppm, for example 3.625 at an LSB
-of 196 ppm and 1.75 at 400 ppm. ``FINE_LSB`` reads both. Whole LSBs would
-round Kp x LSB up to as much as 1050 ppm at an LSB of 349 ppm, and the dither
-grows with it. The rule was 550 ppm until the ring's jitter was measured
-from its cells' noise (see the next section).
+with Kp times the measured LSB at least 860 ppm, for example 2.625 at an LSB
+of 337 ppm and 2.25 at 400 ppm. Under 215 ppm Kp stops at 4 LSB (784 ppm at
+an LSB of 196 ppm). ``FINE_LSB`` reads both. Whole LSBs would round Kp x LSB
+up to as much as 1140 ppm at an LSB of 286 ppm, and the dither grows with
+it. The rule was 550 ppm until the ring's jitter was measured from its
+cells' noise (see the next section).
 
 We ran the model bench's lock step (16 start bands at +-300 ppm) on synthetic
 tables with LSBs of 170, 200, 275, 350 and 420 ppm and 500 MHz placed from 0
@@ -245,10 +246,11 @@ The ring's own jitter is a random walk that the loop has to pull back, and
 it sets the gain. The characterisation measures it at each corner (3.8 ps
 rms a period at tt, most of it from the noise that the replica puts on
 ``vbp``, see the design notes). With Kp x LSB of 550 ppm that walk took the
-1 MHz tolerance down to between 0.2 and 0.45 UIpp over three seeds at tt,
-and with 700 ppm it held 0.5 to 0.55 UIpp. Gain cannot buy the dither back.
+1 MHz tolerance down to between 0.2 and 0.45 UIpp over three seeds at tt.
+With 700 ppm the tolerance read 0.3 to 0.55 UIpp over three seeds at each
+corner, and with 860 ppm 0.6 to 0.65 UIpp. Gain cannot buy the dither back.
 From a sample to the ring the loop waits about 48 UI, and over that time the
-walk alone spreads 0.026 UI rms, so the locked dither reads 0.17 to 0.23 UI
+walk alone spreads 0.026 UI rms, so the locked dither reads 0.17 to 0.25 UI
 at any gain we tried, against 0.07 UI. With the cells' share of the jitter
 alone (1.2 ps) it reads 0.068 to 0.083 UI over gains from 270 to 700 ppm.
 
@@ -522,7 +524,7 @@ A case passes when:
      - ``clk250`` from a 400 MHz bench clock counts within one edge of 204.8 in a band window and of 800 in a 1 us window, and ``clk125`` does not run during band search
 
 Results of ``signoff sim signoff/kosrin.toml logic``, run on 2026-12-21 with
-Kp x LSB of at least 700 ppm, on the slice model and the synthetic tables
+Kp x LSB of at least 860 ppm, on the slice model and the synthetic tables
 (model figures). The hand-over is the ring at the hand-over codes against
 500 MHz, the detector's own target. Against the transmitter it adds the
 case's +-300 ppm, which the loop pulls in.
@@ -530,14 +532,14 @@ case's +-300 ppm, which the loop pulls in.
 =======================================  =========  ================  ==============
 case                                     hand-over  ``lock_us``       dither
 =======================================  =========  ================  ==============
-LSB 200 ppm, band 0 and 15, +-300 ppm    -26 ppm    16.38 us          0.043-0.046 UI
-LSB 350 ppm, band 0 and 15, +-300 ppm    +186 ppm,  16.38-16.90 us    0.045-0.047 UI
+LSB 200 ppm, band 0 and 15, +-300 ppm    -26 ppm    16.38 us          0.047-0.049 UI
+LSB 350 ppm, band 0 and 15, +-300 ppm    +186 ppm,  16.38 us          0.054-0.056 UI
                                          -152 ppm
-dither_lsb200 (band 8, +300 ppm)         -26 ppm    16.38 us          0.043 UI
+dither_lsb200 (band 8, +300 ppm)         -26 ppm    16.38 us          0.049 UI
 =======================================  =========  ================  ==============
 
-The measured LSB was 196 ppm on the 200 ppm table (Kp 3.625) and 337 ppm on
-the 350 ppm table (Kp 2.125). ``ready`` followed at 23.7 to 24.2 us in every
+The measured LSB was 196 ppm on the 200 ppm table (Kp 4) and 337 ppm on
+the 350 ppm table (Kp 2.625). ``ready`` followed at 23.7 to 24.2 us in every
 lock case. The idle transmitter ended in ``no data`` 0.55 us into state 4,
 the 30 dB channel in ``eye closed`` 7.9 us into state 5, and the stopped
 clock in ``no clock`` 0.34 us into state 2. On the short-span table the
@@ -545,10 +547,10 @@ search moved from band 7 to band 8, found 500 MHz out of reach there too and
 ended in ``fine out of range`` 15.2 us into state 3. With the codes
 overridden the loop ran into the rail and ended in ``fine out of range`` at
 the 12 us time-out of state 4, never locked. In drift_to_rail ``fine``
-first read 255 with the bit rate 5300 ppm up, ``locked`` stayed high until
+first read 255 with the bit rate 5225 ppm up, ``locked`` stayed high until
 then, and it was low 10 us later. Loop-hold held every code for 8 us, the
 PRBS31 checker counted 5 errors of 5 injected in 15808 bits, and the counters
-read 204 and 800 edges at 400 MHz. All 18 cases passed, in 37 CPU s. Each run
+read 204 and 800 edges at 400 MHz. All 18 cases passed, in 34 CPU s. Each run
 covers a few tens of microseconds, so the runs show that the sequences work
 and prove no error rate.
 
@@ -560,16 +562,18 @@ never get there either.
 The hand-over and the dither on each corner's own ring table are rows of the
 ``model`` bench (``signoff sim signoff/kosrin.toml model --corner C``), which
 characterises the cells and then trains the logic on the model. Results of
-2026-12-20, with the corner's measured sampler and deserializer delays:
+2026-12-21, with Kp x LSB of at least 860 ppm and the corner's measured
+sampler and deserializer delays and ring jitter (seed 1):
 
 ==================================  ==============  ==============  ==============
 figure                              tt_025C_1v80    ss_125C_1v71    ff_n40C_1v89
 ==================================  ==============  ==============  ==============
-measured LSB, Kp                    289 ppm, 2      196 ppm, 2.875  306 ppm, 1.875
-``handover_abs_ppm`` (limit 500)    224             147             18
-``dither_ui`` (limit 0.07)          0.037           0.039           0.050
-``jtol_1mhz_uipp`` (at least 0.3)   0.60            0.60            0.60
-``lock_us`` (limit 40)              17.92           17.92           17.41
+``ring_jitter_ps``, measured        3.76            4.62            3.77
+measured LSB, Kp                    266 ppm, 3.25   227 ppm, 3.875  297 ppm, 3
+``handover_abs_ppm`` (limit 500)    159             152             322
+``dither_ui`` (limit 0.07)          0.183           0.248           0.188
+``jtol_1mhz_uipp`` (at least 0.3)   0.60            0.60            0.65
+``lock_us`` (limit 40)              17.92           18.43           17.42
 ==================================  ==============  ==============  ==============
 
 The ``reset`` command bench (``scripts/kosrin/reset_bench.py``) runs

@@ -75,8 +75,10 @@ def test_white_frequency_noise_is_a_random_walk():
     frequency, density = white()
     sensitivity, period = 2.0, 2e-9
     expected = sensitivity * 10e-9 * math.sqrt(period / 2)
-    assert math.sqrt(ring_noise.walk_variance(frequency, density, sensitivity, period)) == pytest.approx(expected, rel=0.03)
-    assert ring_noise.shared_jitter(frequency, density, sensitivity, period, 512e-9) == pytest.approx(expected, rel=0.05)
+    variance = ring_noise.walk_variance(frequency, density, sensitivity, period)
+    assert math.sqrt(variance) == pytest.approx(expected, rel=0.03)
+    walk = ring_noise.shared_jitter(frequency, density, sensitivity, period, 512e-9)
+    assert walk == pytest.approx(expected, rel=0.05)
 
 
 def test_slow_noise_sets_the_walk_at_the_span():
@@ -120,7 +122,8 @@ def test_device_noise_leaves_out_the_driver(tmp_path):
 
 
 def test_device_noise_largest_in_either_order(tmp_path):
-    swapped = SUMMARY.replace("xsecond.xinp.msky130_fd_pr__nfet_01v8 = 3.0e-04", "xsecond.xinp.msky130_fd_pr__nfet_01v8 = 2.4e-04")
+    device = "xsecond.xinp.msky130_fd_pr__nfet_01v8"
+    swapped = SUMMARY.replace(f"{device} = 3.0e-04", f"{device} = 2.4e-04")
     swapped = swapped.replace("rbody = 2.4e-04", "rbody = 3.0e-04")
     _, largest = ring_noise.device_noise(ring_noise.read_values(write(tmp_path, "swapped.txt", swapped)))
     assert largest[0][0] == "r.xbias.xref.rbody"

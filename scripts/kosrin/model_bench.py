@@ -201,8 +201,9 @@ def ber_estimate(params, boost, dither, offset_ui=0.0, bits=None):
 
     The CTLE output of three PRBS7 periods is sampled half a UI after the mean crossing (moved by offset_ui
     for a tap whose spacing is off), over a Gaussian spread of the sampling instant (transmitter 1 ps and the
-    ring's measured jitter a period, rms) and the worst end of the dither. Sampler noise (1 mV rms) and the largest data sampler
-    offset are taken at the CTLE output, which ignores the line's gain and so overstates them.
+    ring's measured jitter a period, rms) and the worst end of the dither. Sampler noise (1 mV rms) and the
+    largest data sampler offset are taken at the CTLE output, which ignores the line's gain and so overstates
+    them.
     """
     ui = BIT_PS * 1e-12
     bits = prbs.prbs7(3 * 127) if bits is None else np.asarray(bits)

@@ -58,7 +58,8 @@ def wire_cards(extracted):
             ("mid", ("xcell.midp", "xcell.midn"), mid), ("next_mid", ("xnext.midp", "xnext.midn"), mid)):
         if not total > coupling >= 0:
             raise RingNoiseError(f"{name}: {total * 1e15:.2f} fF in all with {coupling * 1e15:.2f} fF of coupling")
-        cards += [f"cw_{name}_p {positive} 0 {total - coupling:.4e}", f"cw_{name}_n {negative} 0 {total - coupling:.4e}",
+        ground = total - coupling
+        cards += [f"cw_{name}_p {positive} 0 {ground:.4e}", f"cw_{name}_n {negative} 0 {ground:.4e}",
                   f"cw_{name}_pn {positive} {negative} {coupling:.4e}"]
     return "\n".join(cards)
 
@@ -69,7 +70,7 @@ def fine_alters(code, vdd):
 
 def control(folder, code, vdd):
     folder = Path(folder)
-    band, fine = code
+    fine = code[1]
     sweep = f"dec {POINTS_PER_DECADE} {BAND[0]:.3g} {BAND[1]:.3g}"
     lines = ["set wr_singlescale", "set wr_vecnames", "set numdgt=8",
              "* KLU breaks .noise",

@@ -119,7 +119,7 @@ The channel loses 16.00 dB at 1 GHz (18.00 dB for the stretch variant), and its 
 
 ### Open items
 
-The figures above come from the run of 014ec7f, in which the model still stated 0.2 ps of ring jitter a period. With the jitter measured from the cells' and `vbp`'s noise (3.8 ps at tt, most of it from `vbp`) the locked dither reads 0.17 to 0.23 UI against its 0.07 UI row, and `model_dither` stands on `signoff/pending` until the replica's noise on `vbp` is cut; `doc/design_notes.rst` (Model) gives the runs. Every other row of both configurations is met but the six rows of the logic's flow. The logic's flow, the deserializer's timing deck, the packaged model, the datasheet and the 18 dB lane are not built yet. Four CPU budgets are not held: the model runs 0.41 to 0.77 Mbit a CPU second against 1 Mbit, the lane's main run takes 1.18 to 1.42 CPU s a bit against 1 now that `delay_ring` is extracted, the ring bench took about 279 CPU s a corner and temperature against 240 on the schematic, and the characterisation takes 221 to 368 CPU s a corner against 180. Each stands on `signoff/pending` with its reason and best figure, and `doc/design_notes.rst` records the attempts.
+The figures above come from the run of 014ec7f, in which the model still stated 0.2 ps of ring jitter a period. With the jitter measured from the cells' and `vbp`'s noise (3.8 to 4.6 ps a period, most of it from `vbp`) the locked dither reads 0.18 to 0.25 UI against its 0.07 UI row, so `model_dither` stands on `signoff/pending` until the replica's noise on `vbp` is cut. The Model section of `doc/design_notes.rst` gives the runs. Every other row of both configurations is met but the six rows of the logic's flow. The logic's flow, the deserializer's timing deck, the packaged model, the datasheet and the 18 dB lane are not built yet. Four CPU budgets are not held: the model runs 0.41 to 0.77 Mbit a CPU second against 1 Mbit, the lane's main run takes 1.18 to 1.42 CPU s a bit against 1 now that `delay_ring` is extracted, the ring bench took about 279 CPU s a corner and temperature against 240 on the schematic, and the characterisation takes 221 to 368 CPU s a corner against 180. Each stands on `signoff/pending` with its reason and best figure, and `doc/design_notes.rst` records the attempts.
 
 ## Sign-off
 
