@@ -760,12 +760,12 @@ The ring's jitter was stated, not measured (R41)
    Each column comes from the characterisation inside the model bench at that
    corner (``signoff sim signoff/kosrin.toml model --corner C``, ``delay_ring``
    extracted, the other cells schematic). The cells' part agrees with the
-   1.28 ps of R41 (tt, fine 204). Both of its approximations lean the safe way. Every crossing is given
-   the load of a cell output with its tap load, while the mid nodes carry
-   about 12 fF less, and a crossing's time error grows as the square root of
-   its node's capacitance. The stage's flicker is counted as if it were white,
-   and a slow differential offset delays one crossing of a period as much as
-   it advances the other. The shared part takes the ring's frequency as
+   1.28 ps of R41 (tt, fine 204). The approximations lean the safe way.
+   Every crossing is given the load of a cell output with its tap load, while
+   the mid nodes carry about 12 fF less, and a crossing's time error grows as
+   the square root of its node's capacitance. The stage's flicker is counted
+   as if it were white, and a slow differential offset delays one crossing of
+   a period as much as it advances the other. The shared part takes the ring's frequency as
    inversely proportional to the load resistance, which is the C V / I law
    the ring table follows, and a cell whose swing grows also switches the
    next one a little earlier, so this too errs high.
@@ -850,6 +850,9 @@ The locked dither misses its row with the measured jitter (R41, R4)
    sample to the ring is about 3 ``clk125`` cycles (48 UI), and over that time
    the ring's walk alone spreads 0.026 UI rms. Six times that is 0.16 UI,
    close to what the runs read, and no loop of this delay can pull it back.
+   Even a loop with no delay that corrected the phase every ``clk250`` cycle
+   would leave 0.011 UI rms between corrections, which is 0.064 UI at six
+   times that, before its own step.
 
    What the gain does decide is the tolerance. At 550 ppm it fell to
    0.2 UIpp on one seed at tt, and at 700 ppm to 0.3 UIpp on one seed at ss,
@@ -873,8 +876,9 @@ The locked dither misses its row with the measured jitter (R41, R4)
 
    These are the model bench's own runs (``signoff sim signoff/kosrin.toml
    model --corner C``, seed 1, characterised with ``delay_ring`` extracted),
-   which took 306 to 361 CPU s a corner, of which the characterisation took
-   238 to 285 and its ring noise run about 6.
+   which took 306 to 361 CPU s a corner with other simulations sharing the
+   machine, of which the characterisation took 238 to 285 and its ring noise
+   run about 6 (5.5 CPU s when run alone at tt).
 
 Lane bench
 ----------
