@@ -820,6 +820,7 @@ The locked dither misses its row with the measured jitter (R41, R4)
    Kp x LSB 270 ppm                       1.17 ps    1           0.080 UI            0.5 UIpp
    Kp x LSB 350 ppm                       1.17 ps    1           0.068 UI            0.5 UIpp
    Kp x LSB 700 ppm                       1.17 ps    1           0.083 UI            0.7 UIpp
+   Kp x LSB 860 ppm                       1.17 ps    1           0.086 UI            0.8 UIpp
    550 ppm, Kp halved at a vote of +-1    1.17 ps    1           0.073 UI            0.6 UIpp
    700 ppm, Kp halved at a vote of +-1    1.17 ps    1           0.073 UI            0.7 UIpp
    Kp x LSB 550 ppm (as it was)           3.76 ps    1, 2, 3     0.229, 0.182,       0.2, 0.4,
@@ -846,8 +847,8 @@ The locked dither misses its row with the measured jitter (R41, R4)
    Lock took 17.4 to 20.5 us in every one of these runs, against 40 us.
 
    The 1.17 ps rows are the cells' part alone, which the ring would show with
-   ``vbp``'s noise well under it. There the dither sits at 0.068 to 0.083 UI
-   for every gain, so even the cells alone leave no margin. With the whole
+   ``vbp``'s noise well under it. There the dither sits at 0.068 to 0.086 UI
+   for every gain, so even the cells alone leave little or no margin. With the whole
    measured jitter no gain comes near the row. The loop's delay from a
    sample to the ring is about 3 ``clk125`` cycles (48 UI), and over that time
    the ring's walk alone spreads 0.026 UI rms. Six times that is 0.16 UI,
@@ -859,9 +860,11 @@ The locked dither misses its row with the measured jitter (R41, R4)
    What the gain does decide is the tolerance. At 550 ppm it fell to
    0.2 UIpp on one seed at tt, and at 700 ppm to 0.3 UIpp on one seed at ss,
    so Kp x LSB is now at least 860 ppm, which held 0.6 UIpp or more on
-   every seed run. At that gain the dither with the cells' jitter alone would
-   be a little over the 0.083 UI of 700 ppm. ``model_dither`` stays pending
-   until ``vbp``'s noise is cut.
+   every seed run. At that gain the dither with the cells' jitter alone reads
+   0.086 UI (tt, seed 1, 1.17 ps set by hand, tolerance 0.8 UIpp), so once
+   ``vbp``'s noise is cut the gain should come back down toward 350 ppm,
+   where the tolerance still read 0.5 UIpp. ``model_dither`` stays pending
+   until then.
 
    ====================================  ==============  ==============  ==============
    model bench, Kp x LSB 860 ppm         tt_025C_1v80    ss_125C_1v71    ff_n40C_1v89

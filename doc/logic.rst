@@ -252,7 +252,7 @@ corner, and with 860 ppm 0.6 to 0.65 UIpp. Gain cannot buy the dither back.
 From a sample to the ring the loop waits about 48 UI, and over that time the
 walk alone spreads 0.026 UI rms, so the locked dither reads 0.17 to 0.25 UI
 at any gain we tried, against 0.07 UI. With the cells' share of the jitter
-alone (1.2 ps) it reads 0.068 to 0.083 UI over gains from 270 to 700 ppm.
+alone (1.2 ps) it reads 0.068 to 0.086 UI over gains from 270 to 860 ppm.
 
 The dither is the largest peak-to-peak phase of the ring against the data in
 any window of 1024 UI, the lock detector's window. A random walk's peak keeps
