@@ -478,6 +478,15 @@ Locked dither over the budget
    vote sign only selects, which saves one ``clk250`` cycle. The dither fell to
    0.057 to 0.062 UI at 200 ppm and 0.072 to 0.076 UI at 350 ppm.
 
+The drift case failed with the larger Kp
+   With Kp x LSB of at least 700 ppm, ``drift_to_rail`` read ``locked`` still
+   high 7 us after ``fine`` first read 255 (logic bench, RTL, 200 ppm table,
+   Kp 3.625). The bench stopped its ramp 1 us (250 ppm) after that first 255,
+   but the proportional path reaches 700 ppm past the integral path's code, so
+   the ring could still follow and the loop rightly kept lock. The ramp now
+   runs 4 us (1000 ppm) past the first 255, and ``locked`` is low 6 us after
+   the ramp stops.
+
 The 30 dB channel reached ready
    On the synthetic 30 dB channel the training ended in ``ready`` with every
    boost code judged open. An eye closed by ISI alone gives smooth, wrong
@@ -797,6 +806,173 @@ The model runs under 1 Mbit a CPU second
    Fewer time slots would need the transmitter to hand its transitions to the
    channel in batches, which changes the model's ``tx_bit`` input. That is
    not done, and ``model_speed`` stays pending.
+
+The ring's jitter was stated, not measured (R41)
+   The model's ring adds a random walk of ``ring_jitter_ps`` rms a period, and
+   that figure was a stated 0.2 ps. The characterisation now measures it at
+   every corner (``kosrin.ring_noise``, deck ``benches/char_ring_noise.sp``,
+   one ngspice start of about 6 CPU s). One ring cell is held at its crossing
+   on the corner's own bias block and the drawn block's replica, at the code
+   that the line bench runs (the ring's 500 MHz code). Its second sub-stage
+   drives the next cell, a tap load and the drawn wire of a ring node, taken
+   from the extraction by ``wire_caps``. The ring in the drawn block is held by
+   ``start`` so that no node of it sits at a metastable crossing. The cell's
+   differential output noise, integrated from 1 MHz to 20 GHz with flicker,
+   over the differential slope at the ring's crossing in the line bench's
+   transient, gives the time error of one crossing, and 32 crossings a period
+   add as independent.
+
+   Noise on ``vbp`` does not show at a crossing, because both loads see it.
+   It moves every cell's load resistance at once, so it moves the frequency,
+   and all 32 crossings of a period move together. The same run takes the
+   noise spectrum of ``vbp`` and, from two operating points 8 codes either
+   side, the slope of ln f against ``vbp`` along the ring table. The time that
+   this frequency noise adds up over n periods is integrated from its
+   spectrum, and the model's random walk is set to match the largest of those
+   variances over n up to the lock detector's 1024 UI. Inside that span the
+   walk is never smaller than the run, and slower wander is the loop's to
+   track. The two parts add in power.
+
+   =======================================  ==============  ==============  ==============
+   figure (characterisation, extracted)     tt_025C_1v80    ss_125C_1v71    ff_n40C_1v89
+   =======================================  ==============  ==============  ==============
+   code (band, fine)                        5, 217          7, 96           4, 178
+   cell noise at the crossing               0.611 mV rms    0.666 mV rms    0.563 mV rms
+   slope at the ring's crossing             2.96 V/ns       2.34 V/ns       3.18 V/ns
+   cells, 32 crossings a period             1.17 ps         1.61 ps         1.00 ps
+   ``vbp`` noise, 1 MHz to 20 GHz           741 uV rms      924 uV rms      861 uV rms
+   d ln f / d ``vbp``                       -2.38 /V        -1.63 /V        -3.33 /V
+   shared part as a walk a period           3.57 ps         4.33 ps         3.64 ps
+   ``ring_jitter_ps``                       3.76 ps         4.62 ps         3.77 ps
+   =======================================  ==============  ==============  ==============
+
+   Each column comes from the characterisation inside the model bench at that
+   corner (``signoff sim signoff/kosrin.toml model --corner C``, ``delay_ring``
+   extracted, the other cells schematic). The cells' part agrees with the
+   1.28 ps of R41 (tt, fine 204). The approximations lean the safe way.
+   Every crossing is given the load of a cell output with its tap load, while
+   the mid nodes carry about 12 fF less, and a crossing's time error grows as
+   the square root of its node's capacitance. The stage's flicker is counted
+   as if it were white, and a slow differential offset delays one crossing of
+   a period as much as it advances the other. The shared part takes the ring's frequency as
+   inversely proportional to the load resistance, which is the C V / I law
+   the ring table follows, and a cell whose swing grows also switches the
+   next one a little earlier, so this too errs high.
+
+The driving sub-stage doubled the cell's noise
+   The first noise run read 1.18 mV rms at the crossing (tt). The per-device
+   summary showed the cell's first sub-stage, which drives the one under test,
+   as the largest part: its noise reaches the output through the second
+   sub-stage's gain. That noise is the crossing before, which is counted on
+   its own, so the driver's devices are now left out of the sum (0.61 mV).
+   The kept devices must add up to the run's total within 1 % before any are
+   left out, and none may read negative or not a number, which is how the
+   kit's fully-on ``nfet_g5v0d10v5`` would show.
+
+The noise summary came from the wrong plot
+   ngspice numbers its plots across analyses (op1, op2, noise3, ...), so
+   ``setplot noise2`` after two operating points printed the spectral curves
+   (243,000 lines) and the next ``setplot`` failed. The deck prints the
+   integrated plot that a noise analysis leaves current, then steps to
+   ``setplot previous`` for its spectrum.
+
+``vbp``'s noise sets the ring's jitter
+   At tt, ``vbp`` carries 741 uV rms, about 25 nV/sqrt(Hz) up to 500 MHz and
+   rising to 70 nV/sqrt(Hz) at 1 MHz with flicker. With 2.38 /V of ln f a volt
+   this is 0.18 % rms of frequency noise. The largest parts are the replica
+   amplifier's input pair (300 and 287 uV), the bias block's iref mirror
+   (196 uV), the amplifier's mirror (168 uV) and tail (149 uV), the replica
+   stages' tails (133 uV each) and the swing divider's resistors (about
+   125 uV each), per device at ``vbp``. So the replica, which forces every
+   cell's swing to follow its own reference, hands its own and the bias
+   block's noise to every cell at once, inside a bandwidth of a few hundred
+   MHz. Taken over one period this part alone is 2.1 ps, and 3.6 ps as a walk
+   over the loop's span, against 1.17 ps from the cells (tt). Cutting it
+   needs less noise or less bandwidth in the replica loop (larger amplifier
+   devices, a quieter swing reference, or a filter on ``vbp`` that the 8 ns
+   settling row still allows). The replica belongs to ``delay_ring``, and
+   this characterisation measures whatever the drawn block holds.
+
+The locked dither misses its row with the measured jitter (R41, R4)
+   With the measured jitter the model bench at tt read 0.226 UI of dither in
+   the worst 1024-UI window (0.230 UI over the 20,000-UI record) against
+   0.07 UI, and the 1 MHz tolerance 0.45 UIpp, with the loop as it was
+   (Kp x LSB of at least 550 ppm, model bench, tt_025C_1v80, characterised
+   from the extraction). Scratch runs of the model bench's jitter step on
+   that corner's parameters, with the jitter set by hand, the loop changed
+   in a scratch copy and nothing else changed, gave:
+
+   =====================================  =========  ==========  ==================  ============
+   loop                                   jitter     seed        dither (1024 UI)    tolerance
+   =====================================  =========  ==========  ==================  ============
+   Kp x LSB 550 ppm (as it was)           1.17 ps    1           0.075 UI            0.6 UIpp
+   Kp x LSB 270 ppm                       1.17 ps    1           0.080 UI            0.5 UIpp
+   Kp x LSB 350 ppm                       1.17 ps    1           0.068 UI            0.5 UIpp
+   Kp x LSB 700 ppm                       1.17 ps    1           0.083 UI            0.7 UIpp
+   Kp x LSB 860 ppm                       1.17 ps    1           0.086 UI            0.8 UIpp
+   550 ppm, Kp halved at a vote of +-1    1.17 ps    1           0.073 UI            0.6 UIpp
+   700 ppm, Kp halved at a vote of +-1    1.17 ps    1           0.073 UI            0.7 UIpp
+   Kp x LSB 550 ppm (as it was)           3.76 ps    1, 2, 3     0.229, 0.182,       0.2, 0.4,
+                                                                 0.201 UI            0.45 UIpp
+   Kp x LSB 700 ppm                       3.76 ps    1, 2, 3     0.193, 0.169,       0.55, 0.5,
+                                                                 0.184 UI            0.5 UIpp
+   Kp x LSB 860 ppm                       3.76 ps    1, 2, 3     0.190, 0.168,       0.6, 0.65,
+                                                                 0.181 UI            0.65 UIpp
+   700 ppm, Kp halved at a vote of +-1    3.76 ps    1           0.208 UI            0.55 UIpp
+   =====================================  =========  ==========  ==================  ============
+
+   The same runs on the ss and ff parameters (4.62 and 3.77 ps), seeds 2
+   and 3 (seed 1 is the model bench's own run, in the next table):
+
+   =====================================  ==============  ==================  ===============
+   loop, corner                           seed            dither (1024 UI)    tolerance
+   =====================================  ==============  ==================  ===============
+   Kp x LSB 700 ppm, ss_125C_1v71         2, 3            0.207, 0.236 UI     0.3, 0.45 UIpp
+   Kp x LSB 700 ppm, ff_n40C_1v89         2, 3            0.174, 0.189 UI     0.5, 0.45 UIpp
+   Kp x LSB 860 ppm, ss_125C_1v71         2, 3            0.191, 0.227 UI     0.6, 0.65 UIpp
+   Kp x LSB 860 ppm, ff_n40C_1v89         2, 3            0.171, 0.196 UI     0.65, 0.65 UIpp
+   =====================================  ==============  ==================  ===============
+
+   Lock took 17.4 to 20.5 us in every one of these runs, against 40 us.
+
+   The 1.17 ps rows are the cells' part alone, which the ring would show with
+   ``vbp``'s noise well under it. There the dither sits at 0.068 to 0.086 UI
+   for every gain, so even the cells alone leave little or no margin. With the whole
+   measured jitter no gain comes near the row. The loop's delay from a
+   sample to the ring is about 3 ``clk125`` cycles (48 UI), and over that time
+   the ring's walk alone spreads 0.026 UI rms. Six times that is 0.16 UI,
+   close to what the runs read, and no loop of this delay can pull it back.
+   Even a loop with no delay that corrected the phase every ``clk250`` cycle
+   would leave 0.011 UI rms between corrections, which is 0.064 UI at six
+   times that, before its own step.
+
+   What the gain does decide is the tolerance. At 550 ppm it fell to
+   0.2 UIpp on one seed at tt, and at 700 ppm to 0.3 UIpp on one seed at ss,
+   so Kp x LSB is now at least 860 ppm, which held 0.6 UIpp or more on
+   every seed run. At that gain the dither with the cells' jitter alone reads
+   0.086 UI (tt, seed 1, 1.17 ps set by hand, tolerance 0.8 UIpp), so once
+   ``vbp``'s noise is cut the gain should come back down toward 350 ppm,
+   where the tolerance still read 0.5 UIpp. ``model_dither`` stays pending
+   until then.
+
+   ====================================  ==============  ==============  ==============
+   model bench, Kp x LSB 860 ppm         tt_025C_1v80    ss_125C_1v71    ff_n40C_1v89
+   ====================================  ==============  ==============  ==============
+   ``ring_jitter_ps``                    3.76 ps         4.62 ps         3.77 ps
+   measured LSB, Kp                      266 ppm, 3.25   227 ppm, 3.875  297 ppm, 3
+   ``dither_ui`` (1024 UI, 19 windows)   0.183 UI        0.248 UI        0.188 UI
+   ``dither_record_ui`` (20,000 UI)      0.192 UI        0.255 UI        0.188 UI
+   ``jtol_1mhz_uipp``                    0.60 UIpp       0.60 UIpp       0.65 UIpp
+   ``lock_us``                           17.92 us        18.43 us        17.42 us
+   ``handover_abs_ppm``                  159 ppm         152 ppm         322 ppm
+   ``ber_log10``                         under -40       under -40       under -40
+   ====================================  ==============  ==============  ==============
+
+   These are the model bench's own runs (``signoff sim signoff/kosrin.toml
+   model --corner C``, seed 1, characterised with ``delay_ring`` extracted),
+   which took 306 to 361 CPU s a corner with other simulations sharing the
+   machine, of which the characterisation took 238 to 285 and its ring noise
+   run about 6 (5.5 CPU s when run alone at tt).
 
 Lane bench
 ----------
