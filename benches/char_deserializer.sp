@@ -15,9 +15,8 @@ rring_p ring_src_p ring_p 750
 rring_n ring_src_n ring_n 750
 cring_p ring_p 0 15f
 cring_n ring_n 0 15f
-xbuffer ring_p ring_n ckp ckn vbn_clk vdd 0 clock_buffer
-cw_ckp ckp 0 4.5f
-cw_ckn ckn 0 4.5f
+* tap 3, the spine's far end and its slowest edge, keeps the names ckp and ckn
+xbuffer ring_p ring_n ck0p ck0n ck1p ck1n ck2p ck2n ckp ckn vbn_clk vdd 0 clock_buffer
 xclock_out ckp ckn ck500 vbn_smp vdd 0 cml2cmos
 cw_ck500 ck500 0 9f
 

@@ -23,9 +23,8 @@ rring_p ring_src_p ring_p 750
 rring_n ring_src_n ring_n 750
 cring_p ring_p 0 15f
 cring_n ring_n 0 15f
-xbuffer ring_p ring_n ckp ckn vbn_clk vdd 0 clock_buffer
-cw_ckp ckp 0 4.5f
-cw_ckn ckn 0 4.5f
+* tap 3, the spine's far end and its slowest edge, keeps the names ckp and ckn
+xbuffer ring_p ring_n ck0p ck0n ck1p ck1n ck2p ck2n ckp ckn vbn_clk vdd 0 clock_buffer
 
 * Tap source: a constant level, a data edge at data_at and back at data_back, and a sequence of levels. The source
 * resistors stand for the line cell's loads and carry no noise, since that noise belongs to the line.
@@ -56,15 +55,16 @@ xmsm_out msm_p msm_n msm_out vbn_smp vdd 0 cml2cmos
 cw_ms_out ms_out 0 9f
 cw_msm_out msm_out 0 9f
 
-* the other fifteen latches on the spine
-xdummy1 vdd vdd ckp ckn dummy1_p dummy1_n vbn_smp vdd 0 sampler
-xdummy2 vdd vdd ckp ckn dummy2_p dummy2_n vbn_smp vdd 0 sampler
-xdummy3 vdd vdd ckp ckn dummy3_p dummy3_n vbn_smp vdd 0 sampler
-xdummy4 vdd vdd ckp ckn dummy4_p dummy4_n vbn_smp vdd 0 sampler
-xdummy5 vdd vdd ckp ckn dummy5_p dummy5_n vbn_smp vdd 0 sampler
-xdummy6 vdd vdd ckp ckn dummy6_p dummy6_n vbn_smp vdd 0 sampler
-xdummy7 vdd vdd ckp ckn dummy7_p dummy7_n vbn_smp vdd 0 sampler
-xdummy8 vdd vdd ckp ckn dummy8_p dummy8_n vbn_smp vdd 0 cml_latch
+* the other three taps' latches
+xdummy1 vdd vdd ck0p ck0n dummy1_p dummy1_n vbn_smp vdd 0 sampler
+xdummy2 vdd vdd ck0p ck0n dummy2_p dummy2_n vbn_smp vdd 0 sampler
+xdummy3 vdd vdd ck1p ck1n dummy3_p dummy3_n vbn_smp vdd 0 sampler
+xdummy4 vdd vdd ck1p ck1n dummy4_p dummy4_n vbn_smp vdd 0 sampler
+xdummy5 vdd vdd ck2p ck2n dummy5_p dummy5_n vbn_smp vdd 0 sampler
+xdummy6 vdd vdd ck2p ck2n dummy6_p dummy6_n vbn_smp vdd 0 sampler
+xdummy7 vdd vdd ck0p ck0n dummy7_p dummy7_n vbn_smp vdd 0 cml_latch
+xdummy8 vdd vdd ck1p ck1n dummy8_p dummy8_n vbn_smp vdd 0 cml_latch
+xdummy9 vdd vdd ck2p ck2n dummy9_p dummy9_n vbn_smp vdd 0 cml_latch
 
 * Every latch starts from a decision (its p side high where held is 1), held through the operating point and
 * released at the start of the run. A latch left to the operating point settles at balance or at either decision
@@ -78,7 +78,7 @@ xdummy8 vdd vdd ckp ckn dummy8_p dummy8_n vbn_smp vdd 0 cml_latch
 .ic v(xdummy4.mp)={@VDD@} v(xdummy4.mn)={@VDD@-0.3} v(dummy4_p)={@VDD@} v(dummy4_n)={@VDD@-0.3}
 .ic v(xdummy5.mp)={@VDD@} v(xdummy5.mn)={@VDD@-0.3} v(dummy5_p)={@VDD@} v(dummy5_n)={@VDD@-0.3}
 .ic v(xdummy6.mp)={@VDD@} v(xdummy6.mn)={@VDD@-0.3} v(dummy6_p)={@VDD@} v(dummy6_n)={@VDD@-0.3}
-.ic v(xdummy7.mp)={@VDD@} v(xdummy7.mn)={@VDD@-0.3} v(dummy7_p)={@VDD@} v(dummy7_n)={@VDD@-0.3}
+.ic v(dummy7_p)={@VDD@} v(dummy7_n)={@VDD@-0.3} v(dummy9_p)={@VDD@} v(dummy9_n)={@VDD@-0.3}
 
 * clock converter, loaded by a copy of the deserializer's clock inverter
 xclock_out ckp ckn ck500 vbn_smp vdd 0 cml2cmos

@@ -27,7 +27,8 @@ rring_p ring_src_p ring_p 750
 rring_n ring_src_n ring_n 750
 cring_p ring_p 0 15f
 cring_n ring_n 0 15f
-xbuffer ring_p ring_n ckp ckn vbn_clk vdd 0 clock_buffer
+* tap 3, the spine's far end and its slowest edge, keeps the names ckp and ckn
+xbuffer ring_p ring_n ck0p ck0n ck1p ck1n ck2p ck2n ckp ckn vbn_clk vdd 0 clock_buffer
 
 * Tap source. The level changes 0.3 ns after each ring edge, so each sampling edge sees the level of the half
 * period before it, and the step flips sign every period so that every decision overturns the one before.
@@ -57,15 +58,16 @@ xmsm_out msm_p msm_n msm_out vbn_smp vdd 0 cml2cmos
 cload_ms ms_out 0 12f
 cload_msm msm_out 0 12f
 
-* the other fifteen latches on the spine and the clock converter
-xdummy1 vdd vdd ckp ckn dummy1_p dummy1_n vbn_smp vdd 0 sampler
-xdummy2 vdd vdd ckp ckn dummy2_p dummy2_n vbn_smp vdd 0 sampler
-xdummy3 vdd vdd ckp ckn dummy3_p dummy3_n vbn_smp vdd 0 sampler
-xdummy4 vdd vdd ckp ckn dummy4_p dummy4_n vbn_smp vdd 0 sampler
-xdummy5 vdd vdd ckp ckn dummy5_p dummy5_n vbn_smp vdd 0 sampler
-xdummy6 vdd vdd ckp ckn dummy6_p dummy6_n vbn_smp vdd 0 sampler
-xdummy7 vdd vdd ckp ckn dummy7_p dummy7_n vbn_smp vdd 0 sampler
-xdummy8 vdd vdd ckp ckn dummy8_p dummy8_n vbn_smp vdd 0 cml_latch
+* the other three taps' latches, and the clock converter at tap 3 as in the slice
+xdummy1 vdd vdd ck0p ck0n dummy1_p dummy1_n vbn_smp vdd 0 sampler
+xdummy2 vdd vdd ck0p ck0n dummy2_p dummy2_n vbn_smp vdd 0 sampler
+xdummy3 vdd vdd ck1p ck1n dummy3_p dummy3_n vbn_smp vdd 0 sampler
+xdummy4 vdd vdd ck1p ck1n dummy4_p dummy4_n vbn_smp vdd 0 sampler
+xdummy5 vdd vdd ck2p ck2n dummy5_p dummy5_n vbn_smp vdd 0 sampler
+xdummy6 vdd vdd ck2p ck2n dummy6_p dummy6_n vbn_smp vdd 0 sampler
+xdummy7 vdd vdd ck0p ck0n dummy7_p dummy7_n vbn_smp vdd 0 cml_latch
+xdummy8 vdd vdd ck1p ck1n dummy8_p dummy8_n vbn_smp vdd 0 cml_latch
+xdummy9 vdd vdd ck2p ck2n dummy9_p dummy9_n vbn_smp vdd 0 cml_latch
 xclock_out ckp ckn ck500 vbn_smp vdd 0 cml2cmos
 cload_ck500 ck500 0 12f
 

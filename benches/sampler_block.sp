@@ -24,7 +24,8 @@ rring_p ring_src_p ring_p 750
 rring_n ring_src_n ring_n 750
 cring_p ring_p 0 15f
 cring_n ring_n 0 15f
-xbuffer ring_p ring_n ckp ckn vbn_clk vdd 0 clock_buffer
+* tap 3, the spine's far end and its slowest edge, keeps the names ckp and ckn
+xbuffer ring_p ring_n ck0p ck0n ck1p ck1n ck2p ck2n ckp ckn vbn_clk vdd 0 clock_buffer
 
 * Small-input pair. The input flips sign at every sampling edge of its flop, so each decision overturns the last one.
 vsmall_rise_p small_rise_src_p 0 pulse({vdd-0.15+offset/2+step/4} {vdd-0.15+offset/2-step/4} 2.2n 20p 20p 1.98n 4n)
@@ -43,22 +44,23 @@ xsmall_msm_b small_a_p small_a_n ckp ckn small_msm_p small_msm_n vbn_smp vdd 0 s
 xsmall_ms_out small_ms_p small_ms_n small_ms_out vbn_smp vdd 0 cml2cmos
 xsmall_msm_out small_msm_p small_msm_n small_msm_out vbn_smp vdd 0 cml2cmos
 
-* PRBS pair on one tap
+* PRBS pair on tap 2
 rprbs_p prbs_src_p tap_p 750
 rprbs_n prbs_src_n tap_n 750
 xpre_prbs tap_p tap_n pre_prbs_p pre_prbs_n vbn_smp vdd 0 preamp
-xprbs_ms pre_prbs_p pre_prbs_n ckp ckn prbs_ms_p prbs_ms_n vbn_smp vdd 0 sampler
-xprbs_msm_a pre_prbs_p pre_prbs_n ckp ckn prbs_a_p prbs_a_n vbn_smp vdd 0 cml_latch
-xprbs_msm_b prbs_a_p prbs_a_n ckp ckn prbs_msm_p prbs_msm_n vbn_smp vdd 0 sampler
+xprbs_ms pre_prbs_p pre_prbs_n ck2p ck2n prbs_ms_p prbs_ms_n vbn_smp vdd 0 sampler
+xprbs_msm_a pre_prbs_p pre_prbs_n ck2p ck2n prbs_a_p prbs_a_n vbn_smp vdd 0 cml_latch
+xprbs_msm_b prbs_a_p prbs_a_n ck2p ck2n prbs_msm_p prbs_msm_n vbn_smp vdd 0 sampler
 xprbs_ms_out prbs_ms_p prbs_ms_n prbs_ms_out vbn_smp vdd 0 cml2cmos
 xprbs_msm_out prbs_msm_p prbs_msm_n prbs_msm_out vbn_smp vdd 0 cml2cmos
 
-* the other ten latches on the spine and the clock converter
-xdummy1 vdd vdd ckp ckn dummy1_p dummy1_n vbn_smp vdd 0 sampler
-xdummy2 vdd vdd ckp ckn dummy2_p dummy2_n vbn_smp vdd 0 sampler
-xdummy3 vdd vdd ckp ckn dummy3_p dummy3_n vbn_smp vdd 0 sampler
-xdummy4 vdd vdd ckp ckn dummy4_p dummy4_n vbn_smp vdd 0 sampler
-xdummy5 vdd vdd ckp ckn dummy5_p dummy5_n vbn_smp vdd 0 sampler
+* the other two taps' latches, and the clock converter at tap 3 as in the slice
+xdummy1 vdd vdd ck0p ck0n dummy1_p dummy1_n vbn_smp vdd 0 sampler
+xdummy2 vdd vdd ck0p ck0n dummy2_p dummy2_n vbn_smp vdd 0 sampler
+xdummy3 vdd vdd ck1p ck1n dummy3_p dummy3_n vbn_smp vdd 0 sampler
+xdummy4 vdd vdd ck1p ck1n dummy4_p dummy4_n vbn_smp vdd 0 sampler
+xdummy5 vdd vdd ck0p ck0n dummy5_p dummy5_n vbn_smp vdd 0 cml_latch
+xdummy6 vdd vdd ck1p ck1n dummy6_p dummy6_n vbn_smp vdd 0 cml_latch
 xclock_out ckp ckn ck500 vbn_smp vdd 0 cml2cmos
 
 * flop clock pin and wire on each CMOS output

@@ -10,7 +10,7 @@ xctle padp padn ctp ctn boost0 boost1 boost2 vbn_ctle vdd vss ctle
 * bias, line and ring
 xbias iref band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 vbn vbn_ctle vbn_buf vbn_smp vbn_clk vcm vdd vss bias
 xline ctp ctn t0p t0n t1p t1n t2p t2n t3p t3n rkp rkn vbn vbn_buf start vdd vss delay_ring
-xclk rkp rkn ckp ckn vbn_clk vdd vss clock_buffer
+xclk rkp rkn ck0p ck0n ck1p ck1n ck2p ck2n ck3p ck3n vbn_clk vdd vss clock_buffer
 
 * tap preamplifiers, each shared by its tap's two samplers
 xpre0 t0p t0n p0p p0n vbn_smp vdd vss preamp
@@ -19,20 +19,20 @@ xpre2 t2p t2n p2p p2n vbn_smp vdd vss preamp
 xpre3 t3p t3n p3p p3n vbn_smp vdd vss preamp
 
 * rising-edge samplers, master-slave
-xsr0 p0p p0n ckp ckn qr0p qr0n vbn_smp vdd vss sampler
-xsr1 p1p p1n ckp ckn qr1p qr1n vbn_smp vdd vss sampler
-xsr2 p2p p2n ckp ckn qr2p qr2n vbn_smp vdd vss sampler
-xsr3 p3p p3n ckp ckn qr3p qr3n vbn_smp vdd vss sampler
+xsr0 p0p p0n ck0p ck0n qr0p qr0n vbn_smp vdd vss sampler
+xsr1 p1p p1n ck1p ck1n qr1p qr1n vbn_smp vdd vss sampler
+xsr2 p2p p2n ck2p ck2n qr2p qr2n vbn_smp vdd vss sampler
+xsr3 p3p p3n ck3p ck3n qr3p qr3n vbn_smp vdd vss sampler
 
 * falling-edge samplers, a latch open while the clock is high ahead of a master-slave flop
-xlf0 p0p p0n ckp ckn mf0p mf0n vbn_smp vdd vss cml_latch
-xsf0 mf0p mf0n ckp ckn qf0p qf0n vbn_smp vdd vss sampler
-xlf1 p1p p1n ckp ckn mf1p mf1n vbn_smp vdd vss cml_latch
-xsf1 mf1p mf1n ckp ckn qf1p qf1n vbn_smp vdd vss sampler
-xlf2 p2p p2n ckp ckn mf2p mf2n vbn_smp vdd vss cml_latch
-xsf2 mf2p mf2n ckp ckn qf2p qf2n vbn_smp vdd vss sampler
-xlf3 p3p p3n ckp ckn mf3p mf3n vbn_smp vdd vss cml_latch
-xsf3 mf3p mf3n ckp ckn qf3p qf3n vbn_smp vdd vss sampler
+xlf0 p0p p0n ck0p ck0n mf0p mf0n vbn_smp vdd vss cml_latch
+xsf0 mf0p mf0n ck0p ck0n qf0p qf0n vbn_smp vdd vss sampler
+xlf1 p1p p1n ck1p ck1n mf1p mf1n vbn_smp vdd vss cml_latch
+xsf1 mf1p mf1n ck1p ck1n qf1p qf1n vbn_smp vdd vss sampler
+xlf2 p2p p2n ck2p ck2n mf2p mf2n vbn_smp vdd vss cml_latch
+xsf2 mf2p mf2n ck2p ck2n qf2p qf2n vbn_smp vdd vss sampler
+xlf3 p3p p3n ck3p ck3n mf3p mf3n vbn_smp vdd vss cml_latch
+xsf3 mf3p mf3n ck3p ck3n qf3p qf3n vbn_smp vdd vss sampler
 
 * to CMOS
 xcr0 qr0p qr0n q0 vbn_smp vdd vss cml2cmos
@@ -43,7 +43,8 @@ xcf0 qf0p qf0n q4 vbn_smp vdd vss cml2cmos
 xcf1 qf1p qf1n q5 vbn_smp vdd vss cml2cmos
 xcf2 qf2p qf2n q6 vbn_smp vdd vss cml2cmos
 xcf3 qf3p qf3n q7 vbn_smp vdd vss cml2cmos
-xcck ckp ckn ck500 vbn_smp vdd vss cml2cmos
+* clock converter at tap 3, the spine's far end, next to the deserializer
+xcck ck3p ck3n ck500 vbn_smp vdd vss cml2cmos
 
 xdes q0 q1 q2 q3 q4 q5 q6 q7 ck500 data0 data1 data2 data3 data4 data5 data6 data7 edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 clk250 vdd vss deserializer
 
@@ -85,8 +86,6 @@ cw_q5 q5 vss 9f $ 60 um
 cw_q6 q6 vss 9f $ 60 um
 cw_q7 q7 vss 9f $ 60 um
 cw_ck500 ck500 vss 9f $ 60 um
-cw_ckp ckp vss 4.5f $ 30 um
-cw_ckn ckn vss 4.5f $ 30 um
 cw_vbn vbn vss 45f $ 300 um
 cw_vbn_ctle vbn_ctle vss 45f $ 300 um
 cw_vbn_buf vbn_buf vss 45f $ 300 um

@@ -85,3 +85,112 @@ def test_garbled_samples_fail():
 
 def test_frequency_of_known_edges():
     assert frequency(np.array([0.0, 2.5e-9, 5e-9, 7.5e-9])) == pytest.approx(400e6)
+
+
+# skew and duty cycle at the taps
+
+from kosrin.clock_path import duty_error, tap_lags, tap_skew, worst_duty_error  # noqa: E402
+
+PERIOD = 1.4e-9
+RAMP = 40e-12
+
+
+def tap_clock(delay=0.0, high=PERIOD / 2, fall_extra=0.0, stop=T[-1]):
+    """Differential clock of 0.3 V a side with linear 40 ps edges, crossing zero exactly at its edges."""
+    times, levels = [0.0], [-0.3]
+    rise = 0.3e-9 + delay
+    while rise + PERIOD < stop:
+        fall = rise + high + fall_extra
+        times += [rise - RAMP / 2, rise + RAMP / 2, fall - RAMP / 2, fall + RAMP / 2]
+        levels += [-0.3, 0.3, 0.3, -0.3]
+        rise += PERIOD
+    return np.interp(T, times, levels)
+
+
+def four(delays, **options):
+    return {tap: tap_clock(delay, **options) for tap, delay in enumerate(delays)}
+
+
+def test_known_skew_over_four_taps():
+    clocks = four([0, 2e-12, 5e-12, 9e-12])
+    assert tap_skew(T, clocks, START, STOP) == pytest.approx(9e-12, abs=0.05e-12)
+    assert tap_lags(T, clocks, START, STOP) == pytest.approx([0, 2e-12, 5e-12, 9e-12], abs=0.05e-12)
+
+
+def test_skew_with_tap_0_last():
+    clocks = four([9e-12, 5e-12, 2e-12, 0])
+    assert tap_skew(T, clocks, START, STOP) == pytest.approx(9e-12, abs=0.05e-12)
+    assert tap_lags(T, clocks, START, STOP)[3] == pytest.approx(-9e-12, abs=0.05e-12)
+
+
+def test_worst_edge_is_taken_in_both_orders():
+    late_fall = {tap: tap_clock(delay, fall_extra=extra)
+                 for tap, (delay, extra) in enumerate([(0, 0), (2e-12, 0), (3e-12, 9e-12), (4e-12, 0)])}
+    assert tap_skew(T, late_fall, START, STOP) == pytest.approx(12e-12, abs=0.05e-12)
+    late_rise = {tap: tap_clock(delay, fall_extra=extra)
+                 for tap, (delay, extra) in enumerate([(0, 0), (2e-12, 0), (12e-12, -9e-12), (4e-12, 0)])}
+    assert tap_skew(T, late_rise, START, STOP) == pytest.approx(12e-12, abs=0.05e-12)
+
+
+def test_missing_tap_fails():
+    clocks = four([0, 2e-12, 5e-12, 9e-12])
+    del clocks[2]
+    with pytest.raises(ValueError, match="taps"):
+        tap_skew(T, clocks, START, STOP)
+    with pytest.raises(ValueError, match="taps"):
+        worst_duty_error(T, clocks, START, STOP)
+
+
+def test_truncated_tap_fails():
+    clocks = four([0, 2e-12, 5e-12, 9e-12])
+    clocks[3] = clocks[3][:-100]
+    with pytest.raises(ValueError, match="samples"):
+        tap_skew(T, clocks, START, STOP)
+
+
+def test_tap_that_stops_fails():
+    clocks = four([0, 2e-12, 5e-12, 9e-12])
+    clocks[1] = np.where(T < 30e-9, clocks[1], -0.3)
+    with pytest.raises(ValueError, match="tap 1's clock has no edge near"):
+        tap_skew(T, clocks, START, STOP)
+
+
+def test_tap_half_a_period_late_fails():
+    clocks = four([0, 0, PERIOD / 2, 0])
+    with pytest.raises(ValueError, match="tap 2"):
+        tap_skew(T, clocks, START, STOP)
+
+
+def test_known_duty_error_and_its_sign():
+    long_high = tap_clock(high=PERIOD / 2 + 30e-12)
+    assert duty_error(T, long_high, START, STOP) == pytest.approx(30e-12, abs=0.05e-12)
+    assert duty_error(T, -long_high, START, STOP) == pytest.approx(-30e-12, abs=0.05e-12)
+    assert duty_error(T, tap_clock(), START, STOP) == pytest.approx(0, abs=0.05e-12)
+
+
+def test_worst_duty_over_taps_in_both_orders():
+    errors = [10e-12, -40e-12, 25e-12, 0]
+    clocks = {tap: tap_clock(high=PERIOD / 2 + error) for tap, error in enumerate(errors)}
+    tap, error = worst_duty_error(T, clocks, START, STOP)
+    assert (tap, error) == (1, pytest.approx(-40e-12, abs=0.05e-12))
+    clocks = {tap: tap_clock(high=PERIOD / 2 + error) for tap, error in enumerate(errors[::-1])}
+    tap, error = worst_duty_error(T, clocks, START, STOP)
+    assert (tap, error) == (2, pytest.approx(-40e-12, abs=0.05e-12))
+
+
+def test_one_long_cycle_sets_the_duty_error():
+    clock = tap_clock()
+    clock[(T > 30e-9) & (T < 30.8e-9)] = 0.3
+    assert duty_error(T, clock, START, STOP) > 50e-12
+
+
+def test_duty_of_a_stopped_clock_fails():
+    with pytest.raises(ValueError, match="rising edges"):
+        duty_error(T, np.full(T.size, 0.3), START, STOP)
+
+
+def test_duty_of_garbled_clock_fails():
+    clock = tap_clock()
+    clock[200] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        duty_error(T, clock, START, STOP)

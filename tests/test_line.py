@@ -118,7 +118,8 @@ def test_deck_names_every_port_in_the_schematic_order(tmp_path):
         assert re.search(rf"^let {net} = v\({net}p\)-v\({net}n\)$", deck, re.M)
     preamps = re.findall(r"^xpre\d (\S+) (\S+) \S+ \S+ vbn_smp vdd 0 preamp$", deck, re.M)
     assert preamps == [(f"{tap}p", f"{tap}n") for tap in line.TAPS]
-    assert re.findall(r"^x\S+ (\S+) (\S+) ckp ckn vbn_clk vdd 0 clock_buffer$", deck, re.M) == [("clkp", "clkn")]
+    assert re.findall(r"^x\S+ (\S+) (\S+) ck0p ck0n ck1p ck1n ck2p ck2n ck3p ck3n vbn_clk vdd 0 clock_buffer$", deck,
+                      re.M) == [("clkp", "clkn")]
     for block in ("preamp", "clock_buffer"):
         assert re.search(rf"^\.include \S+/spice/{block}\.sp$", deck, re.M)
     assert deck.startswith("* Drawn delay_ring")

@@ -125,14 +125,14 @@ xpad padp padn vcm vdd vss rx_pad
 xctle padp padn ctp ctn vbn_ctle vdd vss ctle
 xbias iref vbn vbn_ctle vbn_buf vbn_smp vbn_clk vcm vdd vss bias
 xline ctp ctn t0p t0n rkp rkn vbn vbn_buf start vdd vss delay_ring
-xclk rkp rkn ckp ckn vbn_clk vdd vss clock_buffer
-xsr0 t0p t0n ckp ckn qr0p qr0n vbn_smp vdd vss sampler
+xclk rkp rkn ck0p ck0n ck1p ck1n ck2p ck2n ck3p ck3n vbn_clk vdd vss clock_buffer
+xsr0 t0p t0n ck0p ck0n qr0p qr0n vbn_smp vdd vss sampler
 xcr0 qr0p qr0n q0 vbn_smp vdd vss cml2cmos
-xcck ckp ckn ck500 vbn_smp vdd vss cml2cmos
+xcck ck3p ck3n ck500 vbn_smp vdd vss cml2cmos
 xdes q0 ck500 data0 clk250 vdd vss deserializer
 cw_padp padp vss 9f $ 60 um
 cw_qr0p qr0p vss 3f $ 20 um
-cw_ckp ckp vss 4.5f $ 30 um
+cw_ck500 ck500 vss 9f $ 60 um
 .ends rx_slice
 """
 
@@ -141,7 +141,7 @@ def test_equal_clock_load_keeps_the_ring_and_its_buffer():
     text = ring.slice_subcircuit(SLICE)
     names = [line.split()[0] for line in text.splitlines()[1:-1]]
     assert names[:4] == ["xbias", "xline", "xclk", "xcck"]
-    assert "cw_ckp" in names and "xclock_loadp" in names
+    assert "cw_ck500" in names and "xclock_load0p" in names and "xclock_load3n" in names
     for gone in ("xpad", "xctle", "xdes", "xsr0", "xcr0", "cw_padp", "cw_qr0p"):
         assert gone not in names
 
@@ -149,7 +149,7 @@ def test_equal_clock_load_keeps_the_ring_and_its_buffer():
 def test_full_clock_load_keeps_the_samplers():
     names = [line.split()[0] for line in ring.slice_subcircuit(SLICE, "full").splitlines()]
     assert {"xsr0", "xcr0", "xcck", "cw_qr0p"} <= set(names)
-    assert "xclock_loadp" not in names
+    assert not [name for name in names if name.startswith("xclock_load")]
 
 
 def test_slice_without_ring_or_end_fails():
@@ -158,7 +158,7 @@ def test_slice_without_ring_or_end_fails():
     with pytest.raises(ring.RingError):
         ring.slice_subcircuit(SLICE.replace(".ends rx_slice", ""))
     with pytest.raises(ring.RingError):
-        ring.slice_subcircuit(SLICE.replace("cw_ckp", "rw_ckp"))
+        ring.slice_subcircuit(SLICE.replace("cw_ck500", "rw_ck500"))
     with pytest.raises(ValueError):
         ring.slice_subcircuit(SLICE, "none")
 

@@ -60,7 +60,7 @@ def log(message):
 
 # Lane runs
 
-SAVE_PILOT = ["v(xslice.ckp)", "v(xslice.ckn)", "v(xslice.t1p)", "v(xslice.t1n)", "v(xslice.t3p)", "v(xslice.t3n)",
+SAVE_PILOT = ["v(xslice.ck1p)", "v(xslice.ck1n)", "v(xslice.t1p)", "v(xslice.t1n)", "v(xslice.t3p)", "v(xslice.t3n)",
               "v(xslice.qr1p)", "v(xslice.qr1n)", "v(xslice.qr3p)", "v(xslice.qr3n)"]
 SAVE_MAIN = ["v(xslice.t0p)", "v(xslice.t0n)"] + SAVE_PILOT[:6] + ["v(xslice.ctp)", "v(xslice.ctn)", "v(clk250)",
                           "i(vdd)"] + [f"v(data{k})" for k in range(8)] + [f"v(edge{k})" for k in range(8)]
@@ -93,7 +93,7 @@ def pilot(corner, codes):
     stop = sweep_end + 9e-9
     data = lane_run(corner, "pilot", codes, starts, stop, SAVE_PILOT)
     t = data["time"]
-    clock = data["v(xslice.ckp)"] - data["v(xslice.ckn)"]
+    clock = data["v(xslice.ck1p)"] - data["v(xslice.ck1n)"]
     tap1 = data["v(xslice.t1p)"] - data["v(xslice.t1n)"]
 
     settled = RELEASE + 12e-9
@@ -199,7 +199,7 @@ def analyse(data, vdd, sent, ui, t0, latency, period):
         figures["phase_error"] = str(error)
 
     # rate against the ring
-    clock = data["v(xslice.ckp)"] - data["v(xslice.ckn)"]
+    clock = data["v(xslice.ck1p)"] - data["v(xslice.ck1n)"]
     cycles = int((window[1] - window[0]) / period) - 2
     ring_period = measure.period(t, clock, cycles, window[0])
     figures["ring_mhz"] = 1e-6 / ring_period

@@ -125,7 +125,7 @@ def loads():
              "iclk vdd vbn_clk dc 50u",
              f"xvbn_clk vbn_clk vbn_clk 0 0 {BIAS_DIODE} $ the bias block's clock diode"]
     lines += [f"xpre{k} {tap}p {tap}n pre{k}p pre{k}n vbn_smp vdd 0 preamp" for k, tap in enumerate(TAPS)]
-    lines += ["xclock clkp clkn ckp ckn vbn_clk vdd 0 clock_buffer", *clock_load]
+    lines += ["xclock clkp clkn ck0p ck0n ck1p ck1n ck2p ck2n ck3p ck3n vbn_clk vdd 0 clock_buffer", *clock_load]
     return "\n".join(lines)
 
 

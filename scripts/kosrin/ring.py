@@ -16,11 +16,10 @@ DROPPED = ("rx_pad", "ctle", "deserializer")
 SAMPLING = ("sampler", "cml_latch", "cml2cmos")
 PORTS = ("ctp ctn iref band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 start vdd vss")
 
-# twenty latch clock pairs, 8 um lvt a side each, about 200 fF a side
-CLOCK_LOAD = [
-    "xclock_loadp ckp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
-    "xclock_loadn ckn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
-]
+# five latch clock pairs a tap, 8 um lvt a side each, about 50 fF a side
+CLOCK_PAIRS = [[f"ck{tap}p", f"ck{tap}n"] for tap in range(4)]
+CLOCK_LOAD = [f"xclock_load{tap}{side} ck{tap}{side} vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5"
+              for tap in range(4) for side in "pn"]
 
 EDGE = 100e-12          # code bits and start move on 100 ps ramps
 SUPPLY_RAMP = 1e-9
@@ -79,7 +78,7 @@ def slice_subcircuit(text=None, clock_load="equal"):
             cell = words[-1].lower()
             if cell in DROPPED:
                 continue
-            if clock_load == "equal" and cell in SAMPLING and words[1:3] != ["ckp", "ckn"]:
+            if clock_load == "equal" and cell in SAMPLING and words[1:3] not in CLOCK_PAIRS:
                 continue
             kept.append(" ".join(words))
             used.update(words[1:-1])
