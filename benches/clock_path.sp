@@ -3,7 +3,9 @@
 .include @NETLIST@
 .include @ROOT@/spice/rx_slice.sp
 
-.options klu
+* Gmin and source stepping both fail on this deck at -40 C and cost about 12 CPU s before the transient
+* operating point finds the same state, so the run goes straight to the transient operating point.
+.options klu gminsteps=0 srcsteps=0
 
 * supply, reference and codes
 vdd vdd 0 dc @VDD@
