@@ -3,9 +3,7 @@
 .include @NETLIST@
 .include @ROOT@/spice/rx_slice.sp
 
-* Gmin and source stepping both fail on this deck at -40 C and cost about 12 CPU s before the transient
-* operating point finds the same state, so the run goes straight to the transient operating point.
-.options klu gminsteps=0 srcsteps=0
+.options klu
 
 * supply, reference and codes
 vdd vdd 0 dc @VDD@
@@ -48,6 +46,9 @@ cclk250 clk250 0 50f
 set wr_singlescale
 set wr_vecnames
 save @SAVE@
+* Find the operating point by a transient of 1 ns steps over 100 ns alone. At -40 C gmin and source stepping
+* both fail first and cost half the run, and the default 100 ns steps failed on their own at ss.
+optran 1 0 0 1n 100n 0
 tran @STEP@ @STOP@ 0 @MAXSTEP@
 wrdata @WAVES@ @SAVE@
 quit

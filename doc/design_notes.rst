@@ -459,6 +459,38 @@ The latches stopped holding at hot corners with low resistance
    common-mode resistor from 53 to 79 ohm. Both corners now pass with +-0.308 V
    about 1.32 V, at a cost of resolution (0.112 against 0.083 ns at ss, 125 C).
 
+The lumped spine hid the skew between the taps
+   The spine was 250 um of capacitance on one clock pair, so every latch saw
+   the same clock and no bench could show the skew that the drawn block's
+   tap spread of 250 um brings. With the spine as a ladder of minimum-width
+   metal 1 (0.89 ohm/um) fed at the tap 0 end, tap 3's clock came 31.4 ps
+   after tap 0's and the skew was 31.6 ps (clock_path, tt, 125 C,
+   delay_ring extracted). The spine is now 2 um of metal 3 at 0.028 ohm/um
+   inside ``clock_buffer``, with a port for each tap, and the same bench
+   reads 1.01 to 1.09 ps at every corner and both temperature ends (see the
+   floorplan).
+
+The output stage's edge time was stated too short
+   The output loads' reason gave edges under 90 ps at the latches. At the
+   top code the clock_path bench reads 150 ps from 20 to 80 % with the old
+   lumped load and 153 ps at tap 3 on the spine (tt, 125 C, delay_ring
+   extracted). The sampler bench resolves as before on the spine (0.1009
+   against 0.1008 ns rising and 0.0972 against 0.0971 ns falling at tt,
+   125 C, schematic). The reason now gives the measured edge.
+
+The clock_path bench ran over its CPU budget
+   At a 10 ps maximum step the bench took 83 to 87 CPU s a temperature at
+   tt on a shared machine. Halving the points with a 20 ps step moved the
+   skew from 0.99 to 1.01 ps and the duty-cycle error from 0.06 to 0.09 ps,
+   and read the ring 0.38 % slower (671.27 against 673.80 MHz, tt, 125 C),
+   which is on the safe side of the 600 MHz floor. At -40 C the transient's
+   operating point fails gmin and source stepping before ngspice's transient
+   operating point finds it. Going straight to the transient operating point
+   saved about 12 s at tt but failed at ss, 1.71 V, -40 C with a time step
+   too small, so the deck keeps the default search. The six corner and
+   temperature pairs now take 45 to 88 CPU s each, 403 s in all, on a
+   loaded machine.
+
 Logic
 -----
 
