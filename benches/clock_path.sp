@@ -1,4 +1,4 @@
-* Kosrin clock path at the ring's top code, ring through clock buffer and cml2cmos to the deserializer's clk250
+* Kosrin clock path at the ring's top code, ring through clock buffer and spine to the taps and to the deserializer's clk250
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/rx_slice.sp
@@ -46,9 +46,6 @@ cclk250 clk250 0 50f
 set wr_singlescale
 set wr_vecnames
 save @SAVE@
-* Find the operating point by a transient of 1 ns steps over 100 ns alone. At -40 C gmin and source stepping
-* both fail first and cost half the run, and the default 100 ns steps failed on their own at ss.
-optran 1 0 0 1n 100n 0
 tran @STEP@ @STOP@ 0 @MAXSTEP@
 wrdata @WAVES@ @SAVE@
 quit

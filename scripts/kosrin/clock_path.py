@@ -15,7 +15,7 @@ CODES = dict(band=15, fine=255, boost=3)
 RELEASE = 8e-9          # start falls once vbp and the tails have settled, as in the lane
 SETTLED = RELEASE + 8e-9
 STOP = 40e-9
-MAX_STEP = "20p"
+MAX_STEP = "20p"       # reads the ring 0.4 % slower than 10 ps and moves skew and duty by under 0.1 ps
 MIN_EDGES = 6           # rising edges in the window, for the ring and for clk250 alike
 TAPS = range(4)
 CLOCKS = [f"v(xslice.ck{tap}{side})" for tap in TAPS for side in "pn"]
