@@ -3,7 +3,9 @@
 .include @NETLIST@
 .include @ROOT@/spice/rx_slice.sp
 
-.options klu
+* Skip gmin stepping. It fails at -40 C after thousands of iterations, and source stepping or the transient
+* operating point behind it finds the point at every corner.
+.options klu gminsteps=0
 
 * supply, reference and codes
 vdd vdd 0 dc @VDD@

@@ -483,13 +483,16 @@ The clock_path bench ran over its CPU budget
    tt on a shared machine. Halving the points with a 20 ps step moved the
    skew from 0.99 to 1.01 ps and the duty-cycle error from 0.06 to 0.09 ps,
    and read the ring 0.38 % slower (671.27 against 673.80 MHz, tt, 125 C),
-   which is on the safe side of the 600 MHz floor. At -40 C the transient's
-   operating point fails gmin and source stepping before ngspice's transient
-   operating point finds it. Going straight to the transient operating point
-   saved about 12 s at tt but failed at ss, 1.71 V, -40 C with a time step
-   too small, so the deck keeps the default search. The six corner and
-   temperature pairs now take 45 to 88 CPU s each, 403 s in all, on a
-   loaded machine.
+   which is on the safe side of the 600 MHz floor. At -40 C the operating
+   point then takes half the run, because gmin and source stepping both
+   fail before ngspice's transient operating point finds it (tt, 6,255 of
+   13,987 iterations). Two ways round it failed. Going straight to the
+   transient operating point failed at ss, 1.71 V, -40 C with a time step too
+   small. A transient operating point of 1 ns steps over 100 ns found the
+   point at ss, -40 C in 1,330 iterations with the same figures, but ran over
+   3 CPU minutes without finishing at tt, -40 C. The deck keeps the default
+   search, and the -40 C runs stay the longest (see the CPU figures in the
+   floorplan's clock spine section).
 
 Logic
 -----
