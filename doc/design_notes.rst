@@ -484,15 +484,18 @@ The clock_path bench ran over its CPU budget
    skew from 0.99 to 1.01 ps and the duty-cycle error from 0.06 to 0.09 ps,
    and read the ring 0.38 % slower (671.27 against 673.80 MHz, tt, 125 C),
    which is on the safe side of the 600 MHz floor. At -40 C the operating
-   point then takes half the run, because gmin and source stepping both
-   fail before ngspice's transient operating point finds it (tt, 6,255 of
-   13,987 iterations). Two ways round it failed. Going straight to the
-   transient operating point failed at ss, 1.71 V, -40 C with a time step too
-   small. A transient operating point of 1 ns steps over 100 ns found the
-   point at ss, -40 C in 1,330 iterations with the same figures, but ran over
-   3 CPU minutes without finishing at tt, -40 C. The deck keeps the default
-   search, and the -40 C runs stay the longest (see the CPU figures in the
-   floorplan's clock spine section).
+   point then took half the run, because gmin and source stepping both
+   failed before ngspice's transient operating point found it (tt, 6,255 of
+   13,987 iterations). Going straight to the transient operating point
+   failed at ss, 1.71 V, -40 C with a time step too small, and a transient
+   operating point of 1 ns steps over 100 ns ran over 3 CPU minutes without
+   finishing at tt, -40 C. Skipping gmin stepping alone works at every
+   corner and temperature end: source stepping finds the point at four of
+   the six, and the transient operating point at tt and ff, -40 C. It cut
+   the operating point at tt, -40 C to 2,446 iterations, and every figure
+   stayed as it was. The six pairs then took 75.2, 44.2 (tt), 70.2, 48.7
+   (ss), 83.9 and 56.1 (ff) CPU s at -40 and 125 C, 378 s in all, on a
+   loaded machine.
 
 Logic
 -----

@@ -99,16 +99,15 @@ a ladder of eleven R-C sections a side, with the capacitor at the far end of
 each resistor. The tap nodes ``ck0`` to ``ck3`` are ports of the buffer, and
 every latch of a tap hangs on its tap's node.
 
-==========================  ======  =========  =========  =========
-piece (a side)              length  sections   R a        C a
-                            um                 section    section
-==========================  ======  =========  =========  =========
-trunk, buffer to the top    145     3          1.352 ohm  7.25 fF
-lead to tap 0               66      2          0.924 ohm  4.95 fF
-tap 0 to tap 1, 1 to 2,     83      2 each     1.162 ohm  6.23 fF
-2 to 3
-whole spine                 460     11         12.9 ohm   69 fF
-==========================  ======  =========  =========  =========
+============================  ======  ========  =========  =======
+piece (a side)                length  sections  R a        C a
+                              um                section    section
+============================  ======  ========  =========  =======
+trunk, buffer to the top      145     3         1.352 ohm  7.25 fF
+lead to tap 0                 66      2         0.924 ohm  4.95 fF
+each of the three tap gaps    83      2 each    1.162 ohm  6.23 fF
+whole spine                   460     11        12.9 ohm   69 fF
+============================  ======  ========  =========  =======
 
 At 0.028 ohm/um the spine's RC delay is small against the buffer's 130 ohm
 loads, so a feed at the tap 0 end costs about 1 ps of skew and needs no
