@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from kosrin.clock_path import clock_figures, frequency, rising_edges
+from kosrin.clock_path import (clock_figures, duty_error, frequency, rising_edges, tap_lags, tap_skew,
+                               worst_duty_error)
 
 VDD = 1.8
 STEP = 5e-12
@@ -88,8 +89,6 @@ def test_frequency_of_known_edges():
 
 
 # skew and duty cycle at the taps
-
-from kosrin.clock_path import duty_error, tap_lags, tap_skew, worst_duty_error  # noqa: E402
 
 PERIOD = 1.4e-9
 RAMP = 40e-12
