@@ -1,9 +1,11 @@
-* Kosrin clock path at the ring's top code, ring through clock buffer and cml2cmos to the deserializer's clk250
+* Kosrin clock path at the ring's top code, ring through clock buffer and spine to the taps and to the deserializer's clk250
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/rx_slice.sp
 
-.options klu
+* Skip gmin stepping. It fails at -40 C after thousands of iterations, and source stepping or the transient
+* operating point behind it finds the point at every corner.
+.options klu gminsteps=0
 
 * supply, reference and codes
 vdd vdd 0 dc @VDD@
