@@ -52,18 +52,20 @@ xref4 ref3 ref4 vss sky130_fd_pr__res_high_po w=1.41 l=28.65 $ same unit for rat
 xref5 ref4 vss vss sky130_fd_pr__res_high_po w=1.41 l=28.65 $ same unit for ratio matching
 
 * error amplifier
-xsense mirror sense common vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um2 for about 2 mV of offset sigma; 16 um2 made the loop ring
-xrefin amp ref common vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um2 for about 2 mV of offset sigma
-xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low threshold leaves the pair 0.4 V of drain headroom; 2.25 um2 cut the ring's spread from 2.00 to 1.86 %, and 4/1 made vbp ring at ff, -40 C
-xmirrorout amp mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low threshold, matches xmirror
-xamptail common vbn_buf vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 60 uA at 10 uA/um; 80 uA left the mirror too little headroom for vbp at band 0 at ss, 125 C
+* The tail runs on vbn, so the amplifier's current follows the band current as in a self-biased replica bias.
+* At the low bands the loads sit near saturation and the replica's gain is highest, and the tail is then smallest.
+xsense mirror sense common vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 um2 for a small offset, and its low Vgs leaves 0.46 V of drain at ss, 125 C, band 0
+xrefin amp ref common vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xsense
+xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide, so the diode drops 0.56 V at ss, 125 C, band 0; at 1 um the two drains' difference moves the swing under 2 %
+xmirrorout amp mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xmirror
+xamptail common vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/22 of a stage tail, 26 uA at ss, 125 C, band 0
 
-* The resistor's zero, near 1.3 GHz, damps the loop's second pole at ff, -40 C, so the capacitor can be smaller and ss settles faster. 40 fF alone rang there.
-xcomp comp vss sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47 $ about 40 fF, dominant pole of the replica loop
-xcomp_res amp comp vss sky130_fd_pr__res_high_po w=1.41 l=11.72 $ about 3 kohm
+* The resistor's zero, near 260 MHz, holds the phase at the cold corners, where the loop crosses 0 dB at 190 to 260 MHz.
+xcomp comp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ about 400 fF, dominant pole; 290 fF gave 42 deg at ff, -40 C, band 0 with an 8/0.5 mirror
+xcomp_res amp comp vss sky130_fd_pr__res_high_po w=1.41 l=6 $ about 1.5 kohm
 
 * The follower shifts the amplifier output down to the 0.3 to 0.8 V that vbp needs and drives the loads' gates with a low impedance.
-xfollow vdd amp vbp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ low threshold keeps amp near the mirror voltage; twice the first size, for the doubled loads on vbp
+xfollow vdd amp vbp vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8 ad=11.6 as=13.05 pd=82.32 ps=92.61 $ wide for a low Vgs, so amp reaches the vbp that band 0 needs at ss, 125 C
 xfollowtail vbp vbn_buf vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 400 uA at 10 uA/um
 .ends swing_replica
 
