@@ -247,3 +247,175 @@ def test_settling_fails_when_still_moving_or_too_small():
         ring.settling_time(t, v, 10e-9, 40e-9)
     with pytest.raises(ValueError):
         ring.settling_time(t, v, 10e-9, 50e-9)
+
+
+# replica loop
+
+def two_pole(frequency, gain, first, second):
+    s = 2j * np.pi * frequency
+    return gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+
+
+FREQUENCY = np.logspace(3, 11, 321)
+
+
+@pytest.mark.parametrize("ratio, expected", [(1.0, 51.83), (0.5, 65.53)])
+def test_phase_margin_of_a_two_pole_loop(ratio, expected):
+    # gain-bandwidth at ratio times the second pole; the first pole sits 1e4 below it
+    second = 1e8
+    first = ratio * second / 1e4
+    margin, crossover = ring.phase_margin(FREQUENCY, two_pole(FREQUENCY, 1e4, first, second))
+    assert margin == pytest.approx(expected, abs=1.0)
+    x = np.sqrt((np.sqrt(1 + 4 * ratio ** 2) - 1) / 2)
+    assert crossover == pytest.approx(x * second, rel=0.02)
+
+
+def test_third_pole_takes_its_phase():
+    loop = two_pole(FREQUENCY, 1e4, 1e4, 1e8) / (1 + 2j * np.pi * FREQUENCY / (2 * np.pi * 1e9))
+    margin, crossover = ring.phase_margin(FREQUENCY, loop)
+    expected = 180 - 90 - np.degrees(np.arctan(crossover / 1e8)) - np.degrees(np.arctan(crossover / 1e9))
+    assert margin == pytest.approx(expected, abs=1.0)
+    assert margin < 51.83 - 2
+
+
+def test_positive_feedback_fails():
+    with pytest.raises(ValueError, match="negative feedback"):
+        ring.phase_margin(FREQUENCY, -two_pole(FREQUENCY, 1e4, 1e4, 1e8))
+
+
+def test_loop_that_never_crosses_fails():
+    with pytest.raises(ValueError, match="still"):
+        ring.phase_margin(FREQUENCY[:100], two_pole(FREQUENCY[:100], 1e4, 1e4, 1e8))
+
+
+def test_loop_below_unity_fails():
+    with pytest.raises(ValueError, match="not above 1"):
+        ring.phase_margin(FREQUENCY, two_pole(FREQUENCY, 0.5, 1e4, 1e8))
+
+
+def test_garbled_loop_fails():
+    loop = two_pole(FREQUENCY, 1e4, 1e4, 1e8)
+    loop[50] = np.nan
+    with pytest.raises(ValueError):
+        ring.phase_margin(FREQUENCY, loop)
+    with pytest.raises(ValueError):
+        ring.phase_margin(FREQUENCY[::-1], loop)
+    with pytest.raises(ValueError):
+        ring.phase_margin(FREQUENCY[:10], loop)
+
+
+def test_tian_combination_gives_the_loop_of_a_bilateral_break():
+    # a transconductor G driving its own admittance Yx, the break's load side Yy
+    s = 2j * np.pi * FREQUENCY
+    conductance = 2e-3 / (1 + s / (2 * np.pi * 1e6))
+    driver = 1e-5 + s * 50e-15
+    load = 2e-4 + s * 200e-15
+    tv = (conductance + load) / driver
+    ti = (conductance + driver) / load
+    assert np.allclose(ring.tian_loop_gain(tv, ti), conductance / (driver + load), rtol=1e-9)
+    # one injection alone is wrong where the load is not a gate
+    assert not np.allclose(tv, conductance / (driver + load), rtol=0.05)
+
+
+def test_tian_mismatched_runs_fail():
+    with pytest.raises(ValueError):
+        ring.tian_loop_gain(np.ones(5), np.ones(4))
+    with pytest.raises(ValueError):
+        ring.tian_loop_gain(np.array([1.0, np.inf]), np.ones(2))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_margin_in_both_orders(order):
+    margins = dict(list({(0, 0): (48.0, 2e8), (8, 255): (61.0, 1e8), (15, 0): (75.0, 5e7)}.items())[::order])
+    assert ring.worst_margin(margins) == ((0, 0), 48.0)
+
+
+@pytest.mark.parametrize("values", [(0.012, -0.021), (-0.021, 0.012)])
+def test_worst_swing_error_keeps_its_sign(values):
+    assert ring.worst_error(dict(zip([(0, 0), (15, 255)], values))) == -0.021
+    assert ring.worst_error(dict(zip([(0, 0), (15, 255)], [-v for v in values]))) == 0.021
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ValueError):
+        ring.worst_margin({})
+    with pytest.raises(ValueError):
+        ring.worst_error({})
+    with pytest.raises(ValueError):
+        ring.worst_error({(0, 0): float("nan")})
+
+
+def test_swing_error_known_values():
+    assert ring.swing_error(1.5, 1.8) == pytest.approx(0.0)
+    assert ring.swing_error(1.53, 1.8) == pytest.approx(-0.1)
+    assert ring.swing_error(1.47, 1.8) == pytest.approx(0.1)
+    with pytest.raises(ValueError):
+        ring.swing_error(1.9, 1.8)
+
+
+def test_complex_file_reads_and_garbled_fails(tmp_path):
+    path = tmp_path / "tv.txt"
+    path.write_text(" frequency  tv  tv\n 1e6 2.0 -1.0\n 1e7 1.0 -2.0\n")
+    frequency, values = ring.read_complex(path)
+    assert list(frequency) == [1e6, 1e7]
+    assert values[1] == 1 - 2j
+    path.write_text(" frequency  tv  tv\n 1e6 2.0 -1.0\n 1e7 1.0 oops\n")
+    with pytest.raises(ValueError):
+        ring.read_complex(path)
+    path.write_text(" frequency  tv\n 1e6 2.0\n 1e7 1.0\n")
+    with pytest.raises(ValueError):
+        ring.read_complex(path)
+    with pytest.raises(FileNotFoundError):
+        ring.read_complex(tmp_path / "missing.txt")
+
+
+def test_lock_bands_from_the_widened_target():
+    lows = [330, 380, 430, 480, 540, 600]
+    highs = [400, 460, 490, 570, 630, 700]
+    # 500 MHz widened by 6 % is 471.7 to 531.9 MHz
+    assert ring.lock_bands(lows, highs) == [2, 3]
+    assert ring.lock_bands(lows, highs, spread=0.0) == [3]
+    assert ring.lock_bands(lows, highs, spread=0.1) == [1, 2, 3, 4]
+    with pytest.raises(ValueError, match="no band"):
+        ring.lock_bands([300, 320], [310, 330])
+    with pytest.raises(ValueError):
+        ring.lock_bands([400, 500], [390, 560])
+
+
+def test_settling_codes_cover_every_band():
+    codes, steps = ring.settling_codes([3, 9])
+    assert {band for band, _ in codes} == {3, 9}
+    assert len(steps) == 2 * 2 * len(ring.SETTLE_STEPS)
+    for index in steps:
+        assert abs(codes[index][1] - codes[index - 1][1]) == 16
+        assert codes[index][0] == codes[index - 1][0]
+
+
+def replica_caps():
+    nets = ["sense", "mirror", "amp", "comp", "common", "idle", "ref"]
+    return {**{f"xreplica_{net}": 5e-15 for net in nets}, "vbp": 1.4e-13, "vbn": 2e-13}
+
+
+def test_probe_opens_the_loop_at_the_sense_gate():
+    text = ring.probe_schematic((ring.ROOT / "spice" / "delay_ring.sp").read_text(), replica_caps())
+    cards = {line.split()[0]: line.split() for line in text.splitlines() if line and not line.startswith(".")}
+    assert cards["xsense"][2] == "probe_in"
+    assert ".subckt delay_ring_probe" in text and ".subckt swing_replica_probe" in text
+    assert "probe_out probe_in" in text.split(".subckt delay_ring_probe")[1].splitlines()[0]
+    assert any(line.startswith("xreplica ") and line.split()[-3:] == ["probe_out", "probe_in", "swing_replica_probe"]
+               for line in text.splitlines())
+    assert "cwire_sense sense vss 5.0000e-15" in text
+    assert "cwire_vbp vbp vss 1.4000e-13" in text
+
+
+def test_probe_needs_the_loop_nets_in_the_extraction():
+    caps = replica_caps()
+    del caps["xreplica_amp"]
+    with pytest.raises(ring.RingError, match="xreplica_amp"):
+        ring.probe_schematic((ring.ROOT / "spice" / "delay_ring.sp").read_text(), caps)
+
+
+def test_probe_without_the_sense_device_fails():
+    text = (ring.ROOT / "spice" / "delay_ring.sp").read_text().replace("\nxsense ", "\nxother ")
+    with pytest.raises(ring.RingError, match="opened 0"):
+        ring.probe_schematic(text, replica_caps())
