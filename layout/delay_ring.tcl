@@ -530,111 +530,130 @@ proc draw_replica {} {
     }
 
     # error amplifier
-    dev sense sky130_fd_pr__nfet_01v8 4 1 1 22.5 3.795
-    dev refin sky130_fd_pr__nfet_01v8 4 1 1 25.7 3.795
-    dev amptail sky130_fd_pr__nfet_01v8 6 0.5 1 28.8 4.795
-    set mirror_y [hung 3]
-    set mirror_via [expr {$mirror_y - 1.0}]
-    dev mirror sky130_fd_pr__pfet_01v8_lvt 3 0.75 1 22.5 $mirror_y
-    dev mirrorout sky130_fd_pr__pfet_01v8_lvt 3 0.75 1 26.6 $mirror_y
-    dev follow sky130_fd_pr__nfet_01v8_lvt 10 0.15 4 33.5 6.795
-    dev followtail sky130_fd_pr__nfet_01v8 10 0.5 4 38.0 6.795
-    dev comp_res sky130_fd_pr__res_high_po_1p41 1.41 11.72 1 45.8 9.6
-    dev comp sky130_fd_pr__cap_mim_m3_1 4.47 4.47 1 50.4 11.5
+    # Each pair and mirror device is two single-finger halves side by side, so that both halves' drains
+    # rise straight from the nfet to the pfet above it.
+    set mirror_y [hung 8]
+    set link_y [expr {$mirror_y - 2.985}]
+    foreach half {a b} x [list 23.0 27.4] {
+        dev sense_$half sky130_fd_pr__nfet_01v8 8 1 1 $x 5.795
+        dev mirror_$half sky130_fd_pr__pfet_01v8_lvt 8 1 1 $x $mirror_y
+    }
+    foreach half {a b} x [list 31.8 36.2] {
+        dev refin_$half sky130_fd_pr__nfet_01v8 8 1 1 $x 5.795
+        dev mirrorout_$half sky130_fd_pr__pfet_01v8_lvt 8 1 1 $x $mirror_y
+    }
+    dev amptail sky130_fd_pr__nfet_01v8 4 0.5 1 39.6 3.795
+    dev follow sky130_fd_pr__nfet_01v8_lvt 10 0.15 8 45.3 6.795
+    dev followtail sky130_fd_pr__nfet_01v8 10 0.5 4 50.8 6.795
+    dev comp_res sky130_fd_pr__res_high_po_1p41 1.41 6 1 58.6 9.6
+    dev comp sky130_fd_pr__cap_mim_m3_1 14 14 1 70.5 12.0
+    rect metal1 54.5 0.3 79.8 1.125
+    rect metal1 41.0 [lindex $::RAIL_VDD 0] 49.0 [lindex $::RAIL_VDD 1]
 
-    # sense on the stage outputs
-    lassign [gate sense 0 top] x y
+    # sense on the stage outputs, to both halves' gates
     via2 [atx stage2 1.86] 5.4
-    hwire metal3 5.4 [atx stage2 1.86] $x
-    via2 $x 5.4
-    vwire metal2 $x 5.4 $y
-    via1 $x $y
+    hwire metal3 5.4 [atx stage2 1.86] 27.4
+    foreach half {a b} {
+        lassign [gate sense_$half 0 top] x y
+        via2 $x 5.4
+        vwire metal2 $x 5.4 $y
+        via1 $x $y
+    }
 
     # common source
-    foreach x [list [col sense 1] [col refin 0] [col amptail 0]] { via1 $x 2.5 }
-    hwire metal2 2.5 [col sense 1] [col amptail 0]
+    set common [list [col sense_a 1] [col sense_b 1] [col refin_a 0] [col refin_b 0] [col amptail 0]]
+    foreach x $common { via1 $x 2.5 }
+    hwire metal2 2.5 [col sense_a 1] [col amptail 0]
     to_vss [col amptail 1] 2.2
 
-    # mirror
-    via1 [col sense 0] 5.2
-    vwire metal2 [col sense 0] 5.2 $mirror_via
-    via1 [col mirror 0] $mirror_via
-    hwire metal2 $mirror_via [col sense 0] [col mirror 0]
-    lassign [gate mirror 0 bottom] x1 y
-    lassign [gate mirrorout 0 bottom] x2 y
-    rect metal1 [expr {[col mirror 0] - 0.115}] [expr {$y - 0.115}] [expr {$x2 + 0.355}] [expr {$y + 0.115}]
-    rect metal1 [expr {[col mirror 0] - 0.115}] $y [expr {[col mirror 0] + 0.115}] [bottom mirror]
-    to_vdd [col mirror 1] [expr {$mirror_y + 1.0}]
-    to_vdd [col mirrorout 0] [expr {$mirror_y + 1.0}]
-    pad_fill mirror 0 top
-    pad_fill mirrorout 0 top
-    pad_fill sense 0 bottom
-    pad_fill refin 0 bottom
+    # mirror: sense drains up to the diode halves
+    foreach half {a b} {
+        via1 [col sense_$half 0] 5.2
+        vwire metal2 [col sense_$half 0] 5.2 $link_y
+        via1 [col mirror_$half 0] $link_y
+    }
+    hwire metal2 $link_y [col sense_a 0] [col sense_b 0]
+    lassign [gate mirror_a 0 bottom] x1 y
+    lassign [gate mirrorout_b 0 bottom] x2 y
+    rect metal1 [expr {[col mirror_a 0] - 0.115}] [expr {$y - 0.115}] [expr {$x2 + 0.355}] [expr {$y + 0.115}]
+    rect metal1 [expr {[col mirror_a 0] - 0.115}] $y [expr {[col mirror_a 0] + 0.115}] [bottom mirror_a]
+    foreach half {a b} {
+        to_vdd [col mirror_$half 1] [expr {$mirror_y + 1.0}]
+        to_vdd [col mirrorout_$half 0] [expr {$mirror_y + 1.0}]
+        pad_fill mirror_$half 0 top
+        pad_fill mirrorout_$half 0 top
+        pad_fill sense_$half 0 bottom
+        pad_fill refin_$half 0 bottom
+    }
     pad_fill amptail 0 bottom
 
     # amp: refin and mirrorout drains, follower gate, compensation resistor
-    set amp [col refin 1]
-    via1 $amp 5.2
-    via1 [col mirrorout 1] $mirror_via
-    vwire metal2 $amp 5.2 $mirror_via
-    hwire metal2 $mirror_via $amp [col mirrorout 1]
-    fingers_gate follow 31.56
-    via2 $amp 6.6
-    hwire metal3 6.6 $amp 46.1
-    stack13 31.56 6.6
+    foreach half {a b} {
+        set amp [col refin_$half 1]
+        via1 $amp 5.2
+        via1 [col mirrorout_$half 1] $link_y
+        vwire metal2 $amp 5.2 $link_y
+        via2 $amp 6.6
+    }
+    hwire metal2 $link_y [col refin_a 1] [col refin_b 1]
+    set strip [expr {[col follow 0] - 0.98}]
+    fingers_gate follow $strip
+    hwire metal3 6.6 [col refin_a 1] 58.9
+    stack13 $strip 6.6
     lassign $::D(comp_res) kind w l nf p cx cy
     set head [expr {$l / 2.0 + 1.0}]
-    via2 46.1 6.6
-    vwire metal2 46.1 6.6 [expr {$cy - $head}]
-    via1 46.1 [expr {$cy - $head}]
+    via2 58.9 6.6
+    vwire metal2 58.9 6.6 [expr {$cy - $head}]
+    via1 58.9 [expr {$cy - $head}]
 
-    # compensation capacitor: top plate on the resistor, bottom plate on vss
+    # compensation capacitor: top plate on the resistor through metal 4, bottom plate on vss
     set top_head [expr {$cy + $head}]
-    via1 46.1 $top_head
-    hwire metal2 $top_head 46.1 48.4
-    via2 48.4 $top_head
-    via3 48.4 $top_head
-    pad3 48.4 $top_head
-    vwire metal4 48.4 $top_head 12.0
-    hwire metal3 11.5 53.0 54.5
-    via2 54.3 11.5
-    vwire metal2 54.3 11.5 0.7
-    via1 54.3 0.7
+    via1 58.9 $top_head
+    hwire metal2 $top_head 58.9 60.3
+    via2 60.3 $top_head
+    via3 60.3 $top_head
+    pad3 60.3 $top_head
+    hwire metal4 $top_head 60.3 66.0
+    hwire metal3 12.0 77.0 79.3
+    via2 79.1 12.0
+    vwire metal2 79.1 12.0 0.7
+    via1 79.1 0.7
 
     # vbp: follower source and tail drain, up to the stage bars
-    foreach name {follow followtail} {
-        foreach i {1 3} { via1 [col $name $i] 3.3 }
-    }
+    foreach i {1 3 5 7} { via1 [col follow $i] 3.3 }
+    foreach i {1 3} { via1 [col followtail $i] 3.3 }
     hwire metal2 3.3 [col follow 1] [col followtail 3]
-    foreach i {0 2 4} {
-        to_vdd [col follow $i] 5.5
-        to_vss [col followtail $i] 2.2
-    }
-    vwire metal2 35.44 3.3 $::VBP_Y
-    via2 35.44 $::VBP_Y
-    hwire metal3 $::VBP_Y 19.9 35.44
+    foreach i {0 2 4 6 8} { to_vdd [col follow $i] 5.5 }
+    foreach i {0 2 4} { to_vss [col followtail $i] 2.2 }
+    set vbp_x [expr {[col follow 8] + 0.98}]
+    vwire metal2 $vbp_x 3.3 $::VBP_Y
+    via2 $vbp_x $::VBP_Y
+    hwire metal3 $::VBP_Y 19.9 $vbp_x
     stack13 19.9 $::VBP_Y
 
-    # vbn_buf on both tails
+    # vbn_buf on the follower's tail, from metal 4 above
     lassign [gate followtail 0 top] x1 y1
     lassign [gate followtail 3 top] x2 y1
     set ::REPLICA_VBN_BUF_X $x2
     hwire metal1 $y1 $x1 $x2
+    via1 $x2 $y1
+    vwire metal2 $x2 $y1 14.0
+
+    # vbn on the amplifier's tail, from the stage bar
     lassign [gate amptail 0 top] x y
     via1 $x $y
-    vwire metal2 $x $y 12.5
-    via2 $x 12.5
-    hwire metal3 12.5 $x $x2
-    via2 $x2 12.5
-    vwire metal2 $x2 12.5 $y1
-    via1 $x2 $y1
-    vwire metal2 $x2 12.5 14.0
+    vwire metal2 $x $y $::VBN_Y
+    via2 $x $::VBN_Y
+    hwire metal3 $::VBN_Y 19.9 $x
+    stack13 19.9 $::VBN_Y
 
-    # swing reference in from the divider
-    lassign [gate refin 0 top] x y
-    via1 $x $y
-    vwire metal2 $x $y 8.3
-    via2 $x 8.3
+    # swing reference in from the divider, to both halves' gates
+    foreach half {a b} {
+        lassign [gate refin_$half 0 top] x y
+        via1 $x $y
+        vwire metal2 $x $y 8.3
+        via2 $x 8.3
+    }
     hwire metal3 8.3 0 $x
     flush_cuts
 }
