@@ -96,8 +96,9 @@ The replica loop oscillated
    Without compensation ``vbp`` swung from 0.28 to 0.60 V under data and the
    tap 0 to tap 3 jitter was 160 ps. A MIM capacitor on the amplifier's output
    fixed it. It was trimmed from 200 to 70 fF so that ss settles within 8 ns
-   while ff stays stable under data. It is 65 fF now, after the amplifier was
-   rebuilt for mismatch (see the replica loop wandering at ff, -40 C, below).
+   while ff stays stable under data. It became 65 fF after the amplifier was
+   rebuilt for mismatch (see the replica loop wandering at ff, -40 C, below),
+   and 400 fF with 1.5 kohm once the loop's phase margin was measured.
 
 ``vbn`` recovered slowly after a fine step
    Turning a long fine leg off kicked the shared gate line of about 20 pF,
@@ -237,6 +238,91 @@ The ring bench over its CPU budget
    The band step's 4 ns tail takes 15 of each 16 ns settle, so ``ring_cpu``
    stays pending at 279 CPU s.
 
+The replica loop had almost no phase margin when cold
+   The ring bench now opens the replica loop at the sense pair's gate and
+   takes its gain from two AC runs, one injecting a voltage and one a
+   current, combined as Middlebrook's double injection. The deck is the
+   schematic of ``delay_ring`` with the extraction's wiring capacitance on
+   every net of the replica and of the block, with the ring held, in one
+   ngspice start for bands 0, 4, 8 and 15 at fine 0 and 255. Its known-answer
+   tests are two- and three-pole loops and a bilateral break whose loop gain
+   is known exactly.
+
+   On the old replica (60 uA tail on ``vbn_buf``, 4/1 pair, 3/0.75 lvt
+   mirror, 40 fF with 3 kohm) the probe read these margins (scratch runs of
+   the probe, schematic with the extraction's capacitances):
+
+   ==================  ========  ========  ========  ========
+   corner              band 0    band 4    band 8    band 15
+   ==================  ========  ========  ========  ========
+   ff, -40 C, fine 0   -2.4      12.2      26.8
+   tt, -40 C, fine 0   2.1       22.8      39.5      57.4
+   ss, 125 C, fine 0   116.8     91.7      85.3      88.5
+   ==================  ========  ========  ========  ========
+
+   The loop crossed 0 dB at 861 MHz at ff, -40 C, band 0 and at 80 MHz at ss,
+   125 C. At the low bands the loads carry little current and sit near
+   saturation, so ``vbp`` moves the sense node 2.4 times as far at ff, -40 C,
+   band 0 as at ss, 125 C, band 15 (0.4 times), and the fixed tail gave the
+   amplifier the same transconductance everywhere.
+
+   The tail now runs on ``vbn`` at 4/22 of a stage tail, so the amplifier's
+   current follows the band current, which is the self-biased replica
+   bias's idea (J. G. Maneatis, "Low-Jitter Process-Independent DLL and PLL
+   Based on Self-Biased Techniques", IEEE JSSC, 1996). That took the spread
+   between bands within a corner out, but not the spread with temperature.
+   The trials, scratch runs of the probe at ff, -40 C, band 0 and ss, 125 C:
+
+   ==========================================================  ==================  ===============
+   change from the old replica                                 ff, -40 C, band 0   ss, 125 C
+   ==========================================================  ==================  ===============
+   tail on ``vbn`` 4/0.5, pair 8/1, mirror 8/1, 40 fF, 3 kohm   -2.7 deg, 589 MHz   swing -3.0 %
+   and 80 fF with 6 kohm                                       14.7 deg, 601 MHz   58 deg
+   160 fF with 2 kohm                                          36.8 deg, 393 MHz   band 15 at 69 MHz
+   mirror 8/0.5, follower 80/0.15, 200 fF, 1.5 kohm            43.4 deg, 409 MHz   band 15 swing +3.5 %
+   pair 16/1, mirror 16/1, 400 fF, 1.5 kohm (went in)          51.2 deg, 249 MHz   swing within 1.5 %
+   ==========================================================  ==================  ===============
+
+   The bench's figures for the replica that went in are in the table below.
+
+The replica's swing fell 26 % short at ss, 125 C
+   The old 3/0.75 lvt mirror dropped 0.96 V at 32 uA at ss, 125 C, band 0,
+   which left the sense pair 0.24 V of drain, in triode. The amplifier's
+   output stopped at 1.34 V, and ``vbp`` could not rise to the 0.68 V that
+   band 0 needs there, so the swing read 25.8 % under vdd/6 (scratch run of
+   the probe's operating point). The 16/1 pair and mirror drop 0.75 and
+   0.56 V there and leave the pair 0.46 V, and the 80/0.15 follower's lower
+   Vgs lets ``amp`` reach ``vbp``. The mirror's length sets the error at the
+   hot corners' top band, where ``amp`` sits far below the diode. An 8/0.5
+   mirror gave +3.9 % at ff, 125 C, band 15 against +1.8 % at 16/1.
+
+``vbp`` settles in 11 ns at ss, 125 C
+   With 400 fF the loop crosses 0 dB at 60 to 65 MHz at ss, 125 C around band
+   8. After a 16-code step ``vbp`` took 10.2 to 11.5 ns to settle to 1 % at
+   bands 6 to 9 where it settled inside the bench's 12 ns segment, and 11 of
+   the 24 steps had not settled by then (ring bench, extraction). The old
+   replica settled within 6.6 ns there.
+   The crossing falls by about four times from ff, -40 C to ss, 125 C at the
+   same band, because the pair's transconductance and the replica's gain both
+   fall when hot. Trials (scratch settling runs at ss, 125 C, band 8, schematic
+   with the extraction's capacitances, and the probe for the margin):
+
+   ==========================================================  ==============  ====================
+   change                                                      ``vbp``, 1 %    ff, -40 C, band 0
+   ==========================================================  ==============  ====================
+   200 fF                                                      6.3 to 8.6 ns   31 deg
+   follower's tail on ``vbn``, so ``vbp`` steps with the band   10.7 to 11.5 ns  
+   pair 8/1, 200 fF, 2.3 kohm                                  8.0 to 9.6 ns   48.7 deg
+   ==========================================================  ==============  ====================
+
+   A grid of 48 probes over the follower's tail (400 and 800 uA), the pair
+   (12 and 16 um), the mirror (16/1 and 12/0.75), 160 to 200 fF and 2.3 to
+   3.1 kohm found no point with 45 deg at ff, -40 C, band 0 that crosses
+   above 90 MHz at ss, 125 C, band 8. The margin went first, so
+   ``ring_vbp_settling`` stays open at ss, 125 C. A compensation that follows
+   temperature, or an amplifier whose transconductance does not fall when
+   hot, is the next thing to try.
+
 Drawn delay_ring
 ----------------
 
@@ -316,6 +402,17 @@ Other first-pass faults
    tied to ``vss`` only through the substrate, which the LVS check refuses,
    so each has a metal tie. The replica's two mirror pfets sat 0.49 um apart
    in separate wells, so the second moved out.
+
+The larger compensation capacitor sat too close to metal 3
+   The replica was redrawn for the new amplifier: the pair and the mirror as
+   two single-finger halves each, so that each half's drain rises straight
+   from the nfet to the pfet above it, the follower with eight fingers, the
+   tail's gate on ``vbn`` through metal 3 from the stage bar, and the
+   14 x 14 um capacitor right of the resistor. That took the replica from 55 to
+   80 um wide, into the empty space beside the line's row. The first
+   placement left the resistor's metal 3 landing 0.8 um from the capacitor,
+   and DRC failed capm.2b_a (1.2 um from the bottom plate to other metal 3)
+   and capm.11 (1.34 um from the capacitor). The capacitor moved 1.5 um right.
 
 The ring bench's window for the low bands
    The bench's 6.5 ns windows for the low bands held four crossings down to

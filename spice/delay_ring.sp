@@ -54,6 +54,7 @@ xref5 ref4 vss vss sky130_fd_pr__res_high_po w=1.41 l=28.65 $ same unit for rati
 * error amplifier
 * The tail runs on vbn, so the amplifier's current follows the band current as in a self-biased replica bias.
 * At the low bands the loads sit near saturation and the replica's gain is highest, and the tail is then smallest.
+* The pair and mirror devices are drawn as two 8 um halves each.
 xsense mirror sense common vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 um2 for a small offset, and its low Vgs leaves 0.46 V of drain at ss, 125 C, band 0
 xrefin amp ref common vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xsense
 xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide, so the diode drops 0.56 V at ss, 125 C, band 0; at 1 um the two drains' difference moves the swing under 2 %

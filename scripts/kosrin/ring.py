@@ -753,7 +753,18 @@ def ring_bench(corner, jobs):
                                     saves=("v(xslice.xline.vbp)",), start=f"vstart start 0 dc {vdd}",
                                     startup=10e-9, settle=12e-9, window=2e-9, max_step="50p", options=TIGHT)
         changes, _, _ = schedule(len(codes), 10e-9, 12e-9, 2e-9)
-        return [settling_time(data["time"], data["v(xslice.xline.vbp)"], changes[k], windows[k][1]) for k in steps]
+        times = []
+        for k in steps:
+            try:
+                times.append(settling_time(data["time"], data["v(xslice.xline.vbp)"], changes[k], windows[k][1]))
+            except ValueError as error:
+                # A step still moving at its window's end reads as the whole segment, which fails the row
+                # and leaves the ring's other figures standing.
+                if "not settled" not in str(error):
+                    raise
+                log(f"ring: vbp step from {codes[k - 1]} to {codes[k]}: {error}")
+                times.append(windows[k][1] - changes[k])
+        return times
 
     def third_mode():
         data, windows = stepped_run(header, netlist, folder, vdd, [THIRD_CODE], "third_mode",
