@@ -283,7 +283,24 @@ The replica loop had almost no phase margin when cold
    pair 16/1, mirror 16/1, 400 fF, 1.5 kohm (went in)          51.2 deg, 249 MHz   swing within 1.5 %
    ==========================================================  ==================  ===============
 
-   The bench's figures for the replica that went in are in the table below.
+   The replica that went in reads these margins in degrees, fine 0 / fine 255
+   (ring bench, the drawn block's extraction, the probe on the schematic with
+   its capacitances):
+
+   ===========  ===========  ===========  ===========  ===========  ===============
+   corner       band 0       band 4       band 8       band 15      swing error
+   ===========  ===========  ===========  ===========  ===========  ===============
+   tt, -40 C    53.2 / 56.9  64.3 / 67.5  72.8 / 75.0  81.5 / 82.8  -0.84 to +0.34 %
+   tt, 125 C    69.8 / 72.3  76.1 / 77.6  80.1 / 81.2  85.4 / 87.0  -1.10 to +1.44 %
+   ss, -40 C    58.2 / 63.8  73.2 / 76.5  81.4 / 83.3  87.5 / 88.6  -1.35 to -0.08 %
+   ss, 125 C    76.2 / 78.7  82.2 / 83.5  85.6 / 86.6  90.5 / 93.2  -1.36 to +1.47 %
+   ff, -40 C    52.0 / 53.9  58.2 / 60.5  64.7 / 66.6  73.3 / 74.8  -0.34 to +0.71 %
+   ff, 125 C    64.5 / 66.6  70.0 / 71.5  74.0 / 75.1  79.7 / 81.2  -0.68 to +1.79 %
+   ===========  ===========  ===========  ===========  ===========  ===============
+
+   At band 0 the loop crosses 0 dB at 232 to 242 MHz when cold and at 83 to
+   110 MHz when hot. Over 30 mismatch samples at tt, -40 C, band 0, fine 0
+   the margin reads 50.9 to 55.6 deg (``replica_margin`` bench).
 
 The replica's swing fell 26 % short at ss, 125 C
    The old 3/0.75 lvt mirror dropped 0.96 V at 32 uA at ss, 125 C, band 0,
@@ -301,7 +318,10 @@ The replica's swing fell 26 % short at ss, 125 C
    8. After a 16-code step ``vbp`` took 10.2 to 11.5 ns to settle to 1 % at
    bands 6 to 9 where it settled inside the bench's 12 ns segment, and 11 of
    the 24 steps had not settled by then (ring bench, extraction). The old
-   replica settled within 6.6 ns there.
+   replica settled within 6.6 ns there. The bench reads 9.28 ns at tt, 125 C
+   and 8.12 ns at ff, 125 C (bands 6 to 9 at both), and 4.54, 7.04 and
+   4.71 ns at tt, ss and ff, -40 C, where the bands are 4 to 6, 4 to 7 and 3
+   to 6.
    The crossing falls by about four times from ff, -40 C to ss, 125 C at the
    same band, because the pair's transconductance and the replica's gain both
    fall when hot. Trials (scratch settling runs at ss, 125 C, band 8, schematic
@@ -322,6 +342,14 @@ The replica's swing fell 26 % short at ss, 125 C
    ``ring_vbp_settling`` stays open at ss, 125 C. A compensation that follows
    temperature, or an amplifier whose transconductance does not fall when
    hot, is the next thing to try.
+
+The top band lost 2.6 % at ss, 125 C
+   With the swing restored, the ring at band 15, fine 255 runs at 643.0 MHz
+   at ss, 125 C against 659.8 MHz before, and the highest frequency less the
+   6 % spread reads 604.5 MHz against 600 (ring bench, extraction). The bands
+   were not re-centred in ``bias.sp``. The lowest frequency with the spread
+   reads 367.7 MHz at ff, -40 C, so a 3 % move would keep both ends, but it
+   would move every bench's codes, and it waits for a run of all of them.
 
 Drawn delay_ring
 ----------------
