@@ -419,3 +419,13 @@ def test_probe_without_the_sense_device_fails():
     text = (ring.ROOT / "spice" / "delay_ring.sp").read_text().replace("\nxsense ", "\nxother ")
     with pytest.raises(ring.RingError, match="opened 0"):
         ring.probe_schematic(text, replica_caps())
+
+
+def test_probe_refuses_a_netlist_without_the_extraction(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt delay_ring a b\nxone a b x sky130_fd_pr__res_high_po w=1 l=1\n.ends\n")
+    with pytest.raises(ring.RingError, match="extraction"):
+        ring.extraction_caps(path)
+    path.write_text(".subckt bias a b\n.ends\n")
+    with pytest.raises(ring.RingError, match="no delay_ring"):
+        ring.extraction_caps(path)

@@ -602,7 +602,11 @@ def extraction_caps(netlist_path):
     match = re.search(r"^\.subckt\s+delay_ring\b.*?^\.ends\b", text, re.I | re.M | re.S)
     if not match:
         raise RingError(f"{netlist_path} holds no delay_ring subcircuit")
-    return wire_caps.totals(match.group(0))
+    try:
+        return wire_caps.totals(match.group(0))
+    except ValueError as error:
+        raise RingError(f"the loop probe needs the drawn block's extraction, and {netlist_path}'s delay_ring "
+                        f"gives none: {error}") from None
 
 
 def replica_loop(header, netlist, folder, vdd, codes, name="replica_loop", caps=None, schematic=None, minutes=10):
