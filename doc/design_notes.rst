@@ -300,7 +300,9 @@ The replica loop had almost no phase margin when cold
 
    At band 0 the loop crosses 0 dB at 232 to 242 MHz when cold and at 83 to
    110 MHz when hot. Over 30 mismatch samples at tt, -40 C, band 0, fine 0
-   the margin reads 50.9 to 55.6 deg (``replica_margin`` bench).
+   the margin reads 50.9 to 55.6 deg (``replica_margin`` bench). The larger
+   pair also cut the ring's mismatch spread at band 8, fine 64 from 1.62 to
+   1.08 % sigma over mean (``ring_spread``, 30 samples at tt, extraction).
 
 The replica's swing fell 26 % short at ss, 125 C
    The old 3/0.75 lvt mirror dropped 0.96 V at 32 uA at ss, 125 C, band 0,
@@ -440,7 +442,9 @@ The larger compensation capacitor sat too close to metal 3
    80 um wide, into the empty space beside the line's row. The first
    placement left the resistor's metal 3 landing 0.8 um from the capacitor,
    and DRC failed capm.2b_a (1.2 um from the bottom plate to other metal 3)
-   and capm.11 (1.34 um from the capacitor). The capacitor moved 1.5 um right.
+   and capm.11 (1.34 um from the capacitor). The capacitor moved 1.5 um right,
+   and ``signoff run signoff/delay_ring.toml`` then passed DRC, LVS and
+   ``drawn_tap_spacing`` (2.94 % at ss, the line bench on the extraction).
 
 The ring bench's window for the low bands
    The bench's 6.5 ns windows for the low bands held four crossings down to
