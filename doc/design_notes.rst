@@ -345,6 +345,88 @@ The replica's swing fell 26 % short at ss, 125 C
    temperature, or an amplifier whose transconductance does not fall when
    hot, is the next thing to try.
 
+``vbp`` waits for ``vbn`` at ss, 125 C
+   A fine step first has to move ``vbn``, and the bias block's own node
+   settles to 1 % in 2.2 to 5.1 ns after the 16-code steps at ss, 125 C,
+   band 8, with a time constant near 1 ns. ``vbp`` barely moves in the first
+   nanosecond and then falls with a time constant near 2.1 ns, so the replica
+   loop sets most of the 11 ns but ``vbn`` alone takes 5 ns of the 8 ns row.
+   These are scratch transients of the probe deck, described below, with
+   ``vbn`` saved.
+
+   We tried more ideas with the loop probe. Each trial is a scratch run of
+   the probe deck (the schematic with the extraction's capacitances, ring
+   held) for the margin at ff, -40 C, band 0, fine 0, and for the crossover
+   and the six 16-code steps at ss, 125 C, band 8. The step times come from a
+   transient of the same deck with the fine bits stepped. On the unchanged
+   replica they agree with the ring bench's 10.2 to 11.5 ns at ss, 125 C.
+   Sizes are the changes from the replica as drawn (two replica stages, pair
+   16/1, mirror 16/1, 400 uA follower tail, 14 x 14 um capacitor of about
+   410 fF, 1.5 kohm).
+
+   ====================================================  =================  ==========  ================
+   change                                                ff, -40 C, band 0  ss, 125 C   ``vbp``, 1 %
+   ====================================================  =================  ==========  ================
+   none                                                  52.0 deg, 232 MHz  60-65 MHz   10.8 to 11.5 ns,
+                                                                                        3 of 6 unsettled
+   nfet 2/1, gate on vdd, for the resistor               47.6 deg, 237 MHz  69 MHz      5 of 6 unsettled
+   nfet 2/1.4 for the resistor, 310 fF                   39.0 deg, 287 MHz  92 MHz      10.1 to 11.1 ns
+   four stages, 310 fF                                   47.6 deg, 266 MHz  74 MHz      7.9 to 9.6 ns
+   six stages, 310 fF                                    49.5 deg, 269 MHz  74 MHz      7.9 to 9.6 ns
+   four stages, 260 fF                                   42.4 deg, 283 MHz  82 MHz      6.1 to 8.0 ns
+   four stages, 260 fF, 2.2 kohm                         46.0 deg, 309 MHz  84 MHz      7.5 to 9.1 ns
+   four stages, 260 fF, 2.9 kohm                         46.2 deg, 345 MHz  89 MHz      8.6 to 10.0 ns
+   four stages, 230 fF, 2.2 kohm                         42.1 deg, 319 MHz  91 MHz      6.1 to 8.0 ns
+   four stages, 230 fF, 2.9 kohm                         42.8 deg, 351 MHz  95 MHz      7.4 to 9.0 ns
+   four stages, 310 fF, 2.2 kohm                         51.3 deg, 297 MHz  77 MHz      9.2 to 10.5 ns
+   four stages, 310 fF, 2.9 kohm                         50.6 deg, 339 MHz  81 MHz      10.1 to 11.1 ns
+   four stages, nfet 2/1.4 for the resistor, 310 fF      44.7 deg, 298 MHz  93 MHz      10.2 to 11.1 ns
+   four stages, 600 uA follower tail, 260 fF             44.6 deg, 282 MHz  81 MHz      6.3 to 8.2 ns
+   four stages, 800 uA follower tail, 260 fF             45.8 deg, 281 MHz  81 MHz      6.4 to 8.3 ns
+   four stages, 800 uA follower tail, 230 fF             42.2 deg, 294 MHz  87 MHz      5.5 to 7.3 ns
+   four stages, 600 uA, 240 fF, 1.7 kohm                 43.6 deg, 298 MHz  86 MHz      5.9 to 7.8 ns
+   four stages, 600 uA, 215 fF                           39.3 deg, 301 MHz  90 MHz      6.3 to 7.1 ns
+   four stages, 270 fF                                   45.0 deg, 274 MHz  77 MHz      7.0 to 8.8 ns
+   four stages, pair 12/1, 260 fF                        47.8 deg, 280 MHz  76 MHz      7.1 to 9.0 ns
+   four stages, pair 12/1, 230 fF                        44.0 deg, 293 MHz  82 MHz      6.0 to 7.9 ns
+   four stages, pair 8/1, 175 fF                         43.6 deg, 308 MHz  85 MHz      5.3 to 7.2 ns
+   four stages, pair 8/1, 600 uA, 175 fF                 46.2 deg, 308 MHz  84 MHz      5.6 to 7.5 ns
+   four stages, mirror 12/0.75, 260 fF                   41.3 deg, 319 MHz  85 MHz      7.4 to 9.1 ns
+   four stages, mirror 12/0.75, 230 fF                   37.1 deg, 332 MHz  91 MHz      6.3 to 8.1 ns
+   four stages, mirror 8/0.5, 260 fF                     42.3 deg, 358 MHz  87 MHz      8.0 to 9.5 ns
+   ====================================================  =================  ==========  ================
+
+   The nfet in triode tracks the loop's crossover as we hoped. It reads
+   1.31 kohm at ff, -40 C and 3.19 kohm at ss, 125 C (2/1, gate on vdd, an
+   operating point at 10 mV), where the kit's 1.5 kohm poly reads 1.40 and
+   1.97 kohm. The higher crossover did not buy settling, though. The
+   compensation zero falls to about 130 MHz when hot, and we read the slow
+   tail as a closed-loop pole left near that zero. A longer poly resistor
+   slows the steps the same way at every corner.
+
+   More replica stages lower the sense node's resistance while the sense
+   pair's gate capacitance stays, so a smaller capacitor keeps more of the
+   cold margin. Six stages gave 2 deg more than four and no faster step. A
+   larger follower current buys one to two degrees for every 200 uA. Along
+   every line of the table the cold margin and the hot settling trade at 3 to
+   4 deg a nanosecond, and the pair-16/1 points that hold 45 deg settle in
+   8.3 ns or more at band 8 alone, before the 2.3 deg that mismatch takes at
+   tt, -40 C. Only the 8/1 pair reaches 46 deg and 7.5 ns, and it doubles the
+   pair's flicker noise power, which is the largest share of the noise on
+   ``vbp``. No device was changed.
+
+   Two quick operating points also ruled out a tail current that rises with
+   temperature. A 4/0.5 nfet with its gate at vdd/3 carries 1.27 uA at ff,
+   -40 C and 1.92 uA at ss, 125 C, and 0.1 V more gate reverses the ratio,
+   because the process and temperature shifts of the threshold cancel between
+   the two corners that matter. The kit's poly rises 1.4 times from ff, -40 C
+   to ss, 125 C, so a degenerated pair or a constant-gm bias, whose
+   transconductance goes as one over a poly resistor, would fall about as
+   much as the bare pair's, which we estimate at 1.5 times from the square
+   root of the mobility. The degenerated pair would also add the resistor's
+   noise. We expect the rest of the four-times fall to come from the replica
+   stage's own gain, which no amplifier bias removes.
+
 The top band lost 2.6 % at ss, 125 C
    With the swing restored, the ring at band 15, fine 255 runs at 643.0 MHz
    at ss, 125 C against 659.8 MHz before, and the highest frequency less the
