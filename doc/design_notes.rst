@@ -238,6 +238,28 @@ The ring bench over its CPU budget
    The band step's 4 ns tail takes 15 of each 16 ns settle, so ``ring_cpu``
    stays pending at 279 CPU s.
 
+   With the drawn block's extraction the bench takes 397 to 503 CPU s a
+   corner and temperature. At tt, -40 C it took 403 CPU s, of which the two
+   band sweeps took 123 and 134 s, the ``vbp`` steps over bands 4 to 6 took
+   100 s, the third mode 28 s, the loop probe 14 s and the fine DAC 5 s. We
+   tried three cuts on the ``vbp`` steps, each a rerun of that run's deck:
+
+   1. A 100 ps step instead of 50 ps took 69 CPU s, but 17 of the 18 steps
+      read 0.14 to 0.18 ns fast and one read 1 ns slow.
+   2. Leaving out the clock buffer, preamplifiers and converter, which sit
+      still while the ring is held, took 69 CPU s with the same misreadings,
+      because the bias block's other lines lose their loads.
+   3. A relative tolerance of 1e-5 instead of 1e-6 took 102 CPU s and
+      misread the same way.
+
+   The waveforms also show that both holds before each measured step are
+   needed. After the first hold ``vbp`` still moves by 5 to 6 % of the step
+   following a fine jump at ss, 125 C (probe deck) and by 7 % following a band
+   change at tt, -40 C. Every variant that we tried reads the same steps
+   within 0.02 ns of each other and 0.15 ns faster than the bench's own
+   setting, so we keep the slower, tighter setting, and ``ring_cpu`` stays
+   pending.
+
 The replica loop had almost no phase margin when cold
    The ring bench now opens the replica loop at the sense pair's gate and
    takes its gain from two AC runs, one injecting a voltage and one a
