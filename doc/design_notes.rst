@@ -351,13 +351,13 @@ The replica's swing fell 26 % short at ss, 125 C
    fall when hot. Trials (scratch settling runs at ss, 125 C, band 8, schematic
    with the extraction's capacitances, and the probe for the margin):
 
-   ==========================================================  ==============  ====================
-   change                                                      ``vbp``, 1 %    ff, -40 C, band 0
-   ==========================================================  ==============  ====================
-   200 fF                                                      6.3 to 8.6 ns   31 deg
-   follower's tail on ``vbn``, so ``vbp`` steps with the band   10.7 to 11.5 ns  
-   pair 8/1, 200 fF, 2.3 kohm                                  8.0 to 9.6 ns   48.7 deg
-   ==========================================================  ==============  ====================
+   ============================================================  ===============  ====================
+   change                                                        ``vbp``, 1 %     ff, -40 C, band 0
+   ============================================================  ===============  ====================
+   200 fF                                                        6.3 to 8.6 ns    31 deg
+   follower's tail on ``vbn``, so ``vbp`` steps with the band    10.7 to 11.5 ns
+   pair 8/1, 200 fF, 2.3 kohm                                    8.0 to 9.6 ns    48.7 deg
+   ============================================================  ===============  ====================
 
    A grid of 48 probes over the follower's tail (400 and 800 uA), the pair
    (12 and 16 um), the mirror (16/1 and 12/0.75), 160 to 200 fF and 2.3 to
