@@ -251,10 +251,164 @@ changes have not yet been read as a design review.
        follows the ring's measured frequency.
      - The lane's row of the model's ring against the pilot's, within 0.4 %,
        at every corner (0.001 to 0.116 %).
+   * - R24
+     - The replica loop has no phase margin at the low bands when cold. At
+       ff, -40 C, band 0 a 1 fC kick into the closed loop starts an 855 MHz
+       oscillation on ``vbp``, and the loop gain runs from 4 dB (ss, 125 C,
+       band 0) to 41 dB (ff, -40 C, band 0).
+     - blocking
+     - The error amplifier's tail runs on ``vbn`` (4/0.5, about 4/22 of a
+       stage tail), so its current follows the band current, with a 16/1
+       pair and lvt mirror and 400 fF with 1.5 kohm as compensation. The
+       spread left is over temperature: the loop crosses 0 dB about four
+       times lower at 125 C than at -40 C, and the margin that the cold
+       corners need makes ``vbp`` settle in 8.1 to over 14 ns at 125 C
+       (R39).
+     - ``replica_phase_margin`` in the ``ring`` bench at bands 0, 4, 8 and
+       15, fine 0 and 255, every corner and both temperatures (52.0 deg at
+       ff, -40 C, band 0, to 76.2 deg at ss, 125 C), from a Middlebrook
+       loop break at the sense device's gate on the schematic with the
+       extraction's capacitances, with known-answer tests in
+       ``tests/test_ring.py``, and the ``replica_margin`` bench over 30
+       mismatch samples at tt, -40 C, band 0 (50.9 to 55.6 deg).
+   * - R25
+     - The replica's error amplifier runs out of drain headroom at ss,
+       125 C, so the swing misses vdd/6 by -10 % at the lane's ss code and
+       -26 % at band 0.
+     - serious
+     - The 16/1 lvt mirror drops 0.56 V at ss, 125 C, band 0, where the
+       old 3/0.75 one dropped 0.96 V, so the pair keeps 0.46 V of drain,
+       and the 80/0.15 follower lets ``amp`` reach the ``vbp`` that band 0
+       needs.
+     - ``replica_swing_error`` at bands 0 and 15 at every corner and both
+       temperatures (-1.4 to +1.8 %).
+   * - R26
+     - A 300 um clock spine of minimum-width metal fed from the tap-3 end
+       skews tap 0 against tap 3 by 30 ps, while ``rx_slice.sp`` carried
+       30 um of lumped wire.
+     - serious
+     - The spine is metal 3, 2 um wide, fed at the tap-0 end, and
+       ``clock_buffer`` carries it as eleven R-C sections a side (0.028 ohm/um
+       from the metal's highest sheet resistance, 0.15 fF/um) with one clock
+       pair a tap. Every tap's five latches sit on their own tap's clock.
+     - ``clock_path``'s rows ``tap_clock_skew`` (1.01 to 1.09 ps) and
+       ``clock_duty_error`` (0.03 to 0.15 ps) at every corner and both
+       temperatures, on the extraction of ``delay_ring``, and
+       ``tests/test_clock_path.py`` and ``tests/test_clock_buffer.py``.
+   * - R27
+     - At ff, 125 C, 1.89 V with res and cap low the MSM's front latch moves
+       3 to 8 ps after the rising crossing, before the next master has
+       closed, so the falling-edge samplers repeat the rising-edge bit (76
+       errors in 305 bits).
+     - blocking
+     - @R27_FIX@
+     - @R27_COVER@
+   * - R28
+     - The logic misses timing by up to 17 ns at the slow library with the
+       5 % derate, and routing ends with 2,706 violations.
+     - blocking
+     - Not repaired yet. The plan re-times the ring-side logic (a 125 MHz
+       enable on ``clk250``, an adder tree for the votes, registered window
+       sums, a prescaler read with the edge counts).
+     - Pending: the ``flow`` bench's setup and hold slack at slow and fast
+       and ``route_violations``.
+   * - R29
+     - A closed eye can still end in ready when ``ctle_done`` and
+       ``ctle_eye_closed`` cross a cycle apart.
+     - serious
+     - Not repaired yet. The search's result is to cross as one word behind
+       a handshake.
+     - Pending: a logic-bench case with that skew forced, ending in
+       failure 7.
+   * - R30
+     - A new training does not restart the frequency detector.
+     - serious
+     - Not repaired yet. A training is to force the detector idle and clear
+       its flags.
+     - Pending: logic-bench cases retraining after "no clock" and in states
+       BAND and FINE, each reaching ready.
+   * - R31
+     - A dead link looks healthy after ready, because the PRBS checker
+       re-syncs on all-zero words and READY ignores loss of lock.
+     - serious
+     - Not repaired yet. The checker is never to sync on an all-zero
+       history, and a sticky loss of lock or data is to drop ``ready``.
+     - Pending: a logic-bench case stopping the transmitter after ready.
+   * - R32
+     - Loop-hold written with a training freezes the loop 452 ppm off.
+     - serious
+     - Not repaired yet. Loop-hold is to take effect in READY only.
+     - Pending: a logic-bench case writing hold with the training over both
+       synthetic tables and +-300 ppm.
+   * - R33
+     - The error-rate estimate can only report its floor, because it samples
+       the CTLE output at an ideal centre.
+     - minor
+     - Not repaired yet. The estimate is to be taken at the samplers' inputs
+       over the locked phase's distribution with every measured term.
+     - Pending: ``model.ber_log10`` with each term printed, and its bathtub.
+   * - R34
+     - Settings cross into the ring's clocks unsynchronised, and
+       out-of-range values freeze or fail the logic.
+     - minor
+     - Not repaired yet. Settings are to be captured when a training starts,
+       the mode excepted, and out-of-range values refused or clamped.
+     - Pending: the reset and logic benches' cases and the flow's crossing
+       constraints.
+   * - R35
+     - CI had no room for a loaded or a two-core machine (285 and 297 CPU
+       minutes, 2 h 33 min pinned to two cores).
+     - serious
+     - @R35_FIX@
+     - @R35_COVER@
+   * - R36
+     - CI's CPU budget could not close with the flow and the new rows.
+     - blocking
+     - @R36_FIX@
+     - @R36_COVER@
+   * - R37
+     - The proportional path can't be one cycle at 2.5 ns.
+     - serious
+     - Not repaired yet. The ring-side logic other than the edge counters is
+       to be timed at the mission clock of the bands that hold 500 MHz, and
+       a band override outside them refused.
+     - Pending: the flow's slacks with both constraints, the ring-bench
+       figure of the mission clock, and a logic-bench case of a refused
+       override.
+   * - R38
+     - The sampler rows would never see the spine, because the sampler bench
+       and the characterisation instantiate ``clock_buffer`` directly.
+     - serious
+     - The spine lives inside ``clock_buffer``, so the slice, the sampler
+       bench and the sampler and deserializer characterisations all see it.
+       Their sampler under test sits on tap 3, the tap with the slowest
+       edge.
+     - ``msm_realign_margin``, the sampler offset and resolution rows and the
+       characterisation, all on the ``clock_buffer`` that the lane uses.
+   * - R39
+     - The settling row was set on today's lock bands, which move once the
+       swing is restored at ss.
+     - serious
+     - The ring bench derives, at each corner and temperature, the bands
+       whose fine range holds 500 MHz widened by the 6 % spread, and steps
+       ``vbp`` there. It settles within 8 ns at -40 C (4.5 to 7.0 ns) and
+       misses at 125 C (9.3 ns at tt, 8.1 ns at ff, over 14 ns at ss). Over
+       30 trials of compensation, replica stages, follower and pair size,
+       none kept 45 deg cold while settling in 8 ns hot, so the row stays
+       pending.
+     - ``ring_vbp_settling`` over the derived bands, which prints them, on
+       ``signoff/pending`` with its attempts.
+   * - R40
+     - A plain divide-by-two prescaler would make a count 400 ppm and break
+       the hand-over row.
+     - serious
+     - Not repaired yet. The prescaler's state is to be read with the count.
+     - Pending: the model bench's ``model_handover`` row and the logic
+       bench's hand-over cases once the prescaler is in.
    * - R41
-     - The model stated 0.2 ps of ring jitter a period, six to nine times under
-       what the cells' own noise gives, and with 1.3 ps the locked dither
-       passed its 0.07 UI row.
+     - The model states the ring's jitter at 0.2 ps rms a cycle, six to nine
+       times under the cells' own noise (1.28 ps at tt, 1.78 ps at ss,
+       125 C).
      - serious
      - The characterisation measures the jitter at every corner from a noise
        run of one ring cell on the ring's own bias and replica: the cells'

@@ -204,12 +204,12 @@ whose fine LSB is so small that the measured LSB was dropped and the nominal
 one made the jumps far too short. FINE_ERROR holds the span's error. The
 search takes 13 us.
 
-Kp is counted in eighths of an LSB. It is the smallest value from 1 to 4 LSB
+Kp is counted in eighths of an LSB. It is the smallest value from 1 to 4.5 LSB
 with Kp times the measured LSB at least 860 ppm, for example 2.625 at an LSB
-of 337 ppm and 2.25 at 400 ppm. Under 215 ppm Kp stops at 4 LSB (784 ppm at
-an LSB of 196 ppm). ``FINE_LSB`` reads both. Whole LSBs would round Kp x LSB
-up to as much as 1140 ppm at an LSB of 286 ppm, and the dither grows with
-it. The rule was 550 ppm until the ring's jitter was measured from its
+of 337 ppm and 2.25 at 400 ppm. The 4.5 LSB ceiling keeps the rule down to an
+LSB of 191 ppm, under the 200 ppm that the ring rows allow. ``FINE_LSB``
+reads both. Whole LSBs would round Kp x LSB up to as much as 1140 ppm at an
+LSB of 286 ppm, and the dither grows with it. The rule was 550 ppm until the ring's jitter was measured from its
 cells' noise (see the next section).
 
 We ran the model bench's lock step (16 start bands at +-300 ppm) on synthetic
@@ -532,13 +532,13 @@ case's +-300 ppm, which the loop pulls in.
 =======================================  =========  ================  ==============
 case                                     hand-over  ``lock_us``       dither
 =======================================  =========  ================  ==============
-LSB 200 ppm, band 0 and 15, +-300 ppm    -26 ppm    16.38 us          0.047-0.049 UI
+LSB 200 ppm, band 0 and 15, +-300 ppm    -26 ppm    16.38 us          0.053-0.055 UI
 LSB 350 ppm, band 0 and 15, +-300 ppm    +186 ppm,  16.38 us          0.054-0.056 UI
                                          -152 ppm
-dither_lsb200 (band 8, +300 ppm)         -26 ppm    16.38 us          0.049 UI
+dither_lsb200 (band 8, +300 ppm)         -26 ppm    16.38 us          0.052 UI
 =======================================  =========  ================  ==============
 
-The measured LSB was 196 ppm on the 200 ppm table (Kp 4) and 337 ppm on
+The measured LSB was 196 ppm on the 200 ppm table (Kp 4.5) and 337 ppm on
 the 350 ppm table (Kp 2.625). ``ready`` followed at 23.7 to 24.2 us in every
 lock case. The idle transmitter ended in ``no data`` 0.55 us into state 4,
 the 30 dB channel in ``eye closed`` 7.9 us into state 5, and the stopped

@@ -65,7 +65,7 @@ module freq_detector (
   // With 550 ppm the ring's measured jitter took the 1 MHz tolerance down to 0.2 UIpp at tt.
   localparam int KP_RULE = 8806;                  // 8 x 860 ppm in LSB units
   localparam logic [7:0] KP_LOWEST = 8'd8;
-  localparam logic [7:0] KP_HIGHEST = 8'd32;
+  localparam logic [7:0] KP_HIGHEST = 8'd36;      // 4.5 LSB holds the rule down to a 191 ppm LSB
 
   // Edge counters on clk250
   logic       count_rst_n;

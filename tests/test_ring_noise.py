@@ -42,6 +42,18 @@ def test_slew_is_a_magnitude_either_sign():
     assert ring_noise.crossing_slew(t, -v, 2e-9, 18e-9) == pytest.approx(ring_noise.crossing_slew(t, v, 2e-9, 18e-9))
 
 
+def test_slew_ignores_the_ring_after_its_window():
+    t, v = sine(0.3, 500e6, stop=30e-9)
+    stepped = np.where(t > 20e-9, 2 * v, v)
+    assert ring_noise.crossing_slew(t, stepped, 21e-9, 29e-9) == pytest.approx(2 * np.pi * 500e6 * 0.6, rel=1e-3)
+    assert ring_noise.crossing_slew(t, stepped, 2e-9, 18e-9) == pytest.approx(2 * np.pi * 500e6 * 0.3, rel=1e-3)
+
+
+def test_slew_window_ends_before_the_fine_step():
+    from kosrin import characterise
+    assert characterise.LINE_RELEASE < characterise.LINE_START < characterise.VBP_STEP_AT
+
+
 def test_slew_needs_crossings():
     t, v = sine(0.3, 500e6)
     with pytest.raises(RingNoiseError):

@@ -1136,7 +1136,8 @@ def characterise(corner):
 
         # ring jitter from the cells' noise, at the line bench's code and from its transient
         jitter = ring_noise.ring_jitter(corner, make(folder / "char_ring_noise"), tuple(check["code"]),
-                                        table["ring_mhz"], folder / "char_line" / "line.txt")
+                                        table["ring_mhz"], folder / "char_line" / "line.txt",
+                                        slew_window=(LINE_START, VBP_STEP_AT))
         return {**table, **line, **jitter}
 
     with ThreadPoolExecutor(JOBS) as pool:

@@ -23,7 +23,6 @@ RING_NET = "r3"             # a cell output in the middle of the ring, for the d
 MID_NET = "xring3_mid"
 SLOPE_CODES = 8             # vbp is read this many fine codes either side of the ring's code
 CLOCK = ("v(xslice.rkp)", "v(xslice.rkn)")
-SLEW_WINDOW = (8e-9, 26e-9)  # the running ring at its code, before the line bench's fine step
 
 
 class RingNoiseError(RuntimeError):
@@ -197,7 +196,8 @@ def crossing_slew(t, v, low, high):
     return float(np.median(slopes))
 
 
-def clock_slew(path, window=SLEW_WINDOW):
+def clock_slew(path, window):
+    """Slope at the clock's crossings inside window, which must end before the line bench's fine step."""
     data = waves.read_wrdata(path, list(CLOCK), repeated_times=True)
     return crossing_slew(data["time"], data[CLOCK[0]] - data[CLOCK[1]], *window)
 
@@ -266,7 +266,7 @@ def period_jitter(transition_s, shared_s, transitions=TRANSITIONS):
     return math.sqrt(transitions * transition_s ** 2 + shared_s ** 2)
 
 
-def ring_jitter(corner, folder, code, table_mhz, line_waves):
+def ring_jitter(corner, folder, code, table_mhz, line_waves, slew_window):
     """ring_jitter_ps at the ring's 500 MHz code, and its parts for the record.
 
     The noise run holds one cell at its crossing (run() above). The slope comes from the line bench's
@@ -284,7 +284,7 @@ def ring_jitter(corner, folder, code, table_mhz, line_waves):
     frequency, density = read_spectrum(Path(folder) / "cell_spectrum.txt")
     if density[-1] > 0.1 * density.max():
         raise RingNoiseError("the cell's noise has not rolled off by the end of the band")
-    slew = clock_slew(line_waves)
+    slew = clock_slew(line_waves, slew_window)
     transition = transition_jitter(noise_v, slew)
 
     band, fine = code
