@@ -1,4 +1,4 @@
-* Sampler bench: offset search and resolution of one tap's MS and MSM samplers
+* Sampler bench: offset search, resolution and realignment margin of one tap's MS and MSM samplers
 
 .include ../spice/clock_buffer.sp
 .include ../spice/sampler.sp
@@ -9,10 +9,16 @@
 .param level_rise=0
 .param level_fall=0
 .param step=0
+.param reverse=0
+.param hold_down=0
+.param hold_up=0
 .param tap_cm={vdd*11/12}
 .param edge=0.95n
 
 vdd vdd 0 {vdd}
+
+* 1 V in a nominal run, 0 V in a mismatch sample
+vnominal nominal 0 {1-MC_MM_SWITCH}
 
 * bias lines as the bias block makes them
 iclk vdd vbn_clk 100u
@@ -31,11 +37,15 @@ xbuffer ring_p ring_n ckp ckn vbn_clk vdd 0 clock_buffer
 
 * Tap source. The level changes 0.3 ns after each ring edge, so each sampling edge sees the level of the half
 * period before it, and the step flips sign every period so that every decision overturns the one before.
+* The reversal flips sign every period too, but just after each falling edge, so the MSM's first latch
+* reopens on the opposite bit at every rising edge.
 vcm cm 0 {tap_cm}
 vlevel_p level_p cm pulse({level_rise/2} {level_fall/2} {edge+0.3n} 20p 20p 980p 2n)
 vlevel_n level_n cm pulse({-level_rise/2} {-level_fall/2} {edge+0.3n} 20p 20p 980p 2n)
-vstep_p tap_src_p level_p pulse({step/2} {-step/2} {edge+0.3n} 20p 20p 1.98n 4n)
-vstep_n tap_src_n level_n pulse({-step/2} {step/2} {edge+0.3n} 20p 20p 1.98n 4n)
+vstep_p step_p level_p pulse({step/2} {-step/2} {edge+0.3n} 20p 20p 1.98n 4n)
+vstep_n step_n level_n pulse({-step/2} {step/2} {edge+0.3n} 20p 20p 1.98n 4n)
+vreverse_p tap_src_p step_p pulse({reverse/2} {-reverse/2} {edge+1.3n} 20p 20p 1.98n 4n)
+vreverse_n tap_src_n step_n pulse({-reverse/2} {reverse/2} {edge+1.3n} 20p 20p 1.98n 4n)
 rtap_p tap_src_p tap_p 750
 rtap_n tap_src_n tap_n 750
 cw_tap_p tap_p 0 4.5f
@@ -46,8 +56,7 @@ xpre tap_p tap_n pre_p pre_n vbn_smp vdd 0 preamp
 cw_pre_p pre_p 0 3f
 cw_pre_n pre_n 0 3f
 xms pre_p pre_n ckp ckn ms_p ms_n vbn_smp vdd 0 sampler
-xmsm_a pre_p pre_n ckp ckn msm_a_p msm_a_n vbn_smp vdd 0 cml_latch
-xmsm_b msm_a_p msm_a_n ckp ckn msm_p msm_n vbn_smp vdd 0 sampler
+xmsm pre_p pre_n ckp ckn msm_p msm_n vbn_smp vdd 0 sampler_msm
 cw_ms_p ms_p 0 3f
 cw_ms_n ms_n 0 3f
 cw_msm_p msm_p 0 3f
@@ -56,6 +65,21 @@ xms_out ms_p ms_n ms_out vbn_smp vdd 0 cml2cmos
 xmsm_out msm_p msm_n msm_out vbn_smp vdd 0 cml2cmos
 cload_ms ms_out 0 12f
 cload_msm msm_out 0 12f
+
+* Hold replica: a copy of the MSM's slow stage and flop, fed from a latch-like source whose edges fall near
+* the first rising edge and rise near the second, each moved by its own parameter.
+vhold_p hold_src_p 0 pwl(0 {vdd} {edge+hold_down} {vdd} {edge+0.1n+hold_down} {vdd-0.3}
++ {edge+2n+hold_up} {vdd-0.3} {edge+2.1n+hold_up} {vdd})
+vhold_n hold_src_n 0 pwl(0 {vdd-0.3} {edge+hold_down} {vdd-0.3} {edge+0.1n+hold_down} {vdd}
++ {edge+2n+hold_up} {vdd} {edge+2.1n+hold_up} {vdd-0.3})
+rhold_p hold_src_p hold_front_p 750
+rhold_n hold_src_n hold_front_n 750
+cw_hold_front_p hold_front_p 0 1.5f
+cw_hold_front_n hold_front_n 0 1.5f
+xhold_delay hold_front_p hold_front_n hold_late_p hold_late_n vbn_smp vdd 0 cml_delay
+cw_hold_late_p hold_late_p 0 1.5f
+cw_hold_late_n hold_late_n 0 1.5f
+xhold_flop hold_late_p hold_late_n ckp ckn hold_q_p hold_q_n vbn_smp vdd 0 sampler
 
 * the other fifteen latches on the spine and the clock converter
 xdummy1 vdd vdd ckp ckn dummy1_p dummy1_n vbn_smp vdd 0 sampler
@@ -75,6 +99,12 @@ cload_ck500 ck500 0 12f
 * Vectors made before the first run stay visible after later runs.
 let offset_rise_mv = 0
 let offset_fall_mv = 0
+let low_down = -0.15n
+let high_down = 0.15n
+let low_up = -0.15n
+let high_up = 0.15n
+let try_down = 0
+let try_up = 0
 
 * Offset search. Each pass takes the MS decision at the first rising edge and the MSM decision at the first
 * falling edge, read at the realigned outputs, and bisects +-64 mV for each sampler at once.
@@ -126,9 +156,72 @@ set wr_singlescale
 set wr_vecnames
 let ck = v(ckp)-v(ckn)
 let rise_second = v(ms_p)-v(ms_n)
-let fall_second = v(xmsm_b.mp)-v(xmsm_b.mn)
+let fall_second = v(xmsm.xflop.mp)-v(xmsm.xflop.mn)
 let fall_realigned = v(msm_p)-v(msm_n)
 wrdata resolve.txt ck rise_second fall_second fall_realigned v(ms_out) v(msm_out)
+
+* The realignment runs serve the margin row, which is judged on nominal runs, so a mismatch sample skips them
+* and says so in a file of its own.
+meas tran nominal_run find v(nominal) at=1n
+if nominal_run > 0.5
+* Realignment. A full line swing that reverses between each falling edge and the next rising edge makes the
+* MSM's first latch reopen on the opposite bit, and the post script times the change at the master's input.
+  alterparam level_rise = 0
+  alterparam level_fall = 0
+  alterparam step = 0
+  alterparam reverse = 0.6
+  reset
+  tran 5p 5.6n
+  let ck = v(ckp)-v(ckn)
+  let master_in = v(xmsm.late_p)-v(xmsm.late_n)
+  let master_out = v(xmsm.xflop.mp)-v(xmsm.xflop.mn)
+  wrdata realign.txt ck master_in master_out
+  alterparam reverse = 0
+
+* Hold of the replica master. Each pass reads the held decision 0.8 ns after the first and second rising
+* edges and bisects each edge's time between one the master takes and one it ignores.
+  let pass = 0
+  while pass < 7
+    let try_down = (low_down + high_down)/2
+    let try_up = (low_up + high_up)/2
+    alterparam hold_down = $&try_down
+    alterparam hold_up = $&try_up
+    reset
+    tran 5p 4n
+    let ck = v(ckp)-v(ckn)
+    let replica_out = v(xhold_flop.mp)-v(xhold_flop.mn)
+    meas tran t_first when ck=0 rise=1
+    meas tran t_second when ck=0 rise=2
+    let read_down = t_first + 0.8n
+    let read_up = t_second + 0.8n
+    meas tran held_down find replica_out at=$&read_down
+    meas tran held_up find replica_out at=$&read_up
+    if held_down > 0
+      let high_down = try_down
+    else
+      let low_down = try_down
+    end
+    if held_up < 0
+      let high_up = try_up
+    else
+      let low_up = try_up
+    end
+    let pass = pass + 1
+  end
+  print low_down high_down low_up high_up > hold_bounds.txt
+
+* the earliest edges that the replica ignored, timed by the post script
+  alterparam hold_down = $&high_down
+  alterparam hold_up = $&high_up
+  reset
+  tran 5p 4n
+  let ck = v(ckp)-v(ckn)
+  let replica_in = v(hold_late_p)-v(hold_late_n)
+  let replica_out = v(xhold_flop.mp)-v(xhold_flop.mn)
+  wrdata hold.txt ck replica_in replica_out
+else
+  print nominal_run > realign_skipped.txt
+end
 
 print offset_rise_mv offset_fall_mv
 .endc

@@ -1,4 +1,4 @@
-* CML latch and master-slave sampler
+* CML latches and the two sampler flops
 
 * Transparent while ckp is above ckn, holds while ckp is below ckn.
 .subckt cml_latch dp dn ckp ckn qp qn vbn_smp vdd vss
@@ -28,3 +28,34 @@ xm7 tail vbn_smp vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 p
 xmaster dp dn ckn ckp mp mn vbn_smp vdd vss cml_latch
 xslave mp mn ckp ckn qp qn vbn_smp vdd vss cml_latch
 .ends sampler
+
+* Slow CML stage between the falling-edge sampler's first latch and its flop
+.subckt cml_delay inp inn outp outn vbn_smp vdd vss
+
+* loads
+xloadp vdd outp vss sky130_fd_pr__res_high_po w=1 l=5 $ 2 kohm, 300 mV per side at 0.15 mA
+xloadn vdd outn vss sky130_fd_pr__res_high_po w=1 l=5 $ 2 kohm, 300 mV per side at 0.15 mA
+xcapp vdd outp sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ 30 fF, with the load a 60 ps pole that sets the delay
+xcapn vdd outn sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ 30 fF, with the load a 60 ps pole that sets the delay
+
+* pair
+xm1 outn inp shift vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the latch's own tracking pair, so the first latch sees its old load
+xm2 outp inn shift vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the latch's own tracking pair, so the first latch sees its old load
+
+* tail
+xm3 shift vbn_smp vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16 $ 0.15 mA at 10 uA/um
+.ends cml_delay
+
+* Falling-edge sampler. The first latch samples on the falling edge and reopens on the rising edge, just as
+* the flop's master closes. The slow stage holds its new value off that master until the master has closed.
+.subckt sampler_msm dp dn ckp ckn qp qn vbn_smp vdd vss
+xfront dp dn ckp ckn front_p front_n vbn_smp vdd vss cml_latch
+xdelay front_p front_n late_p late_n vbn_smp vdd vss cml_delay
+xflop late_p late_n ckp ckn qp qn vbn_smp vdd vss sampler
+
+* wire estimates, 0.15 fF/um
+cw_front_p front_p vss 1.5f $ 10 um
+cw_front_n front_n vss 1.5f $ 10 um
+cw_late_p late_p vss 1.5f $ 10 um
+cw_late_n late_n vss 1.5f $ 10 um
+.ends sampler_msm

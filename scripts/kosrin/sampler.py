@@ -1,6 +1,8 @@
-"""Resolution times of the sampler bench, from the waveforms that benches/sampler.sp writes."""
+"""Resolution times and the MSM realignment margin of the sampler bench, from the files that benches/sampler.sp
+writes."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -16,6 +18,15 @@ LEVEL = 0.8
 
 # A latch output swings 0.6 Vppd. One that holds under half of it has not made a decision.
 MIN_SWING = 0.15
+
+# The hold search's range and passes, as the bench sets them
+HOLD_RANGE = (-0.15e-9, 0.15e-9)
+HOLD_PASSES = 7
+HOLD_NAMES = ("low_down", "high_down", "low_up", "high_up")
+
+# how far from a rising crossing a change at the master's input is looked for, and where a held decision is read
+CHANGE_WINDOW = 0.5e-9
+HELD_READ = 0.8e-9
 
 
 def crossings(t, v, rising):
@@ -89,11 +100,99 @@ def measure(trace):
     }
 
 
+def change_after(t, v, edge, rising):
+    """Time from edge to v's first zero crossing in the given direction within CHANGE_WINDOW either side."""
+    found = crossings(t, v, rising)
+    found = found[(found > edge - CHANGE_WINDOW) & (found < edge + CHANGE_WINDOW)]
+    if not found.size:
+        way = "rise" if rising else "fall"
+        raise ValueError(f"no {way} through zero within {CHANGE_WINDOW * 1e9:g} ns of the edge at {edge:.4g} s")
+    return float(found[0] - edge)
+
+
+def read_bounds(path):
+    """The hold search's last bounds from 'name = value' lines; any other line, or a name missing, is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no hold bounds at {path}")
+    values = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        found = re.fullmatch(r"(\w+) = ([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)", line.strip())
+        if not found or found.group(1) not in HOLD_NAMES:
+            raise ValueError(f"garbled line in {path}: '{line}'")
+        values[found.group(1)] = float(found.group(2))
+    if sorted(values) != sorted(HOLD_NAMES):
+        raise ValueError(f"{path} holds {sorted(values)}, not the four bounds")
+    return values
+
+
+def check_bounds(bounds):
+    """The search must close on a step and stay off both ends of its range."""
+    step = (HOLD_RANGE[1] - HOLD_RANGE[0]) / 2 ** HOLD_PASSES
+    for way in ("down", "up"):
+        low, high = bounds[f"low_{way}"], bounds[f"high_{way}"]
+        if not 0 < high - low < 1.01 * step:
+            raise ValueError(f"the {way} hold search did not close: {low:.4g} to {high:.4g} s")
+        if low <= HOLD_RANGE[0] + 1e-15 or high >= HOLD_RANGE[1] - 1e-15:
+            raise ValueError(f"the {way} hold search ran to the end of its range")
+
+
+def realign_margin(realign, hold, bounds):
+    """MSM realignment margin in ps, and its parts, for the master's input falling and rising.
+
+    realign holds time, ck and master_in from the run in which the first latch reopens on the opposite bit:
+    the input falls after the second rising crossing and rises after the third. hold holds time, ck,
+    replica_in and replica_out from the replica's run at the earliest edges it ignored: its input falls
+    near the first rising crossing and rises near the second. The hold time is that edge's zero crossing
+    after its rising crossing, and the margin is the change less the hold, the smaller of the two.
+    """
+    check_bounds(bounds)
+    t = np.asarray(realign["time"], dtype=float)
+    rises = crossings(t, realign["ck"], rising=True)
+    if len(rises) < 3:
+        raise ValueError(f"the realignment run has {len(rises)} rising clock edges, needs 3")
+    change = {"down": change_after(t, realign["master_in"], rises[1], rising=False),
+              "up": change_after(t, realign["master_in"], rises[2], rising=True)}
+
+    t = np.asarray(hold["time"], dtype=float)
+    rises = crossings(t, hold["ck"], rising=True)
+    if len(rises) < 2:
+        raise ValueError(f"the hold run has {len(rises)} rising clock edges, needs 2")
+    for way, edge, old in (("down", rises[0], 1), ("up", rises[1], -1)):
+        if value_at(t, hold["replica_out"], edge + HELD_READ) * old <= 0:
+            raise ValueError(f"the replica master took the {way} edge that its search found it ignores")
+    holding = {"down": change_after(t, hold["replica_in"], rises[0], rising=False),
+               "up": change_after(t, hold["replica_in"], rises[1], rising=True)}
+
+    margins = {way: change[way] - holding[way] for way in ("down", "up")}
+    return {
+        "realign_change_down_ps": 1e12 * change["down"],
+        "realign_change_up_ps": 1e12 * change["up"],
+        "master_hold_down_ps": 1e12 * holding["down"],
+        "master_hold_up_ps": 1e12 * holding["up"],
+        "msm_realign_margin_ps": 1e12 * min(margins.values()),
+    }
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     trace = read_wrdata(folder / "resolve.txt", names=["ck", "rise_second", "fall_second", "fall_realigned"],
                         repeated_times=True)
-    for name, value in measure(trace).items():
+    figures = measure(trace)
+
+    # A mismatch sample skips the realignment runs, which the deck records in its own file.
+    skipped = folder / "realign_skipped.txt"
+    if skipped.is_file() and not (folder / "realign.txt").exists():
+        if skipped.read_text().split() != ["nominal_run", "=", "0.000000000e+00"]:
+            raise ValueError(f"{skipped} does not record a mismatch sample")
+    else:
+        realign = read_wrdata(folder / "realign.txt", names=["ck", "master_in"], repeated_times=True)
+        hold = read_wrdata(folder / "hold.txt", names=["ck", "replica_in", "replica_out"], repeated_times=True)
+        figures.update(realign_margin(realign, hold, read_bounds(folder / "hold_bounds.txt")))
+
+    for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0
 
