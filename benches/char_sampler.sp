@@ -45,8 +45,7 @@ xpre tap_p tap_n pre_p pre_n vbn_smp vdd 0 preamp
 cw_pre_p pre_p 0 3f
 cw_pre_n pre_n 0 3f
 xms pre_p pre_n ckp ckn ms_p ms_n vbn_smp vdd 0 sampler
-xmsm_a pre_p pre_n ckp ckn msm_a_p msm_a_n vbn_smp vdd 0 cml_latch
-xmsm_b msm_a_p msm_a_n ckp ckn msm_p msm_n vbn_smp vdd 0 sampler
+xmsm pre_p pre_n ckp ckn msm_p msm_n vbn_smp vdd 0 sampler_msm
 cw_ms_p ms_p 0 3f
 cw_ms_n ms_n 0 3f
 cw_msm_p msm_p 0 3f
@@ -70,7 +69,8 @@ xdummy8 vdd vdd ckp ckn dummy8_p dummy8_n vbn_smp vdd 0 cml_latch
 * released at the start of the run. A latch left to the operating point settles at balance or at either decision
 * from run to run, and its first edge kicks back onto the samplers with that sign.
 .ic v(xms.mp)={@VDD@-0.15+0.15*held} v(xms.mn)={@VDD@-0.15-0.15*held} v(ms_p)={@VDD@-0.15+0.15*held} v(ms_n)={@VDD@-0.15-0.15*held}
-.ic v(msm_a_p)={@VDD@-0.15+0.15*held} v(msm_a_n)={@VDD@-0.15-0.15*held} v(xmsm_b.mp)={@VDD@-0.15+0.15*held} v(xmsm_b.mn)={@VDD@-0.15-0.15*held}
+.ic v(xmsm.front_p)={@VDD@-0.15+0.15*held} v(xmsm.front_n)={@VDD@-0.15-0.15*held} v(xmsm.late_p)={@VDD@-0.15+0.15*held} v(xmsm.late_n)={@VDD@-0.15-0.15*held}
+.ic v(xmsm.xflop.mp)={@VDD@-0.15+0.15*held} v(xmsm.xflop.mn)={@VDD@-0.15-0.15*held}
 .ic v(msm_p)={@VDD@-0.15+0.15*held} v(msm_n)={@VDD@-0.15-0.15*held} v(dummy8_p)={@VDD@} v(dummy8_n)={@VDD@-0.3}
 .ic v(xdummy1.mp)={@VDD@} v(xdummy1.mn)={@VDD@-0.3} v(dummy1_p)={@VDD@} v(dummy1_n)={@VDD@-0.3}
 .ic v(xdummy2.mp)={@VDD@} v(xdummy2.mn)={@VDD@-0.3} v(dummy2_p)={@VDD@} v(dummy2_n)={@VDD@-0.3}

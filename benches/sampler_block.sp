@@ -38,8 +38,7 @@ rsmall_fall_n small_fall_src_n small_fall_n 750
 xpre_rise small_rise_p small_rise_n pre_rise_p pre_rise_n vbn_smp vdd 0 preamp
 xpre_fall small_fall_p small_fall_n pre_fall_p pre_fall_n vbn_smp vdd 0 preamp
 xsmall_ms pre_rise_p pre_rise_n ckp ckn small_ms_p small_ms_n vbn_smp vdd 0 sampler
-xsmall_msm_a pre_fall_p pre_fall_n ckp ckn small_a_p small_a_n vbn_smp vdd 0 cml_latch
-xsmall_msm_b small_a_p small_a_n ckp ckn small_msm_p small_msm_n vbn_smp vdd 0 sampler
+xsmall_msm pre_fall_p pre_fall_n ckp ckn small_msm_p small_msm_n vbn_smp vdd 0 sampler_msm
 xsmall_ms_out small_ms_p small_ms_n small_ms_out vbn_smp vdd 0 cml2cmos
 xsmall_msm_out small_msm_p small_msm_n small_msm_out vbn_smp vdd 0 cml2cmos
 
@@ -48,8 +47,7 @@ rprbs_p prbs_src_p tap_p 750
 rprbs_n prbs_src_n tap_n 750
 xpre_prbs tap_p tap_n pre_prbs_p pre_prbs_n vbn_smp vdd 0 preamp
 xprbs_ms pre_prbs_p pre_prbs_n ckp ckn prbs_ms_p prbs_ms_n vbn_smp vdd 0 sampler
-xprbs_msm_a pre_prbs_p pre_prbs_n ckp ckn prbs_a_p prbs_a_n vbn_smp vdd 0 cml_latch
-xprbs_msm_b prbs_a_p prbs_a_n ckp ckn prbs_msm_p prbs_msm_n vbn_smp vdd 0 sampler
+xprbs_msm pre_prbs_p pre_prbs_n ckp ckn prbs_msm_p prbs_msm_n vbn_smp vdd 0 sampler_msm
 xprbs_ms_out prbs_ms_p prbs_ms_n prbs_ms_out vbn_smp vdd 0 cml2cmos
 xprbs_msm_out prbs_msm_p prbs_msm_n prbs_msm_out vbn_smp vdd 0 cml2cmos
 
@@ -79,7 +77,7 @@ let half = vdd_level/2
 let tap = v(tap_p)-v(tap_n)
 let ck = v(ckp)-v(ckn)
 let rise_out = v(small_ms_p)-v(small_ms_n)
-let fall_second = v(xsmall_msm_b.mp)-v(xsmall_msm_b.mn)
+let fall_second = v(xsmall_msm.xflop.mp)-v(xsmall_msm.xflop.mn)
 let fall_out = v(small_msm_p)-v(small_msm_n)
 
 * resolution, rising edge, two decisions of opposite sign

@@ -24,15 +24,11 @@ xsr1 p1p p1n ckp ckn qr1p qr1n vbn_smp vdd vss sampler
 xsr2 p2p p2n ckp ckn qr2p qr2n vbn_smp vdd vss sampler
 xsr3 p3p p3n ckp ckn qr3p qr3n vbn_smp vdd vss sampler
 
-* falling-edge samplers, a latch open while the clock is high ahead of a master-slave flop
-xlf0 p0p p0n ckp ckn mf0p mf0n vbn_smp vdd vss cml_latch
-xsf0 mf0p mf0n ckp ckn qf0p qf0n vbn_smp vdd vss sampler
-xlf1 p1p p1n ckp ckn mf1p mf1n vbn_smp vdd vss cml_latch
-xsf1 mf1p mf1n ckp ckn qf1p qf1n vbn_smp vdd vss sampler
-xlf2 p2p p2n ckp ckn mf2p mf2n vbn_smp vdd vss cml_latch
-xsf2 mf2p mf2n ckp ckn qf2p qf2n vbn_smp vdd vss sampler
-xlf3 p3p p3n ckp ckn mf3p mf3n vbn_smp vdd vss cml_latch
-xsf3 mf3p mf3n ckp ckn qf3p qf3n vbn_smp vdd vss sampler
+* falling-edge samplers, master-slave-master
+xsf0 p0p p0n ckp ckn qf0p qf0n vbn_smp vdd vss sampler_msm
+xsf1 p1p p1n ckp ckn qf1p qf1n vbn_smp vdd vss sampler_msm
+xsf2 p2p p2n ckp ckn qf2p qf2n vbn_smp vdd vss sampler_msm
+xsf3 p3p p3n ckp ckn qf3p qf3n vbn_smp vdd vss sampler_msm
 
 * to CMOS
 xcr0 qr0p qr0n q0 vbn_smp vdd vss cml2cmos

@@ -112,3 +112,168 @@ def test_decision_without_swing_reads_whole_window():
     figures = sampler.measure(weak)
     assert figures["resolve_fall_ns"] == pytest.approx(0.95 * 2.0)
     assert figures["resolve_rise_ns"] == pytest.approx(to_ns(50e-12), abs=0.003)
+
+
+# realignment margin
+
+SPAN = 40e-12
+BOUNDS = {"low_down": 20e-12, "high_down": 22.34375e-12, "low_up": -10e-12, "high_up": -7.65625e-12}
+
+
+def ramp_between(t, crossings, first_sign):
+    """+-SWING levels that change sign with a linear ramp of SPAN centred on each crossing."""
+    v = np.full_like(t, first_sign * SWING)
+    sign = first_sign
+    for when in crossings:
+        sign = -sign
+        inside = np.clip((t - when) / SPAN + 0.5, 0.0, 1.0)
+        after = t >= when - SPAN / 2
+        v[after] = (-sign + 2 * sign * inside[after]) * SWING
+    return v
+
+
+def realign_traces(change_down=60e-12, change_up=70e-12, hold_down=20e-12, hold_up=25e-12):
+    t = np.arange(0, 5.6e-9, 1e-12)
+    ck = 0.3 * np.sin(2 * np.pi * (t - 1e-9) / 2e-9)
+    realign = {"time": t, "ck": ck, "master_in": ramp_between(t, [3e-9 + change_down, 5e-9 + change_up], 1)}
+    t = t[t < 4e-9]
+    ck = ck[: t.size]
+    hold = {"time": t, "ck": ck,
+            "replica_in": ramp_between(t, [1e-9 + hold_down, 3e-9 + hold_up], 1),
+            "replica_out": ramp_between(t, [2.1e-9], 1)}
+    return realign, hold
+
+
+def test_margin_known_answer():
+    figures = sampler.realign_margin(*realign_traces(), BOUNDS)
+    assert figures["realign_change_down_ps"] == pytest.approx(60.0, abs=0.5)
+    assert figures["realign_change_up_ps"] == pytest.approx(70.0, abs=0.5)
+    assert figures["master_hold_down_ps"] == pytest.approx(20.0, abs=0.5)
+    assert figures["master_hold_up_ps"] == pytest.approx(25.0, abs=0.5)
+    assert figures["msm_realign_margin_ps"] == pytest.approx(40.0, abs=0.5)
+
+
+@pytest.mark.parametrize("smaller", ["down", "up"])
+def test_margin_takes_the_smaller_side(smaller):
+    changes = {"change_down": 80e-12, "change_up": 80e-12}
+    changes[f"change_{smaller}"] = 45e-12
+    figures = sampler.realign_margin(*realign_traces(hold_down=20e-12, hold_up=20e-12, **changes), BOUNDS)
+    assert figures["msm_realign_margin_ps"] == pytest.approx(25.0, abs=0.5)
+
+
+@pytest.mark.parametrize("later", ["down", "up"])
+def test_margin_takes_the_longer_hold(later):
+    holds = {"hold_down": 10e-12, "hold_up": 10e-12}
+    holds[f"hold_{later}"] = 30e-12
+    figures = sampler.realign_margin(*realign_traces(change_down=60e-12, change_up=60e-12, **holds), BOUNDS)
+    assert figures["msm_realign_margin_ps"] == pytest.approx(30.0, abs=0.5)
+
+
+def test_margin_can_be_negative():
+    figures = sampler.realign_margin(*realign_traces(change_down=10e-12, hold_down=25e-12), BOUNDS)
+    assert figures["msm_realign_margin_ps"] == pytest.approx(-15.0, abs=0.5)
+
+
+def test_master_input_of_the_wrong_sign_fails():
+    realign, hold = realign_traces()
+    realign["master_in"] = -realign["master_in"]
+    with pytest.raises(ValueError, match="no fall through zero"):
+        sampler.realign_margin(realign, hold, BOUNDS)
+
+
+def test_master_input_that_never_changes_fails():
+    realign, hold = realign_traces()
+    realign["master_in"] = np.full_like(realign["time"], SWING)
+    with pytest.raises(ValueError, match="through zero"):
+        sampler.realign_margin(realign, hold, BOUNDS)
+
+
+def test_replica_that_took_the_edge_fails():
+    realign, hold = realign_traces()
+    hold["replica_out"] = ramp_between(hold["time"], [1.05e-9], 1)
+    with pytest.raises(ValueError, match="took the down edge"):
+        sampler.realign_margin(realign, hold, BOUNDS)
+
+
+@pytest.mark.parametrize("bounds, message", [
+    ({**BOUNDS, "high_down": 40e-12}, "did not close"),
+    ({**BOUNDS, "low_up": -0.15e-9, "high_up": -0.15e-9 + 2.34375e-12}, "end of its range"),
+    ({**BOUNDS, "low_down": 0.15e-9 - 2.34375e-12, "high_down": 0.15e-9}, "end of its range"),
+])
+def test_hold_search_that_did_not_close_fails(bounds, message):
+    with pytest.raises(ValueError, match=message):
+        sampler.realign_margin(*realign_traces(), bounds)
+
+
+def test_short_realignment_run_fails():
+    realign, hold = realign_traces()
+    realign = {name: values[:3500] for name, values in realign.items()}
+    with pytest.raises(ValueError, match="rising clock edges"):
+        sampler.realign_margin(realign, hold, BOUNDS)
+
+
+def write_wrdata(path, trace, names):
+    rows = [" ".join(["time", *names])]
+    step = 5
+    for k in range(0, trace["time"].size, step):
+        rows.append(" ".join(f"{trace[name][k]:.9e}" for name in ["time", *names]))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def write_bench_files(folder, bounds_text=None, realign=True):
+    write_wrdata(folder / "resolve.txt", trace(), ["ck", "rise_second", "fall_second", "fall_realigned"])
+    if realign:
+        realign_trace, hold = realign_traces()
+        write_wrdata(folder / "realign.txt", realign_trace, ["ck", "master_in"])
+        write_wrdata(folder / "hold.txt", hold, ["ck", "replica_in", "replica_out"])
+        if bounds_text is None:
+            bounds_text = "".join(f"{name} = {value:.10e}\n" for name, value in BOUNDS.items())
+        (folder / "hold_bounds.txt").write_text(bounds_text)
+
+
+def test_main_prints_the_margin(tmp_path, monkeypatch, capsys):
+    write_bench_files(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    sampler.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["msm_realign_margin_ps"]) == pytest.approx(40.0, abs=1.0)
+    assert float(printed["resolve_rise_ns"]) == pytest.approx(to_ns(50e-12), abs=0.006)
+
+
+def test_garbled_bounds_fail(tmp_path, monkeypatch):
+    write_bench_files(tmp_path, bounds_text="low_down = 2e-11\nhigh_down = oops\nlow_up = 0\nhigh_up = 1e-12\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError, match="garbled"):
+        sampler.main()
+
+
+def test_missing_bound_fails(tmp_path, monkeypatch):
+    write_bench_files(tmp_path, bounds_text="low_down = 2e-11\nhigh_down = 2.2e-11\nlow_up = 0\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError, match="not the four bounds"):
+        sampler.main()
+
+
+def test_missing_realignment_run_fails(tmp_path, monkeypatch):
+    write_bench_files(tmp_path, realign=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(FileNotFoundError):
+        sampler.main()
+
+
+def test_mismatch_sample_prints_no_margin(tmp_path, monkeypatch, capsys):
+    write_bench_files(tmp_path, realign=False)
+    (tmp_path / "realign_skipped.txt").write_text("nominal_run = 0.000000000e+00\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    sampler.main()
+    printed = capsys.readouterr().out
+    assert "resolve_fall_ns" in printed
+    assert "msm_realign_margin_ps" not in printed
+
+
+def test_garbled_skip_record_fails(tmp_path, monkeypatch):
+    write_bench_files(tmp_path, realign=False)
+    (tmp_path / "realign_skipped.txt").write_text("nominal_run = 1.000000000e+00\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError, match="mismatch sample"):
+        sampler.main()

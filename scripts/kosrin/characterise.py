@@ -481,9 +481,9 @@ RESOLVE_STOP = RING_RISE + 2 * len(RESOLVE_LEVELS_MV) * 1e-9 + 3.3e-9
 WORD_STOP = 9e-9
 WORD_SETTLE = 1.5e-9           # the divider's start-up state is left out
 NOISE_BAND = (1e6, 20e9)
-SAMPLER_SAVES = ["v(ckp)", "v(ckn)", "v(xms.mp)", "v(xms.mn)", "v(msm_a_p)", "v(msm_a_n)"]
+SAMPLER_SAVES = ["v(ckp)", "v(ckn)", "v(xms.mp)", "v(xms.mn)", "v(xmsm.front_p)", "v(xmsm.front_n)"]
 RESOLVE_SAVES = ["v(ring_p)", "v(ring_n)", "v(ckp)", "v(ckn)", "v(tap_p)", "v(tap_n)", "v(ms_p)", "v(ms_n)",
-                 "v(xmsm_b.mp)", "v(xmsm_b.mn)", "v(ck500)"]
+                 "v(xmsm.xflop.mp)", "v(xmsm.xflop.mn)", "v(ck500)"]
 WORD_OUTPUTS = [f"d{k}" for k in range(8)] + [f"e{k}" for k in range(8)]
 WORD_SAVES = ["v(ck500)", "v(clk250)"] + [f"v({name})" for name in WORD_OUTPUTS]
 
@@ -632,7 +632,7 @@ def perturbations(netlist_text):
     the MSM's first latch at once, since each sampler reads only its own latch."""
     runs = [("xpre." + name, model, w, l, mult, ["xpre." + name], copies) for (name, model, w, l, mult, _), copies
             in mirrored(block_devices(netlist_text, "preamp"))]
-    runs += [("latch." + name, model, w, l, mult, ["xms.xmaster." + name, "xmsm_a." + name], copies)
+    runs += [("latch." + name, model, w, l, mult, ["xms.xmaster." + name, "xmsm.xfront." + name], copies)
              for (name, model, w, l, mult, _), copies in mirrored(block_devices(netlist_text, "cml_latch"))]
     return runs
 
@@ -695,7 +695,7 @@ def aperture_control(folder):
         f"  tran 5p {RING_RISE + 1.55e-9:.4g} 0 10p",
         "  let ck = v(ckp)-v(ckn)",
         "  let ms_master = v(xms.mp)-v(xms.mn)",
-        "  let msm_first = v(msm_a_p)-v(msm_a_n)",
+        "  let msm_first = v(xmsm.front_p)-v(xmsm.front_n)",
         "  meas tran t_rise when ck=0 rise=1",
         "  meas tran t_fall when ck=0 fall=1",
         f"  let read_rise = t_rise + {APERTURE_READ:.4g}",
@@ -817,7 +817,7 @@ def read_sampler_run(path):
     data = waves.read_wrdata(path, SAMPLER_SAVES, repeated_times=True)
     t = data["time"]
     return dict(t=t, ck=data["v(ckp)"] - data["v(ckn)"], rise=data["v(xms.mp)"] - data["v(xms.mn)"],
-                fall=data["v(msm_a_p)"] - data["v(msm_a_n)"])
+                fall=data["v(xmsm.front_p)"] - data["v(xmsm.front_n)"])
 
 
 def read_resistances(path):
@@ -1057,7 +1057,7 @@ def sampler_params(offsets, sigmas, names, noise, apertures, resolve, halves, wo
 
     # regeneration of each sampler, the warm-up decision left out, levels read at the tap less the offset
     fits = {}
-    outputs = dict(rise=resolve["v(ms_p)"] - resolve["v(ms_n)"], fall=resolve["v(xmsm_b.mp)"] - resolve["v(xmsm_b.mn)"])
+    outputs = dict(rise=resolve["v(ms_p)"] - resolve["v(ms_n)"], fall=resolve["v(xmsm.xflop.mp)"] - resolve["v(xmsm.xflop.mn)"])
     for kind, edges in (("rise", rises[1:decisions]), ("fall", falls[1:decisions])):
         levels = np.interp(edges, t, tap) - offsets[kind]["systematic"]
         expected = np.array(halves[2 + (kind == "fall")::2][:len(edges)]) * 1e-3

@@ -13,7 +13,7 @@ SLICE = ROOT / "spice" / "rx_slice.sp"
 
 # rx_slice without the pad, the equaliser and the deserializer
 DROPPED = ("rx_pad", "ctle", "deserializer")
-SAMPLING = ("sampler", "cml_latch", "cml2cmos")
+SAMPLING = ("sampler", "sampler_msm", "cml_latch", "cml2cmos")
 PORTS = ("ctp ctn iref band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 start vdd vss")
 
 # twenty latch clock pairs, 8 um lvt a side each, about 200 fF a side
