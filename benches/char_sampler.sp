@@ -70,7 +70,7 @@ xdummy8 vdd vdd ckp ckn dummy8_p dummy8_n vbn_smp vdd 0 cml_latch
 * from run to run, and its first edge kicks back onto the samplers with that sign.
 .ic v(xms.mp)={@VDD@-0.15+0.15*held} v(xms.mn)={@VDD@-0.15-0.15*held} v(ms_p)={@VDD@-0.15+0.15*held} v(ms_n)={@VDD@-0.15-0.15*held}
 .ic v(xmsm.front_p)={@VDD@-0.15+0.15*held} v(xmsm.front_n)={@VDD@-0.15-0.15*held} v(xmsm.late_p)={@VDD@-0.15+0.15*held} v(xmsm.late_n)={@VDD@-0.15-0.15*held}
-.ic v(xmsm.xflop.mp)={@VDD@-0.15+0.15*held} v(xmsm.xflop.mn)={@VDD@-0.15-0.15*held}
+.ic v(xmsm.mp)={@VDD@-0.15+0.15*held} v(xmsm.mn)={@VDD@-0.15-0.15*held}
 .ic v(msm_p)={@VDD@-0.15+0.15*held} v(msm_n)={@VDD@-0.15-0.15*held} v(dummy8_p)={@VDD@} v(dummy8_n)={@VDD@-0.3}
 .ic v(xdummy1.mp)={@VDD@} v(xdummy1.mn)={@VDD@-0.3} v(dummy1_p)={@VDD@} v(dummy1_n)={@VDD@-0.3}
 .ic v(xdummy2.mp)={@VDD@} v(xdummy2.mn)={@VDD@-0.3} v(dummy2_p)={@VDD@} v(dummy2_n)={@VDD@-0.3}

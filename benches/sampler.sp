@@ -156,7 +156,7 @@ set wr_singlescale
 set wr_vecnames
 let ck = v(ckp)-v(ckn)
 let rise_second = v(ms_p)-v(ms_n)
-let fall_second = v(xmsm.xflop.mp)-v(xmsm.xflop.mn)
+let fall_second = v(xmsm.mp)-v(xmsm.mn)
 let fall_realigned = v(msm_p)-v(msm_n)
 wrdata resolve.txt ck rise_second fall_second fall_realigned v(ms_out) v(msm_out)
 
@@ -174,7 +174,7 @@ if nominal_run > 0.5
   tran 5p 5.6n
   let ck = v(ckp)-v(ckn)
   let master_in = v(xmsm.late_p)-v(xmsm.late_n)
-  let master_out = v(xmsm.xflop.mp)-v(xmsm.xflop.mn)
+  let master_out = v(xmsm.mp)-v(xmsm.mn)
   wrdata realign.txt ck master_in master_out
   alterparam reverse = 0
 

@@ -77,7 +77,7 @@ let half = vdd_level/2
 let tap = v(tap_p)-v(tap_n)
 let ck = v(ckp)-v(ckn)
 let rise_out = v(small_ms_p)-v(small_ms_n)
-let fall_second = v(xsmall_msm.xflop.mp)-v(xsmall_msm.xflop.mn)
+let fall_second = v(xsmall_msm.mp)-v(xsmall_msm.mn)
 let fall_out = v(small_msm_p)-v(small_msm_n)
 
 * resolution, rising edge, two decisions of opposite sign

@@ -51,7 +51,8 @@ xm3 shift vbn_smp vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=2 ad=2.175 as=4.
 .subckt sampler_msm dp dn ckp ckn qp qn vbn_smp vdd vss
 xfront dp dn ckp ckn front_p front_n vbn_smp vdd vss cml_latch
 xdelay front_p front_n late_p late_n vbn_smp vdd vss cml_delay
-xflop late_p late_n ckp ckn qp qn vbn_smp vdd vss sampler
+xmaster late_p late_n ckn ckp mp mn vbn_smp vdd vss cml_latch
+xslave mp mn ckp ckn qp qn vbn_smp vdd vss cml_latch
 
 * wire estimates, 0.15 fF/um
 cw_front_p front_p vss 1.5f $ 10 um

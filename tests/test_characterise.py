@@ -353,6 +353,14 @@ xm7 tail vbn_smp vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5
 """
 
 
+def test_block_devices_reads_the_first_of_repeated_definitions():
+    # a cell netlist repeats a shared child, and ngspice keeps its first definition
+    other = LATCH.replace("w=40 l=0.5", "w=20 l=0.5")
+    devices = characterise.block_devices(LATCH + other, "cml_latch")
+    assert devices == characterise.block_devices(LATCH, "cml_latch")
+    assert devices[-1][2] == 40.0
+
+
 def test_mirrored_pairs_only_true_images():
     # the clock pair and the tail are their own images and move no offset
     kept = characterise.mirrored(characterise.block_devices(LATCH, "cml_latch"))

@@ -483,7 +483,7 @@ WORD_SETTLE = 1.5e-9           # the divider's start-up state is left out
 NOISE_BAND = (1e6, 20e9)
 SAMPLER_SAVES = ["v(ckp)", "v(ckn)", "v(xms.mp)", "v(xms.mn)", "v(xmsm.front_p)", "v(xmsm.front_n)"]
 RESOLVE_SAVES = ["v(ring_p)", "v(ring_n)", "v(ckp)", "v(ckn)", "v(tap_p)", "v(tap_n)", "v(ms_p)", "v(ms_n)",
-                 "v(xmsm.xflop.mp)", "v(xmsm.xflop.mn)", "v(ck500)"]
+                 "v(xmsm.mp)", "v(xmsm.mn)", "v(ck500)"]
 WORD_OUTPUTS = [f"d{k}" for k in range(8)] + [f"e{k}" for k in range(8)]
 WORD_SAVES = ["v(ck500)", "v(clk250)"] + [f"v({name})" for name in WORD_OUTPUTS]
 
@@ -547,16 +547,21 @@ def kit_constant(kit, name):
 
 
 def block_devices(netlist_text, block):
-    """[(instance, model, w, l, mult, nodes)] of the kit transistors and resistors inside one subcircuit."""
+    """[(instance, model, w, l, mult, nodes)] of the kit transistors and resistors inside one subcircuit.
+
+    A cell netlist repeats a child that two cells share (cml_latch under sampler and sampler_msm). ngspice keeps
+    the first definition and ignores the others, so only the first is read here.
+    """
     from .netlist import logical_lines
-    devices, inside = [], False
+    devices, inside, read = [], False, False
     for line in logical_lines(netlist_text):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
-            inside = words[1].lower() == block
+            inside = words[1].lower() == block and not read
             continue
         if head.startswith(".ends"):
+            read = read or inside
             inside = False
             continue
         if not inside or not head.startswith("x"):
@@ -1057,7 +1062,7 @@ def sampler_params(offsets, sigmas, names, noise, apertures, resolve, halves, wo
 
     # regeneration of each sampler, the warm-up decision left out, levels read at the tap less the offset
     fits = {}
-    outputs = dict(rise=resolve["v(ms_p)"] - resolve["v(ms_n)"], fall=resolve["v(xmsm.xflop.mp)"] - resolve["v(xmsm.xflop.mn)"])
+    outputs = dict(rise=resolve["v(ms_p)"] - resolve["v(ms_n)"], fall=resolve["v(xmsm.mp)"] - resolve["v(xmsm.mn)"])
     for kind, edges in (("rise", rises[1:decisions]), ("fall", falls[1:decisions])):
         levels = np.interp(edges, t, tap) - offsets[kind]["systematic"]
         expected = np.array(halves[2 + (kind == "fall")::2][:len(edges)]) * 1e-3
