@@ -105,6 +105,8 @@ let low_up = -0.15n
 let high_up = 0.15n
 let try_down = 0
 let try_up = 0
+let final_down = 0
+let final_up = 0
 
 * Offset search. Each pass takes the MS decision at the first rising edge and the MSM decision at the first
 * falling edge, read at the realigned outputs, and bisects +-64 mV for each sampler at once.
@@ -210,9 +212,12 @@ if nominal_run > 0.5
   end
   print low_down high_down low_up high_up > hold_bounds.txt
 
-* the earliest edges that the replica ignored, timed by the post script
-  alterparam hold_down = $&high_down
-  alterparam hold_up = $&high_up
+* One step past the earliest edges that the replica ignored, timed by the post script. At the bisection's
+* own ends the decision can turn on a fraction of a ps, and the step keeps the timed edge clear of that.
+  let final_down = 2*high_down - low_down
+  let final_up = 2*high_up - low_up
+  alterparam hold_down = $&final_down
+  alterparam hold_up = $&final_up
   reset
   tran 5p 4n
   let ck = v(ckp)-v(ckn)
