@@ -263,7 +263,7 @@ def test_missing_realignment_run_fails(tmp_path, monkeypatch):
 
 def test_mismatch_sample_prints_no_margin(tmp_path, monkeypatch, capsys):
     write_bench_files(tmp_path, realign=False)
-    (tmp_path / "realign_skipped.txt").write_text("nominal_run = 0.000000000e+00\n")
+    (tmp_path / "realign_skipped.txt").write_text("nominal_run = 0.0000000000e+00\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     sampler.main()
     printed = capsys.readouterr().out
@@ -271,9 +271,10 @@ def test_mismatch_sample_prints_no_margin(tmp_path, monkeypatch, capsys):
     assert "msm_realign_margin_ps" not in printed
 
 
-def test_garbled_skip_record_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("record", ["nominal_run = 1.0000000000e+00\n", "nominal_run = oops\n", ""])
+def test_garbled_skip_record_fails(tmp_path, monkeypatch, record):
     write_bench_files(tmp_path, realign=False)
-    (tmp_path / "realign_skipped.txt").write_text("nominal_run = 1.000000000e+00\n")
+    (tmp_path / "realign_skipped.txt").write_text(record)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError, match="mismatch sample"):
         sampler.main()

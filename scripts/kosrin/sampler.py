@@ -185,7 +185,8 @@ def main():
     # A mismatch sample skips the realignment runs, which the deck records in its own file.
     skipped = folder / "realign_skipped.txt"
     if skipped.is_file() and not (folder / "realign.txt").exists():
-        if skipped.read_text().split() != ["nominal_run", "=", "0.000000000e+00"]:
+        record = re.fullmatch(r"nominal_run = ([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)", skipped.read_text().strip())
+        if not record or float(record.group(1)) != 0:
             raise ValueError(f"{skipped} does not record a mismatch sample")
     else:
         realign = read_wrdata(folder / "realign.txt", names=["ck", "master_in"], repeated_times=True)
