@@ -177,7 +177,9 @@ if nominal_run > 0.5
   let ck = v(ckp)-v(ckn)
   let master_in = v(xmsm.late_p)-v(xmsm.late_n)
   let master_out = v(xmsm.mp)-v(xmsm.mn)
-  wrdata realign.txt ck master_in master_out
+  let slave_in = v(xmsm.master_late_p)-v(xmsm.master_late_n)
+  let slave_out = v(msm_p)-v(msm_n)
+  wrdata realign.txt ck master_in master_out slave_in slave_out
   alterparam reverse = 0
 
 * Hold of the replica master. Each pass reads the held decision 0.8 ns after the first and second rising

@@ -24,39 +24,54 @@ xm7 tail vbn_smp vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 p
 .ends cml_latch
 
 * Rising-edge flop. The master holds from the rising edge of ckp-ckn, so the slave shows the decision just after it.
+* The master reopens on the falling edge just as the slave closes, and the slow stage holds its new value off the
+* slave until the slave has closed.
 .subckt sampler dp dn ckp ckn qp qn vbn_smp vdd vss
 xmaster dp dn ckn ckp mp mn vbn_smp vdd vss cml_latch
-xslave mp mn ckp ckn qp qn vbn_smp vdd vss cml_latch
+xdelay mp mn master_late_p master_late_n vbn_smp vdd vss cml_delay
+xslave master_late_p master_late_n ckp ckn qp qn vbn_smp vdd vss cml_latch
+
+* wire estimates, 0.15 fF/um
+cw_mp mp vss 1.5f $ 10 um
+cw_mn mn vss 1.5f $ 10 um
+cw_master_late_p master_late_p vss 1.5f $ 10 um
+cw_master_late_n master_late_n vss 1.5f $ 10 um
 .ends sampler
 
-* Slow CML stage between the falling-edge sampler's first latch and its flop
+* Slow CML stage between two latches that open and close on the same clock edge
 .subckt cml_delay inp inn outp outn vbn_smp vdd vss
 
 * loads
-xloadp vdd outp vss sky130_fd_pr__res_high_po w=1 l=5 $ 2 kohm, 300 mV per side at 0.15 mA
-xloadn vdd outn vss sky130_fd_pr__res_high_po w=1 l=5 $ 2 kohm, 300 mV per side at 0.15 mA
-xcapp vdd outp sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ 30 fF, with the load a 60 ps pole that sets the delay
-xcapn vdd outn sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ 30 fF, with the load a 60 ps pole that sets the delay
+xloadp vdd outp vss sky130_fd_pr__res_high_po w=1 l=8.1 $ 3 kohm, 300 mV per side at 0.1 mA
+xloadn vdd outn vss sky130_fd_pr__res_high_po w=1 l=8.1 $ 3 kohm, 300 mV per side at 0.1 mA
+xcapp vdd outp sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ 30 fF, with the load and the next latch a 110 ps pole that sets the delay
+xcapn vdd outn sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ 30 fF, with the load and the next latch a 110 ps pole that sets the delay
 
 * pair
-xm1 outn inp shift vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the latch's own tracking pair, so the first latch sees its old load
-xm2 outp inn shift vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the latch's own tracking pair, so the first latch sees its old load
+xm1 outn inp shift vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the latch's own tracking pair, so the latch ahead sees its old load
+xm2 outp inn shift vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the latch's own tracking pair, so the latch ahead sees its old load
 
 * tail
-xm3 shift vbn_smp vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16 $ 0.15 mA at 10 uA/um
+xm3 shift vbn_smp vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.1 mA at 10 uA/um
 .ends cml_delay
 
-* Falling-edge sampler. The first latch samples on the falling edge and reopens on the rising edge, just as
-* the flop's master closes. The slow stage holds its new value off that master until the master has closed.
+* Falling-edge sampler. The first latch samples on the falling edge and reopens on the rising edge just as the
+* master closes, and the master reopens on the falling edge just as the slave closes. A slow stage sits in each
+* of those two hand-overs.
 .subckt sampler_msm dp dn ckp ckn qp qn vbn_smp vdd vss
 xfront dp dn ckp ckn front_p front_n vbn_smp vdd vss cml_latch
-xdelay front_p front_n late_p late_n vbn_smp vdd vss cml_delay
+xfront_delay front_p front_n late_p late_n vbn_smp vdd vss cml_delay
 xmaster late_p late_n ckn ckp mp mn vbn_smp vdd vss cml_latch
-xslave mp mn ckp ckn qp qn vbn_smp vdd vss cml_latch
+xmaster_delay mp mn master_late_p master_late_n vbn_smp vdd vss cml_delay
+xslave master_late_p master_late_n ckp ckn qp qn vbn_smp vdd vss cml_latch
 
 * wire estimates, 0.15 fF/um
 cw_front_p front_p vss 1.5f $ 10 um
 cw_front_n front_n vss 1.5f $ 10 um
 cw_late_p late_p vss 1.5f $ 10 um
 cw_late_n late_n vss 1.5f $ 10 um
+cw_mp mp vss 1.5f $ 10 um
+cw_mn mn vss 1.5f $ 10 um
+cw_master_late_p master_late_p vss 1.5f $ 10 um
+cw_master_late_n master_late_n vss 1.5f $ 10 um
 .ends sampler_msm
