@@ -12,6 +12,8 @@
 .param reverse=0
 .param hold_down=0
 .param hold_up=0
+.param slave_down=0
+.param slave_up=0
 .param tap_cm={vdd*11/12}
 .param edge=0.95n
 
@@ -81,6 +83,24 @@ cw_hold_late_p hold_late_p 0 1.5f
 cw_hold_late_n hold_late_n 0 1.5f
 xhold_flop hold_late_p hold_late_n ckp ckn hold_q_p hold_q_n vbn_smp vdd 0 sampler
 
+* The same for a slave, with edges near the first and second falling edges, loaded as the MSM's own slave
+vslave_p slave_src_p 0 pwl(0 {vdd} {edge+1n+slave_down} {vdd} {edge+1.1n+slave_down} {vdd-0.3}
++ {edge+3n+slave_up} {vdd-0.3} {edge+3.1n+slave_up} {vdd})
+vslave_n slave_src_n 0 pwl(0 {vdd-0.3} {edge+1n+slave_down} {vdd-0.3} {edge+1.1n+slave_down} {vdd}
++ {edge+3n+slave_up} {vdd} {edge+3.1n+slave_up} {vdd-0.3})
+rslave_p slave_src_p slave_front_p 750
+rslave_n slave_src_n slave_front_n 750
+cw_slave_front_p slave_front_p 0 1.5f
+cw_slave_front_n slave_front_n 0 1.5f
+xslave_delay slave_front_p slave_front_n slave_late_p slave_late_n vbn_smp vdd 0 cml_delay
+cw_slave_late_p slave_late_p 0 1.5f
+cw_slave_late_n slave_late_n 0 1.5f
+xslave_latch slave_late_p slave_late_n ckp ckn slave_q_p slave_q_n vbn_smp vdd 0 cml_latch
+cw_slave_q_p slave_q_p 0 3f
+cw_slave_q_n slave_q_n 0 3f
+xslave_out slave_q_p slave_q_n slave_out vbn_smp vdd 0 cml2cmos
+cload_slave slave_out 0 12f
+
 * the other fifteen latches on the spine and the clock converter
 xdummy1 vdd vdd ckp ckn dummy1_p dummy1_n vbn_smp vdd 0 sampler
 xdummy2 vdd vdd ckp ckn dummy2_p dummy2_n vbn_smp vdd 0 sampler
@@ -107,6 +127,14 @@ let try_down = 0
 let try_up = 0
 let final_down = 0
 let final_up = 0
+let low_slave_down = -0.15n
+let high_slave_down = 0.15n
+let low_slave_up = -0.15n
+let high_slave_up = 0.15n
+let try_slave_down = 0
+let try_slave_up = 0
+let final_slave_down = 0
+let final_slave_up = 0
 
 * Offset search. Each pass takes the MS decision at the first rising edge and the MSM decision at the first
 * falling edge, read at the realigned outputs, and bisects +-64 mV for each sampler at once.
@@ -173,7 +201,7 @@ if nominal_run > 0.5
   alterparam step = 0
   alterparam reverse = 0.6
   reset
-  tran 5p 5.6n
+  tran 5p 6.6n
   let ck = v(ckp)-v(ckn)
   let master_in = v(xmsm.late_p)-v(xmsm.late_n)
   let master_out = v(xmsm.mp)-v(xmsm.mn)
@@ -182,22 +210,44 @@ if nominal_run > 0.5
   wrdata realign.txt ck master_in master_out slave_in slave_out
   alterparam reverse = 0
 
-* Hold of the replica master. Each pass reads the held decision 0.8 ns after the first and second rising
-* edges and bisects each edge's time between one the master takes and one it ignores.
+* Hold of the replica master and slave. Each pass reads the master's held decision 0.8 ns after the first
+* and second rising edges and the slave's after the first and second falling edges, and bisects each edge's
+* time between one the latch takes and one it ignores.
   let pass = 0
   while pass < 7
     let try_down = (low_down + high_down)/2
     let try_up = (low_up + high_up)/2
     alterparam hold_down = $&try_down
     alterparam hold_up = $&try_up
+    let try_slave_down = (low_slave_down + high_slave_down)/2
+    let try_slave_up = (low_slave_up + high_slave_up)/2
+    alterparam slave_down = $&try_slave_down
+    alterparam slave_up = $&try_slave_up
     reset
-    tran 5p 4n
+    tran 5p 5n
     let ck = v(ckp)-v(ckn)
     let replica_out = v(xhold_flop.mp)-v(xhold_flop.mn)
     meas tran t_first when ck=0 rise=1
     meas tran t_second when ck=0 rise=2
     let read_down = t_first + 0.8n
     let read_up = t_second + 0.8n
+    let slave_replica = v(slave_q_p)-v(slave_q_n)
+    meas tran f_first when ck=0 fall=1
+    meas tran f_second when ck=0 fall=2
+    let read_slave_down = f_first + 0.8n
+    let read_slave_up = f_second + 0.8n
+    meas tran held_slave_down find slave_replica at=$&read_slave_down
+    meas tran held_slave_up find slave_replica at=$&read_slave_up
+    if held_slave_down > 0
+      let high_slave_down = try_slave_down
+    else
+      let low_slave_down = try_slave_down
+    end
+    if held_slave_up < 0
+      let high_slave_up = try_slave_up
+    else
+      let low_slave_up = try_slave_up
+    end
     meas tran held_down find replica_out at=$&read_down
     meas tran held_up find replica_out at=$&read_up
     if held_down > 0
@@ -212,20 +262,26 @@ if nominal_run > 0.5
     end
     let pass = pass + 1
   end
-  print low_down high_down low_up high_up > hold_bounds.txt
+  print low_down high_down low_up high_up low_slave_down high_slave_down low_slave_up high_slave_up > hold_bounds.txt
 
-* One step past the earliest edges that the replica ignored, timed by the post script. At the bisection's
+* One step past the earliest edges that the replicas ignored, timed by the post script. At the bisection's
 * own ends the decision can turn on a fraction of a ps, and the step keeps the timed edge clear of that.
   let final_down = 2*high_down - low_down
   let final_up = 2*high_up - low_up
   alterparam hold_down = $&final_down
   alterparam hold_up = $&final_up
+  let final_slave_down = 2*high_slave_down - low_slave_down
+  let final_slave_up = 2*high_slave_up - low_slave_up
+  alterparam slave_down = $&final_slave_down
+  alterparam slave_up = $&final_slave_up
   reset
-  tran 5p 4n
+  tran 5p 5n
   let ck = v(ckp)-v(ckn)
   let replica_in = v(hold_late_p)-v(hold_late_n)
   let replica_out = v(xhold_flop.mp)-v(xhold_flop.mn)
-  wrdata hold.txt ck replica_in replica_out
+  let slave_replica_in = v(slave_late_p)-v(slave_late_n)
+  let slave_replica_out = v(slave_q_p)-v(slave_q_n)
+  wrdata hold.txt ck replica_in replica_out slave_replica_in slave_replica_out
 else
   print nominal_run > realign_skipped.txt
 end

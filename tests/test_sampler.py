@@ -114,10 +114,12 @@ def test_decision_without_swing_reads_whole_window():
     assert figures["resolve_rise_ns"] == pytest.approx(to_ns(50e-12), abs=0.003)
 
 
-# realignment margin
+# realignment margins
 
 SPAN = 40e-12
-BOUNDS = {"low_down": 20e-12, "high_down": 22.34375e-12, "low_up": -10e-12, "high_up": -7.65625e-12}
+STEP = 0.3e-9 / 2 ** 7
+BOUNDS = {"low_down": 20e-12, "high_down": 20e-12 + STEP, "low_up": -10e-12, "high_up": -10e-12 + STEP,
+          "low_slave_down": 5e-12, "high_slave_down": 5e-12 + STEP, "low_slave_up": 0.0, "high_slave_up": STEP}
 
 
 def ramp_between(t, crossings, first_sign):
@@ -132,51 +134,66 @@ def ramp_between(t, crossings, first_sign):
     return v
 
 
-def realign_traces(change_down=60e-12, change_up=70e-12, hold_down=20e-12, hold_up=25e-12):
-    t = np.arange(0, 5.6e-9, 1e-12)
+def realign_traces(change_down=60e-12, change_up=70e-12, hold_down=20e-12, hold_up=25e-12,
+                   slave_change_down=90e-12, slave_change_up=95e-12, slave_hold_down=10e-12, slave_hold_up=12e-12):
+    """Clock crossings rise at 1, 3 and 5 ns and fall at 2, 4 and 6 ns."""
+    t = np.arange(0, 6.6e-9, 1e-12)
     ck = 0.3 * np.sin(2 * np.pi * (t - 1e-9) / 2e-9)
-    realign = {"time": t, "ck": ck, "master_in": ramp_between(t, [3e-9 + change_down, 5e-9 + change_up], 1)}
-    t = t[t < 4e-9]
+    realign = {"time": t, "ck": ck,
+               "master_in": ramp_between(t, [3e-9 + change_down, 5e-9 + change_up], 1),
+               "slave_in": ramp_between(t, [4e-9 + slave_change_down, 6e-9 + slave_change_up], 1)}
+    t = t[t < 5e-9]
     ck = ck[: t.size]
     hold = {"time": t, "ck": ck,
             "replica_in": ramp_between(t, [1e-9 + hold_down, 3e-9 + hold_up], 1),
-            "replica_out": ramp_between(t, [2.1e-9], 1)}
+            "replica_out": ramp_between(t, [2.1e-9], 1),
+            "slave_replica_in": ramp_between(t, [2e-9 + slave_hold_down, 4e-9 + slave_hold_up], 1),
+            "slave_replica_out": ramp_between(t, [3.1e-9], 1)}
     return realign, hold
 
 
 def test_margin_known_answer():
     figures = sampler.realign_margin(*realign_traces(), BOUNDS)
-    assert figures["realign_change_down_ps"] == pytest.approx(60.0, abs=0.5)
-    assert figures["realign_change_up_ps"] == pytest.approx(70.0, abs=0.5)
-    assert figures["master_hold_down_ps"] == pytest.approx(20.0, abs=0.5)
-    assert figures["master_hold_up_ps"] == pytest.approx(25.0, abs=0.5)
-    assert figures["msm_realign_margin_ps"] == pytest.approx(40.0, abs=0.5)
+    expected = {"master_change_down_ps": 60, "master_change_up_ps": 70, "master_hold_down_ps": 20,
+                "master_hold_up_ps": 25, "msm_realign_margin_ps": 40, "slave_change_down_ps": 90,
+                "slave_change_up_ps": 95, "slave_hold_down_ps": 10, "slave_hold_up_ps": 12, "slave_margin_ps": 80}
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=0.5), name
 
 
 @pytest.mark.parametrize("smaller", ["down", "up"])
 def test_margin_takes_the_smaller_side(smaller):
-    changes = {"change_down": 80e-12, "change_up": 80e-12}
+    changes = {"change_down": 80e-12, "change_up": 80e-12, "slave_change_down": 80e-12, "slave_change_up": 80e-12}
     changes[f"change_{smaller}"] = 45e-12
-    figures = sampler.realign_margin(*realign_traces(hold_down=20e-12, hold_up=20e-12, **changes), BOUNDS)
+    changes[f"slave_change_{smaller}"] = 55e-12
+    holds = {"hold_down": 20e-12, "hold_up": 20e-12, "slave_hold_down": 20e-12, "slave_hold_up": 20e-12}
+    figures = sampler.realign_margin(*realign_traces(**changes, **holds), BOUNDS)
     assert figures["msm_realign_margin_ps"] == pytest.approx(25.0, abs=0.5)
+    assert figures["slave_margin_ps"] == pytest.approx(35.0, abs=0.5)
 
 
 @pytest.mark.parametrize("later", ["down", "up"])
 def test_margin_takes_the_longer_hold(later):
-    holds = {"hold_down": 10e-12, "hold_up": 10e-12}
+    holds = {"hold_down": 10e-12, "hold_up": 10e-12, "slave_hold_down": 10e-12, "slave_hold_up": 10e-12}
     holds[f"hold_{later}"] = 30e-12
-    figures = sampler.realign_margin(*realign_traces(change_down=60e-12, change_up=60e-12, **holds), BOUNDS)
+    holds[f"slave_hold_{later}"] = 40e-12
+    figures = sampler.realign_margin(*realign_traces(change_down=60e-12, change_up=60e-12, slave_change_down=60e-12,
+                                                     slave_change_up=60e-12, **holds), BOUNDS)
     assert figures["msm_realign_margin_ps"] == pytest.approx(30.0, abs=0.5)
+    assert figures["slave_margin_ps"] == pytest.approx(20.0, abs=0.5)
 
 
 def test_margin_can_be_negative():
-    figures = sampler.realign_margin(*realign_traces(change_down=10e-12, hold_down=25e-12), BOUNDS)
+    figures = sampler.realign_margin(*realign_traces(change_down=10e-12, hold_down=25e-12, slave_change_up=5e-12,
+                                                     slave_hold_up=30e-12), BOUNDS)
     assert figures["msm_realign_margin_ps"] == pytest.approx(-15.0, abs=0.5)
+    assert figures["slave_margin_ps"] == pytest.approx(-25.0, abs=0.5)
 
 
-def test_master_input_of_the_wrong_sign_fails():
+@pytest.mark.parametrize("name", ["master_in", "slave_in"])
+def test_input_of_the_wrong_sign_fails(name):
     realign, hold = realign_traces()
-    realign["master_in"] = -realign["master_in"]
+    realign[name] = -realign[name]
     with pytest.raises(ValueError, match="no fall through zero"):
         sampler.realign_margin(realign, hold, BOUNDS)
 
@@ -191,14 +208,22 @@ def test_master_input_that_never_changes_fails():
 def test_replica_that_took_the_edge_fails():
     realign, hold = realign_traces()
     hold["replica_out"] = ramp_between(hold["time"], [1.05e-9], 1)
-    with pytest.raises(ValueError, match="took the down edge"):
+    with pytest.raises(ValueError, match="replica took the down edge"):
+        sampler.realign_margin(realign, hold, BOUNDS)
+
+
+def test_slave_replica_that_took_the_edge_fails():
+    realign, hold = realign_traces()
+    hold["slave_replica_out"] = ramp_between(hold["time"], [2.05e-9], 1)
+    with pytest.raises(ValueError, match="slave replica took the down edge"):
         sampler.realign_margin(realign, hold, BOUNDS)
 
 
 @pytest.mark.parametrize("bounds, message", [
     ({**BOUNDS, "high_down": 40e-12}, "did not close"),
-    ({**BOUNDS, "low_up": -0.15e-9, "high_up": -0.15e-9 + 2.34375e-12}, "end of its range"),
-    ({**BOUNDS, "low_down": 0.15e-9 - 2.34375e-12, "high_down": 0.15e-9}, "end of its range"),
+    ({**BOUNDS, "low_up": -0.15e-9, "high_up": -0.15e-9 + STEP}, "end of its range"),
+    ({**BOUNDS, "low_slave_down": 0.15e-9 - STEP, "high_slave_down": 0.15e-9}, "end of its range"),
+    ({**BOUNDS, "high_slave_up": -STEP}, "did not close"),
 ])
 def test_hold_search_that_did_not_close_fails(bounds, message):
     with pytest.raises(ValueError, match=message):
@@ -207,8 +232,8 @@ def test_hold_search_that_did_not_close_fails(bounds, message):
 
 def test_short_realignment_run_fails():
     realign, hold = realign_traces()
-    realign = {name: values[:3500] for name, values in realign.items()}
-    with pytest.raises(ValueError, match="rising clock edges"):
+    realign = {name: values[:5500] for name, values in realign.items()}
+    with pytest.raises(ValueError, match="clock edges"):
         sampler.realign_margin(realign, hold, BOUNDS)
 
 
@@ -224,8 +249,9 @@ def write_bench_files(folder, bounds_text=None, realign=True):
     write_wrdata(folder / "resolve.txt", trace(), ["ck", "rise_second", "fall_second", "fall_realigned"])
     if realign:
         realign_trace, hold = realign_traces()
-        write_wrdata(folder / "realign.txt", realign_trace, ["ck", "master_in"])
-        write_wrdata(folder / "hold.txt", hold, ["ck", "replica_in", "replica_out"])
+        write_wrdata(folder / "realign.txt", realign_trace, ["ck", "master_in", "slave_in"])
+        write_wrdata(folder / "hold.txt", hold, ["ck", "replica_in", "replica_out", "slave_replica_in",
+                                                 "slave_replica_out"])
         if bounds_text is None:
             bounds_text = "".join(f"{name} = {value:.10e}\n" for name, value in BOUNDS.items())
         (folder / "hold_bounds.txt").write_text(bounds_text)
@@ -237,6 +263,7 @@ def test_main_prints_the_margin(tmp_path, monkeypatch, capsys):
     sampler.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["msm_realign_margin_ps"]) == pytest.approx(40.0, abs=1.0)
+    assert float(printed["slave_margin_ps"]) == pytest.approx(80.0, abs=1.0)
     assert float(printed["resolve_rise_ns"]) == pytest.approx(to_ns(50e-12), abs=0.006)
 
 
@@ -248,9 +275,10 @@ def test_garbled_bounds_fail(tmp_path, monkeypatch):
 
 
 def test_missing_bound_fails(tmp_path, monkeypatch):
-    write_bench_files(tmp_path, bounds_text="low_down = 2e-11\nhigh_down = 2.2e-11\nlow_up = 0\n")
+    text = "".join(f"{name} = {value:.10e}\n" for name, value in BOUNDS.items() if name != "high_slave_up")
+    write_bench_files(tmp_path, bounds_text=text)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(ValueError, match="not the four bounds"):
+    with pytest.raises(ValueError, match="not the 8 bounds"):
         sampler.main()
 
 

@@ -22,7 +22,8 @@ MIN_SWING = 0.15
 # The hold search's range and passes, as the bench sets them
 HOLD_RANGE = (-0.15e-9, 0.15e-9)
 HOLD_PASSES = 7
-HOLD_NAMES = ("low_down", "high_down", "low_up", "high_up")
+WAYS = ("down", "up", "slave_down", "slave_up")
+HOLD_NAMES = tuple(f"{end}_{way}" for way in WAYS for end in ("low", "high"))
 
 # how far from a rising crossing a change at the master's input is looked for, and where a held decision is read
 CHANGE_WINDOW = 0.5e-9
@@ -124,14 +125,14 @@ def read_bounds(path):
             raise ValueError(f"garbled line in {path}: '{line}'")
         values[found.group(1)] = float(found.group(2))
     if sorted(values) != sorted(HOLD_NAMES):
-        raise ValueError(f"{path} holds {sorted(values)}, not the four bounds")
+        raise ValueError(f"{path} holds {sorted(values)}, not the {len(HOLD_NAMES)} bounds")
     return values
 
 
 def check_bounds(bounds):
     """The search must close on a step and stay off both ends of its range."""
     step = (HOLD_RANGE[1] - HOLD_RANGE[0]) / 2 ** HOLD_PASSES
-    for way in ("down", "up"):
+    for way in WAYS:
         low, high = bounds[f"low_{way}"], bounds[f"high_{way}"]
         if not 0 < high - low < 1.01 * step:
             raise ValueError(f"the {way} hold search did not close: {low:.4g} to {high:.4g} s")
@@ -140,40 +141,54 @@ def check_bounds(bounds):
 
 
 def realign_margin(realign, hold, bounds):
-    """MSM realignment margin in ps, and its parts, for the master's input falling and rising.
+    """Margins in ps of the MSM's two hand-overs, and their parts, each the smaller of a falling and a rising
+    change.
 
-    realign holds time, ck and master_in from the run in which the first latch reopens on the opposite bit:
-    the input falls after the second rising crossing and rises after the third. hold holds time, ck,
-    replica_in and replica_out from the replica's run at the earliest edges it ignored: its input falls
-    near the first rising crossing and rises near the second. The hold time is that edge's zero crossing
-    after its rising crossing, and the margin is the change less the hold, the smaller of the two.
+    realign holds time, ck, master_in and slave_in from the run in which the first latch reopens on the
+    opposite bit at every rising edge, so the master reopens on the opposite bit at every falling edge. The
+    master's input falls after the second rising crossing and rises after the third, and the slave's input
+    falls after the second falling crossing and rises after the third. hold holds time, ck, replica_in,
+    replica_out, slave_replica_in and slave_replica_out from the replicas' run at edges they ignored: the
+    master replica's input falls near the first rising crossing and rises near the second, the slave
+    replica's near the first and second falling crossings. A hold time is that edge's zero crossing after
+    its clock crossing, and a margin is the change less the hold.
     """
     check_bounds(bounds)
     t = np.asarray(realign["time"], dtype=float)
     rises = crossings(t, realign["ck"], rising=True)
-    if len(rises) < 3:
-        raise ValueError(f"the realignment run has {len(rises)} rising clock edges, needs 3")
+    falls = crossings(t, realign["ck"], rising=False)
+    if len(rises) < 3 or len(falls) < 3:
+        raise ValueError(f"the realignment run has {len(rises)} rising and {len(falls)} falling clock edges, "
+                         "needs 3 and 3")
     change = {"down": change_after(t, realign["master_in"], rises[1], rising=False),
-              "up": change_after(t, realign["master_in"], rises[2], rising=True)}
+              "up": change_after(t, realign["master_in"], rises[2], rising=True),
+              "slave_down": change_after(t, realign["slave_in"], falls[1], rising=False),
+              "slave_up": change_after(t, realign["slave_in"], falls[2], rising=True)}
 
     t = np.asarray(hold["time"], dtype=float)
     rises = crossings(t, hold["ck"], rising=True)
-    if len(rises) < 2:
-        raise ValueError(f"the hold run has {len(rises)} rising clock edges, needs 2")
-    for way, edge, old in (("down", rises[0], 1), ("up", rises[1], -1)):
-        if value_at(t, hold["replica_out"], edge + HELD_READ) * old <= 0:
-            raise ValueError(f"the replica master took the {way} edge that its search found it ignores")
-    holding = {"down": change_after(t, hold["replica_in"], rises[0], rising=False),
-               "up": change_after(t, hold["replica_in"], rises[1], rising=True)}
+    falls = crossings(t, hold["ck"], rising=False)
+    if len(rises) < 2 or len(falls) < 2:
+        raise ValueError(f"the hold run has {len(rises)} rising and {len(falls)} falling clock edges, needs 2 and 2")
+    replicas = {"down": ("replica", rises[0], 1), "up": ("replica", rises[1], -1),
+                "slave_down": ("slave_replica", falls[0], 1), "slave_up": ("slave_replica", falls[1], -1)}
+    holding = {}
+    for way, (replica, edge, old) in replicas.items():
+        if value_at(t, hold[f"{replica}_out"], edge + HELD_READ) * old <= 0:
+            raise ValueError(f"the {replica.replace('_', ' ')} took the {way.replace('slave_', '')} edge that its "
+                             "search found it ignores")
+        holding[way] = change_after(t, hold[f"{replica}_in"], edge, rising=old < 0)
 
-    margins = {way: change[way] - holding[way] for way in ("down", "up")}
-    return {
-        "realign_change_down_ps": 1e12 * change["down"],
-        "realign_change_up_ps": 1e12 * change["up"],
-        "master_hold_down_ps": 1e12 * holding["down"],
-        "master_hold_up_ps": 1e12 * holding["up"],
-        "msm_realign_margin_ps": 1e12 * min(margins.values()),
-    }
+    margin = {way: change[way] - holding[way] for way in WAYS}
+    figures = {}
+    for way in WAYS:
+        prefix = "slave" if way.startswith("slave") else "master"
+        side = way.replace("slave_", "")
+        figures[f"{prefix}_change_{side}_ps"] = 1e12 * change[way]
+        figures[f"{prefix}_hold_{side}_ps"] = 1e12 * holding[way]
+    figures["msm_realign_margin_ps"] = 1e12 * min(margin["down"], margin["up"])
+    figures["slave_margin_ps"] = 1e12 * min(margin["slave_down"], margin["slave_up"])
+    return figures
 
 
 def main():
@@ -189,8 +204,9 @@ def main():
         if not record or float(record.group(1)) != 0:
             raise ValueError(f"{skipped} does not record a mismatch sample")
     else:
-        realign = read_wrdata(folder / "realign.txt", names=["ck", "master_in"], repeated_times=True)
-        hold = read_wrdata(folder / "hold.txt", names=["ck", "replica_in", "replica_out"], repeated_times=True)
+        realign = read_wrdata(folder / "realign.txt", names=["ck", "master_in", "slave_in"], repeated_times=True)
+        hold = read_wrdata(folder / "hold.txt", repeated_times=True,
+                           names=["ck", "replica_in", "replica_out", "slave_replica_in", "slave_replica_out"])
         figures.update(realign_margin(realign, hold, read_bounds(folder / "hold_bounds.txt")))
 
     for name, value in figures.items():
