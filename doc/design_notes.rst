@@ -446,6 +446,57 @@ The planted regeneration fault crashed the sampler bench
    The faulty sampler then reads 1.9 ns at -40 and 125 C against 1.0 ns, and
    the sound one reads as before.
 
+The falling-edge samplers raced at ff, 125 C with low res and cap (R27)
+   At ff, 125 C, 1.89 V with res and cap low the lane read 76 errors in 305
+   bits, all in the falling-edge half of each word. The MSM's first latch
+   reopens on the rising edge as the flop's master closes on it, and in the
+   sampler bench (schematic, same corner, 125 C) its output crossed zero
+   14.9 ps after the clock's rising crossing while the master kept taking
+   changes that crossed up to 23 to 31 ps after it. The old bench never saw
+   this, because its input alternated once a clock period, so the first
+   latch always reopened on the bit it held. A slow CML stage
+   (``cml_delay``: 2 kohm loads, 0.15 mA, 30 fF of MIM a side) between the
+   first latch and the master moved the change to 59.8 ps and gave a margin
+   of 36.1 ps (sampler bench, 125 C). The first latch keeps its old load, so
+   the falling-edge sampling instant did not move.
+
+The slaves took the next decision on the falling edge
+   With that first fix the lane at ff, 125 C, 1.89 V with res and cap low
+   still read 76 errors in 305 bits and could not place its phase (32 of
+   180 votes invalid). A rerun of its main deck with the latches' nodes saved
+   showed the master holding at every rising edge, and the real fault one
+   edge later: both flops' masters reopen on the falling edge as their slaves
+   close, the masters' outputs moved 3.5 to 4.8 ps after the falling crossing
+   and the slaves took the new bit 51 to 56 ps after it. The deserializer
+   closes its banks just after the falling edge, so it captured each tap's
+   next falling-edge decision in both the MS and the MSM bits. Before any
+   change the lane had read the same count at this corner, which the slave
+   race explains on its own, since a slave that takes its master's new value
+   on the falling edge overwrites whatever the master held. The clock at the latches crossed at 2.7 V/ns in the lane against
+   3.75 V/ns in the sampler bench, and the slower edge keeps every closing
+   latch open longer. Every slave now sits behind its own slow stage, and
+   the stage was raised to 3 kohm at 0.1 mA with the same 30 fF, which gives
+   a pole near 110 ps. The bench times this hand-over too
+   (``sampler_slave_margin``), on the MSM's slave.
+
+The hold search disagreed with itself at its boundary
+   At ss, -40 C the replica master took, in the final run, an edge that an
+   earlier pass at the same time had found ignored. At the boundary the
+   decision turns on a fraction of a ps, and the other edge's time moves the
+   time steps enough to flip it. The final run now places each edge one
+   bisection step (2.3 ps) past the earliest ignored one, so the hold time
+   reads 0 to 4.7 ps long.
+
+The falling-edge sampler was missing from the cell netlist
+   The characterisation inside the lane bench stopped on an unknown
+   ``sampler_msm``. signoff's cell netlist holds the listed cells and their
+   children only, so ``sampler_msm`` is a cell of its own, built from latches
+   so that no listed cell sits inside it. The netlist then carries
+   ``cml_latch`` twice, once under each sampler. ngspice keeps the first
+   definition, and the characterisation's device list now reads only that
+   one, since two copies would have given every latch device two mirror
+   images.
+
 Clock buffer
 ------------
 

@@ -267,26 +267,43 @@ def test_main_prints_the_margin(tmp_path, monkeypatch, capsys):
     assert float(printed["resolve_rise_ns"]) == pytest.approx(to_ns(50e-12), abs=0.006)
 
 
-def test_garbled_bounds_fail(tmp_path, monkeypatch):
-    write_bench_files(tmp_path, bounds_text="low_down = 2e-11\nhigh_down = oops\nlow_up = 0\nhigh_up = 1e-12\n")
+def unmeasured(tmp_path, monkeypatch, capsys):
+    """main's output when the margins can't be measured: resolution figures, a note and no margin."""
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert sampler.main() == 0
+    printed = capsys.readouterr().out
+    assert "resolve_fall_ns = " in printed
+    assert "margin_ps" not in printed
+    return printed
+
+
+def test_garbled_bounds_fail(tmp_path, monkeypatch, capsys):
+    text = "low_down = 2e-11\nhigh_down = oops\nlow_up = 0\nhigh_up = 1e-12\n"
     with pytest.raises(ValueError, match="garbled"):
-        sampler.main()
-
-
-def test_missing_bound_fails(tmp_path, monkeypatch):
-    text = "".join(f"{name} = {value:.10e}\n" for name, value in BOUNDS.items() if name != "high_slave_up")
+        (tmp_path / "bounds.txt").write_text(text)
+        sampler.read_bounds(tmp_path / "bounds.txt")
     write_bench_files(tmp_path, bounds_text=text)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert "not measured: garbled" in unmeasured(tmp_path, monkeypatch, capsys)
+
+
+def test_missing_bound_fails(tmp_path):
+    text = "".join(f"{name} = {value:.10e}\n" for name, value in BOUNDS.items() if name != "high_slave_up")
+    (tmp_path / "bounds.txt").write_text(text)
     with pytest.raises(ValueError, match="not the 8 bounds"):
-        sampler.main()
-
-
-def test_missing_realignment_run_fails(tmp_path, monkeypatch):
-    write_bench_files(tmp_path, realign=False)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+        sampler.read_bounds(tmp_path / "bounds.txt")
     with pytest.raises(FileNotFoundError):
-        sampler.main()
+        sampler.read_bounds(tmp_path / "missing.txt")
+
+
+def test_missing_realignment_run_leaves_the_margins_unmeasured(tmp_path, monkeypatch, capsys):
+    write_bench_files(tmp_path, realign=False)
+    assert "no waveform file" in unmeasured(tmp_path, monkeypatch, capsys)
+
+
+def test_replica_that_never_holds_leaves_the_margins_unmeasured(tmp_path, monkeypatch, capsys):
+    ends = {**BOUNDS, "low_down": 0.15e-9 - STEP, "high_down": 0.15e-9}
+    write_bench_files(tmp_path, bounds_text="".join(f"{name} = {value:.10e}\n" for name, value in ends.items()))
+    assert "end of its range" in unmeasured(tmp_path, monkeypatch, capsys)
 
 
 def test_mismatch_sample_prints_no_margin(tmp_path, monkeypatch, capsys):

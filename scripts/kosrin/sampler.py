@@ -195,7 +195,8 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     trace = read_wrdata(folder / "resolve.txt", names=["ck", "rise_second", "fall_second", "fall_realigned"],
                         repeated_times=True)
-    figures = measure(trace)
+    for name, value in measure(trace).items():
+        print(f"{name} = {value:.4f}")
 
     # A mismatch sample skips the realignment runs, which the deck records in its own file.
     skipped = folder / "realign_skipped.txt"
@@ -203,13 +204,20 @@ def main():
         record = re.fullmatch(r"nominal_run = ([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)", skipped.read_text().strip())
         if not record or float(record.group(1)) != 0:
             raise ValueError(f"{skipped} does not record a mismatch sample")
-    else:
+        return 0
+
+    # Margins that can't be measured are left out, so their rows fail as unmeasured while the resolution
+    # figures above still stand. A latch that can't hold (the planted regeneration fault) must still fail the
+    # resolution row with a figure.
+    try:
         realign = read_wrdata(folder / "realign.txt", names=["ck", "master_in", "slave_in"], repeated_times=True)
         hold = read_wrdata(folder / "hold.txt", repeated_times=True,
                            names=["ck", "replica_in", "replica_out", "slave_replica_in", "slave_replica_out"])
-        figures.update(realign_margin(realign, hold, read_bounds(folder / "hold_bounds.txt")))
-
-    for name, value in figures.items():
+        margins = realign_margin(realign, hold, read_bounds(folder / "hold_bounds.txt"))
+    except (ValueError, FileNotFoundError) as error:
+        print(f"note: the hand-over margins were not measured: {error}")
+        return 0
+    for name, value in margins.items():
         print(f"{name} = {value:.4f}")
     return 0
 
