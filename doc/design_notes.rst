@@ -449,16 +449,18 @@ The planted regeneration fault crashed the sampler bench
 The falling-edge samplers raced at ff, 125 C with low res and cap (R27)
    At ff, 125 C, 1.89 V with res and cap low the lane read 76 errors in 305
    bits, all in the falling-edge half of each word. The MSM's first latch
-   reopens on the rising edge as the flop's master closes on it, and in the
+   reopens on the rising edge as the flop's master closes on it. In the
    sampler bench (schematic, same corner, 125 C) its output crossed zero
-   14.9 ps after the clock's rising crossing while the master kept taking
-   changes that crossed up to 23 to 31 ps after it. The old bench never saw
+   14.9 ps after the clock's rising crossing, and a replica master fed a
+   40 ps edge through 750 ohm still took a change that crossed 23 ps after it
+   (it ignored one at 31 ps). The old bench never saw
    this, because its input alternated once a clock period, so the first
    latch always reopened on the bit it held. A slow CML stage
    (``cml_delay``: 2 kohm loads, 0.15 mA, 30 fF of MIM a side) between the
    first latch and the master moved the change to 59.8 ps and gave a margin
-   of 36.1 ps (sampler bench, 125 C). The first latch keeps its old load, so
-   the falling-edge sampling instant did not move.
+   of 36.1 ps (sampler bench, 125 C, scratch copy at dcb75af). The first
+   latch keeps its old load, so the falling-edge sampling instant did not
+   move.
 
 The slaves took the next decision on the falling edge
    With that first fix the lane at ff, 125 C, 1.89 V with res and cap low
@@ -496,6 +498,42 @@ The falling-edge sampler was missing from the cell netlist
    definition, and the characterisation's device list now reads only that
    one, since two copies would have given every latch device two mirror
    images.
+
+The characterised regeneration slowed behind the slow stages
+   The characterisation fits each sampler's regeneration at its second
+   latch, the MS slave and the MSM master, and both now sit behind a slow
+   stage whose pole enters the fit. Inside the lane bench at ff, 1.89 V,
+   125 C with res and cap low the fitted time constants read 88.5 and
+   96.0 ps for the rising and falling samplers, against 65.4 and 85.9 ps
+   with the first slow stage ahead of the MSM master only. The fit was left
+   as it is, so the model now takes the slower figures.
+
+After the change the sampler bench (schematic, ``signoff sim`` of the
+working tree) reads the margins below at the locked corners. A change is
+the zero crossing at the next latch's input after the clock crossing, the
+smaller of the falling and rising cases, and a hold is the longer of the
+replica's two. The offset search returns half its last step (0.25 mV) for
+nominal devices at every corner.
+
+===============  ======  ========  ======  ===========  ========  ======  ===========  ================
+corner           temp    master    master  realignment  slave     slave   slave        resolve rise /
+                 (C)     change    hold    margin       change    hold    margin       fall (ns)
+                         (ps)      (ps)    (ps)         (ps)      (ps)    (ps)
+===============  ======  ========  ======  ===========  ========  ======  ===========  ================
+tt_025C_1v80     -40     104.8     3.4     101.4        105.8     1.0     104.8        0.078 / 0.077
+tt_025C_1v80     125     108.7     9.2     99.4         111.9     9.1     102.8        0.155 / 0.153
+ss_125C_1v71     -40     130.3     4.8     125.5        130.7     0.0     130.7        0.089 / 0.089
+ss_125C_1v71     125     138.9     7.6     131.3        141.5     7.1     134.4        0.189 / 0.190
+ff_n40C_1v89     -40     82.2      1.6     80.6         83.7      1.4     82.4         0.081 / 0.080
+ff_n40C_1v89     125     77.5      19.0    58.5         81.5      18.7    62.7         0.141 / 0.141
+===============  ======  ========  ======  ===========  ========  ======  ===========  ================
+
+The ff corner at 125 C is the crossed corner of R27 (ff, 1.89 V, res and
+cap low), since the locked ff corner carries low res and cap and the rows
+run at both temperature ends. Each nominal run of the sampler bench now
+takes about 47 CPU s (ff, one worker) against about 13 s before (tt, one
+worker), because of the realignment run and the eight runs of the hold
+search. The mismatch samples skip both.
 
 Clock buffer
 ------------
@@ -959,3 +997,65 @@ The hand-over and the dither now hold at every crossed corner as well. The
 figures at ``ss_n40C_1v71`` and ``ff_n40C_1v89_rchigh`` come from the run
 before the fit changed, in which every decision resolved inside half a
 period.
+
+The falling-edge samplers' hand-overs (R27) were checked at crossed corners
+from a scratch copy of the working tree at 2931264, whose limits file adds
+each corner with both temperature ends. The ff corner at 125 C with res and
+cap low needs no crossed entry, because the locked ff corner carries low res
+and cap and its rows run at 125 C too (see Samplers: 58.5 and 62.7 ps). Every
+figure comes from the sampler bench on the schematic. A corner without res
+and cap named has them typical.
+
+====================  =====  ===========  ======  ===========  ======  ================
+corner, res and cap   temp   realignment  master  slave        slave   resolve rise /
+                      (C)    margin (ps)  hold    margin (ps)  hold    fall (ns)
+                                          (ps)                 (ps)
+====================  =====  ===========  ======  ===========  ======  ================
+ff, 1.89 V            -40    103.9        0.3     107.0        -2.2    0.074 / 0.073
+ff, 1.89 V            125    99.9         7.4     102.6        7.3     0.132 / 0.132
+ff, 1.89 V, high      -40    129.9        -0.9    131.9        -3.2    0.073 / 0.072
+ff, 1.89 V, high      125    133.1        3.5     134.9        3.1     0.115 / 0.116
+ff, 1.71 V, low       -40    81.6         1.1     83.4         0.8     0.089 / 0.089
+ff, 1.71 V, low       125    55.9         20.9    58.1         23.0    0.154 / 0.154
+tt, 1.8 V, low        -40    79.7         2.9     82.0         2.7     0.089 / 0.090
+tt, 1.8 V, low        125    57.3         21.3    62.1         21.0    0.161 / 0.161
+tt, 1.8 V, high       -40    127.1        2.5     131.9        -2.3    0.076 / 0.075
+tt, 1.8 V, high       125    133.3        4.8     135.7        4.4     0.131 / 0.131
+ss, 1.71 V, low       -40    77.4         6.0     80.2         5.7     0.138 / 0.138
+ss, 1.71 V, low       125    50.3         26.9    53.5         28.9    0.205 / 0.202
+ss, 1.71 V            -40    102.0        3.6     103.6        3.5     0.105 / 0.105
+ss, 1.71 V            125    99.1         9.9     101.0        11.9    0.215 / 0.210
+ss, 1.89 V, low       -40    78.6         4.1     81.3         3.8     0.094 / 0.094
+ss, 1.89 V, low       125    53.1         24.9    58.1         24.7    0.165 / 0.164
+====================  =====  ===========  ======  ===========  ======  ================
+
+The margins are least with res and cap low at 125 C, where every latch's
+hold is longest (19 to 29 ps) and the slow stage's pole is shortest. The smallest is 50.3 ps at ss, 1.71 V, 125 C with
+res and cap low. With the first slow stage (2 kohm, 0.15 mA, 30 fF) the
+bench read 36.1 ps at ff, 1.89 V, 125 C with res and cap low, 93.4 and 95.5
+ps with res and cap high (-40 and 125 C), from a scratch copy at dcb75af.
+
+The lane bench ran twice at ff, 1.89 V, 125 C with res and cap low, each
+time on the logic's codes from its training on the model (band 7, fine 140,
+boost 5), with ``delay_ring`` extracted and the other cells schematic.
+
+===============================  =========================  ================
+figure                           first slow stage only      final samplers
+                                 (30cabc9)                  (4328b6b)
+===============================  =========================  ================
+bit errors / bits compared       76 / 305                   0 / 309
+sampling phase from the votes    not placed, 32 of 180      +0.003 UI
+                                 votes invalid
+transmitter against the ring     -12.5 ppm                  -10.3 ppm
+CTLE eye                         230 mVppd, 0.785 UI        230 mVppd, 0.785 UI
+tap 3 eye                        0.754 UI                   0.754 UI
+energy per bit                   33.0 pJ                    33.5 pJ
+CPU seconds (main run a bit)     900 (1.33)                 1096 (1.71)
+===============================  =========================  ================
+
+The lane shows the eye open at that corner over 309 bits with no noise and
+proves no low error rate. The energy is the figure at this hot, fast corner
+and not the typical one of the energy row. At the rate of the slow stages'
+tails (twelve of 0.1 mA) the change adds about 1.1 pJ a bit at 1.8 V, so the
+lane at tt, which was not run here, should read about 29.9 pJ against
+28.8 pJ.

@@ -251,3 +251,17 @@ changes have not yet been read as a design review.
        follows the ring's measured frequency.
      - The lane's row of the model's ring against the pilot's, within 0.4 %,
        at every corner (0.001 to 0.116 %).
+   * - R27
+     - At ff, 125 C, 1.89 V with res and cap low the lane read 76 errors in
+       305 bits, all in the falling-edge half of each word. A latch that
+       reopens on a clock edge moved its output before the next latch,
+       closing on the same edge, had stopped taking its input.
+     - blocking
+     - A slow CML stage (``cml_delay``, a pole near 110 ps) sits in every
+       hand-over where one latch opens as the next closes: between the
+       MSM's first latch and its master, and ahead of every slave. The
+       sampling latches keep their load, so neither sampling instant moved.
+     - ``msm_realign_margin`` and ``sampler_slave_margin`` in the sampler
+       bench, at least 15 ps at every corner and both temperature ends, the
+       lane at the locked corners, and sampler-bench and lane runs at
+       crossed corners recorded in the design notes.
