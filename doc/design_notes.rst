@@ -535,6 +535,11 @@ takes about 47 CPU s (ff, one worker) against about 13 s before (tt, one
 worker), because of the realignment run and the eight runs of the hold
 search. The mismatch samples skip both.
 
+Over 30 fixed-seed mismatch samples at tt the offsets read -20.4 to
++17.4 mV for the rising-edge sampler and -21.4 to +18.7 mV for the
+falling-edge one, as the mean plus and minus 3 sigma (sampler bench,
+schematic, 000895a), against the specification's 30 mV.
+
 Clock buffer
 ------------
 
