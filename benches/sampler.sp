@@ -69,7 +69,8 @@ cload_ms ms_out 0 12f
 cload_msm msm_out 0 12f
 
 * Hold replica: a copy of the MSM's slow stage and flop, fed from a latch-like source whose edges fall near
-* the first rising edge and rise near the second, each moved by its own parameter.
+* the first rising edge and rise near the second, each moved by its own parameter. The replicas' three latches
+* load the spine beyond the slice's twenty.
 vhold_p hold_src_p 0 pwl(0 {vdd} {edge+hold_down} {vdd} {edge+0.1n+hold_down} {vdd-0.3}
 + {edge+2n+hold_up} {vdd-0.3} {edge+2.1n+hold_up} {vdd})
 vhold_n hold_src_n 0 pwl(0 {vdd-0.3} {edge+hold_down} {vdd-0.3} {edge+0.1n+hold_down} {vdd}
@@ -195,7 +196,8 @@ wrdata resolve.txt ck rise_second fall_second fall_realigned v(ms_out) v(msm_out
 meas tran nominal_run find v(nominal) at=1n
 if nominal_run > 0.5
 * Realignment. A full line swing that reverses between each falling edge and the next rising edge makes the
-* MSM's first latch reopen on the opposite bit, and the post script times the change at the master's input.
+* MSM's first latch reopen on the opposite bit, and its master one edge later. The post script times the
+* changes at the master's and the slave's inputs.
   alterparam level_rise = 0
   alterparam level_fall = 0
   alterparam step = 0
