@@ -505,8 +505,11 @@ The characterised regeneration slowed behind the slow stages
    stage whose pole enters the fit. Inside the lane bench at ff, 1.89 V,
    125 C with res and cap low the fitted time constants read 88.5 and
    96.0 ps for the rising and falling samplers, against 65.4 and 85.9 ps
-   with the first slow stage ahead of the MSM master only. The fit was left
-   as it is, so the model now takes the slower figures.
+   with the first slow stage ahead of the MSM master only. At tt the lane
+   bench's characterisation read 59.5 and 62.2 ps, against 22.6 ps for the
+   slower of the two in the CI run of 014ec7f. The fit was left as it is, so
+   the model now takes the slower figures. Fitting at the first latch would
+   need a window of half a period, since that latch reopens then.
 
 After the change the sampler bench (schematic, ``signoff sim`` of the
 working tree) reads the margins below at the locked corners. A change is
