@@ -1063,7 +1063,8 @@ CPU seconds (main run a bit)     900 (1.33)                 1096 (1.71)
 
 The lane shows the eye open at that corner over 309 bits with no noise and
 proves no low error rate. The energy is the figure at this hot, fast corner
-and not the typical one of the energy row. At the rate of the slow stages'
-tails (twelve of 0.1 mA) the change adds about 1.1 pJ a bit at 1.8 V, so the
-lane at tt, which was not run here, should read about 29.9 pJ against
-28.8 pJ.
+and not the typical one of the energy row. The twelve slow stages draw
+0.1 mA each, about 1.1 pJ a bit at 1.8 V. The lane at tt, run once after the
+change from the working tree (band 5, fine 204, boost 4, ``delay_ring``
+extracted), read 0 errors in 313 bits, a phase of -0.028 UI, 29.9 pJ a bit
+against 28.8 pJ before, and 973 CPU s (1.39 a bit in its main run).
