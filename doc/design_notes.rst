@@ -447,39 +447,39 @@ The planted regeneration fault crashed the sampler bench
    the sound one reads as before.
 
 The falling-edge samplers raced at ff, 125 C with low res and cap (R27)
-   At ff, 125 C, 1.89 V with res and cap low the lane read 76 errors in 305
-   bits, all in the falling-edge half of each word. The MSM's first latch
-   reopens on the rising edge as the flop's master closes on it. In the
-   sampler bench (schematic, same corner, 125 C) its output crossed zero
-   14.9 ps after the clock's rising crossing, and a replica master fed a
-   40 ps edge through 750 ohm still took a change that crossed 23 ps after it
-   (it ignored one at 31 ps). The old bench never saw
-   this, because its input alternated once a clock period, so the first
-   latch always reopened on the bit it held. A slow CML stage
-   (``cml_delay``: 2 kohm loads, 0.15 mA, 30 fF of MIM a side) between the
-   first latch and the master moved the change to 59.8 ps and gave a margin
-   of 36.1 ps (sampler bench, 125 C, scratch copy at dcb75af). The first
-   latch keeps its old load, so the falling-edge sampling instant did not
-   move.
+   At ff, 125 C, 1.89 V with res and cap low the lane had read 76 errors in
+   305 bits, in half the bits of every word. The MSM's first latch reopens on
+   the rising edge as the flop's master closes on it. In a scratch copy of the
+   sampler bench with a reversing input (schematic, same corner, 125 C) its
+   output crossed zero 14.9 ps after the clock's rising crossing, and a
+   replica master fed a 40 ps edge through 750 ohm still took a change that
+   crossed 23 ps after it (it ignored one at 31 ps). The old bench never saw
+   this, because its input alternated once a clock period, so the first latch
+   always reopened on the bit it held. A slow CML stage (``cml_delay``: 2 kohm
+   loads, 0.15 mA, 30 fF of MIM a side) between the first latch and the master
+   moved the change to 59.8 ps and gave a margin of 36.1 ps (sampler bench,
+   125 C, scratch copy at dcb75af). The first latch keeps its old load, so the
+   falling-edge sampling instant did not move.
 
 The slaves took the next decision on the falling edge
    With that first fix the lane at ff, 125 C, 1.89 V with res and cap low
-   still read 76 errors in 305 bits and could not place its phase (32 of
-   180 votes invalid). A rerun of its main deck with the latches' nodes saved
-   showed the master holding at every rising edge, and the real fault one
-   edge later: both flops' masters reopen on the falling edge as their slaves
+   still read 76 errors in 305 bits and could not place its phase (32 of 180
+   votes invalid). A rerun of its main deck with the latches' nodes saved
+   showed the master holding at every rising edge, and the real fault one edge
+   later: both flops' masters reopen on the falling edge as their slaves
    close, the masters' outputs moved 3.5 to 4.8 ps after the falling crossing
    and the slaves took the new bit 51 to 56 ps after it. The deserializer
    closes its banks just after the falling edge, so it captured each tap's
    next falling-edge decision in both the MS and the MSM bits. Before any
    change the lane had read the same count at this corner, which the slave
    race explains on its own, since a slave that takes its master's new value
-   on the falling edge overwrites whatever the master held. The clock at the latches crossed at 2.7 V/ns in the lane against
-   3.75 V/ns in the sampler bench, and the slower edge keeps every closing
-   latch open longer. Every slave now sits behind its own slow stage, and
-   the stage was raised to 3 kohm at 0.1 mA with the same 30 fF, which gives
-   a pole near 110 ps. The bench times this hand-over too
-   (``sampler_slave_margin``), on the MSM's slave.
+   on the falling edge overwrites whatever the master held. The clock at the
+   latches crossed at 2.7 V/ns in the lane against 3.75 V/ns in the sampler
+   bench, and the slower edge keeps every closing latch open longer. Every
+   slave now sits behind its own slow stage, and the stage was raised to 3
+   kohm at 0.1 mA with the same 30 fF, which gives a pole near 110 ps. The
+   bench times this hand-over too (``sampler_slave_margin``), on the MSM's
+   slave.
 
 The hold search disagreed with itself at its boundary
    At ss, -40 C the replica master took, in the final run, an edge that an
@@ -487,7 +487,7 @@ The hold search disagreed with itself at its boundary
    decision turns on a fraction of a ps, and the other edge's time moves the
    time steps enough to flip it. The final run now places each edge one
    bisection step (2.3 ps) past the earliest ignored one, so the hold time
-   reads 0 to 4.7 ps long.
+   reads 2.3 to 4.7 ps long.
 
 The falling-edge sampler was missing from the cell netlist
    The characterisation inside the lane bench stopped on an unknown
@@ -1037,11 +1037,12 @@ ss, 1.89 V, low       -40    78.6         4.1     81.3         3.8     0.094 / 0
 ss, 1.89 V, low       125    53.1         24.9    58.1         24.7    0.165 / 0.164
 ====================  =====  ===========  ======  ===========  ======  ================
 
-The margins are least with res and cap low at 125 C, where every latch's
-hold is longest (19 to 29 ps) and the slow stage's pole is shortest. The smallest is 50.3 ps at ss, 1.71 V, 125 C with
-res and cap low. With the first slow stage (2 kohm, 0.15 mA, 30 fF) the
-bench read 36.1 ps at ff, 1.89 V, 125 C with res and cap low, 93.4 and 95.5
-ps with res and cap high (-40 and 125 C), from a scratch copy at dcb75af.
+The margins are least with res and cap low at 125 C, where every latch's hold
+is longest (19 to 29 ps) and the slow stage's pole is shortest. The smallest
+is 50.3 ps at ss, 1.71 V, 125 C with res and cap low. With the first slow
+stage (2 kohm, 0.15 mA, 30 fF) the bench read 36.1 ps at ff, 1.89 V, 125 C
+with res and cap low, 93.4 and 95.5 ps with res and cap high (-40 and 125 C),
+from a scratch copy at dcb75af.
 
 The lane bench ran twice at ff, 1.89 V, 125 C with res and cap low, each
 time on the logic's codes from its training on the model (band 7, fine 140,
