@@ -458,8 +458,10 @@ The falling-edge samplers raced at ff, 125 C with low res and cap (R27)
    always reopened on the bit it held. A slow CML stage (``cml_delay``: 2 kohm
    loads, 0.15 mA, 30 fF of MIM a side) between the first latch and the master
    moved the change to 59.8 ps and gave a margin of 36.1 ps (sampler bench,
-   125 C, scratch copy at dcb75af). The first latch keeps its old load, so the
-   falling-edge sampling instant did not move.
+   125 C, scratch copy at dcb75af). The first latch drives the same tracking
+   pair as before, plus a 1.5 fF wire estimate, and the falling-edge aperture
+   that the lane bench's characterisation measured at tt read 37.0 ps against
+   39.5 ps in the CI run of 014ec7f, inside that search's 5 ps step.
 
 The slaves took the next decision on the falling edge
    With that first fix the lane at ff, 125 C, 1.89 V with res and cap low
