@@ -1070,4 +1070,7 @@ and not the typical one of the energy row. The twelve slow stages draw
 0.1 mA each, about 1.1 pJ a bit at 1.8 V. The lane at tt, run once after the
 change from the working tree (band 5, fine 204, boost 4, ``delay_ring``
 extracted), read 0 errors in 313 bits, a phase of -0.028 UI, 29.9 pJ a bit
-against 28.8 pJ before, and 973 CPU s (1.39 a bit in its main run).
+against 28.8 pJ before, and 973 CPU s (1.39 a bit in its main run). The lane
+at ss, 125 C (band 7, fine 70, boost 3) read 0 errors in 309 bits, a phase
+of -0.001 UI, a tap 3 eye of 0.775 UI, 28.2 pJ a bit and 852 CPU s (1.17 a
+bit). The lane at the locked ff corner, at -40 C, was not run.
