@@ -1073,4 +1073,6 @@ extracted), read 0 errors in 313 bits, a phase of -0.028 UI, 29.9 pJ a bit
 against 28.8 pJ before, and 973 CPU s (1.39 a bit in its main run). The lane
 at ss, 125 C (band 7, fine 70, boost 3) read 0 errors in 309 bits, a phase
 of -0.001 UI, a tap 3 eye of 0.775 UI, 28.2 pJ a bit and 852 CPU s (1.17 a
-bit). The lane at the locked ff corner, at -40 C, was not run.
+bit). The lane at the locked ff corner, -40 C (band 4, fine 171, boost 5),
+read 0 errors in 313 bits, a phase of -0.010 UI, a tap 3 eye of 0.767 UI,
+31.7 pJ a bit and 948 CPU s (1.27 a bit).
