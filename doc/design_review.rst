@@ -301,8 +301,18 @@ changes have not yet been read as a design review.
        closed, so the falling-edge samplers repeat the rising-edge bit (76
        errors in 305 bits).
      - blocking
-     - @R27_FIX@
-     - @R27_COVER@
+     - A slow CML stage (``cml_delay``, a pole near 110 ps) sits in every
+       hand-over where one latch opens as the next closes: between the
+       MSM's first latch and its master, and ahead of every slave, because
+       the lane showed the same race one edge later at the slaves. The
+       sampling latches keep their load, so neither sampling instant moved.
+     - ``msm_realign_margin`` and ``sampler_slave_margin`` in the sampler
+       bench on tap 3 of the spine, at least 15 ps at every corner and both
+       temperature ends (58.5 to 131.3 ps on the schematic before the
+       spine), with tests in ``tests/test_sampler.py``; the lane at the
+       locked corners; and sampler-bench runs at crossed corners (50.3 ps
+       at least) and the lane at ff, 125 C, 1.89 V with res and cap low
+       (0 errors in 309 bits), recorded in the design notes.
    * - R28
      - The logic misses timing by up to 17 ns at the slow library with the
        5 % derate, and routing ends with 2,706 violations.
