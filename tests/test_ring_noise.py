@@ -186,6 +186,25 @@ def test_vbp_slope():
         ring_noise.vbp_slope([("v(xring.vbp)", 0.546), ("v(xring.vbp)", 0.546)], table, (5, 128))
 
 
+def test_slope_codes_shift_inward_at_the_ends():
+    assert ring_noise.slope_codes(128) == (120, 136)
+    assert ring_noise.slope_codes(0) == (0, 16)
+    assert ring_noise.slope_codes(3) == (0, 16)
+    assert ring_noise.slope_codes(255) == (239, 255)
+    assert ring_noise.slope_codes(250) == (239, 255)
+    for bad in (-1, 256):
+        with pytest.raises(RingNoiseError):
+            ring_noise.slope_codes(bad)
+
+
+def test_vbp_slope_at_fine_0_reads_the_codes_above():
+    # the table bends at code 16, so a slope read about code 0 itself would differ
+    steps = np.where(np.arange(256) < 16, 300e-6, 900e-6)
+    table = np.tile(500.0 * np.exp(np.concatenate(([0.0], np.cumsum(steps[:-1])))), (16, 1))
+    readings = [("v(xring.vbp)", 0.5460), ("v(xring.vbp)", 0.5440)]
+    assert ring_noise.vbp_slope(readings, table, (5, 0)) == pytest.approx(16 * 300e-6 / -2e-3, rel=1e-6)
+
+
 # deck parts
 
 def test_cell_subcircuits_renamed():

@@ -63,6 +63,14 @@ def wire_cards(extracted):
     return "\n".join(cards)
 
 
+def slope_codes(fine):
+    """The two fine codes either side of fine that vbp's slope is read between, shifted inward at the range's ends."""
+    if not 0 <= fine <= 255:
+        raise RingNoiseError(f"fine code {fine} is outside 0 to 255")
+    low = min(max(fine - SLOPE_CODES, 0), 255 - 2 * SLOPE_CODES)
+    return low, low + 2 * SLOPE_CODES
+
+
 def fine_alters(code, vdd):
     return [f"alter vfine{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(8)]
 
@@ -85,15 +93,14 @@ def control(folder, code, vdd):
              "* vbp, which every cell shares",
              f"noise v(xring.vbp) vholdp {sweep}",
              "setplot previous", f"wrdata {folder / 'vbp_spectrum.txt'} onoise_spectrum"]
-    for shifted in (fine - SLOPE_CODES, fine + SLOPE_CODES):
+    for shifted in slope_codes(fine):
         lines += [*fine_alters(shifted, vdd), "op", f"print v(xring.vbp) >> {folder / 'vbp_codes.txt'}"]
     return lines
 
 
 def run(corner, folder, code):
     band, fine = code
-    if not SLOPE_CODES <= fine <= 255 - SLOPE_CODES:
-        raise RingNoiseError(f"fine code {fine} leaves no room for the vbp slope")
+    slope_codes(fine)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("crossing.txt", "cell_noise.txt", "cell_spectrum.txt", "vbp_spectrum.txt", "vbp_codes.txt"):
@@ -203,7 +210,7 @@ def clock_slew(path, window):
 
 
 def vbp_slope(vbp_codes, table_mhz, code):
-    """d ln f / d vbp in 1/V at the ring's code, from vbp and the ring table SLOPE_CODES either side."""
+    """d ln f / d vbp in 1/V at the ring's code, from vbp and the ring table at the two slope codes."""
     band, fine = code
     (name_low, low), (name_high, high) = vbp_codes
     if not name_low == name_high == "v(xring.vbp)":
@@ -213,7 +220,8 @@ def vbp_slope(vbp_codes, table_mhz, code):
         raise RingNoiseError(f"the ring table has {row.size} fine codes, not 256")
     if not high != low:
         raise RingNoiseError("vbp does not move with the fine code")
-    return math.log(row[fine + SLOPE_CODES] / row[fine - SLOPE_CODES]) / (high - low)
+    below, above = slope_codes(fine)
+    return math.log(row[above] / row[below]) / (high - low)
 
 
 # Jitter
