@@ -546,8 +546,8 @@ proc draw_replica {} {
     dev follow sky130_fd_pr__nfet_01v8_lvt 10 0.15 8 45.3 6.795
     dev followtail sky130_fd_pr__nfet_01v8 10 0.5 4 50.8 6.795
     dev comp_res sky130_fd_pr__res_high_po_1p41 1.41 6 1 58.6 9.6
-    dev comp sky130_fd_pr__cap_mim_m3_1 14 14 1 70.5 12.0
-    rect metal1 54.5 0.3 79.8 1.125
+    dev comp sky130_fd_pr__cap_mim_m3_1 16 16 1 71.25 12.0
+    rect metal1 54.5 0.3 81.3 1.125
     rect metal1 41.0 [lindex $::RAIL_VDD 0] 49.0 [lindex $::RAIL_VDD 1]
 
     # sense on the stage outputs, to both halves' gates
@@ -614,10 +614,10 @@ proc draw_replica {} {
     via3 60.3 $top_head
     pad3 60.3 $top_head
     hwire metal4 $top_head 60.3 66.0
-    hwire metal3 12.0 77.0 79.3
-    via2 79.1 12.0
-    vwire metal2 79.1 12.0 0.7
-    via1 79.1 0.7
+    hwire metal3 12.0 78.5 81.0
+    via2 80.8 12.0
+    vwire metal2 80.8 12.0 0.7
+    via1 80.8 0.7
 
     # vbp: follower source and tail drain, up to the stage bars
     foreach i {1 3 5 7} { via1 [col follow $i] 3.3 }
