@@ -61,8 +61,8 @@ xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 
 xmirrorout amp mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xmirror
 xamptail common vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/22 of a stage tail, 26 uA at ss, 125 C, band 0
 
-* The resistor's zero, near 260 MHz, holds the phase at the cold corners, where the loop crosses 0 dB at 190 to 260 MHz.
-xcomp comp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 530 fF, dominant pole; 15 x 15 um left 44.1 deg at ss, -40 C, 1.89 V with res and cap low
+* The resistor's zero, near 200 MHz, holds the phase at the cold corners, where band 0 crosses 0 dB at 180 to 275 MHz.
+xcomp comp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 520 fF, dominant pole; 15 x 15 um left 44.1 deg at ss, -40 C, 1.89 V with res and cap low
 xcomp_res amp comp vss sky130_fd_pr__res_high_po w=1.41 l=6 $ about 1.5 kohm
 
 * The follower shifts the amplifier output down to the 0.3 to 0.8 V that vbp needs and drives the loads' gates with a low impedance.
