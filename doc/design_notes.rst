@@ -449,6 +449,95 @@ The replica's swing fell 26 % short at ss, 125 C
    noise. We expect the rest of the four-times fall to come from the replica
    stage's own gain, which no amplifier bias removes.
 
+The replica loop lost its margin with res and cap low
+   Low res and cap shrink the compensation capacitor and its zero resistor
+   together, so the loop crosses 0 dB higher and has less phase there. With
+   the 14 x 14 um capacitor the probe read 44.6 deg at 261 MHz at tt, -40 C,
+   1.89 V with res and cap low. The crossed corners were run as extra corners
+   in a scratch copy of the limits, with the ``replica_margin`` probe (the
+   schematic with the extraction's capacitances, ring held). We sized the
+   capacitor at band 0, fine 0, -40 C, where the margin is least:
+
+   ===========================  ===================  ===================
+   capacitor, resistor length   tt, 1.89 V, low      ss, 1.89 V, low
+   ===========================  ===================  ===================
+   14 x 14 um, 6 um (before)    44.6 deg, 261 MHz
+   14 x 14 um, 8 um             46.2 deg, 288 MHz
+   14.5 x 14.5 um, 6 um         47.1 deg, 256 MHz    41.7 deg, 268 MHz
+   15 x 15 um, 6 um             49.4 deg, 250 MHz    44.1 deg, 263 MHz
+   15 x 15 um, 7 um             50.4 deg, 264 MHz    44.7 deg, 278 MHz
+   15 x 15 um, 8 um             50.5 deg, 280 MHz
+   15.5 x 15.5 um, 6 um                              46.4 deg, 258 MHz
+   16 x 16 um, 6 um (went in)   53.9 deg, 241 MHz    48.7 deg, 254 MHz
+   ===========================  ===================  ===================
+
+   A longer resistor raises the loop gain above the zero about as much as it
+   adds phase, so the crossover moves up with it and the margin hardly
+   changes. The 14.5 um capacitor met the tt corner (45.2 to 49.2 deg over 30
+   mismatch samples), but the full grid then found ss, -40 C, 1.89 V with res
+   and cap low lower still, at 41.7 deg. The capacitor is now 16 x 16 um
+   (about 520 fF, 460 fF with cap low) and the resistor stays at 1.5 kohm.
+
+   Margins of the 16 x 16 um capacitor in degrees, fine 0 / fine 255, at
+   every crossing of process, supply and res and cap (``replica_margin`` at
+   scratch corners, the drawn block's extraction for the wiring):
+
+   ==============================  ==============  ==============  ==============  ==============
+   corner, res and cap             -40 C, band 0   -40 C, band 15  125 C, band 0   125 C, band 15
+   ==============================  ==============  ==============  ==============  ==============
+   tt, 1.71 V, low                 59.6 / 63.4     83.9 / 85.0     73.9 / 76.1     87.6 / 89.9
+   tt, 1.71 V, high                69.7 / 73.6     94.4 / 95.1     84.1 / 85.9     94.2 / 96.0
+   tt, 1.89 V, low                 54.3 / 57.5     82.3 / 83.6     70.1 / 72.7     85.6 / 86.7
+   tt, 1.89 V, high                62.5 / 65.6     93.5 / 94.6     81.3 / 83.8     93.5 / 94.2
+   ss, 1.71 V, low                 56.9 / 62.1     84.5 / 85.7     73.5 / 76.0     88.5 / 91.4
+   ss, 1.71 V, high                66.7 / 72.4     94.4 / 94.9     83.7 / 85.7     94.4 / 96.7
+   ss, 1.89 V, low                 49.1 / 54.0     83.6 / 84.7     68.9 / 72.2     86.4 / 87.6
+   ss, 1.89 V, high                56.4 / 61.5     94.5 / 95.3     80.3 / 83.3     93.6 / 94.4
+   ff, 1.71 V, low                 64.3 / 66.6     83.4 / 84.8     75.0 / 76.7     88.2 / 91.8
+   ff, 1.71 V, high                75.2 / 77.4     94.3 / 95.3     84.8 / 86.2     95.0 / 98.2
+   ff, 1.89 V, low                 61.3 / 63.1     81.4 / 82.7     72.0 / 74.0     85.3 / 86.5
+   ff, 1.89 V, high                71.2 / 72.6     92.6 / 93.8     82.9 / 84.7     93.6 / 94.5
+   ==============================  ==============  ==============  ==============  ==============
+
+   The least is 49.1 deg at 253 MHz at ss, -40 C, 1.89 V with res and cap
+   low, band 0, fine 0. Band 15 never falls under 81 deg. Over 30 mismatch
+   samples at band 0, fine 0, -40 C:
+
+   ==============================  ===================  ==================
+   corner, res and cap             nominal              30 samples
+   ==============================  ===================  ==================
+   tt, 1.80 V, typical (locked)    62.3 deg, 225 MHz    59.7 to 64.8 deg
+   tt, 1.80 V, low                 56.8 deg, 221 MHz    54.6 to 59.1 deg
+   tt, 1.89 V, low                 54.3 deg, 240 MHz    52.3 to 56.5 deg
+   ss, 1.89 V, low                 49.1 deg, 253 MHz    46.2 to 52.1 deg
+   ff, 1.89 V, low                 61.3 deg, 210 MHz    59.9 to 62.7 deg
+   ==============================  ===================  ==================
+
+   The typical corner's nominal figure is the ring bench's. Sample 20 is the
+   least at every corner.
+
+   The larger capacitor costs settling. The ring bench at tt (extraction)
+   reads ``vbp`` settled to 1 % in 11.48 ns at 125 C (bands 6 to 9) against
+   9.28 ns with 400 fF, and 6.02 ns at -40 C (bands 4 to 6) against 4.54 ns.
+   Its other figures at -40 C / 125 C:
+
+   ===============================  ===================  ===================
+   figure                           -40 C                125 C
+   ===============================  ===================  ===================
+   lowest, highest                  346.6, 760.0 MHz     296.3, 662.6 MHz
+   with the 6 % spread              367.4, 714.4 MHz     314.0, 622.8 MHz
+   gap between bands                0                    0
+   third mode ratio, settling       1.000, 3.65 ns       1.000, 0.95 ns
+   fine step, min to max            0.977 to 1.040 LSB   0.980 to 1.032 LSB
+   fine LSB                         278 to 283 ppm       235 ppm
+   supply pushing                   0.36 %               0.53 %
+   replica margin, bands 0 to 15    62.3 to 90.1 deg     77.6 to 91.6 deg
+   replica swing error              -0.84 to +0.34 %     -1.10 to +1.44 %
+   ``vbp`` settling                 6.02 ns              11.48 ns
+   ===============================  ===================  ===================
+
+   The ring bench was not run at ss or ff with the new capacitor.
+
 The top band lost 2.6 % at ss, 125 C
    With the swing restored, the ring at band 15, fine 255 runs at 643.0 MHz
    at ss, 125 C against 659.8 MHz before, and the highest frequency less the
@@ -549,6 +638,12 @@ The larger compensation capacitor sat too close to metal 3
    and capm.11 (1.34 um from the capacitor). The capacitor moved 1.5 um right,
    and ``signoff run signoff/delay_ring.toml`` then passed DRC, LVS and
    ``drawn_tap_spacing`` (2.94 % at ss, the line bench on the extraction).
+   At 16 x 16 um the capacitor stays about 2 um from that metal 3 on its
+   left and grows to the right and by 1 um at the top and bottom. Its vss drop (via 2 on the bottom plate's metal 3
+   tab) moved 1.7 um right, clear of the capacitor, and the vss rail under it
+   was lengthened to match. ``signoff run signoff/delay_ring.toml`` passed
+   DRC, LVS, the layout fault and ``drawn_tap_spacing`` (2.92 % at ss, 2.14 %
+   at best, the line bench on the extraction).
 
 The ring bench's window for the low bands
    The bench's 6.5 ns windows for the low bands held four crossings down to
