@@ -642,8 +642,8 @@ The larger compensation capacitor sat too close to metal 3
    left and grows to the right and by 1 um at the top and bottom. Its vss drop (via 2 on the bottom plate's metal 3
    tab) moved 1.7 um right, clear of the capacitor, and the vss rail under it
    was lengthened to match. ``signoff run signoff/delay_ring.toml`` passed
-   DRC, LVS, the layout fault and ``drawn_tap_spacing`` (2.92 % at ss, 2.14 %
-   at best, the line bench on the extraction).
+   DRC, LVS, the layout fault and ``drawn_tap_spacing`` (2.14 to 2.92 %, the
+   most at ss, from the line bench on the extraction).
 
 The ring bench's window for the low bands
    The bench's 6.5 ns windows for the low bands held four crossings down to
