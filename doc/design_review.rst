@@ -10,6 +10,12 @@ Each row gives the failing case, its severity, the fix now in the design and
 the test or run that covers it. A row whose covering test belongs to a later
 part names that test and stays on ``signoff/pending`` until it exists.
 
+The drawn lane, the logic and the model were read once more (R24 to R35),
+the revised plan after them (R36 to R40), and a noise run of the delay cell
+added R41. R28 to R34, R37 and R40 belong to the logic's re-timing and R33
+to the error-rate estimate, which come later, so their rows name the tests
+still to be written.
+
 The fixes of R3 and R4 now differ from the reviewed plan: the fine search
 measures its LSB over the whole fine range and ends on a 10 us span, and the
 loop's proportional path runs on clk250 with Kp in eighths of an LSB. These
@@ -430,3 +436,86 @@ changes have not yet been read as a design review.
        pending until the replica's noise is cut.
      - ``ring_jitter_ps`` and ``dither_ui`` in the ``model`` bench at every
        corner, ``tests/test_ring_noise.py``, and the design notes' runs.
+
+Reading of the repairs
+----------------------
+
+The repairs of R24 to R27 and R41 changed a loop's structure, the clock's
+distribution and the samplers' topology, so they were read once more for
+faults between the parts before they were merged. The reading covered the
+netlist, bench and script diffs, the falling-edge samplers' branch and the
+logs of a lane and a model run at tt on the merged tree, with short runs of
+its own (the replica's margin at crossed corners and over 30 mismatch
+samples, the sampler bench at ss with res and cap low, the line deck at ss,
+125 C, a noise summary of ``vbp``). It did not read the layout script's diff,
+most test bodies or the RTL other than the Kp rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The replica's margin was 44.6 deg at tt, -40 C, 1.89 V with res and
+       cap low (42.8 to 46.8 deg over 30 mismatch samples), because low res
+       and cap shrink both the capacitor and the zero resistor.
+     - serious
+     - The compensation capacitor went from about 400 to about 520 fF. A
+       grid of 96 points over process, supply, res and cap, temperature,
+       bands 0 and 15 and fine 0 and 255 reads 49.1 deg at least (ss,
+       -40 C, 1.89 V, low), and 46.2 to 52.1 deg over 30 samples there.
+       Settling at tt, 125 C went from 9.3 to 11.5 ns.
+     - ``replica_phase_margin`` and ``replica_margin`` at the locked
+       corners, and the crossed-corner grid recorded in the design notes.
+   * - V2
+     - Kp x LSB of at least 860 ppm keeps ``model_dither`` failing even with
+       the cells' jitter alone (0.086 UI at tt).
+     - serious
+     - Kept, because the 1 MHz tolerance, a binding row, fell to 0.2 UIpp
+       on one seed at 550 ppm with the measured jitter. The dither row stays
+       pending until the noise on ``vbp`` and the loop's latency come down.
+     - ``model.jtol_1mhz_uipp`` and ``model.dither_ui`` at every corner.
+   * - V3
+     - The pending reason blamed only the replica for ``vbp``'s noise,
+       while the bias block's ``vbn`` chain gives 45 % of its power at tt.
+     - serious
+     - The pending row names both sources.
+     - The ring-noise characterisation's largest contributors.
+   * - V4
+     - Kp stopped at 4 LSB, so an LSB of 200 ppm gave 800 ppm, under the
+       860 ppm rule.
+     - minor
+     - The ceiling is 4.5 LSB, which holds the rule down to 191 ppm.
+     - The logic bench's 200 ppm table (LSB 196 ppm, Kp 4.5, dither 0.052
+       to 0.055 UI).
+   * - V5
+     - The slope window of the ring-noise run reached 3 ns past the line
+       run's fine step after the line run moved earlier.
+     - minor
+     - The window now runs from the line run's start to its fine step,
+       both taken from the characterisation's constants.
+     - ``tests/test_ring_noise.py``.
+   * - V6
+     - The jitter, dither and ss lane figures on record came from the
+       replica before its re-design.
+     - minor
+     - The README, the design notes' summary and the pending rows take
+       their figures from the clean-clone run of the merged tree.
+     - That run, named in the README.
+   * - V7
+     - The sampler bench's hold replicas put eight latches on tap 3 against
+       the slice's five.
+     - minor
+     - The replicas sit on tap 2 and are timed against tap 2's own clock,
+       and every tap carries five latches.
+     - The sampler bench's margin rows.
+
+A run of the bias fault in that clean-clone run found the model bench
+stopping at ss, where the faulty band DAC trained the ring to fine 0 and the
+ring-noise run had no code below it for ``vbp``'s slope. The slope is now
+read from codes shifted inward at the range's ends
+(``tests/test_ring_noise.py``).
