@@ -23,19 +23,20 @@ SAVE = [*CLOCKS, "v(clk250)"]
 SKEW_MARGIN = 1e-9      # the skew and duty window ends early, so the last edge of every tap is in the trace
 
 
-def rising_edges(t, v, level, t_start, t_stop, name):
-    """Rising crossings of level inside [t_start, t_stop]; too few of them is an error."""
+def edges(t, v, level, direction, t_start, t_stop, name):
+    """Crossings of level inside [t_start, t_stop], rising (+1) or falling (-1); too few of them is an error."""
     t, v = waves.check_trace(t, v, v_name=name)
-    if not t_stop > t_start:
-        raise ValueError(f"window stop {t_stop!r} is not after its start {t_start!r}")
-    if t_start < t[0] or t_stop > t[-1]:
-        raise ValueError(f"window {t_start:.6g} to {t_stop:.6g} is outside the data's span {t[0]:.6g} to {t[-1]:.6g}")
-    found = measure.crossings(t, v, level, +1)
+    t_start, t_stop = measure._window(t, t_start, t_stop)
+    found = measure.crossings(t, v, level, direction)
     found = found[(found >= t_start) & (found <= t_stop)]
     if found.size < MIN_EDGES:
-        raise ValueError(f"{name} has {found.size} rising edges between {t_start:.6g} and {t_stop:.6g}, "
-                         f"at least {MIN_EDGES} are needed")
+        raise ValueError(f"{name} has {found.size} {'rising' if direction > 0 else 'falling'} edges between "
+                         f"{t_start:.6g} and {t_stop:.6g}, at least {MIN_EDGES} are needed")
     return found
+
+
+def rising_edges(t, v, level, t_start, t_stop, name):
+    return edges(t, v, level, +1, t_start, t_stop, name)
 
 
 def frequency(edges):
@@ -58,15 +59,8 @@ def clock_figures(t, clock, clk250, vdd, t_start, t_stop):
 
 
 def tap_edges(t, clock, direction, t_start, t_stop, name):
-    """Crossings of one tap's differential clock through zero inside the window, rising (+1) or falling (-1)."""
-    t, clock = waves.check_trace(t, clock, v_name=name)
-    t_start, t_stop = measure._window(t, t_start, t_stop)
-    found = measure.crossings(t, clock, 0.0, direction)
-    found = found[(found >= t_start) & (found <= t_stop)]
-    if found.size < MIN_EDGES:
-        raise ValueError(f"{name} has {found.size} {'rising' if direction > 0 else 'falling'} edges between "
-                         f"{t_start:.6g} and {t_stop:.6g}, at least {MIN_EDGES} are needed")
-    return found
+    """Crossings of one tap's differential clock through zero inside the window."""
+    return edges(t, clock, 0.0, direction, t_start, t_stop, name)
 
 
 def _four_taps(clocks):
