@@ -1068,6 +1068,16 @@ The ring table cost too much
    superposition, within 0.17 % of 2,500 codes simulated directly, and a few
    ring codes give the frequency law.
 
+The ring sweep outran the slower replica
+   With the replica's larger compensation, ``vbp`` takes over 14 ns to settle
+   at ss, 125 C after a large code step. The characterisation's ring sweep
+   waited 10 ns after each step, and under the band-DAC fault its window at
+   band 3 still drifted (cycles 2450 to 2506 ps, clean-clone CI run of
+   62d8fc6 at ss), so the model bench stopped and the fault was not counted
+   as caught. The sweep now waits 20 ns, which costs about 15 CPU s a
+   characterisation. The faulty bias then trains to no lock at ss (tolerance
+   0) and the clean bench still passes (scratch runs at ss).
+
 The pre-driver is not a limiter
    The characterisation stopped because the line's pre-driver delays the CTLE's
    crossings by 20 ps at tt while its output slope gives a 39 ps time constant,

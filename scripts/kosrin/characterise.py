@@ -39,7 +39,7 @@ RING_POINTS = 4
 RING_INSET = 0.1
 RING_RELEASE = 1e-9       # the operating point is the held ring's steady state
 RING_STARTUP = 16e-9
-RING_SETTLE = 10e-9
+RING_SETTLE = 20e-9       # vbp takes over 14 ns to settle at ss, 125 C after a large code step
 RING_WINDOW = 7.6e-9      # five crossings at the slowest code
 
 
