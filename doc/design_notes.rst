@@ -1785,3 +1785,11 @@ of -0.001 UI, a tap 3 eye of 0.775 UI, 28.2 pJ a bit and 852 CPU s (1.17 a
 bit). The lane at the locked ff corner, -40 C (band 4, fine 171, boost 5),
 read 0 errors in 313 bits, a phase of -0.010 UI, a tap 3 eye of 0.767 UI,
 31.7 pJ a bit and 948 CPU s (1.27 a bit).
+
+The lane ran once more at ff, 1.89 V, 125 C with res and cap low on the
+merged slice (replica with 520 fF, the clock spine and the final samplers,
+commit 62d8fc6, scratch copy with that extra corner). The logic's training
+on the model gave band 8, fine 65, boost 5, and the lane read 0 errors in
+304 bits with a phase of -0.015 UI, a CTLE eye of 230 mVppd and 0.784 UI, a
+tap 3 eye of 0.754 UI, 33.9 pJ a bit and 979 CPU s. The other crossed corners
+were not run on the merged slice.

@@ -375,13 +375,25 @@ changes have not yet been read as a design review.
      - CI had no room for a loaded or a two-core machine (285 and 297 CPU
        minutes, 2 h 33 min pinned to two cores).
      - serious
-     - @R35_FIX@
-     - @R35_COVER@
+     - The characterisation's CTLE block runs at a 20 ps step with KLU, and
+       its ring and line runs and the lane's pilot and main run release the
+       ring earlier. The clock path runs at a 20 ps step without gmin
+       stepping, and the phase-margin probes are AC runs in one ngspice
+       start. The lane's time-out is 60 minutes, so it holds at half a core.
+     - Clean-clone runs of ``.ci/run`` pinned to six cores and to two
+       (``taskset``), each with its wall and CPU time in the README's CPU
+       table: 41 min and 183 CPU minutes on six cores at 201e29a, 1 h 29 min
+       and 175 CPU minutes on two cores at 62d8fc6.
    * - R36
      - CI's CPU budget could not close with the flow and the new rows.
      - blocking
-     - @R36_FIX@
-     - @R36_COVER@
+     - The README's CPU table gives every bench's CPU from a clean-clone run
+       against the plan's budget. The whole run is under the 200 CPU minutes
+       without the flow and the 18 dB lane, but the ring bench (settling over
+       the derived bands), the lane, the model bench and the sampler bench
+       (its margin runs) are over their lines, so ``ring_cpu``,
+       ``lane_cpu``, ``char_cpu`` and ``model_cpu`` stay pending.
+     - The CPU table of every clean-clone run.
    * - R37
      - The proportional path can't be one cycle at 2.5 ns.
      - serious

@@ -44,68 +44,78 @@ The model (`model/`, one block a file) forms the CTLE output as the sum of one c
 
 ## Results
 
-Run: `.ci/run` on a clean clone of commit 014ec7f, started 2026-12-20 18:28 UTC with an empty HOME, which ran `signoff run` on `signoff/kosrin.toml` and on `signoff/delay_ring.toml` with `-j 8` and ended in 32 minutes on 8 cores: SIGNOFF OPEN for the first, with every item passed but the six rows of the logic's flow, and SIGNOFF PASS for the second (no `../shared/lock` sat beside the clone, so the lock check was N/A). Every figure below but the CPU times is the same as in the `signoff run` of the working tree before that commit. Transistor figures come from the extraction of `delay_ring` (capacitance only) and the schematics of the other cells (kit transistors, junction areas and estimated wire loads between blocks). Model figures come from the real-number model, characterised in the same run from the corner's cells, with the logic trained on it. They are estimates with the stated jitter (1 ps rms at the transmitter, 0.2 ps rms a ring cycle as a random walk) and the sampler noise and offset sigma that the characterisation measured at that corner (0.51 to 0.72 mV rms, 5.6 to 6.4 mV).
+Run: `.ci/run` on a clean clone of commit 201e29a, started 2026-12-21 04:15 UTC with an empty HOME and `../shared` beside the clone, pinned to six cores (`taskset -c 2-7`, so `signoff run` took `-j 6`), which ended in 41 min 18 s and 183 CPU minutes (10,830 s user and 170 s system, `/usr/bin/time -v`): SIGNOFF OPEN for `signoff/kosrin.toml`, with 48 of 56 spec items passed and the eight failing ones on `signoff/pending` (the six rows of the logic's flow, `model_dither` and `ring_vbp_settling`), the three faults caught and the lock equal, and SIGNOFF PASS for `signoff/delay_ring.toml`. Transistor figures come from the extraction of `delay_ring` (capacitance only) and the schematics of the other cells (kit transistors, junction areas and estimated wire loads between blocks, the clock spine as a distributed RC estimate). Model figures come from the real-number model, characterised in the same run from the corner's cells, with the logic trained on it. They are estimates with the transmitter's stated 1 ps rms and the ring jitter, sampler noise and offset sigma that the characterisation measured at that corner.
 
 ### The lane on transistors, with the codes the logic found on the model
 
 | figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | specification |
 | --- | --- | --- | --- | --- |
-| codes from the training, band, fine, boost | 5, 204, 4 | 7, 70, 3 | 4, 171, 5 | |
+| codes from the training, band, fine, boost | 6, 86, 4 | 8, 70, 3 | 5, 46, 5 | |
 | bit errors (`lane.errors`) | 0 | 0 | 0 | 0 |
-| bits compared (`lane.bits`) | 313 | 309 | 313 | at least 250 |
-| sampling phase from the edge votes (`lane.phase_ui`) | -0.020 UI | +0.001 UI | -0.004 UI | bench bound 0.1 UI |
-| transmitter against four times the ring (`lane.tx_ppm`) | -7.8 ppm | -6.2 ppm | -5.0 ppm | bench bound 100 ppm |
-| rate against 2 GBd (`lane.rate_pct`) | -0.019 % | -0.007 % | -0.005 % | bench bound 1 % |
-| CTLE output eye height (`lane.ctle_eye_mv`) | 312 mVppd | 347 mVppd | 287 mVppd | at least 90 at ss |
+| bits compared (`lane.bits`) | 312 | 304 | 312 | at least 250 |
+| sampling phase from the edge votes (`lane.phase_ui`) | 0.000 UI | -0.001 UI | +0.002 UI | bench bound 0.1 UI |
+| transmitter against four times the ring (`lane.tx_ppm`) | -10.5 ppm | -1.3 ppm | -4.8 ppm | bench bound 100 ppm |
+| rate against 2 GBd (`lane.rate_pct`) | -0.006 % | +0.010 % | -0.024 % | bench bound 1 % |
+| CTLE output eye height (`lane.ctle_eye_mv`) | 311 mVppd | 347 mVppd | 287 mVppd | at least 90 at ss |
 | CTLE output eye width (`lane.ctle_eye_ui`) | 0.80 UI | 0.79 UI | 0.78 UI | at least 0.45 at ss |
-| tap 3 eye width (`lane.tap3_eye_ui`) | 0.78 UI | 0.78 UI | 0.77 UI | at least 0.40 at ss, extracted |
-| energy per bit (`lane.energy_pj`) | 28.8 pJ | 27.2 pJ | 30.5 pJ | at most 90 at tt |
-| model against transistors, CTLE eye height (`lane.eye_agreement_pct`) | 10.1 % | 11.4 % | 6.2 % | at most 20 % |
-| model against transistors, mean tap spacing (`lane.tap_agreement_pct`) | 0.17 % | 0.10 % | 0.30 % | at most 20 % |
-| model's ring at the codes against the pilot's (`lane.ring_model_error_pct`) | 0.010 % | 0.0004 % | 0.002 % | project row, at most 0.4 % |
-| CPU seconds of the main run a bit, in this run and in the working tree's | 1.20, 1.23 | 1.42, 1.18 | 1.19, 1.33 | budget: 1 a bit |
+| tap 3 eye width (`lane.tap3_eye_ui`) | 0.79 UI | 0.78 UI | 0.77 UI | at least 0.40 at ss, extracted |
+| energy per bit (`lane.energy_pj`) | 30.2 pJ | 28.7 pJ | 31.8 pJ | at most 90 at tt |
+| model against transistors, CTLE eye height (`lane.eye_agreement_pct`) | 9.9 % | 11.5 % | 5.8 % | at most 20 % |
+| model against transistors, mean tap spacing (`lane.tap_agreement_pct`) | 0.15 % | 0.08 % | 0.28 % | at most 20 % |
+| model's ring at the codes against the pilot's (`lane.ring_model_error_pct`) | 0.001 % | 0.008 % | 0.006 % | project row, at most 0.4 % |
+| CPU seconds of the whole bench, and of the main run a bit | 1025, 1.51 | 1048, 1.44 | 1088, 1.51 | budget: 900 and 1 |
 
-The lane is a short run of 320 bits with no noise, so it shows the eye is open at that corner and proves no low error rate.
+The lane is a short run of 320 bits with no noise, so it shows the eye is open at that corner and proves no low error rate. Outside CI, from a scratch copy with an extra corner, the lane at ff, 125 C, 1.89 V with res and cap low, the corner where the falling-edge samplers used to race, read 0 errors in 304 bits on its own training's codes (band 8, fine 65, boost 5), with a phase of -0.015 UI and a tap 3 eye of 0.754 UI (commit 62d8fc6).
 
 ### Block benches on transistors
 
 | figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | specification |
 | --- | --- | --- | --- | --- |
-| lowest ring frequency at -40 and 125 C (`ring.lowest_mhz`) | 355.5, 332.4 MHz | 364.4, 341.2 MHz | 354.0, 326.3 MHz | at most 400 |
-| highest ring frequency at -40 and 125 C (`ring.highest_mhz`) | 768.5, 672.8 MHz | 742.4, 659.8 MHz | 780.3, 673.0 MHz | at least 600 |
+| lowest ring frequency at -40 and 125 C (`ring.lowest_mhz`) | 346.6, 296.3 MHz | 345.7, 297.7 MHz | 346.9, 293.7 MHz | at most 400 |
+| highest ring frequency at -40 and 125 C (`ring.highest_mhz`) | 760.0, 662.6 MHz | 720.3, 643.0 MHz | 775.3, 667.2 MHz | at least 600 |
 | gap between 400 and 600 MHz (`ring.gap_mhz`) | 0 | 0 | 0 | 0 |
-| the same ends with the 6 % bound on the 3-sigma spread | 376.9 to 632.4 MHz | 386.3 to 620.2 MHz | 375.3 to 632.6 MHz | project rows, 400 and 600 |
-| fine LSB at 500 MHz, -40 and 125 C | 278 to 284, 228 ppm | 277, 223 to 225 ppm | 290 to 296, 232 ppm | project rows, 200 to 350 |
+| the same ends with the 6 % bound on the 3-sigma spread | 367.4 to 622.8 MHz | 366.4 to 603.3 MHz | 367.7 to 626.9 MHz | project rows, 400 and 600 |
+| fine LSB at 500 MHz, -40 and 125 C | 278 to 283, 235 ppm | 268, 221 ppm | 291 to 296, 243 ppm | project rows, 200 to 350 |
 | fine steps against the mean LSB | 0.977 to 1.040 | 0.980 to 1.035 | 0.975 to 1.046 | project rows, 0.5 to 1.5 |
-| slowest `vbp` settling to 1 % after a 16-code step | 5.5 ns | 7.0 ns | 5.2 ns | project row, at most 8 |
+| replica loop's phase margin, worst of bands 0, 4, 8, 15 at fine 0 and 255, -40 and 125 C | 62.3, 77.6 deg | 66.7, 83.7 deg | 61.3, 72.0 deg | project row, at least 45 |
+| replica's swing against vdd/6 at bands 0 and 15, worst | -0.84, +1.44 % | -1.35, +1.47 % | +0.71, +1.79 % | project row, within 3 % |
+| slowest `vbp` settling to 1 % after a 16-code step over the derived bands, -40 and 125 C | 6.0, 11.5 ns | 9.0, over 14 ns | 4.1, 8.9 ns | project row, at most 8 (pending) |
+| bands whose fine range holds 500 MHz with the 6 % spread, -40 and 125 C | 4 to 6, 6 to 9 | 4 to 7, 6 to 9 | 3 to 6, 6 to 9 | |
 | seeded third mode, frequency against the fundamental | 1.000 | 1.000 | 1.000 | project row, 0.97 to 1.03 |
-| tap spacing, shortest and longest pair (`taps.spacing_min_ps`, `spacing_max_ps`) | 254.8, 256.7 ps | 254.7, 256.8 ps | 253.4, 255.5 ps | 225 to 275, extracted |
-| sampler resolution at -40 and 125 C, rise and fall (`sampler.resolve_*_ns`) | | 0.081, 0.077 ns; 0.112, 0.109 ns | | at most 1.0 at ss |
+| tap spacing, shortest and longest pair (`taps.spacing_min_ps`, `spacing_max_ps`) | 254.8, 256.6 ps | 255.6, 257.3 ps | 253.4, 255.4 ps | 225 to 275, extracted |
+| sampler resolution at 125 C, rise and fall (`sampler.resolve_*_ns`) | | 0.187, 0.188 ns | | at most 1.0 at ss |
+| MSM realignment margin over the next master's hold, -40 and 125 C | 103.0, 101.2 ps | 124.9, 130.9 ps | 80.1, 58.1 ps | project row, at least 15 |
+| slave margin over its master's reopening, -40 and 125 C | 104.2, 102.4 ps | 130.1, 133.9 ps | 81.8, 62.2 ps | project row, at least 15 |
+| skew between the four taps' latch clocks over the spine, -40 and 125 C | 1.09, 1.01 ps | 1.08, 1.02 ps | 1.08, 1.01 ps | project row, at most 10 |
+| duty-cycle error at the latches, -40 and 125 C | 0.10, 0.09 ps | 0.11, 0.03 ps | 0.20, 0.21 ps | project row, at most 15 |
 | worst differential return loss to 1 GHz with the CTLE attached (`pad.rl_min_db`) | 24.1 dB | 19.2 dB | 20.3 dB | at least 10 dB |
 | ring over `clk250` at band 15, fine 255 (`clock_path.divide_ratio`) | 2.0000 | 2.0000 | 2.0000 | project row, 2 |
 | drivers of `vbp` in the `delay_ring` schematic (`slice_op.vbp_drivers`) | 1 | 1 | 1 | project row, 1 |
-| tap 0 swing against taps 1 to 3 (`slice_op.tap0_swing_error_pct`) | -0.12 % | +0.56 % | -0.03 % | project row, within 10 % |
-| drawn block alone, largest tap pair's distance from 250 ps (`line.spacing_error_pct`, `signoff/delay_ring.toml`) | 2.7 % | 2.7 % | 2.2 % | at most 10 % |
+| tap 0 swing against taps 1 to 3 (`slice_op.tap0_swing_error_pct`) | -0.12 % | -0.03 % | -0.03 % | project row, within 10 % |
+| drawn block alone, largest tap pair's distance from 250 ps (`line.spacing_error_pct`, `signoff/delay_ring.toml`) | 2.7 % | 2.9 % | 2.1 % | at most 10 % |
 
-The sampler's offset over 30 fixed-seed mismatch samples at tt reads 3 sigma of 21 mV for the rising-edge (MS) sampler and 23 mV for the falling-edge (MSM) one, against the specification's 30 mV. The ring's spread over 30 mismatch samples at tt, band 8, fine 64, on the extraction is 1.62 % sigma over the mean, under the 2 % that the stated 6 % bound on 3 sigma allows.
+The sampler's offset over 30 fixed-seed mismatch samples at tt spans -20.8 to +17.5 mV (3 sigma about the mean) for the rising-edge (MS) sampler and -21.3 to +18.8 mV for the falling-edge (MSM) one, against the specification's 30 mV. The ring's spread over 30 mismatch samples at tt, band 8, fine 64, on the extraction is 1.10 % sigma over the mean, under the 2 % that the stated 6 % bound on 3 sigma allows. The replica loop's margin over 30 mismatch samples at tt, -40 C, band 0, fine 0 is 59.7 to 64.8 deg. A grid outside CI over process, supply, res and cap, temperature, bands 0 and 15 and fine 0 and 255 read 49.1 deg at least (ss, -40 C, 1.89 V, res and cap low), and 46.2 to 52.1 deg over 30 samples there (`doc/design_notes.rst`).
 
 ### The model and the logic
 
 | figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | specification |
 | --- | --- | --- | --- | --- |
-| lock from the worst start band at +-300 ppm (`model.lock_us`) | 17.92 us | 18.43 us | 17.41 us | at most 40 |
-| 1 MHz jitter tolerance (`model.jtol_1mhz_uipp`), about 100,000 bits an amplitude | 0.70 UIpp | 0.65 UIpp | 0.65 UIpp | at least 0.3 |
+| lock from the worst start band at +-300 ppm (`model.lock_us`) | 17.41 us | 17.41 us | 17.41 us | at most 40 |
+| 1 MHz jitter tolerance (`model.jtol_1mhz_uipp`), about 100,000 bits an amplitude | 0.60 UIpp | 0.60 UIpp | 0.60 UIpp | at least 0.3 |
+| ring's period jitter from the cells' and `vbp`'s noise, characterised (`model.ring_jitter_ps`) | 3.57 ps rms | 3.59 ps rms | 3.74 ps rms | |
+| locked dither, worst peak to peak in 19 windows of 1024 UI | 0.143 UI | 0.158 UI | 0.159 UI | project row, at most 0.07 (pending) |
 | estimated error rate at the locked phase (`model.ber_log10`) | under -40 | under -40 | under -40 | stretch, at most -12 |
-| frequency detector's hand-over against 500 MHz | 159 ppm | 152 ppm | 322 ppm | project row, at most 500 |
-| locked dither, peak to peak | 0.055 UI | 0.057 UI | 0.048 UI | project row, at most 0.07 |
-| fine LSB the logic measured, and its Kp | 266 ppm, 2.125 | 235 ppm, 2.375 | 289 ppm, 2.0 | |
-| sampler offset sigma and noise, characterised | 5.75 mV, 0.58 mV rms | 6.39 mV, 0.72 mV rms | 5.64 mV, 0.51 mV rms | |
-| sampler regeneration time constant and aperture after the ring's edge, characterised | 22.6 ps, 39.5 ps | 45.1 ps, 53.7 ps | 17.5 ps, 30.5 ps | |
-| `clk250` after the ring's falling edge, and outputs after `clk250` falls, characterised | 629 ps, 303 ps | 785 ps, 390 ps | 513 ps, 241 ps | |
-| CPU seconds of the characterisation, in this run and in the working tree's | 341, 282 | 325, 273 | 368, 221 | budget: 180 |
-| model bits a CPU second, with the logic, in this run and in the working tree's | 423,000, 770,000 | 440,000, 772,000 | 411,000, 721,000 | budget: 1,000,000 |
+| frequency detector's hand-over against 500 MHz | 196 ppm | 257 ppm | 295 ppm | project row, at most 500 |
+| fine LSB the logic measured, and its Kp | 266 ppm, 3.25 | 235 ppm, 3.75 | 289 ppm, 3.0 | |
+| sampler offset sigma and noise, characterised | 5.68 mV, 0.57 mV rms | 6.28 mV, 0.71 mV rms | 5.57 mV, 0.50 mV rms | |
+| sampler regeneration time constant and aperture after the ring's edge, characterised | 62.6 ps, 42.0 ps | 86.9 ps, 56.2 ps | 48.0 ps, 30.5 ps | |
+| `clk250` after the ring's falling edge, and outputs after `clk250` falls, characterised | 635 ps, 303 ps | 791 ps, 390 ps | 518 ps, 241 ps | |
+| CPU seconds of the characterisation in the model bench | 256 | 270 | 279 | budget: 180 |
+| model bits a CPU second, with the logic | 802,000 | 803,000 | 644,000 | budget: 1,000,000 |
 
-The logic bench (Verilator, loops closed on the model with stated synthetic ring tables of 200 and 350 ppm) ran 18 cases with no failure: lock from band 0 and band 15 at +-300 ppm with the hand-over within 186 ppm, the locked dither at 200 ppm (0.037 UI), an idle transmitter, a 30 dB channel, a stopped `clk250`, a ring that can't reach 500 MHz and a loop held at a rail (each ending in its own failure code with `ready` low), loop-hold, PRBS31 self-check counting exactly 5 injected errors, and the `clk250` counters at 400 MHz. The reset test (Icarus) found no unknown bit among the 77 output bits of `rx_logic`. Yosys reads the RTL with `read_slang` with no error.
+The ring's jitter is mostly the noise on `vbp`, which every cell sees at once (3.4 ps of the 3.6 at tt), and it comes about equally from the replica's amplifier and from the bias block's `vbn` chain. With it the loop's dither is two to three times its row, so `model_dither` stands on `signoff/pending` (see Open items). The regeneration time constant is fitted at the second latch, which now sits behind the slow stage between the latches, so it reads slower than the first latch's own.
+
+The logic bench (Verilator, loops closed on the model with stated synthetic ring tables of 200 and 350 ppm) ran 18 cases with no failure: lock from band 0 and band 15 at +-300 ppm with the hand-over within 186 ppm, the locked dither at 200 ppm (0.052 UI, Kp 4.5), an idle transmitter, a 30 dB channel, a stopped `clk250`, a ring that can't reach 500 MHz and a loop held at a rail (each ending in its own failure code with `ready` low), loop-hold, PRBS31 self-check counting exactly 5 injected errors, and the `clk250` counters at 400 MHz. The reset test (Icarus) found no unknown bit among the 77 output bits of `rx_logic`. Yosys reads the RTL with `read_slang` with no error.
 
 The channel loses 16.00 dB at 1 GHz (18.00 dB for the stretch variant), and its transient pulse agrees with the inverse FFT of its S21 within 0.11 % of the peak (`tests/test_channel.py`).
 
@@ -115,11 +125,32 @@ The channel loses 16.00 dB at 1 GHz (18.00 dB for the stretch variant), and its 
 
 ![delay_ring layout](doc/delay_ring_layout.png)
 
-`delay_ring` is the one drawn block: the line's pre-driver, seven delay cells and the end stage along the top, the eight-cell ring folded into two rows under them, and the replica with its swing reference to the right of the ring. It is drawn by `layout/delay_ring.tcl` from the kit's device generators in Magic, 329.95 x 95.59 um (31,540 um2), and passes the DRC and LVS checks of `signoff/delay_ring.toml`, whose `drawn_tap_spacing` row tunes the extracted ring to 500 MHz on bench bias and sends PRBS7 into the line. The picture comes from `make layout-png`.
+`delay_ring` is the one drawn block: the line's pre-driver, seven delay cells and the end stage along the top, the eight-cell ring folded into two rows under them, and the replica with its error amplifier, compensation and swing reference to the right of the ring. It is drawn by `layout/delay_ring.tcl` from the kit's device generators in Magic, 329.95 x 95.59 um (31,540 um2), and passes the DRC and LVS checks of `signoff/delay_ring.toml`, whose `drawn_tap_spacing` row tunes the extracted ring to 500 MHz on bench bias and sends PRBS7 into the line. The picture comes from `make layout-png`. The samplers' clock spine runs along the block's taps in metal 3, 2 um wide, fed at the tap-0 end (`doc/floorplan.rst`).
+
+### CPU
+
+CPU seconds a bench in the same run, over all its corners, samples and fault reruns, read from the processes' own accounting every second. The budget is the plan's, which keeps room for the logic's flow and the 18 dB lane still to come.
+
+| bench | this run, six cores (201e29a) | run pinned to two cores (62d8fc6) | budget |
+| --- | --- | --- | --- |
+| lane, three corners | 52.3 | 47.2 | 45 |
+| model, three corners, and the bias fault's three reruns | 15.9 + 13.6 | 16.2 + 11.9 | 20 |
+| ring, six corner and temperature pairs | 48.7 | 50.4 | 20 |
+| ring spread and replica margin, 30 mismatch samples each | 9.1 | 7.7 | 15 |
+| clock path, six pairs | 5.8 | 5.9 | 8 |
+| taps, sampler (with its margin runs and 30 offset samples), operating point, pad | 25.7 | 24.4 | 15 |
+| logic, reset, vote-sign and sampler faults | 2.2 | 2.4 | 8 |
+| `delay_ring` configuration (line bench, layout fault) | 5.1 | 3.9 | 6 |
+| tests, layout, install and the sign-off command itself | 1.4 | 1.4 | 3 |
+| flow, lane18 | not built | not built | 25, 15 |
+| total from the processes, and from `/usr/bin/time -v` | 179.7, 183.3 | 171.2, 174.7 | 180, at most 200 |
+| wall time | 41 min 18 s | 1 h 29 min 14 s | 120 min on two cores |
+
+The run pinned to two cores was made at 62d8fc6 with the other run on the remaining six cores. Its `signoff/kosrin.toml` ended SIGNOFF FAIL, because the bias fault's model bench stopped at ss in a ring sweep that waited too little for the slower replica (see the design notes' Model section), which 201e29a mends; its `signoff/delay_ring.toml` ended SIGNOFF PASS. The run at 201e29a shared its six cores with one lane run at a crossed corner for its first 17 minutes. The whole run is under the 200 CPU minutes, but it leaves 17 minutes for the flow and the 18 dB lane, which the plan gives 40.
 
 ### Open items
 
-The figures above come from the run of 014ec7f, in which the model still stated 0.2 ps of ring jitter a period. With the jitter measured from the cells' and `vbp`'s noise (3.8 to 4.6 ps a period, most of it from `vbp`) the locked dither reads 0.18 to 0.25 UI against its 0.07 UI row, so `model_dither` stands on `signoff/pending` until the replica's noise on `vbp` is cut. The Model section of `doc/design_notes.rst` gives the runs. Every other row of both configurations is met but the six rows of the logic's flow. The logic's flow, the deserializer's timing deck, the packaged model, the datasheet and the 18 dB lane are not built yet. Four CPU budgets are not held: the model runs 0.41 to 0.77 Mbit a CPU second against 1 Mbit, the lane's main run takes 1.18 to 1.42 CPU s a bit against 1 now that `delay_ring` is extracted, the ring bench took about 279 CPU s a corner and temperature against 240 on the schematic, and the characterisation takes 221 to 368 CPU s a corner against 180. Each stands on `signoff/pending` with its reason and best figure, and `doc/design_notes.rst` records the attempts.
+Two rows that were met before are now pending, each with its attempts recorded in `doc/design_notes.rst`. `ring_vbp_settling` misses at the hot end (8.9 ns at ff, 11.5 ns at tt, over 14 ns at ss, and 9.0 ns at ss, -40 C), because the compensation that holds 45 deg of phase margin at the cold corners with res and cap low leaves the loop crossing 0 dB four times lower at 125 C, and about 30 trials of compensation, replica stages, follower and pair size found no point that holds both. `model_dither` misses at every corner because the ring's jitter, now measured from the cells' noise instead of stated, is 3.5 to 3.7 ps a period, mostly from `vbp`. The rows of the logic's flow, the deserializer's timing deck, the packaged model, the datasheet and the 18 dB lane are not built yet. The CPU budgets of the lane, the ring bench, the characterisation, the model bench and the model's speed are not held, as the table above shows. Each stands on `signoff/pending` with its reason and best figure.
 
 ## Sign-off
 
