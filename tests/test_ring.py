@@ -382,6 +382,44 @@ def test_lock_bands_from_the_widened_target():
         ring.lock_bands([400, 500], [390, 560])
 
 
+def test_mission_clock_bounded_by_the_spread():
+    # bands 2 and 3 hold 500 MHz, and band 3's 470 MHz bottom lets a part run the whole 6 % fast there
+    lows = [330, 380, 430, 470, 540, 600]
+    highs = [400, 460, 490, 510, 630, 700]
+    mhz, band = ring.mission_mhz(lows, highs)
+    assert band == 3
+    assert mhz == pytest.approx(510 * 1.06)
+
+
+def test_mission_clock_bounded_by_the_target():
+    # band 4 starts at 520 MHz, so only a part at most 500/520 of the typical is given it
+    lows = [330, 380, 430, 470, 520, 600]
+    highs = [400, 460, 490, 495, 580, 700]
+    mhz, band = ring.mission_mhz(lows, highs)
+    assert band == 4
+    assert mhz == pytest.approx(580 * 500 / 520)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mission_clock_takes_the_highest_band_in_either_order(order):
+    tops = {2: 490 * 1.06, 3: 505 * 500 / 480, 4: 560 * 500 / 510}
+    lows = [330, 380, 430, 480, 510, 600][::order]
+    highs = [400, 460, 490, 505, 560, 700][::order]
+    mhz, band = ring.mission_mhz(lows, highs)
+    expected = max(tops.values())
+    assert mhz == pytest.approx(expected)
+    assert band == (4 if order > 0 else 1)
+
+
+def test_mission_clock_needs_a_band_that_holds_the_target():
+    with pytest.raises(ValueError, match="no band"):
+        ring.mission_mhz([300, 320], [310, 330])
+    with pytest.raises(ValueError):
+        ring.mission_mhz([400, 500], [390])
+    with pytest.raises(ValueError):
+        ring.mission_mhz([400, float("nan")], [450, 560])
+
+
 def test_settling_codes_cover_every_band():
     codes, steps = ring.settling_codes([3, 9])
     assert {band for band, _ in codes} == {3, 9}

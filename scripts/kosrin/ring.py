@@ -701,6 +701,20 @@ def lock_bands(lows, highs, target=500.0, spread=SPREAD):
     return bands
 
 
+def mission_mhz(lows, highs, target=500.0, spread=SPREAD):
+    """Highest ring at fine 255 that a part can run once its band is chosen, the logic's mission clock.
+
+    A part whose ring runs a factor k from the typical (|k - 1| at most spread) can be given band b only if
+    k·f0(b) is at most target, so its top is f255(b)·min(1 + spread, target/f0(b)), taken over lock_bands.
+    """
+    bands = lock_bands(lows, highs, target, spread)
+    lows = np.asarray(lows, dtype=float)
+    highs = np.asarray(highs, dtype=float)
+    tops = {band: highs[band] * min(1 + spread, target / lows[band]) for band in bands}
+    band = max(tops, key=tops.get)
+    return tops[band], band
+
+
 def third_mode_ic(vdd, swing=0.3):
     lines = []
     for node, sign in zip(RING_NODES, THIRD_SIGNS):
@@ -802,6 +816,7 @@ def ring_bench(corner, jobs):
     pushed = results["bands_high"][len(high_half):]
     lowest, highest, gap = band_figures(lows, highs)
     lsbs = lsb_ppm(lows, highs)
+    mission, mission_band = mission_mhz(lows, highs)
     step_max, step_min = results["dac"]
     seeded, settled, end_mhz = results["third"]
     if abs(seeded - THIRD_SIGNS[-1] * 0.3) > 0.03:
@@ -816,6 +831,7 @@ def ring_bench(corner, jobs):
                "third_mode_ratio": end_mhz / lows[0],
                "vbp_settle_ns": max(results["settling"]) * 1e9,
                "settle_band_first": bands[0], "settle_band_last": bands[-1],
+               "mission_mhz": mission, "mission_band": mission_band,
                "fine_step_max_lsb": step_max, "fine_step_min_lsb": step_min,
                "fine_lsb_min_ppm": min(lsbs), "fine_lsb_max_ppm": max(lsbs),
                "pushing_pct": (max(pushed) - min(pushed)) / pushed[1] * 100,
