@@ -695,6 +695,61 @@ The capture window was measured one way only
    edges are captured up to 80 ps earlier, so the bench probes both
    directions and reports the worse, 0.70 ns.
 
+Output timing at the logic's pins
+   The logic captures ``data`` and ``edges`` on the rising edge of
+   ``clk250``, half a cycle after the outputs change on its falling edge.
+   The flow takes fixed input-delay budgets for them, and the
+   ``deserializer_timing`` bench checks that the deserializer's changes lie
+   inside those budgets at every corner. The bench drives the deserializer
+   from its own clock path as the slice does (a ring source through the
+   clock buffer, the spine and the tap 3 converter). Each converter output
+   carries a PRBS7 word, and every output is loaded with the stated pin load
+   of 20 fF, which is the logic's port buffer and its wire (at most 5 fF,
+   ``set_max_capacitance``) plus 100 um of wire from the slice. The ring runs
+   at 540 MHz, the mission clock's shortest cycle. Every change of every
+   output, rising and falling, is timed from the last fall of ``clk250``
+   before it.
+
+   =============  ======  ===========  ===========  ==================  ======
+   corner         temp    earliest     latest       20 to 80 % edges    CPU s
+   =============  ======  ===========  ===========  ==================  ======
+   tt_025C_1v80   -40     0.272 ns     0.386 ns     0.086 to 0.149 ns   16.4
+   tt_025C_1v80   125     0.256 ns     0.358 ns     0.115 to 0.148 ns   15.5
+   ss_125C_1v71   -40     0.376 ns     0.530 ns     0.107 to 0.190 ns   17.3
+   ss_125C_1v71   125     0.344 ns     0.468 ns     0.139 to 0.180 ns   14.9
+   ff_n40C_1v89   -40     0.213 ns     0.308 ns     0.077 to 0.133 ns   20.8
+   ff_n40C_1v89   125     0.205 ns     0.286 ns     0.095 to 0.133 ns   18.1
+   =============  ======  ===========  ===========  ==================  ======
+
+   The table comes from ``signoff sim`` of that bench at each corner and
+   temperature, on the schematic (124 changes over 16 outputs a run). The
+   SDC's budgets are these extremes widened by 0.1 ns, a ``-min`` of
+   0.10 ns and a ``-max`` of 0.63 ns, and the slews widened by 0.05 ns, as
+   the deserializer's wiring is estimated and not yet extracted. The latest
+   change then leaves about 1.2 ns of the 1.85 ns half cycle of a 3.7 ns
+   ``clk250``. Note that the slow corner is slower cold than hot. The
+   lane still loads each output with 11 fF (the slice's 40 um and a 5 fF
+   input), which changes the outputs up to a few tens of ps earlier than
+   the bench does, well inside the 0.1 ns margin.
+
+The first timing pattern left outputs nearly idle
+   With bit 8n+k of one PRBS7 on converter k in ring cycle n, every output
+   takes every sixteenth bit, which is again a PRBS7 with its runs of seven,
+   and over 48 ring cycles some outputs rose only twice after start-up. Each
+   output now carries a PRBS7 phase of its own, chosen from those whose 14
+   bits rise and fall at least three times each, and the bench fails when an
+   output makes fewer changes.
+
+The timing bench was too slow at first
+   48 ring cycles with a 20 ps step took 29 to 36 CPU s a temperature at tt.
+   With 28 cycles and a 50 ps step it takes 15 to 21 s, and its delays stay
+   within 1.3 ps of a 10 ps run (tt, -40 C).
+
+An edge cut off at the end of the run failed the slew measure
+   At ff, 125 C an output crossed half the supply 10 ps before the run
+   ended and never reached 20 %, so the bench stopped with an error. Changes
+   in the last nanosecond of the run are now left out.
+
 Preamplifier
 ------------
 

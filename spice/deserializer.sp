@@ -42,9 +42,9 @@ xout_b bank_b_y out_b_x out_b_y out_en out_enb vdd vss deserializer_latch
 
 * output drivers
 * The newer bank's driver reads the latch's storage node, not its inverter, so that both outputs come out true after an even number of inversions.
-xolder_n older out_a_y vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88 $ 10 fF of logic input and 6 fF of wire at 250 MHz
+xolder_n older out_a_y vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88 $ the logic's 20 fF pin load, changed within 0.53 ns of clk250's fall at ss
 xolder_p older out_a_y vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ twice the nfet for equal edges
-xnewer_n newer out_b_x vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88 $ 10 fF of logic input and 6 fF of wire at 250 MHz
+xnewer_n newer out_b_x vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88 $ the logic's 20 fF pin load, changed within 0.53 ns of clk250's fall at ss
 xnewer_p newer out_b_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ twice the nfet for equal edges
 
 .ends deserializer_bit
