@@ -546,6 +546,36 @@ The top band lost 2.6 % at ss, 125 C
    reads 367.7 MHz at ff, -40 C, so a 3 % move would keep both ends, but it
    would move every bench's codes, and it waits for a run of all of them.
 
+The mission clock
+   The logic other than the edge counters is timed at a mission clock, the
+   fastest the ring can run once the band search has chosen a band. A part
+   whose ring runs a factor k from the typical, with k within the 6 % spread,
+   can be given band b only if k times the band's fine 0 frequency is at
+   most 500 MHz, so it reaches at most f255(b) min(1.06, 500/f0(b)) at fine
+   255. The ring bench prints the largest of these over the bands whose fine
+   range holds 500 MHz with the spread (``ring.mission_mhz``), and the
+   ``ring_mission_clock`` row holds it under 540 MHz, which is a 3.7 ns
+   ``clk250``.
+
+   =============  ======  ==========  ===========  ============
+   corner         temp    bands       worst band   mission
+   =============  ======  ==========  ===========  ============
+   tt_025C_1v80   -40     4 to 6      5            536.3 MHz
+   tt_025C_1v80   125     6 to 9      8            530.3 MHz
+   ss_125C_1v71   -40     4 to 7      5            535.4 MHz
+   ss_125C_1v71   125     6 to 9      8            528.7 MHz
+   ff_n40C_1v89   -40     3 to 6      5            537.6 MHz
+   ff_n40C_1v89   125     6 to 9      8            531.6 MHz
+   =============  ======  ==========  ===========  ============
+
+   The six figures were computed with ``mission_mhz`` from the band sweeps
+   of the ring bench in the clean-clone CI run of 62d8fc6 (extraction), whose
+   circuits are those of today. The ring bench itself was run once with the
+   figure, at ff, -40 C, where it printed 537.63 MHz in band 5 (extraction,
+   435 CPU s). The worst band is always the one whose fine 0 frequency sits
+   just under 500 MHz, because there the whole 6 % spread is allowed. The
+   margin to 540 MHz is 2.4 MHz at ff, -40 C.
+
 Drawn delay_ring
 ----------------
 
@@ -729,8 +759,8 @@ Output timing at the logic's pins
    change then leaves about 1.2 ns of the 1.85 ns half cycle of a 3.7 ns
    ``clk250``. Note that the slow corner is slower cold than hot. The
    lane still loads each output with 11 fF (the slice's 40 um and a 5 fF
-   input), which changes the outputs up to a few tens of ps earlier than
-   the bench does, well inside the 0.1 ns margin.
+   input). With 11 fF the same bench reads the earliest change at ff,
+   125 C as 0.174 ns against 0.205 ns, which is still above the ``-min``.
 
 The first timing pattern left outputs nearly idle
    With bit 8n+k of one PRBS7 on converter k in ring cycle n, every output

@@ -25,7 +25,7 @@ SETTLE = 6e-9               # the bias and the divider's first cycles are left o
 TAIL = 1e-9                 # and a change cut off by the end of the run
 STOP = RING_START + (CYCLES + 2) * 1e-6 / RING_MHZ
 MAX_STEP = "50p"          # within 1.3 ps of a 10 ps run on every delay, in half the CPU time
-PIN_LOAD = 20e-15           # the logic's input buffer and its wire, the SDC's deserializer_load_pf
+PIN_LOAD = 20e-15           # up to 5 fF inside the logic and 100 um of wire from the slice
 CLOCK_LOAD = 56e-15         # clk250's tree in the logic and its 40 um of wire, as in the lane
 LEAST_CHANGES = 3           # rising and falling changes every output must make
 CODES = dict(band=8, fine=128)
