@@ -572,7 +572,7 @@ The mission clock
    of the ring bench in the clean-clone CI run of 62d8fc6 (extraction), whose
    circuits are those of today. The ring bench itself was run once with the
    figure, at ff, -40 C, where it printed 537.63 MHz in band 5 (extraction,
-   435 CPU s). The worst band is always the one whose fine 0 frequency sits
+   435 CPU s). In all six the worst band is the one whose fine 0 frequency sits
    just under 500 MHz, because there the whole 6 % spread is allowed. The
    margin to 540 MHz is 2.4 MHz at ff, -40 C.
 

@@ -68,6 +68,8 @@ def test_too_few_changes_fail():
         timing.change_delays(t, clock, np.zeros_like(t), 0.5, 1e-9, t[-1])
     with pytest.raises(timing.TimingError):
         timing.extremes({})
+    with pytest.raises(timing.TimingError, match="clk250 fell"):
+        timing.change_delays(t, np.ones_like(t), output, 0.5, 1e-9, t[-1])
 
 
 def test_garbled_trace_fails():

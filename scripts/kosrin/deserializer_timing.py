@@ -21,10 +21,10 @@ WORD_LAG = 0.4e-9           # a sampler's word after its clock's rising edge, as
 WORD_EDGE = 50e-12
 CYCLES = 28                 # ring cycles of words, 14 bits on every output
 SKIP_BITS = 3               # bits an output may show before SETTLE
-SETTLE = 6e-9               # the bias and the divider's first cycles are left out
-TAIL = 1e-9                 # and a change cut off by the end of the run
+SETTLE = 6e-9               # the divider's first cycles are left out
+TAIL = 1e-9                 # so is a change cut off by the end of the run
 STOP = RING_START + (CYCLES + 2) * 1e-6 / RING_MHZ
-MAX_STEP = "50p"          # within 1.3 ps of a 10 ps run on every delay, in half the CPU time
+MAX_STEP = "50p"            # within 1.3 ps of a 10 ps run on every delay, in half the CPU time
 PIN_LOAD = 20e-15           # up to 5 fF inside the logic and 100 um of wire from the slice
 CLOCK_LOAD = 56e-15         # clk250's tree in the logic and its 40 um of wire, as in the lane
 LEAST_CHANGES = 3           # rising and falling changes every output must make
@@ -94,10 +94,13 @@ def loads():
 def change_delays(t, clock, output, level, t_start, t_stop, name="output"):
     """Delays of every rising and of every falling change of output after clk250's last falling edge before it.
 
-    Returns (rising, falling) arrays in s for the changes between t_start and t_stop. A change with no falling
-    edge of clk250 in the cycle before it, or fewer than LEAST_CHANGES changes of either sign, is an error.
+    Returns (rising, falling) arrays in s for the changes between t_start and t_stop. A change a whole clk250
+    cycle or more after the last fall, or fewer than LEAST_CHANGES changes of either sign, is an error.
     """
     falls = measure.crossings(t, clock, level, -1)
+    if falls.size < 3:
+        raise TimingError(f"clk250 fell {falls.size} times, at least 3 are needed")
+    cycle = float(np.median(np.diff(falls)))
     found = []
     for direction in (+1, -1):
         changes = measure.crossings(t, output, level, direction)
@@ -109,9 +112,8 @@ def change_delays(t, clock, output, level, t_start, t_stop, name="output"):
         delays = []
         for change in changes:
             before = falls[falls < change]
-            if before.size < 2:
-                raise TimingError(f"{name} changed at {change * 1e9:.3f} ns with no full clk250 cycle before it")
-            cycle = before[-1] - before[-2]
+            if not before.size:
+                raise TimingError(f"{name} changed at {change * 1e9:.3f} ns before clk250 first fell")
             delay = change - before[-1]
             if delay >= cycle:
                 raise TimingError(f"{name} changed at {change * 1e9:.3f} ns, past a whole cycle of clk250")
