@@ -5,8 +5,9 @@
 // where an eye is open with enough crossings, few invalid patterns and a
 // difference under its bound, the last of which catches an eye closed by ISI.
 module ctle_search (
-  input  logic              clk125,
+  input  logic              clk250,
   input  logic              rst_n,
+  input  logic              word_enable,
   input  logic              run,
   input  logic [3:0]        eye_bound,
   input  logic [7:0]        imbalance_bound,
@@ -29,9 +30,9 @@ module ctle_search (
 
   logic run_sync;
 
-  synchronizer run_synchronizer (.clk(clk125), .rst_n(rst_n), .d(run), .q(run_sync));
+  synchronizer run_synchronizer (.clk(clk250), .rst_n(rst_n), .d(run), .q(run_sync));
 
-  typedef enum logic [1:0] {IDLE, SETTLE_WAIT, GATHER, FINISHED} step_t;
+  typedef enum logic [2:0] {IDLE, SETTLE_WAIT, GATHER, JUDGE, FINISHED} step_t;
 
   step_t              step;
   logic [7:0]         timer;
@@ -43,19 +44,32 @@ module ctle_search (
   logic [2:0]         best_code;
   logic               any_open;
 
-  logic               gathered, open;
+  // The imbalance and the eye bound of a code's sums are registered as its
+  // gathering ends, and the compares are made on the next pair.
+  logic               gathered, was_gathered, open;
   logic signed [11:0] difference;
   logic [10:0]        imbalance;
+  logic [15:0]        eye_limit;
 
   always_comb begin
     gathered = run_count >= 10'(SAMPLES) && single_count >= 10'(SAMPLES);
     difference = 12'(run_sum) - 12'(single_sum);
-    imbalance = difference < 0 ? 11'(-difference) : 11'(difference);
-    open = gathered && {invalid_count, 4'b0000} <= 16'(crossing_count) * 16'(eye_bound)
-           && imbalance <= 11'(imbalance_bound);
+    open = was_gathered && {invalid_count, 4'b0000} <= eye_limit && imbalance <= 11'(imbalance_bound);
   end
 
-  always_ff @(posedge clk125 or negedge rst_n) begin
+  always_ff @(posedge clk250 or negedge rst_n) begin
+    if (!rst_n) begin
+      was_gathered <= 1'b0;
+      imbalance <= '0;
+      eye_limit <= '0;
+    end else if (word_enable && step == GATHER) begin
+      was_gathered <= gathered;
+      imbalance <= difference < 0 ? 11'(-difference) : 11'(difference);
+      eye_limit <= 16'(crossing_count) * 16'(eye_bound);
+    end
+  end
+
+  always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n) begin
       step <= IDLE;
       active <= 1'b0;
@@ -74,7 +88,7 @@ module ctle_search (
       best_imbalance <= '1;
       best_code <= '0;
       any_open <= 1'b0;
-    end else begin
+    end else if (word_enable) begin
       case (step)
         IDLE: begin
           if (run_sync) begin
@@ -105,36 +119,42 @@ module ctle_search (
           end
         end
 
+        // the pair that ends a code is not added, as the judgement takes the
+        // sums from before it
         GATHER: begin
           timer <= timer + 1'b1;
-          crossing_count <= crossing_count + 12'(crossings);
-          invalid_count <= invalid_count + 12'(invalid);
-          if (run_count < 10'(SAMPLES)) begin
-            run_count <= run_count + 10'(run_crossings);
-            run_sum <= run_sum + 11'(run_vote);
-          end
-          if (single_count < 10'(SAMPLES)) begin
-            single_count <= single_count + 10'(single_crossings);
-            single_sum <= single_sum + 11'(single_vote);
-          end
-
           if (gathered || timer == 8'(LONGEST - 1)) begin
             timer <= '0;
-            if (open) begin
-              open_codes[code] <= 1'b1;
-              any_open <= 1'b1;
-              if (imbalance < best_imbalance) begin
-                best_imbalance <= imbalance;
-                best_code <= code;
-              end
+            step <= JUDGE;
+          end else begin
+            crossing_count <= crossing_count + 12'(crossings);
+            invalid_count <= invalid_count + 12'(invalid);
+            if (run_count < 10'(SAMPLES)) begin
+              run_count <= run_count + 10'(run_crossings);
+              run_sum <= run_sum + 11'(run_vote);
             end
-            if (code == 3'd7) begin
-              step <= FINISHED;
-            end else begin
-              code <= code + 1'b1;
-              boost <= code + 1'b1;
-              step <= SETTLE_WAIT;
+            if (single_count < 10'(SAMPLES)) begin
+              single_count <= single_count + 10'(single_crossings);
+              single_sum <= single_sum + 11'(single_vote);
             end
+          end
+        end
+
+        JUDGE: begin
+          if (open) begin
+            open_codes[code] <= 1'b1;
+            any_open <= 1'b1;
+            if (imbalance < best_imbalance) begin
+              best_imbalance <= imbalance;
+              best_code <= code;
+            end
+          end
+          if (code == 3'd7) begin
+            step <= FINISHED;
+          end else begin
+            code <= code + 1'b1;
+            boost <= code + 1'b1;
+            step <= SETTLE_WAIT;
           end
         end
 

@@ -1,5 +1,6 @@
 rtl/synchronizer.sv
 rtl/gearbox.sv
+rtl/edge_counter.sv
 rtl/freq_detector.sv
 rtl/bb_loop.sv
 rtl/ctle_search.sv

@@ -1,5 +1,5 @@
 // Counter frequency detector for the ring, run from the reference clock.
-// Both edges of clk250 are counted by Gray counters, and the band is found by
+// Both edges of clk250 are counted by Gray counters (edge_counter), and the band is found by
 // successive approximation in 0.256 us windows. The fine search measures the
 // LSB from 1 us windows at codes 0 and 255, jumps to the code they predict and
 // then counts one unbroken 10 us span, jumping again at its middle by what the
@@ -67,46 +67,22 @@ module freq_detector (
   localparam logic [7:0] KP_LOWEST = 8'd8;
   localparam logic [7:0] KP_HIGHEST = 8'd36;      // 4.5 LSB holds the rule down to a 191 ppm LSB
 
-  // Edge counters on clk250
-  logic       count_rst_n;
-  logic [7:0] rise_count, fall_count;
-  logic [7:0] rise_gray, fall_gray;
-
-  synchronizer count_reset (.clk(clk250), .rst_n(rst_n), .d(1'b1), .q(count_rst_n));
-
-  always_ff @(posedge clk250 or negedge count_rst_n) begin
-    if (!count_rst_n) begin
-      rise_count <= '0;
-      rise_gray <= '0;
-    end else begin
-      rise_count <= rise_count + 1'b1;
-      rise_gray <= (rise_count + 1'b1) ^ ((rise_count + 1'b1) >> 1);
-    end
-  end
-
-  always_ff @(negedge clk250 or negedge count_rst_n) begin
-    if (!count_rst_n) begin
-      fall_count <= '0;
-      fall_gray <= '0;
-    end else begin
-      fall_count <= fall_count + 1'b1;
-      fall_gray <= (fall_count + 1'b1) ^ ((fall_count + 1'b1) >> 1);
-    end
-  end
-
   // Edges seen in each reference cycle
-  logic [7:0] rise_sync, fall_sync;
-  logic [7:0] rise_binary, fall_binary;
-  logic [7:0] rise_last, fall_last;
+  logic [4:0] rise_gray, fall_gray;
+  logic [4:0] rise_sync, fall_sync;
+  logic [4:0] rise_binary, fall_binary;
+  logic [4:0] rise_last, fall_last;
   logic [3:0] cycle_edges;
 
-  synchronizer #(.WIDTH(16)) gray_sync (
+  edge_counter edge_counter (.clk250(clk250), .rst_n(rst_n), .rise_gray(rise_gray), .fall_gray(fall_gray));
+
+  synchronizer #(.WIDTH(10)) gray_sync (
     .clk(ref_clk), .rst_n(rst_n), .d({rise_gray, fall_gray}), .q({rise_sync, fall_sync}));
 
-  function automatic logic [7:0] gray_to_binary(input logic [7:0] gray);
-    logic [7:0] binary;
-    binary[7] = gray[7];
-    for (int i = 6; i >= 0; i--)
+  function automatic logic [4:0] gray_to_binary(input logic [4:0] gray);
+    logic [4:0] binary;
+    binary[4] = gray[4];
+    for (int i = 3; i >= 0; i--)
       binary[i] = binary[i+1] ^ gray[i];
     return binary;
   endfunction
@@ -173,8 +149,8 @@ module freq_detector (
 
   // Search
   typedef enum logic [3:0] {
-    IDLE, SETTLE_WAIT, COUNT, BAND_STEP, FINE_STEP, DIVIDE, LSB_UPDATE, JUMP, APPLY, SPAN_WAIT, SPAN_END,
-    KP_UPDATE
+    IDLE, SETTLE_WAIT, COUNT, BAND_STEP, FINE_STEP, DIVIDE, LSB_UPDATE, JUMP, TARGET, APPLY, SPAN_WAIT,
+    SPAN_END, KP_UPDATE
   } step_t;
 
   typedef enum logic [2:0] {
@@ -218,18 +194,39 @@ module freq_detector (
 
   // errors of the probe, scaled by 2.5 to the span, and of the whole span
   // less the first half's offset from the mid-span jump
-  logic signed [24:0] probe_error, span_error;
+  logic signed [24:0] probe_error, span_error, jump_offset;
   logic signed [15:0] check_error;
   assign probe_error = ($signed({10'd0, span_count}) - 25'(4 * PROBE)) * 25'sd640;
-  assign span_error = ($signed({10'd0, span_count}) - 25'(SPAN_TARGET)) * 25'sd256 +
-                      ((25'(span_jump) * $signed({15'd0, lsb})) >>> 1);
+  assign span_error = ($signed({10'd0, span_count}) - 25'(SPAN_TARGET)) * 25'sd256 + jump_offset;
   assign check_error = 16'(span_count) - 16'(half_count) - 16'(CHECK_TARGET);
 
-  // fine code after the jump, before clamping
+  // fine code after the jump, before clamping, registered in TARGET
   logic signed [24:0] target;
   logic [7:0]         clamped;
-  assign target = 25'(fine) + (divide_negative ? 25'(quotient) : -25'(quotient));
   assign clamped = target < 0 ? 8'd0 : target > 255 ? 8'd255 : 8'(target);
+
+  // The mid-span jump's share of the span is ready long before the span ends,
+  // and error_ppm follows error two cycles later, so neither multiply sits in
+  // a search step.
+  logic               ppm_pending, ppm_ready;
+  logic signed [29:0] ppm_product;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      jump_offset <= '0;
+      target <= '0;
+      ppm_product <= '0;
+      ppm_ready <= 1'b0;
+      error_ppm <= '0;
+    end else begin
+      jump_offset <= (25'(span_jump) * $signed({15'd0, lsb})) >>> 1;
+      target <= 25'(fine) + (divide_negative ? 25'(quotient) : -25'(quotient));
+      ppm_product <= 30'(error) * 30'sd25;
+      ppm_ready <= ppm_pending;
+      if (ppm_ready)
+        error_ppm <= saturate_ppm(32'(ppm_product) >>> 5);
+    end
+  end
 
   function automatic logic [13:0] distance(input logic [13:0] value);
     return value > 14'(BAND_TARGET) ? value - 14'(BAND_TARGET) : 14'(BAND_TARGET) - value;
@@ -261,7 +258,7 @@ module freq_detector (
       fine_range <= 1'b0;
       lsb_ppm <= '0;
       kp <= 8'd16;
-      error_ppm <= '0;
+      ppm_pending <= 1'b0;
       window_count <= '0;
       span_start <= 1'b0;
       timer <= '0;
@@ -287,6 +284,7 @@ module freq_detector (
       band_done <= 1'b0;
       fine_done <= 1'b0;
       span_start <= 1'b0;
+      ppm_pending <= 1'b0;
 
       case (step)
         IDLE: begin
@@ -395,7 +393,8 @@ module freq_detector (
         // windows at codes 0 and 255
         FINE_STEP: begin
           window_count <= 16'(count);
-          error_ppm <= saturate_ppm(32'(scaled_error) * 32'sd200);
+          error <= 25'(scaled_error) * 25'sd256;
+          ppm_pending <= 1'b1;
           timer <= '0;
           if (scaled < 16'(SPAN_TARGET / 4)) begin
             no_clock <= 1'b1;
@@ -406,7 +405,6 @@ module freq_detector (
             phase <= FINE_HIGH;
             step <= SETTLE_WAIT;
           end else begin
-            error <= 25'(scaled_error) * 25'sd256;
             if (scaled > low_scaled) begin
               dividend <= 24'(scaled - low_scaled) * 24'd256 + 24'd127;
               divisor <= 10'd255;
@@ -451,11 +449,13 @@ module freq_detector (
           if (divide_bit == 0) begin
             case (purpose)
               FOR_LSB:  step <= LSB_UPDATE;
-              FOR_JUMP: step <= APPLY;
+              FOR_JUMP: step <= TARGET;
               default:  step <= KP_UPDATE;
             endcase
           end
         end
+
+        TARGET: step <= APPLY;
 
         APPLY: begin
           case (phase)
@@ -516,7 +516,7 @@ module freq_detector (
           if (phase == FINE_PROBE && span_running && span_timer == 11'(PROBE)) begin
             window_count <= 16'(span_count);
             error <= probe_error;
-            error_ppm <= saturate_ppm(32'(probe_error) * 32'sd25 >>> 5);
+            ppm_pending <= 1'b1;
             step <= JUMP;
           end else if (phase == FINE_SPAN && !span_running) begin
             step <= SPAN_END;
@@ -527,7 +527,7 @@ module freq_detector (
         SPAN_END: begin
           window_count <= 16'(span_count);
           error <= span_error;
-          error_ppm <= saturate_ppm(32'(span_error) * 32'sd25 >>> 5);
+          ppm_pending <= 1'b1;
           if (check_error >= 16'sd0 ? check_error >= 16'(CHECK_BOUND) : -check_error >= 16'(CHECK_BOUND)) begin
             fine_range <= 1'b1;
             step <= IDLE;

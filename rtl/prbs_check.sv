@@ -4,8 +4,9 @@
 // history. In sync, the generator runs free, so a flipped bit counts as exactly
 // one error. Four words in a row with 6 or more errors drop the sync.
 module prbs_check (
-  input  logic        clk125,
+  input  logic        clk250,
   input  logic        rst_n,
+  input  logic        word_enable,
   input  logic        enable,
   input  logic        prbs31,
   input  logic        clear,
@@ -18,14 +19,14 @@ module prbs_check (
   logic enable_sync, prbs31_sync, clear_sync, clear_last, prbs31_last;
 
   synchronizer #(.WIDTH(3)) control_sync (
-    .clk(clk125), .rst_n(rst_n), .d({enable, prbs31, clear}), .q({enable_sync, prbs31_sync, clear_sync}));
+    .clk(clk250), .rst_n(rst_n), .d({enable, prbs31, clear}), .q({enable_sync, prbs31_sync, clear_sync}));
 
   logic [30:0] history, history_next;
   logic [15:0] reference;
   logic        load;
 
   prbs_gen generator (
-    .clk(clk125), .rst_n(rst_n), .prbs31(prbs31_sync), .load(load),
+    .clk(clk250), .rst_n(rst_n), .enable(word_enable), .prbs31(prbs31_sync), .load(load),
     .seed(history_next), .word(reference));
 
   always_comb begin
@@ -61,7 +62,7 @@ module prbs_check (
 
   assign load = !synced && self_errors == 0 && clean_streak == 2'd3;
 
-  always_ff @(posedge clk125 or negedge rst_n) begin
+  always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n) begin
       clear_last <= 1'b0;
       prbs31_last <= 1'b0;
@@ -71,7 +72,7 @@ module prbs_check (
       bad_streak <= '0;
       errors <= '0;
       bits <= '0;
-    end else begin
+    end else if (word_enable) begin
       clear_last <= clear_sync;
       prbs31_last <= prbs31_sync;
       history <= history_next;

@@ -53,11 +53,11 @@ module rx_logic (
 
   synchronizer reference_reset (.clk(ref_clk), .rst_n(rst_n), .d(1'b1), .q(ref_rst_n));
 
-  // Ring clock domains
-  logic        ring_run_q, ring_rst_n, clk250_rst_n, clk125_rst_n;
-  logic [15:0] word;
+  // Ring clock domain
+  logic        ring_run_q, ring_rst_n, clk250_rst_n, word_enable;
+  logic [15:0] word, word_q;
   logic signed [5:0] vote, run_vote, single_vote;
-  logic signed [4:0] word_vote;
+  logic        vote_up, vote_down;
   logic [4:0]  crossings, invalid, run_crossings, single_crossings;
 
   logic        loop_active, loop_locked, no_data, eye_bad, loop_railed;
@@ -126,7 +126,9 @@ module rx_logic (
   assign kp = kp_force != 0 ? kp_force : measured_kp;
 
   // Everything on clk250 except the edge counters stays in reset until band
-  // search is over, because the ring may then run far above 500 MHz.
+  // search is over, because the ring may then run far above 500 MHz. Its one
+  // reset synchroniser is released on clk250 and its removal is timed at the
+  // mission clock.
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n)
       ring_run_q <= 1'b0;
@@ -137,32 +139,37 @@ module rx_logic (
   assign ring_rst_n = rst_n && ring_run_q;
 
   synchronizer clk250_reset (.clk(clk250), .rst_n(ring_rst_n), .d(1'b1), .q(clk250_rst_n));
-  synchronizer clk125_reset (.clk(clk125), .rst_n(clk250_rst_n), .d(1'b1), .q(clk125_rst_n));
 
   gearbox deserialized (
     .clk250(clk250), .rst_n(clk250_rst_n), .data(data), .edges(edges),
-    .clk125(clk125), .word(word), .vote(vote), .word_vote(word_vote),
-    .crossings(crossings), .invalid(invalid), .run_crossings(run_crossings), .run_vote(run_vote),
+    .word_enable(word_enable), .clk125(clk125), .word(word), .vote_up(vote_up), .vote_down(vote_down),
+    .vote(vote), .crossings(crossings), .invalid(invalid), .run_crossings(run_crossings), .run_vote(run_vote),
     .single_crossings(single_crossings), .single_vote(single_vote));
 
-  always_ff @(posedge clk125 or negedge clk125_rst_n) begin
-    if (!clk125_rst_n)
+  // clk125 rises with word_enable's edge, so rx_word moves half a clk125
+  // cycle away from it and is stable around its rising edge.
+  always_ff @(posedge clk250 or negedge clk250_rst_n) begin
+    if (!clk250_rst_n) begin
+      word_q <= '0;
       rx_word <= '0;
-    else
-      rx_word <= word;
+    end else if (word_enable) begin
+      word_q <= word;
+    end else begin
+      rx_word <= word_q;
+    end
   end
 
   bb_loop loop (
-    .clk125(clk125), .rst_n(clk125_rst_n), .clk250(clk250), .clk250_rst_n(clk250_rst_n),
+    .clk250(clk250), .rst_n(clk250_rst_n), .word_enable(word_enable),
     .run(loop_run), .hold(mode == 2'd2), .eye_check(eye_check),
     .start_fine(fine_override ? override_fine : search_fine), .kp(kp), .ki_shift(ki_shift),
     .lock_bound(lock_bound), .eye_bound(eye_bound),
-    .vote(vote), .word_vote(word_vote), .crossings(crossings), .invalid(invalid),
+    .vote(vote), .vote_up(vote_up), .vote_down(vote_down), .crossings(crossings), .invalid(invalid),
     .active(loop_active), .fine(loop_fine), .locked(loop_locked), .no_data(no_data), .eye_bad(eye_bad),
     .railed(loop_railed), .window_crossings(lock_crossings), .window_invalid(lock_invalid));
 
   ctle_search equaliser (
-    .clk125(clk125), .rst_n(clk125_rst_n), .run(ctle_run), .eye_bound(eye_bound),
+    .clk250(clk250), .rst_n(clk250_rst_n), .word_enable(word_enable), .run(ctle_run), .eye_bound(eye_bound),
     .imbalance_bound(imbalance_bound),
     .crossings(crossings), .invalid(invalid),
     .run_crossings(run_crossings), .run_vote(run_vote),
@@ -171,8 +178,8 @@ module rx_logic (
     .open_codes(ctle_open));
 
   prbs_check pattern_check (
-    .clk125(clk125), .rst_n(clk125_rst_n), .enable(mode == 2'd1), .prbs31(prbs31), .clear(prbs_clear),
-    .word(rx_word), .synced(prbs_synced), .errors(prbs_errors), .bits(prbs_bits));
+    .clk250(clk250), .rst_n(clk250_rst_n), .word_enable(word_enable), .enable(mode == 2'd1), .prbs31(prbs31),
+    .clear(prbs_clear), .word(word_q), .synced(prbs_synced), .errors(prbs_errors), .bits(prbs_bits));
 
   // Codes to the slice. Each switch-over happens when the new source
   // already holds the old value, so the codes never glitch.
@@ -180,19 +187,19 @@ module rx_logic (
   assign fine = loop_active ? loop_fine : fine_override ? override_fine : search_fine;
   assign boost = boost_override ? override_boost : ctle_active ? ctle_boost : start_boost;
 
-  // Status from clk125, copied every 16 cycles and held while the reference side takes it
+  // Status from the ring side, copied every 16 pairs and held while the reference side takes it
   localparam int SHADOW_WIDTH = 8 + 3 + 11 + 11 + 8 + 1 + 1 + 32 + 32;
 
   logic [3:0]              shadow_timer;
   logic                    shadow_toggle, shadow_toggle_sync, shadow_toggle_last;
   logic [SHADOW_WIDTH-1:0] shadow, shadow_ref;
 
-  always_ff @(posedge clk125 or negedge clk125_rst_n) begin
-    if (!clk125_rst_n) begin
+  always_ff @(posedge clk250 or negedge clk250_rst_n) begin
+    if (!clk250_rst_n) begin
       shadow_timer <= '0;
       shadow_toggle <= 1'b0;
       shadow <= '0;
-    end else begin
+    end else if (word_enable) begin
       shadow_timer <= shadow_timer + 1'b1;
       if (shadow_timer == 4'd15) begin
         shadow <= {loop_fine, ctle_boost, lock_crossings, lock_invalid, ctle_open, ctle_done, prbs_synced,
