@@ -1,9 +1,10 @@
 // Second-order bang-bang loop on the fine code, with its lock detector.
-// Each word pair (every other clk250 cycle, on word_enable) the sign of the
-// pair's votes moves the integral path by 2^-ki_shift LSB. Each clk250 cycle
-// the sign of the last word's votes adds or takes off the proportional offset
-// of kp/8 LSB, and a first-order noise shaper turns the sum into the fine
-// code, so fractions of an LSB in either path reach the ring on average. The
+// Each word pair (every other clk250 cycle, in step with the gearbox's
+// word_enable) the sign of the pair's votes moves the integral path by
+// 2^-ki_shift LSB. Each clk250 cycle the sign of the last word's votes adds
+// or takes off the proportional offset of kp/8 LSB, and a first-order noise
+// shaper turns the sum into the fine code, so fractions of an LSB in either
+// path reach the ring on average. The
 // detector counts evidence over windows of 64 pairs (1024 UI): crossings
 // above a floor, few invalid patterns and no integral step clamped at an end
 // of the fine range keep lock, and balanced votes and a still integral path
@@ -11,7 +12,6 @@
 module bb_loop (
   input  logic              clk250,
   input  logic              rst_n,
-  input  logic              word_enable,
   input  logic              run,
   input  logic              hold,
   input  logic              eye_check,
@@ -37,143 +37,243 @@ module bb_loop (
 
   localparam int WINDOW = 64;
   localparam int FLOOR = 128;       // crossings in a window, an eighth of the bits
+  localparam int JUDGE_BITS = 16;   // serial judgement of a window, one bit a pair
 
   logic run_sync, hold_sync, eye_check_sync, eye_check_last;
+  logic [1:0] word_enable;
+
+  // Copies of the gearbox's word_enable, each with a small load. They toggle
+  // from the gearbox's reset, so they stay in step with it.
+  always_ff @(posedge clk250 or negedge rst_n) begin
+    if (!rst_n)
+      word_enable <= '1;
+    else
+      word_enable <= ~word_enable;
+  end
 
   synchronizer #(.WIDTH(3)) control_sync (
     .clk(clk250), .rst_n(rst_n), .d({run, hold, eye_check}), .q({run_sync, hold_sync, eye_check_sync}));
 
-  // Integral path. The integral only moves on word_enable, so its next values
-  // and clamp flags are registered on the cycle between and are ready for it.
-  localparam logic signed [19:0] INTEGRAL_MAX = 20'sd262143;   // code 255 and all fraction bits
-
-  logic signed [19:0] integral, integral_up, integral_down;
-  logic signed [19:0] step;
-  logic [7:0]         integral_code;
-  logic               at_top, at_bottom, clamped;
-
-  assign step = 20'sd1 <<< (10 - ki_shift);
-  assign integral_code = 8'(integral >>> 10);
+  // Integral path: a code and ten fraction bits. The integral moves on
+  // word_enable only, so the fraction's step and the carry into the code are
+  // registered on the cycle between, and the code's increment on the next.
+  logic [7:0]  integral_code;
+  logic [9:0]  integral_fraction;
+  logic [10:0] step;
+  logic [9:0]  up_fraction, down_fraction;
+  logic        up_carry, down_borrow, at_top, at_bottom;
+  logic        pushed_up, pushed_down, clamped;
 
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n) begin
-      integral_up <= '0;
-      integral_down <= '0;
+      step <= '0;
+      up_fraction <= '0;
+      down_fraction <= '0;
+      up_carry <= 1'b0;
+      down_borrow <= 1'b0;
       at_top <= 1'b0;
-      at_bottom <= 1'b1;
+      at_bottom <= 1'b0;
     end else begin
-      integral_up <= integral + step;
-      integral_down <= integral - step;
-      at_top <= integral > INTEGRAL_MAX - step;
-      at_bottom <= integral < step;
+      step <= ki_shift <= 4'd10 ? 11'd1 << (4'd10 - ki_shift) : 11'd0;
+      {up_carry, up_fraction} <= {1'b0, integral_fraction} + step;
+      {down_borrow, down_fraction} <= {1'b0, integral_fraction} - step;
+      at_top <= integral_code == 8'd255;
+      at_bottom <= integral_code == 8'd0;
     end
   end
 
   // votes pushing the integral path past code 0 or 255
-  assign clamped = active && !hold_sync && ((vote > 0 && at_top) || (vote < 0 && at_bottom));
+  assign pushed_up = vote > 0 && at_top && up_carry;
+  assign pushed_down = vote < 0 && at_bottom && down_borrow;
+  assign clamped = active && !hold_sync && (pushed_up || pushed_down);
 
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n) begin
       active <= 1'b0;
-      integral <= '0;
-    end else if (word_enable) begin
+      integral_code <= '0;
+      integral_fraction <= '0;
+    end else if (word_enable[0]) begin
       if (!run_sync) begin
         active <= 1'b0;
       end else if (!active) begin
         active <= 1'b1;
-        integral <= {2'b00, start_fine, 10'h200};
+        integral_code <= start_fine;
+        integral_fraction <= 10'h200;
       end else if (!hold_sync && vote > 0) begin
-        integral <= at_top ? INTEGRAL_MAX : integral_up;
+        integral_code <= pushed_up ? 8'd255 : integral_code + 8'(up_carry);
+        integral_fraction <= pushed_up ? 10'h3FF : up_fraction;
       end else if (!hold_sync && vote < 0) begin
-        integral <= at_bottom ? 20'sd0 : integral_down;
+        integral_code <= pushed_down ? 8'd0 : integral_code - 8'(down_borrow);
+        integral_fraction <= pushed_down ? 10'h000 : down_fraction;
       end
     end
   end
 
-  // Proportional path and noise shaper. The word's vote sign arrives late
-  // from the gearbox, so the integral plus or minus the proportional offset is
-  // registered beforehand, and the sign only selects which sum takes the
-  // residue. Those sums trail the integral by a cycle, so the shaper starts a
-  // cycle after the loop does.
-  logic signed [20:0] proportional, base_up, base_down, base_still;
-  logic signed [20:0] sum_up, sum_down, sum_still;
-  logic [9:0]         residue;
-  logic               shaping;
+  // Proportional path and noise shaper. The integral plus or minus kp eighths
+  // of an LSB is formed in three registered steps, as the two codes either
+  // side of it and its eighths, for each sign of the vote. Each clk250 cycle
+  // the sign selects one, and the shaper's eighths choose between its codes,
+  // so fractions of an LSB reach the ring on average. The shaper keeps
+  // eighths because kp is in eighths; finer integral bits do not reach it.
+  typedef struct packed {
+    logic [7:0] code;
+    logic [7:0] code_next;
+    logic [2:0] eighths;
+  } choice_t;
 
-  function automatic logic [7:0] clamp_code(input logic signed [20:0] value);
-    return value[20] ? 8'd0 : |value[19:18] ? 8'd255 : value[17:10];
+  logic [5:0]        up_low, down_low;
+  logic              up_low_carry, down_low_borrow;
+  logic [4:0]        integral_high;
+  logic [1:0]        kp_high;
+  logic [10:0]       still_eighths;
+  logic signed [7:0] up_high, down_high;
+  logic [5:0]        up_low_q, down_low_q;
+  logic [10:0]       still_q;
+  choice_t           up_choice, down_choice, still_choice;
+  logic              shaping;
+  logic [2:0]        residue;
+
+  function automatic logic [7:0] clamp_code(input logic signed [9:0] code);
+    return code < 0 ? 8'd0 : code > 10'sd255 ? 8'd255 : 8'(code);
   endfunction
 
-  assign proportional = 21'(kp) <<< 7;
+  function automatic choice_t choose(input logic signed [7:0] high, input logic [5:0] low);
+    choice_t           result;
+    logic signed [9:0] code;
+    code = $signed({high[6:0], low[5:3]});
+    result.code = clamp_code(code);
+    result.code_next = clamp_code(code + 10'sd1);
+    result.eighths = low[2:0];
+    return result;
+  endfunction
 
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n) begin
-      base_up <= '0;
-      base_down <= '0;
-      base_still <= '0;
+      up_low_carry <= 1'b0;
+      down_low_borrow <= 1'b0;
+      up_low <= '0;
+      down_low <= '0;
+      integral_high <= '0;
+      kp_high <= '0;
+      still_eighths <= '0;
+      up_high <= '0;
+      down_high <= '0;
+      up_low_q <= '0;
+      down_low_q <= '0;
+      still_q <= '0;
+      up_choice <= '0;
+      down_choice <= '0;
+      still_choice <= '0;
       shaping <= 1'b0;
     end else begin
+      // low six bits of the eighths, with their carries
+      {up_low_carry, up_low} <= {1'b0, integral_code[2:0], integral_fraction[9:7]} + {1'b0, kp[5:0]};
+      {down_low_borrow, down_low} <= {1'b0, integral_code[2:0], integral_fraction[9:7]} - {1'b0, kp[5:0]};
+      integral_high <= integral_code[7:3];
+      kp_high <= kp[7:6];
+      still_eighths <= {integral_code, integral_fraction[9:7]};
+
+      // high bits, signed so that the ends of the range can be clamped
+      up_high <= $signed({3'b000, integral_high}) + $signed({6'd0, kp_high}) + $signed({7'd0, up_low_carry});
+      down_high <= $signed({3'b000, integral_high}) - $signed({6'd0, kp_high}) - $signed({7'd0, down_low_borrow});
+      up_low_q <= up_low;
+      down_low_q <= down_low;
+      still_q <= still_eighths;
+
+      up_choice <= choose(up_high, up_low_q);
+      down_choice <= choose(down_high, down_low_q);
+      still_choice <= choose($signed({3'b000, still_q[10:6]}), still_q[5:0]);
+
+      // the choices trail the integral by three cycles, and the shaper waits for them
       shaping <= active;
-      base_up <= 21'(integral) + proportional;
-      base_down <= 21'(integral) - proportional;
-      base_still <= 21'(integral);
     end
   end
 
-  assign sum_up = base_up + 21'(residue);
-  assign sum_down = base_down + 21'(residue);
-  assign sum_still = base_still + 21'(residue);
+  function automatic logic [10:0] shape(input choice_t choice, input logic [2:0] carried);
+    logic [3:0] sum;
+    sum = {1'b0, choice.eighths} + {1'b0, carried};
+    return {sum[3] ? choice.code_next : choice.code, sum[2:0]};
+  endfunction
+
+  logic [10:0] shaped_up, shaped_down, shaped_still;
+
+  assign shaped_up = shape(up_choice, residue);
+  assign shaped_down = shape(down_choice, residue);
+  assign shaped_still = shape(still_choice, residue);
+
+  logic [1:0] shaping_delay;
 
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n) begin
+      shaping_delay <= '0;
       residue <= '0;
       fine <= 8'd128;
-    end else if (!shaping) begin
-      residue <= '0;
-      fine <= start_fine;
-    end else if (hold_sync) begin
-      fine <= integral_code;
-    end else if (vote_up) begin
-      residue <= sum_up[9:0];
-      fine <= clamp_code(sum_up);
-    end else if (vote_down) begin
-      residue <= sum_down[9:0];
-      fine <= clamp_code(sum_down);
     end else begin
-      residue <= sum_still[9:0];
-      fine <= clamp_code(sum_still);
+      shaping_delay <= {shaping_delay[0], shaping};
+      if (!shaping_delay[1]) begin
+        residue <= '0;
+        fine <= start_fine;
+      end else if (hold_sync) begin
+        fine <= still_choice.code;
+      end else if (vote_up) begin
+        {fine, residue} <= shaped_up;
+      end else if (vote_down) begin
+        {fine, residue} <= shaped_down;
+      end else begin
+        {fine, residue} <= shaped_still;
+      end
     end
   end
 
-  // Lock detector. A window's totals are registered at its end, their bounds
-  // on the next pair and the compares on the one after, and the verdict
-  // lands three pairs after the window closed.
+  // Lock detector. Sums run over windows of 64 pairs, and each window is
+  // judged bit-serially over the next 16 pairs, so its multiplies and
+  // compares cost a few gates a cycle.
   logic [5:0]         window_cycles;
+  logic               window_end, judging, judged;
   logic [10:0]        sum_crossings, sum_invalid;
-  logic signed [11:0] sum_vote;
+  logic [11:0]        sum_vote;
+  logic               sum_clamped;
   logic [7:0]         integral_last;
   logic [1:0]         good_streak;
   logic [2:0]         bad_streak;
   logic [1:0]         rail_quiet;
-  logic               sum_clamped;
 
-  logic [10:0]        total_crossings, total_invalid;
-  logic signed [11:0] total_vote;
-  logic               window_end;
+  logic               window_clamped, window_still, enough;
+  logic [3:0]         judge_count;
+  logic [15:0]        crossing_bits, invalid_bits, vote_bits;
+  logic               vote_negative, vote_seen_one;
+  logic [3:0]         crossing_history;
+  logic [2:0]         clean_carry, eye_carry;
+  logic               clean, eye_clean, balanced;
+  logic               holding, good;
 
-  logic               closed, bounded, judged;
-  logic signed [11:0] window_vote;
-  logic               window_clamped, window_still;
-  logic [11:0]        vote_magnitude;
-  logic [14:0]        clean_limit, eye_limit, invalid_scaled;
-  logic               still, balanced, enough, clean, eye_clean, in_range, holding, good;
+  pair_accumulator #(.WIDTH(11), .LOW(6), .INPUT(5)) crossing_sum (
+    .clk250(clk250), .rst_n(rst_n), .restart(window_end || !active),
+    .add(active), .value(crossings), .total(sum_crossings));
+
+  pair_accumulator #(.WIDTH(11), .LOW(6), .INPUT(5)) invalid_sum (
+    .clk250(clk250), .rst_n(rst_n), .restart(window_end || !active),
+    .add(active), .value(invalid), .total(sum_invalid));
+
+  pair_accumulator #(.WIDTH(12), .LOW(7), .INPUT(6), .SIGNED(1'b1)) vote_sum (
+    .clk250(clk250), .rst_n(rst_n), .restart(window_end || !active),
+    .add(active), .value(vote), .total(sum_vote));
+
+  assign window_end = window_cycles == 6'(WINDOW - 1);
+
+  // one bit of each product and compare, least significant first
+  logic       crossing_bit, invalid_bit, vote_bit, magnitude_bit;
+  logic [2:0] clean_sum, eye_sum;
 
   always_comb begin
-    total_crossings = sum_crossings + 11'(crossings);
-    total_invalid = sum_invalid + 11'(invalid);
-    total_vote = sum_vote + 12'(vote);
-    in_range = !(sum_clamped || clamped);
-    window_end = window_cycles == 6'(WINDOW - 1);
+    crossing_bit = crossing_bits[0];
+    invalid_bit = invalid_bits[0];
+    vote_bit = vote_bits[0];
+    magnitude_bit = vote_bit ^ (vote_negative && vote_seen_one);
+    clean_sum = clean_carry + 3'(lock_bound[0] && crossing_bit) + 3'(lock_bound[1] && crossing_history[0])
+                + 3'(lock_bound[2] && crossing_history[1]) + 3'(lock_bound[3] && crossing_history[2]);
+    eye_sum = eye_carry + 3'(eye_bound[0] && crossing_bit) + 3'(eye_bound[1] && crossing_history[0])
+              + 3'(eye_bound[2] && crossing_history[1]) + 3'(eye_bound[3] && crossing_history[2]);
 
     // Balanced votes and a still integral path are needed to declare lock
     // but not to keep it, because tracking sinusoidal jitter unbalances the
@@ -189,65 +289,70 @@ module bb_loop (
     if (!rst_n) begin
       eye_check_last <= 1'b0;
       window_cycles <= '0;
-      sum_crossings <= '0;
-      sum_invalid <= '0;
-      sum_vote <= '0;
+      sum_clamped <= 1'b0;
       integral_last <= '0;
       good_streak <= '0;
       bad_streak <= '0;
       rail_quiet <= '0;
-      sum_clamped <= 1'b0;
       locked <= 1'b0;
       no_data <= 1'b0;
       eye_bad <= 1'b0;
       railed <= 1'b0;
       window_crossings <= '0;
       window_invalid <= '0;
-      closed <= 1'b0;
-      bounded <= 1'b0;
-      judged <= 1'b0;
-      window_vote <= '0;
       window_clamped <= 1'b0;
       window_still <= 1'b0;
-      vote_magnitude <= '0;
-      clean_limit <= '0;
-      eye_limit <= '0;
-      invalid_scaled <= '0;
-      still <= 1'b0;
-      balanced <= 1'b0;
       enough <= 1'b0;
-      clean <= 1'b0;
-      eye_clean <= 1'b0;
-    end else if (word_enable) begin
+      judging <= 1'b0;
+      judged <= 1'b0;
+      judge_count <= '0;
+      crossing_bits <= '0;
+      invalid_bits <= '0;
+      vote_bits <= '0;
+      vote_negative <= 1'b0;
+      vote_seen_one <= 1'b0;
+      crossing_history <= '0;
+      clean_carry <= '0;
+      eye_carry <= '0;
+      clean <= 1'b1;
+      eye_clean <= 1'b1;
+      balanced <= 1'b1;
+    end else if (word_enable[1]) begin
       eye_check_last <= eye_check_sync;
+      judged <= 1'b0;
 
-      // bounds of the closed window
-      bounded <= closed;
-      vote_magnitude <= window_vote < 0 ? 12'(-window_vote) : 12'(window_vote);
-      clean_limit <= 15'(window_crossings) * 15'(lock_bound);
-      eye_limit <= 15'(window_crossings) * 15'(eye_bound);
-      invalid_scaled <= {window_invalid, 4'b0000};
-      window_still <= still;
-
-      // compares
-      judged <= bounded;
-      balanced <= {vote_magnitude, 2'b00} <= 14'(window_crossings);
-      enough <= window_crossings >= 11'(FLOOR);
-      clean <= invalid_scaled <= clean_limit;
-      eye_clean <= invalid_scaled <= eye_limit;
+      // Serial judgement: 16 x invalid against crossings x bound, and
+      // 4 x |vote| against crossings. A compare takes the later bits' verdict
+      // wherever they differ.
+      if (judging) begin
+        crossing_bits <= crossing_bits >> 1;
+        invalid_bits <= invalid_bits >> 1;
+        vote_bits <= vote_bits >> 1;
+        crossing_history <= {crossing_history[2:0], crossing_bit};
+        vote_seen_one <= vote_seen_one || vote_bit;
+        clean_carry <= clean_sum >> 1;
+        eye_carry <= eye_sum >> 1;
+        if (invalid_bit != clean_sum[0])
+          clean <= clean_sum[0];
+        if (invalid_bit != eye_sum[0])
+          eye_clean <= eye_sum[0];
+        if (magnitude_bit != crossing_bit)
+          balanced <= crossing_bit;
+        judge_count <= judge_count + 1'b1;
+        if (judge_count == 4'(JUDGE_BITS - 1)) begin
+          judging <= 1'b0;
+          judged <= 1'b1;
+        end
+      end
 
       if (!active || eye_check_sync != eye_check_last) begin
         window_cycles <= '0;
-        sum_crossings <= '0;
-        sum_invalid <= '0;
-        sum_vote <= '0;
         integral_last <= integral_code;
         good_streak <= '0;
         bad_streak <= '0;
         sum_clamped <= 1'b0;
         locked <= 1'b0;
-        closed <= 1'b0;
-        bounded <= 1'b0;
+        judging <= 1'b0;
         judged <= 1'b0;
         if (!active) begin
           no_data <= 1'b0;
@@ -256,26 +361,32 @@ module bb_loop (
           rail_quiet <= '0;
         end
       end else begin
-        closed <= window_end;
+        window_cycles <= window_cycles + 1'b1;
+        sum_clamped <= window_end ? clamped : sum_clamped || clamped;
+
+        // the window closes with the sums of its 64 pairs, and this pair starts the next
         if (window_end) begin
-          window_cycles <= '0;
-          sum_crossings <= '0;
-          sum_invalid <= '0;
-          sum_vote <= '0;
           integral_last <= integral_code;
-          sum_clamped <= 1'b0;
-          window_crossings <= total_crossings;
-          window_invalid <= total_invalid;
-          window_vote <= total_vote;
-          window_clamped <= !in_range;
-          still <= (integral_code > integral_last ? integral_code - integral_last
-                                                  : integral_last - integral_code) <= 8'd1;
-        end else begin
-          window_cycles <= window_cycles + 1'b1;
-          sum_crossings <= total_crossings;
-          sum_invalid <= total_invalid;
-          sum_vote <= total_vote;
-          sum_clamped <= !in_range;
+          window_crossings <= sum_crossings;
+          window_invalid <= sum_invalid;
+          window_clamped <= sum_clamped;
+          window_still <= integral_code == integral_last
+                          || (integral_last != 8'd255 && integral_code == integral_last + 8'd1)
+                          || (integral_code != 8'd255 && integral_last == integral_code + 8'd1);
+          enough <= sum_crossings >= 11'(FLOOR);
+          crossing_bits <= {5'd0, sum_crossings};
+          invalid_bits <= {1'b0, sum_invalid, 4'd0};
+          vote_bits <= {{2{sum_vote[11]}}, sum_vote, 2'd0};
+          vote_negative <= sum_vote[11];
+          vote_seen_one <= 1'b0;
+          crossing_history <= '0;
+          clean_carry <= '0;
+          eye_carry <= '0;
+          clean <= 1'b1;
+          eye_clean <= 1'b1;
+          balanced <= 1'b1;
+          judge_count <= '0;
+          judging <= 1'b1;
         end
 
         if (judged) begin

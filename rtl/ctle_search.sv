@@ -7,7 +7,6 @@
 module ctle_search (
   input  logic              clk250,
   input  logic              rst_n,
-  input  logic              word_enable,
   input  logic              run,
   input  logic [3:0]        eye_bound,
   input  logic [7:0]        imbalance_bound,
@@ -32,41 +31,91 @@ module ctle_search (
 
   synchronizer run_synchronizer (.clk(clk250), .rst_n(rst_n), .d(run), .q(run_sync));
 
-  typedef enum logic [2:0] {IDLE, SETTLE_WAIT, GATHER, JUDGE, FINISHED} step_t;
-
-  step_t              step;
-  logic [7:0]         timer;
-  logic [2:0]         code;
-  logic [9:0]         run_count, single_count;
-  logic signed [10:0] run_sum, single_sum;
-  logic [11:0]        crossing_count, invalid_count;
-  logic [10:0]        best_imbalance;
-  logic [2:0]         best_code;
-  logic               any_open;
-
-  // The imbalance and the eye bound of a code's sums are registered as its
-  // gathering ends, and the compares are made on the next pair.
-  logic               gathered, was_gathered, open;
-  logic signed [11:0] difference;
-  logic [10:0]        imbalance;
-  logic [15:0]        eye_limit;
-
-  always_comb begin
-    gathered = run_count >= 10'(SAMPLES) && single_count >= 10'(SAMPLES);
-    difference = 12'(run_sum) - 12'(single_sum);
-    open = was_gathered && {invalid_count, 4'b0000} <= eye_limit && imbalance <= 11'(imbalance_bound);
-  end
+  // Copies of the gearbox's word_enable, each with a small load. They toggle
+  // from the gearbox's reset, so they stay in step with it.
+  logic [1:0] word_enable;
 
   always_ff @(posedge clk250 or negedge rst_n) begin
-    if (!rst_n) begin
-      was_gathered <= 1'b0;
-      imbalance <= '0;
-      eye_limit <= '0;
-    end else if (word_enable && step == GATHER) begin
-      was_gathered <= gathered;
-      imbalance <= difference < 0 ? 11'(-difference) : 11'(difference);
-      eye_limit <= 16'(crossing_count) * 16'(eye_bound);
-    end
+    if (!rst_n)
+      word_enable <= '1;
+    else
+      word_enable <= ~word_enable;
+  end
+
+  typedef enum logic [2:0] {IDLE, SETTLE_WAIT, GATHER, JUDGE, CHOOSE, FINISHED} step_t;
+
+  step_t       step;
+  logic [7:0]  timer;
+  logic [2:0]  code;
+  logic [10:0] best_imbalance;
+  logic [2:0]  best_code;
+  logic        any_open;
+
+  // Sums of a code. The run and single votes enter as one difference,
+  // registered a pair ahead of its sum, so its sign is known when it is judged.
+  logic               clearing, gathering, deciding, run_open, single_open;
+  logic [9:0]         run_count, single_count;
+  logic [11:0]        crossing_count, invalid_count;
+  logic [10:0]        difference;
+  logic signed [6:0]  difference_step;
+  logic               gathered;
+
+  assign clearing = step == SETTLE_WAIT;
+  assign gathered = run_count >= 10'(SAMPLES) && single_count >= 10'(SAMPLES);
+  assign deciding = gathered || timer == 8'(LONGEST - 1);
+  assign gathering = step == GATHER && !deciding;
+  assign run_open = gathering && run_count < 10'(SAMPLES);
+  assign single_open = gathering && single_count < 10'(SAMPLES);
+
+  pair_accumulator #(.WIDTH(12), .LOW(6), .INPUT(5)) crossing_sum (
+    .clk250(clk250), .rst_n(rst_n), .restart(clearing), .add(gathering),
+    .value(crossings), .total(crossing_count));
+
+  pair_accumulator #(.WIDTH(12), .LOW(6), .INPUT(5)) invalid_sum (
+    .clk250(clk250), .rst_n(rst_n), .restart(clearing), .add(gathering),
+    .value(invalid), .total(invalid_count));
+
+  pair_accumulator #(.WIDTH(10), .LOW(6), .INPUT(5)) run_sum (
+    .clk250(clk250), .rst_n(rst_n), .restart(clearing), .add(run_open),
+    .value(run_crossings), .total(run_count));
+
+  pair_accumulator #(.WIDTH(10), .LOW(6), .INPUT(5)) single_sum (
+    .clk250(clk250), .rst_n(rst_n), .restart(clearing), .add(single_open),
+    .value(single_crossings), .total(single_count));
+
+  pair_accumulator #(.WIDTH(11), .LOW(8), .INPUT(7), .SIGNED(1'b1)) difference_sum (
+    .clk250(clk250), .rst_n(rst_n), .restart(clearing), .add(1'b1),
+    .value(difference_step), .total(difference));
+
+  always_ff @(posedge clk250 or negedge rst_n) begin
+    if (!rst_n)
+      difference_step <= '0;
+    else if (word_enable[0])
+      difference_step <= (run_open ? 7'(run_vote) : 7'sd0) - (single_open ? 7'(single_vote) : 7'sd0);
+  end
+
+  // Serial judgement over 17 pairs, least significant bit first: 16 x invalid
+  // against crossings x eye_bound, |difference| against imbalance_bound and
+  // against the best so far. A compare takes the later bits' verdict wherever
+  // they differ.
+  localparam int JUDGE_BITS = 17;
+
+  logic [4:0]  judge_count;
+  logic [16:0] crossing_bits, invalid_bits;
+  logic [10:0] difference_bits, bound_bits, best_bits, magnitude;
+  logic [3:0]  crossing_history;
+  logic [2:0]  eye_carry, eye_sum;
+  logic        negative, seen_one, was_gathered;
+  logic        eye_clean, within_bound, better;
+  logic        crossing_bit, invalid_bit, magnitude_bit, open;
+
+  always_comb begin
+    crossing_bit = crossing_bits[0];
+    invalid_bit = invalid_bits[0];
+    magnitude_bit = difference_bits[0] ^ (negative && seen_one);
+    eye_sum = eye_carry + 3'(eye_bound[0] && crossing_bit) + 3'(eye_bound[1] && crossing_history[0])
+              + 3'(eye_bound[2] && crossing_history[1]) + 3'(eye_bound[3] && crossing_history[2]);
+    open = was_gathered && eye_clean && within_bound;
   end
 
   always_ff @(posedge clk250 or negedge rst_n) begin
@@ -79,16 +128,25 @@ module ctle_search (
       open_codes <= '0;
       timer <= '0;
       code <= '0;
-      run_count <= '0;
-      single_count <= '0;
-      run_sum <= '0;
-      single_sum <= '0;
-      crossing_count <= '0;
-      invalid_count <= '0;
       best_imbalance <= '1;
       best_code <= '0;
       any_open <= 1'b0;
-    end else if (word_enable) begin
+      judge_count <= '0;
+      crossing_bits <= '0;
+      invalid_bits <= '0;
+      difference_bits <= '0;
+      bound_bits <= '0;
+      best_bits <= '0;
+      magnitude <= '0;
+      crossing_history <= '0;
+      eye_carry <= '0;
+      negative <= 1'b0;
+      seen_one <= 1'b0;
+      was_gathered <= 1'b0;
+      eye_clean <= 1'b1;
+      within_bound <= 1'b1;
+      better <= 1'b0;
+    end else if (word_enable[1]) begin
       case (step)
         IDLE: begin
           if (run_sync) begin
@@ -107,54 +165,76 @@ module ctle_search (
 
         SETTLE_WAIT: begin
           timer <= timer + 1'b1;
-          run_count <= '0;
-          single_count <= '0;
-          run_sum <= '0;
-          single_sum <= '0;
-          crossing_count <= '0;
-          invalid_count <= '0;
           if (timer == 8'(SETTLE - 1)) begin
             timer <= '0;
             step <= GATHER;
           end
         end
 
-        // the pair that ends a code is not added, as the judgement takes the
-        // sums from before it
+        // the pair that ends a code is not added
         GATHER: begin
           timer <= timer + 1'b1;
-          if (gathered || timer == 8'(LONGEST - 1)) begin
+          if (deciding) begin
             timer <= '0;
+            was_gathered <= gathered;
             step <= JUDGE;
-          end else begin
-            crossing_count <= crossing_count + 12'(crossings);
-            invalid_count <= invalid_count + 12'(invalid);
-            if (run_count < 10'(SAMPLES)) begin
-              run_count <= run_count + 10'(run_crossings);
-              run_sum <= run_sum + 11'(run_vote);
-            end
-            if (single_count < 10'(SAMPLES)) begin
-              single_count <= single_count + 10'(single_crossings);
-              single_sum <= single_sum + 11'(single_vote);
-            end
           end
         end
 
+        // the sums hold from here, and the last difference step is in
         JUDGE: begin
-          if (open) begin
-            open_codes[code] <= 1'b1;
-            any_open <= 1'b1;
-            if (imbalance < best_imbalance) begin
-              best_imbalance <= imbalance;
-              best_code <= code;
-            end
+          crossing_bits <= 17'(crossing_count);
+          invalid_bits <= {1'b0, invalid_count, 4'd0};
+          difference_bits <= difference;
+          negative <= difference[10];
+          bound_bits <= 11'(imbalance_bound);
+          best_bits <= best_imbalance;
+          seen_one <= 1'b0;
+          crossing_history <= '0;
+          eye_carry <= '0;
+          eye_clean <= 1'b1;
+          within_bound <= 1'b1;
+          better <= 1'b0;
+          judge_count <= '0;
+          step <= CHOOSE;
+        end
+
+        CHOOSE: begin
+          judge_count <= judge_count + 1'b1;
+          crossing_bits <= crossing_bits >> 1;
+          invalid_bits <= invalid_bits >> 1;
+          difference_bits <= {difference_bits[10], difference_bits[10:1]};
+          bound_bits <= bound_bits >> 1;
+          best_bits <= best_bits >> 1;
+          crossing_history <= {crossing_history[2:0], crossing_bit};
+          seen_one <= seen_one || difference_bits[0];
+          eye_carry <= eye_sum >> 1;
+          if (invalid_bit != eye_sum[0])
+            eye_clean <= eye_sum[0];
+          if (judge_count < 5'd11) begin
+            magnitude <= {magnitude_bit, magnitude[10:1]};
+            if (magnitude_bit != bound_bits[0])
+              within_bound <= bound_bits[0];
+            if (magnitude_bit != best_bits[0])
+              better <= best_bits[0];
           end
-          if (code == 3'd7) begin
-            step <= FINISHED;
-          end else begin
-            code <= code + 1'b1;
-            boost <= code + 1'b1;
-            step <= SETTLE_WAIT;
+
+          if (judge_count == 5'(JUDGE_BITS)) begin
+            if (open) begin
+              open_codes[code] <= 1'b1;
+              any_open <= 1'b1;
+              if (better) begin
+                best_imbalance <= magnitude;
+                best_code <= code;
+              end
+            end
+            if (code == 3'd7) begin
+              step <= FINISHED;
+            end else begin
+              code <= code + 1'b1;
+              boost <= code + 1'b1;
+              step <= SETTLE_WAIT;
+            end
           end
         end
 

@@ -1,9 +1,10 @@
 // Gearbox from the slice's 8 + 8 bits at clk250 to 16-bit words and their
 // Alexander votes, all on clk250. The phase flop splits the cycles into pairs,
-// and the word enable marks the cycle in which the 125 MHz logic takes a word
-// pair and its summed votes. Each word's votes are counted by an adder tree
-// and registered, and the pair sums are registered once more. The sign of the
-// word captured last goes straight to the loop's proportional path.
+// and word_enable marks the cycle in which the 125 MHz logic takes a word
+// pair and its summed votes. Each word's votes are counted two positions at
+// a time, then summed for the word and for the pair, one registered step
+// each. The sign of the last word's counts goes to the loop's proportional
+// path.
 module gearbox (
   input  logic              clk250,
   input  logic              rst_n,
@@ -23,6 +24,18 @@ module gearbox (
   output logic signed [5:0] single_vote
 );
 
+  // Counts of two bit positions
+  typedef struct packed {
+    logic signed [2:0] vote;
+    logic [1:0]        crossings;
+    logic [1:0]        invalid;
+    logic [1:0]        run_crossings;
+    logic signed [2:0] run_vote;
+    logic [1:0]        single_crossings;
+    logic signed [2:0] single_vote;
+  } duo_t;
+
+  // Counts of one word
   typedef struct packed {
     logic signed [4:0] vote;
     logic [3:0]        crossings;
@@ -33,99 +46,109 @@ module gearbox (
     logic signed [4:0] single_vote;
   } votes_t;
 
-  function automatic logic [3:0] ones(input logic [7:0] bits);
-    logic [1:0] pair [4];
-    logic [2:0] quad [2];
-    for (int i = 0; i < 4; i++)
-      pair[i] = 2'(bits[2*i]) + 2'(bits[2*i+1]);
-    for (int i = 0; i < 2; i++)
-      quad[i] = 3'(pair[2*i]) + 3'(pair[2*i+1]);
-    return 4'(quad[0]) + 4'(quad[1]);
+  function automatic logic signed [2:0] balance(input logic [1:0] late, input logic [1:0] counted);
+    return $signed({2'b00, late[0]}) + $signed({2'b00, late[1]})
+           - $signed({2'b00, counted[0] && !late[0]}) - $signed({2'b00, counted[1] && !late[1]});
   endfunction
 
-  // Votes of one word, given the two bits before it
-  function automatic votes_t count_votes(input logic [7:0] bits, input logic [7:0] crossing_bits,
-                                         input logic [1:0] preceding);
-    votes_t     result;
-    logic [9:0] stream;
-    logic [7:0] crossing, late, run, single, stray;
-    logic [3:0] late_count, run_late_count, single_late_count;
+  // Votes of two positions, given the two bits before them. A vote is +1
+  // for a late crossing and -1 for an early one.
+  function automatic duo_t count_duo(input logic [1:0] bits, input logic [1:0] crossing_bits,
+                                     input logic [1:0] preceding);
+    duo_t       result;
+    logic [3:0] stream;
+    logic [1:0] crossing, late, run, single, stray;
 
     stream = {bits, preceding};
-    for (int k = 0; k < 8; k++) begin
+    for (int k = 0; k < 2; k++) begin
       crossing[k] = stream[k+1] != stream[k+2];
-      late[k]     = crossing_bits[k] == stream[k+2];
+      late[k]     = crossing[k] && crossing_bits[k] == stream[k+2];
       run[k]      = crossing[k] && stream[k] == stream[k+1];
       single[k]   = crossing[k] && stream[k] != stream[k+1];
-      stray[k]    = !crossing[k] && !late[k];
+      stray[k]    = !crossing[k] && crossing_bits[k] != stream[k+2];
     end
 
-    // a vote is late minus early, so twice the late count less the crossings
-    result.crossings = ones(crossing);
-    result.run_crossings = ones(run);
-    result.single_crossings = ones(single);
-    result.invalid = ones(stray);
-    late_count = ones(crossing & late);
-    run_late_count = ones(run & late);
-    single_late_count = ones(single & late);
-    result.vote = $signed({late_count, 1'b0}) - $signed({1'b0, result.crossings});
-    result.run_vote = $signed({run_late_count, 1'b0}) - $signed({1'b0, result.run_crossings});
-    result.single_vote = $signed({single_late_count, 1'b0}) - $signed({1'b0, result.single_crossings});
+    result.crossings = 2'(crossing[0]) + 2'(crossing[1]);
+    result.invalid = 2'(stray[0]) + 2'(stray[1]);
+    result.run_crossings = 2'(run[0]) + 2'(run[1]);
+    result.single_crossings = 2'(single[0]) + 2'(single[1]);
+    result.vote = balance(late, crossing);
+    result.run_vote = balance(late & run, run);
+    result.single_vote = balance(late & single, single);
     return result;
   endfunction
 
-  // Sign of a word's vote alone, for the proportional path
-  function automatic logic [1:0] vote_sign(input logic [7:0] bits, input logic [7:0] crossing_bits,
-                                           input logic [1:0] preceding);
-    logic [9:0] stream;
-    logic [7:0] late, early;
-    logic [3:0] late_count, early_count;
-
-    stream = {bits, preceding};
-    for (int k = 0; k < 8; k++) begin
-      late[k]  = stream[k+1] != stream[k+2] && crossing_bits[k] == stream[k+2];
-      early[k] = stream[k+1] != stream[k+2] && crossing_bits[k] != stream[k+2];
-    end
-    late_count = ones(late);
-    early_count = ones(early);
-    return {late_count > early_count, late_count < early_count};
+  function automatic votes_t add_duos(input duo_t duos [4]);
+    votes_t result;
+    result.vote = 5'(duos[0].vote) + 5'(duos[1].vote) + 5'(duos[2].vote) + 5'(duos[3].vote);
+    result.crossings = 4'(duos[0].crossings) + 4'(duos[1].crossings) + 4'(duos[2].crossings)
+                       + 4'(duos[3].crossings);
+    result.invalid = 4'(duos[0].invalid) + 4'(duos[1].invalid) + 4'(duos[2].invalid) + 4'(duos[3].invalid);
+    result.run_crossings = 4'(duos[0].run_crossings) + 4'(duos[1].run_crossings) + 4'(duos[2].run_crossings)
+                           + 4'(duos[3].run_crossings);
+    result.run_vote = 5'(duos[0].run_vote) + 5'(duos[1].run_vote) + 5'(duos[2].run_vote) + 5'(duos[3].run_vote);
+    result.single_crossings = 4'(duos[0].single_crossings) + 4'(duos[1].single_crossings)
+                              + 4'(duos[2].single_crossings) + 4'(duos[3].single_crossings);
+    result.single_vote = 5'(duos[0].single_vote) + 5'(duos[1].single_vote) + 5'(duos[2].single_vote)
+                         + 5'(duos[3].single_vote);
+    return result;
   endfunction
 
   logic       phase;
-  logic [7:0] older_data, older_edges;
-  logic [7:0] newer_data, newer_edges;
-  logic [7:0] older_word;
-  votes_t     older_votes, newer_votes;
-  logic [1:0] older_sign, newer_sign;
+  logic [7:0] older_data, older_word, newer_data;
+  logic [7:0] latest_data, latest_edges;
+  logic [1:0] preceding;
 
-  // Words: the older of a pair is captured as phase rises, the newer as it falls
+  // Words: the older of a pair is captured as phase rises, the newer as it
+  // falls. Every word is also captured in one place for the vote counts.
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n) begin
       phase <= 1'b0;
       clk125 <= 1'b0;
       older_data <= '0;
-      older_edges <= '0;
       newer_data <= '0;
-      newer_edges <= '0;
       older_word <= '0;
+      latest_data <= '0;
+      latest_edges <= '0;
+      preceding <= '0;
     end else begin
       phase <= !phase;
       clk125 <= !phase;
+      latest_data <= data;
+      latest_edges <= edges;
+      preceding <= latest_data[7:6];
       if (!phase) begin
         older_data <= data;
-        older_edges <= edges;
       end else begin
         newer_data <= data;
-        newer_edges <= edges;
         older_word <= older_data;
       end
     end
   end
 
-  // Counted votes: the older word's as the newer arrives, the newer word's
-  // on the next cycle, and the pair's sum one cycle after that
+  // The sign of the word captured last drives the proportional path on the
+  // next cycle, straight from the capture register, because the loop's
+  // dither grows with every cycle of latency.
+  duo_t              latest_duos [4];
+  logic signed [4:0] word_sum;
+
+  always_comb begin
+    latest_duos[0] = count_duo(latest_data[1:0], latest_edges[1:0], preceding);
+    for (int i = 1; i < 4; i++)
+      latest_duos[i] = count_duo(latest_data[2*i +: 2], latest_edges[2*i +: 2], latest_data[2*i-2 +: 2]);
+    word_sum = 5'(latest_duos[0].vote) + 5'(latest_duos[1].vote) + 5'(latest_duos[2].vote)
+               + 5'(latest_duos[3].vote);
+  end
+
+  // Vote counts in three registered steps: two positions at a time, the
+  // word, and the pair, which the 125 MHz logic takes on the next word_enable.
+  duo_t   duos [4];
+  votes_t older_votes, newer_votes;
+
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n) begin
+      for (int i = 0; i < 4; i++)
+        duos[i] <= '0;
       older_votes <= '0;
       newer_votes <= '0;
       vote <= '0;
@@ -135,28 +158,27 @@ module gearbox (
       run_vote <= '0;
       single_crossings <= '0;
       single_vote <= '0;
-    end else if (phase) begin
-      older_votes <= count_votes(older_data, older_edges, newer_data[7:6]);
-      vote <= 6'(older_votes.vote) + 6'(newer_votes.vote);
-      crossings <= 5'(older_votes.crossings) + 5'(newer_votes.crossings);
-      invalid <= 5'(older_votes.invalid) + 5'(newer_votes.invalid);
-      run_crossings <= 5'(older_votes.run_crossings) + 5'(newer_votes.run_crossings);
-      run_vote <= 6'(older_votes.run_vote) + 6'(newer_votes.run_vote);
-      single_crossings <= 5'(older_votes.single_crossings) + 5'(newer_votes.single_crossings);
-      single_vote <= 6'(older_votes.single_vote) + 6'(newer_votes.single_vote);
     end else begin
-      newer_votes <= count_votes(newer_data, newer_edges, older_data[7:6]);
+      duos <= latest_duos;
+      if (phase) begin
+        newer_votes <= add_duos(duos);
+      end else begin
+        older_votes <= add_duos(duos);
+        vote <= 6'(older_votes.vote) + 6'(newer_votes.vote);
+        crossings <= 5'(older_votes.crossings) + 5'(newer_votes.crossings);
+        invalid <= 5'(older_votes.invalid) + 5'(newer_votes.invalid);
+        run_crossings <= 5'(older_votes.run_crossings) + 5'(newer_votes.run_crossings);
+        run_vote <= 6'(older_votes.run_vote) + 6'(newer_votes.run_vote);
+        single_crossings <= 5'(older_votes.single_crossings) + 5'(newer_votes.single_crossings);
+        single_vote <= 6'(older_votes.single_vote) + 6'(newer_votes.single_vote);
+      end
     end
   end
 
-  // The pair sums change as phase falls, so the 125 MHz logic takes them
-  // half a pair later, when phase rises.
+  assign vote_up = word_sum > 0;
+  assign vote_down = word_sum < 0;
+
   assign word_enable = !phase;
-
-  assign older_sign = vote_sign(older_data, older_edges, newer_data[7:6]);
-  assign newer_sign = vote_sign(newer_data, newer_edges, older_data[7:6]);
-  assign {vote_up, vote_down} = phase ? older_sign : newer_sign;
-
   assign word = {newer_data, older_word};
 
 endmodule

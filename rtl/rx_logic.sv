@@ -160,7 +160,7 @@ module rx_logic (
   end
 
   bb_loop loop (
-    .clk250(clk250), .rst_n(clk250_rst_n), .word_enable(word_enable),
+    .clk250(clk250), .rst_n(clk250_rst_n),
     .run(loop_run), .hold(mode == 2'd2), .eye_check(eye_check),
     .start_fine(fine_override ? override_fine : search_fine), .kp(kp), .ki_shift(ki_shift),
     .lock_bound(lock_bound), .eye_bound(eye_bound),
@@ -169,7 +169,7 @@ module rx_logic (
     .railed(loop_railed), .window_crossings(lock_crossings), .window_invalid(lock_invalid));
 
   ctle_search equaliser (
-    .clk250(clk250), .rst_n(clk250_rst_n), .word_enable(word_enable), .run(ctle_run), .eye_bound(eye_bound),
+    .clk250(clk250), .rst_n(clk250_rst_n), .run(ctle_run), .eye_bound(eye_bound),
     .imbalance_bound(imbalance_bound),
     .crossings(crossings), .invalid(invalid),
     .run_crossings(run_crossings), .run_vote(run_vote),
