@@ -78,7 +78,7 @@ module gearbox (
     return result;
   endfunction
 
-  function automatic votes_t add_duos(input duo_t duos [4]);
+  function automatic votes_t add_duos(input duo_t [3:0] duos);
     votes_t result;
     result.vote = 5'(duos[0].vote) + 5'(duos[1].vote) + 5'(duos[2].vote) + 5'(duos[3].vote);
     result.crossings = 4'(duos[0].crossings) + 4'(duos[1].crossings) + 4'(duos[2].crossings)
@@ -129,7 +129,7 @@ module gearbox (
   // The sign of the word captured last drives the proportional path on the
   // next cycle, straight from the capture register, because the loop's
   // dither grows with every cycle of latency.
-  duo_t              latest_duos [4];
+  duo_t [3:0]        latest_duos;
   logic signed [4:0] word_sum;
 
   always_comb begin
@@ -142,13 +142,12 @@ module gearbox (
 
   // Vote counts in three registered steps: two positions at a time, the
   // word, and the pair, which the 125 MHz logic takes on the next word_enable.
-  duo_t   duos [4];
+  duo_t [3:0] duos;
   votes_t older_votes, newer_votes;
 
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n) begin
-      for (int i = 0; i < 4; i++)
-        duos[i] <= '0;
+      duos <= '0;
       older_votes <= '0;
       newer_votes <= '0;
       vote <= '0;
