@@ -133,16 +133,16 @@ module bb_loop (
   logic              shaping;
   logic [2:0]        residue;
 
-  function automatic logic [7:0] clamp_code(input logic signed [9:0] code);
-    return code < 0 ? 8'd0 : code > 10'sd255 ? 8'd255 : 8'(code);
+  function automatic logic [7:0] clamp_code(input logic signed [10:0] code);
+    return code < 0 ? 8'd0 : code > 11'sd255 ? 8'd255 : 8'(code);
   endfunction
 
   function automatic choice_t choose(input logic signed [7:0] high, input logic [5:0] low);
     choice_t           result;
-    logic signed [9:0] code;
-    code = $signed({high[6:0], low[5:3]});
+    logic signed [10:0] code;
+    code = $signed({high, low[5:3]});
     result.code = clamp_code(code);
-    result.code_next = clamp_code(code + 10'sd1);
+    result.code_next = clamp_code(code + 11'sd1);
     result.eighths = low[2:0];
     return result;
   endfunction
@@ -242,22 +242,24 @@ module bb_loop (
   logic [3:0]         judge_count;
   logic [15:0]        crossing_bits, invalid_bits, vote_bits;
   logic               vote_negative, vote_seen_one;
-  logic [3:0]         crossing_history;
+  logic [2:0]         crossing_history;
   logic [2:0]         clean_carry, eye_carry;
   logic               clean, eye_clean, balanced;
   logic               holding, good;
 
+  /* verilator lint_off PINCONNECTEMPTY */
   pair_accumulator #(.WIDTH(11), .LOW(6), .INPUT(5)) crossing_sum (
     .clk250(clk250), .rst_n(rst_n), .restart(window_end || !active),
-    .add(active), .value(crossings), .total(sum_crossings));
+    .add(active), .value(crossings), .total(sum_crossings), .reached());
 
   pair_accumulator #(.WIDTH(11), .LOW(6), .INPUT(5)) invalid_sum (
     .clk250(clk250), .rst_n(rst_n), .restart(window_end || !active),
-    .add(active), .value(invalid), .total(sum_invalid));
+    .add(active), .value(invalid), .total(sum_invalid), .reached());
 
   pair_accumulator #(.WIDTH(12), .LOW(7), .INPUT(6), .SIGNED(1'b1)) vote_sum (
     .clk250(clk250), .rst_n(rst_n), .restart(window_end || !active),
-    .add(active), .value(vote), .total(sum_vote));
+    .add(active), .value(vote), .total(sum_vote), .reached());
+  /* verilator lint_on PINCONNECTEMPTY */
 
   assign window_end = window_cycles == 6'(WINDOW - 1);
 
@@ -328,7 +330,7 @@ module bb_loop (
         crossing_bits <= crossing_bits >> 1;
         invalid_bits <= invalid_bits >> 1;
         vote_bits <= vote_bits >> 1;
-        crossing_history <= {crossing_history[2:0], crossing_bit};
+        crossing_history <= {crossing_history[1:0], crossing_bit};
         vote_seen_one <= vote_seen_one || vote_bit;
         clean_carry <= clean_sum >> 1;
         eye_carry <= eye_sum >> 1;

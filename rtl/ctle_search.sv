@@ -53,39 +53,45 @@ module ctle_search (
 
   // Sums of a code. The run and single votes enter as one difference,
   // registered a pair ahead of its sum, so its sign is known when it is judged.
-  logic               clearing, gathering, deciding, run_open, single_open;
-  logic [9:0]         run_count, single_count;
+  logic               clearing, gathering, deciding, run_open, single_open, run_full, single_full;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [9:0]         run_count, single_count;   // the reach flags stand in for them
+  /* verilator lint_on UNUSEDSIGNAL */
   logic [11:0]        crossing_count, invalid_count;
   logic [10:0]        difference;
   logic signed [6:0]  difference_step;
   logic               gathered;
 
   assign clearing = step == SETTLE_WAIT;
-  assign gathered = run_count >= 10'(SAMPLES) && single_count >= 10'(SAMPLES);
+  assign gathered = run_full && single_full;
   assign deciding = gathered || timer == 8'(LONGEST - 1);
   assign gathering = step == GATHER && !deciding;
-  assign run_open = gathering && run_count < 10'(SAMPLES);
-  assign single_open = gathering && single_count < 10'(SAMPLES);
+  assign run_open = gathering && !run_full;
+  assign single_open = gathering && !single_full;
 
+  /* verilator lint_off PINCONNECTEMPTY */
   pair_accumulator #(.WIDTH(12), .LOW(6), .INPUT(5)) crossing_sum (
     .clk250(clk250), .rst_n(rst_n), .restart(clearing), .add(gathering),
-    .value(crossings), .total(crossing_count));
+    .value(crossings), .total(crossing_count), .reached());
 
   pair_accumulator #(.WIDTH(12), .LOW(6), .INPUT(5)) invalid_sum (
     .clk250(clk250), .rst_n(rst_n), .restart(clearing), .add(gathering),
-    .value(invalid), .total(invalid_count));
+    .value(invalid), .total(invalid_count), .reached());
+  /* verilator lint_on PINCONNECTEMPTY */
 
-  pair_accumulator #(.WIDTH(10), .LOW(6), .INPUT(5)) run_sum (
+  pair_accumulator #(.WIDTH(10), .LOW(6), .INPUT(5), .REACH(SAMPLES)) run_sum (
     .clk250(clk250), .rst_n(rst_n), .restart(clearing), .add(run_open),
-    .value(run_crossings), .total(run_count));
+    .value(run_crossings), .total(run_count), .reached(run_full));
 
-  pair_accumulator #(.WIDTH(10), .LOW(6), .INPUT(5)) single_sum (
+  pair_accumulator #(.WIDTH(10), .LOW(6), .INPUT(5), .REACH(SAMPLES)) single_sum (
     .clk250(clk250), .rst_n(rst_n), .restart(clearing), .add(single_open),
-    .value(single_crossings), .total(single_count));
+    .value(single_crossings), .total(single_count), .reached(single_full));
 
+  /* verilator lint_off PINCONNECTEMPTY */
   pair_accumulator #(.WIDTH(11), .LOW(8), .INPUT(7), .SIGNED(1'b1)) difference_sum (
     .clk250(clk250), .rst_n(rst_n), .restart(clearing), .add(1'b1),
-    .value(difference_step), .total(difference));
+    .value(difference_step), .total(difference), .reached());
+  /* verilator lint_on PINCONNECTEMPTY */
 
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n)
@@ -103,7 +109,7 @@ module ctle_search (
   logic [4:0]  judge_count;
   logic [16:0] crossing_bits, invalid_bits;
   logic [10:0] difference_bits, bound_bits, best_bits, magnitude;
-  logic [3:0]  crossing_history;
+  logic [2:0]  crossing_history;
   logic [2:0]  eye_carry, eye_sum;
   logic        negative, seen_one, was_gathered;
   logic        eye_clean, within_bound, better;
@@ -206,7 +212,7 @@ module ctle_search (
           difference_bits <= {difference_bits[10], difference_bits[10:1]};
           bound_bits <= bound_bits >> 1;
           best_bits <= best_bits >> 1;
-          crossing_history <= {crossing_history[2:0], crossing_bit};
+          crossing_history <= {crossing_history[1:0], crossing_bit};
           seen_one <= seen_one || difference_bits[0];
           eye_carry <= eye_sum >> 1;
           if (invalid_bit != eye_sum[0])

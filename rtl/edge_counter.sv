@@ -16,9 +16,9 @@ module edge_counter (
 
   synchronizer count_reset (.clk(clk250), .rst_n(rst_n), .d(1'b1), .q(count_rst_n));
 
-  // Each prescaler has an inverted copy, one cycle behind, to halve its load
-  // at the fastest ring. The copy is not the same logic, so synthesis keeps
-  // it. Both leave reset low, so the copy reads as set on the first edge,
+  // Each prescaler has an inverted copy, one cycle behind, which takes the
+  // four Gray register loads off it at the fastest ring. The copy is not the
+  // same logic, so synthesis keeps it. Both leave reset low, so the copy reads as set on the first edge,
   // where the increment is still zero and the Gray code keeps its value.
   // The increment runs on every edge and is taken on every other one.
   // Rising edges

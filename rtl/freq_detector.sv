@@ -149,8 +149,8 @@ module freq_detector (
 
   // Search
   typedef enum logic [3:0] {
-    IDLE, SETTLE_WAIT, COUNT, BAND_STEP, FINE_STEP, DIVIDE, LSB_UPDATE, JUMP, TARGET, APPLY, SPAN_WAIT,
-    SPAN_END, KP_UPDATE
+    IDLE, SETTLE_WAIT, COUNT, BAND_STEP, SCALE, COMPARE, FINE_STEP, DIVIDE, LSB_UPDATE, JUMP, TARGET, APPLY,
+    SPAN_WAIT, SPAN_END, KP_UPDATE
   } step_t;
 
   typedef enum logic [2:0] {
@@ -188,9 +188,9 @@ module freq_detector (
   assign remainder_next = {remainder, dividend[divide_bit]};
 
   // end window's count on the span's scale, and its error
-  logic signed [15:0] scaled, scaled_error;
-  assign scaled = 16'(count) * 16'(END_SCALE);
-  assign scaled_error = scaled - 16'(SPAN_TARGET);
+  // registered in SCALE and COMPARE, ahead of FINE_STEP
+  logic signed [15:0] scaled, scaled_error, scaled_rise;
+  logic               too_few, rising;
 
   // errors of the probe, scaled by 2.5 to the span, and of the whole span
   // less the first half's offset from the mid-span jump
@@ -206,39 +206,83 @@ module freq_detector (
   assign clamped = target < 0 ? 8'd0 : target > 255 ? 8'd255 : 8'(target);
 
   // The mid-span jump's share of the span is ready long before the span ends,
-  // and error_ppm follows error two cycles later, so neither multiply sits in
-  // a search step.
-  logic               ppm_pending, ppm_ready;
-  logic signed [29:0] ppm_product;
+  // so its multiply sits in no search step, and it is formed in two steps,
+  // one for each half of the LSB.
+  logic signed [15:0] jump_low, jump_high;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
+      jump_low <= '0;
+      jump_high <= '0;
       jump_offset <= '0;
       target <= '0;
-      ppm_product <= '0;
-      ppm_ready <= 1'b0;
-      error_ppm <= '0;
     end else begin
-      jump_offset <= (25'(span_jump) * $signed({15'd0, lsb})) >>> 1;
+      jump_low <= 16'(span_jump) * $signed({11'd0, lsb[4:0]});
+      jump_high <= 16'(span_jump) * $signed({11'd0, lsb[9:5]});
+      jump_offset <= (25'(jump_low) + (25'(jump_high) <<< 5)) >>> 1;
       target <= 25'(fine) + (divide_negative ? 25'(quotient) : -25'(quotient));
-      ppm_product <= 30'(error) * 30'sd25;
-      ppm_ready <= ppm_pending;
-      if (ppm_ready)
-        error_ppm <= saturate_ppm(32'(ppm_product) >>> 5);
+    end
+  end
+
+  // FINE_ERROR is error x 25 / 32, saturated to 16 bits. It is worked out
+  // bit-serially from a copy of error, least significant bit first
+  // (x 25 = x 1 + x 8 + x 16), and lands 31 cycles after error.
+  logic               ppm_pending, ppm_running, ppm_outside, ppm_sign;
+  logic signed [29:0] ppm_bits;
+  logic [4:0]         ppm_count;
+  logic [3:0]         ppm_history;
+  logic [1:0]         ppm_carry;
+  logic [2:0]         ppm_sum;
+  logic [15:0]        ppm_value;
+
+  assign ppm_sum = 3'(ppm_bits[0]) + 3'(ppm_history[2]) + 3'(ppm_history[3]) + 3'(ppm_carry);
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ppm_running <= 1'b0;
+      ppm_outside <= 1'b0;
+      ppm_sign <= 1'b0;
+      ppm_bits <= '0;
+      ppm_count <= '0;
+      ppm_history <= '0;
+      ppm_carry <= '0;
+      ppm_value <= '0;
+      error_ppm <= '0;
+    end else if (ppm_pending) begin
+      ppm_running <= 1'b1;
+      ppm_outside <= 1'b0;
+      ppm_bits <= 30'(error);
+      ppm_count <= '0;
+      ppm_history <= '0;
+      ppm_carry <= '0;
+    end else if (ppm_running) begin
+      ppm_bits <= ppm_bits >>> 1;
+      ppm_history <= {ppm_history[2:0], ppm_bits[0]};
+      ppm_carry <= ppm_sum[2:1];
+      ppm_count <= ppm_count + 1'b1;
+
+      // product bits 5 to 20 are the result, and the bits above must all match bit 20
+      if (ppm_count >= 5'd5 && ppm_count <= 5'd20)
+        ppm_value <= {ppm_sum[0], ppm_value[15:1]};
+      if (ppm_count > 5'd20 && ppm_sum[0] != ppm_value[15])
+        ppm_outside <= 1'b1;
+      if (ppm_count == 5'd29)
+        ppm_sign <= ppm_sum[0];
+
+      if (ppm_count == 5'd30) begin
+        ppm_running <= 1'b0;
+        if (ppm_outside)
+          error_ppm <= ppm_sign ? -16'sd32767 : 16'sd32767;
+        else if (ppm_value == 16'h8000)
+          error_ppm <= -16'sd32767;
+        else
+          error_ppm <= ppm_value;
+      end
     end
   end
 
   function automatic logic [13:0] distance(input logic [13:0] value);
     return value > 14'(BAND_TARGET) ? value - 14'(BAND_TARGET) : 14'(BAND_TARGET) - value;
-  endfunction
-
-  function automatic logic signed [15:0] saturate_ppm(input logic signed [31:0] value);
-    if (value > 32'sd32767)
-      return 16'sd32767;
-    else if (value < -32'sd32767)
-      return -16'sd32767;
-    else
-      return 16'(value);
   endfunction
 
   function automatic logic [23:0] magnitude(input logic signed [24:0] value);
@@ -271,6 +315,11 @@ module freq_detector (
       lower_count <= '0;
       upper_count <= '0;
       low_scaled <= '0;
+      scaled <= '0;
+      scaled_error <= '0;
+      scaled_rise <= '0;
+      too_few <= 1'b0;
+      rising <= 1'b0;
       error <= '0;
       span_jump <= '0;
       lsb <= LSB_NOMINAL;
@@ -337,7 +386,7 @@ module freq_detector (
             if (phase == BAND_SAR || phase == BAND_UPPER || phase == BAND_LOWER)
               step <= BAND_STEP;
             else
-              step <= FINE_STEP;
+              step <= SCALE;
           end
         end
 
@@ -391,12 +440,25 @@ module freq_detector (
         end
 
         // windows at codes 0 and 255
+        SCALE: begin
+          scaled <= 16'(count) * 16'(END_SCALE);
+          step <= COMPARE;
+        end
+
+        COMPARE: begin
+          scaled_error <= scaled - 16'(SPAN_TARGET);
+          scaled_rise <= scaled - low_scaled;
+          too_few <= scaled < 16'(SPAN_TARGET / 4);
+          rising <= scaled > low_scaled;
+          step <= FINE_STEP;
+        end
+
         FINE_STEP: begin
           window_count <= 16'(count);
           error <= 25'(scaled_error) * 25'sd256;
           ppm_pending <= 1'b1;
           timer <= '0;
-          if (scaled < 16'(SPAN_TARGET / 4)) begin
+          if (too_few) begin
             no_clock <= 1'b1;
             step <= IDLE;
           end else if (phase == FINE_LOW) begin
@@ -405,8 +467,8 @@ module freq_detector (
             phase <= FINE_HIGH;
             step <= SETTLE_WAIT;
           end else begin
-            if (scaled > low_scaled) begin
-              dividend <= 24'(scaled - low_scaled) * 24'd256 + 24'd127;
+            if (rising) begin
+              dividend <= 24'(scaled_rise) * 24'd256 + 24'd127;
               divisor <= 10'd255;
               divide_negative <= 1'b0;
               purpose <= FOR_LSB;

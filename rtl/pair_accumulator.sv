@@ -7,14 +7,16 @@ module pair_accumulator #(
   parameter int WIDTH = 12,
   parameter int LOW = 6,
   parameter int INPUT = 5,
-  parameter bit SIGNED = 1'b0
+  parameter bit SIGNED = 1'b0,
+  parameter int REACH = 0
 ) (
   input  logic             clk250,
   input  logic             rst_n,
   input  logic             restart,
   input  logic             add,
   input  logic [INPUT-1:0] value,
-  output logic [WIDTH-1:0] total
+  output logic [WIDTH-1:0] total,
+  output logic             reached
 );
 
   logic [LOW-1:0]       low;
@@ -54,6 +56,17 @@ module pair_accumulator #(
       high <= high + (WIDTH-LOW)'(carry);
       carry <= '0;
     end
+  end
+
+  // Whether an unsigned total has reached REACH, a multiple of 2^LOW, ready
+  // on the same edge as the total
+  always_ff @(posedge clk250 or negedge rst_n) begin
+    if (!rst_n)
+      reached <= 1'b0;
+    else if (enabled)
+      reached <= restart ? 1'b0 : reached;
+    else
+      reached <= REACH > 0 && high + (WIDTH-LOW)'(carry) >= (WIDTH-LOW)'(REACH >> LOW);
   end
 
   assign total = {high, low};
