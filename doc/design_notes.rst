@@ -1048,6 +1048,53 @@ Hand-over and dither past their rows at ff (R3, R4)
    with hand-over within 318 ppm. Lock takes 17.4 to 17.9 us on the model,
    against 15.4 us before, since the fine search takes 13 us instead of 12.
 
+The ring-side logic missed the mission clock by a wide margin
+   The slow library (sky130hd ss_100C_1v60) is about twice as slow as the
+   plan assumed. A flop's clock-to-output is 0.8 to 1.0 ns, a carry through
+   ``maj3`` 0.7 to 0.9 ns, and a buffer tree for a net of a few hundred loads
+   2 to 3 ns. A 20-bit register-to-register add took 10.4 ns with Yosys's
+   default adder and 7.0 ns with a Kogge-Stone carry, and the stock flow's
+   full-adder cells took 1.2 ns a sum (Yosys, then OpenROAD's buffering and
+   sizing without placement, 5 % derate). So every adder on ``clk250`` was cut
+   to a few bits a cycle: the pair sums are split accumulators whose carry
+   reaches the high bits on the cycle between two pairs, window and code
+   judgements run bit-serially over 16 or 17 pairs, the vote counts are
+   registered two positions at a time, the noise shaper keeps eighths and
+   picks between codes prepared three steps ahead, and modules keep their own
+   copies of the phase flop. The remaining misses are listed in the pending
+   row ``logic_timing``.
+
+The proportional path stays one cycle and misses the mission clock
+   The sign of a word's eight votes alone takes about 3.4 ns at the slow
+   library, and with the select into ``fine`` the path from the capture
+   register misses 3.45 ns by 4 to 5 ns over the synthesis runs of this work.
+   A register after the first counting
+   step shortens it, but it raised the dither of ``dither_lsb200`` from 0.050
+   to 0.068 UI against the 0.07 UI row (logic bench, RTL), so the path was
+   left at one cycle and the miss is carried in ``logic_timing``.
+
+``loop_rail`` ended in ``no lock``
+   With the lock detector on word pairs and its verdicts a few pairs later,
+   ``loop_rail`` ended in failure 6 instead of 3 (logic bench, RTL). The ring
+   at the rail slips cycles, which leaves about one window in four without a
+   clamped step, and at the time-out the last window happened to be one of
+   them. ``railed`` now holds until four windows in a row are free of clamped
+   steps, and the case ends in failure 3.
+
+Icarus and slang read less than Verilator
+   The reset test stopped because Icarus does not take a function argument
+   with unpacked dimensions, and Yosys's slang reader refused a signal used
+   before its declaration. The gearbox's counts are packed arrays declared
+   ahead of their use.
+
+The edge counters' prescaler copies were merged
+   Three copies of each prescaler, each toggling itself, were merged by
+   synthesis into one flop with eight loads, and the counters met 2.5 ns by
+   only 0.08 ns. Each prescaler now has an inverted copy taken one cycle
+   behind, which is different logic and stays separate. The margin was still
+   0.08 ns (Yosys and OpenSTA at ss_100C_1v60, 5 % derate), under the 0.3 ns
+   that placement usually takes.
+
 Model
 -----
 

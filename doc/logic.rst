@@ -17,30 +17,78 @@ The RTL is in ``rtl/``, one synthesisable module a file, read in the order of
 Clocks
 ------
 
-=============  ==========================  =================================================================
+The logic has two clocks. Everything on the ring side runs on ``clk250``, and
+the 125 MHz logic there runs on every other ``clk250`` cycle, marked by an
+enable (``word_enable``) rather than by a divided clock. A clock divided by a
+register arrives nearly 3 ns after its source at the slow library, so a path
+between the two would fail before any logic.
+
+=============  ==========================  ===================================================================
 clock          source                      logic
-=============  ==========================  =================================================================
-``ref_clk``    bench reference, 125 MHz    APB registers, sequencer, frequency detector's windows
-``clk250``     slice, ring divided by two  gearbox, the detector's two edge counters, the loop's ``fine`` code
-``clk125``     ``clk250`` divided by two   loop's integral path and lock detector, CTLE search, PRBS checker
-=============  ==========================  =================================================================
+=============  ==========================  ===================================================================
+``ref_clk``    bench reference, 125 MHz    APB registers, sequencer, frequency detector's windows and search
+``clk250``     slice, ring divided by two  edge counters, gearbox, loop, CTLE search, PRBS checker, ``rx_word``
+=============  ==========================  ===================================================================
+
+The gearbox holds a phase flop that toggles on every ``clk250`` edge. The
+cycle in which it is low is the ``word_enable`` cycle, where the loop's
+integral path and lock detector, the CTLE search, the PRBS checker and the
+status copy take one word pair. Modules with many enabled flops keep their
+own copies of the phase flop, which toggle in step from the same reset, so
+that no single net drives hundreds of enables.
+
+``clk125`` leaves the logic only as the word clock of ``rx_word``. It is a
+register that copies the phase flop, so it rises on the ``word_enable`` edge,
+and ``rx_word`` changes on the next ``clk250`` edge, half a ``clk125`` period
+away from its rising edge. A receiver samples ``rx_word`` on the rise of
+``clk125``.
+
+The constraints time two clocks on the ``clk250`` port.
+
+============================  ========  ===========================================================
+constraint                    period    paths
+============================  ========  ===========================================================
+``clk250_count``              2.5 ns    the edge counters, their prescalers and Gray registers
+``clk250``                    3.7 ns    everything else on ``clk250`` (the mission clock)
+``ref_clk``                   8 ns      the reference side
+============================  ========  ===========================================================
+
+The edge counters are the only ring-side logic that runs during band search,
+when the ring may be anywhere in its range (up to about 800 MHz at the fast
+corner, so ``clk250`` near 400 MHz). They live in their own module,
+``edge_counter``, instantiated as ``frequency/edge_counter``, so the
+constraints can name them. Everything else on ``clk250`` is held in reset
+until band search is over and from then on sees only the chosen band's fine
+range, at most about 540 MHz of ring, hence the 3.7 ns mission clock. These
+``clk250`` registers run during band search:
+
+=======================================  =============================================
+register                                 purpose
+=======================================  =============================================
+``edge_counter.count_reset``             reset synchroniser of the edge counters
+``edge_counter.rise_*``, ``fall_*``      prescalers, counts, increments, Gray codes
+``clk250_reset``                         mission reset synchroniser, held in reset
+=======================================  =============================================
+
+The mission logic has one reset synchroniser on ``clk250``
+(``clk250_reset``). It is asserted with the reference side's reset or while
+the sequencer holds the ring side (``ring_run`` low), and it is released on
+``clk250``, so its removal is timed like any other path on the mission clock.
 
 Signals cross between the reference side and the ring side through two-flop
-synchronisers, and the ring count crosses as two Gray counters (rising and
-falling edges of ``clk250``). Wider status from ``clk125`` (the loop's fine
-code, lock statistics, PRBS counters) is copied into a shadow register every
-16 cycles, held, and taken on the reference side when a toggle flag arrives
-through a synchroniser.
-
-During band search the ring may run well above 500 MHz (up to about 800 MHz
-at the fast corner, so ``clk250`` near 400 MHz). Only the two edge counters
-run then. Everything else on ``clk250`` and ``clk125`` is held in reset until
-band search is over, and the ``clk125`` divider stays stopped.
+``synchronizer`` modules, and the ring counts cross as two Gray codes. Wider
+status from the ring side (the loop's fine code, lock statistics, PRBS
+counters) is copied into a shadow register every 16 word pairs, held, and
+taken on the reference side when a toggle flag arrives through a
+synchroniser.
 
 The gearbox captures ``data`` and ``edges`` on the rising edge of ``clk250``,
-half a period after they change. It takes the older word of a pair where
-``clk125`` rises and the newer one where it falls, so the 16-bit word and the
-votes seen by the ``clk125`` flops never change on their own clock edge.
+half a period after they change on the falling edge. It takes the older word
+of a pair in the ``word_enable`` cycle and the newer one in the next, and
+every word also goes through one capture register for the vote counts. The
+counts are registered three times, two bit positions at a time, for the word
+and for the pair, so the 125 MHz logic takes the votes of a pair five
+``clk250`` cycles after its newer word was captured.
 
 Ports
 -----
@@ -159,6 +207,21 @@ The detector counts both edges of ``clk250``, so a ring at exactly 500 MHz
 gives 500 counts a microsecond against the reference. Every window starts
 after 8 reference cycles of settling.
 
+Each edge has a five-bit count. Its low bit is a prescaler flop that toggles
+on every edge, and the four bits above it step on every other edge, taking an
+increment registered on the edge between. The Gray code of the whole count
+is registered on the same edge and changes one bit per edge, so a reference
+sample taken while it changes is off by one edge at most, and one count is
+still one edge. A plain divide-by-two would make a count two edges, 400 ppm
+over the 10 us span, and the hand-over could then reach 575 ppm. Five bits
+hold the at most seven edges of one kind that a reference cycle sees at
+800 MHz of ring. The search's span arithmetic is spread over its steps: the
+mid-span jump's share of the span (the jump times half an LSB) is formed
+continuously long before the span ends, an end window's count is scaled
+and compared in two steps of its own, a jump's target code has a step of its
+own, and ``FINE_ERROR`` (the error times 25/32, saturated) is worked out
+bit-serially and follows the error 31 reference cycles later.
+
 Band search is a successive approximation over the four band bits at the
 fine code of ``START_CODES`` (128 at reset), with windows of 32 reference cycles (0.256 us, 128
 counts on target). A band is kept when its count is at or below the target.
@@ -223,24 +286,35 @@ Bang-bang loop
 For each word the gearbox adds up the votes of every crossing: +1 when the
 edge sample equals the newer bit (the clock is late, so ``fine`` goes up and
 the ring speeds up) and -1 when it equals the older bit. The loop has two
-paths on two clocks. Each ``clk125`` cycle the sign of the votes of a word
-pair moves an integral path by 2^-ki_shift of an LSB (1/32 at reset). Each
-``clk250`` cycle the sign of the votes of the last word adds Kp to the
-integral path or takes it off, and a first-order noise shaper rounds the sum
-to ``fine`` and carries the fraction to the next cycle. The code toggles
-between neighbouring values, so the fractions of an LSB in both paths reach
-the ring on average. The vote sign only selects between outcomes prepared
-from registered values, so the path from the gearbox stays short.
+paths. On each ``word_enable`` the sign of the votes of a word pair moves an
+integral path by 2^-ki_shift of an LSB (1/32 at reset). On each ``clk250``
+cycle the sign of the votes of the last word adds Kp to the integral path or
+takes it off, and a first-order noise shaper rounds the sum to ``fine`` and
+carries its eighths of an LSB to the next cycle. The code toggles between
+neighbouring values, so the fractions of an LSB in both paths reach the ring
+on average.
 
-The latency sets the dither. From the capture of a word to ``fine`` the
-proportional path adds one ``clk250`` cycle for either word of a pair, where
-a loop on ``clk125`` alone adds one for the newer word and two for the older.
-The bang-bang limit cycle is (2D + 1) x 16 UI x Kp x LSB, with the latency D
-in ``clk125`` cycles, and the faster path also halves the step of each
-update. In scratch runs of the model bench at tt with Kp forced to 2 LSB
-(600 ppm, three seeds), the locked dither was 0.073 to 0.079 UI with the whole
-loop on ``clk125`` and 0.044 to 0.048 UI with the proportional path on
-``clk250``.
+The proportional path is one ``clk250`` cycle long, from the word's capture
+register to ``fine``, as it was when the integral path ran on ``clk125``.
+Everything else is prepared ahead. The integral path plus Kp, minus Kp and
+alone are formed in three registered steps, each as the pair of codes either
+side of it and its eighths, and the vote sign only selects one pair while the
+shaper's carry picks the code. The shaper keeps eighths, the resolution of
+Kp, so integral steps finer than an eighth reach ``fine`` only once they add
+up to one. The integral path itself keeps ten fraction bits. Its step and the
+carry into its code are registered on the cycle between two ``word_enable``
+cycles, so the integral reaches ``fine`` four ``clk250`` cycles after it
+moves.
+
+The latency sets the dither. The bang-bang limit cycle is
+(2D + 1) x 16 UI x Kp x LSB, with the latency D in ``clk125`` cycles, and the
+faster path also halves the step of each update. In scratch runs of the model
+bench at tt with Kp forced to 2 LSB (600 ppm, three seeds), the locked dither
+was 0.073 to 0.079 UI with the whole loop on ``clk125`` and 0.044 to 0.048 UI
+with the proportional path on ``clk250``. One more register in the
+proportional path raised the dither of the logic bench's ``dither_lsb200``
+case from 0.050 to 0.068 UI (logic bench, RTL), which is why the path keeps
+its single cycle.
 
 The ring's own jitter is a random walk that the loop has to pull back, and
 it sets the gain. The characterisation measures it at each corner (3.8 ps
@@ -264,7 +338,7 @@ which is what the samplers see move. The model bench takes 19 windows
 ``dither_ui``, and the whole record's figure as ``dither_record_ui``. The
 error-rate estimate carries the ring's jitter as a Gaussian beyond that.
 
-The lock detector works on windows of 64 ``clk125`` cycles (1024 UI). To
+The lock detector works on windows of 64 word pairs (1024 UI). To
 declare lock, a window must hold at least 128 crossings, a vote sum of at most
 a quarter of the crossings, an integral path that moved by at most one code,
 and invalid patterns (an edge sample that differs from two equal neighbours)
@@ -276,6 +350,12 @@ sinusoidal jitter unbalances the votes and moves the integral path, and four
 failing windows in a row drop ``locked``. A window under the crossing floor
 ends the training with ``no data``.
 
+The window's sums are split accumulators: a pair's counts enter the low bits
+on ``word_enable`` and the carry reaches the high bits on the next cycle. A
+closed window is judged bit-serially over the next 16 pairs, least
+significant bit first, so the products by the bounds and the compares cost a
+few gates a cycle. A verdict lands 17 pairs (136 ns) after its window closed.
+
 Note that the first lock needs that still integral path, so a training under
 strong sinusoidal jitter can end in ``no lock``. The tolerance after ``ready``
 is what the model bench measures, given under Verification below.
@@ -285,22 +365,27 @@ integral path against code 0 or 255 and the step was clamped. A ring that
 cannot reach the data rate slips cycles with the integral path pinned at the
 rail, and the votes of a slip cycle can balance well enough to pass the other
 tests. In normal tracking the integral path stays well inside the range, so
-the rule never fires. If state 4 or 6 times out while the last window was
-clamped, the failure is ``fine out of range`` rather than ``no lock``.
+the rule never fires. ``railed`` is set by a clamped window and cleared after
+four windows in a row without one, because the slips of a ring held at a rail
+leave about one window in four unclamped. If state 4 or 6 times out while
+``railed`` is set, the failure is ``fine out of range`` rather than
+``no lock``.
 
 CTLE search
 -----------
 
 The search runs with the loop tracking. For each boost code from 0 to 7 it
-waits 32 ``clk125`` cycles and then adds the votes of the first 256 crossings
-that follow a run (the two bits before the crossing are equal) and of the
-first 256 that follow a single bit, for at most 128 cycles. The imbalance is
-the difference of the two vote sums. A well equalised eye puts both kinds of
+waits 32 word pairs and then adds the votes of the first 256 crossings that
+follow a run (the two bits before the crossing are equal) and of the first
+256 that follow a single bit, for at most 128 pairs. The imbalance is the
+difference of the two vote sums, which is accumulated as one signed sum so
+that its sign is known at the end. A well equalised eye puts both kinds of
 crossing in the same place, so its imbalance is near zero. A code's eye is
 open when both kinds reached 256, invalid patterns stay under the eye bound
 and the imbalance is at most ``LOOP.imbalance_bound`` (96 at reset). The open
 code with the smallest imbalance wins. With no open code the training ends
-with ``eye closed``.
+with ``eye closed``. Each code's sums are judged bit-serially over 17 pairs,
+as in the lock detector.
 
 The imbalance bound is there because an eye closed by inter-symbol
 interference alone gives smooth, wrong decisions with almost no invalid
@@ -521,7 +606,7 @@ A case passes when:
    * - prbs31_self_check
      - exactly the 5 injected errors counted, in sync
    * - clk250_counters_400mhz
-     - ``clk250`` from a 400 MHz bench clock counts within one edge of 204.8 in a band window and of 800 in a 1 us window, and ``clk125`` does not run during band search
+     - ``clk250`` from a 400 MHz bench clock counts within one edge of 204.8 in a band window and of 800 in a 1 us window, and ``clk125`` does not toggle during band search
 
 Results of ``signoff sim signoff/kosrin.toml logic``, run on 2026-12-21 with
 Kp x LSB of at least 860 ppm, on the slice model and the synthetic tables
@@ -532,32 +617,34 @@ case's +-300 ppm, which the loop pulls in.
 =======================================  =========  ================  ==============
 case                                     hand-over  ``lock_us``       dither
 =======================================  =========  ================  ==============
-LSB 200 ppm, band 0 and 15, +-300 ppm    -26 ppm    16.38 us          0.053-0.055 UI
-LSB 350 ppm, band 0 and 15, +-300 ppm    +186 ppm,  16.38 us          0.054-0.056 UI
-                                         -152 ppm
-dither_lsb200 (band 8, +300 ppm)         -26 ppm    16.38 us          0.052 UI
+LSB 200 ppm, band 0 and 15, +-300 ppm    -26 ppm,   16.56 us          0.052-0.053 UI
+                                         +170 ppm
+LSB 350 ppm, band 0 and 15, +-300 ppm    -152 ppm   16.56 us          0.050-0.054 UI
+dither_lsb200 (band 8, +300 ppm)         -26 ppm    16.56 us          0.053 UI
 =======================================  =========  ================  ==============
 
-The measured LSB was 196 ppm on the 200 ppm table (Kp 4.5) and 337 ppm on
-the 350 ppm table (Kp 2.625). ``ready`` followed at 23.7 to 24.2 us in every
-lock case. The idle transmitter ended in ``no data`` 0.55 us into state 4,
-the 30 dB channel in ``eye closed`` 7.9 us into state 5, and the stopped
-clock in ``no clock`` 0.34 us into state 2. On the short-span table the
-search moved from band 7 to band 8, found 500 MHz out of reach there too and
-ended in ``fine out of range`` 15.2 us into state 3. With the codes
-overridden the loop ran into the rail and ended in ``fine out of range`` at
-the 12 us time-out of state 4, never locked. In drift_to_rail ``fine``
-first read 255 with the bit rate 5225 ppm up, ``locked`` stayed high until
-then, and it was low 10 us later. Loop-hold held every code for 8 us, the
-PRBS31 checker counted 5 errors of 5 injected in 15808 bits, and the counters
-read 204 and 800 edges at 400 MHz. All 18 cases passed, in 34 CPU s. Each run
-covers a few tens of microseconds, so the runs show that the sequences work
-and prove no error rate.
+The measured LSB was 188 to 196 ppm on the 200 ppm table (Kp 4.5) and 337 to
+345 ppm on the 350 ppm table (Kp 2.5 to 2.625). ``ready`` followed at 25.2 us
+in every lock case, about 1.1 us later than with the CTLE search on
+``clk125``, because each boost code is now judged over 17 more pairs. The
+idle transmitter ended in ``no data`` 0.68 us into state 4, the 30 dB channel
+in ``eye closed`` 9.1 us into state 5, and the stopped clock in ``no clock``
+0.34 us into state 2. On the short-span table the search moved from band 7 to
+band 8, found 500 MHz out of reach there too and ended in ``fine out of
+range`` 15.3 us into state 3. With the codes overridden the loop ran into the
+rail and ended in ``fine out of range`` at the 12 us time-out of state 4,
+never locked. In drift_to_rail ``fine`` first read 255 with the bit rate
+5225 ppm up, ``locked`` stayed high until then, and it was low 10 us later.
+Loop-hold held every code for 8 us, the PRBS31 checker counted 5 errors of 5
+injected in 15808 bits, and the counters read 204 and 800 edges at 400 MHz.
+All 18 cases passed, in 50 CPU s (28 s of wall time). Each run covers a few
+tens of microseconds, so the runs show that the sequences work and prove no
+error rate.
 
 With the planted fault of ``signoff/faults/logic_vote_sign.patch`` (the vote
-sign reversed in both paths of the loop) 12 of the 18 cases fail: none of
-the lock cases reaches ``ready``, and the loop-hold, PRBS and drift cases
-never get there either.
+sign reversed in both paths of the loop) 13 of the 18 cases fail: none of
+the lock cases reaches ``ready``, the loop-hold, PRBS and drift cases never
+get there either, and the rail case reaches ``ready`` instead of failing.
 
 The hand-over and the dither on each corner's own ring table are rows of the
 ``model`` bench (``signoff sim signoff/kosrin.toml model --corner C``), which
