@@ -617,29 +617,28 @@ case's +-300 ppm, which the loop pulls in.
 =======================================  =========  ================  ==============
 case                                     hand-over  ``lock_us``       dither
 =======================================  =========  ================  ==============
-LSB 200 ppm, band 0 and 15, +-300 ppm    -26 ppm,   16.56 us          0.052-0.053 UI
-                                         +170 ppm
-LSB 350 ppm, band 0 and 15, +-300 ppm    -152 ppm   16.56 us          0.050-0.054 UI
-dither_lsb200 (band 8, +300 ppm)         -26 ppm    16.56 us          0.053 UI
+LSB 200 ppm, band 0 and 15, +-300 ppm    -26 ppm    16.62-17.13 us    0.051-0.059 UI
+LSB 350 ppm, band 0 and 15, +-300 ppm    -152 ppm   16.62 us          0.052-0.057 UI
+dither_lsb200 (band 8, +300 ppm)         -26 ppm    16.62 us          0.055 UI
 =======================================  =========  ================  ==============
 
-The measured LSB was 188 to 196 ppm on the 200 ppm table (Kp 4.5) and 337 to
-345 ppm on the 350 ppm table (Kp 2.5 to 2.625). ``ready`` followed at 25.2 us
-in every lock case, about 1.1 us later than with the CTLE search on
+The measured LSB was 196 ppm on the 200 ppm table (Kp 4.5) and 337 to
+345 ppm on the 350 ppm table (Kp 2.5 to 2.625). ``ready`` followed at 25.3 to
+25.8 us in every lock case, about 1.2 us later than with the CTLE search on
 ``clk125``, because each boost code is now judged over 17 more pairs. The
 idle transmitter ended in ``no data`` 0.68 us into state 4, the 30 dB channel
 in ``eye closed`` 9.1 us into state 5, and the stopped clock in ``no clock``
-0.34 us into state 2. On the short-span table the search moved from band 7 to
+0.35 us into state 2. On the short-span table the search moved from band 7 to
 band 8, found 500 MHz out of reach there too and ended in ``fine out of
 range`` 15.3 us into state 3. With the codes overridden the loop ran into the
 rail and ended in ``fine out of range`` at the 12 us time-out of state 4,
 never locked. In drift_to_rail ``fine`` first read 255 with the bit rate
-5225 ppm up, ``locked`` stayed high until then, and it was low 10 us later.
+5200 ppm up, ``locked`` stayed high until then, and it was low 10 us later.
 Loop-hold held every code for 8 us, the PRBS31 checker counted 5 errors of 5
-injected in 15808 bits, and the counters read 204 and 800 edges at 400 MHz.
-All 18 cases passed, in 50 CPU s (28 s of wall time). Each run covers a few
-tens of microseconds, so the runs show that the sequences work and prove no
-error rate.
+injected in 15824 bits, and the counters read 204 and 800 edges at 400 MHz.
+All 18 cases passed, in about 50 CPU s (28 s of wall time). Each run covers a
+few tens of microseconds, so the runs show that the sequences work and prove
+no error rate.
 
 With the planted fault of ``signoff/faults/logic_vote_sign.patch`` (the vote
 sign reversed in both paths of the loop) 13 of the 18 cases fail: none of

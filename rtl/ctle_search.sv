@@ -46,6 +46,7 @@ module ctle_search (
 
   step_t       step;
   logic [7:0]  timer;
+  logic        last_pair;     // the timer reads LONGEST - 1 in GATHER
   logic [2:0]  code;
   logic [10:0] best_imbalance;
   logic [2:0]  best_code;
@@ -64,7 +65,7 @@ module ctle_search (
 
   assign clearing = step == SETTLE_WAIT;
   assign gathered = run_full && single_full;
-  assign deciding = gathered || timer == 8'(LONGEST - 1);
+  assign deciding = gathered || last_pair;
   assign gathering = step == GATHER && !deciding;
   assign run_open = gathering && !run_full;
   assign single_open = gathering && !single_full;
@@ -133,6 +134,7 @@ module ctle_search (
       eye_closed <= 1'b0;
       open_codes <= '0;
       timer <= '0;
+      last_pair <= 1'b0;
       code <= '0;
       best_imbalance <= '1;
       best_code <= '0;
@@ -180,8 +182,10 @@ module ctle_search (
         // the pair that ends a code is not added
         GATHER: begin
           timer <= timer + 1'b1;
+          last_pair <= timer == 8'(LONGEST - 2);
           if (deciding) begin
             timer <= '0;
+            last_pair <= 1'b0;
             was_gathered <= gathered;
             step <= JUDGE;
           end

@@ -148,9 +148,9 @@ module freq_detector (
   end
 
   // Search
-  typedef enum logic [3:0] {
-    IDLE, SETTLE_WAIT, COUNT, BAND_STEP, SCALE, COMPARE, FINE_STEP, DIVIDE, LSB_UPDATE, JUMP, TARGET, APPLY,
-    SPAN_WAIT, SPAN_END, KP_UPDATE
+  typedef enum logic [4:0] {
+    IDLE, SETTLE_WAIT, COUNT, BAND_MEASURE, BAND_STEP, SCALE, COMPARE, FINE_STEP, DIVIDE, LSB_UPDATE, JUMP, JUMP_HIGH, TARGET,
+    APPLY, SPAN_WAIT, SPAN_END, KP_UPDATE
   } step_t;
 
   typedef enum logic [2:0] {
@@ -169,7 +169,8 @@ module freq_detector (
   logic [1:0]  bit_index;
   logic [3:0]  band_best;
   logic        lower_known;
-  logic [13:0] lower_count, upper_count;
+  logic [13:0] lower_distance, upper_distance, count_distance;
+  logic        band_floor, band_within;
   logic        band_moved;
 
   logic signed [15:0] low_scaled;
@@ -184,6 +185,7 @@ module freq_detector (
   logic [9:0]  divisor;
   logic [4:0]  divide_bit;
   logic        divide_negative;
+  logic        jump_carry;
 
   assign remainder_next = {remainder, dividend[divide_bit]};
 
@@ -202,25 +204,51 @@ module freq_detector (
 
   // fine code after the jump, before clamping, registered in TARGET
   logic signed [24:0] target;
+  logic signed [10:0] target_near, quotient_near;
   logic [7:0]         clamped;
+
+  assign quotient_near = $signed({2'b00, quotient[8:0]});
+  assign target_near = $signed({3'b000, fine}) + (divide_negative ? quotient_near : -quotient_near);
   assign clamped = target < 0 ? 8'd0 : target > 255 ? 8'd255 : 8'(target);
 
   // The mid-span jump's share of the span is ready long before the span ends,
-  // so its multiply sits in no search step, and it is formed in two steps,
-  // one for each half of the LSB.
-  logic signed [15:0] jump_low, jump_high;
+  // so its multiply sits in no search step. It is formed over three cycles,
+  // a product for each half of the LSB and then their sum in two halves.
+  logic signed [14:0] jump_low;              // the low product, halved
+  logic signed [15:0] jump_high;
+  logic signed [2:0]  jump_low_top;
+  logic signed [7:0]  jump_high_top;
+  logic [3:0]         jump_low_bottom;
+  logic [7:0]         jump_sum_mid;
+  logic               jump_carry_mid;
+  logic signed [11:0] jump_sum_top;
+
+  assign jump_sum_top = 12'(jump_low_top) + 12'(jump_high_top) + $signed({11'd0, jump_carry_mid});
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       jump_low <= '0;
       jump_high <= '0;
+      jump_low_top <= '0;
+      jump_low_bottom <= '0;
+      jump_high_top <= '0;
+      jump_sum_mid <= '0;
+      jump_carry_mid <= 1'b0;
       jump_offset <= '0;
       target <= '0;
     end else begin
-      jump_low <= 16'(span_jump) * $signed({11'd0, lsb[4:0]});
+      jump_low <= 15'((16'(span_jump) * $signed({11'd0, lsb[4:0]})) >>> 1);
       jump_high <= 16'(span_jump) * $signed({11'd0, lsb[9:5]});
-      jump_offset <= (25'(jump_low) + (25'(jump_high) <<< 5)) >>> 1;
-      target <= 25'(fine) + (divide_negative ? 25'(quotient) : -25'(quotient));
+      {jump_carry_mid, jump_sum_mid} <= {1'b0, jump_low[11:4]} + {1'b0, jump_high[7:0]};
+      jump_low_top <= jump_low[14:12];
+      jump_low_bottom <= jump_low[3:0];
+      jump_high_top <= jump_high[15:8];
+      jump_offset <= $signed({jump_sum_top[11], jump_sum_top, jump_sum_mid, jump_low_bottom});
+      // a quotient of 512 or more puts the target outside 0 to 255 either way
+      if (|quotient[23:9])
+        target <= divide_negative ? 25'sd1023 : -25'sd1024;
+      else
+        target <= 25'(target_near);
     end
   end
 
@@ -285,10 +313,6 @@ module freq_detector (
     return value > 14'(BAND_TARGET) ? value - 14'(BAND_TARGET) : 14'(BAND_TARGET) - value;
   endfunction
 
-  function automatic logic [23:0] magnitude(input logic signed [24:0] value);
-    return value < 0 ? 24'(-value) : 24'(value);
-  endfunction
-
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       step <= IDLE;
@@ -312,8 +336,11 @@ module freq_detector (
       band_best <= '0;
       lower_known <= 1'b0;
       band_moved <= 1'b0;
-      lower_count <= '0;
-      upper_count <= '0;
+      lower_distance <= '0;
+      upper_distance <= '0;
+      count_distance <= '0;
+      band_floor <= 1'b0;
+      band_within <= 1'b0;
       low_scaled <= '0;
       scaled <= '0;
       scaled_error <= '0;
@@ -329,6 +356,7 @@ module freq_detector (
       divisor <= '0;
       divide_bit <= '0;
       divide_negative <= 1'b0;
+      jump_carry <= 1'b0;
     end else begin
       band_done <= 1'b0;
       fine_done <= 1'b0;
@@ -384,33 +412,41 @@ module freq_detector (
           timer <= timer + 1'b1;
           if (timer == window - 1'b1) begin
             if (phase == BAND_SAR || phase == BAND_UPPER || phase == BAND_LOWER)
-              step <= BAND_STEP;
+              step <= BAND_MEASURE;
             else
               step <= SCALE;
           end
+        end
+
+        // the band window's compares, registered ahead of BAND_STEP
+        BAND_MEASURE: begin
+          band_floor <= count < 14'(BAND_TARGET / 4);
+          band_within <= count <= 14'(BAND_TARGET);
+          count_distance <= distance(count);
+          step <= BAND_STEP;
         end
 
         BAND_STEP: begin
           window_count <= 16'(count);
           timer <= '0;
           step <= SETTLE_WAIT;
-          if (count < 14'(BAND_TARGET / 4)) begin
+          if (band_floor) begin
             no_clock <= 1'b1;
             step <= IDLE;
           end else begin
             case (phase)
               BAND_SAR: begin
-                if (count <= 14'(BAND_TARGET)) begin
+                if (band_within) begin
                   band_best <= band;
                   lower_known <= 1'b1;
-                  lower_count <= count;
+                  lower_distance <= count_distance;
                 end
                 if (bit_index != 0) begin
                   bit_index <= bit_index - 1'b1;
-                  band <= (count <= 14'(BAND_TARGET) ? band : band_best) | (4'd1 << (bit_index - 1'b1));
-                end else if ((count <= 14'(BAND_TARGET) ? band : band_best) != 4'd15) begin
+                  band <= (band_within ? band : band_best) | (4'd1 << (bit_index - 1'b1));
+                end else if ((band_within ? band : band_best) != 4'd15) begin
                   phase <= BAND_UPPER;
-                  band <= (count <= 14'(BAND_TARGET) ? band : band_best) + 1'b1;
+                  band <= (band_within ? band : band_best) + 1'b1;
                 end else begin
                   band <= 4'd15;
                   band_done <= 1'b1;
@@ -419,9 +455,9 @@ module freq_detector (
               end
 
               BAND_UPPER: begin
-                upper_count <= count;
+                upper_distance <= count_distance;
                 if (lower_known) begin
-                  band <= distance(count) < distance(lower_count) ? band : band_best;
+                  band <= count_distance < lower_distance ? band : band_best;
                   band_done <= 1'b1;
                   step <= IDLE;
                 end else begin
@@ -431,7 +467,7 @@ module freq_detector (
               end
 
               default: begin
-                band <= distance(upper_count) < distance(count) ? band + 1'b1 : band;
+                band <= upper_distance < count_distance ? band + 1'b1 : band;
                 band_done <= 1'b1;
                 step <= IDLE;
               end
@@ -489,13 +525,20 @@ module freq_detector (
         end
 
         // set up the jump by error over LSB, rounded
+        // |error| + lsb / 2 in two halves, as the one's complement plus one
         JUMP: begin
-          dividend <= magnitude(error) + 24'(lsb >> 1);
+          {jump_carry, dividend[11:0]} <= {1'b0, error < 0 ? ~error[11:0] : error[11:0]}
+                                          + 13'(lsb >> 1) + 13'(error < 0);
           divisor <= lsb;
           divide_negative <= error < 0;
           purpose <= FOR_JUMP;
           remainder <= '0;
           divide_bit <= 5'd23;
+          step <= JUMP_HIGH;
+        end
+
+        JUMP_HIGH: begin
+          dividend[23:12] <= (divide_negative ? ~error[23:12] : error[23:12]) + 12'(jump_carry);
           step <= DIVIDE;
         end
 

@@ -191,17 +191,22 @@ module rx_logic (
   localparam int SHADOW_WIDTH = 8 + 3 + 11 + 11 + 8 + 1 + 1 + 32 + 32;
 
   logic [3:0]              shadow_timer;
-  logic                    shadow_toggle, shadow_toggle_sync, shadow_toggle_last;
+  logic                    shadow_due, shadow_toggle, shadow_toggle_sync, shadow_toggle_last;
   logic [SHADOW_WIDTH-1:0] shadow, shadow_ref;
 
+  // The copy is due on the cycle before the word_enable it happens on, so its
+  // wide enable comes straight from a flop.
   always_ff @(posedge clk250 or negedge clk250_rst_n) begin
     if (!clk250_rst_n) begin
       shadow_timer <= '0;
+      shadow_due <= 1'b0;
       shadow_toggle <= 1'b0;
       shadow <= '0;
-    end else if (word_enable) begin
-      shadow_timer <= shadow_timer + 1'b1;
-      if (shadow_timer == 4'd15) begin
+    end else begin
+      shadow_due <= !word_enable && shadow_timer == 4'd15;
+      if (word_enable)
+        shadow_timer <= shadow_timer + 1'b1;
+      if (shadow_due) begin
         shadow <= {loop_fine, ctle_boost, lock_crossings, lock_invalid, ctle_open, ctle_done, prbs_synced,
                    prbs_errors, prbs_bits};
         shadow_toggle <= ~shadow_toggle;
