@@ -43,7 +43,7 @@ and ``rx_word`` changes on the next ``clk250`` edge, half a ``clk125`` period
 away from its rising edge. A receiver samples ``rx_word`` on the rise of
 ``clk125``.
 
-The constraints time two clocks on the ``clk250`` port.
+The constraints time two clocks on the ``clk250`` port, beside ``ref_clk``.
 
 ============================  ========  ===========================================================
 constraint                    period    paths
