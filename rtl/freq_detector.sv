@@ -1,5 +1,5 @@
 // Counter frequency detector for the ring, run from the reference clock.
-// Both edges of clk250 are counted by Gray counters, and the band is found by
+// Both edges of clk250 are counted by Gray counters (edge_counter), and the band is found by
 // successive approximation in 0.256 us windows. The fine search measures the
 // LSB from 1 us windows at codes 0 and 255, jumps to the code they predict and
 // then counts one unbroken 10 us span, jumping again at its middle by what the
@@ -67,46 +67,22 @@ module freq_detector (
   localparam logic [7:0] KP_LOWEST = 8'd8;
   localparam logic [7:0] KP_HIGHEST = 8'd36;      // 4.5 LSB holds the rule down to a 191 ppm LSB
 
-  // Edge counters on clk250
-  logic       count_rst_n;
-  logic [7:0] rise_count, fall_count;
-  logic [7:0] rise_gray, fall_gray;
-
-  synchronizer count_reset (.clk(clk250), .rst_n(rst_n), .d(1'b1), .q(count_rst_n));
-
-  always_ff @(posedge clk250 or negedge count_rst_n) begin
-    if (!count_rst_n) begin
-      rise_count <= '0;
-      rise_gray <= '0;
-    end else begin
-      rise_count <= rise_count + 1'b1;
-      rise_gray <= (rise_count + 1'b1) ^ ((rise_count + 1'b1) >> 1);
-    end
-  end
-
-  always_ff @(negedge clk250 or negedge count_rst_n) begin
-    if (!count_rst_n) begin
-      fall_count <= '0;
-      fall_gray <= '0;
-    end else begin
-      fall_count <= fall_count + 1'b1;
-      fall_gray <= (fall_count + 1'b1) ^ ((fall_count + 1'b1) >> 1);
-    end
-  end
-
   // Edges seen in each reference cycle
-  logic [7:0] rise_sync, fall_sync;
-  logic [7:0] rise_binary, fall_binary;
-  logic [7:0] rise_last, fall_last;
+  logic [4:0] rise_gray, fall_gray;
+  logic [4:0] rise_sync, fall_sync;
+  logic [4:0] rise_binary, fall_binary;
+  logic [4:0] rise_last, fall_last;
   logic [3:0] cycle_edges;
 
-  synchronizer #(.WIDTH(16)) gray_sync (
+  edge_counter edge_counter (.clk250(clk250), .rst_n(rst_n), .rise_gray(rise_gray), .fall_gray(fall_gray));
+
+  synchronizer #(.WIDTH(10)) gray_sync (
     .clk(ref_clk), .rst_n(rst_n), .d({rise_gray, fall_gray}), .q({rise_sync, fall_sync}));
 
-  function automatic logic [7:0] gray_to_binary(input logic [7:0] gray);
-    logic [7:0] binary;
-    binary[7] = gray[7];
-    for (int i = 6; i >= 0; i--)
+  function automatic logic [4:0] gray_to_binary(input logic [4:0] gray);
+    logic [4:0] binary;
+    binary[4] = gray[4];
+    for (int i = 3; i >= 0; i--)
       binary[i] = binary[i+1] ^ gray[i];
     return binary;
   endfunction
@@ -172,9 +148,9 @@ module freq_detector (
   end
 
   // Search
-  typedef enum logic [3:0] {
-    IDLE, SETTLE_WAIT, COUNT, BAND_STEP, FINE_STEP, DIVIDE, LSB_UPDATE, JUMP, APPLY, SPAN_WAIT, SPAN_END,
-    KP_UPDATE
+  typedef enum logic [4:0] {
+    IDLE, SETTLE_WAIT, COUNT, BAND_MEASURE, BAND_STEP, SCALE, COMPARE, FINE_STEP, DIVIDE, LSB_UPDATE, JUMP, JUMP_HIGH, TARGET,
+    APPLY, SPAN_WAIT, SPAN_END, KP_UPDATE
   } step_t;
 
   typedef enum logic [2:0] {
@@ -193,7 +169,8 @@ module freq_detector (
   logic [1:0]  bit_index;
   logic [3:0]  band_best;
   logic        lower_known;
-  logic [13:0] lower_count, upper_count;
+  logic [13:0] lower_distance, upper_distance, count_distance;
+  logic        band_floor, band_within;
   logic        band_moved;
 
   logic signed [15:0] low_scaled;
@@ -208,44 +185,132 @@ module freq_detector (
   logic [9:0]  divisor;
   logic [4:0]  divide_bit;
   logic        divide_negative;
+  logic        jump_carry;
 
   assign remainder_next = {remainder, dividend[divide_bit]};
 
   // end window's count on the span's scale, and its error
-  logic signed [15:0] scaled, scaled_error;
-  assign scaled = 16'(count) * 16'(END_SCALE);
-  assign scaled_error = scaled - 16'(SPAN_TARGET);
+  // registered in SCALE and COMPARE, ahead of FINE_STEP
+  logic signed [15:0] scaled, scaled_error, scaled_rise;
+  logic               too_few, rising;
 
   // errors of the probe, scaled by 2.5 to the span, and of the whole span
   // less the first half's offset from the mid-span jump
-  logic signed [24:0] probe_error, span_error;
+  logic signed [24:0] probe_error, span_error, jump_offset;
   logic signed [15:0] check_error;
   assign probe_error = ($signed({10'd0, span_count}) - 25'(4 * PROBE)) * 25'sd640;
-  assign span_error = ($signed({10'd0, span_count}) - 25'(SPAN_TARGET)) * 25'sd256 +
-                      ((25'(span_jump) * $signed({15'd0, lsb})) >>> 1);
+  assign span_error = ($signed({10'd0, span_count}) - 25'(SPAN_TARGET)) * 25'sd256 + jump_offset;
   assign check_error = 16'(span_count) - 16'(half_count) - 16'(CHECK_TARGET);
 
-  // fine code after the jump, before clamping
+  // fine code after the jump, before clamping, registered in TARGET
   logic signed [24:0] target;
+  logic signed [10:0] target_near, quotient_near;
   logic [7:0]         clamped;
-  assign target = 25'(fine) + (divide_negative ? 25'(quotient) : -25'(quotient));
+
+  assign quotient_near = $signed({2'b00, quotient[8:0]});
+  assign target_near = $signed({3'b000, fine}) + (divide_negative ? quotient_near : -quotient_near);
   assign clamped = target < 0 ? 8'd0 : target > 255 ? 8'd255 : 8'(target);
+
+  // The mid-span jump's share of the span is ready long before the span ends,
+  // so its multiply sits in no search step. It is formed over three cycles,
+  // a product for each half of the LSB and then their sum in two halves.
+  logic signed [14:0] jump_low;              // the low product, halved
+  logic signed [15:0] jump_high;
+  logic signed [2:0]  jump_low_top;
+  logic signed [7:0]  jump_high_top;
+  logic [3:0]         jump_low_bottom;
+  logic [7:0]         jump_sum_mid;
+  logic               jump_carry_mid;
+  logic signed [11:0] jump_sum_top;
+
+  assign jump_sum_top = 12'(jump_low_top) + 12'(jump_high_top) + $signed({11'd0, jump_carry_mid});
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      jump_low <= '0;
+      jump_high <= '0;
+      jump_low_top <= '0;
+      jump_low_bottom <= '0;
+      jump_high_top <= '0;
+      jump_sum_mid <= '0;
+      jump_carry_mid <= 1'b0;
+      jump_offset <= '0;
+      target <= '0;
+    end else begin
+      jump_low <= 15'((16'(span_jump) * $signed({11'd0, lsb[4:0]})) >>> 1);
+      jump_high <= 16'(span_jump) * $signed({11'd0, lsb[9:5]});
+      {jump_carry_mid, jump_sum_mid} <= {1'b0, jump_low[11:4]} + {1'b0, jump_high[7:0]};
+      jump_low_top <= jump_low[14:12];
+      jump_low_bottom <= jump_low[3:0];
+      jump_high_top <= jump_high[15:8];
+      jump_offset <= $signed({jump_sum_top[11], jump_sum_top, jump_sum_mid, jump_low_bottom});
+      // a quotient of 512 or more puts the target outside 0 to 255 either way
+      if (|quotient[23:9])
+        target <= divide_negative ? 25'sd1023 : -25'sd1024;
+      else
+        target <= 25'(target_near);
+    end
+  end
+
+  // FINE_ERROR is error x 25 / 32, saturated to 16 bits. It is worked out
+  // bit-serially from a copy of error, least significant bit first
+  // (x 25 = x 1 + x 8 + x 16), and lands 31 cycles after error.
+  logic               ppm_pending, ppm_running, ppm_outside, ppm_sign;
+  logic signed [29:0] ppm_bits;
+  logic [4:0]         ppm_count;
+  logic [3:0]         ppm_history;
+  logic [1:0]         ppm_carry;
+  logic [2:0]         ppm_sum;
+  logic [15:0]        ppm_value;
+
+  assign ppm_sum = 3'(ppm_bits[0]) + 3'(ppm_history[2]) + 3'(ppm_history[3]) + 3'(ppm_carry);
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ppm_running <= 1'b0;
+      ppm_outside <= 1'b0;
+      ppm_sign <= 1'b0;
+      ppm_bits <= '0;
+      ppm_count <= '0;
+      ppm_history <= '0;
+      ppm_carry <= '0;
+      ppm_value <= '0;
+      error_ppm <= '0;
+    end else if (ppm_pending) begin
+      ppm_running <= 1'b1;
+      ppm_outside <= 1'b0;
+      ppm_bits <= 30'(error);
+      ppm_count <= '0;
+      ppm_history <= '0;
+      ppm_carry <= '0;
+    end else if (ppm_running) begin
+      ppm_bits <= ppm_bits >>> 1;
+      ppm_history <= {ppm_history[2:0], ppm_bits[0]};
+      ppm_carry <= ppm_sum[2:1];
+      ppm_count <= ppm_count + 1'b1;
+
+      // product bits 5 to 20 are the result, and the bits above must all match bit 20
+      if (ppm_count >= 5'd5 && ppm_count <= 5'd20)
+        ppm_value <= {ppm_sum[0], ppm_value[15:1]};
+      if (ppm_count > 5'd20 && ppm_sum[0] != ppm_value[15])
+        ppm_outside <= 1'b1;
+      if (ppm_count == 5'd29)
+        ppm_sign <= ppm_sum[0];
+
+      if (ppm_count == 5'd30) begin
+        ppm_running <= 1'b0;
+        if (ppm_outside)
+          error_ppm <= ppm_sign ? -16'sd32767 : 16'sd32767;
+        else if (ppm_value == 16'h8000)
+          error_ppm <= -16'sd32767;
+        else
+          error_ppm <= ppm_value;
+      end
+    end
+  end
 
   function automatic logic [13:0] distance(input logic [13:0] value);
     return value > 14'(BAND_TARGET) ? value - 14'(BAND_TARGET) : 14'(BAND_TARGET) - value;
-  endfunction
-
-  function automatic logic signed [15:0] saturate_ppm(input logic signed [31:0] value);
-    if (value > 32'sd32767)
-      return 16'sd32767;
-    else if (value < -32'sd32767)
-      return -16'sd32767;
-    else
-      return 16'(value);
-  endfunction
-
-  function automatic logic [23:0] magnitude(input logic signed [24:0] value);
-    return value < 0 ? 24'(-value) : 24'(value);
   endfunction
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -261,7 +326,7 @@ module freq_detector (
       fine_range <= 1'b0;
       lsb_ppm <= '0;
       kp <= 8'd16;
-      error_ppm <= '0;
+      ppm_pending <= 1'b0;
       window_count <= '0;
       span_start <= 1'b0;
       timer <= '0;
@@ -271,9 +336,17 @@ module freq_detector (
       band_best <= '0;
       lower_known <= 1'b0;
       band_moved <= 1'b0;
-      lower_count <= '0;
-      upper_count <= '0;
+      lower_distance <= '0;
+      upper_distance <= '0;
+      count_distance <= '0;
+      band_floor <= 1'b0;
+      band_within <= 1'b0;
       low_scaled <= '0;
+      scaled <= '0;
+      scaled_error <= '0;
+      scaled_rise <= '0;
+      too_few <= 1'b0;
+      rising <= 1'b0;
       error <= '0;
       span_jump <= '0;
       lsb <= LSB_NOMINAL;
@@ -283,10 +356,12 @@ module freq_detector (
       divisor <= '0;
       divide_bit <= '0;
       divide_negative <= 1'b0;
+      jump_carry <= 1'b0;
     end else begin
       band_done <= 1'b0;
       fine_done <= 1'b0;
       span_start <= 1'b0;
+      ppm_pending <= 1'b0;
 
       case (step)
         IDLE: begin
@@ -337,33 +412,41 @@ module freq_detector (
           timer <= timer + 1'b1;
           if (timer == window - 1'b1) begin
             if (phase == BAND_SAR || phase == BAND_UPPER || phase == BAND_LOWER)
-              step <= BAND_STEP;
+              step <= BAND_MEASURE;
             else
-              step <= FINE_STEP;
+              step <= SCALE;
           end
+        end
+
+        // the band window's compares, registered ahead of BAND_STEP
+        BAND_MEASURE: begin
+          band_floor <= count < 14'(BAND_TARGET / 4);
+          band_within <= count <= 14'(BAND_TARGET);
+          count_distance <= distance(count);
+          step <= BAND_STEP;
         end
 
         BAND_STEP: begin
           window_count <= 16'(count);
           timer <= '0;
           step <= SETTLE_WAIT;
-          if (count < 14'(BAND_TARGET / 4)) begin
+          if (band_floor) begin
             no_clock <= 1'b1;
             step <= IDLE;
           end else begin
             case (phase)
               BAND_SAR: begin
-                if (count <= 14'(BAND_TARGET)) begin
+                if (band_within) begin
                   band_best <= band;
                   lower_known <= 1'b1;
-                  lower_count <= count;
+                  lower_distance <= count_distance;
                 end
                 if (bit_index != 0) begin
                   bit_index <= bit_index - 1'b1;
-                  band <= (count <= 14'(BAND_TARGET) ? band : band_best) | (4'd1 << (bit_index - 1'b1));
-                end else if ((count <= 14'(BAND_TARGET) ? band : band_best) != 4'd15) begin
+                  band <= (band_within ? band : band_best) | (4'd1 << (bit_index - 1'b1));
+                end else if ((band_within ? band : band_best) != 4'd15) begin
                   phase <= BAND_UPPER;
-                  band <= (count <= 14'(BAND_TARGET) ? band : band_best) + 1'b1;
+                  band <= (band_within ? band : band_best) + 1'b1;
                 end else begin
                   band <= 4'd15;
                   band_done <= 1'b1;
@@ -372,9 +455,9 @@ module freq_detector (
               end
 
               BAND_UPPER: begin
-                upper_count <= count;
+                upper_distance <= count_distance;
                 if (lower_known) begin
-                  band <= distance(count) < distance(lower_count) ? band : band_best;
+                  band <= count_distance < lower_distance ? band : band_best;
                   band_done <= 1'b1;
                   step <= IDLE;
                 end else begin
@@ -384,7 +467,7 @@ module freq_detector (
               end
 
               default: begin
-                band <= distance(upper_count) < distance(count) ? band + 1'b1 : band;
+                band <= upper_distance < count_distance ? band + 1'b1 : band;
                 band_done <= 1'b1;
                 step <= IDLE;
               end
@@ -393,11 +476,25 @@ module freq_detector (
         end
 
         // windows at codes 0 and 255
+        SCALE: begin
+          scaled <= 16'(count) * 16'(END_SCALE);
+          step <= COMPARE;
+        end
+
+        COMPARE: begin
+          scaled_error <= scaled - 16'(SPAN_TARGET);
+          scaled_rise <= scaled - low_scaled;
+          too_few <= scaled < 16'(SPAN_TARGET / 4);
+          rising <= scaled > low_scaled;
+          step <= FINE_STEP;
+        end
+
         FINE_STEP: begin
           window_count <= 16'(count);
-          error_ppm <= saturate_ppm(32'(scaled_error) * 32'sd200);
+          error <= 25'(scaled_error) * 25'sd256;
+          ppm_pending <= 1'b1;
           timer <= '0;
-          if (scaled < 16'(SPAN_TARGET / 4)) begin
+          if (too_few) begin
             no_clock <= 1'b1;
             step <= IDLE;
           end else if (phase == FINE_LOW) begin
@@ -406,9 +503,8 @@ module freq_detector (
             phase <= FINE_HIGH;
             step <= SETTLE_WAIT;
           end else begin
-            error <= 25'(scaled_error) * 25'sd256;
-            if (scaled > low_scaled) begin
-              dividend <= 24'(scaled - low_scaled) * 24'd256 + 24'd127;
+            if (rising) begin
+              dividend <= 24'(scaled_rise) * 24'd256 + 24'd127;
               divisor <= 10'd255;
               divide_negative <= 1'b0;
               purpose <= FOR_LSB;
@@ -429,13 +525,20 @@ module freq_detector (
         end
 
         // set up the jump by error over LSB, rounded
+        // |error| + lsb / 2 in two halves, as the one's complement plus one
         JUMP: begin
-          dividend <= magnitude(error) + 24'(lsb >> 1);
+          {jump_carry, dividend[11:0]} <= {1'b0, error < 0 ? ~error[11:0] : error[11:0]}
+                                          + 13'(lsb >> 1) + 13'(error < 0);
           divisor <= lsb;
           divide_negative <= error < 0;
           purpose <= FOR_JUMP;
           remainder <= '0;
           divide_bit <= 5'd23;
+          step <= JUMP_HIGH;
+        end
+
+        JUMP_HIGH: begin
+          dividend[23:12] <= (divide_negative ? ~error[23:12] : error[23:12]) + 12'(jump_carry);
           step <= DIVIDE;
         end
 
@@ -451,11 +554,13 @@ module freq_detector (
           if (divide_bit == 0) begin
             case (purpose)
               FOR_LSB:  step <= LSB_UPDATE;
-              FOR_JUMP: step <= APPLY;
+              FOR_JUMP: step <= TARGET;
               default:  step <= KP_UPDATE;
             endcase
           end
         end
+
+        TARGET: step <= APPLY;
 
         APPLY: begin
           case (phase)
@@ -516,7 +621,7 @@ module freq_detector (
           if (phase == FINE_PROBE && span_running && span_timer == 11'(PROBE)) begin
             window_count <= 16'(span_count);
             error <= probe_error;
-            error_ppm <= saturate_ppm(32'(probe_error) * 32'sd25 >>> 5);
+            ppm_pending <= 1'b1;
             step <= JUMP;
           end else if (phase == FINE_SPAN && !span_running) begin
             step <= SPAN_END;
@@ -527,7 +632,7 @@ module freq_detector (
         SPAN_END: begin
           window_count <= 16'(span_count);
           error <= span_error;
-          error_ppm <= saturate_ppm(32'(span_error) * 32'sd25 >>> 5);
+          ppm_pending <= 1'b1;
           if (check_error >= 16'sd0 ? check_error >= 16'(CHECK_BOUND) : -check_error >= 16'(CHECK_BOUND)) begin
             fine_range <= 1'b1;
             step <= IDLE;
