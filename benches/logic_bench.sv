@@ -101,11 +101,14 @@ module logic_bench;
     $display("figure %s %.6g", name, value);
   endtask
 
-  task automatic train(int start_band);
+  task automatic train(int start_band, logic [31:0] control = RX_TRAIN);
     apb_write(RX_START_CODES, {13'd0, 3'd0, 8'd128, 4'd0, 4'(start_band)});
     @(posedge ref_clk);
     train_ps = $realtime;
-    apb_write(RX_CONTROL, RX_TRAIN);
+    lock_ps = -1.0;
+    ready_ps = -1.0;
+    apb_write(RX_CONTROL, control);
+    wait (state == 4'(RX_STATE_START));
   endtask
 
   task automatic wait_outcome(real limit_ps);
@@ -142,7 +145,45 @@ module logic_bench;
     figure("timeout_fine_us", value[15:8]);
     figure("timeout_lock_us", value[23:16]);
     figure("timeout_ctle_us", value[31:24]);
+    apb_read(RX_STATUS, value);
+    figure("lost_lock", value[RX_STATUS_LOST_LOCK]);
+    figure("lost_data", value[RX_STATUS_LOST_DATA]);
   endtask
+
+  // eye_closed held back until a reference cycle after done
+  int skew_armed = 0;
+  int skewed = 0;
+
+  always @(posedge dut.ctle_done) begin
+    if (skew_armed) begin
+      #(2.0 * REFERENCE_HALF_PS);
+      release dut.ctle_eye_closed;
+      skewed = 1;
+    end
+  end
+
+  // the PRBS checker and the sequencer after the transmitter stops
+  real  stop_ps = -1.0;
+  real  failed_ps = -1.0;
+  int   resyncs = 0;
+  logic synced_at_failure = 1'b1;
+
+  always @(posedge dut.prbs_synced) if (stop_ps >= 0) resyncs++;
+
+  always @(state) begin
+    if (stop_ps >= 0 && failed_ps < 0 && state == 4'(RX_STATE_FAILED)) begin
+      failed_ps = $realtime;
+      synced_at_failure = dut.prbs_synced;
+    end
+  end
+
+  // code changes while the loop trains, from the first lock state to ready
+  int training_changes = 0;
+  always @(fine) if (state >= 4'(RX_STATE_LOCK) && state < 4'(RX_STATE_READY)) training_changes++;
+
+  function automatic real ring_offset_ppm();
+    return (table_mhz(int'(band), int'(fine)) * 4.0 * ui_ps * 1e-6 - 1.0) * 1e6;
+  endfunction
 
   // clk250 rising edges after lock, for the dither
   string edges_path;
@@ -340,6 +381,99 @@ module logic_bench;
         figure("fine_window_count", word[15:0]);
         figure("fast_mhz", fast_mhz);
         figure("clk125_in_band", clk125_in_band);
+      end
+
+      // the CTLE result with eye_closed held back a reference cycle after done, on the 30 dB channel
+      "skew": begin
+        pattern = 2'd1;
+        train(start_band);
+        force dut.ctle_eye_closed = 1'b0;
+        skew_armed = 1;
+        wait_outcome(LIMIT_PS);
+        release dut.ctle_eye_closed;
+        #(2.0e6);
+        training_figures();
+        figure("skewed", skewed);
+      end
+
+      // a second training after a failure for want of clk250, or written during band or fine search
+      "retrain": begin
+        automatic int retrain_state = 0;
+        automatic real retrain_us = 0.0;
+        void'($value$plusargs("retrain_state=%d", retrain_state));
+        void'($value$plusargs("retrain_us=%f", retrain_us));
+        pattern = 2'd1;
+        if (retrain_state == RX_STATE_FAILED) clock_source = STOPPED;
+        train(start_band);
+        wait (state == 4'(retrain_state));
+        #(retrain_us * 1.0e6);
+        figure("first_state", state);
+        figure("first_failure", failure);
+        clock_source = FROM_SLICE;
+        #(1.0e6);
+        train(start_band);
+        wait_outcome(LIMIT_PS);
+        training_figures();
+      end
+
+      // the transmitter stopped low after ready in PRBS7 self-check
+      "dead_link": begin
+        pattern = 2'd1;
+        train(start_band);
+        wait_outcome(LIMIT_PS);
+        training_figures();
+        apb_write(RX_CONTROL, RX_MODE_PRBS | RX_PRBS_CLEAR);
+        apb_write(RX_CONTROL, RX_MODE_PRBS);
+        #(2.0e6);
+        apb_read(RX_STATUS, word);
+        figure("synced_before", word[RX_STATUS_PRBS_SYNCED]);
+        force tx_bit = 1'b0;
+        pattern = 2'd0;
+        stop_ps = $realtime;
+        #(10.0e6);
+        apb_read(RX_STATUS, word);
+        figure("resyncs", resyncs);
+        figure("synced_at_failure", synced_at_failure);
+        figure("failed_after_stop_us", failed_ps < 0 ? -1.0 : (failed_ps - stop_ps) * 1e-6);
+        figure("dead_ready", word[0]);
+        figure("dead_failure", word[7:4]);
+        figure("dead_synced", word[RX_STATUS_PRBS_SYNCED]);
+        figure("dead_lost_lock", word[RX_STATUS_LOST_LOCK]);
+        figure("dead_lost_data", word[RX_STATUS_LOST_DATA]);
+      end
+
+      // loop-hold written with the training: the loop still trains, and hold freezes the codes in ready
+      "hold_train": begin
+        automatic int changes_hold = 0;
+        automatic logic [14:0] codes;
+        pattern = 2'd1;
+        train(start_band, RX_TRAIN | RX_MODE_HOLD);
+        wait_outcome(LIMIT_PS);
+        training_figures();
+        figure("training_changes", training_changes);
+        #(100000);
+        codes = {band, fine, boost};
+        figure("frozen_fine", fine);
+        figure("frozen_ppm", ring_offset_ppm());
+        repeat (500) begin
+          @(posedge ref_clk);
+          if ({band, fine, boost} != codes) changes_hold++;
+          codes = {band, fine, boost};
+        end
+        figure("changes_hold", changes_hold);
+        figure("hold_ready", ready);
+      end
+
+      // a band override outside the bands that hold 500 MHz
+      "refused": begin
+        automatic int override_band = 12;
+        void'($value$plusargs("override_band=%d", override_band));
+        pattern = 2'd1;
+        apb_write(RX_OVERRIDE, {5'd0, 3'b001, 5'd0, 3'd0, 8'd128, 4'd0, 4'(override_band)});
+        train(start_band);
+        wait_outcome(LIMIT_PS);
+        #(2.0e6);
+        training_figures();
       end
 
       default: $fatal(1, "unknown case %s", name);

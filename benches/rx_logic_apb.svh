@@ -48,6 +48,13 @@ localparam int RX_NO_LOCK        = 6;
 localparam int RX_EYE_CLOSED     = 7;
 localparam int RX_CTLE_TIMEOUT   = 8;
 localparam int RX_RELOCK_TIMEOUT = 9;
+localparam int RX_LINK_LOST      = 10;
+localparam int RX_BAND_REFUSED   = 11;
+
+// STATUS fields
+localparam int RX_STATUS_PRBS_SYNCED = 12;
+localparam int RX_STATUS_LOST_LOCK   = 14;
+localparam int RX_STATUS_LOST_DATA   = 15;
 
 // Inputs change on the falling edge of ref_clk, half a cycle from the
 // registers' sampling edge, so the bench never races the logic.

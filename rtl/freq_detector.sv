@@ -10,6 +10,7 @@ module freq_detector (
   input  logic               rst_n,
   input  logic               clk250,
   input  logic               follow,
+  input  logic               restart,
   input  logic               band_go,
   input  logic               fine_go,
   input  logic               band_fixed,
@@ -157,6 +158,8 @@ module freq_detector (
       span_timer <= '0;
       span_count <= '0;
       half_count <= '0;
+    end else if (restart) begin
+      span_running <= 1'b0;
     end else if (span_start) begin
       span_running <= 1'b1;
       span_timer <= '0;
@@ -549,6 +552,13 @@ module freq_detector (
 
         default: step <= IDLE;
       endcase
+
+      // A training stops any search and clears its flags, whatever the state.
+      if (restart) begin
+        step <= IDLE;
+        no_clock <= 1'b0;
+        fine_range <= 1'b0;
+      end
     end
   end
 

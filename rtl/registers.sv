@@ -1,4 +1,8 @@
-// APB3 register block on the reference clock
+// APB3 register block on the reference clock.
+// Settings are written into one set of fields and copied into the set that
+// the logic reads when a training is written, so nothing the ring side reads
+// changes while it runs. The mode is the exception, because it is changed
+// after ready, and it takes effect in ready only.
 module registers (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -37,6 +41,8 @@ module registers (
 
   input  logic        ready,
   input  logic        locked,
+  input  logic        lost_lock,
+  input  logic        lost_data,
   input  logic [3:0]  failure,
   input  logic [3:0]  state,
   input  logic        prbs_synced,
@@ -53,6 +59,7 @@ module registers (
   input  logic [7:0]  ctle_open,
   input  logic [2:0]  ctle_boost,
   input  logic        ctle_done,
+  input  logic        ctle_eye_closed,
   input  logic [31:0] lock_cycles,
   input  logic [31:0] ready_cycles,
   input  logic [31:0] prbs_errors,
@@ -77,6 +84,83 @@ module registers (
   localparam logic [7:0] PRBS_ERRORS = 8'h3C;
   localparam logic [7:0] PRBS_BITS   = 8'h40;
 
+  localparam logic [1:0] MISSION = 2'd0;
+
+  // Limits of the written values. A ki_shift above 10 gives the integral
+  // path a step of zero. A bound of 4/16 invalid patterns or more passes a
+  // closed eye, which gives a quarter, and an imbalance bound over 128 passed
+  // every code of the 30 dB channel, which read 141 to 311.
+  localparam logic [3:0] KI_SHIFT_HIGHEST  = 4'd10;
+  localparam logic [3:0] BOUND_LOWEST      = 4'd1;
+  localparam logic [3:0] BOUND_HIGHEST     = 4'd3;
+  localparam logic [7:0] IMBALANCE_HIGHEST = 8'd128;
+  localparam logic [7:0] TIMEOUT_LOWEST    = 8'd1;
+
+  typedef struct packed {
+    logic [3:0] start_band;
+    logic [7:0] start_fine;
+    logic [2:0] start_boost;
+    logic [3:0] override_band;
+    logic [7:0] override_fine;
+    logic [2:0] override_boost;
+    logic       band_override;
+    logic       fine_override;
+    logic       boost_override;
+    logic [3:0] ki_shift;
+    logic [7:0] kp_force;
+    logic [3:0] lock_bound;
+    logic [3:0] eye_bound;
+    logic [7:0] imbalance_bound;
+    logic [7:0] band_timeout;
+    logic [7:0] fine_timeout;
+    logic [7:0] lock_timeout;
+    logic [7:0] ctle_timeout;
+    logic [7:0] start_hold;
+  } settings_t;
+
+  localparam settings_t DEFAULTS = '{
+    start_band: 4'd8, start_fine: 8'd128, start_boost: 3'd0,
+    override_band: 4'd0, override_fine: 8'd0, override_boost: 3'd0,
+    band_override: 1'b0, fine_override: 1'b0, boost_override: 1'b0,
+    ki_shift: 4'd5, kp_force: 8'd0, lock_bound: 4'd2, eye_bound: 4'd1, imbalance_bound: 8'd96,
+    band_timeout: 8'd4, fine_timeout: 8'd24, lock_timeout: 8'd12, ctle_timeout: 8'd16, start_hold: 8'd8};
+
+  function automatic logic [3:0] limit4(input logic [3:0] value, input logic [3:0] lowest,
+                                        input logic [3:0] highest);
+    return value < lowest ? lowest : value > highest ? highest : value;
+  endfunction
+
+  function automatic logic [7:0] limit8(input logic [7:0] value, input logic [7:0] lowest,
+                                        input logic [7:0] highest);
+    return value < lowest ? lowest : value > highest ? highest : value;
+  endfunction
+
+  settings_t  written, trained;
+  logic [1:0] mode_written;
+
+  assign start_band = trained.start_band;
+  assign start_fine = trained.start_fine;
+  assign start_boost = trained.start_boost;
+  assign override_band = trained.override_band;
+  assign override_fine = trained.override_fine;
+  assign override_boost = trained.override_boost;
+  assign band_override = trained.band_override;
+  assign fine_override = trained.fine_override;
+  assign boost_override = trained.boost_override;
+  assign ki_shift = trained.ki_shift;
+  assign kp_force = trained.kp_force;
+  assign lock_bound = trained.lock_bound;
+  assign eye_bound = trained.eye_bound;
+  assign imbalance_bound = trained.imbalance_bound;
+  assign band_timeout = trained.band_timeout;
+  assign fine_timeout = trained.fine_timeout;
+  assign lock_timeout = trained.lock_timeout;
+  assign ctle_timeout = trained.ctle_timeout;
+  assign start_hold = trained.start_hold;
+
+  // mode in effect
+  assign mode = ready ? mode_written : MISSION;
+
   logic write, setup;
   assign write = psel && penable && pwrite;
   assign setup = psel && !penable;
@@ -90,20 +174,23 @@ module registers (
     known = 1'b1;
     read_data = '0;
     case (paddr)
-      CONTROL:     read_data = {27'd0, prbs31, mode, 2'b00};
-      STATUS:      read_data = {18'd0, clock_ok, prbs_synced, state, failure, 2'b00, locked, ready};
+      CONTROL:     read_data = {27'd0, prbs31, mode_written, 2'b00};
+      STATUS:      read_data = {16'd0, lost_data, lost_lock, clock_ok, prbs_synced, state, failure, 2'b00, locked,
+                                ready};
       CODES:       read_data = {13'd0, boost, fine, 4'd0, band};
-      START_CODES: read_data = {13'd0, start_boost, start_fine, 4'd0, start_band};
-      OVERRIDE:    read_data = {5'd0, boost_override, fine_override, band_override, 5'd0, override_boost,
-                                override_fine, 4'd0, override_band};
-      LOOP:        read_data = {kp_force, imbalance_bound, eye_bound, lock_bound, 4'd0, ki_shift};
-      TIMEOUT:     read_data = {ctle_timeout, lock_timeout, fine_timeout, band_timeout};
-      START_HOLD:  read_data = {24'd0, start_hold};
+      START_CODES: read_data = {13'd0, written.start_boost, written.start_fine, 4'd0, written.start_band};
+      OVERRIDE:    read_data = {5'd0, written.boost_override, written.fine_override, written.band_override, 5'd0,
+                                written.override_boost, written.override_fine, 4'd0, written.override_band};
+      LOOP:        read_data = {written.kp_force, written.imbalance_bound, written.eye_bound, written.lock_bound,
+                                4'd0, written.ki_shift};
+      TIMEOUT:     read_data = {written.ctle_timeout, written.lock_timeout, written.fine_timeout,
+                                written.band_timeout};
+      START_HOLD:  read_data = {24'd0, written.start_hold};
       FINE_LSB:    read_data = {8'd0, kp, lsb_ppm};
       FINE_ERROR:  read_data = {{16{error_ppm[15]}}, error_ppm};
       WINDOW:      read_data = {16'd0, window_count};
       LOCK_STATS:  read_data = {5'd0, lock_invalid, 5'd0, lock_crossings};
-      CTLE_RESULT: read_data = {19'd0, ctle_done, 1'b0, ctle_boost, ctle_open};
+      CTLE_RESULT: read_data = {19'd0, ctle_done, ctle_eye_closed, ctle_boost, ctle_open};
       LOCK_TIME:   read_data = lock_cycles;
       READY_TIME:  read_data = ready_cycles;
       PRBS_ERRORS: read_data = prbs_errors;
@@ -122,73 +209,65 @@ module registers (
     end
   end
 
-  // writes
+  // writes, clamped to what the logic can use
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       train <= 1'b0;
       prbs_clear <= 1'b0;
-      mode <= 2'd0;
+      mode_written <= MISSION;
       prbs31 <= 1'b0;
-      start_band <= 4'd8;
-      start_fine <= 8'd128;
-      start_boost <= 3'd0;
-      override_band <= '0;
-      override_fine <= '0;
-      override_boost <= '0;
-      band_override <= 1'b0;
-      fine_override <= 1'b0;
-      boost_override <= 1'b0;
-      ki_shift <= 4'd5;
-      kp_force <= 8'd0;
-      lock_bound <= 4'd2;
-      eye_bound <= 4'd1;
-      imbalance_bound <= 8'd96;
-      band_timeout <= 8'd4;
-      fine_timeout <= 8'd24;
-      lock_timeout <= 8'd12;
-      ctle_timeout <= 8'd16;
-      start_hold <= 8'd8;
+      written <= DEFAULTS;
     end else begin
       train <= 1'b0;
       if (write) begin
         case (paddr)
           CONTROL: begin
             train <= pwdata[0];
-            mode <= pwdata[3:2];
+            mode_written <= pwdata[3:2];
             prbs31 <= pwdata[4];
             prbs_clear <= pwdata[5];
           end
           START_CODES: begin
-            start_band <= pwdata[3:0];
-            start_fine <= pwdata[15:8];
-            start_boost <= pwdata[18:16];
+            written.start_band <= pwdata[3:0];
+            written.start_fine <= pwdata[15:8];
+            written.start_boost <= pwdata[18:16];
           end
           OVERRIDE: begin
-            override_band <= pwdata[3:0];
-            override_fine <= pwdata[15:8];
-            override_boost <= pwdata[18:16];
-            band_override <= pwdata[24];
-            fine_override <= pwdata[25];
-            boost_override <= pwdata[26];
+            written.override_band <= pwdata[3:0];
+            written.override_fine <= pwdata[15:8];
+            written.override_boost <= pwdata[18:16];
+            written.band_override <= pwdata[24];
+            written.fine_override <= pwdata[25];
+            written.boost_override <= pwdata[26];
           end
           LOOP: begin
-            ki_shift <= pwdata[3:0];
-            lock_bound <= pwdata[11:8];
-            eye_bound <= pwdata[15:12];
-            imbalance_bound <= pwdata[23:16];
-            kp_force <= pwdata[31:24];
+            written.ki_shift <= limit4(pwdata[3:0], 4'd0, KI_SHIFT_HIGHEST);
+            written.lock_bound <= limit4(pwdata[11:8], BOUND_LOWEST, BOUND_HIGHEST);
+            written.eye_bound <= limit4(pwdata[15:12], BOUND_LOWEST, BOUND_HIGHEST);
+            written.imbalance_bound <= limit8(pwdata[23:16], 8'd0, IMBALANCE_HIGHEST);
+            written.kp_force <= pwdata[31:24];
           end
           TIMEOUT: begin
-            band_timeout <= pwdata[7:0];
-            fine_timeout <= pwdata[15:8];
-            lock_timeout <= pwdata[23:16];
-            ctle_timeout <= pwdata[31:24];
+            written.band_timeout <= limit8(pwdata[7:0], TIMEOUT_LOWEST, 8'hFF);
+            written.fine_timeout <= limit8(pwdata[15:8], TIMEOUT_LOWEST, 8'hFF);
+            written.lock_timeout <= limit8(pwdata[23:16], TIMEOUT_LOWEST, 8'hFF);
+            written.ctle_timeout <= limit8(pwdata[31:24], TIMEOUT_LOWEST, 8'hFF);
           end
-          START_HOLD: start_hold <= pwdata[7:0];
+          START_HOLD: written.start_hold <= pwdata[7:0];
           default: ;
         endcase
       end
     end
+  end
+
+  // Settings in use, taken at the write of a training. The ring-side logic
+  // is put in reset two reference cycles later, so nothing it computes from
+  // a changing setting outlives the capture.
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      trained <= DEFAULTS;
+    else if (write && paddr == CONTROL && pwdata[0])
+      trained <= written;
   end
 
 endmodule

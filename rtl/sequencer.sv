@@ -3,7 +3,8 @@
 // the start boost code, the CTLE search and a relock with the eye checked,
 // and ends in ready. Every state has its own time-out in microseconds, and
 // every way out other than ready sets a failure code, which holds until the
-// next training.
+// next training. In ready a loss of lock or of data is kept as sticky status
+// and drops ready into a failure code of its own.
 module sequencer (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -14,6 +15,7 @@ module sequencer (
   input  logic [7:0]  lock_timeout,
   input  logic [7:0]  ctle_timeout,
   input  logic        band_override,
+  input  logic [3:0]  override_band,
   input  logic        fine_override,
   input  logic        boost_override,
   input  logic        band_done,
@@ -27,11 +29,16 @@ module sequencer (
   input  logic        loop_railed,
   input  logic        ctle_done,
   input  logic        ctle_eye_closed,
+  input  logic [2:0]  ctle_boost,
+  input  logic [7:0]  ctle_open,
   output logic [3:0]  state,
   output logic [3:0]  failure,
   output logic        ready,
   output logic        locked,
+  output logic        lost_lock,
+  output logic        lost_data,
   output logic        start,
+  output logic        restart,
   output logic        follow,
   output logic        band_go,
   output logic        fine_go,
@@ -39,6 +46,10 @@ module sequencer (
   output logic        loop_run,
   output logic        eye_check,
   output logic        ctle_run,
+  output logic        result_taken,
+  output logic        result_closed,
+  output logic [2:0]  result_boost,
+  output logic [7:0]  result_open,
   output logic [31:0] lock_cycles,
   output logic [31:0] ready_cycles
 );
@@ -62,21 +73,46 @@ module sequencer (
   localparam logic [3:0] EYE_CLOSED     = 4'd7;
   localparam logic [3:0] CTLE_TIMEOUT   = 4'd8;
   localparam logic [3:0] RELOCK_TIMEOUT = 4'd9;
+  localparam logic [3:0] LINK_LOST      = 4'd10;
+  localparam logic [3:0] BAND_REFUSED   = 4'd11;
+
+  // Bands whose fine range holds 500 MHz widened by the ring's 6 % spread at
+  // some corner and temperature. The mission logic is timed for the ring of
+  // these bands only, so an override outside them is refused.
+  localparam logic [3:0] BAND_LOWEST  = 4'd3;
+  localparam logic [3:0] BAND_HIGHEST = 4'd9;
 
   localparam int MICROSECOND = 125;
   localparam int RELOCK_DWELL = 16;   // ref cycles for the detector to restart with the eye checked
 
-  logic       locked_sync, no_data_sync, eye_bad_sync, railed_sync, ctle_done_sync, ctle_closed_sync;
+  logic       locked_sync, no_data_sync, eye_bad_sync, railed_sync, ctle_done_sync;
   logic [6:0] prescaler;
   logic [7:0] state_us;
   logic [7:0] dwell;
   logic       timing;
   logic [31:0] elapsed;
 
-  synchronizer #(.WIDTH(6)) status_sync (
+  synchronizer #(.WIDTH(5)) status_sync (
     .clk(ref_clk), .rst_n(rst_n),
-    .d({loop_locked, no_data, eye_bad, loop_railed, ctle_done, ctle_eye_closed}),
-    .q({locked_sync, no_data_sync, eye_bad_sync, railed_sync, ctle_done_sync, ctle_closed_sync}));
+    .d({loop_locked, no_data, eye_bad, loop_railed, ctle_done}),
+    .q({locked_sync, no_data_sync, eye_bad_sync, railed_sync, ctle_done_sync}));
+
+  // CTLE result handshake. The search holds its result from done until its
+  // run input falls, so the whole word is taken a cycle after done arrives
+  // here and never bit by bit. The result bits need no synchroniser of their
+  // own because they are still at that point.
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      result_taken <= 1'b0;
+      {result_closed, result_boost, result_open} <= '0;
+    end else if (train || !ctle_done_sync) begin
+      result_taken <= 1'b0;
+      {result_closed, result_boost, result_open} <= '0;
+    end else if (!result_taken) begin
+      result_taken <= 1'b1;
+      {result_closed, result_boost, result_open} <= {ctle_eye_closed, ctle_boost, ctle_open};
+    end
+  end
 
   logic [7:0] limit;
   always_comb begin
@@ -103,6 +139,7 @@ module sequencer (
   assign ready = state == READY;
   assign locked = locked_sync && tracking;
   assign start = state == START;
+  assign restart = state == START;
   assign follow = state == IDLE || state == START;
   assign ring_run = state >= FINE && state <= READY;
   assign loop_run = tracking;
@@ -121,8 +158,11 @@ module sequencer (
 
     case (state)
       START: begin
-        advance = dwell >= start_hold;
         next_state = !band_override ? BAND : !fine_override ? FINE : LOCK;
+        if (band_override && (override_band < BAND_LOWEST || override_band > BAND_HIGHEST))
+          fault = BAND_REFUSED;
+        else
+          advance = dwell >= start_hold;
       end
 
       BAND: begin
@@ -163,9 +203,9 @@ module sequencer (
         next_state = RELOCK;
         if (clock_lost)
           fault = NO_CLOCK;
-        else if (ctle_done_sync && ctle_closed_sync)
+        else if (result_taken && result_closed)
           fault = EYE_CLOSED;
-        else if (ctle_done_sync)
+        else if (result_taken)
           advance = 1'b1;
         else if (expired)
           fault = CTLE_TIMEOUT;
@@ -186,6 +226,8 @@ module sequencer (
       READY: begin
         if (clock_lost)
           fault = NO_CLOCK;
+        else if (!locked_sync || no_data_sync)
+          fault = LINK_LOST;
       end
 
       default: ;
@@ -205,6 +247,8 @@ module sequencer (
       elapsed <= '0;
       lock_cycles <= '0;
       ready_cycles <= '0;
+      lost_lock <= 1'b0;
+      lost_data <= 1'b0;
     end else begin
       band_go <= 1'b0;
       fine_go <= 1'b0;
@@ -234,10 +278,16 @@ module sequencer (
         elapsed <= 32'd1;
         lock_cycles <= '0;
         ready_cycles <= '0;
+        lost_lock <= 1'b0;
+        lost_data <= 1'b0;
       end else if (fault != 0) begin
         state <= FAILED;
         failure <= fault;
         timing <= 1'b0;
+        if (fault == LINK_LOST) begin
+          lost_lock <= !locked_sync;
+          lost_data <= no_data_sync;
+        end
       end else if (advance) begin
         state <= next_state;
         prescaler <= '0;

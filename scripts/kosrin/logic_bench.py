@@ -25,8 +25,9 @@ DITHER_UI = 0.07              # locked dither at the smallest LSB
 TIMEOUT_FIGURES = {2: "timeout_band_us", 3: "timeout_fine_us", 4: "timeout_lock_us", 5: "timeout_ctle_us",
                    6: "timeout_lock_us"}    # sequencer state: its time-out register field
 TIMEOUT_SLACK_US = 0.05       # the time-out's own registers and the state watcher, a few reference cycles
-NO_CLOCK, FINE_RANGE, NO_DATA, EYE_CLOSED = 1, 3, 5, 7
-FINE_STATE, LOCK_STATE, FAILED_STATE = 3, 4, 8
+NO_CLOCK, FINE_RANGE, NO_DATA, EYE_CLOSED, LINK_LOST, BAND_REFUSED = 1, 3, 5, 7, 10, 11
+START_STATE, BAND_STATE, FINE_STATE, LOCK_STATE, FAILED_STATE = 1, 2, 3, 4, 8
+DEAD_LINK_US = 2.5            # five lock windows of 0.512 us; loss of lock takes four, no data one
 BAND_WINDOW_US = 0.256
 FINE_WINDOW_US = 1.0
 
@@ -74,7 +75,20 @@ def cases():
         Case("loop_hold", "hold", 350, ppm=300),
         Case("prbs31_self_check", "prbs", 200, ppm=100, options={"inject": 5}),
         Case("clk250_counters_400mhz", "fast", 200, options={"fast_mhz": 400}),
+        Case("ctle_result_skew", "skew", 200, channel_db=30),
+        Case("retrain_after_no_clock", "retrain", 200, options={"retrain_state": FAILED_STATE, "retrain_us": 0}),
+        Case("retrain_in_band", "retrain", 200, ppm=300, options={"retrain_state": BAND_STATE, "retrain_us": 0.5}),
     ]
+    for delay in (1, 3, 9):
+        listed.append(Case(f"retrain_in_fine_{delay}us", "retrain", 350, ppm=-300,
+                           options={"retrain_state": FINE_STATE, "retrain_us": delay}))
+    listed.append(Case("dead_link_prbs7", "dead_link", 200, ppm=100))
+    for lsb in (200, 350):
+        for ppm in (300, -300):
+            sign = "plus" if ppm > 0 else "minus"
+            listed.append(Case(f"hold_with_training_lsb{lsb}_{sign}300", "hold_train", lsb, ppm=ppm))
+    for band in (2, 10):
+        listed.append(Case(f"band_override_{band}_refused", "refused", 200, options={"override_band": band}))
     return listed
 
 
@@ -247,6 +261,59 @@ def judge_prbs(figures, injected):
     return passed, f"{errors:.0f} errors counted of {injected} injected in {bits:.0f} bits", {}
 
 
+def judge_refused(figures, states):
+    """The training ends in START with the refusal's code, never locked or ready."""
+    passed, summary, _ = judge_failure(BAND_REFUSED)(figures, states)
+    lock_us, = need(figures, "lock_us")
+    state, _ = failure_time(states)
+    passed = passed and state == START_STATE and lock_us < 0
+    return passed, f"{summary}, refused in state {state}", {}
+
+
+def judge_retrain(figures, state_wanted, failure_wanted=0):
+    """A training written in the wanted state (after the wanted failure) reaches ready as a first one would."""
+    first_state, first_failure, ready, failure, lock_us, mhz = need(
+        figures, "first_state", "first_failure", "ready", "failure", "lock_us", "handover_mhz")
+    handover = offset_ppm(mhz) if mhz > 0 else float("nan")
+    passed = (first_state == state_wanted and first_failure == failure_wanted and ready == 1 and failure == 0
+              and figures.get("ready_with_failure", 1) == 0 and abs(handover) <= HANDOVER_PPM
+              and 0 < lock_us <= LOCK_US)
+    summary = (f"retrained in state {first_state:.0f} (failure {first_failure:.0f}), then failure {failure:.0f}, "
+               f"ready {ready:.0f}, hand-over {handover:+.0f} ppm, lock {lock_us:.2f} us")
+    return passed, summary, {}
+
+
+def judge_dead_link(figures):
+    """In sync before the stop, never again after it, and ready dropped into the link's own failure code with
+    the sticky status set, within five lock windows."""
+    before, resyncs, at_failure, after_us, ready, failure, lost_lock, lost_data, synced = need(
+        figures, "synced_before", "resyncs", "synced_at_failure", "failed_after_stop_us", "dead_ready",
+        "dead_failure", "dead_lost_lock", "dead_lost_data", "dead_synced")
+    passed = (figures.get("ready", 0) == 1 and before == 1 and resyncs == 0 and at_failure == 0 and synced == 0
+              and ready == 0 and failure == LINK_LOST and (lost_lock == 1 or lost_data == 1)
+              and 0 <= after_us <= DEAD_LINK_US)
+    summary = (f"in sync {before:.0f} before the stop, {resyncs:.0f} re-syncs after it, failure {failure:.0f} "
+               f"{after_us:.2f} us after the stop, lost lock {lost_lock:.0f}, lost data {lost_data:.0f}, "
+               f"ready {ready:.0f}")
+    return passed, summary, {}
+
+
+HOLD_PPM = 400.0              # frozen integral code against the transmitter: an LSB of 350 ppm and a little
+
+
+def judge_hold_train(figures):
+    """Loop-hold written with the training: the loop moves fine while it trains, ready comes, and the codes
+    then freeze at the trained code, within about an LSB of the data."""
+    ready, failure, moved, frozen, held, hold_ready = need(
+        figures, "ready", "failure", "training_changes", "frozen_ppm", "changes_hold", "hold_ready")
+    passed = (ready == 1 and failure == 0 and moved > 0 and held == 0 and hold_ready == 1
+              and abs(frozen) <= HOLD_PPM)
+    summary = (f"ready {ready:.0f}, {moved:.0f} fine changes while training, frozen at fine "
+               f"{figures.get('frozen_fine', -1):.0f}, {frozen:+.0f} ppm from the transmitter, {held:.0f} changes "
+               f"in 4 us of hold")
+    return passed, summary, {}
+
+
 def judge_counters(figures, fast_mhz):
     band_count, fine_count, clocked = need(figures, "band_window_count", "fine_window_count", "clk125_in_band")
     band_expected = 2 * fast_mhz * BAND_WINDOW_US
@@ -301,9 +368,21 @@ def run_case(binary, folder, case):
         return judge_dither(figures, ui_ps, edges)
     if case.kind == "lock":
         return judge_lock(figures, ui_ps, edges)
-    if case.kind in ("idle", "closed", "stopped"):
-        code = {"idle": NO_DATA, "closed": EYE_CLOSED, "stopped": NO_CLOCK}[case.kind]
-        return judge_failure(code)(figures, states)
+    if case.kind in ("idle", "closed", "stopped", "skew"):
+        code = {"idle": NO_DATA, "closed": EYE_CLOSED, "stopped": NO_CLOCK, "skew": EYE_CLOSED}[case.kind]
+        passed, summary, values = judge_failure(code)(figures, states)
+        if case.kind == "skew":
+            passed = passed and need(figures, "skewed")[0] == 1
+        return passed, summary, values
+    if case.kind == "retrain":
+        state = case.options["retrain_state"]
+        return judge_retrain(figures, state, NO_CLOCK if state == FAILED_STATE else 0)
+    if case.kind == "dead_link":
+        return judge_dead_link(figures)
+    if case.kind == "hold_train":
+        return judge_hold_train(figures)
+    if case.kind == "refused":
+        return judge_refused(figures, states)
     if case.kind == "unreachable":
         return judge_unreachable(FINE_STATE)(figures, states)
     if case.kind == "rail":
