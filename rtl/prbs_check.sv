@@ -2,9 +2,7 @@
 // Out of sync, each received bit is predicted from the bits received before it,
 // and four clean words in a row load the reference generator with the received
 // history. In sync, the generator runs free, so a flipped bit counts as exactly
-// one error. Four words in a row with 6 or more errors drop the sync. Both
-// polynomials predict zeros from zeros, so a word whose history is all zeros
-// is never clean, and a stopped transmitter can't bring the sync back.
+// one error. Four words in a row with 6 or more errors drop the sync.
 module prbs_check (
   input  logic        clk125,
   input  logic        rst_n,
@@ -38,7 +36,6 @@ module prbs_check (
 
   // self-synchronous prediction
   logic [4:0] self_errors;
-  logic       clean;
   always_comb begin
     logic [46:0] stream;
     logic        predicted;
@@ -50,7 +47,12 @@ module prbs_check (
       predicted = prbs31_sync ? stream[j-31] ^ stream[j-28] : stream[j-7] ^ stream[j-6];
       self_errors = self_errors + 5'(predicted != stream[j]);
     end
-    clean = self_errors == 0 && (prbs31_sync ? |stream : |stream[46:24]);
+
+    // Both polynomials predict zeros from zeros, so a stopped transmitter
+    // would look clean. An all-zero history counts as a word of errors and
+    // never brings the sync back.
+    if (prbs31_sync ? stream == '0 : stream[46:24] == '0)
+      self_errors = 5'd16;
   end
 
   logic [4:0] word_errors;
@@ -63,7 +65,7 @@ module prbs_check (
   logic [1:0] clean_streak;
   logic [1:0] bad_streak;
 
-  assign load = !synced && clean && clean_streak == 2'd3;
+  assign load = !synced && self_errors == 0 && clean_streak == 2'd3;
 
   always_ff @(posedge clk125 or negedge rst_n) begin
     if (!rst_n) begin
@@ -84,7 +86,7 @@ module prbs_check (
         synced <= 1'b0;
         clean_streak <= '0;
       end else if (!synced) begin
-        clean_streak <= !clean ? 2'd0 : clean_streak == 2'd3 ? clean_streak : clean_streak + 1'b1;
+        clean_streak <= self_errors != 0 ? 2'd0 : clean_streak == 2'd3 ? clean_streak : clean_streak + 1'b1;
         bad_streak <= '0;
         if (load)
           synced <= 1'b1;

@@ -118,12 +118,14 @@ module registers (
     logic [7:0] start_hold;
   } settings_t;
 
-  localparam settings_t DEFAULTS = '{
-    start_band: 4'd8, start_fine: 8'd128, start_boost: 3'd0,
-    override_band: 4'd0, override_fine: 8'd0, override_boost: 3'd0,
-    band_override: 1'b0, fine_override: 1'b0, boost_override: 1'b0,
-    ki_shift: 4'd5, kp_force: 8'd0, lock_bound: 4'd2, eye_bound: 4'd1, imbalance_bound: 8'd96,
-    band_timeout: 8'd4, fine_timeout: 8'd24, lock_timeout: 8'd12, ctle_timeout: 8'd16, start_hold: 8'd8};
+  // Reset values in the order of settings_t. Icarus reads no named
+  // assignment pattern, so the fields are concatenated.
+  localparam settings_t DEFAULTS = {
+    4'd8, 8'd128, 3'd0,                   // start codes
+    4'd0, 8'd0, 3'd0, 1'b0, 1'b0, 1'b0,   // overrides
+    4'd5, 8'd0, 4'd2, 4'd1, 8'd96,        // loop
+    8'd4, 8'd24, 8'd12, 8'd16,            // time-outs
+    8'd8};                                // start hold
 
   function automatic logic [3:0] limit4(input logic [3:0] value, input logic [3:0] lowest,
                                         input logic [3:0] highest);

@@ -50,10 +50,7 @@ module rx_logic (
   logic signed [15:0] error_ppm;
   logic [7:0]  measured_kp, kp;
   logic [31:0] lock_cycles, ready_cycles;
-  logic        restart, lost_lock, lost_data;
-  logic        result_taken, result_closed;
-  logic [2:0]  result_boost;
-  logic [7:0]  result_open;
+  logic        restart, lost_lock, lost_data, ctle_closed;
 
   synchronizer reference_reset (.clk(ref_clk), .rst_n(rst_n), .d(1'b1), .q(ref_rst_n));
 
@@ -77,7 +74,8 @@ module rx_logic (
   logic [7:0]  shadow_fine;
   logic [2:0]  shadow_ctle_boost;
   logic [10:0] shadow_lock_crossings, shadow_lock_invalid;
-  logic        shadow_prbs_synced;
+  logic [7:0]  shadow_ctle_open;
+  logic        shadow_ctle_done, shadow_prbs_synced;
   logic [31:0] shadow_prbs_errors, shadow_prbs_bits;
   logic        loop_active_sync, ctle_active_sync;
   logic [7:0]  codes_fine;
@@ -95,12 +93,14 @@ module rx_logic (
     .imbalance_bound(imbalance_bound),
     .band_timeout(band_timeout), .fine_timeout(fine_timeout), .lock_timeout(lock_timeout),
     .ctle_timeout(ctle_timeout), .start_hold(start_hold),
-    .ready(ready), .locked(locked), .lost_lock(lost_lock), .lost_data(lost_data), .failure(failure), .state(state),
+    .ready(ready), .locked(locked), .failure(failure), .state(state),
+    .lost_lock(lost_lock), .lost_data(lost_data),
     .prbs_synced(shadow_prbs_synced), .clock_ok(clock_ok),
     .band(band), .fine(codes_fine), .boost(codes_boost),
     .lsb_ppm(lsb_ppm), .kp(kp), .error_ppm(error_ppm), .window_count(window_count),
     .lock_crossings(shadow_lock_crossings), .lock_invalid(shadow_lock_invalid),
-    .ctle_open(result_open), .ctle_boost(result_boost), .ctle_done(result_taken), .ctle_eye_closed(result_closed),
+    .ctle_open(shadow_ctle_open), .ctle_boost(shadow_ctle_boost), .ctle_done(shadow_ctle_done),
+    .ctle_eye_closed(ctle_closed),
     .lock_cycles(lock_cycles), .ready_cycles(ready_cycles),
     .prbs_errors(shadow_prbs_errors), .prbs_bits(shadow_prbs_bits));
 
@@ -108,17 +108,16 @@ module rx_logic (
     .ref_clk(ref_clk), .rst_n(ref_rst_n), .train(train), .start_hold(start_hold),
     .band_timeout(band_timeout), .fine_timeout(fine_timeout), .lock_timeout(lock_timeout),
     .ctle_timeout(ctle_timeout),
-    .band_override(band_override), .override_band(override_band), .fine_override(fine_override),
-    .boost_override(boost_override), .band_done(band_done), .fine_done(fine_done), .no_clock(no_clock), .fine_range(fine_range),
+    .band_override(band_override), .fine_override(fine_override), .boost_override(boost_override),
+    .override_band(override_band),
+    .band_done(band_done), .fine_done(fine_done), .no_clock(no_clock), .fine_range(fine_range),
     .clock_ok(clock_ok), .loop_locked(loop_locked), .no_data(no_data), .eye_bad(eye_bad),
     .loop_railed(loop_railed), .ctle_done(ctle_done), .ctle_eye_closed(ctle_eye_closed),
-    .ctle_boost(ctle_boost), .ctle_open(ctle_open),
     .state(state), .failure(failure), .ready(ready), .locked(locked), .lost_lock(lost_lock),
-    .lost_data(lost_data), .start(start), .restart(restart),
+    .lost_data(lost_data), .start(start), .restart(restart), .ctle_closed(ctle_closed),
     .follow(follow), .band_go(band_go), .fine_go(fine_go), .ring_run(ring_run),
     .loop_run(loop_run), .eye_check(eye_check), .ctle_run(ctle_run),
-    .result_taken(result_taken), .result_closed(result_closed), .result_boost(result_boost),
-    .result_open(result_open), .lock_cycles(lock_cycles), .ready_cycles(ready_cycles));
+    .lock_cycles(lock_cycles), .ready_cycles(ready_cycles));
 
   freq_detector frequency (
     .ref_clk(ref_clk), .rst_n(ref_rst_n), .clk250(clk250),
@@ -187,7 +186,7 @@ module rx_logic (
   assign boost = boost_override ? override_boost : ctle_active ? ctle_boost : start_boost;
 
   // Status from clk125, copied every 16 cycles and held while the reference side takes it
-  localparam int SHADOW_WIDTH = 8 + 3 + 11 + 11 + 1 + 32 + 32;
+  localparam int SHADOW_WIDTH = 8 + 3 + 11 + 11 + 8 + 1 + 1 + 32 + 32;
 
   logic [3:0]              shadow_timer;
   logic                    shadow_toggle, shadow_toggle_sync, shadow_toggle_last;
@@ -201,7 +200,8 @@ module rx_logic (
     end else begin
       shadow_timer <= shadow_timer + 1'b1;
       if (shadow_timer == 4'd15) begin
-        shadow <= {loop_fine, ctle_boost, lock_crossings, lock_invalid, prbs_synced, prbs_errors, prbs_bits};
+        shadow <= {loop_fine, ctle_boost, lock_crossings, lock_invalid, ctle_open, ctle_done, prbs_synced,
+                   prbs_errors, prbs_bits};
         shadow_toggle <= ~shadow_toggle;
       end
     end
@@ -220,8 +220,8 @@ module rx_logic (
     end
   end
 
-  assign {shadow_fine, shadow_ctle_boost, shadow_lock_crossings, shadow_lock_invalid, shadow_prbs_synced,
-          shadow_prbs_errors, shadow_prbs_bits} = shadow_ref;
+  assign {shadow_fine, shadow_ctle_boost, shadow_lock_crossings, shadow_lock_invalid, shadow_ctle_open,
+          shadow_ctle_done, shadow_prbs_synced, shadow_prbs_errors, shadow_prbs_bits} = shadow_ref;
 
   // CODES reads the loop's fine code and the searched boost from the shadow
   synchronizer #(.WIDTH(2)) active_sync (

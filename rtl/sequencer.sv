@@ -29,8 +29,6 @@ module sequencer (
   input  logic        loop_railed,
   input  logic        ctle_done,
   input  logic        ctle_eye_closed,
-  input  logic [2:0]  ctle_boost,
-  input  logic [7:0]  ctle_open,
   output logic [3:0]  state,
   output logic [3:0]  failure,
   output logic        ready,
@@ -46,10 +44,7 @@ module sequencer (
   output logic        loop_run,
   output logic        eye_check,
   output logic        ctle_run,
-  output logic        result_taken,
-  output logic        result_closed,
-  output logic [2:0]  result_boost,
-  output logic [7:0]  result_open,
+  output logic        ctle_closed,
   output logic [31:0] lock_cycles,
   output logic [31:0] ready_cycles
 );
@@ -98,19 +93,21 @@ module sequencer (
     .q({locked_sync, no_data_sync, eye_bad_sync, railed_sync, ctle_done_sync}));
 
   // CTLE result handshake. The search holds its result from done until its
-  // run input falls, so the whole word is taken a cycle after done arrives
-  // here and never bit by bit. The result bits need no synchroniser of their
-  // own because they are still at that point.
+  // run input falls, so done and eye_closed are taken together a cycle after
+  // done arrives here, never bit by bit. eye_closed needs no synchroniser of
+  // its own because it is still by then.
+  logic ctle_taken;
+
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      result_taken <= 1'b0;
-      {result_closed, result_boost, result_open} <= '0;
+      ctle_taken <= 1'b0;
+      ctle_closed <= 1'b0;
     end else if (train || !ctle_done_sync) begin
-      result_taken <= 1'b0;
-      {result_closed, result_boost, result_open} <= '0;
-    end else if (!result_taken) begin
-      result_taken <= 1'b1;
-      {result_closed, result_boost, result_open} <= {ctle_eye_closed, ctle_boost, ctle_open};
+      ctle_taken <= 1'b0;
+      ctle_closed <= 1'b0;
+    end else if (!ctle_taken) begin
+      ctle_taken <= 1'b1;
+      ctle_closed <= ctle_eye_closed;
     end
   end
 
@@ -203,9 +200,9 @@ module sequencer (
         next_state = RELOCK;
         if (clock_lost)
           fault = NO_CLOCK;
-        else if (result_taken && result_closed)
+        else if (ctle_taken && ctle_closed)
           fault = EYE_CLOSED;
-        else if (result_taken)
+        else if (ctle_taken)
           advance = 1'b1;
         else if (expired)
           fault = CTLE_TIMEOUT;

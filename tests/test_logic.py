@@ -249,3 +249,119 @@ def test_case_list_holds_the_required_cases():
         assert needed in names
     assert {case.lsb_ppm for case in bench.cases() if case.kind == "lock"} == {200, 350}
     assert {case.start_band for case in bench.cases() if case.kind == "lock"} >= {0, 15}
+
+
+# Judgement of the sequence cases
+
+def test_case_list_holds_the_sequence_cases():
+    listed = {case.name: case for case in bench.cases()}
+
+    for needed in ("ctle_result_skew", "retrain_after_no_clock", "retrain_in_band", "retrain_in_fine_1us",
+                   "retrain_in_fine_3us", "retrain_in_fine_9us", "dead_link_prbs7", "band_override_2_refused",
+                   "band_override_10_refused"):
+        assert needed in listed
+    hold = [case for case in listed.values() if case.kind == "hold_train"]
+    assert {(case.lsb_ppm, case.ppm) for case in hold} == {(200, 300), (200, -300), (350, 300), (350, -300)}
+    assert listed["loop_rail"].options["override_band"] == 7
+
+
+def refused(**changes):
+    figures = {"ready": 0.0, "ready_us": -1.0, "failure": 11.0, "lock_us": -1.0, **changes}
+    states = [(1, 0.024), (8, 0.032)]
+    return bench.judge_refused(figures, states)[0]
+
+
+def test_refused_override_passes_on_its_code_in_start():
+    assert refused()
+
+
+def test_refused_override_fails_on_another_code_or_when_ready():
+    assert not refused(failure=3.0)
+    assert not refused(ready=1.0, ready_us=20.8)
+    assert not refused(lock_us=16.4)
+
+
+def test_refusal_after_start_fails():
+    figures = {"ready": 0.0, "ready_us": -1.0, "failure": 11.0, "lock_us": -1.0, "timeout_fine_us": 24.0}
+
+    assert not bench.judge_refused(figures, [(1, 0.024), (2, 0.096), (3, 1.7), (8, 2.0)])[0]
+
+
+RETRAIN = {"first_state": 3.0, "first_failure": 0.0, "ready": 1.0, "failure": 0.0, "ready_with_failure": 0.0,
+           "lock_us": 16.38, "handover_mhz": 499.9}
+
+
+def test_retrain_passes_when_ready_from_the_wanted_state():
+    assert bench.judge_retrain(RETRAIN, bench.FINE_STATE)[0]
+    after = {**RETRAIN, "first_state": 8.0, "first_failure": 1.0}
+    assert bench.judge_retrain(after, bench.FAILED_STATE, bench.NO_CLOCK)[0]
+
+
+@pytest.mark.parametrize("change", [{"first_state": 2.0}, {"ready": 0.0}, {"failure": 2.0},
+                                    {"handover_mhz": 500.3}, {"lock_us": -1.0}, {"ready_with_failure": 1.0}])
+def test_retrain_fails_on_a_wrong_state_failure_or_hand_over(change):
+    assert not bench.judge_retrain({**RETRAIN, **change}, bench.FINE_STATE)[0]
+
+
+def test_retrain_after_the_wrong_failure_fails():
+    after = {**RETRAIN, "first_state": 8.0, "first_failure": 2.0}
+
+    assert not bench.judge_retrain(after, bench.FAILED_STATE, bench.NO_CLOCK)[0]
+
+
+DEAD = {"ready": 1.0, "synced_before": 1.0, "resyncs": 0.0, "synced_at_failure": 0.0, "failed_after_stop_us": 0.86,
+        "dead_ready": 0.0, "dead_failure": 10.0, "dead_lost_lock": 0.0, "dead_lost_data": 1.0, "dead_synced": 0.0}
+
+
+def test_dead_link_passes_on_the_link_code_with_sticky_status():
+    assert bench.judge_dead_link(DEAD)[0]
+    assert bench.judge_dead_link({**DEAD, "dead_lost_lock": 1.0, "dead_lost_data": 0.0})[0]
+
+
+@pytest.mark.parametrize("change", [{"resyncs": 1.0}, {"synced_at_failure": 1.0}, {"dead_ready": 1.0},
+                                    {"dead_failure": 5.0}, {"dead_lost_data": 0.0}, {"synced_before": 0.0},
+                                    {"failed_after_stop_us": -1.0}, {"failed_after_stop_us": 5.0},
+                                    {"dead_synced": 1.0}])
+def test_dead_link_fails_on_a_resync_a_late_failure_or_no_sticky_status(change):
+    assert not bench.judge_dead_link({**DEAD, **change})[0]
+
+
+def test_dead_link_without_its_figures_fails():
+    with pytest.raises(bench.LogicBenchError, match="resyncs"):
+        bench.judge_dead_link({key: value for key, value in DEAD.items() if key != "resyncs"})
+
+
+HOLD = {"ready": 1.0, "failure": 0.0, "training_changes": 1440.0, "frozen_fine": 226.0, "frozen_ppm": -130.0,
+        "changes_hold": 0.0, "hold_ready": 1.0}
+
+
+def test_hold_with_training_passes_when_the_loop_trained_first():
+    assert bench.judge_hold_train(HOLD, 200)[0]
+    assert bench.judge_hold_train({**HOLD, "frozen_ppm": -191.0}, 350)[0]
+
+
+def test_hold_offset_bound_follows_the_lsb():
+    assert not bench.judge_hold_train({**HOLD, "frozen_ppm": -300.0}, 200)[0]
+    assert bench.judge_hold_train({**HOLD, "frozen_ppm": -300.0}, 350)[0]
+
+
+@pytest.mark.parametrize("change", [{"training_changes": 0.0}, {"frozen_ppm": -452.0}, {"frozen_ppm": 452.0},
+                                    {"changes_hold": 2.0}, {"ready": 0.0}, {"hold_ready": 0.0}])
+def test_hold_with_training_fails_on_frozen_codes_or_an_offset(change):
+    assert not bench.judge_hold_train({**HOLD, **change}, 350)[0]
+
+
+def skew(states=((1, 0.024), (2, 0.096), (3, 1.7), (4, 14.8), (5, 16.4), (8, 24.3)), **changes):
+    figures = {"ready": 0.0, "ready_us": -1.0, "failure": 7.0, "timeout_ctle_us": 16.0, "timeout_lock_us": 12.0,
+               "skewed": 1.0, **changes}
+    return bench.judge_skew(figures, list(states))[0]
+
+
+def test_skewed_result_passes_on_eye_closed_in_the_ctle_state():
+    assert skew()
+
+
+def test_skewed_result_fails_unless_held_back_closed_and_in_the_ctle_state():
+    assert not skew(skewed=0.0)
+    assert not skew(failure=0.0, ready=1.0, ready_us=26.4)
+    assert not skew(states=((1, 0.024), (2, 0.096), (3, 1.7), (4, 14.8), (8, 20.0)))

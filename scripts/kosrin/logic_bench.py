@@ -26,7 +26,7 @@ TIMEOUT_FIGURES = {2: "timeout_band_us", 3: "timeout_fine_us", 4: "timeout_lock_
                    6: "timeout_lock_us"}    # sequencer state: its time-out register field
 TIMEOUT_SLACK_US = 0.05       # the time-out's own registers and the state watcher, a few reference cycles
 NO_CLOCK, FINE_RANGE, NO_DATA, EYE_CLOSED, LINK_LOST, BAND_REFUSED = 1, 3, 5, 7, 10, 11
-START_STATE, BAND_STATE, FINE_STATE, LOCK_STATE, FAILED_STATE = 1, 2, 3, 4, 8
+START_STATE, BAND_STATE, FINE_STATE, LOCK_STATE, CTLE_STATE, FAILED_STATE = 1, 2, 3, 4, 5, 8
 DEAD_LINK_US = 2.5            # five lock windows of 0.512 us; loss of lock takes four, no data one
 BAND_WINDOW_US = 0.256
 FINE_WINDOW_US = 1.0
@@ -261,6 +261,15 @@ def judge_prbs(figures, injected):
     return passed, f"{errors:.0f} errors counted of {injected} injected in {bits:.0f} bits", {}
 
 
+def judge_skew(figures, states):
+    """Eye closed in the CTLE state, with eye_closed really held back past done."""
+    passed, summary, _ = judge_failure(EYE_CLOSED)(figures, states)
+    skewed, = need(figures, "skewed")
+    state, _ = failure_time(states)
+    passed = passed and skewed == 1 and state == CTLE_STATE
+    return passed, f"{summary}, eye_closed {'held back' if skewed == 1 else 'never held back'}", {}
+
+
 def judge_refused(figures, states):
     """The training ends in START with the refusal's code, never locked or ready."""
     passed, summary, _ = judge_failure(BAND_REFUSED)(figures, states)
@@ -298,16 +307,16 @@ def judge_dead_link(figures):
     return passed, summary, {}
 
 
-HOLD_PPM = 400.0              # frozen integral code against the transmitter: an LSB of 350 ppm and a little
+HOLD_MARGIN_PPM = 50.0        # beyond the table's LSB, for the integral path's wander
 
 
-def judge_hold_train(figures):
+def judge_hold_train(figures, lsb_ppm):
     """Loop-hold written with the training: the loop moves fine while it trains, ready comes, and the codes
-    then freeze at the trained code, within about an LSB of the data."""
+    then freeze at the integral path's code, which rounds down, so within an LSB of the data."""
     ready, failure, moved, frozen, held, hold_ready = need(
         figures, "ready", "failure", "training_changes", "frozen_ppm", "changes_hold", "hold_ready")
     passed = (ready == 1 and failure == 0 and moved > 0 and held == 0 and hold_ready == 1
-              and abs(frozen) <= HOLD_PPM)
+              and abs(frozen) <= lsb_ppm + HOLD_MARGIN_PPM)
     summary = (f"ready {ready:.0f}, {moved:.0f} fine changes while training, frozen at fine "
                f"{figures.get('frozen_fine', -1):.0f}, {frozen:+.0f} ppm from the transmitter, {held:.0f} changes "
                f"in 4 us of hold")
@@ -368,19 +377,18 @@ def run_case(binary, folder, case):
         return judge_dither(figures, ui_ps, edges)
     if case.kind == "lock":
         return judge_lock(figures, ui_ps, edges)
-    if case.kind in ("idle", "closed", "stopped", "skew"):
-        code = {"idle": NO_DATA, "closed": EYE_CLOSED, "stopped": NO_CLOCK, "skew": EYE_CLOSED}[case.kind]
-        passed, summary, values = judge_failure(code)(figures, states)
-        if case.kind == "skew":
-            passed = passed and need(figures, "skewed")[0] == 1
-        return passed, summary, values
+    if case.kind in ("idle", "closed", "stopped"):
+        code = {"idle": NO_DATA, "closed": EYE_CLOSED, "stopped": NO_CLOCK}[case.kind]
+        return judge_failure(code)(figures, states)
+    if case.kind == "skew":
+        return judge_skew(figures, states)
     if case.kind == "retrain":
         state = case.options["retrain_state"]
         return judge_retrain(figures, state, NO_CLOCK if state == FAILED_STATE else 0)
     if case.kind == "dead_link":
         return judge_dead_link(figures)
     if case.kind == "hold_train":
-        return judge_hold_train(figures)
+        return judge_hold_train(figures, case.lsb_ppm)
     if case.kind == "refused":
         return judge_refused(figures, states)
     if case.kind == "unreachable":
