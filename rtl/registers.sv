@@ -1,8 +1,9 @@
 // APB3 register block on the reference clock.
-// Settings are written into one set of fields and copied into the set that
-// the logic reads when a training is written, so nothing the ring side reads
-// changes while it runs. The mode is the exception, because it is changed
-// after ready, and it takes effect in ready only.
+// The codes and loop settings are written into one set of fields and copied
+// into the set that the logic reads when a training is written, so nothing
+// that the ring side reads changes while it runs. The time-outs are read on
+// the reference side alone and take effect at once. The mode is changed
+// after ready, so it is never copied, and it takes effect in ready only.
 module registers (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -111,11 +112,6 @@ module registers (
     logic [3:0] lock_bound;
     logic [3:0] eye_bound;
     logic [7:0] imbalance_bound;
-    logic [7:0] band_timeout;
-    logic [7:0] fine_timeout;
-    logic [7:0] lock_timeout;
-    logic [7:0] ctle_timeout;
-    logic [7:0] start_hold;
   } settings_t;
 
   // Reset values in the order of settings_t. Icarus reads no named
@@ -123,9 +119,7 @@ module registers (
   localparam settings_t DEFAULTS = {
     4'd8, 8'd128, 3'd0,                   // start codes
     4'd0, 8'd0, 3'd0, 1'b0, 1'b0, 1'b0,   // overrides
-    4'd5, 8'd0, 4'd2, 4'd1, 8'd96,        // loop
-    8'd4, 8'd24, 8'd12, 8'd16,            // time-outs
-    8'd8};                                // start hold
+    4'd5, 8'd0, 4'd2, 4'd1, 8'd96};       // loop
 
   function automatic logic [3:0] limit4(input logic [3:0] value, input logic [3:0] lowest,
                                         input logic [3:0] highest);
@@ -154,11 +148,6 @@ module registers (
   assign lock_bound = trained.lock_bound;
   assign eye_bound = trained.eye_bound;
   assign imbalance_bound = trained.imbalance_bound;
-  assign band_timeout = trained.band_timeout;
-  assign fine_timeout = trained.fine_timeout;
-  assign lock_timeout = trained.lock_timeout;
-  assign ctle_timeout = trained.ctle_timeout;
-  assign start_hold = trained.start_hold;
 
   // mode in effect
   assign mode = ready ? mode_written : MISSION;
@@ -185,9 +174,8 @@ module registers (
                                 written.override_boost, written.override_fine, 4'd0, written.override_band};
       LOOP:        read_data = {written.kp_force, written.imbalance_bound, written.eye_bound, written.lock_bound,
                                 4'd0, written.ki_shift};
-      TIMEOUT:     read_data = {written.ctle_timeout, written.lock_timeout, written.fine_timeout,
-                                written.band_timeout};
-      START_HOLD:  read_data = {24'd0, written.start_hold};
+      TIMEOUT:     read_data = {ctle_timeout, lock_timeout, fine_timeout, band_timeout};
+      START_HOLD:  read_data = {24'd0, start_hold};
       FINE_LSB:    read_data = {8'd0, kp, lsb_ppm};
       FINE_ERROR:  read_data = {{16{error_ppm[15]}}, error_ppm};
       WINDOW:      read_data = {16'd0, window_count};
@@ -219,6 +207,11 @@ module registers (
       mode_written <= MISSION;
       prbs31 <= 1'b0;
       written <= DEFAULTS;
+      band_timeout <= 8'd4;
+      fine_timeout <= 8'd24;
+      lock_timeout <= 8'd12;
+      ctle_timeout <= 8'd16;
+      start_hold <= 8'd8;
     end else begin
       train <= 1'b0;
       if (write) begin
@@ -250,12 +243,12 @@ module registers (
             written.kp_force <= pwdata[31:24];
           end
           TIMEOUT: begin
-            written.band_timeout <= limit8(pwdata[7:0], TIMEOUT_LOWEST, 8'hFF);
-            written.fine_timeout <= limit8(pwdata[15:8], TIMEOUT_LOWEST, 8'hFF);
-            written.lock_timeout <= limit8(pwdata[23:16], TIMEOUT_LOWEST, 8'hFF);
-            written.ctle_timeout <= limit8(pwdata[31:24], TIMEOUT_LOWEST, 8'hFF);
+            band_timeout <= limit8(pwdata[7:0], TIMEOUT_LOWEST, 8'hFF);
+            fine_timeout <= limit8(pwdata[15:8], TIMEOUT_LOWEST, 8'hFF);
+            lock_timeout <= limit8(pwdata[23:16], TIMEOUT_LOWEST, 8'hFF);
+            ctle_timeout <= limit8(pwdata[31:24], TIMEOUT_LOWEST, 8'hFF);
           end
-          START_HOLD: written.start_hold <= pwdata[7:0];
+          START_HOLD: start_hold <= pwdata[7:0];
           default: ;
         endcase
       end
