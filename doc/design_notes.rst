@@ -1048,6 +1048,58 @@ Hand-over and dither past their rows at ff (R3, R4)
    with hand-over within 318 ppm. Lock takes 17.4 to 17.9 us on the model,
    against 15.4 us before, since the fine search takes 13 us instead of 12.
 
+A skewed CTLE result reached ready (R29)
+   ``done`` and ``eye_closed`` crossed into ``ref_clk`` through separate
+   synchronisers, and the sequencer moved on ``done`` alone. With
+   ``eye_closed`` forced low until a reference cycle after ``done``, the 30 dB
+   case reached ``ready`` (logic bench case ``ctle_result_skew`` on the earlier
+   RTL). The sequencer now synchronises ``done`` only and takes ``eye_closed``
+   a cycle after it, while the search still holds its result, and the case
+   ends in ``eye closed`` 7.9 us into the CTLE search.
+
+A new training ran into the old search (R30)
+   The frequency detector cleared ``no clock`` only when the next band search
+   began, a cycle after the sequencer had read it, and a fine search in
+   progress ran on through a new training. A training after ``no clock``
+   failed with ``no clock`` again, and trainings written 1, 3 and 9 us into
+   fine search ended in the band time-out (logic bench, earlier RTL). START
+   now holds the detector idle and clears its flags and span counter, and all
+   four cases reach ``ready``.
+
+A stopped transmitter kept ready high (R31)
+   After the transmitter stopped low in PRBS7 self-check, the checker synced
+   again on the zeros, which both polynomials predict, and the sequencer
+   ignored the loop's evidence in READY (logic bench case ``dead_link_prbs7``
+   on the earlier RTL, ``ready`` still high 10 us later). An all-zero history
+   now counts as a word of errors, and READY ends in ``link lost`` when
+   ``locked`` falls or a window has no data, 0.86 us after the stop.
+
+Loop-hold written with a training froze the loop (R32)
+   With ``train`` and loop-hold written together the loop never moved ``fine``,
+   and on the 350 ppm table at +300 ppm the training reached ``ready`` with the
+   ring 452 ppm off the data. The other three table and offset pairs never
+   reached ``ready`` (logic bench, earlier RTL). The mode now takes effect in
+   READY only.
+
+Band overrides the mission clock is not timed for (R37)
+   Bands 2 and 10 were accepted as overrides and ran into fine search, where
+   the ring-side logic would run at a ring outside the bands that the mission
+   clock covers (logic bench, earlier RTL, both ending in ``fine out of
+   range``). The sequencer now refuses an override outside bands 3 to 9 in
+   START.
+
+A retraining case read the old failure
+   The first run of ``retrain_after_no_clock`` ended at once with failure 1,
+   because the bench waited for the outcome while the state was still FAILED
+   from the first training. The bench's ``train`` task now waits for START
+   before it returns.
+
+Icarus and named struct patterns
+   The register block's reset values were first a named assignment pattern
+   of the settings struct, which Verilator and Yosys read and Icarus 13 does
+   not (reset bench). They are now a plain concatenation in the struct's
+   order.
+
 Model
 -----
 

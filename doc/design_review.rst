@@ -332,30 +332,33 @@ changes have not yet been read as a design review.
      - A closed eye can still end in ready when ``ctle_done`` and
        ``ctle_eye_closed`` cross a cycle apart.
      - serious
-     - Not repaired yet. The search's result is to cross as one word behind
-       a handshake.
-     - Pending: a logic-bench case with that skew forced, ending in
-       failure 7.
+     - The search holds its result from ``done`` until its run input falls.
+       The sequencer synchronises ``done`` alone and takes ``eye_closed`` a
+       reference cycle later, so both arrive as one result.
+     - Logic-bench case ``ctle_result_skew`` (``eye_closed`` held back a
+       reference cycle after ``done``): failure 7, where the earlier RTL
+       reached ready.
    * - R30
      - A new training does not restart the frequency detector.
      - serious
-     - Not repaired yet. A training is to force the detector idle and clear
-       its flags.
-     - Pending: logic-bench cases retraining after "no clock" and in states
-       BAND and FINE, each reaching ready.
+     - START holds the detector idle and clears its flags and span counter.
+     - Logic-bench cases ``retrain_after_no_clock``, ``retrain_in_band`` and
+       ``retrain_in_fine_1us``, ``_3us``, ``_9us``, each reaching ready.
    * - R31
      - A dead link looks healthy after ready, because the PRBS checker
        re-syncs on all-zero words and READY ignores loss of lock.
      - serious
-     - Not repaired yet. The checker is never to sync on an all-zero
-       history, and a sticky loss of lock or data is to drop ``ready``.
-     - Pending: a logic-bench case stopping the transmitter after ready.
+     - An all-zero history counts as a word of errors in the checker. In
+       READY a loss of lock or data ends the training in ``link lost`` (10),
+       with ``STATUS`` bits 14 and 15 held until the next training.
+     - Logic-bench case ``dead_link_prbs7``: no re-sync, failure 10 0.86 us
+       after the stop.
    * - R32
      - Loop-hold written with a training freezes the loop 452 ppm off.
      - serious
-     - Not repaired yet. Loop-hold is to take effect in READY only.
-     - Pending: a logic-bench case writing hold with the training over both
-       synthetic tables and +-300 ppm.
+     - The mode takes effect in READY only.
+     - Logic-bench cases ``hold_with_training_*`` on both synthetic tables
+       at +-300 ppm: the loop trains, then freezes within 191 ppm.
    * - R33
      - The error-rate estimate can only report its floor, because it samples
        the CTLE output at an ideal centre.
@@ -367,10 +370,12 @@ changes have not yet been read as a design review.
      - Settings cross into the ring's clocks unsynchronised, and
        out-of-range values freeze or fail the logic.
      - minor
-     - Not repaired yet. Settings are to be captured when a training starts,
-       the mode excepted, and out-of-range values refused or clamped.
-     - Pending: the reset and logic benches' cases and the flow's crossing
-       constraints.
+     - ``START_CODES``, ``OVERRIDE`` and ``LOOP`` are copied into the logic
+       when ``train`` is written, and the mode is not. ki_shift, the lock,
+       eye and imbalance bounds and the time-outs are clamped to their
+       ranges when written.
+     - The reset and logic benches pass with the copy in place. The flow's
+       crossing constraints are still to come.
    * - R35
      - CI had no room for a loaded or a two-core machine (285 and 297 CPU
        minutes, 2 h 33 min pinned to two cores).
@@ -400,9 +405,10 @@ changes have not yet been read as a design review.
      - Not repaired yet. The ring-side logic other than the edge counters is
        to be timed at the mission clock of the bands that hold 500 MHz, and
        a band override outside them refused.
-     - Pending: the flow's slacks with both constraints, the ring-bench
-       figure of the mission clock, and a logic-bench case of a refused
-       override.
+     - Pending: the flow's slacks with both constraints and the ring-bench
+       figure of the mission clock. Logic-bench cases
+       ``band_override_2_refused`` and ``band_override_10_refused`` end in
+       ``band refused`` (11) in START.
    * - R38
      - The sampler rows would never see the spine, because the sampler bench
        and the characterisation instantiate ``clock_buffer`` directly.

@@ -93,9 +93,11 @@ Training
 --------
 
 Writing 1 to ``CONTROL.train`` starts a training from any state, including
-``READY`` and ``FAILED``. The states follow in this order. Each state has its
-own time-out, counted from its entry and set in ``TIMEOUT`` at twice its
-budget.
+``READY`` and ``FAILED``. The write also copies the start codes, the
+overrides and the loop settings into the set that the logic reads, so a
+register written during a training takes effect at the next one (see
+Registers). The states follow in this order. Each state has its own
+time-out, counted from its entry and set in ``TIMEOUT`` at twice its budget.
 
 .. list-table::
    :header-rows: 1
@@ -135,12 +137,71 @@ budget.
      - 12 us
    * - 7
      - READY
-     - ``ready`` high, mode as set in ``CONTROL``
+     - ``ready`` high, the mode of ``CONTROL`` in effect, lock and data watched
      - none
    * - 8
      - FAILED
      - ``failure`` holds the code until the next training
      - none
+
+START holds the frequency detector in its idle state and clears its flags
+(``no clock``, ``fine out of range``) and its span counter, so a training
+written during band or fine search, or after ``no clock``, starts the search
+afresh. The ring-side logic other than the edge counters is in reset in
+IDLE, START, BAND and FAILED.
+
+The next table gives every move of the sequencer. A write of ``train``
+moves any state to START, and that move is left out of the table. A state
+that reaches FAILED sets one of the failure codes listed beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 38 50
+
+   * - state
+     - next states
+     - failure codes on the way to FAILED
+   * - IDLE
+     - START (``train`` only)
+     - none
+   * - START
+     - BAND, or FINE with the band overridden, or LOCK with band and fine overridden, FAILED
+     - 11
+   * - BAND
+     - FINE, or LOCK with the fine code overridden, FAILED
+     - 1, 2
+   * - FINE
+     - LOCK, FAILED
+     - 1, 3, 4
+   * - LOCK
+     - CTLE, or RELOCK with the boost overridden, FAILED
+     - 1, 3, 5, 6, 7
+   * - CTLE
+     - RELOCK, FAILED
+     - 1, 7, 8
+   * - RELOCK
+     - READY, FAILED
+     - 1, 3, 5, 7, 9
+   * - READY
+     - FAILED
+     - 1, 10
+   * - FAILED
+     - START (``train`` only)
+     - none
+
+The CTLE search holds its result (``done``, ``eye_closed`` and the boost
+code) from ``done`` until its run input falls. The sequencer synchronises
+``done`` alone and takes ``eye_closed`` a reference cycle later, so the two
+always arrive as one result and a skew of up to a reference cycle between
+them cannot let a closed eye through. ``CTLE_RESULT`` reads that copy of
+``eye_closed``.
+
+In READY the sequencer watches the loop's ``locked`` and ``no data``. When
+``locked`` falls (four failing lock windows) or a window holds too few
+crossings, ``ready`` drops, the training ends in ``link lost`` (10) and
+``STATUS`` keeps which of the two it was until the next training. For
+example, a transmitter that stops after ready is seen as ``no data`` within
+one lock window (0.86 us in the ``dead_link_prbs7`` case).
 
 The lock time ``lock_us`` runs from the write of ``train`` to the first rise
 of ``locked`` in state 4. The budgets are 2 us for band search, 13 us for
@@ -148,7 +209,14 @@ fine search and 6 us for the loop. A fine search that moves to the next band
 takes 2.2 us more.
 
 A band, fine or boost override in ``OVERRIDE`` skips its search and drives
-the written code instead. With the fine code overridden, the loop starts from
+the written code instead. A band override must lie in bands 3 to 9, the bands
+whose fine range holds 500 MHz widened by the ring's 6 % spread at some corner
+and temperature (the ring bench's derived bands in the clean-clone CI run of
+201e29a were 3 to 6 at ff, -40 C, 4 to 7 at ss, -40 C, 4 to 6 at tt, -40 C and
+6 to 9 at every corner at 125 C). The mission logic is timed for the ring in
+those bands only, so the sequencer refuses any other band override in START
+with ``band refused`` (11). The ring then runs at the written band, but only
+the edge counters, which are timed for every band, see it. With the fine code overridden, the loop starts from
 it with the Kp of the last fine search (2 after reset), unless ``LOOP`` forces
 one.
 
@@ -348,6 +416,12 @@ Failure codes
    * - 9
      - relock time-out
      - state 6 timed out with the eye bound met and the loop inside the fine range
+   * - 10
+     - link lost
+     - in state 7, ``locked`` fell or a lock window held fewer than 128 crossings (``STATUS`` bits 14 and 15 tell which)
+   * - 11
+     - band refused
+     - a band override outside bands 3 to 9, refused in state 1
 
 ``ready`` is high in state 7 alone and ``failure`` is nonzero in state 8
 alone, so no failure ever comes with ``ready``.
@@ -356,23 +430,39 @@ Modes and the PRBS checker
 --------------------------
 
 ``CONTROL.mode`` selects mission (0), PRBS self-check (1) or loop-hold (2).
-Loop-hold freezes ``fine`` at the integral path's code, without the
-proportional offset or the noise shaper, and the other codes do not move
-after training anyway.
-Set it after ``ready``.
+The mode takes effect in READY only, and mission is in effect in every other
+state. A training written with loop-hold set (a read-modify-write of
+``CONTROL`` while in hold, for example) therefore trains and locks the loop
+first and freezes the codes once ``ready`` rises. Loop-hold freezes ``fine``
+at the integral path's code, without the proportional offset or the noise
+shaper, and the other codes do not move after training anyway. The integral
+path's code is rounded down, so the frozen ring sits up to an LSB from the
+data and slips slowly. The lock detector keeps running, and a slip that
+drops ``locked`` ends READY in ``link lost``.
 
 The checker runs on ``rx_word`` with PRBS7 (x^7 + x^6 + 1) or, with
 ``CONTROL.prbs31``, PRBS31 (x^31 + x^28 + 1). Out of sync, each bit is
 predicted from the bits received before it. Four clean words in a row load a
 reference generator, which then runs free, so one flipped bit counts as
 exactly one error. Four words in a row with 6 or more errors drop the sync.
-The error and bit counters count in self-check mode only, saturate, and
+Both polynomials predict zeros from zeros, so a history of all zeros (the
+last 23 bits for PRBS7, the last 47 for PRBS31, runs that neither sequence
+holds) counts as a word full of errors and never brings the sync back. A
+transmitter that stops low therefore leaves the checker out of sync instead
+of counting clean bits. The error and bit counters count in self-check mode only, saturate, and
 clear when ``CONTROL.prbs_clear`` rises.
 
 Registers
 ---------
 
-All registers are 32 bits wide. Fields not listed read 0.
+All registers are 32 bits wide. Fields not listed read 0. ``START_CODES``,
+``OVERRIDE`` and ``LOOP`` are copied into the logic when ``train`` is
+written, and read back as written. The ring-side logic is put in reset two
+reference cycles after the copy, so these settings never change while it
+runs and they cross into ``clk250`` without synchronisers. ``TIMEOUT`` and
+``START_HOLD`` are read on the reference side alone and act at once. Values
+outside a field's range are clamped when written, and the register reads
+back the clamped value.
 
 .. list-table::
    :header-rows: 1
@@ -391,7 +481,7 @@ All registers are 32 bits wide. Fields not listed read 0.
    * - 0x04
      - STATUS
      - RO
-     - [0] ready, [1] locked, [7:4] failure, [11:8] state, [12] PRBS in sync, [13] clock monitor sees ``clk250``
+     - [0] ready, [1] locked, [7:4] failure, [11:8] state, [12] PRBS in sync, [13] clock monitor sees ``clk250``, [14] lock lost in READY, [15] no data in READY (both held until the next training)
      -
    * - 0x08
      - CODES
@@ -406,17 +496,17 @@ All registers are 32 bits wide. Fields not listed read 0.
    * - 0x10
      - OVERRIDE
      - RW
-     - [3:0] band, [15:8] fine, [18:16] boost, [24] band, [25] fine and [26] boost enables
+     - [3:0] band, [15:8] fine, [18:16] boost, [24] band, [25] fine and [26] boost enables. A band override outside 3 to 9 ends the training in ``band refused``
      - 0
    * - 0x14
      - LOOP
      - RW
-     - [3:0] ki_shift, [11:8] lock_bound, [15:12] eye_bound, [23:16] imbalance_bound, [31:24] Kp forced in eighths of an LSB (0 follows the LSB)
+     - [3:0] ki_shift (0 to 10), [11:8] lock_bound (1 to 3), [15:12] eye_bound (1 to 3), [23:16] imbalance_bound (0 to 128), [31:24] Kp forced in eighths of an LSB (0 follows the LSB)
      - 5, 2, 1, 96, 0
    * - 0x18
      - TIMEOUT
      - RW
-     - [7:0] band, [15:8] fine, [23:16] lock and relock, [31:24] CTLE, in microseconds
+     - [7:0] band, [15:8] fine, [23:16] lock and relock, [31:24] CTLE, in microseconds, each 1 to 255
      - 4, 24, 12, 16
    * - 0x1C
      - START_HOLD
@@ -446,7 +536,7 @@ All registers are 32 bits wide. Fields not listed read 0.
    * - 0x30
      - CTLE_RESULT
      - RO
-     - [7:0] codes with an open eye, [10:8] chosen code, [12] done
+     - [7:0] codes with an open eye, [10:8] chosen code, [11] eye closed as the sequencer took it, [12] done
      -
    * - 0x34
      - LOCK_TIME
@@ -469,9 +559,16 @@ All registers are 32 bits wide. Fields not listed read 0.
      - bits checked
      -
 
-``benches/rx_logic_apb.svh`` holds these addresses, the ``CONTROL`` fields,
-the state and failure codes, and ``apb_write`` and ``apb_read`` tasks for any
-SystemVerilog bench.
+The ranges keep every evidence check of the training alive. A ki_shift above
+10 gives the integral path a step of zero and freezes it. A closed eye gives
+invalid patterns on a quarter of its crossings, so a lock or eye bound of
+4/16 or more would pass it. Every boost code of the synthetic 30 dB channel
+read an imbalance of 141 to 311, so a bound above 128 would pass that
+channel. A time-out of 0 would fail its state at once.
+
+``benches/rx_logic_apb.svh`` holds these addresses, the ``CONTROL`` and
+``STATUS`` fields, the state and failure codes, and ``apb_write`` and
+``apb_read`` tasks for any SystemVerilog bench.
 
 Verification
 ------------
@@ -522,6 +619,18 @@ A case passes when:
      - exactly the 5 injected errors counted, in sync
    * - clk250_counters_400mhz
      - ``clk250`` from a 400 MHz bench clock counts within one edge of 204.8 in a band window and of 800 in a 1 us window, and ``clk125`` does not run during band search
+   * - ctle_result_skew
+     - on the 30 dB channel with ``eye_closed`` forced low until a reference cycle after the search's ``done``, failure 7 in state 5 within its time-out, never ``ready``, and the skew applied
+   * - retrain_after_no_clock
+     - a training with ``clk250`` stopped ends in failure 1, and a second one with the clock back reaches ``ready`` with the lock case's hand-over and ``lock_us`` limits
+   * - retrain_in_band, retrain_in_fine_1us, _3us, _9us
+     - a second training written 0.5 us into state 2 (200 ppm table, +300 ppm) or 1, 3 or 9 us into state 3 (350 ppm table, -300 ppm) reaches ``ready`` as a lock case does
+   * - dead_link_prbs7
+     - in PRBS7 self-check after ``ready``, the checker in sync, then the transmitter held low: the checker never syncs again, ``ready`` falls with failure 10 within 2.5 us (five lock windows) and ``STATUS`` shows lock or data lost
+   * - hold_with_training (4 cases)
+     - ``CONTROL`` written with ``train`` and loop-hold together, on both tables at +-300 ppm: ``fine`` moves while the loop trains, ``ready`` comes, no code moves in 4 us after it, and the frozen ring lies within the table's LSB plus 50 ppm of the transmitter
+   * - band_override_2_refused, band_override_10_refused
+     - a band override of 2 or 10 ends the training in failure 11 in state 1, never ``locked`` or ``ready``
 
 Results of ``signoff sim signoff/kosrin.toml logic``, run on 2026-12-21 with
 Kp x LSB of at least 860 ppm, on the slice model and the synthetic tables
@@ -554,10 +663,36 @@ read 204 and 800 edges at 400 MHz. All 18 cases passed, in 34 CPU s. Each run
 covers a few tens of microseconds, so the runs show that the sequences work
 and prove no error rate.
 
+The sequence cases were added later. In the run of the same command on
+2026-12-21 that added them, all 31 cases passed in 57 CPU s (52 s user and
+4 s system, the Verilator build included), and the 18 earlier cases read as
+above. With ``eye_closed`` held back the 30 dB channel still ended in
+``eye closed`` 7.9 us into state 5. Every retraining reached ``ready``, with
+``lock_us`` 16.38 us and hand-overs of -26 ppm (200 ppm table) and -152 ppm
+(350 ppm table). With the transmitter stopped the checker never synced again
+and ``ready`` fell with ``link lost`` 0.86 us later, on ``no data``. With
+loop-hold written with the training, ``fine`` moved 1,243 to 1,635 times
+while the loop trained, and the frozen codes sat 113 to 191 ppm under the
+transmitter's rate and did not move. Both refused overrides failed in START
+within 0.01 us.
+
+The same bench run on the RTL from before these changes fails 12 of the 31
+cases, which shows that the new cases catch what they are meant to catch.
+The skewed result reached ``ready``. The retraining after ``no clock`` failed
+with ``no clock`` again, and the three retrainings in FINE ended in the band
+time-out (2). The retraining in BAND reached ``ready`` on that RTL too. With
+the transmitter stopped the checker synced again on the zeros and ``ready``
+stayed high. With hold written with the training, three cases never reached
+``ready`` and the fourth (350 ppm table, +300 ppm) reached it with ``fine``
+never moved and the ring 452 ppm off the data. Both band overrides ran into
+fine search and failed there with ``fine out of range``.
+
 With the planted fault of ``signoff/faults/logic_vote_sign.patch`` (the vote
-sign reversed in both paths of the loop) 12 of the 18 cases fail: none of
-the lock cases reaches ``ready``, and the loop-hold, PRBS and drift cases
-never get there either.
+sign reversed in both paths of the loop) 12 of the 18 earlier cases fail:
+none of the lock cases reaches ``ready``, and the loop-hold, PRBS and drift
+cases never get there either. Of the 31 cases 23 fail. Every new case that
+needs a locked loop fails too, and only the two refused overrides, which end
+before the loop runs, still pass.
 
 The hand-over and the dither on each corner's own ring table are rows of the
 ``model`` bench (``signoff sim signoff/kosrin.toml model --corner C``), which
@@ -578,4 +713,5 @@ measured LSB, Kp                    266 ppm, 3.25   227 ppm, 3.875  297 ppm, 3
 
 The ``reset`` command bench (``scripts/kosrin/reset_bench.py``) runs
 ``rx_logic`` in Icarus with both clocks running and checks all 77 output bits
-for X or Z in reset and 1 us after its release. None was unknown.
+for X or Z in reset and 1 us after its release. None was unknown, before and
+after the sequence changes.
