@@ -2,6 +2,7 @@
 module prbs_gen (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        enable,
   input  logic        prbs31,
   input  logic        load,
   input  logic [30:0] seed,
@@ -33,9 +34,9 @@ module prbs_gen (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       state <= '1;
-    else if (load)
+    else if (enable && load)
       state <= seed;
-    else
+    else if (enable)
       state <= shift_in(state[14:0], word);
   end
 

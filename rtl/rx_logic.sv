@@ -176,8 +176,8 @@ module rx_logic (
     .open_codes(ctle_open));
 
   prbs_check pattern_check (
-    .clk125(clk125), .rst_n(clk125_rst_n), .enable(mode == 2'd1), .prbs31(prbs31), .clear(prbs_clear),
-    .word(rx_word), .synced(prbs_synced), .errors(prbs_errors), .bits(prbs_bits));
+    .clk250(clk125), .rst_n(clk125_rst_n), .word_enable(1'b1), .enable(mode == 2'd1), .prbs31(prbs31),
+    .clear(prbs_clear), .word(rx_word), .synced(prbs_synced), .errors(prbs_errors), .bits(prbs_bits));
 
   // Codes to the slice. Each switch-over happens when the new source
   // already holds the old value, so the codes never glitch.
