@@ -1088,6 +1088,23 @@ Band overrides the mission clock is not timed for (R37)
    range``). The sequencer now refuses an override outside bands 3 to 9 in
    START.
 
+The PRBS checker missed the mission clock by 10 ns
+   A Yosys synthesis of ``prbs_check`` alone on sky130_fd_sc_hd at
+   ss_100C_1v60, read by OpenSTA with ideal clocks, the 5 % derate and
+   0.25 ns of uncertainty, gave -10.1 ns at the 3.7 ns mission clock. The
+   path ran from the mode flop through the self-check's 16 predictions, a
+   16-bit count of their errors and the sync logic in one cycle, and the
+   32-bit counters took 6.2 ns on their own. The checker now registers the
+   self-check apart for each polynomial, sums a word's errors in four stages
+   and builds its counters from 3-bit and 4-bit segments. The same synthesis
+   gives -1.0 ns, on the generator's own path from its state through the
+   next word (``prbs_gen``), and -0.4 ns at worst on the checker's own
+   registers. The synthesis does not size or buffer the mode's fan-out as the
+   flow does, and its result moved by up to 0.5 ns between small edits. The
+   checker grew from 671 to 1,146 cells and from 135 to 268 flops. A
+   known-answer bench of the checker (``tests/cases/prbs_check_bench.sv``)
+   counts 900 of 900 flipped bits with PRBS7 and with PRBS31.
+
 A retraining case read the old failure
    The first run of ``retrain_after_no_clock`` ended at once with failure 1,
    because the bench waited for the outcome while the state was still FAILED

@@ -449,7 +449,20 @@ Both polynomials predict zeros from zeros, so a history of all zeros (the
 last 23 bits for PRBS7, the last 47 for PRBS31, runs that neither sequence
 holds) counts as a word full of errors and never brings the sync back. A
 transmitter that stops low therefore leaves the checker out of sync instead
-of counting clean bits. The error and bit counters count in self-check mode only, saturate, and
+of counting clean bits.
+
+The checker takes a word on each ``clk250`` cycle with the word enable high,
+and every step starts from registers so that it fits the mission clock at
+the slow library. The self-check of a word is registered a word after it
+arrives, the load is decided a word later, and the generator then takes the
+31 bits that end with the last checked word. The generator therefore runs a
+word behind the input, and its reference is compared with the word before,
+which the checker keeps in its 64-bit history. A word's errors are added up
+in four stages (four 4-bit counts, two sums, the total), so a flipped bit
+reaches the error counter eight words after it arrives. The error counter is
+a 5-bit low part whose carry reaches nine 3-bit segments a cycle later, and
+``errors`` follows the two only while no carry is pending. The bit counter
+counts words in seven 4-bit segments that all step on one edge. The error and bit counters count in self-check mode only, saturate, and
 clear when ``CONTROL.prbs_clear`` rises.
 
 Registers
