@@ -201,7 +201,8 @@ In READY the sequencer watches the loop's ``locked`` and ``no data``. When
 crossings, ``ready`` drops, the training ends in ``link lost`` (10) and
 ``STATUS`` keeps which of the two it was until the next training. For
 example, a transmitter that stops after ready is seen as ``no data`` within
-one lock window (0.86 us in the ``dead_link_prbs7`` case).
+two lock windows, because the window under way when it stops still holds its
+crossings (0.86 us in the ``dead_link_prbs7`` case).
 
 The lock time ``lock_us`` runs from the write of ``train`` to the first rise
 of ``locked`` in state 4. The budgets are 2 us for band search, 13 us for
@@ -677,7 +678,7 @@ covers a few tens of microseconds, so the runs show that the sequences work
 and prove no error rate.
 
 The sequence cases were added later. In the run of the same command on
-2026-12-21 that added them, all 31 cases passed in 57 CPU s (52 s user and
+2026-12-21 that added them, all 31 cases passed in 54 CPU s (50 s user and
 4 s system, the Verilator build included), and the 18 earlier cases read as
 above. With ``eye_closed`` held back the 30 dB channel still ended in
 ``eye closed`` 7.9 us into state 5. Every retraining reached ``ready``, with
