@@ -460,7 +460,7 @@ arrives, the load is decided a word later, and the generator then takes the
 word behind the input, and its reference is compared with the word before,
 which the checker keeps in its 64-bit history. A word's errors are added up
 in four stages (four 4-bit counts, two sums, the total), so a flipped bit
-reaches the error counter eight words after it arrives. The error counter is
+reaches the error counter seven words after the checker takes it. The error counter is
 a 5-bit low part whose carry reaches nine 3-bit segments a cycle later, and
 ``errors`` follows the two only while no carry is pending. The bit counter
 counts words in seven 4-bit segments that all step on one edge. The error and bit counters count in self-check mode only, saturate, and
