@@ -1180,6 +1180,75 @@ The edge counters' prescaler copies were merged
    0.08 ns (Yosys and OpenSTA at ss_100C_1v60, 5 % derate), under the 0.3 ns
    that placement usually takes.
 
+A skewed CTLE result reached ready (R29)
+   ``done`` and ``eye_closed`` crossed into ``ref_clk`` through separate
+   synchronisers, and the sequencer moved on ``done`` alone. With
+   ``eye_closed`` forced low until a reference cycle after ``done``, the 30 dB
+   case reached ``ready`` (logic bench case ``ctle_result_skew`` on the earlier
+   RTL). The sequencer now synchronises ``done`` only and takes ``eye_closed``
+   a cycle after it, while the search still holds its result, and the case
+   ends in ``eye closed`` 7.9 us into the CTLE search.
+
+A new training ran into the old search (R30)
+   The frequency detector cleared ``no clock`` only when the next band search
+   began, a cycle after the sequencer had read it, and a fine search in
+   progress ran on through a new training. A training after ``no clock``
+   failed with ``no clock`` again, and trainings written 1, 3 and 9 us into
+   fine search ended in the band time-out (logic bench, earlier RTL). START
+   now holds the detector idle and clears its flags and span counter, and all
+   four cases reach ``ready``.
+
+A stopped transmitter kept ready high (R31)
+   After the transmitter stopped low in PRBS7 self-check, the checker synced
+   again on the zeros, which both polynomials predict, and the sequencer
+   ignored the loop's evidence in READY (logic bench case ``dead_link_prbs7``
+   on the earlier RTL, ``ready`` still high 10 us later). An all-zero history
+   now counts as a word of errors, and READY ends in ``link lost`` when
+   ``locked`` falls or a window has no data, 0.86 us after the stop.
+
+Loop-hold written with a training froze the loop (R32)
+   With ``train`` and loop-hold written together the loop never moved ``fine``,
+   and on the 350 ppm table at +300 ppm the training reached ``ready`` with the
+   ring 452 ppm off the data. The other three table and offset pairs never
+   reached ``ready`` (logic bench, earlier RTL). The mode now takes effect in
+   READY only.
+
+Band overrides the mission clock is not timed for (R37)
+   Bands 2 and 10 were accepted as overrides and ran into fine search, where
+   the ring-side logic would run at a ring outside the bands that the mission
+   clock covers (logic bench, earlier RTL, both ending in ``fine out of
+   range``). The sequencer now refuses an override outside bands 3 to 9 in
+   START.
+
+The PRBS checker missed the mission clock by 10 ns
+   A Yosys synthesis of ``prbs_check`` alone on sky130_fd_sc_hd at
+   ss_100C_1v60, read by OpenSTA with ideal clocks, the 5 % derate and
+   0.25 ns of uncertainty, gave -10.1 ns at the 3.7 ns mission clock. The
+   path ran from the mode flop through the self-check's 16 predictions, a
+   16-bit count of their errors and the sync logic in one cycle, and the
+   32-bit counters took 6.2 ns on their own. The checker now registers the
+   self-check apart for each polynomial, sums a word's errors in four stages
+   and builds its counters from 3-bit and 4-bit segments. The same synthesis
+   gives -1.0 ns, on the generator's own path from its state through the
+   next word (``prbs_gen``), and -0.4 ns at worst on the checker's own
+   registers. The synthesis does not size or buffer the mode's fan-out as the
+   flow does, and its result moved by up to 0.5 ns between small edits. The
+   checker grew from 671 to 1,146 cells and from 135 to 268 flops. A
+   known-answer bench of the checker (``tests/cases/prbs_check_bench.sv``)
+   counts 900 of 900 flipped bits with PRBS7 and with PRBS31.
+
+A retraining case read the old failure
+   The first run of ``retrain_after_no_clock`` ended at once with failure 1,
+   because the bench waited for the outcome while the state was still FAILED
+   from the first training. The bench's ``train`` task now waits for START
+   before it returns.
+
+Icarus and named struct patterns
+   The register block's reset values were first a named assignment pattern
+   of the settings struct, which Verilator and Yosys read and Icarus 13 does
+   not (reset bench). They are now a plain concatenation in the struct's
+   order.
+
 Model
 -----
 

@@ -50,6 +50,7 @@ module rx_logic (
   logic signed [15:0] error_ppm;
   logic [7:0]  measured_kp, kp;
   logic [31:0] lock_cycles, ready_cycles;
+  logic        restart, lost_lock, lost_data, ctle_closed;
 
   synchronizer reference_reset (.clk(ref_clk), .rst_n(rst_n), .d(1'b1), .q(ref_rst_n));
 
@@ -93,11 +94,13 @@ module rx_logic (
     .band_timeout(band_timeout), .fine_timeout(fine_timeout), .lock_timeout(lock_timeout),
     .ctle_timeout(ctle_timeout), .start_hold(start_hold),
     .ready(ready), .locked(locked), .failure(failure), .state(state),
+    .lost_lock(lost_lock), .lost_data(lost_data),
     .prbs_synced(shadow_prbs_synced), .clock_ok(clock_ok),
     .band(band), .fine(codes_fine), .boost(codes_boost),
     .lsb_ppm(lsb_ppm), .kp(kp), .error_ppm(error_ppm), .window_count(window_count),
     .lock_crossings(shadow_lock_crossings), .lock_invalid(shadow_lock_invalid),
     .ctle_open(shadow_ctle_open), .ctle_boost(shadow_ctle_boost), .ctle_done(shadow_ctle_done),
+    .ctle_eye_closed(ctle_closed),
     .lock_cycles(lock_cycles), .ready_cycles(ready_cycles),
     .prbs_errors(shadow_prbs_errors), .prbs_bits(shadow_prbs_bits));
 
@@ -106,17 +109,19 @@ module rx_logic (
     .band_timeout(band_timeout), .fine_timeout(fine_timeout), .lock_timeout(lock_timeout),
     .ctle_timeout(ctle_timeout),
     .band_override(band_override), .fine_override(fine_override), .boost_override(boost_override),
+    .override_band(override_band),
     .band_done(band_done), .fine_done(fine_done), .no_clock(no_clock), .fine_range(fine_range),
     .clock_ok(clock_ok), .loop_locked(loop_locked), .no_data(no_data), .eye_bad(eye_bad),
     .loop_railed(loop_railed), .ctle_done(ctle_done), .ctle_eye_closed(ctle_eye_closed),
-    .state(state), .failure(failure), .ready(ready), .locked(locked), .start(start),
+    .state(state), .failure(failure), .ready(ready), .locked(locked), .lost_lock(lost_lock),
+    .lost_data(lost_data), .start(start), .restart(restart), .ctle_closed(ctle_closed),
     .follow(follow), .band_go(band_go), .fine_go(fine_go), .ring_run(ring_run),
     .loop_run(loop_run), .eye_check(eye_check), .ctle_run(ctle_run),
     .lock_cycles(lock_cycles), .ready_cycles(ready_cycles));
 
   freq_detector frequency (
     .ref_clk(ref_clk), .rst_n(ref_rst_n), .clk250(clk250),
-    .follow(follow), .band_go(band_go), .fine_go(fine_go), .band_fixed(band_override),
+    .follow(follow), .restart(restart), .band_go(band_go), .fine_go(fine_go), .band_fixed(band_override),
     .start_band(start_band), .start_fine(start_fine),
     .band(search_band), .fine(search_fine),
     .band_done(band_done), .fine_done(fine_done), .no_clock(no_clock), .fine_range(fine_range),

@@ -38,7 +38,7 @@ An eye width is the span of sampling phases at which every sent bit reads right,
 
 ## Logic and model
 
-`doc/logic.rst` describes the logic: its clocks, ports, register map, training states, time-outs and failure codes. A training pulses `start`, binary-searches the band against the 125 MHz reference, measures the fine LSB and jumps to the 500 MHz code, closes a second-order bang-bang loop on the Alexander votes, picks the CTLE boost code by the imbalance between crossings after a run and after a single bit, locks again and asserts `ready`. A training that can't succeed (no clock, no data, a closed eye, a ring that can't reach 500 MHz) ends in its own failure code and never asserts `ready`.
+`doc/logic.rst` describes the logic: its clocks, ports, register map, training states, time-outs and failure codes. A training pulses `start`, binary-searches the band against the 125 MHz reference, measures the fine LSB and jumps to the 500 MHz code, closes a second-order bang-bang loop on the Alexander votes, picks the CTLE boost code by the imbalance between crossings after a run and after a single bit, locks again and asserts `ready`. A training that can't succeed (no clock, no data, a closed eye, a ring that can't reach 500 MHz) ends in its own failure code and never asserts `ready`. After `ready`, a loss of lock or of data drops `ready` into a failure code of its own, and a band override outside the bands that hold 500 MHz (3 to 9) is refused.
 
 The flow times `data` and `edges` against fixed input delays after the fall of `clk250`, kept in `flow/interface.sdc` with the 20 fF pin load they assume. The `deserializer_timing` bench runs the deserializer on its own clock path at every corner and both temperature ends and holds its earliest and latest output change inside those delays (design notes, Deserializer).
 
