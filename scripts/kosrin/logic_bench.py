@@ -267,6 +267,8 @@ def sources():
         if not names:
             raise LogicBenchError(f"{folder}/files.f lists no sources")
         listed += [str(ROOT / name) for name in names]
+    # the rule checker and its bind, which rtl/files.f leaves to simulation
+    listed += [str(ROOT / "rtl" / name) for name in ("rx_logic_checks.sv", "rx_logic_bind.sv")]
     return listed + [str(BENCH)]
 
 
@@ -274,7 +276,7 @@ def build(folder):
     verilator = shutil.which("verilator")
     if verilator is None:
         raise LogicBenchError("verilator is not installed")
-    command = [verilator, "--binary", "--timing", "--timescale", "1ps/1fs", "-Wno-fatal", "--top-module",
+    command = [verilator, "--binary", "--timing", "--assert", "--timescale", "1ps/1fs", "-Wno-fatal", "--top-module",
                "logic_bench", f"-I{ROOT / 'benches'}", "-Mdir", str(folder / "obj"), "-j", "2"] + sources()
     result = subprocess.run(command, capture_output=True, text=True)
     (folder / "verilator.log").write_text(result.stdout + result.stderr)
@@ -292,6 +294,9 @@ def run_case(binary, folder, case):
     result = subprocess.run([str(binary)] + case.plusargs(params, edges), capture_output=True, text=True,
                             timeout=600, cwd=folder)
     (folder / f"{case.name}.log").write_text(result.stdout + result.stderr)
+    fired = re.findall(r"Assertion failed in (.*)$", result.stdout + result.stderr, re.M)
+    if fired:
+        return False, f"assertion fired in {fired[0]}", {}
     if result.returncode != 0:
         raise LogicBenchError(f"{case.name}: the simulation stopped ({result.returncode}), see {case.name}.log")
     figures, states = parse(result.stdout)

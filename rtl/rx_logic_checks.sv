@@ -1,0 +1,250 @@
+// Concurrent checks of the logic's own rules, bound into rx_logic for simulation only.
+// The checker sees the sequencer's state and failure, the evidence that the
+// sequencer reads, the codes to the slice and the Gray counts as the reference
+// side samples them. It is never synthesised: rtl/files.f does not list it,
+// and rx_logic_bind.sv connects it to the design's internal signals.
+module rx_logic_checks #(
+  parameter int MICROSECOND = 125,      // reference cycles
+  parameter int TIMEOUT_SLACK = 2,      // reference cycles
+  parameter int START_LATENCY = 2,      // reference cycles from train to start
+  parameter int START_LONGEST = 260,    // reference cycles, the largest start hold and a margin
+  parameter int HOLD_LATENCY = 8,       // reference cycles for a hold to reach the loop's fine
+  parameter int GRAY_COUNTS = 2,
+  parameter int GRAY_WIDTH = 8
+) (
+  input logic                                  clk,
+  input logic                                  rst_n,
+
+  input logic [3:0]                            state,
+  input logic [3:0]                            failure,
+  input logic                                  ready,
+  input logic                                  start,
+  input logic                                  train,
+  input logic [1:0]                            mode,
+
+  input logic [3:0]                            band,
+  input logic [7:0]                            fine,
+  input logic [2:0]                            boost,
+
+  input logic [7:0]                            band_timeout,
+  input logic [7:0]                            fine_timeout,
+  input logic [7:0]                            lock_timeout,
+  input logic [7:0]                            ctle_timeout,
+
+  input logic                                  no_clock,
+  input logic                                  clock_ok,
+  input logic                                  fine_range,
+  input logic                                  no_data,
+  input logic                                  locked,
+  input logic                                  eye_bad,
+  input logic                                  railed,
+  input logic                                  ctle_done,
+  input logic                                  ctle_eye_closed,
+
+  input logic [GRAY_COUNTS-1:0][GRAY_WIDTH-1:0] gray
+);
+
+  // Sequencer states, failure codes and modes
+  localparam int STATES = 16;
+
+  localparam logic [3:0] IDLE   = 4'd0;
+  localparam logic [3:0] START  = 4'd1;
+  localparam logic [3:0] BAND   = 4'd2;
+  localparam logic [3:0] FINE   = 4'd3;
+  localparam logic [3:0] LOCK   = 4'd4;
+  localparam logic [3:0] CTLE   = 4'd5;
+  localparam logic [3:0] RELOCK = 4'd6;
+  localparam logic [3:0] READY  = 4'd7;
+  localparam logic [3:0] FAILED = 4'd8;
+
+  localparam logic [3:0] NO_CLOCK       = 4'd1;
+  localparam logic [3:0] BAND_TIMEOUT   = 4'd2;
+  localparam logic [3:0] FINE_RANGE     = 4'd3;
+  localparam logic [3:0] FINE_TIMEOUT   = 4'd4;
+  localparam logic [3:0] NO_DATA        = 4'd5;
+  localparam logic [3:0] NO_LOCK        = 4'd6;
+  localparam logic [3:0] EYE_CLOSED     = 4'd7;
+  localparam logic [3:0] CTLE_TIMEOUT   = 4'd8;
+  localparam logic [3:0] RELOCK_TIMEOUT = 4'd9;
+
+  localparam logic [1:0] MODE_HOLD = 2'd2;
+
+  function automatic logic [STATES-1:0] one(logic [3:0] name);
+    return STATES'(1) << name;
+  endfunction
+
+  // State graph: the states each state may move to. A training moves any
+  // state to START, which the start rule below checks on its own.
+  localparam logic [STATES-1:0] GRAPH [STATES] = '{
+    IDLE:    one(START),
+    START:   one(BAND) | one(FINE) | one(LOCK),
+    BAND:    one(FINE) | one(LOCK) | one(FAILED),
+    FINE:    one(LOCK) | one(FAILED),
+    LOCK:    one(CTLE) | one(RELOCK) | one(FAILED),
+    CTLE:    one(RELOCK) | one(FAILED),
+    RELOCK:  one(READY) | one(FAILED),
+    READY:   one(FAILED),
+    FAILED:  '0,
+    default: '0
+  };
+
+  // Time-out register of each state: 0 none, 1 band, 2 fine, 3 lock, 4 ctle
+  localparam logic [2:0] TIMEOUT_OF [STATES] = '{
+    BAND: 3'd1, FINE: 3'd2, LOCK: 3'd3, CTLE: 3'd4, RELOCK: 3'd3, default: 3'd0
+  };
+
+  // Evidence, one bit each
+  localparam int CAUSES = 9;
+  localparam logic [CAUSES-1:0] TIMED_OUT      = 9'h001;  // the state's time-out ran out
+  localparam logic [CAUSES-1:0] NO_CLOCK_SEEN  = 9'h002;  // the detector saw no clk250
+  localparam logic [CAUSES-1:0] CLOCK_LOST     = 9'h004;  // the clock monitor dropped clock_ok
+  localparam logic [CAUSES-1:0] OUT_OF_RANGE   = 9'h008;  // the fine search found no code
+  localparam logic [CAUSES-1:0] RAILED_AT_END  = 9'h010;  // loop railed when the time-out ran out
+  localparam logic [CAUSES-1:0] DATA_MISSING   = 9'h020;
+  localparam logic [CAUSES-1:0] EYE_BAD_AT_END = 9'h040;  // invalid patterns when the time-out ran out
+  localparam logic [CAUSES-1:0] NO_OPEN_CODE   = 9'h080;  // the CTLE search ended with its eye closed
+  localparam logic [CAUSES-1:0] LOCK_MISSING   = 9'h100;
+
+  // Failure rules: a failure code may be entered from these states on any of
+  // these causes, seen in the cycle before FAILED.
+  typedef struct packed {
+    logic [3:0]        code;
+    logic [STATES-1:0] from;
+    logic [CAUSES-1:0] causes;
+  } rule_t;
+
+  localparam int RULES = 12;
+  localparam rule_t RULE [RULES] = '{
+    '{NO_CLOCK,       one(BAND) | one(FINE),                         NO_CLOCK_SEEN},
+    '{NO_CLOCK,       one(LOCK) | one(CTLE) | one(RELOCK) | one(READY), CLOCK_LOST},
+    '{BAND_TIMEOUT,   one(BAND),                                     TIMED_OUT},
+    '{FINE_RANGE,     one(FINE),                                     OUT_OF_RANGE},
+    '{FINE_RANGE,     one(LOCK) | one(RELOCK),                       RAILED_AT_END},
+    '{FINE_TIMEOUT,   one(FINE),                                     TIMED_OUT},
+    '{NO_DATA,        one(LOCK) | one(RELOCK),                       DATA_MISSING},
+    '{NO_LOCK,        one(LOCK),                                     TIMED_OUT},
+    '{EYE_CLOSED,     one(CTLE),                                     NO_OPEN_CODE},
+    '{EYE_CLOSED,     one(LOCK) | one(RELOCK),                       EYE_BAD_AT_END},
+    '{CTLE_TIMEOUT,   one(CTLE),                                     TIMED_OUT},
+    '{RELOCK_TIMEOUT, one(RELOCK),                                   TIMED_OUT}
+  };
+
+  // Time in state, 0 in its first cycle
+  logic [3:0]  last_state;
+  logic [31:0] state_cycles, in_state;
+  logic [7:0]  limit_us;
+  logic        timed_out;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      last_state <= IDLE;
+      state_cycles <= '0;
+    end else begin
+      last_state <= state;
+      if (state != last_state)
+        state_cycles <= 32'd1;
+      else if (state_cycles != '1)
+        state_cycles <= state_cycles + 1'b1;
+    end
+  end
+
+  always_comb begin
+    case (TIMEOUT_OF[state])
+      3'd1:    limit_us = band_timeout;
+      3'd2:    limit_us = fine_timeout;
+      3'd3:    limit_us = lock_timeout;
+      3'd4:    limit_us = ctle_timeout;
+      default: limit_us = '0;
+    endcase
+  end
+
+  assign in_state = state != last_state ? '0 : state_cycles;
+  assign timed_out = TIMEOUT_OF[state] != 0 &&
+                     64'(in_state) + 64'(TIMEOUT_SLACK) >= 64'(limit_us) * 64'(MICROSECOND);
+
+  logic [CAUSES-1:0] causes;
+  assign causes = {!locked, ctle_done && ctle_eye_closed, eye_bad && timed_out, no_data, railed && timed_out,
+                   fine_range, !clock_ok, no_clock, timed_out};
+
+  function automatic logic justified(logic [3:0] from, logic [3:0] code, logic [CAUSES-1:0] seen);
+    for (int k = 0; k < RULES; k++)
+      if (RULE[k].code == code && RULE[k].from[from] && (RULE[k].causes & seen) != 0)
+        return 1'b1;
+    return 1'b0;
+  endfunction
+
+  // Training and its start pulse
+  logic [7:0] since_train;
+  logic       start_seen;
+  logic [8:0] start_cycles;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      since_train <= '1;
+      start_seen <= 1'b0;
+      start_cycles <= '0;
+    end else begin
+      if (train)
+        since_train <= '0;
+      else if (since_train != '1)
+        since_train <= since_train + 1'b1;
+      start_seen <= !train && (start_seen || start);
+      start_cycles <= !start ? '0 : start_cycles != '1 ? start_cycles + 1'b1 : start_cycles;
+    end
+  end
+
+  // Hold in READY
+  logic [7:0] hold_cycles;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      hold_cycles <= '0;
+    else if (state == READY && mode == MODE_HOLD)
+      hold_cycles <= hold_cycles != '1 ? hold_cycles + 1'b1 : hold_cycles;
+    else
+      hold_cycles <= '0;
+  end
+
+  // Properties
+  ready_without_failure: assert property (@(posedge clk) disable iff (!rst_n)
+    ready |-> failure == '0 && state == READY)
+    else $error("rx_logic_checks: ready_without_failure (state %0d, failure %0d)", state, failure);
+
+  failure_only_when_failed: assert property (@(posedge clk) disable iff (!rst_n)
+    (state == FAILED) == (failure != '0))
+    else $error("rx_logic_checks: failure_only_when_failed (state %0d, failure %0d)", state, failure);
+
+  failure_justified: assert property (@(posedge clk) disable iff (!rst_n)
+    state == FAILED && $past(state) != FAILED |-> justified($past(state), failure, $past(causes)))
+    else $error("rx_logic_checks: failure_justified (failure %0d from state %0d, causes %h after %0d cycles)",
+                failure, $past(state), $past(causes), $past(in_state));
+
+  state_graph: assert property (@(posedge clk) disable iff (!rst_n)
+    state != $past(state) && state != START |-> GRAPH[$past(state)][state])
+    else $error("rx_logic_checks: state_graph (state %0d to %0d)", $past(state), state);
+
+  start_on_training: assert property (@(posedge clk) disable iff (!rst_n)
+    since_train == 8'(START_LATENCY) |-> start_seen || start)
+    else $error("rx_logic_checks: start_on_training (no start %0d cycles after train)", START_LATENCY);
+
+  start_only_after_training: assert property (@(posedge clk) disable iff (!rst_n)
+    $rose(start) |-> since_train < 8'(START_LATENCY))
+    else $error("rx_logic_checks: start_only_after_training (state %0d)", state);
+
+  start_released: assert property (@(posedge clk) disable iff (!rst_n)
+    start_cycles <= 9'(START_LONGEST))
+    else $error("rx_logic_checks: start_released (start high for %0d cycles)", start_cycles);
+
+  codes_held: assert property (@(posedge clk) disable iff (!rst_n)
+    hold_cycles > 8'(HOLD_LATENCY) |-> $stable(band) && $stable(fine) && $stable(boost))
+    else $error("rx_logic_checks: codes_held (band %0d to %0d, fine %0d to %0d, boost %0d to %0d)",
+                $past(band), band, $past(fine), fine, $past(boost), boost);
+
+  // A counter's reset returns it to zero in one step, which is not a count.
+  for (genvar k = 0; k < GRAY_COUNTS; k++) begin : counts
+    gray_one_bit: assert property (@(posedge clk) disable iff (!rst_n)
+      gray[k] == '0 || $countones(gray[k] ^ $past(gray[k])) <= 1)
+      else $error("rx_logic_checks: gray_one_bit (count %0d from %h to %h)", k, $past(gray[k]), gray[k]);
+  end
+
+endmodule
