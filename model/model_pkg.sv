@@ -186,12 +186,20 @@ package model_pkg;
 
   // Ring frequency at every code, linear in fine between the table's codes
   real ring_code_mhz[BANDS * 256];
+  real ring_lowest_mhz;
+  real ring_highest_mhz;
 
   function automatic void fill_ring_codes();
     int count = ring_fine_codes.size();
     int k;
     real low;
     real high;
+    ring_lowest_mhz = ring_mhz[0];
+    ring_highest_mhz = ring_mhz[0];
+    foreach (ring_mhz[k]) begin
+      if (ring_mhz[k] < ring_lowest_mhz) ring_lowest_mhz = ring_mhz[k];
+      if (ring_mhz[k] > ring_highest_mhz) ring_highest_mhz = ring_mhz[k];
+    end
     for (int band = 0; band < BANDS; band++) begin
       k = 0;
       for (int fine = 0; fine < 256; fine++) begin

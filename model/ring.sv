@@ -20,6 +20,19 @@ module ring (
   function automatic void follow(real f_code_mhz, real time_ps);
     frequency_mhz = f_code_mhz + (frequency_mhz - f_code_mhz) * $exp(-time_ps / ring_settle_ps);
     cell_delay_ps = line_delay_ratio * 1e6 / (16 * frequency_mhz);
+
+    // The lag only moves between codes of the table, so a frequency outside
+    // it means a broken table or a broken integration.
+    ring_in_table: assert (frequency_mhz >= ring_lowest_mhz * (1 - 1e-9) && frequency_mhz <= ring_highest_mhz * (1 + 1e-9))
+      else $error("ring: %g MHz outside the table's %g to %g MHz", frequency_mhz, ring_lowest_mhz, ring_highest_mhz);
+  endfunction
+
+  // frequency at the loop's codes, which must lie inside the table's declared fine codes
+  function automatic real code_mhz();
+    fine_in_table: assert (!$isunknown({band, fine}) && int'(fine) >= ring_fine_codes[0] &&
+                           int'(fine) <= ring_fine_codes[ring_fine_codes.size() - 1])
+      else $error("ring: band %0d fine %0d outside the table's codes", band, fine);
+    return table_mhz(band, fine);
   endfunction
 
   // time to the next half cycle, Newton on the lagged phase
@@ -46,16 +59,16 @@ module ring (
     load();
     random_state = seed_stream(2);
     clock = 0;
-    frequency_mhz = table_mhz(band, fine);
+    frequency_mhz = code_mhz();
     follow(frequency_mhz, 0);
     forever begin
       if (start) begin
         clock = 0;
         wait (!start);
-        follow(table_mhz(band, fine), $realtime - updated_ps);
+        follow(code_mhz(), $realtime - updated_ps);
         updated_ps = $realtime;
       end
-      f_code_mhz = table_mhz(band, fine);
+      f_code_mhz = code_mhz();
       half_ps = half_period_ps(f_code_mhz);
       step_ps = half_ps + ring_jitter_ps * 0.7071067811865476 * gauss(random_state);
       if (step_ps < 0.25 * half_ps) step_ps = 0.25 * half_ps;

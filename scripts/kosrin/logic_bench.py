@@ -294,7 +294,7 @@ def run_case(binary, folder, case):
     result = subprocess.run([str(binary)] + case.plusargs(params, edges), capture_output=True, text=True,
                             timeout=600, cwd=folder)
     (folder / f"{case.name}.log").write_text(result.stdout + result.stderr)
-    fired = re.findall(r"Assertion failed in (.*)$", result.stdout + result.stderr, re.M)
+    fired = re.findall(r"%Error: .*Assertion failed in (.*)$", result.stdout + result.stderr, re.M)
     if fired:
         return False, f"assertion fired in {fired[0]}", {}
     if result.returncode != 0:

@@ -65,7 +65,7 @@ def build(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     # The model's hot loops gain about a tenth from -O3. No -march=native, which gcc 12.2 miscompiles on some hosts.
-    command = [verilator, "--binary", "--timing", "--timescale", "1ps/1fs", "-Wno-fatal", "-Wno-lint",
+    command = [verilator, "--binary", "--timing", "--assert", "--timescale", "1ps/1fs", "-Wno-fatal", "-Wno-lint",
                "-Wno-style", "--top-module", TOP, f"-I{ROOT / 'benches'}", "-Mdir", str(folder / "obj"),
                "-O3", "--x-assign", "fast", "--x-initial", "fast", "-CFLAGS", "-fno-math-errno",
                "-MAKEFLAGS", "OPT_FAST=-O3 OPT_SLOW=-O1 OPT_GLOBAL=-O2", "-j", str(JOBS)] + sources()

@@ -1,0 +1,140 @@
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from kosrin import logic_bench, model_params
+
+ROOT = logic_bench.ROOT
+CASES = ROOT / "tests" / "cases"
+FIRED = re.compile(r"^\S*\s*%Error: .*Assertion failed in (\S+?):", re.M)
+
+
+def build(folder, top, sources):
+    verilator = shutil.which("verilator")
+    assert verilator is not None, "verilator is not installed"
+    command = [verilator, "--binary", "--timing", "--assert", "-Wno-fatal", "-Wno-lint", "--top-module", top,
+               "-Mdir", str(folder / "obj"), "-j", "1"] + [str(source) for source in sources]
+    result = subprocess.run(command, capture_output=True, text=True, env=dict(os.environ, TMPDIR="/tmp"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder / "obj" / f"V{top}"
+
+
+def run(binary, *arguments):
+    """The assertions that fired, by their names below the driver's instance, and whether the run ended."""
+    result = subprocess.run([str(binary), "+verilator+error+limit+1000", *arguments], capture_output=True,
+                            text=True, timeout=60)
+    text = result.stdout + result.stderr
+    names = {name.split(".", 2)[2] for name in FIRED.findall(text)}
+    return names, "done" in result.stdout.splitlines(), text
+
+
+@pytest.fixture(scope="module")
+def checker(tmp_path_factory):
+    return build(tmp_path_factory.mktemp("checker"), "rx_logic_checks_driver",
+                 [ROOT / "rtl" / "rx_logic_checks.sv", CASES / "rx_logic_checks_driver.sv"])
+
+
+@pytest.fixture(scope="module")
+def ring(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ring")
+    params = model_params.write(folder / "ring.params", model_params.synthetic(200))
+    binary = build(folder, "ring_driver", [ROOT / "model" / "model_pkg.sv", ROOT / "model" / "ring.sv",
+                                           CASES / "ring_driver.sv"])
+    return binary, params
+
+
+# Each property: the sequence that must fire it, and its legal neighbour
+CHECKER = [
+    ("ready_with_failure", {"ready_without_failure"}, "no_clock_legal"),
+    ("ready_outside_ready", {"ready_without_failure"}, "legal_training"),
+    ("failure_outside_failed", {"failure_only_when_failed"}, "band_timeout_legal"),
+    ("failed_without_code", {"failure_justified", "failure_only_when_failed"}, "band_timeout_legal"),
+    ("band_timeout_early", {"failure_justified"}, "band_timeout_legal"),
+    ("fine_timeout_on_band_limit", {"failure_justified"}, "fine_timeout_legal"),
+    ("relock_timeout_on_ctle_limit", {"failure_justified"}, "relock_timeout_legal"),
+    ("no_clock_unseen", {"failure_justified"}, "no_clock_legal"),
+    ("clock_lost_unseen", {"failure_justified"}, "clock_lost_legal"),
+    ("railed_early", {"failure_justified"}, "railed_legal"),
+    ("eye_closed_open", {"failure_justified"}, "eye_closed_legal"),
+    ("no_data_in_fine", {"failure_justified"}, "no_data_legal"),
+    ("band_to_ready", {"state_graph"}, "legal_training"),
+    ("unknown_state", {"state_graph"}, "legal_training"),
+    ("train_without_start", {"start_on_training"}, "legal_training"),
+    ("start_without_train", {"start_only_after_training"}, "legal_training"),
+    ("start_stuck", {"start_released"}, "start_hold_longest"),
+    ("hold_moving", {"codes_held"}, "hold_settling"),
+    ("gray_skip_first", {"counts[0].gray_one_bit"}, "gray_counting"),
+    ("gray_skip_second", {"counts[1].gray_one_bit"}, "gray_counting"),
+]
+
+
+@pytest.mark.parametrize("sequence, fires, legal", CHECKER, ids=[row[0] for row in CHECKER])
+def test_checker_fires(checker, sequence, fires, legal):
+    names, ended, text = run(checker, f"+sequence={sequence}")
+    assert names == fires, text
+    assert ended, text
+
+    names, ended, text = run(checker, f"+sequence={legal}")
+    assert names == set(), text
+    assert ended, text
+
+
+@pytest.mark.parametrize("sequence", ["", "+sequence=no_such_sequence"])
+def test_checker_driver_refuses_bad_sequence(checker, sequence):
+    names, ended, text = run(checker, *([sequence] if sequence else []))
+    assert not ended and "%Fatal" in text
+
+
+RING = [
+    ("frequency_above_table", {"follow.ring_in_table"}),
+    ("frequency_below_table", {"follow.ring_in_table"}),
+    ("fine_above_declared", {"code_mhz.fine_in_table"}),
+]
+
+
+@pytest.mark.parametrize("sequence, fires", RING, ids=[row[0] for row in RING])
+def test_ring_fires(ring, sequence, fires):
+    binary, params = ring
+    names, _, text = run(binary, f"+model_params={params}", f"+sequence={sequence}")
+    assert names == fires, text
+
+
+def test_ring_quiet_over_every_code(ring):
+    binary, params = ring
+    names, ended, text = run(binary, f"+model_params={params}", "+sequence=codes_legal")
+    assert names == set() and ended, text
+
+
+def test_ring_refuses_missing_table(ring, tmp_path):
+    binary, _ = ring
+    names, ended, text = run(binary, f"+model_params={tmp_path / 'missing.params'}", "+sequence=codes_legal")
+    assert not ended and "%Fatal" in text
+
+
+# The logic bench's reading of a run
+
+def fake_binary(folder, text, code):
+    script = folder / "fake"
+    script.write_text(f"#!/bin/sh\ncat <<'END'\n{text}\nEND\nexit {code}\n")
+    script.chmod(0o755)
+    return script
+
+
+def test_bench_fails_case_on_fired_assertion(tmp_path):
+    line = ("[140000000] %Error: rx_logic_checks.sv:247: Assertion failed in logic_bench.dut.checks.state_graph: "
+            "rx_logic_checks: state_graph (state 2 to 7)")
+    binary = fake_binary(tmp_path, f"state 1 at 0.000 us\n{line}\ndone", 0)
+    case = logic_bench.Case("lock_lsb200_band0_plus300", "lock", 200, start_band=0, ppm=300)
+    passed, summary, _ = logic_bench.run_case(binary, tmp_path, case)
+    assert not passed and "checks.state_graph" in summary
+
+
+def test_bench_stops_on_fatal_without_assertion(tmp_path):
+    text = "[0] %Fatal: model_pkg.sv:52: Assertion failed in logic_bench: model parameters: garbled value"
+    binary = fake_binary(tmp_path, text, 1)
+    case = logic_bench.Case("idle_transmitter", "idle", 200)
+    with pytest.raises(logic_bench.LogicBenchError):
+        logic_bench.run_case(binary, tmp_path, case)
