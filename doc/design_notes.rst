@@ -1048,6 +1048,22 @@ Hand-over and dither past their rows at ff (R3, R4)
    with hand-over within 318 ppm. Lock takes 17.4 to 17.9 us on the model,
    against 15.4 us before, since the fine search takes 13 us instead of 12.
 
+The Gray counts stepped by more than one a reference cycle
+   With the rule checker bound into ``rx_logic``, ``gray_one_bit`` fired in all
+   18 cases of the logic bench, 140 ns after reset, where the rising-edge count
+   went from 1 to 3 between two reference cycles (logic bench, RTL on the slice
+   model, no corner). The edge counters step on every edge of ``clk250``, which
+   is 4 steps a reference cycle at 500 MHz and 12.8 at 800 MHz over both
+   edges. The fix is the edge counter's prescaler of R40, which must divide by
+   16 edges or more before the Gray count so that the count steps at most once
+   a reference cycle at the fastest ring, with the prescaler's state read with
+   the count.
+
+Verilator has no ranged cycle delay
+   Verilator 5.046 rejects ``##[1:N]`` in a property, so the checker's start
+   rules count reference cycles since the training in a register and test the
+   count instead.
+
 Model
 -----
 

@@ -576,6 +576,72 @@ measured LSB, Kp                    266 ppm, 3.25   227 ppm, 3.875  297 ppm, 3
 ``lock_us`` (limit 40)              17.92           18.43           17.42
 ==================================  ==============  ==============  ==============
 
+Rule checks
+~~~~~~~~~~~
+
+The logic bench also checks the logic's own rules with concurrent
+assertions. The checker ``rx_logic_checks`` (``rtl/rx_logic_checks.sv``)
+takes everything through its ports, and ``rtl/rx_logic_bind.sv`` binds it
+into ``rx_logic``. The bind is the only file that names the design's
+internal signals. Neither file is in ``rtl/files.f``, so synthesis and the
+flow never read them. The bench builds with ``--assert``, and a case in which
+an assertion fires is a failed case, whatever its figures.
+
+The checker runs on ``ref_clk``. It sees the evidence as the sequencer reads
+it, after the status synchronisers, and the Gray counts after the reference
+side's synchroniser. The state graph, the time-out register of each state
+and the failure rules are tables at the top of the checker, so a new state or
+failure code means a new table entry. Each failure rule names a code, the
+states it may come from and the evidence that allows it, all seen in the
+cycle before FAILED. A time-out counts as evidence from the cycle in which
+the state has lasted its register's microseconds, less 2 reference cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - property
+     - rule
+   * - ready_without_failure
+     - ``ready`` only in READY and only with failure 0
+   * - failure_only_when_failed
+     - a failure code is set exactly while the state is FAILED
+   * - failure_justified
+     - FAILED is entered only with a code whose rule allows the state left and whose evidence was there: ``no clock`` from BAND or FINE on the detector's flag and from LOCK to READY on the monitor's ``clock_ok`` low; a time-out code after its state's time-out; ``fine out of range`` from FINE on the search's flag and from LOCK or RELOCK on a railed loop at the time-out; ``no data`` from LOCK or RELOCK on its flag; ``eye closed`` from CTLE when the search ends closed and from LOCK or RELOCK on a bad eye at the time-out
+   * - state_graph
+     - every change of state is an edge of the sequencer's graph, and a state outside it is never reached (START is the training's, checked below)
+   * - start_on_training
+     - ``start`` is high within 2 reference cycles of every training
+   * - start_only_after_training
+     - ``start`` rises only within 2 reference cycles of a training
+   * - start_released
+     - ``start`` falls within 260 reference cycles (the longest start hold and a margin)
+   * - codes_held
+     - in READY with loop-hold, ``band``, ``fine`` and ``boost`` do not change once the hold has lasted 8 reference cycles
+   * - gray_one_bit
+     - each Gray count changes by at most one bit from one reference cycle to the next, except when it is reset to zero
+
+``tests/test_assertions.py`` drives the checker directly from
+``tests/cases/rx_logic_checks_driver.sv``. Each property has a sequence that
+must fire it and a legal sequence beside it that must not. The model has
+assertions of its own in ``model/ring.sv``: the ring's frequency stays inside
+the range of its characterised table, and the codes it is given stay inside
+the fine codes that the table declares (0 to 255). The same tests fire each
+from ``tests/cases/ring_driver.sv``, with a table entry broken after loading
+and with a table that declares codes only up to 200.
+
+On today's RTL ``gray_one_bit`` fires in every case of the logic bench, at
+140 ns after reset, where the rising-edge count read 1 and then 3 (Gray 01
+then 02) one reference cycle apart (``signoff sim signoff/kosrin.toml
+logic``, RTL on the slice model). A ring of 500 MHz moves the rising-edge
+count by 4 in each 8 ns reference cycle, and a ring of 800 MHz, counting both
+edges, by 12.8. The counts cross as Gray code, so a sample is always one
+valid count, but the reference side can't tell a count from a glitch on
+several bits at once. A prescaler of 16 edges ahead of the Gray count keeps
+it to one step a reference cycle at the fastest ring. With ``gray_one_bit``
+disconnected in a scratch copy, no other property fired in the 18 cases,
+and all 18 passed as before.
+
 The ``reset`` command bench (``scripts/kosrin/reset_bench.py``) runs
 ``rx_logic`` in Icarus with both clocks running and checks all 77 output bits
 for X or Z in reset and 1 us after its release. None was unknown.

@@ -40,7 +40,7 @@ An eye width is the span of sampling phases at which every sent bit reads right,
 
 `doc/logic.rst` describes the logic: its clocks, ports, register map, training states, time-outs and failure codes. A training pulses `start`, binary-searches the band against the 125 MHz reference, measures the fine LSB and jumps to the 500 MHz code, closes a second-order bang-bang loop on the Alexander votes, picks the CTLE boost code by the imbalance between crossings after a run and after a single bit, locks again and asserts `ready`. A training that can't succeed (no clock, no data, a closed eye, a ring that can't reach 500 MHz) ends in its own failure code and never asserts `ready`.
 
-The model (`model/`, one block a file) forms the CTLE output as the sum of one characterised step response per boost code for every transmitted transition, passes it through single-pole limiters for the buffer and the line cells, samples it with the ring's clock integrated from a table over all 4096 band and fine codes (with the replica's settling as a first-order lag and a random-walk jitter), and adds sampler offset and noise. `kosrin.characterise` measures the step responses, the ring table, the replica's settling and the line's delay and bandwidth from the corner's cells in one ngspice start a block. The sampler block measures the samplers' offset sigma (from each device's effect on the balance point and the kit's mismatch constants), their noise (a `.noise` run of the preamplifier and master latch), the regeneration time constant and window, the aperture against the ring's edge, and the deserializer's delays. The ring's jitter comes from a `.noise` run of one ring cell held at its crossing on the corner's own bias and replica, which gives the cells' own noise over the ring's slope and the noise that `vbp` puts on every cell at once (`kosrin.ring_noise`). Only the transmitter's jitter (1 ps rms) is stated.
+The model (`model/`, one block a file) forms the CTLE output as the sum of one characterised step response per boost code for every transmitted transition, passes it through single-pole limiters for the buffer and the line cells, samples it with the ring's clock integrated from a table over all 4096 band and fine codes (with the replica's settling as a first-order lag and a random-walk jitter), and adds sampler offset and noise. `kosrin.characterise` measures the step responses, the ring table, the replica's settling and the line's delay and bandwidth from the corner's cells in one ngspice start a block. The sampler block measures the samplers' offset sigma (from each device's effect on the balance point and the kit's mismatch constants), their noise (a `.noise` run of the preamplifier and master latch), the regeneration time constant and window, the aperture against the ring's edge, and the deserializer's delays. The ring's jitter comes from a `.noise` run of one ring cell held at its crossing on the corner's own bias and replica, which gives the cells' own noise over the ring's slope and the noise that `vbp` puts on every cell at once (`kosrin.ring_noise`). Only the transmitter's jitter (1 ps rms) is stated. The ring asserts that its frequency stays inside its table's range and its codes inside the table's fine codes, and the logic bench binds a checker of the logic's own rules into `rx_logic` (`doc/logic.rst`, Verification). Both benches build with Verilator's `--assert`, and a fired assertion fails the case or the run.
 
 ## Results
 
