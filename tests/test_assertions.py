@@ -46,6 +46,25 @@ def ring(tmp_path_factory):
     return binary, params
 
 
+def lint_bound(bind):
+    verilator = shutil.which("verilator")
+    assert verilator is not None, "verilator is not installed"
+    return subprocess.run([verilator, "--lint-only", "--timing", "--top-module", "rx_logic", "-f", "rtl/files.f",
+                           "rtl/rx_logic_checks.sv", str(bind)], cwd=ROOT, capture_output=True, text=True)
+
+
+def test_checker_binds_into_rx_logic():
+    result = lint_bound(ROOT / "rtl" / "rx_logic_bind.sv")
+    assert result.returncode == 0, result.stderr
+
+
+def test_bind_to_missing_signal_fails(tmp_path):
+    bind = tmp_path / "bind.sv"
+    bind.write_text((ROOT / "rtl" / "rx_logic_bind.sv").read_text().replace("training.no_data_sync",
+                                                                           "training.no_such_signal"))
+    assert lint_bound(bind).returncode != 0
+
+
 # Each property: the sequence that must fire it, and its legal neighbour
 CHECKER = [
     ("ready_with_failure", {"ready_without_failure"}, "no_clock_legal"),
