@@ -630,6 +630,13 @@ the fine codes that the table declares (0 to 255). The same tests fire each
 from ``tests/cases/ring_driver.sv``, with a table entry broken after loading
 and with a table that declares codes only up to 200.
 
+The checks cost little. The whole logic bench took 46.2 and 49.8 CPU s with
+the checker bound (``gray_one_bit`` disconnected in a scratch copy, so that
+every case ran to its end) against 47.1 s without it, which is within the
+machine's spread. The ring's assertions added 1.0 % to the instructions of
+the model bench's lock step (8.989 against 8.901 billion under callgrind, on
+the synthetic 200 ppm table), and the step printed the same figures.
+
 On today's RTL ``gray_one_bit`` fires in every case of the logic bench, at
 140 ns after reset, where the rising-edge count read 1 and then 3 (Gray 01
 then 02) one reference cycle apart (``signoff sim signoff/kosrin.toml

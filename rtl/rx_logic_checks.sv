@@ -103,7 +103,7 @@ module rx_logic_checks #(
   localparam logic [CAUSES-1:0] DATA_MISSING   = 9'h020;
   localparam logic [CAUSES-1:0] EYE_BAD_AT_END = 9'h040;  // invalid patterns when the time-out ran out
   localparam logic [CAUSES-1:0] NO_OPEN_CODE   = 9'h080;  // the CTLE search ended with its eye closed
-  localparam logic [CAUSES-1:0] LOCK_MISSING   = 9'h100;
+  localparam logic [CAUSES-1:0] LOCK_MISSING   = 9'h100;  // the loop is not locked
 
   // Failure rules: a failure code may be entered from these states on any of
   // these causes, seen in the cycle before FAILED.
@@ -115,18 +115,18 @@ module rx_logic_checks #(
 
   localparam int RULES = 12;
   localparam rule_t RULE [RULES] = '{
-    '{NO_CLOCK,       one(BAND) | one(FINE),                         NO_CLOCK_SEEN},
+    '{NO_CLOCK,       one(BAND) | one(FINE),                            NO_CLOCK_SEEN},
     '{NO_CLOCK,       one(LOCK) | one(CTLE) | one(RELOCK) | one(READY), CLOCK_LOST},
-    '{BAND_TIMEOUT,   one(BAND),                                     TIMED_OUT},
-    '{FINE_RANGE,     one(FINE),                                     OUT_OF_RANGE},
-    '{FINE_RANGE,     one(LOCK) | one(RELOCK),                       RAILED_AT_END},
-    '{FINE_TIMEOUT,   one(FINE),                                     TIMED_OUT},
-    '{NO_DATA,        one(LOCK) | one(RELOCK),                       DATA_MISSING},
-    '{NO_LOCK,        one(LOCK),                                     TIMED_OUT},
-    '{EYE_CLOSED,     one(CTLE),                                     NO_OPEN_CODE},
-    '{EYE_CLOSED,     one(LOCK) | one(RELOCK),                       EYE_BAD_AT_END},
-    '{CTLE_TIMEOUT,   one(CTLE),                                     TIMED_OUT},
-    '{RELOCK_TIMEOUT, one(RELOCK),                                   TIMED_OUT}
+    '{BAND_TIMEOUT,   one(BAND),                                        TIMED_OUT},
+    '{FINE_RANGE,     one(FINE),                                        OUT_OF_RANGE},
+    '{FINE_RANGE,     one(LOCK) | one(RELOCK),                          RAILED_AT_END},
+    '{FINE_TIMEOUT,   one(FINE),                                        TIMED_OUT},
+    '{NO_DATA,        one(LOCK) | one(RELOCK),                          DATA_MISSING},
+    '{NO_LOCK,        one(LOCK),                                        TIMED_OUT},
+    '{EYE_CLOSED,     one(CTLE),                                        NO_OPEN_CODE},
+    '{EYE_CLOSED,     one(LOCK) | one(RELOCK),                          EYE_BAD_AT_END},
+    '{CTLE_TIMEOUT,   one(CTLE),                                        TIMED_OUT},
+    '{RELOCK_TIMEOUT, one(RELOCK),                                      TIMED_OUT}
   };
 
   // Time in state, 0 in its first cycle
@@ -163,8 +163,10 @@ module rx_logic_checks #(
                      64'(in_state) + 64'(TIMEOUT_SLACK) >= 64'(limit_us) * 64'(MICROSECOND);
 
   logic [CAUSES-1:0] causes;
-  assign causes = {!locked, ctle_done && ctle_eye_closed, eye_bad && timed_out, no_data, railed && timed_out,
-                   fine_range, !clock_ok, no_clock, timed_out};
+  assign causes = (timed_out ? TIMED_OUT : '0) | (no_clock ? NO_CLOCK_SEEN : '0) | (!clock_ok ? CLOCK_LOST : '0) |
+                  (fine_range ? OUT_OF_RANGE : '0) | (railed && timed_out ? RAILED_AT_END : '0) |
+                  (no_data ? DATA_MISSING : '0) | (eye_bad && timed_out ? EYE_BAD_AT_END : '0) |
+                  (ctle_done && ctle_eye_closed ? NO_OPEN_CODE : '0) | (!locked ? LOCK_MISSING : '0);
 
   function automatic logic justified(logic [3:0] from, logic [3:0] code, logic [CAUSES-1:0] seen);
     for (int k = 0; k < RULES; k++)
