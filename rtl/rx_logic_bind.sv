@@ -1,4 +1,4 @@
-// Binds the rule checker into rx_logic for simulation; synthesis never reads this file
+// Binds the rule checkers into the logic for simulation; synthesis never reads this file
 bind rx_logic rx_logic_checks checks (
   .clk(ref_clk),
   .rst_n(ref_rst_n),
@@ -27,9 +27,21 @@ bind rx_logic rx_logic_checks checks (
   .locked(training.locked_sync),
   .eye_bad(training.eye_bad_sync),
   .railed(training.railed_sync),
-  .ctle_done(training.ctle_done_sync),
-  .ctle_eye_closed(training.ctle_closed_sync),
+  // the CTLE result once the sequencer has taken it, done and eye_closed together
+  .ctle_done(training.ctle_taken),
+  .ctle_eye_closed(ctle_closed),
 
-  // edge counts after the reference side's synchroniser
-  .gray({frequency.rise_sync, frequency.fall_sync})
+  // override as the sequencer reads it, and the sticky loss status
+  .band_override(band_override),
+  .override_band(override_band),
+  .lost_lock(lost_lock),
+  .lost_data(lost_data)
+);
+
+// Each edge counter's Gray counts on their own edges and reset
+bind edge_counter edge_counter_checks count_checks (
+  .clk(clk250),
+  .rst_n(count_rst_n),
+  .rise_gray(rise_gray),
+  .fall_gray(fall_gray)
 );

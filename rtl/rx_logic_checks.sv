@@ -1,16 +1,15 @@
-// Concurrent checks of the logic's own rules, bound into rx_logic for simulation only.
-// The checker sees the sequencer's state and failure, the evidence that the
-// sequencer reads, the codes to the slice and the Gray counts as the reference
-// side samples them. It is never synthesised: rtl/files.f does not list it,
-// and rx_logic_bind.sv connects it to the design's internal signals.
+// Concurrent checks of the logic's own rules, bound in for simulation only.
+// rx_logic_checks sees the sequencer's state and failure, the evidence that
+// the sequencer reads and the codes to the slice. edge_counter_checks sits in
+// each edge counter and sees its Gray counts on their own clock edges. Neither
+// is synthesised: rtl/files.f does not list them, and rx_logic_bind.sv
+// connects them to the design's internal signals.
 module rx_logic_checks #(
   parameter int MICROSECOND = 125,      // reference cycles
   parameter int TIMEOUT_SLACK = 2,      // reference cycles
   parameter int START_LATENCY = 2,      // reference cycles from train to start
   parameter int START_LONGEST = 260,    // reference cycles, the largest start hold and a margin
-  parameter int HOLD_LATENCY = 8,       // reference cycles for a hold to reach the loop's fine
-  parameter int GRAY_COUNTS = 2,
-  parameter int GRAY_WIDTH = 8
+  parameter int HOLD_LATENCY = 3       // reference cycles, see codes_held
 ) (
   input logic                                  clk,
   input logic                                  rst_n,
@@ -41,7 +40,10 @@ module rx_logic_checks #(
   input logic                                  ctle_done,
   input logic                                  ctle_eye_closed,
 
-  input logic [GRAY_COUNTS-1:0][GRAY_WIDTH-1:0] gray
+  input logic                                  band_override,
+  input logic [3:0]                            override_band,
+  input logic                                  lost_lock,
+  input logic                                  lost_data
 );
 
   // Sequencer states, failure codes and modes
@@ -66,6 +68,12 @@ module rx_logic_checks #(
   localparam logic [3:0] EYE_CLOSED     = 4'd7;
   localparam logic [3:0] CTLE_TIMEOUT   = 4'd8;
   localparam logic [3:0] RELOCK_TIMEOUT = 4'd9;
+  localparam logic [3:0] LINK_LOST      = 4'd10;
+  localparam logic [3:0] BAND_REFUSED   = 4'd11;
+
+  // Bands the mission logic is timed for
+  localparam logic [3:0] BAND_LOWEST  = 4'd3;
+  localparam logic [3:0] BAND_HIGHEST = 4'd9;
 
   localparam logic [1:0] MODE_HOLD = 2'd2;
 
@@ -77,7 +85,7 @@ module rx_logic_checks #(
   // state to START, which the start rule below checks on its own.
   localparam logic [STATES-1:0] GRAPH [STATES] = '{
     IDLE:    one(START),
-    START:   one(BAND) | one(FINE) | one(LOCK),
+    START:   one(BAND) | one(FINE) | one(LOCK) | one(FAILED),
     BAND:    one(FINE) | one(LOCK) | one(FAILED),
     FINE:    one(LOCK) | one(FAILED),
     LOCK:    one(CTLE) | one(RELOCK) | one(FAILED),
@@ -94,16 +102,17 @@ module rx_logic_checks #(
   };
 
   // Evidence, one bit each
-  localparam int CAUSES = 9;
-  localparam logic [CAUSES-1:0] TIMED_OUT      = 9'h001;  // the state's time-out ran out
-  localparam logic [CAUSES-1:0] NO_CLOCK_SEEN  = 9'h002;  // the detector saw no clk250
-  localparam logic [CAUSES-1:0] CLOCK_LOST     = 9'h004;  // the clock monitor dropped clock_ok
-  localparam logic [CAUSES-1:0] OUT_OF_RANGE   = 9'h008;  // the fine search found no code
-  localparam logic [CAUSES-1:0] RAILED_AT_END  = 9'h010;  // loop railed when the time-out ran out
-  localparam logic [CAUSES-1:0] DATA_MISSING   = 9'h020;
-  localparam logic [CAUSES-1:0] EYE_BAD_AT_END = 9'h040;  // invalid patterns when the time-out ran out
-  localparam logic [CAUSES-1:0] NO_OPEN_CODE   = 9'h080;  // the CTLE search ended with its eye closed
-  localparam logic [CAUSES-1:0] LOCK_MISSING   = 9'h100;  // the loop is not locked
+  localparam int CAUSES = 10;
+  localparam logic [CAUSES-1:0] TIMED_OUT      = 10'h001;  // the state's time-out ran out
+  localparam logic [CAUSES-1:0] NO_CLOCK_SEEN  = 10'h002;  // the detector saw no clk250
+  localparam logic [CAUSES-1:0] CLOCK_LOST     = 10'h004;  // the clock monitor dropped clock_ok
+  localparam logic [CAUSES-1:0] OUT_OF_RANGE   = 10'h008;  // the fine search found no code
+  localparam logic [CAUSES-1:0] RAILED_AT_END  = 10'h010;  // loop railed when the time-out ran out
+  localparam logic [CAUSES-1:0] DATA_MISSING   = 10'h020;
+  localparam logic [CAUSES-1:0] EYE_BAD_AT_END = 10'h040;  // invalid patterns when the time-out ran out
+  localparam logic [CAUSES-1:0] NO_OPEN_CODE   = 10'h080;  // the CTLE search ended with its eye closed
+  localparam logic [CAUSES-1:0] LOCK_MISSING   = 10'h100;  // the loop is not locked
+  localparam logic [CAUSES-1:0] BAND_OUTSIDE   = 10'h200;  // an overridden band the logic is not timed for
 
   // Failure rules: a failure code may be entered from these states on any of
   // these causes, seen in the cycle before FAILED.
@@ -113,7 +122,7 @@ module rx_logic_checks #(
     logic [CAUSES-1:0] causes;
   } rule_t;
 
-  localparam int RULES = 12;
+  localparam int RULES = 14;
   localparam rule_t RULE [RULES] = '{
     '{NO_CLOCK,       one(BAND) | one(FINE),                            NO_CLOCK_SEEN},
     '{NO_CLOCK,       one(LOCK) | one(CTLE) | one(RELOCK) | one(READY), CLOCK_LOST},
@@ -126,7 +135,9 @@ module rx_logic_checks #(
     '{EYE_CLOSED,     one(CTLE),                                        NO_OPEN_CODE},
     '{EYE_CLOSED,     one(LOCK) | one(RELOCK),                          EYE_BAD_AT_END},
     '{CTLE_TIMEOUT,   one(CTLE),                                        TIMED_OUT},
-    '{RELOCK_TIMEOUT, one(RELOCK),                                      TIMED_OUT}
+    '{RELOCK_TIMEOUT, one(RELOCK),                                      TIMED_OUT},
+    '{LINK_LOST,      one(READY),                                       LOCK_MISSING | DATA_MISSING},
+    '{BAND_REFUSED,   one(START),                                       BAND_OUTSIDE}
   };
 
   // Time in state, 0 in its first cycle
@@ -162,11 +173,15 @@ module rx_logic_checks #(
   assign timed_out = TIMEOUT_OF[state] != 0 &&
                      64'(in_state) + 64'(TIMEOUT_SLACK) >= 64'(limit_us) * 64'(MICROSECOND);
 
+  logic band_outside;
+  assign band_outside = band_override && (override_band < BAND_LOWEST || override_band > BAND_HIGHEST);
+
   logic [CAUSES-1:0] causes;
   assign causes = (timed_out ? TIMED_OUT : '0) | (no_clock ? NO_CLOCK_SEEN : '0) | (!clock_ok ? CLOCK_LOST : '0) |
                   (fine_range ? OUT_OF_RANGE : '0) | (railed && timed_out ? RAILED_AT_END : '0) |
                   (no_data ? DATA_MISSING : '0) | (eye_bad && timed_out ? EYE_BAD_AT_END : '0) |
-                  (ctle_done && ctle_eye_closed ? NO_OPEN_CODE : '0) | (!locked ? LOCK_MISSING : '0);
+                  (ctle_done && ctle_eye_closed ? NO_OPEN_CODE : '0) | (!locked ? LOCK_MISSING : '0) |
+                  (band_outside ? BAND_OUTSIDE : '0);
 
   function automatic logic justified(logic [3:0] from, logic [3:0] code, logic [CAUSES-1:0] seen);
     for (int k = 0; k < RULES; k++)
@@ -237,16 +252,42 @@ module rx_logic_checks #(
     start_cycles <= 9'(START_LONGEST))
     else $error("rx_logic_checks: start_released (start high for %0d cycles)", start_cycles);
 
+  link_lost_status: assert property (@(posedge clk) disable iff (!rst_n)
+    (lost_lock || lost_data) == (failure == LINK_LOST))
+    else $error("rx_logic_checks: link_lost_status (lost lock %b, lost data %b, failure %0d)",
+                lost_lock, lost_data, failure);
+
+  // Loop-hold crosses bb_loop's two-flop synchroniser, and an integral step
+  // taken on the synchroniser's edge still runs through the three-stage
+  // choice pipeline, so the fine code may move up to 6 clk250 edges after the
+  // hold. Seven periods, one of them for the phase of the crossing, fit in 4
+  // reference cycles while clk250's period is at most 4.5 ns, and the sample
+  // that sees the last move then reads 3 hold cycles.
   codes_held: assert property (@(posedge clk) disable iff (!rst_n)
     hold_cycles > 8'(HOLD_LATENCY) |-> $stable(band) && $stable(fine) && $stable(boost))
-    else $error("rx_logic_checks: codes_held (band %0d to %0d, fine %0d to %0d, boost %0d to %0d)",
-                $past(band), band, $past(fine), fine, $past(boost), boost);
+    else $error("rx_logic_checks: codes_held (hold cycle %0d, band %0d to %0d, fine %0d to %0d, boost %0d to %0d)",
+                hold_cycles, $past(band), band, $past(fine), fine, $past(boost), boost);
 
-  // A counter's reset returns it to zero in one step, which is not a count.
-  for (genvar k = 0; k < GRAY_COUNTS; k++) begin : counts
-    gray_one_bit: assert property (@(posedge clk) disable iff (!rst_n)
-      gray[k] == '0 || $countones(gray[k] ^ $past(gray[k])) <= 1)
-      else $error("rx_logic_checks: gray_one_bit (count %0d from %h to %h)", k, $past(gray[k]), gray[k]);
-  end
+endmodule
+
+// Gray counts of one edge counter, each on its own clock edge. The counter's
+// reset is asynchronous and disables the check, so a count is only ever
+// compared with the one its own edge left before.
+module edge_counter_checks #(
+  parameter int WIDTH = 5
+) (
+  input logic             clk,
+  input logic             rst_n,
+  input logic [WIDTH-1:0] rise_gray,
+  input logic [WIDTH-1:0] fall_gray
+);
+
+  rise_one_bit: assert property (@(posedge clk) disable iff (!rst_n)
+    $countones(rise_gray ^ $past(rise_gray)) <= 1)
+    else $error("edge_counter_checks: rise_one_bit (%b to %b)", $past(rise_gray), rise_gray);
+
+  fall_one_bit: assert property (@(negedge clk) disable iff (!rst_n)
+    $countones(fall_gray ^ $past(fall_gray)) <= 1)
+    else $error("edge_counter_checks: fall_one_bit (%b to %b)", $past(fall_gray), fall_gray);
 
 endmodule

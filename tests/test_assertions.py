@@ -85,8 +85,15 @@ CHECKER = [
     ("start_without_train", {"start_only_after_training"}, "legal_training"),
     ("start_stuck", {"start_released"}, "start_hold_longest"),
     ("hold_moving", {"codes_held"}, "hold_settling"),
-    ("gray_skip_first", {"counts[0].gray_one_bit"}, "gray_counting"),
-    ("gray_skip_second", {"counts[1].gray_one_bit"}, "gray_counting"),
+    ("band_refused_highest", {"failure_justified"}, "band_refused_above"),
+    ("band_refused_lowest", {"failure_justified"}, "band_refused_legal"),
+    ("band_refused_without_override", {"failure_justified"}, "band_refused_legal"),
+    ("link_lost_while_locked", {"failure_justified"}, "link_lost_legal"),
+    ("link_lost_from_relock", {"failure_justified"}, "link_lost_data_legal"),
+    ("link_lost_without_status", {"link_lost_status"}, "link_lost_legal"),
+    ("lost_status_in_ready", {"link_lost_status"}, "link_lost_data_legal"),
+    ("gray_rise_skip", {"rise_one_bit"}, "gray_counting"),
+    ("gray_fall_skip", {"fall_one_bit"}, "gray_counting"),
 ]
 
 

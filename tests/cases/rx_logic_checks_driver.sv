@@ -29,7 +29,10 @@ module rx_logic_checks_driver;
   logic       railed = 1'b0;
   logic       ctle_done = 1'b0;
   logic       ctle_eye_closed = 1'b0;
-  logic [1:0][7:0] gray = '0;
+  logic       band_override = 1'b0;
+  logic [3:0] override_band = 4'd8;
+  logic       lost_lock = 1'b0;
+  logic       lost_data = 1'b0;
 
   logic ready_forced = 1'b0;
   logic start_forced = 1'b0;
@@ -39,6 +42,15 @@ module rx_logic_checks_driver;
   always #4000 clk = !clk;
 
   rx_logic_checks #(.MICROSECOND(MICROSECOND)) checks (.*);
+
+  // An edge counter's Gray counts, on a ring clock of their own
+  logic       ring = 1'b0;
+  logic [4:0] rise_gray = '0;
+  logic [4:0] fall_gray = '0;
+
+  always #1500 ring = !ring;
+
+  edge_counter_checks count_checks (.clk(ring), .rst_n(rst_n), .rise_gray(rise_gray), .fall_gray(fall_gray));
 
   // inputs change on the falling edge, away from the checker's sampling
   task automatic cycles(int count);
@@ -81,11 +93,25 @@ module rx_logic_checks_driver;
     enter(READY);
   endtask
 
-  task automatic gray_steps(int count, int binary[$]);
+  function automatic logic [4:0] gray_of(int binary);
+    return 5'(binary ^ (binary >> 1));
+  endfunction
+
+  // each count changes just after its own edge
+  task automatic rise_steps(int binary[$]);
     foreach (binary[k]) begin
-      gray[count] = 8'(binary[k] ^ (binary[k] >> 1));
-      cycles(1);
+      @(posedge ring);
+      #200 rise_gray = gray_of(binary[k]);
     end
+    @(posedge ring);
+  endtask
+
+  task automatic fall_steps(int binary[$]);
+    foreach (binary[k]) begin
+      @(negedge ring);
+      #200 fall_gray = gray_of(binary[k]);
+    end
+    @(negedge ring);
   endtask
 
   string sequence_name;
@@ -308,28 +334,128 @@ module rx_logic_checks_driver;
       "hold_settling": begin
         to_ready();
         mode = 2'd2;
-        cycles(5);
+        cycles(3);
         fine = 8'd129;
         cycles(20);
       end
       "hold_moving": begin
         to_ready();
         mode = 2'd2;
-        cycles(15);
+        cycles(4);
         boost = 3'd1;
         cycles(5);
       end
 
-      // Gray counts
+      // Gray counts. A count may hold any value between two of its own
+      // edges, so each count below also passes through a value two bits
+      // away that only the other edge sees.
       "gray_counting": begin
-        gray_steps(0, '{1, 2, 3, 4, 5, 5, 6, 0});
-        gray_steps(1, '{1, 2, 3, 4});
+        rise_steps('{1, 2, 3, 4, 5, 5, 6});
+        fall_steps('{1, 2, 3, 4});
+        rise_steps('{7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29,
+                      30, 31, 0, 1});
+        @(posedge ring);
+        #200 rise_gray = gray_of(2) ^ 5'b00100;
+        @(negedge ring);
+        #200 rise_gray = gray_of(2);
+        rise_steps('{3});
+        @(negedge ring);
+        #200 fall_gray = gray_of(5) ^ 5'b10000;
+        @(posedge ring);
+        #200 fall_gray = gray_of(5);
+        fall_steps('{6});
       end
-      "gray_skip_first": begin
-        gray_steps(0, '{1, 2, 4});
+      "gray_rise_skip": begin
+        rise_steps('{1, 2, 4});
       end
-      "gray_skip_second": begin
-        gray_steps(1, '{1, 3});
+      "gray_fall_skip": begin
+        fall_steps('{1, 3});
+      end
+
+      // failure 11, a band override outside bands 3 to 9
+      "band_refused_legal": begin
+        band_override = 1'b1;
+        override_band = 4'd2;
+        training(1);
+        enter(FAILED, 4'd11);
+        cycles(2);
+      end
+      "band_refused_above": begin
+        band_override = 1'b1;
+        override_band = 4'd10;
+        training(1);
+        enter(FAILED, 4'd11);
+        cycles(2);
+      end
+      "band_refused_highest": begin
+        band_override = 1'b1;
+        override_band = 4'd9;
+        training(1);
+        enter(FAILED, 4'd11);
+        cycles(2);
+      end
+      "band_refused_lowest": begin
+        band_override = 1'b1;
+        override_band = 4'd3;
+        training(1);
+        enter(FAILED, 4'd11);
+        cycles(2);
+      end
+      "band_refused_without_override": begin
+        override_band = 4'd2;
+        training(1);
+        enter(FAILED, 4'd11);
+        cycles(2);
+      end
+
+      // failure 10, lock or data lost in READY, and its sticky status
+      "link_lost_legal": begin
+        to_ready();
+        cycles(3);
+        locked = 1'b0;
+        cycles(1);
+        lost_lock = 1'b1;
+        enter(FAILED, 4'd10);
+        cycles(2);
+      end
+      "link_lost_data_legal": begin
+        to_ready();
+        cycles(3);
+        no_data = 1'b1;
+        cycles(1);
+        lost_data = 1'b1;
+        enter(FAILED, 4'd10);
+        cycles(2);
+      end
+      "link_lost_while_locked": begin
+        to_ready();
+        cycles(3);
+        lost_lock = 1'b1;
+        enter(FAILED, 4'd10);
+        cycles(2);
+      end
+      "link_lost_from_relock": begin
+        to_ready_relock();
+        cycles(3);
+        locked = 1'b0;
+        cycles(1);
+        lost_lock = 1'b1;
+        enter(FAILED, 4'd10);
+        cycles(2);
+      end
+      "link_lost_without_status": begin
+        to_ready();
+        cycles(3);
+        locked = 1'b0;
+        cycles(1);
+        enter(FAILED, 4'd10);
+        cycles(2);
+      end
+      "lost_status_in_ready": begin
+        to_ready();
+        cycles(3);
+        lost_data = 1'b1;
+        cycles(2);
       end
 
       default: $fatal(1, "unknown sequence '%s'", sequence_name);
