@@ -58,10 +58,13 @@ def test_checker_binds_into_rx_logic():
     assert result.returncode == 0, result.stderr
 
 
-def test_bind_to_missing_signal_fails(tmp_path):
+@pytest.mark.parametrize("name, wrong", [("training.no_data_sync", "training.no_such_signal"),
+                                         (".rst_n(count_rst_n)", ".rst_n(no_such_reset)")])
+def test_bind_to_missing_signal_fails(tmp_path, name, wrong):
+    text = (ROOT / "rtl" / "rx_logic_bind.sv").read_text()
+    assert name in text
     bind = tmp_path / "bind.sv"
-    bind.write_text((ROOT / "rtl" / "rx_logic_bind.sv").read_text().replace("training.no_data_sync",
-                                                                           "training.no_such_signal"))
+    bind.write_text(text.replace(name, wrong))
     assert lint_bound(bind).returncode != 0
 
 
@@ -112,6 +115,39 @@ def test_checker_fires(checker, sequence, fires, legal):
 def test_checker_driver_refuses_bad_sequence(checker, sequence):
     names, ended, text = run(checker, *([sequence] if sequence else []))
     assert not ended and "%Fatal" in text
+
+
+# The edge counter itself, with the bind, quiet as drawn and firing with a count that is not Gray
+
+def build_counter(folder, counter):
+    sources = [line.strip() for line in (ROOT / "rtl" / "files.f").read_text().splitlines() if line.strip()]
+    sources = [counter if source == "rtl/edge_counter.sv" else ROOT / source for source in sources]
+    assert counter in sources, "rtl/files.f does not list rtl/edge_counter.sv"
+    return build(folder, "edge_counter_driver", sources + [ROOT / "rtl" / "rx_logic_checks.sv",
+                                                           ROOT / "rtl" / "rx_logic_bind.sv",
+                                                           CASES / "edge_counter_driver.sv"])
+
+
+COUNTER_FAULTS = [
+    ("as_drawn", None, set()),
+    ("rise_binary", ("rise_gray[4:1] <= rise_next ^ (rise_next >> 1);", "rise_gray[4:1] <= rise_next;"),
+     {"count_checks.rise_one_bit"}),
+    ("fall_binary", ("fall_gray[4:1] <= fall_next ^ (fall_next >> 1);", "fall_gray[4:1] <= fall_next;"),
+     {"count_checks.fall_one_bit"}),
+]
+
+
+@pytest.mark.parametrize("change, fires", [row[1:] for row in COUNTER_FAULTS], ids=[row[0] for row in COUNTER_FAULTS])
+def test_edge_counter_checks_bound(tmp_path, change, fires):
+    text = (ROOT / "rtl" / "edge_counter.sv").read_text()
+    if change is not None:
+        assert change[0] in text, f"rtl/edge_counter.sv no longer holds {change[0]!r}"
+        text = text.replace(change[0], change[1])
+    counter = tmp_path / "edge_counter.sv"
+    counter.write_text(text)
+    names, ended, output = run(build_counter(tmp_path, counter))
+    assert names == fires, output
+    assert ended, output
 
 
 RING = [
