@@ -1249,16 +1249,22 @@ Icarus and named struct patterns
    not (reset bench). They are now a plain concatenation in the struct's
    order.
 
-The Gray counts stepped by more than one a reference cycle
+The Gray check fired on counts sampled by the reference side
    With the rule checker bound into ``rx_logic``, ``gray_one_bit`` fired in all
    18 cases of the logic bench, 140 ns after reset, where the rising-edge count
    went from 1 to 3 between two reference cycles (logic bench, RTL on the slice
-   model, no corner). The edge counters step on every edge of ``clk250``, which
-   is 4 steps a reference cycle at 500 MHz and 12.8 at 800 MHz over both
-   edges. The fix is the edge counter's prescaler of R40, which must divide by
-   16 edges or more before the Gray count so that the count steps at most once
-   a reference cycle at the fastest ring, with the prescaler's state read with
-   the count.
+   model, no corner). The counters were right and the property was not. A ring
+   of 500 MHz moves the rising-edge count by 4 in each 8 ns reference cycle,
+   so a sampled count must move several bits. The rule is one bit a step of
+   the counter's own clock, and ``edge_counter_checks`` now checks each Gray
+   count on its own ``clk250`` edge inside ``edge_counter``. It fired in none
+   of the 31 cases.
+
+The bind named a signal the sequencer no longer has
+   After the sequencer took the CTLE result through a handshake, the bind
+   still read ``ctle_closed_sync``, so the logic bench's Verilator build and
+   the bind's lint test failed. The checker now reads the result as the
+   sequencer takes it (``ctle_taken`` and ``ctle_closed``).
 
 Verilator has no ranged cycle delay
    Verilator 5.046 rejects ``##[1:N]`` in a property, so the checker's start

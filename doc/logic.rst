@@ -815,21 +815,24 @@ Rule checks
 ~~~~~~~~~~~
 
 The logic bench also checks the logic's own rules with concurrent
-assertions. The checker ``rx_logic_checks`` (``rtl/rx_logic_checks.sv``)
-takes everything through its ports, and ``rtl/rx_logic_bind.sv`` binds it
-into ``rx_logic``. The bind is the only file that names the design's
-internal signals. Neither file is in ``rtl/files.f``, so synthesis and the
-flow never read them. The bench builds with ``--assert``, and a case in which
-an assertion fires is a failed case, whatever its figures.
+assertions, in two checkers in ``rtl/rx_logic_checks.sv``.
+``rx_logic_checks`` is bound into ``rx_logic`` and runs on ``ref_clk``.
+``edge_counter_checks`` is bound into each ``edge_counter`` and runs on that
+counter's own ``clk250`` edges and reset. Both take everything through their
+ports, and ``rtl/rx_logic_bind.sv``, the only file that names the design's
+internal signals, connects them. Neither file is in ``rtl/files.f``, so
+synthesis and the flow never read them. The bench builds with ``--assert``,
+and a case in which an assertion fires is a failed case, whatever its
+figures.
 
-The checker runs on ``ref_clk``. It sees the evidence as the sequencer reads
-it, after the status synchronisers, and the Gray counts after the reference
-side's synchroniser. The state graph, the time-out register of each state
-and the failure rules are tables at the top of the checker, so a new state or
-failure code means a new table entry. Each failure rule names a code, the
-states it may come from and the evidence that allows it, all seen in the
-cycle before FAILED. A time-out counts as evidence from the cycle in which
-the state has lasted its register's microseconds, less 2 reference cycles.
+``rx_logic_checks`` sees the evidence as the sequencer reads it, after the
+status synchronisers, and the CTLE result once the sequencer has taken it.
+The state graph, the time-out register of each state and the failure rules
+are tables at the top of the checker, so a new state or failure code means a
+new table entry. Each failure rule names a code, the states it may come from
+and the evidence that allows it, all seen in the cycle before FAILED. A
+time-out counts as evidence from the cycle in which the state has lasted its
+register's microseconds, less 2 reference cycles.
 
 .. list-table::
    :header-rows: 1
@@ -842,47 +845,106 @@ the state has lasted its register's microseconds, less 2 reference cycles.
    * - failure_only_when_failed
      - a failure code is set exactly while the state is FAILED
    * - failure_justified
-     - FAILED is entered only with a code whose rule allows the state left and whose evidence was there: ``no clock`` from BAND or FINE on the detector's flag and from LOCK to READY on the monitor's ``clock_ok`` low; a time-out code after its state's time-out; ``fine out of range`` from FINE on the search's flag and from LOCK or RELOCK on a railed loop at the time-out; ``no data`` from LOCK or RELOCK on its flag; ``eye closed`` from CTLE when the search ends closed and from LOCK or RELOCK on a bad eye at the time-out
+     - FAILED is entered only with a code whose rule allows the state left and whose evidence was there (next table)
    * - state_graph
-     - every change of state is an edge of the sequencer's graph, and a state outside it is never reached (START is the training's, checked below)
+     - every change of state is a move of the table in Training, and a state outside it is never reached (a move to START is the training's, checked below)
    * - start_on_training
      - ``start`` is high within 2 reference cycles of every training
    * - start_only_after_training
      - ``start`` rises only within 2 reference cycles of a training
    * - start_released
      - ``start`` falls within 260 reference cycles (the longest start hold and a margin)
+   * - link_lost_status
+     - ``STATUS`` shows lock or data lost exactly while the failure is ``link lost`` (10)
    * - codes_held
-     - in READY with loop-hold, ``band``, ``fine`` and ``boost`` do not change once the hold has lasted 8 reference cycles
-   * - gray_one_bit
-     - each Gray count changes by at most one bit from one reference cycle to the next, except when it is reset to zero
+     - in READY with loop-hold, ``band``, ``fine`` and ``boost`` do not change from the fourth reference cycle of the hold on
+   * - rise_one_bit, fall_one_bit
+     - each Gray count changes by at most one bit from one of its own edges to the next, outside the counter's reset
 
-``tests/test_assertions.py`` drives the checker directly from
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 60
+
+   * - code
+     - from
+     - evidence
+   * - 1
+     - BAND, FINE
+     - the detector's ``no clock``
+   * - 1
+     - LOCK, CTLE, RELOCK, READY
+     - the monitor's ``clock_ok`` low
+   * - 2, 4, 6, 8, 9
+     - BAND, FINE, LOCK, CTLE, RELOCK in that order
+     - the state's own time-out
+   * - 3
+     - FINE
+     - the search's ``fine out of range``
+   * - 3
+     - LOCK, RELOCK
+     - a railed loop at the time-out
+   * - 5
+     - LOCK, RELOCK
+     - ``no data``
+   * - 7
+     - CTLE
+     - the search ended with its eye closed
+   * - 7
+     - LOCK, RELOCK
+     - a bad eye at the time-out
+   * - 10
+     - READY
+     - ``locked`` low or ``no data``
+   * - 11
+     - START
+     - a band override outside bands 3 to 9
+
+START moves to FAILED only with code 11. The sequencer refuses the band in
+START's first cycle, so a refused training never releases the ring.
+
+The hold latency of ``codes_held`` was measured. Loop-hold reaches the loop
+through its two-flop synchroniser on ``clk250``, and in the five cases that
+hold the loop (``loop_hold`` and the four ``hold_with_training`` cases) the
+fine code last moved on the third ``clk250`` edge after the hold, which the
+checker saw as a change in the second reference cycle of the hold (logic
+bench, RTL on the slice model). The worst case in the RTL is later. An
+integral step taken on the synchroniser's own edge still runs through the
+three-stage choice pipeline, so ``fine`` can move up to the sixth edge. Seven
+``clk250`` periods, one of them for the phase of the crossing, fit in four
+reference cycles for any period up to 4.5 ns, and the property therefore
+starts in the fourth.
+
+The Gray rule is checked on the counter's own edges. The reference side
+samples the counts every 8 ns, while a ring of 500 MHz moves the rising-edge
+count by 4 in that time, so a sampled count moves several bits at once by
+design and a check there fired in every case. What the synchroniser needs is
+that each count steps one bit at a time on its own clock, so any sample is a
+valid count within one edge of the truth.
+
+``tests/test_assertions.py`` drives the checkers directly from
 ``tests/cases/rx_logic_checks_driver.sv``. Each property has a sequence that
-must fire it and a legal sequence beside it that must not. The model has
-assertions of its own in ``model/ring.sv``: the ring's frequency stays inside
-the range of its characterised table, and the codes it is given stay inside
-the fine codes that the table declares (0 to 255). The same tests fire each
-from ``tests/cases/ring_driver.sv``, with a table entry broken after loading
-and with a table that declares codes only up to 200.
+must fire it and a legal sequence beside it that must not, with the band
+bounds tested at bands 3 and 9 (refused in error) against 2 and 10. The legal
+Gray sequence also passes each count through a value two bits away that only
+the other edge sees, so a check on the wrong edge fires. The same tests run
+the real ``edge_counter`` with the bind at an 800 MHz ring and a reset in
+mid-count (``tests/cases/edge_counter_driver.sv``), where nothing must fire,
+and again with either count's Gray encoding replaced by the binary count,
+where that edge's property must fire.
 
-The checks cost little. The whole logic bench took 46.2 and 49.8 CPU s with
-the checker bound (``gray_one_bit`` disconnected in a scratch copy, so that
-every case ran to its end) against 47.1 s without it, which is within the
-machine's spread. The ring's assertions added 1.0 % to the instructions of
-the model bench's lock step (8.989 against 8.901 billion under callgrind, on
-the synthetic 200 ppm table), and the step printed the same figures.
+The model has assertions of its own in ``model/ring.sv``: the ring's
+frequency stays inside the range of its characterised table, and the codes
+it is given stay inside the fine codes that the table declares (0 to 255).
+The same tests fire each from ``tests/cases/ring_driver.sv``, with a table
+entry broken after loading and with a table that declares codes only up to
+200.
 
-On today's RTL ``gray_one_bit`` fires in every case of the logic bench, at
-140 ns after reset, where the rising-edge count read 1 and then 3 (Gray 01
-then 02) one reference cycle apart (``signoff sim signoff/kosrin.toml
-logic``, RTL on the slice model). A ring of 500 MHz moves the rising-edge
-count by 4 in each 8 ns reference cycle, and a ring of 800 MHz, counting both
-edges, by 12.8. The counts cross as Gray code, so a sample is always one
-valid count, but the reference side can't tell a count from a glitch on
-several bits at once. A prescaler of 16 edges ahead of the Gray count keeps
-it to one step a reference cycle at the fastest ring. With ``gray_one_bit``
-disconnected in a scratch copy, no other property fired in the 18 cases,
-and all 18 passed as before.
+The whole logic bench passed all 31 cases with both checkers bound and no
+assertion fired. It took 54.5 CPU s (user and system, the Verilator build
+included) against 53.7 s with nothing bound, which is within the machine's
+spread. The ring's assertions added 1.0 % to the instructions of the model
+bench's lock step (8.989 against 8.901 billion under callgrind, on the
+synthetic 200 ppm table), and the step printed the same figures.
 
 The ``reset`` command bench (``scripts/kosrin/reset_bench.py``) runs
 ``rx_logic`` in Icarus with both clocks running and checks all 77 output bits
