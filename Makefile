@@ -6,7 +6,7 @@ CORNER ?= tt_025C_1v80
 export PYTHONPATH := $(CURDIR)/scripts
 export SPICE_USERINIT_DIR ?= $(CURDIR)/scripts/spiceinit
 
-.PHONY: lane model logic layout layout-png check test signoff channel plots clean
+.PHONY: lane model logic flow flow-png layout layout-png check test signoff channel plots clean
 
 lane:
 	signoff sim $(CONFIG) lane --corner $(CORNER) --samples 0 -j 2 --out build/lane
@@ -16,6 +16,15 @@ model:
 
 logic:
 	signoff sim $(CONFIG) logic reset -j 2 --out build/logic
+
+flow:
+	signoff sim $(CONFIG) flow -j 1 --out build/flow
+
+FLOW_GDS = build/flow/spec/flow/tt_025C_1v80/results/sky130hd/kosrin/base/6_final.gds
+
+flow-png:
+	test -s $(FLOW_GDS) || $(MAKE) flow
+	$(PYTHON_EXE) scripts/flow_png.py $(FLOW_GDS) doc/rx_logic_routed.png
 
 # delay_ring from the kit's device generators; Magic runs in an empty folder, so no saved cell is read
 layout:

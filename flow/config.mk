@@ -1,0 +1,38 @@
+# rx_logic through the stock flow on sky130hd
+
+export KOSRIN_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+KOSRIN_LIBS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = rx_logic
+export DESIGN_NICKNAME = kosrin
+export PLATFORM = sky130hd
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(addprefix $(KOSRIN_ROOT)/,$(shell cat $(KOSRIN_ROOT)/rtl/files.f))
+export SDC_FILE = $(KOSRIN_ROOT)/flow/rx_logic.sdc
+
+# The flow deletes SDC_FILE after floorplan, so the post-tree script reads it by its own name
+export KOSRIN_SDC = $(SDC_FILE)
+
+# corners
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KOSRIN_LIBS)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(KOSRIN_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.05
+
+# floorplan and placement
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.45
+export GPL_TIMING_DRIVEN = 0
+
+# timing repair once the tree is built
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(KOSRIN_ROOT)/flow/post_cts.tcl
+export SKIP_INCREMENTAL_REPAIR = 1
+export SKIP_LAST_GASP = 1
+
+# routing
+export DETAILED_ROUTE_END_ITERATION = 20
+
+# per-corner slack, derates and counts for the flow bench
+export POST_FINAL_REPORT_TCL = $(KOSRIN_ROOT)/flow/final_report.tcl

@@ -1,0 +1,21 @@
+# Figures for the flow bench, from the final session with its parasitics
+set path $::env(REPORTS_DIR)/kosrin_final.rpt
+set report [open $path w]
+
+foreach corner $::env(CORNERS) {
+  puts $report [format "setup_slack_%s %.4f" $corner [sta::worst_slack -max -corner $corner]]
+  puts $report [format "hold_slack_%s %.4f" $corner [sta::worst_slack -min -corner $corner]]
+}
+
+set cells 0
+foreach instance [[ord::get_db_block] getInsts] {
+  if { ![[$instance getMaster] isFiller] && [[$instance getMaster] getType] == "CORE" } {
+    incr cells
+  }
+}
+puts $report "cells $cells"
+puts $report "flops [llength [all_registers -edge_triggered]]"
+close $report
+
+# the constraints as this session holds them, derates included
+write_sdc -no_timestamp $::env(REPORTS_DIR)/kosrin_final.sdc

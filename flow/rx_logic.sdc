@@ -1,0 +1,91 @@
+# rx_logic constraints for the stock flow
+
+set ::clock_tree_built [expr {[info exists ::clock_tree_built] && $::clock_tree_built}]
+
+# The flow reads a copy of this file from its results, so it names the project's folder
+if {[info exists ::env(KOSRIN_ROOT)]} {
+  set constraints_folder $::env(KOSRIN_ROOT)/flow
+} else {
+  set constraints_folder [file dirname [file normalize [info script]]]
+}
+
+# Registers of the edge counters, which alone see the ring during band search.
+# Once the counters have their own module this becomes {frequency.*edge_counter*}.
+set counter_patterns {frequency.rise_count* frequency.fall_count* frequency.rise_gray* frequency.fall_gray* frequency.count_reset.*}
+
+# clocks
+create_clock -name ref_clk -period 8.0 [get_ports ref_clk]
+create_clock -name clk250 -period 3.7 [get_ports clk250]
+
+# The edge counters run through START and BAND with the ring anywhere in its range, up to
+# 800 MHz at the fast corner. Every other register on clk250 stays in reset until the band
+# is chosen, so clk250_count times the counters only (exceptions below).
+create_clock -name clk250_count -period 2.5 -add [get_ports clk250]
+
+# clk125 is still divided by a register and clocks the loop, the CTLE search and the PRBS
+# checker. Drop this clock when it becomes an enable on clk250.
+create_generated_clock -name clk125 -source [get_ports clk250] -master_clock clk250 -divide_by 2 \
+  [get_pins {deserialized.clk125$_DFF_PN0_/Q}]
+
+if {$::clock_tree_built} {
+  set_propagated_clock [all_clocks]
+}
+
+set_clock_uncertainty -setup 0.25 [all_clocks]
+set_clock_uncertainty -hold 0.05 [all_clocks]
+set_clock_transition 0.15 [all_clocks]
+
+# OpenSTA takes only one of -early and -late in a command
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# ports
+source $constraints_folder/interface.sdc
+source /opt/signoff/sdc.tcl
+
+set register_bus [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
+set register_out [get_ports {prdata[*] pready pslverr}]
+set slice_codes [get_ports {band[*] fine[*] boost[*] start}]
+set status [get_ports {ready locked failure[*] state[*]}]
+
+set reference [at_mean_arrival ref_clk]
+set_input_delay {*}$reference -max 2.0 $register_bus
+set_input_delay {*}$reference -min 0.1 $register_bus
+set_output_delay {*}$reference -max 2.0 [concat $register_out $slice_codes $status]
+set_output_delay {*}$reference -min 0.0 [concat $register_out $slice_codes $status]
+
+set word_clock [at_mean_arrival clk125]
+set_output_delay {*}$word_clock -max 1.0 [get_ports {rx_word[*]}]
+set_output_delay {*}$word_clock -min 0.0 [get_ports {rx_word[*]}]
+
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 [concat $register_bus [get_ports rst_n]]
+set_load 0.010 [all_outputs]
+
+# exceptions
+set counter_registers [get_cells $counter_patterns]
+set counter_names [lmap cell $counter_registers {get_full_name $cell}]
+set ring_registers [lmap cell [all_registers -clock {clk250 clk125}] {
+  if {[get_full_name $cell] in $counter_names} continue
+  set cell
+}]
+
+# clk250 and clk250_count are the one ring clock in two modes, never both at once, so no
+# path runs between them
+set_false_path -from [get_clocks clk250_count] -to [get_clocks {clk250 clk125}]
+set_false_path -from [get_clocks {clk250 clk125}] -to [get_clocks clk250_count]
+
+# The mission registers are held in reset while the ring may run at clk250_count
+set_false_path -from [get_clocks clk250_count] -to $ring_registers
+
+# Crossings between ref_clk and the ring go through synchronisers, Gray counts or a held
+# word, so only the data path's length is bounded. The Gray counts must settle within one
+# count, the rest within one mission cycle.
+set_max_delay 3.7 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks {clk250 clk125 clk250_count}]
+set_max_delay 3.7 -ignore_clock_latency -from [get_clocks {clk250 clk125}] -to [get_clocks ref_clk]
+set_max_delay 2.5 -ignore_clock_latency -from $counter_registers -to [get_clocks ref_clk]
+set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks {clk250 clk125 clk250_count}]
+set_false_path -hold -from [get_clocks {clk250 clk125 clk250_count}] -to [get_clocks ref_clk]
+
+# rst_n is asserted asynchronously and released through a synchroniser in each domain
+set_max_delay 3.7 -ignore_clock_latency -from [get_ports rst_n]
+set_false_path -hold -from [get_ports rst_n]
