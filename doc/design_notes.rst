@@ -1048,6 +1048,28 @@ Hand-over and dither past their rows at ff (R3, R4)
    with hand-over within 318 ppm. Lock takes 17.4 to 17.9 us on the model,
    against 15.4 us before, since the fine search takes 13 us instead of 12.
 
+The flow's copy of the constraints lost the interface file
+   The first flow run stopped at the end of synthesis because the stock flow
+   copies ``flow/rx_logic.sdc`` into its results folder and reads the copy,
+   so a ``source`` beside it found no ``interface.sdc``. ``flow/config.mk``
+   now exports the project's folder as ``KOSRIN_ROOT``, and the constraints
+   source the interface file from there.
+
+The floorplan's timing repair ran on for thousands of moves
+   With today's RTL about 18 ns short at the slow library, the repair that
+   the floorplan step runs on the synthesised netlist was still at WNS
+   -18.4 ns after 1,290 moves and 90 s, and would have gone on. The
+   floorplan now only takes out the synthesis buffers
+   (``REMOVE_ABC_BUFFERS``), and timing is repaired once, after the clock
+   tree, with at most 400 iterations.
+
+Two clocks on the ring's port stopped the tree builder
+   ``clk250_count`` on the ``clk250`` port beside the mission clock stopped
+   clock tree synthesis with CTS-0114 (a clock overlaps a previous clock).
+   The constraints now create ``clk250_count`` and its exceptions only once
+   the tree is built, which the post-tree script sets before it reads them
+   again. Placement and the tree see the counters at the mission clock.
+
 Model
 -----
 

@@ -20,7 +20,9 @@ export SLOW_LIB_FILES = $(KOSRIN_LIBS)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KOSRIN_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.05
 
-# floorplan and placement
+# floorplan and placement. With today's slack the floorplan's timing repair runs for
+# thousands of moves, so it only takes out the synthesis buffers.
+export REMOVE_ABC_BUFFERS = 1
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.45
 export GPL_TIMING_DRIVEN = 0
@@ -30,6 +32,7 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(KOSRIN_ROOT)/flow/post_cts.tcl
 export SKIP_INCREMENTAL_REPAIR = 1
 export SKIP_LAST_GASP = 1
+export KOSRIN_REPAIR_ITERATIONS = 400
 
 # routing
 export DETAILED_ROUTE_END_ITERATION = 20

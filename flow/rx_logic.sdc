@@ -19,8 +19,13 @@ create_clock -name clk250 -period 3.7 [get_ports clk250]
 
 # The edge counters run through START and BAND with the ring anywhere in its range, up to
 # 800 MHz at the fast corner. Every other register on clk250 stays in reset until the band
-# is chosen, so clk250_count times the counters only (exceptions below).
-create_clock -name clk250_count -period 2.5 -add [get_ports clk250]
+# is chosen, so clk250_count times the counters only (exceptions below). The tree builder
+# stops on two clocks at one port (CTS-0114), so clk250_count comes once the tree is built.
+set ring_clocks {clk250 clk125}
+if {$::clock_tree_built} {
+  create_clock -name clk250_count -period 2.5 -add [get_ports clk250]
+  lappend ring_clocks clk250_count
+}
 
 # clk125 is still divided by a register and clocks the loop, the CTLE search and the PRBS
 # checker. Drop this clock when it becomes an enable on clk250.
@@ -70,21 +75,22 @@ set ring_registers [lmap cell [all_registers -clock {clk250 clk125}] {
 }]
 
 # clk250 and clk250_count are the one ring clock in two modes, never both at once, so no
-# path runs between them
-set_false_path -from [get_clocks clk250_count] -to [get_clocks {clk250 clk125}]
-set_false_path -from [get_clocks {clk250 clk125}] -to [get_clocks clk250_count]
-
-# The mission registers are held in reset while the ring may run at clk250_count
-set_false_path -from [get_clocks clk250_count] -to $ring_registers
+# path runs between them. The mission registers are held in reset while the ring may run
+# at clk250_count.
+if {$::clock_tree_built} {
+  set_false_path -from [get_clocks clk250_count] -to [get_clocks {clk250 clk125}]
+  set_false_path -from [get_clocks {clk250 clk125}] -to [get_clocks clk250_count]
+  set_false_path -from [get_clocks clk250_count] -to $ring_registers
+}
 
 # Crossings between ref_clk and the ring go through synchronisers, Gray counts or a held
 # word, so only the data path's length is bounded. The Gray counts must settle within one
 # count, the rest within one mission cycle.
-set_max_delay 3.7 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks {clk250 clk125 clk250_count}]
+set_max_delay 3.7 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks $ring_clocks]
 set_max_delay 3.7 -ignore_clock_latency -from [get_clocks {clk250 clk125}] -to [get_clocks ref_clk]
 set_max_delay 2.5 -ignore_clock_latency -from $counter_registers -to [get_clocks ref_clk]
-set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks {clk250 clk125 clk250_count}]
-set_false_path -hold -from [get_clocks {clk250 clk125 clk250_count}] -to [get_clocks ref_clk]
+set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks $ring_clocks]
+set_false_path -hold -from [get_clocks $ring_clocks] -to [get_clocks ref_clk]
 
 # rst_n is asserted asynchronously and released through a synchroniser in each domain
 set_max_delay 3.7 -ignore_clock_latency -from [get_ports rst_n]

@@ -112,3 +112,14 @@ def test_missing_flow_home_fails(tmp_path, monkeypatch):
 
     with pytest.raises(flow.FlowError, match="FLOW_HOME"):
         flow.run(tmp_path / "run")
+
+
+def test_synthesis_cell_count():
+    assert flow.parse_synth_stat((CASES / "flow_synth_stat.txt").read_text()) == 10154
+
+
+def test_synthesis_statistics_without_count_fail():
+    text = (CASES / "flow_synth_stat.txt").read_text()
+
+    with pytest.raises(flow.FlowError):
+        flow.parse_synth_stat(text.replace(" cells\n", " instances\n"))

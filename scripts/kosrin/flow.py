@@ -12,9 +12,6 @@ ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "flow" / "config.mk"
 NUM_CORES = 3
 CORNERS = ("slow", "fast")
-STAGES = ("1_1_yosys_canonicalize", "1_2_yosys", "2_1_floorplan", "2_2_floorplan_macro", "2_3_floorplan_tapcell",
-          "2_4_floorplan_pdn", "3_1_place_gp_skip_io", "3_2_place_iop", "3_3_place_gp", "3_4_place_resized",
-          "3_5_place_dp", "4_1_cts", "5_1_grt", "5_2_route", "5_3_fillcell", "6_1_merge", "6_report")
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 UNCONSTRAINED = 1e20          # OpenSTA's worst slack where no path is timed
 
@@ -83,6 +80,14 @@ def parse_derate(sdc):
     return round(100 * min(found.values()), 3)
 
 
+def parse_synth_stat(text):
+    """Cell count of the synthesised netlist from Yosys's statistics."""
+    found = re.findall(r"^\s*(\d+)\s+\S+\s+cells$", text, re.M)
+    if len(found) != 1:
+        raise FlowError(f"the synthesis statistics give {len(found)} cell counts")
+    return int(found[0])
+
+
 def parse_route(metrics):
     """Detailed routing's violation count from its metrics."""
     try:
@@ -127,13 +132,13 @@ def collect(work):
     paths = folders(work)
     figures = parse_final(read(paths["reports"] / "kosrin_final.rpt", "the final slack report"))
     figures["derate_pct"] = parse_derate(read(paths["reports"] / "kosrin_final.sdc", "the final session's constraints"))
+    figures["synth_cells"] = parse_synth_stat(read(paths["reports"] / "synth_stat.txt", "the synthesis statistics"))
     figures["route_violations"] = parse_route(read(paths["logs"] / "5_2_route.json", "the routing metrics"))
 
     stages = {}
-    for stage in STAGES:
-        log = paths["logs"] / f"{stage}.log"
-        if log.is_file():
-            stages[stage] = parse_stage_log(log.read_text(errors="replace"))
+    for log in sorted(paths["logs"].glob("*.log")):
+        if not log.name.endswith(".tmp.log"):
+            stages[log.stem] = parse_stage_log(log.read_text(errors="replace"))
     for needed in ("1_2_yosys", "4_1_cts", "5_2_route", "6_report"):
         if needed not in stages:
             raise FlowError(f"the flow left no log of {needed}")
