@@ -1070,6 +1070,18 @@ Two clocks on the ring's port stopped the tree builder
    the tree is built, which the post-tree script sets before it reads them
    again. Placement and the tree see the counters at the mission clock.
 
+Detailed routing converged slowly, and pin access ran twice
+   The first full run (30 % utilisation, placement density 0.45, the
+   platform's 0.2 adjustment on every routing layer) left 5,187 violations
+   after the first detailed-route pass and 2,734 after the second, most of
+   them shorts (2,848) and spacing faults (1,046) on metal 1, at about 6 CPU
+   minutes a pass on three threads. It was stopped there. Pin access took 437
+   CPU s inside global routing and 484 s again at the start of detailed
+   routing, because the stock flow computes it in both steps. The placement
+   now spreads to a density of 0.35 with one site of padding beside every
+   cell, and global routing gives up 40 % of metal 1 instead of 20 %, so that
+   longer nets leave it.
+
 Model
 -----
 

@@ -24,7 +24,9 @@ export HOLD_SLACK_MARGIN = 0.05
 # thousands of moves, so it only takes out the synthesis buffers.
 export REMOVE_ABC_BUFFERS = 1
 export CORE_UTILIZATION = 30
-export PLACE_DENSITY = 0.45
+export PLACE_DENSITY = 0.35
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export GPL_TIMING_DRIVEN = 0
 
 # timing repair once the tree is built
@@ -35,6 +37,7 @@ export SKIP_LAST_GASP = 1
 export KOSRIN_REPAIR_ITERATIONS = 400
 
 # routing
+export FASTROUTE_TCL = $(KOSRIN_ROOT)/flow/fastroute.tcl
 export DETAILED_ROUTE_END_ITERATION = 20
 
 # per-corner slack, derates and counts for the flow bench

@@ -75,21 +75,29 @@ set ring_registers [lmap cell [all_registers -clock {clk250 clk125}] {
 }]
 
 # clk250 and clk250_count are the one ring clock in two modes, never both at once, so no
-# path runs between them. The mission registers are held in reset while the ring may run
-# at clk250_count.
+# path runs between them
 if {$::clock_tree_built} {
   set_false_path -from [get_clocks clk250_count] -to [get_clocks {clk250 clk125}]
   set_false_path -from [get_clocks {clk250 clk125}] -to [get_clocks clk250_count]
+
+  # The mission registers are held in reset while the ring may run at clk250_count, so
+  # nothing that clk250_count launches from them or captures in them is real
+  set ring_outputs [get_pins -of_objects $ring_registers -filter "direction == output"]
+  set_false_path -from [get_clocks clk250_count] -through $ring_outputs
   set_false_path -from [get_clocks clk250_count] -to $ring_registers
+
+  # The counters take nothing from ref_clk (their reset synchroniser releases from rst_n),
+  # so every ref_clk path that clk250_count captures ends in a mission register
+  set_false_path -from [get_clocks ref_clk] -to [get_clocks clk250_count]
 }
 
 # Crossings between ref_clk and the ring go through synchronisers, Gray counts or a held
 # word, so only the data path's length is bounded. The Gray counts must settle within one
 # count, the rest within one mission cycle.
-set_max_delay 3.7 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks $ring_clocks]
+set_max_delay 3.7 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks {clk250 clk125}]
 set_max_delay 3.7 -ignore_clock_latency -from [get_clocks {clk250 clk125}] -to [get_clocks ref_clk]
 set_max_delay 2.5 -ignore_clock_latency -from $counter_registers -to [get_clocks ref_clk]
-set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks $ring_clocks]
+set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks {clk250 clk125}]
 set_false_path -hold -from [get_clocks $ring_clocks] -to [get_clocks ref_clk]
 
 # rst_n is asserted asynchronously and released through a synchroniser in each domain

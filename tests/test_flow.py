@@ -123,3 +123,14 @@ def test_synthesis_statistics_without_count_fail():
 
     with pytest.raises(flow.FlowError):
         flow.parse_synth_stat(text.replace(" cells\n", " instances\n"))
+
+
+def test_final_report_reads_slack_by_clock():
+    text = (CASES / "flow_final.rpt").read_text()
+    text += "setup_slack_slow_clk250_count -1.3734\nhold_slack_fast_clk125 0.0434\n"
+
+    figures = flow.parse_final(text)
+
+    assert figures["setup_slack_slow_clk250_count_ns"] == -1.3734
+    assert figures["hold_slack_fast_clk125_ns"] == 0.0434
+    assert figures["setup_slack_slow_ns"] == -17.0312

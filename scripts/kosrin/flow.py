@@ -49,6 +49,11 @@ def parse_final(text):
             if abs(values[key]) >= UNCONSTRAINED:
                 raise FlowError(f"{key} reads {values[key]:g}: no path was timed")
             figures[f"{key}_ns"] = values[key]
+    for key, value in values.items():
+        if re.fullmatch(r"(setup|hold)_slack_(slow|fast)_\w+", key):
+            if abs(value) >= UNCONSTRAINED:
+                raise FlowError(f"{key} reads {value:g}: no path was timed")
+            figures[f"{key}_ns"] = value
     for key in ("cells", "flops"):
         if key not in values or values[key] <= 0 or values[key] != int(values[key]):
             raise FlowError(f"the final report has no count of {key}")
