@@ -7,17 +7,16 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH = 720
-OVERSAMPLING = 2
+WIDTH = 600
+OVERSAMPLING = 1
 
-# (label, GDS layer, colour, KLayout dither pattern), drawn bottom to top. The cells' own
-# layers are left out so that the routing reads at this size.
+# (label, GDS layer, colour, KLayout dither pattern), drawn bottom to top. Metal 1 and the
+# cells' own layers are left out so that the routing reads at this size and the file stays small.
 LAYERS = [
-    ("met1", (68, 20), 0x1f5fd0, 5),
-    ("met2", (69, 20), 0xd000b0, 9),
-    ("met3", (70, 20), 0x00a0a0, 9),
-    ("met4", (71, 20), 0x6a3d9a, 9),
-    ("met5", (72, 20), 0xe08000, 9),
+    ("met2", (69, 20), 0xe070c8, 0),
+    ("met3", (70, 20), 0x00a0a0, 0),
+    ("met4", (71, 20), 0x6a3d9a, 0),
+    ("met5", (72, 20), 0xe08000, 0),
 ]
 
 
@@ -53,11 +52,12 @@ def render(layout, top, png):
         node.width = 0
         view.insert_layer(view.end_layers(), node)
     view.max_hier()
-    view.zoom_box(top.dbbox().enlarged(2.0))
 
     box = top.dbbox()
     height = round(WIDTH * box.height() / box.width())
-    view.save_image_with_options(str(png), WIDTH, height, 0, OVERSAMPLING, 0, db.DBox(), True)
+    view.save_image_with_options(str(png), WIDTH, height, 0, OVERSAMPLING, 0, box, False)
+    if not png.is_file() or png.stat().st_size == 0:
+        raise RuntimeError(f"KLayout wrote no image to {png}")
 
 
 def main():
