@@ -1080,7 +1080,19 @@ Detailed routing converged slowly, and pin access ran twice
    routing, because the stock flow computes it in both steps. The placement
    now spreads to a density of 0.35 with one site of padding beside every
    cell, and global routing gives up 40 % of metal 1 instead of 20 %, so that
-   longer nets leave it.
+   longer nets leave it. The next run left 3,490 violations after the first
+   pass and none after the ninth, and pin access in global routing fell to
+   183 CPU s (flow bench, today's RTL). Detailed routing still took 1,658 CPU
+   s, so the flow stays over its CPU budget until the cells come down.
+
+The counters' clock reached the mission registers
+   In that run ``clk250_count`` read -10.5 ns at the slow library. It timed
+   ``ref_clk`` paths into the loop's ``fine`` register at 2.5 ns, because
+   ``clk250_count`` lives on every register of the ``clk250`` port and the
+   crossing bound named it as a destination. ``clk250_count`` now has no
+   paths from ``ref_clk`` and none launched from the mission registers, and
+   the counters read -1.46 ns at slow and +0.75 ns at fast (flow bench,
+   today's RTL, extracted routing).
 
 Model
 -----

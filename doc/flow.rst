@@ -101,4 +101,63 @@ arrival at the registers once the tree is built.
 Results
 -------
 
-RESULTS
+The figures below come from one run of the ``flow`` bench on today's RTL
+(``signoff sim``, run folder ``spec/flow/tt_025C_1v80``; the bench takes no
+process corner and times its own slow and fast libraries on the extracted
+routing). Timing fails, as expected before the logic is re-timed.
+
+==================================  ===========  ===========
+figure                              slow         fast
+==================================  ===========  ===========
+worst setup slack                   -18.02 ns    -2.51 ns
+worst hold slack                    -1.75 ns     -1.91 ns
+setup, ``ref_clk``                  -17.67 ns    +0.27 ns
+setup, ``clk250``                   -16.42 ns    -2.51 ns
+setup, ``clk125``                   -18.02 ns    -2.47 ns
+setup, ``clk250_count``             -1.46 ns     +0.75 ns
+hold, ``clk125``                    -1.75 ns     -1.91 ns
+==================================  ===========  ===========
+
+The derate applied in the final session is 5 %, and detailed routing ends
+with no violations (3,490 after its first pass, then 1,174, 850, 83, 33, 5,
+3, 3 and 0, plus two short rounds after antenna diodes went in). The logic
+is 10,154 cells after synthesis and 10,690 after placement, the tree and
+repair (fill and taps aside), with 1,382 flops, on a core of
+322,189 um2 (about 568 um square) at 37 % utilisation.
+
+The ``clk125`` hold misses are the divided clock's own latency. The
+register that divides ``clk125`` is clocked by ``clk250``, so every
+``clk250`` to ``clk125`` path (the gearbox's word into ``rx_word``, for
+example) sees about 2 ns of extra capture latency, and hold repair gave up
+rather than break setup further. The setup misses are the long single-cycle
+paths that the re-timing takes apart: the frequency detector's span error on
+``ref_clk``, the vote chain into the loop's ``fine`` on ``clk250`` and the
+lock detector's sums on ``clk125``. The edge counters miss by 1.46 ns at
+2.5 ns.
+
+CPU
+---
+
+The whole flow took 2,364 CPU s and 16 min 11 s of wall time on three
+threads (``/usr/bin/time -v``), against the 25 CPU minutes that the plan's
+CPU table gives it. Per stage, from the flow's own timer:
+
+========================  ========  ========
+stage                     wall s    CPU s
+========================  ========  ========
+synthesis                 36.7      38.3
+floorplan                 11.9      14.0
+placement                 60.5      94.8
+clock tree and repair     94.9      211.8
+global routing            96.9      255.3
+detailed routing          592.7     1,658.2
+fill, merge and report    38.5      49.2
+========================  ========  ========
+
+Pin access dominates routing. It runs once in global routing (183 CPU s
+with one site of padding beside every cell, 437 s without) and again at the
+start of detailed routing and of each round after antenna repair (214, 186
+and 187 CPU s here), because the stock flow computes it afresh each time.
+The main detailed-route passes took about 760 CPU s, and each of the two
+antenna rounds about 300 s in all. Fewer cells shorten all of it. The run stays over
+its budget until the re-timed RTL is in, and stands on ``signoff/pending``.

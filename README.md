@@ -163,6 +163,8 @@ The project needs the `signoff` command, which is installed on the machine and i
 | `make lane` | runs the transistor lane at typical (`signoff sim` of the `lane` bench, `CORNER=` another corner) and prints its figures |
 | `make model` | characterises the cells at typical, trains the logic on the model and prints the model bench's figures |
 | `make logic` | runs the logic's self-checking bench on the model (Verilator) and its reset test (Icarus) |
+| `make flow` | runs the logic through the stock OpenROAD flow (`flow/config.mk`) and prints its slack, derate and route violations (`doc/flow.rst`) |
+| `make flow-png` | renders the routed logic to `doc/rx_logic_routed.png` with KLayout |
 | `make layout` | draws `delay_ring` in Magic from `layout/delay_ring.tcl` and writes `build/layout/delay_ring.gds` |
 | `make layout-png` | renders that GDS to `doc/delay_ring_layout.png` with KLayout |
 | `make check` | installs the Python packages and checks the tools (`scripts/install.sh`), runs the tests, draws the layout, then `signoff run` on `signoff/kosrin.toml` and on `signoff/delay_ring.toml` |
