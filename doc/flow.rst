@@ -27,20 +27,22 @@ corner     Liberty                               use
 
 The settings that keep the run short and its figures true are these:
 
-==============================  =========  =====================================================
-setting                         value      reason
-==============================  =========  =====================================================
-``CORE_UTILIZATION``            30 %       room for the router, so that detailed routing closes
-``PLACE_DENSITY``               0.45       spreads the cells to match
-``GPL_TIMING_DRIVEN``           0          the placer's own timing passes cost time and move little
-``REMOVE_ABC_BUFFERS``          1          the floorplan's timing repair ran for thousands of moves
-``SKIP_CTS_REPAIR_TIMING``      1          timing is repaired in ``flow/post_cts.tcl`` instead
-``KOSRIN_REPAIR_ITERATIONS``    400        bounds the one timing repair, after the clock tree
-``HOLD_SLACK_MARGIN``           0.05 ns    hold repair aims a little past zero
-``SKIP_INCREMENTAL_REPAIR``     1          no second repair after global routing
-``SKIP_LAST_GASP``              1          no last-gasp sizing pass
-``DETAILED_ROUTE_END_ITERATION``  20       bounds detailed routing by count
-==============================  =========  =====================================================
+================================  ========  ======================================================
+setting                           value     reason
+================================  ========  ======================================================
+``CORE_UTILIZATION``              30 %      room for the router, so that detailed routing closes
+``PLACE_DENSITY``                 0.35      spreads the cells evenly over the core
+``CELL_PAD_IN_SITES_*``           1 site    room for pin access beside every cell
+``FASTROUTE_TCL``                 own file  withholds 40 % of metal 1 from global routing
+``GPL_TIMING_DRIVEN``             0         skipped to save time while the slack is this far negative
+``REMOVE_ABC_BUFFERS``            1         the floorplan's timing repair ran for thousands of moves
+``SKIP_CTS_REPAIR_TIMING``        1         timing is repaired in ``flow/post_cts.tcl`` instead
+``KOSRIN_REPAIR_ITERATIONS``      400       bounds the one timing repair, after the clock tree
+``HOLD_SLACK_MARGIN``             0.05 ns   hold repair aims a little past zero
+``SKIP_INCREMENTAL_REPAIR``       1         no second repair after global routing
+``SKIP_LAST_GASP``                1         no last-gasp sizing pass
+``DETAILED_ROUTE_END_ITERATION``  20        bounds detailed routing by count
+================================  ========  ======================================================
 
 Port budgets and crossings must follow the built clock tree, so the flow
 skips its own repair after the tree. ``flow/post_cts.tcl`` sets
@@ -59,7 +61,7 @@ Constraints
 =================  ========  ==========================================================
 clock              period    registers
 =================  ========  ==========================================================
-``ref_clk``        8.0 ns    registers, sequencer, frequency detector's windows
+``ref_clk``        8.0 ns    APB registers, sequencer, frequency detector's windows
 ``clk250``         3.7 ns    every register on the ring clock (the mission clock)
 ``clk250_count``   2.5 ns    the frequency detector's edge counters only
 ``clk125``         7.4 ns    generated on the divider register, loop, CTLE search, PRBS checker
