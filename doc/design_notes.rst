@@ -1265,6 +1265,40 @@ Verilator has no ranged cycle delay
    rules count reference cycles since the training in a register and test the
    count instead.
 
+The flow's copy of the constraints lost the interface file
+   The first flow run stopped at the end of synthesis because the stock flow
+   copies ``flow/rx_logic.sdc`` into its results folder and reads the copy,
+   so a ``source`` beside it found no ``interface.sdc``. ``flow/config.mk``
+   now exports the project's folder as ``KOSRIN_ROOT``, and the constraints
+   source the interface file from there.
+
+The floorplan's timing repair ran on for thousands of moves
+   With today's RTL about 18 ns short at the slow library, the repair that
+   the floorplan step runs on the synthesised netlist was still at WNS
+   -18.4 ns after 1,290 moves and 90 s, and would have gone on. The
+   floorplan now only takes out the synthesis buffers
+   (``REMOVE_ABC_BUFFERS``), and timing is repaired once, after the clock
+   tree, with at most 400 iterations.
+
+Two clocks on the ring's port stopped the tree builder
+   ``clk250_count`` on the ``clk250`` port beside the mission clock stopped
+   clock tree synthesis with CTS-0114 (a clock overlaps a previous clock).
+   The constraints now create ``clk250_count`` and its exceptions only once
+   the tree is built, which the post-tree script sets before it reads them
+   again. Placement and the tree see the counters at the mission clock.
+
+Detailed routing converged slowly, and pin access ran twice
+   The first full run (30 % utilisation, placement density 0.45, the
+   platform's 0.2 adjustment on every routing layer) left 5,187 violations
+   after the first detailed-route pass and 2,734 after the second, most of
+   them shorts (2,848) and spacing faults (1,046) on metal 1, at about 6 CPU
+   minutes a pass on three threads. It was stopped there. Pin access took 437
+   CPU s inside global routing and 484 s again at the start of detailed
+   routing, because the stock flow computes it in both steps. The placement
+   now spreads to a density of 0.35 with one site of padding beside every
+   cell, and global routing gives up 40 % of metal 1 instead of 20 %, so that
+   longer nets leave it.
+
 Model
 -----
 
