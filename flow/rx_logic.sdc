@@ -9,9 +9,8 @@ if {[info exists ::env(KOSRIN_ROOT)]} {
   set constraints_folder [file dirname [file normalize [info script]]]
 }
 
-# Registers of the edge counters, which alone see the ring during band search.
-# Once the counters have their own module this becomes {frequency.*edge_counter*}.
-set counter_patterns {frequency.rise_count* frequency.fall_count* frequency.rise_gray* frequency.fall_gray* frequency.count_reset.*}
+# Registers of the edge counters, which alone see the ring during band search
+set counter_patterns {frequency.edge_counter.*}
 
 # clocks
 create_clock -name ref_clk -period 8.0 [get_ports ref_clk]
@@ -21,16 +20,25 @@ create_clock -name clk250 -period 3.7 [get_ports clk250]
 # 800 MHz at the fast corner. Every other register on clk250 stays in reset until the band
 # is chosen, so clk250_count times the counters only (exceptions below). The tree builder
 # stops on two clocks at one port (CTS-0114), so clk250_count comes once the tree is built.
-set ring_clocks {clk250 clk125}
+set ring_clocks {clk250}
 if {$::clock_tree_built} {
   create_clock -name clk250_count -period 2.5 -add [get_ports clk250]
   lappend ring_clocks clk250_count
 }
 
-# clk125 is still divided by a register and clocks the loop, the CTLE search and the PRBS
-# checker. Drop this clock when it becomes an enable on clk250.
-create_generated_clock -name clk125 -source [get_ports clk250] -master_clock clk250 -divide_by 2 \
-  [get_pins {deserialized.clk125$_DFF_PN0_/Q}]
+# clk125 clocks nothing inside the logic and only times rx_word at the port. A generated
+# clock on the divider's own output crashes the tree builder, so it comes after the tree.
+if {$::clock_tree_built} {
+  create_generated_clock -name clk125 -source [get_ports clk250] -master_clock clk250 -divide_by 2 \
+    [get_ports clk125]
+}
+
+# rx_word moves only on the clk250 edge where clk125 falls, half a word clock
+# from its rising edge, so the hold check against the clk125 rise on the same
+# clk250 edge is false and is moved back one word clock.
+if {$::clock_tree_built} {
+  set_multicycle_path -hold -end 1 -from [get_clocks clk250] -to [get_clocks clk125]
+}
 
 if {$::clock_tree_built} {
   set_propagated_clock [all_clocks]
@@ -59,7 +67,12 @@ set_input_delay {*}$reference -min 0.1 $register_bus
 set_output_delay {*}$reference -max 2.0 [concat $register_out $slice_codes $status]
 set_output_delay {*}$reference -min 0.0 [concat $register_out $slice_codes $status]
 
-set word_clock [at_mean_arrival clk125]
+# rx_word counts from the clk125 port, a forwarded clock, once it exists
+if {$::clock_tree_built} {
+  set word_clock {-clock clk125}
+} else {
+  set word_clock [at_mean_arrival clk250]
+}
 set_output_delay {*}$word_clock -max 1.0 [get_ports {rx_word[*]}]
 set_output_delay {*}$word_clock -min 0.0 [get_ports {rx_word[*]}]
 
@@ -69,7 +82,7 @@ set_load 0.010 [all_outputs]
 # exceptions
 set counter_registers [get_cells $counter_patterns]
 set counter_names [lmap cell $counter_registers {get_full_name $cell}]
-set ring_registers [lmap cell [all_registers -clock {clk250 clk125}] {
+set ring_registers [lmap cell [all_registers -clock clk250] {
   if {[get_full_name $cell] in $counter_names} continue
   set cell
 }]
@@ -77,8 +90,8 @@ set ring_registers [lmap cell [all_registers -clock {clk250 clk125}] {
 # clk250 and clk250_count are the one ring clock in two modes, never both at once, so no
 # path runs between them
 if {$::clock_tree_built} {
-  set_false_path -from [get_clocks clk250_count] -to [get_clocks {clk250 clk125}]
-  set_false_path -from [get_clocks {clk250 clk125}] -to [get_clocks clk250_count]
+  set_false_path -from [get_clocks clk250_count] -to [get_clocks clk250]
+  set_false_path -from [get_clocks clk250] -to [get_clocks clk250_count]
 
   # The mission registers are held in reset while the ring may run at clk250_count, so
   # nothing that clk250_count launches from them or captures in them is real
@@ -94,10 +107,10 @@ if {$::clock_tree_built} {
 # Crossings between ref_clk and the ring go through synchronisers, Gray counts or a held
 # word, so only the data path's length is bounded. The Gray counts must settle within one
 # count, the rest within one mission cycle.
-set_max_delay 3.7 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks {clk250 clk125}]
-set_max_delay 3.7 -ignore_clock_latency -from [get_clocks {clk250 clk125}] -to [get_clocks ref_clk]
+set_max_delay 3.7 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks clk250]
+set_max_delay 3.7 -ignore_clock_latency -from [get_clocks clk250] -to [get_clocks ref_clk]
 set_max_delay 2.5 -ignore_clock_latency -from $counter_registers -to [get_clocks ref_clk]
-set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks {clk250 clk125}]
+set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks clk250]
 set_false_path -hold -from [get_clocks $ring_clocks] -to [get_clocks ref_clk]
 
 # rst_n is asserted asynchronously and released through a synchroniser in each domain

@@ -64,6 +64,38 @@ module bb_loop (
   logic        up_carry, down_borrow, at_top, at_bottom;
   logic        pushed_up, pushed_down, clamped;
 
+  // The fraction plus or minus a step of one set bit. Each carry or borrow
+  // is an OR of runs of ones or zeros above the step, which synthesis keeps
+  // shallow where an adder's carry chain would not be.
+  function automatic logic [10:0] step_fraction(input logic [9:0] fraction, input logic [10:0] step,
+                                                input logic down);
+    logic [10:0] result;
+    logic        carry, run;
+    for (int i = 0; i <= 10; i++) begin
+      carry = 1'b0;
+      for (int j = 0; j < i; j++) begin
+        run = step[j];
+        for (int k = j; k < i; k++)
+          run = run && (fraction[k] != down);
+        carry = carry || run;
+      end
+      result[i] = (i < 10 && fraction[i]) ^ step[i] ^ carry;
+    end
+    return result;
+  endfunction
+
+  // the code one up or one down, as prefix terms
+  function automatic logic [7:0] next_code(input logic [7:0] code, input logic down);
+    logic [7:0] result;
+    logic       run;
+    run = 1'b1;
+    for (int i = 0; i < 8; i++) begin
+      result[i] = code[i] ^ run;
+      run = run && (code[i] != down);
+    end
+    return result;
+  endfunction
+
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n) begin
       step <= '0;
@@ -75,8 +107,8 @@ module bb_loop (
       at_bottom <= 1'b0;
     end else begin
       step <= ki_shift <= 4'd10 ? 11'd1 << (4'd10 - ki_shift) : 11'd0;
-      {up_carry, up_fraction} <= {1'b0, integral_fraction} + step;
-      {down_borrow, down_fraction} <= {1'b0, integral_fraction} - step;
+      {up_carry, up_fraction} <= step_fraction(integral_fraction, step, 1'b0);
+      {down_borrow, down_fraction} <= step_fraction(integral_fraction, step, 1'b1);
       at_top <= integral_code == 8'd255;
       at_bottom <= integral_code == 8'd0;
     end
@@ -100,10 +132,10 @@ module bb_loop (
         integral_code <= start_fine;
         integral_fraction <= 10'h200;
       end else if (!hold_sync && vote > 0) begin
-        integral_code <= pushed_up ? 8'd255 : integral_code + 8'(up_carry);
+        integral_code <= pushed_up ? 8'd255 : up_carry ? next_code(integral_code, 1'b0) : integral_code;
         integral_fraction <= pushed_up ? 10'h3FF : up_fraction;
       end else if (!hold_sync && vote < 0) begin
-        integral_code <= pushed_down ? 8'd0 : integral_code - 8'(down_borrow);
+        integral_code <= pushed_down ? 8'd0 : down_borrow ? next_code(integral_code, 1'b1) : integral_code;
         integral_fraction <= pushed_down ? 10'h000 : down_fraction;
       end
     end
@@ -124,6 +156,7 @@ module bb_loop (
   logic [5:0]        up_low, down_low;
   logic              up_low_carry, down_low_borrow;
   logic [4:0]        integral_high;
+  logic [7:0]        kp_held;
   logic [1:0]        kp_high;
   logic [10:0]       still_eighths;
   logic signed [7:0] up_high, down_high;
@@ -149,6 +182,7 @@ module bb_loop (
 
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n) begin
+      kp_held <= '0;
       up_low_carry <= 1'b0;
       down_low_borrow <= 1'b0;
       up_low <= '0;
@@ -167,10 +201,11 @@ module bb_loop (
       shaping <= 1'b0;
     end else begin
       // low six bits of the eighths, with their carries
-      {up_low_carry, up_low} <= {1'b0, integral_code[2:0], integral_fraction[9:7]} + {1'b0, kp[5:0]};
-      {down_low_borrow, down_low} <= {1'b0, integral_code[2:0], integral_fraction[9:7]} - {1'b0, kp[5:0]};
+      kp_held <= kp;
+      {up_low_carry, up_low} <= {1'b0, integral_code[2:0], integral_fraction[9:7]} + {1'b0, kp_held[5:0]};
+      {down_low_borrow, down_low} <= {1'b0, integral_code[2:0], integral_fraction[9:7]} - {1'b0, kp_held[5:0]};
       integral_high <= integral_code[7:3];
-      kp_high <= kp[7:6];
+      kp_high <= kp_held[7:6];
       still_eighths <= {integral_code, integral_fraction[9:7]};
 
       // high bits, signed so that the ends of the range can be clamped
@@ -201,29 +236,42 @@ module bb_loop (
   assign shaped_down = shape(down_choice, residue);
   assign shaped_still = shape(still_choice, residue);
 
-  logic [1:0] shaping_delay;
+  // Everything but the vote's sign is settled from registers, so the sign
+  // is registered on its own beside the three values it may pick, and the
+  // pick is made after the registers. fine moves on the same edge as it
+  // would from a register of its own, with the select's few gates after it.
+  logic [1:0]  shaping_delay;
+  logic        steering, steer_up, steer_down;
+  logic [10:0] held, next_up, next_down, next_still;
+  logic [10:0] candidate_up, candidate_down, candidate_still;
+
+  always_comb begin
+    steering = shaping_delay[1] && !hold_sync;
+    held = shaping_delay[1] ? {still_choice.code, residue} : {start_fine, 3'd0};
+    next_up = steering ? shaped_up : held;
+    next_down = steering ? shaped_down : held;
+    next_still = steering ? shaped_still : held;
+  end
 
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n) begin
       shaping_delay <= '0;
-      residue <= '0;
-      fine <= 8'd128;
+      steer_up <= 1'b0;
+      steer_down <= 1'b0;
+      candidate_up <= {8'd128, 3'd0};
+      candidate_down <= {8'd128, 3'd0};
+      candidate_still <= {8'd128, 3'd0};
     end else begin
       shaping_delay <= {shaping_delay[0], shaping};
-      if (!shaping_delay[1]) begin
-        residue <= '0;
-        fine <= start_fine;
-      end else if (hold_sync) begin
-        fine <= still_choice.code;
-      end else if (vote_up) begin
-        {fine, residue} <= shaped_up;
-      end else if (vote_down) begin
-        {fine, residue} <= shaped_down;
-      end else begin
-        {fine, residue} <= shaped_still;
-      end
+      steer_up <= vote_up;
+      steer_down <= vote_down;
+      candidate_up <= next_up;
+      candidate_down <= next_down;
+      candidate_still <= next_still;
     end
   end
+
+  assign {fine, residue} = steer_up ? candidate_up : steer_down ? candidate_down : candidate_still;
 
   // Lock detector. Sums run over windows of 64 pairs, and each window is
   // judged bit-serially over the next 16 pairs, so its multiplies and

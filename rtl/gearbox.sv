@@ -3,8 +3,8 @@
 // and word_enable marks the cycle in which the 125 MHz logic takes a word
 // pair and its summed votes. Each word's votes are counted two positions at
 // a time, then summed for the word and for the pair, one registered step
-// each. The sign of the last word's counts goes to the loop's proportional
-// path.
+// each. The loop's proportional path gets the sign of the last word's votes,
+// from early and late flags that are formed ahead of the capture register.
 module gearbox (
   input  logic              clk250,
   input  logic              rst_n,
@@ -127,22 +127,90 @@ module gearbox (
   end
 
   // The sign of the word captured last drives the proportional path on the
-  // next cycle, straight from the capture register, because the loop's
-  // dither grows with every cycle of latency.
-  duo_t [3:0]        latest_duos;
-  logic signed [4:0] word_sum;
+  // next cycle, because the loop's dither grows with every cycle of latency.
+  // Each position's early and late flag is formed on the input path, in the
+  // half cycle between the slice's change after the falling edge and the
+  // capture, so the cycle to fine holds only the sign and a select.
+  logic [7:0] late_next, early_next, late, early;
+
+  always_comb begin
+    for (int k = 0; k < 8; k++) begin
+      logic older;
+      older = k == 0 ? latest_data[7] : data[k-1];
+      late_next[k] = (data[k] != older) && edges[k] == data[k];
+      early_next[k] = (data[k] != older) && edges[k] != data[k];
+    end
+  end
+
+  always_ff @(posedge clk250 or negedge rst_n) begin
+    if (!rst_n) begin
+      late <= '0;
+      early <= '0;
+    end else begin
+      late <= late_next;
+      early <= early_next;
+    end
+  end
+
+  // at_least(bits)[j] is set when j or more of the four bits are set
+  function automatic logic [4:0] at_least(input logic [3:0] bits);
+    logic [4:0] result;
+    result[0] = 1'b1;
+    result[1] = |bits;
+    result[2] = (bits[0] && bits[1]) || (bits[0] && bits[2]) || (bits[0] && bits[3])
+                || (bits[1] && bits[2]) || (bits[1] && bits[3]) || (bits[2] && bits[3]);
+    result[3] = (bits[0] && bits[1] && bits[2]) || (bits[0] && bits[1] && bits[3])
+                || (bits[0] && bits[2] && bits[3]) || (bits[1] && bits[2] && bits[3]);
+    result[4] = &bits;
+    return result;
+  endfunction
+
+  // Balance of four votes as a thermometer: bit i is set when late minus
+  // early is at least i - 4, for i = 0 to 8.
+  function automatic logic [8:0] balance_four(input logic [3:0] late_bits, input logic [3:0] early_bits);
+    logic [4:0] lates, earlies;
+    logic [8:0] result;
+    lates = at_least(late_bits);
+    earlies = at_least(early_bits);
+    for (int i = 0; i < 9; i++) begin
+      result[i] = 1'b0;
+      for (int j = 0; j < 5; j++) begin
+        int k;
+        k = j - (i - 4) + 1;
+        if (k > 4)
+          result[i] = result[i] || lates[j];
+        else if (k > 0)
+          result[i] = result[i] || (lates[j] && !earlies[k]);
+      end
+    end
+    return result;
+  endfunction
+
+  // The word's sign from its two halves: the sum is positive when the low
+  // half reaches t and the high half 1 - t for some t, and negative alike.
+  logic [8:0] low_half, high_half;
+
+  always_comb begin
+    low_half = balance_four(late[3:0], early[3:0]);
+    high_half = balance_four(late[7:4], early[7:4]);
+    vote_up = 1'b0;
+    vote_down = 1'b0;
+    for (int t = -3; t <= 4; t++)
+      vote_up = vote_up || (low_half[t+4] && high_half[5-t]);
+    for (int t = -4; t <= 3; t++)
+      vote_down = vote_down || (!low_half[t+5] && !high_half[4-t]);
+  end
+
+  // Vote counts in three registered steps: two positions at a time, the
+  // word, and the pair, which the 125 MHz logic takes on the next word_enable.
+  duo_t [3:0] latest_duos, duos;
 
   always_comb begin
     latest_duos[0] = count_duo(latest_data[1:0], latest_edges[1:0], preceding);
     for (int i = 1; i < 4; i++)
       latest_duos[i] = count_duo(latest_data[2*i +: 2], latest_edges[2*i +: 2], latest_data[2*i-2 +: 2]);
-    word_sum = 5'(latest_duos[0].vote) + 5'(latest_duos[1].vote) + 5'(latest_duos[2].vote)
-               + 5'(latest_duos[3].vote);
   end
 
-  // Vote counts in three registered steps: two positions at a time, the
-  // word, and the pair, which the 125 MHz logic takes on the next word_enable.
-  duo_t [3:0] duos;
   votes_t older_votes, newer_votes;
 
   always_ff @(posedge clk250 or negedge rst_n) begin
@@ -173,9 +241,6 @@ module gearbox (
       end
     end
   end
-
-  assign vote_up = word_sum > 0;
-  assign vote_down = word_sum < 0;
 
   assign word_enable = !phase;
   assign word = {newer_data, older_word};

@@ -128,7 +128,13 @@ module rx_logic (
     .clock_ok(clock_ok), .lsb_ppm(lsb_ppm), .kp(measured_kp), .error_ppm(error_ppm),
     .window_count(window_count));
 
-  assign kp = kp_force != 0 ? kp_force : measured_kp;
+  // kp is registered before the ring side takes it, which copies it again
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n)
+      kp <= '0;
+    else
+      kp <= kp_force != 0 ? kp_force : measured_kp;
+  end
 
   // Everything on clk250 except the edge counters stays in reset until band
   // search is over, because the ring may then run far above 500 MHz. Its one
