@@ -1152,11 +1152,49 @@ The ring-side logic missed the mission clock by a wide margin
 The proportional path stays one cycle and misses the mission clock
    The sign of a word's eight votes alone takes about 3.4 ns at the slow
    library, and with the select into ``fine`` the path from the capture
-   register misses 3.45 ns by 4 to 5 ns over the synthesis runs of this work.
-   A register after the first counting
-   step shortens it, but it raised the dither of ``dither_lsb200`` from 0.050
-   to 0.068 UI against the 0.07 UI row (logic bench, RTL), so the path was
-   left at one cycle and the miss is carried in ``logic_timing``.
+   register missed 3.45 ns by 4 to 5 ns over the synthesis runs of the
+   re-timing work. A register after the first counting step shortens it, but
+   it raised the dither of ``dither_lsb200`` from 0.050 to 0.068 UI against
+   the 0.07 UI row (logic bench, RTL), so the path keeps its single cycle.
+   Through the stock flow to the clock tree and its repair (slow library,
+   5 % derate) the path read -6.53 ns from ``latest_data`` to ``fine``. Three
+   changes took it to -2.58 ns (same flow, adder map off, see below): the
+   early and late flags are formed on the input path before the capture
+   register, the sign comes from two four-vote thermometers instead of an
+   adder, and the pick among the three prepared codes moved after the
+   registers, so the cycle ends at two sign flags. What is left is a
+   clock-to-output of 0.85 ns, seven gates of 3.3 ns (an unsized ``or3_1``
+   alone takes 1.0 ns), about 0.5 ns of wire between the capture flags near
+   the data ports and the sign flags near the loop, 0.25 ns of clock skew and
+   0.29 ns of setup. The flow's repair, bounded at 400 moves, did not reach
+   it among the other misses. The miss is carried in ``logic_timing``.
+
+The first early and late flags had their sign swapped
+   The flags formed ahead of the capture register first called a crossing
+   late when its edge sample equalled the older bit. The gearbox's counts
+   call it late when it equals the newer bit, so the loop pushed the ring the
+   wrong way and 22 of the 31 logic-bench cases failed, the lock cases with
+   the clock drifting 35 to 44 UI over the record (logic bench, RTL, scratch
+   copy). The flags now compare with the newer bit, and the new gearbox gave
+   the same outputs as the old one on every cycle of 250,000 random words and
+   edges (Icarus, both gearboxes side by side).
+
+The platform's adder map made every sum a ripple of full-adder cells
+   The stock sky130hd flow maps adders onto ``fa`` and ``ha`` cells
+   (``ADDER_MAP_FILE``) before ABC sees them, so each stays a ripple carry
+   whatever delay ABC aims at. With the same RTL, the integral path's 10-bit
+   step read -5.40 ns with the map and -4.22 ns without it, and the whole
+   ring side -5.40 against -4.22 ns (stock flow to the clock tree, slow
+   library). The fraction step and the code's increment are now written as
+   runs of ones or zeros above the step, which no map turns into a chain, and
+   they read -1.99 ns (adder map off). The other accumulators still add.
+
+The generated ``clk125`` failed hold on an edge where ``rx_word`` never moves
+   Timed against a clock generated on the ``clk125`` port, ``rx_word`` failed
+   hold by 1.84 ns at the slow library and 3.43 ns at the fast one, on the
+   ``clk250`` edge where ``clk125`` rises. ``rx_word`` moves only on the other
+   edge, so that check is false. The constraints move the hold check back
+   one word clock, and it then read +5.87 and +4.22 ns.
 
 ``loop_rail`` ended in ``no lock``
    With the lock detector on word pairs and its verdicts a few pairs later,

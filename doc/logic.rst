@@ -41,7 +41,10 @@ that no single net drives hundreds of enables.
 register that copies the phase flop, so it rises on the ``word_enable`` edge,
 and ``rx_word`` changes on the next ``clk250`` edge, half a ``clk125`` period
 away from its rising edge. A receiver samples ``rx_word`` on the rise of
-``clk125``.
+``clk125``. The constraints time ``rx_word`` against a clock generated on the
+``clk125`` port once the clock tree is built, and its hold check is moved
+back one word clock, because ``rx_word`` never moves on the ``clk250`` edge
+where ``clk125`` rises.
 
 The constraints time two clocks on the ``clk250`` port, beside ``ref_clk``.
 
@@ -89,6 +92,13 @@ every word also goes through one capture register for the vote counts. The
 counts are registered three times, two bit positions at a time, for the word
 and for the pair, so the 125 MHz logic takes the votes of a pair five
 ``clk250`` cycles after its newer word was captured.
+
+Beside the word, the gearbox captures one early flag and one late flag for
+each of the eight positions. They are formed on the input path, between the
+slice's change after the falling edge and the capture on the rising edge,
+from the position's data and edge bits and the bit before it. The input
+path has the half period plus the capture registers' clock latency, because
+the input delays count from the clock at the port.
 
 Ports
 -----
@@ -365,15 +375,30 @@ on average.
 
 The proportional path is one ``clk250`` cycle long, from the word's capture
 register to ``fine``, as it was when the integral path ran on ``clk125``.
-Everything else is prepared ahead. The integral path plus Kp, minus Kp and
-alone are formed in three registered steps, each as the pair of codes either
-side of it and its eighths, and the vote sign only selects one pair while the
-shaper's carry picks the code. The shaper keeps eighths, the resolution of
-Kp, so integral steps finer than an eighth reach ``fine`` only once they add
-up to one. The integral path itself keeps ten fraction bits. Its step and the
-carry into its code are registered on the cycle between two ``word_enable``
-cycles, so the integral reaches ``fine`` four ``clk250`` cycles after it
-moves.
+Everything but the vote sign is prepared ahead. The integral path plus Kp,
+minus Kp and alone are formed in three registered steps, each as the pair of
+codes either side of it and its eighths, and the shaper's carry picks the
+code of each. These three results (code and eighths) are registered as
+candidates on every cycle, and the word's sign is registered beside them as
+two flags (``steer_up``, ``steer_down``). ``fine`` and the shaper's eighths
+are then a three-way select of the candidates by those flags, after the
+registers. The code reaches the ring on the same ``clk250`` edge as it would
+from a register of its own, a select later.
+
+The sign is found without adding the votes. Each half word's four flags give
+its balance as a thermometer (at least -3, at least -2, ... at least +4), and
+the word's sum is positive when the low half reaches t and the high half
+1 - t for some t, and negative alike. So the cycle from the capture holds a
+count of up to four set bits, one AND-OR for the halves' thermometers and one
+for the sign.
+
+The integral path keeps ten fraction bits. Its step (one set bit,
+2^-ki_shift of an LSB) and the carry into its code are registered on the
+cycle between two ``word_enable`` cycles, and the code moves by one on the
+next, both written as runs of ones or zeros above the step rather than as an
+adder's carry chain. The integral reaches ``fine`` four ``clk250`` cycles
+after it moves. ``kp`` is registered on the reference side and copied again
+on the ring side before the loop adds it.
 
 The latency sets the dither. The bang-bang limit cycle is
 (2D + 1) x 16 UI x Kp x LSB, with the latency D in ``clk125`` cycles, and the

@@ -67,19 +67,19 @@ module bb_loop (
   // The fraction plus or minus a step of one set bit. Each carry or borrow
   // is an OR of runs of ones or zeros above the step, which synthesis keeps
   // shallow where an adder's carry chain would not be.
-  function automatic logic [10:0] step_fraction(input logic [9:0] fraction, input logic [10:0] step,
+  function automatic logic [10:0] step_fraction(input logic [9:0] fraction, input logic [10:0] increment,
                                                 input logic down);
     logic [10:0] result;
-    logic        carry, run;
+    logic        carry, chain;
     for (int i = 0; i <= 10; i++) begin
       carry = 1'b0;
       for (int j = 0; j < i; j++) begin
-        run = step[j];
+        chain = increment[j];
         for (int k = j; k < i; k++)
-          run = run && (fraction[k] != down);
-        carry = carry || run;
+          chain = chain && (fraction[k] != down);
+        carry = carry || chain;
       end
-      result[i] = (i < 10 && fraction[i]) ^ step[i] ^ carry;
+      result[i] = (i < 10 && fraction[i]) ^ increment[i] ^ carry;
     end
     return result;
   endfunction
@@ -87,11 +87,11 @@ module bb_loop (
   // the code one up or one down, as prefix terms
   function automatic logic [7:0] next_code(input logic [7:0] code, input logic down);
     logic [7:0] result;
-    logic       run;
-    run = 1'b1;
+    logic       chain;
+    chain = 1'b1;
     for (int i = 0; i < 8; i++) begin
-      result[i] = code[i] ^ run;
-      run = run && (code[i] != down);
+      result[i] = code[i] ^ chain;
+      chain = chain && (code[i] != down);
     end
     return result;
   endfunction
@@ -309,7 +309,8 @@ module bb_loop (
     .add(active), .value(vote), .total(sum_vote), .reached());
   /* verilator lint_on PINCONNECTEMPTY */
 
-  assign window_end = window_cycles == 6'(WINDOW - 1);
+  // window_end is registered with the count it marks, so the sums' restart
+  // comes straight from a flop
 
   // one bit of each product and compare, least significant first
   logic       crossing_bit, invalid_bit, vote_bit, magnitude_bit;
@@ -339,6 +340,7 @@ module bb_loop (
     if (!rst_n) begin
       eye_check_last <= 1'b0;
       window_cycles <= '0;
+      window_end <= 1'b0;
       sum_clamped <= 1'b0;
       integral_last <= '0;
       good_streak <= '0;
@@ -397,6 +399,7 @@ module bb_loop (
 
       if (!active || eye_check_sync != eye_check_last) begin
         window_cycles <= '0;
+        window_end <= 1'b0;
         integral_last <= integral_code;
         good_streak <= '0;
         bad_streak <= '0;
@@ -412,6 +415,7 @@ module bb_loop (
         end
       end else begin
         window_cycles <= window_cycles + 1'b1;
+        window_end <= window_cycles == 6'(WINDOW - 2);
         sum_clamped <= window_end ? clamped : sum_clamped || clamped;
 
         // the window closes with the sums of its 64 pairs, and this pair starts the next
