@@ -1162,7 +1162,8 @@ The proportional path stays one cycle and misses the mission clock
    early and late flags are formed on the input path before the capture
    register, the sign comes from two four-vote thermometers instead of an
    adder, and the pick among the three prepared codes moved after the
-   registers, so the cycle ends at two sign flags. What is left is a
+   registers, so the cycle ends at two sign flags. With the platform's adder
+   map, which the path no longer uses, it read -2.62 ns. What is left is a
    clock-to-output of 0.85 ns, seven gates of 3.3 ns (an unsized ``or3_1``
    alone takes 1.0 ns), about 0.5 ns of wire between the capture flags near
    the data ports and the sign flags near the loop, 0.25 ns of clock skew and
@@ -1183,11 +1184,13 @@ The platform's adder map made every sum a ripple of full-adder cells
    The stock sky130hd flow maps adders onto ``fa`` and ``ha`` cells
    (``ADDER_MAP_FILE``) before ABC sees them, so each stays a ripple carry
    whatever delay ABC aims at. With the same RTL, the integral path's 10-bit
-   step read -5.40 ns with the map and -4.22 ns without it, and the whole
-   ring side -5.40 against -4.22 ns (stock flow to the clock tree, slow
-   library). The fraction step and the code's increment are now written as
-   runs of ones or zeros above the step, which no map turns into a chain, and
-   they read -1.99 ns (adder map off). The other accumulators still add.
+   step read -5.40 ns with the map and -4.22 ns without it (stock flow to the
+   clock tree, slow library). The fraction step and the code's increment are
+   now written as runs of ones or zeros above the step, which no map turns
+   into a chain, and they read -1.99 ns (adder map off). The other
+   accumulators still add. On the final RTL the whole logic read -3.90 ns on
+   ``clk250`` and -3.79 ns on ``ref_clk`` with the map and -2.30 and
+   -2.20 ns without it, so the flow's configuration is worth about 1.6 ns.
 
 The generated ``clk125`` failed hold on an edge where ``rx_word`` never moves
    Timed against a clock generated on the ``clk125`` port, ``rx_word`` failed

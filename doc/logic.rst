@@ -819,6 +819,25 @@ cases never get there either. Of the 31 cases 23 fail. Every new case that
 needs a locked loop fails too, and only the two refused overrides, which end
 before the loop runs, still pass.
 
+The loop's re-timing for the mission clock (early and late flags ahead of
+the capture register, the sign from four-vote thermometers, the pick of
+``fine`` after the registers) keeps every cycle of the loop as it was. In
+``signoff sim signoff/kosrin.toml logic`` on 2026-12-21 every case printed
+exactly the line it printed on the RTL before that change, in 44 CPU s (40.5 s
+user and 3.6 s system, the build included). The lock cases read hand-overs
+of -26 ppm (200 ppm table) and -152 ppm (350 ppm table), ``lock_us``
+16.62 us, ``ready`` at 25.29 to 25.30 us and dither 0.051 to 0.056 UI, and
+dither_lsb200 read 0.055 UI. Both runs were made on a scratch copy, because
+the committed rule checker does not build with this RTL: the bind names
+``training.ctle_closed_sync``, which the sequencer no longer has, and the
+checker's one-bit rule for the Gray counts fires on the five-bit counters of
+``edge_counter``, which move by several edges between reference samples. In
+the copy the bind read ``training.ctle_closed`` and that one rule was off.
+Four cases then failed on other rules of the checker, on both RTLs alike:
+drift_to_rail and dead_link_prbs7 (``failure_justified``, failure 10 from
+state 7) and both refused band overrides (``state_graph``, state 1 to 8).
+With the planted fault applied to the same copy, 26 of the 31 cases failed.
+
 The hand-over and the dither on each corner's own ring table are rows of the
 ``model`` bench (``signoff sim signoff/kosrin.toml model --corner C``), which
 characterises the cells and then trains the logic on the model. Results of
