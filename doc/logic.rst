@@ -823,8 +823,8 @@ The loop's re-timing for the mission clock (early and late flags ahead of
 the capture register, the sign from four-vote thermometers, the pick of
 ``fine`` after the registers) keeps every cycle of the loop as it was. In
 ``signoff sim signoff/kosrin.toml logic`` on 2026-12-21 every case printed
-exactly the line it printed on the RTL before that change, in 44 CPU s (40.5 s
-user and 3.6 s system, the build included). The lock cases read hand-overs
+exactly the line it printed on the RTL before that change, in 57 CPU s (52.2 s
+user and 4.5 s system, the build included). The lock cases read hand-overs
 of -26 ppm (200 ppm table) and -152 ppm (350 ppm table), ``lock_us``
 16.62 us, ``ready`` at 25.29 to 25.30 us and dither 0.051 to 0.056 UI, and
 dither_lsb200 read 0.055 UI. Both runs were made on a scratch copy, because
