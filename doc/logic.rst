@@ -855,6 +855,13 @@ measured LSB, Kp                    266 ppm, 3.25   227 ppm, 3.875  297 ppm, 3
 ``lock_us`` (limit 40)              17.92           18.43           17.42
 ==================================  ==============  ==============  ==============
 
+A later run of the same bench at tt_025C_1v80 alone, on the loop re-timed
+for the mission clock, read a hand-over of 195.9 ppm, a dither of 0.156 UI
+(0.178 UI over the whole record), ``lock_us`` 18.15 us and a tolerance of
+0.60 UIpp, with a measured LSB of 266 ppm and Kp 3.25. The RTL from before
+that change gave the same hand-over and dither in a run on the same day, so
+the loop's latency did not move them.
+
 Rule checks
 ~~~~~~~~~~~
 
