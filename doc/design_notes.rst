@@ -1192,6 +1192,21 @@ The platform's adder map made every sum a ripple of full-adder cells
    ``clk250`` and -3.79 ns on ``ref_clk`` with the map and -2.30 and
    -2.20 ns without it, so the flow's configuration is worth about 1.6 ns.
 
+Decoded flags in front of every adder
+   After the proportional path, the worst ring-side paths through the flow
+   began at a decode (the lock window's end, the CTLE search's reach flags
+   and state) and ran on through an accumulator's add, -3.90 ns at the slow
+   library (stock flow to the clock tree). The lock window's end is now a
+   register, the split accumulators add the registers alone and take the
+   restart and add flags only at the final select, and the CTLE search forms
+   its four possible difference steps from the votes and lets the open flags
+   pick one. The frequency detector's divider shifted its dividend and
+   quotient instead of selecting a bit by its index. The logic bench printed
+   the same line for every case after each of these changes. Placement moves
+   a given path by up to 0.8 ns from run to run (the proportional path read
+   -2.36 to -3.45 ns over runs with the same sign logic), so single runs
+   judge these changes only roughly.
+
 The generated ``clk125`` failed hold on an edge where ``rx_word`` never moves
    Timed against a clock generated on the ``clk125`` port, ``rx_word`` failed
    hold by 1.84 ns at the slow library and 3.43 ns at the fast one, on the

@@ -445,7 +445,9 @@ failing windows in a row drop ``locked``. A window under the crossing floor
 ends the training with ``no data``.
 
 The window's sums are split accumulators: a pair's counts enter the low bits
-on ``word_enable`` and the carry reaches the high bits on the next cycle. A
+on ``word_enable`` and the carry reaches the high bits on the next cycle.
+The low sum is formed from the registers alone, and the restart and add
+flags, which arrive late through their decodes, only select the result. A
 closed window is judged bit-serially over the next 16 pairs, least
 significant bit first, so the products by the bounds and the compares cost a
 few gates a cycle. A verdict lands 17 pairs (136 ns) after its window closed.

@@ -94,11 +94,19 @@ module ctle_search (
     .value(difference_step), .total(difference), .reached());
   /* verilator lint_on PINCONNECTEMPTY */
 
+  // The four differences are formed from the votes alone, and the late
+  // open flags only pick one.
+  logic signed [6:0] both_step, run_step, single_step;
+
+  assign both_step = 7'(run_vote) - 7'(single_vote);
+  assign run_step = 7'(run_vote);
+  assign single_step = -7'(single_vote);
+
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n)
       difference_step <= '0;
     else if (word_enable[0])
-      difference_step <= (run_open ? 7'(run_vote) : 7'sd0) - (single_open ? 7'(single_vote) : 7'sd0);
+      difference_step <= run_open ? (single_open ? both_step : run_step) : (single_open ? single_step : 7'sd0);
   end
 
   // Serial judgement over 17 pairs, least significant bit first: 16 x invalid

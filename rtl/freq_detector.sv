@@ -190,7 +190,9 @@ module freq_detector (
   logic        divide_negative;
   logic        jump_carry;
 
-  assign remainder_next = {remainder, dividend[divide_bit]};
+  // The dividend shifts out its top bit and the quotient shifts in, so no
+  // step selects a bit by its index.
+  assign remainder_next = {remainder, dividend[23]};
 
   // end window's count on the span's scale, and its error
   // registered in SCALE and COMPARE, ahead of FINE_STEP
@@ -546,12 +548,13 @@ module freq_detector (
         end
 
         DIVIDE: begin
+          dividend <= dividend << 1;
           if (remainder_next >= 11'(divisor)) begin
             remainder <= 10'(remainder_next - 11'(divisor));
-            quotient[divide_bit] <= 1'b1;
+            quotient <= {quotient[22:0], 1'b1};
           end else begin
             remainder <= 10'(remainder_next);
-            quotient[divide_bit] <= 1'b0;
+            quotient <= {quotient[22:0], 1'b0};
           end
           divide_bit <= divide_bit - 1'b1;
           if (divide_bit == 0) begin

@@ -28,9 +28,11 @@ module pair_accumulator #(
   logic [LOW-1:0]       extended;
   logic                 enabled;
 
-  assign negative = add && SIGNED && value[INPUT-1];
-  assign extended = add ? {{(LOW - INPUT){negative}}, value} : '0;
-  assign low_sum = (restart ? (LOW+1)'(0) : {1'b0, low}) + {1'b0, extended};
+  // The sum is formed from the registers alone, and add and restart, which
+  // come late through their decodes, only select at the end.
+  assign negative = SIGNED && value[INPUT-1];
+  assign extended = {{(LOW - INPUT){negative}}, value};
+  assign low_sum = {1'b0, low} + {1'b0, extended};
 
   // a negative value adds all ones above the low bits, that is one less
   // Its own copy of word_enable keeps the enable's load small. The copy
@@ -48,8 +50,13 @@ module pair_accumulator #(
       high <= '0;
       carry <= '0;
     end else if (enabled) begin
-      low <= low_sum[LOW-1:0];
-      carry <= $signed({1'b0, low_sum[LOW]}) - $signed({1'b0, negative});
+      if (add) begin
+        low <= restart ? extended : low_sum[LOW-1:0];
+        carry <= $signed({1'b0, low_sum[LOW] && !restart}) - $signed({1'b0, negative});
+      end else begin
+        low <= restart ? '0 : low;
+        carry <= '0;
+      end
       if (restart)
         high <= '0;
     end else begin
