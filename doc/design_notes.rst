@@ -1205,7 +1205,11 @@ Decoded flags in front of every adder
    the same line for every case after each of these changes. Placement moves
    a given path by up to 0.8 ns from run to run (the proportional path read
    -2.36 to -3.45 ns over runs with the same sign logic), so single runs
-   judge these changes only roughly.
+   judge these changes only roughly. After them the worst path read -3.95 ns
+   in the CTLE search's difference sum, now in the add itself, and the
+   divider's steps dropped out of the worst paths on ``ref_clk``, which read
+   -3.87 ns in the span error's add (stock flow to the clock tree, slow
+   library, RTL of 5551c2f).
 
 The generated ``clk125`` failed hold on an edge where ``rx_word`` never moves
    Timed against a clock generated on the ``clk125`` port, ``rx_word`` failed
