@@ -1163,7 +1163,8 @@ The proportional path stays one cycle and misses the mission clock
    register, the sign comes from two four-vote thermometers instead of an
    adder, and the pick among the three prepared codes moved after the
    registers, so the cycle ends at two sign flags. With the platform's adder
-   map, which the path no longer uses, it read -2.62 ns. What is left is a
+   map, which the path no longer uses, it read -2.36 to -3.45 ns over four
+   runs, and -1.63 ns on the final RTL without the map. What is left is a
    clock-to-output of 0.85 ns, seven gates of 3.3 ns (an unsized ``or3_1``
    alone takes 1.0 ns), about 0.5 ns of wire between the capture flags near
    the data ports and the sign flags near the loop, 0.25 ns of clock skew and
