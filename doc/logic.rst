@@ -41,7 +41,10 @@ that no single net drives hundreds of enables.
 register that copies the phase flop, so it rises on the ``word_enable`` edge,
 and ``rx_word`` changes on the next ``clk250`` edge, half a ``clk125`` period
 away from its rising edge. A receiver samples ``rx_word`` on the rise of
-``clk125``.
+``clk125``. The constraints time ``rx_word`` against a clock generated on the
+``clk125`` port once the clock tree is built, and its hold check is moved
+back one word clock, because ``rx_word`` never moves on the ``clk250`` edge
+where ``clk125`` rises.
 
 The constraints time two clocks on the ``clk250`` port, beside ``ref_clk``.
 
@@ -89,6 +92,13 @@ every word also goes through one capture register for the vote counts. The
 counts are registered three times, two bit positions at a time, for the word
 and for the pair, so the 125 MHz logic takes the votes of a pair five
 ``clk250`` cycles after its newer word was captured.
+
+Beside the word, the gearbox captures one early flag and one late flag for
+each of the eight positions. They are formed on the input path, between the
+slice's change after the falling edge and the capture on the rising edge,
+from the position's data and edge bits and the bit before it. The input
+path has the half period plus the capture registers' clock latency, because
+the input delays count from the clock at the port.
 
 Ports
 -----
@@ -365,15 +375,30 @@ on average.
 
 The proportional path is one ``clk250`` cycle long, from the word's capture
 register to ``fine``, as it was when the integral path ran on ``clk125``.
-Everything else is prepared ahead. The integral path plus Kp, minus Kp and
-alone are formed in three registered steps, each as the pair of codes either
-side of it and its eighths, and the vote sign only selects one pair while the
-shaper's carry picks the code. The shaper keeps eighths, the resolution of
-Kp, so integral steps finer than an eighth reach ``fine`` only once they add
-up to one. The integral path itself keeps ten fraction bits. Its step and the
-carry into its code are registered on the cycle between two ``word_enable``
-cycles, so the integral reaches ``fine`` four ``clk250`` cycles after it
-moves.
+Everything but the vote sign is prepared ahead. The integral path plus Kp,
+minus Kp and alone are formed in three registered steps, each as the pair of
+codes either side of it and its eighths, and the shaper's carry picks the
+code of each. These three results (code and eighths) are registered as
+candidates on every cycle, and the word's sign is registered beside them as
+two flags (``steer_up``, ``steer_down``). ``fine`` and the shaper's eighths
+are then a three-way select of the candidates by those flags, after the
+registers. The code reaches the ring on the same ``clk250`` edge as it would
+from a register of its own, a select later.
+
+The sign is found without adding the votes. Each half word's four flags give
+its balance as a thermometer (at least -3, at least -2, ... at least +4), and
+the word's sum is positive when the low half reaches t and the high half
+1 - t for some t, and negative alike. So the cycle from the capture holds a
+count of up to four set bits, one AND-OR for the halves' thermometers and one
+for the sign.
+
+The integral path keeps ten fraction bits. Its step (one set bit,
+2^-ki_shift of an LSB) and the carry into its code are registered on the
+cycle between two ``word_enable`` cycles, and the code moves by one on the
+next, both written as runs of ones or zeros above the step rather than as an
+adder's carry chain. The integral reaches ``fine`` four ``clk250`` cycles
+after it moves. ``kp`` is registered on the reference side and copied again
+on the ring side before the loop adds it.
 
 The latency sets the dither. The bang-bang limit cycle is
 (2D + 1) x 16 UI x Kp x LSB, with the latency D in ``clk125`` cycles, and the
@@ -420,7 +445,9 @@ failing windows in a row drop ``locked``. A window under the crossing floor
 ends the training with ``no data``.
 
 The window's sums are split accumulators: a pair's counts enter the low bits
-on ``word_enable`` and the carry reaches the high bits on the next cycle. A
+on ``word_enable`` and the carry reaches the high bits on the next cycle.
+The low sum is formed from the registers alone, and the restart and add
+flags, which arrive late through their decodes, only select the result. A
 closed window is judged bit-serially over the next 16 pairs, least
 significant bit first, so the products by the bounds and the compares cost a
 few gates a cycle. A verdict lands 17 pairs (136 ns) after its window closed.
@@ -794,6 +821,25 @@ cases never get there either. Of the 31 cases 23 fail. Every new case that
 needs a locked loop fails too, and only the two refused overrides, which end
 before the loop runs, still pass.
 
+The loop's re-timing for the mission clock (early and late flags ahead of
+the capture register, the sign from four-vote thermometers, the pick of
+``fine`` after the registers) keeps every cycle of the loop as it was. In
+``signoff sim signoff/kosrin.toml logic`` on 2026-12-21 every case printed
+exactly the line it printed on the RTL before that change, in 57 CPU s (52.2 s
+user and 4.5 s system, the build included). The lock cases read hand-overs
+of -26 ppm (200 ppm table) and -152 ppm (350 ppm table), ``lock_us``
+16.62 us, ``ready`` at 25.29 to 25.30 us and dither 0.051 to 0.056 UI, and
+dither_lsb200 read 0.055 UI. Both runs were made on a scratch copy, because
+the committed rule checker does not build with this RTL: the bind names
+``training.ctle_closed_sync``, which the sequencer no longer has, and the
+checker's one-bit rule for the Gray counts fires on the five-bit counters of
+``edge_counter``, which move by several edges between reference samples. In
+the copy the bind read ``training.ctle_closed`` and that one rule was off.
+Four cases then failed on other rules of the checker, on both RTLs alike:
+drift_to_rail and dead_link_prbs7 (``failure_justified``, failure 10 from
+state 7) and both refused band overrides (``state_graph``, state 1 to 8).
+With the planted fault applied to the same copy, 26 of the 31 cases failed.
+
 The hand-over and the dither on each corner's own ring table are rows of the
 ``model`` bench (``signoff sim signoff/kosrin.toml model --corner C``), which
 characterises the cells and then trains the logic on the model. Results of
@@ -810,6 +856,13 @@ measured LSB, Kp                    266 ppm, 3.25   227 ppm, 3.875  297 ppm, 3
 ``jtol_1mhz_uipp`` (at least 0.3)   0.60            0.60            0.65
 ``lock_us`` (limit 40)              17.92           18.43           17.42
 ==================================  ==============  ==============  ==============
+
+A later run of the same bench at tt_025C_1v80 alone, on the loop re-timed
+for the mission clock, read a hand-over of 195.9 ppm, a dither of 0.156 UI
+(0.178 UI over the whole record), ``lock_us`` 18.15 us and a tolerance of
+0.60 UIpp, with a measured LSB of 266 ppm and Kp 3.25. The RTL from before
+that change gave the same hand-over and dither in a run on the same day, so
+the loop's latency did not move them.
 
 Rule checks
 ~~~~~~~~~~~
