@@ -28,6 +28,9 @@ foreach instance [[ord::get_db_block] getInsts] {
 }
 puts $report "cells $cells"
 puts $report "flops [llength [all_registers -edge_triggered]]"
+
+# antenna check on the final routing
+puts $report "antennas [check_antennas -report_file $::env(REPORTS_DIR)/kosrin_final_antennas.log]"
 close $report
 
 # the constraints as this session holds them, derates included

@@ -12,7 +12,7 @@ def test_final_report_reads_both_signs_at_both_corners():
 
     assert figures == {"setup_slack_slow_ns": -17.0312, "hold_slack_slow_ns": 0.125,
                        "setup_slack_fast_ns": -2.5, "hold_slack_fast_ns": -0.041,
-                       "cells": 10225, "flops": 1382}
+                       "cells": 10225, "flops": 1382, "antenna_violations": 2}
 
 
 def test_final_report_keeps_corners_apart():
@@ -30,6 +30,9 @@ def test_final_report_keeps_corners_apart():
     lambda text: text.replace("-17.0312", "-17.0312 ns"),
     lambda text: text.replace("0.1250", "1e+30"),
     lambda text: text.replace("flops 1382", "flops 0"),
+    lambda text: text.replace("antennas 2\n", ""),
+    lambda text: text.replace("antennas 2", "antennas -1"),
+    lambda text: text.replace("antennas 2", "antennas 2.5"),
     lambda text: text + "setup_slack_slow 1.0\n",
     lambda text: "",
 ])

@@ -28,7 +28,7 @@ def folders(work):
 # reports
 
 def parse_final(text):
-    """Slack per corner and the cell and flop counts from the final session's own report."""
+    """Slack per corner, the cell and flop counts and the antenna check from the final session's own report."""
     values = {}
     for line in text.splitlines():
         if not line.strip():
@@ -58,6 +58,9 @@ def parse_final(text):
         if key not in values or values[key] <= 0 or values[key] != int(values[key]):
             raise FlowError(f"the final report has no count of {key}")
         figures[key] = int(values[key])
+    if "antennas" not in values or values["antennas"] < 0 or values["antennas"] != int(values["antennas"]):
+        raise FlowError("the final report has no antenna check")
+    figures["antenna_violations"] = int(values["antennas"])
     return figures
 
 
