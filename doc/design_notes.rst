@@ -1316,6 +1316,50 @@ The counters' clock reached the mission registers
    the counters read -1.46 ns at slow and +0.75 ns at fast (flow bench,
    today's RTL, extracted routing).
 
+The flow ran over its CPU budget
+   On the RTL before re-timing the flow took 2,364 CPU s against 1,500,
+   1,658 of them in detailed routing. Each change below was measured on the
+   merged RTL (10,345 cells after synthesis) with the constraints that name
+   the edge counters by instance. The runs marked "from the tree" restart at
+   global routing on one clock tree, so their routing compares directly. CPU
+   seconds on this shared machine move by about a quarter with its load: the
+   same pin access took 202 CPU s inside one run and 259 and 267 s when run
+   alone twenty minutes later.
+
+   ====================================================  ==========================================================
+   change                                                measured effect
+   ====================================================  ==========================================================
+   first detailed route without pin access               same first pass as with it (5,187 violations on an earlier
+   (``-no_pin_access``), global routing's kept           run's global routes), and the 200 to 260 CPU s of a second
+                                                         pin access gone
+   the same on every detailed route                      failed: the route after an antenna round stopped on an
+                                                         assertion in its guide processing, because the new diodes
+                                                         had no access points. Only the first route skips it now
+   antenna repair in global routing with a 30 % margin,  61 nets repaired with 52 jumpers and 19 diodes, and still 5
+   jumpers and diodes                                    violations after detailed routing, so one more round
+   diodes only, 30 % margin (from the tree)              102 diodes, and 3 nets still over after detailed routing;
+                                                         the round cost 264 CPU s of pin access and about 160 s of
+                                                         routing
+   diodes only, 60 % margin (from the tree)              170 nets flagged and 617 diodes over five repair passes,
+                                                         and still 2 violations after detailed routing; the round
+                                                         cost 242 s of pin access and 194 s of routing
+   metal 1 80 % and metal 2 50 % withheld from global    metal 3 and 4 carry 28 % and 18 % of their capacity instead
+   routing, against 40 % and 20 % (from the tree)        of 6 % and 5 %; the first pass leaves 2,243 violations
+                                                         instead of 3,367 and the first route takes 617 CPU s
+                                                         instead of 951 (679 in an earlier run at lower load)
+   ``OMP_WAIT_POLICY=PASSIVE`` for pin access alone      259 against 267 CPU s, inside the load's spread, not kept
+   ====================================================  ==========================================================
+
+   The antenna rounds after detailed routing are the part still open. The
+   global router judges its own guides, and a few nets' detailed routes
+   differ from them by more than even a 60 % margin. Each round computes pin
+   access afresh for the new diodes.
+
+   The whole flow with all the kept changes took 1,793 CPU s and 15 min 49 s
+   on three threads (first detailed route 511 CPU s, one antenna round 404 s,
+   global routing 305 s of which pin access 207 s, flow bench's configuration
+   run by hand with the constraints above), against 2,364 s before.
+
 Model
 -----
 

@@ -33,7 +33,7 @@ setting                           value     reason
 ``CORE_UTILIZATION``              30 %      room for the router, so that detailed routing closes
 ``PLACE_DENSITY``                 0.35      spreads the cells evenly over the core
 ``CELL_PAD_IN_SITES_*``           1 site    room for pin access beside every cell
-``FASTROUTE_TCL``                 own file  withholds 40 % of metal 1 from global routing
+``FASTROUTE_TCL``                 own file  withholds 80 % of metal 1 and 50 % of metal 2 from global routing
 ``GPL_TIMING_DRIVEN``             0         skipped to save time while the slack is this far negative
 ``REMOVE_ABC_BUFFERS``            1         the floorplan's timing repair ran for thousands of moves
 ``SKIP_CTS_REPAIR_TIMING``        1         timing is repaired in ``flow/post_cts.tcl`` instead
@@ -42,15 +42,30 @@ setting                           value     reason
 ``SKIP_INCREMENTAL_REPAIR``       1         no second repair after global routing
 ``SKIP_LAST_GASP``                1         no last-gasp sizing pass
 ``DETAILED_ROUTE_END_ITERATION``  20        bounds detailed routing by count
+``PRE_GLOBAL_ROUTE_TCL``          own file  antenna repair in global routing with diodes only
+``KOSRIN_ANTENNA_MARGIN``         60 %      a diode on every net past 40 % of its allowed antenna ratio
+``PRE_DETAIL_ROUTE_TCL``          own file  the first detailed route reuses global routing's pin access
 ================================  ========  ======================================================
 
 Port budgets and crossings must follow the built clock tree, so the flow
 skips its own repair after the tree. ``flow/post_cts.tcl`` sets
 ``clock_tree_built``, reads the constraints again by the path in
 ``KOSRIN_SDC`` (the flow has dropped ``SDC_FILE`` by then), repairs setup and
-hold, and legalises the placement. ``flow/final_report.tcl`` runs at the end
+hold, and legalises the placement.
+
+Pin access is the costliest step of routing on this library, and the stock
+flow computes it in global routing and again in every detailed route.
+``flow/detail_route_pre.tcl`` passes ``-no_pin_access`` to the first
+detailed route, which then takes the access points that global routing left
+in the database. A later detailed route, after an antenna round, computes
+pin access again, because the new diodes have no access points and the
+router stops on them. ``flow/global_route_pre.tcl`` makes the antenna repair
+in global routing insert diodes only, and judge every net against its
+allowed ratio less ``KOSRIN_ANTENNA_MARGIN`` percent, so that few nets are
+left for the rounds after detailed routing. ``flow/final_report.tcl`` runs at the end
 of the flow's final report, with the extracted parasitics loaded, and writes
-the worst slack of each corner, the cell and flop counts and the session's
+the worst slack of each corner, the cell and flop counts, the count of nets
+that ``check_antennas`` finds over the rule on the final routing, and the session's
 constraints as it holds them (``write_sdc``) into the flow's reports. The
 bench reads the derate from that written copy, so a derate that the session
 never applied can't be reported.
@@ -140,26 +155,32 @@ lock detector's sums on ``clk125``. The edge counters miss by 1.46 ns at
 CPU
 ---
 
-The whole flow took 2,364 CPU s and 16 min 11 s of wall time on three
-threads (``/usr/bin/time -v``), against the 25 CPU minutes that the plan's
-CPU table gives it. Per stage, from the flow's own timer:
+The whole flow took 1,793 CPU s and 15 min 49 s of wall time on three
+threads (``/usr/bin/time -v``) on the merged RTL of 10,345 synthesised cells,
+against the 25 CPU minutes (1,500 s) that the plan's CPU table gives it. The
+run used this configuration, with the constraints that name the edge
+counters by instance and put ``clk125`` on its port. It routed with no
+violations, and the final report's antenna check found no net over the rule.
+Per stage, from the flow's own timer:
 
 ========================  ========  ========
 stage                     wall s    CPU s
 ========================  ========  ========
-synthesis                 36.7      38.3
-floorplan                 11.9      14.0
-placement                 60.5      94.8
-clock tree and repair     94.9      211.8
-global routing            96.9      255.3
-detailed routing          592.7     1,658.2
-fill, merge and report    38.5      49.2
+synthesis                 30.6      31.3
+floorplan                 15.3      16.9
+placement                 62.7      93.2
+clock tree and repair     68.0      119.6
+global routing            121.2     304.6
+detailed routing          387.3     989.6
+fill, merge and report    58.7      77.2
 ========================  ========  ========
 
-Pin access dominates routing. It runs once in global routing (183 CPU s
-with one site of padding beside every cell, 437 s without) and again at the
-start of detailed routing and of each round after antenna repair (214, 186
-and 187 CPU s here), because the stock flow computes it afresh each time.
-The main detailed-route passes took about 760 CPU s, and each of the two
-antenna rounds about 300 s in all. Fewer cells shorten all of it. The run stays over
-its budget until the re-timed RTL is in, and stands on ``signoff/pending``.
+The stages add up to 1,632 CPU s, and the other 160 s are the flow's own
+make and bookkeeping between them. Pin access took 207 CPU s in global
+routing. The first detailed route, which reuses it, took 511 CPU s and
+closed in five passes (2,228 violations after the first). Detailed routing
+then found 3 antenna violations, and that round cost 252 CPU s of pin
+access for the 3 new diodes and 152 s of routing. Without that round the
+flow would have taken about 1,390 CPU s. The same run on this machine moves
+by about a quarter with the other work on it, so these figures are for one
+run only. The flow stays over its budget and stands on ``signoff/pending``.

@@ -39,7 +39,7 @@ export KOSRIN_REPAIR_ITERATIONS = 400
 # routing
 export FASTROUTE_TCL = $(KOSRIN_ROOT)/flow/fastroute.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(KOSRIN_ROOT)/flow/global_route_pre.tcl
-export KOSRIN_ANTENNA_MARGIN = 30
+export KOSRIN_ANTENNA_MARGIN = 60
 export PRE_DETAIL_ROUTE_TCL = $(KOSRIN_ROOT)/flow/detail_route_pre.tcl
 export DETAILED_ROUTE_END_ITERATION = 20
 
