@@ -75,7 +75,18 @@ module freq_detector (
   logic [4:0] rise_last, fall_last;
   logic [3:0] cycle_edges;
 
-  edge_counter edge_counter (.clk250(clk250), .rst_n(rst_n), .rise_gray(rise_gray), .fall_gray(fall_gray));
+  // The counters' reset synchroniser is released from a register of its own,
+  // because rst_n's tree over the whole reference side is too slow for it.
+  logic count_release;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      count_release <= 1'b0;
+    else
+      count_release <= 1'b1;
+  end
+
+  edge_counter edge_counter (.clk250(clk250), .rst_n(count_release), .rise_gray(rise_gray), .fall_gray(fall_gray));
 
   synchronizer #(.WIDTH(10)) gray_sync (
     .clk(ref_clk), .rst_n(rst_n), .d({rise_gray, fall_gray}), .q({rise_sync, fall_sync}));
@@ -127,6 +138,7 @@ module freq_detector (
   logic        span_start, span_running;
   logic [10:0] span_timer;
   logic [14:0] span_count, half_count;
+  logic signed [15:0] probe_offset;    // span count less the probe's target
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -134,14 +146,17 @@ module freq_detector (
       span_timer <= '0;
       span_count <= '0;
       half_count <= '0;
+      probe_offset <= '0;
     end else if (restart) begin
       span_running <= 1'b0;
     end else if (span_start) begin
       span_running <= 1'b1;
       span_timer <= '0;
       span_count <= '0;
+      probe_offset <= -16'(4 * PROBE);
     end else if (span_running) begin
       span_count <= span_count + 15'(cycle_edges);
+      probe_offset <= probe_offset + 16'(cycle_edges);
       span_timer <= span_timer + 1'b1;
       if (span_timer == 11'(HALF))
         half_count <= span_count;
@@ -174,6 +189,7 @@ module freq_detector (
   logic        lower_known;
   logic [13:0] lower_distance, upper_distance, count_distance;
   logic        band_floor, band_within;
+  logic        nearer_than_lower, farther_than_upper;
   logic        band_moved;
 
   logic signed [15:0] low_scaled;
@@ -184,7 +200,8 @@ module freq_detector (
   // Sequential divider: quotient = dividend / divisor
   logic [23:0] dividend, quotient;
   logic [9:0]  remainder;
-  logic [10:0] remainder_next;
+  logic [10:0] remainder_next, remainder_less;
+  logic        remainder_short;
   logic [9:0]  divisor;
   logic [4:0]  divide_bit;
   logic        divide_negative;
@@ -193,6 +210,7 @@ module freq_detector (
   // The dividend shifts out its top bit and the quotient shifts in, so no
   // step selects a bit by its index.
   assign remainder_next = {remainder, dividend[23]};
+  assign {remainder_short, remainder_less} = {1'b0, remainder_next} - {2'b00, divisor};
 
   // end window's count on the span's scale, and its error
   // registered in SCALE and COMPARE, ahead of FINE_STEP
@@ -203,52 +221,91 @@ module freq_detector (
   // less the first half's offset from the mid-span jump
   logic signed [24:0] probe_error, span_error, jump_offset;
   logic signed [15:0] check_error;
-  assign probe_error = ($signed({10'd0, span_count}) - 25'(4 * PROBE)) * 25'sd640;
-  assign span_error = ($signed({10'd0, span_count}) - 25'(SPAN_TARGET)) * 25'sd256 + jump_offset;
-  assign check_error = 16'(span_count) - 16'(half_count) - 16'(CHECK_TARGET);
+  logic               check_failed;
+  logic signed [15:0] probe_scaled;
+  assign probe_scaled = probe_offset + (probe_offset <<< 2);
+  assign probe_error = {{2{probe_scaled[15]}}, probe_scaled, 7'd0};
 
-  // fine code after the jump, before clamping, registered in TARGET
-  logic signed [24:0] target;
-  logic signed [10:0] target_near, quotient_near;
-  logic [7:0]         clamped;
-
-  assign quotient_near = $signed({2'b00, quotient[8:0]});
-  assign target_near = $signed({3'b000, fine}) + (divide_negative ? quotient_near : -quotient_near);
-  assign clamped = target < 0 ? 8'd0 : target > 255 ? 8'd255 : 8'(target);
-
-  // The mid-span jump's share of the span is ready long before the span ends,
-  // so its multiply sits in no search step. It is formed over three cycles,
-  // a product for each half of the LSB and then their sum in two halves.
-  logic signed [14:0] jump_low;              // the low product, halved
-  logic signed [15:0] jump_high;
-  logic signed [2:0]  jump_low_top;
-  logic signed [7:0]  jump_high_top;
-  logic [3:0]         jump_low_bottom;
-  logic [7:0]         jump_sum_mid;
-  logic               jump_carry_mid;
-  logic signed [11:0] jump_sum_top;
-
-  assign jump_sum_top = 12'(jump_low_top) + 12'(jump_high_top) + $signed({11'd0, jump_carry_mid});
+  // The span's error and check are registered from the count on every cycle.
+  // The count stops a cycle before SPAN_END reads them, and the jump's offset
+  // and the half count long before.
+  logic signed [16:0] span_base, span_error_high;
+  logic [15:0]        check_base;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      jump_low <= '0;
-      jump_high <= '0;
-      jump_low_top <= '0;
-      jump_low_bottom <= '0;
-      jump_high_top <= '0;
-      jump_sum_mid <= '0;
-      jump_carry_mid <= 1'b0;
+      span_base <= '0;
+      span_error_high <= '0;
+      check_base <= '0;
+      check_error <= '0;
+    end else begin
+      span_base <= jump_offset[24:8] - 17'(SPAN_TARGET);
+      span_error_high <= 17'(span_count) + span_base;
+      check_base <= 16'(half_count) + 16'(CHECK_TARGET);
+      check_error <= 16'(span_count) - check_base;
+    end
+  end
+
+  assign span_error = {span_error_high, jump_offset[7:0]};
+  assign check_failed = check_error >= 16'sd0 ? check_error >= 16'(CHECK_BOUND) : -check_error >= 16'(CHECK_BOUND);
+
+  // fine code after the jump, before clamping, registered in TARGET
+  logic signed [24:0] target;
+  logic signed [10:0] target_near, target_up, target_down, quotient_near;
+  logic [7:0]         clamped;
+
+  assign quotient_near = $signed({2'b00, quotient[8:0]});
+  assign target_up = $signed({3'b000, fine}) + quotient_near;
+  assign target_down = $signed({3'b000, fine}) - quotient_near;
+  assign target_near = divide_negative ? target_up : target_down;
+  assign clamped = target < 0 ? 8'd0 : target > 255 ? 8'd255 : 8'(target);
+
+  // The mid-span jump's share of the span is ready long before the span ends,
+  // so it is multiplied one bit of the LSB a cycle and refreshed every 12
+  // cycles. The jump itself is taken from fine a cycle after the jump.
+  logic [7:0]         jump_from;
+  logic [3:0]         multiply_step;
+  logic [9:0]         multiply_lsb, multiply_low;
+  logic signed [8:0]  multiply_jump;
+  logic signed [10:0] multiply_high, multiply_sum;
+  logic [11:0]        lsb_triple;
+  logic [15:0]        lsb_scaled;
+
+  assign multiply_sum = multiply_high + (multiply_lsb[0] ? 11'(multiply_jump) : 11'sd0);
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      span_jump <= '0;
+      multiply_step <= '0;
+      multiply_lsb <= '0;
+      multiply_jump <= '0;
+      multiply_high <= '0;
+      multiply_low <= '0;
       jump_offset <= '0;
+      lsb_triple <= '0;
+      lsb_scaled <= '0;
       target <= '0;
     end else begin
-      jump_low <= 15'((16'(span_jump) * $signed({11'd0, lsb[4:0]})) >>> 1);
-      jump_high <= 16'(span_jump) * $signed({11'd0, lsb[9:5]});
-      {jump_carry_mid, jump_sum_mid} <= {1'b0, jump_low[11:4]} + {1'b0, jump_high[7:0]};
-      jump_low_top <= jump_low[14:12];
-      jump_low_bottom <= jump_low[3:0];
-      jump_high_top <= jump_high[15:8];
-      jump_offset <= $signed({jump_sum_top[11], jump_sum_top, jump_sum_mid, jump_low_bottom});
+      span_jump <= 9'(fine) - 9'(jump_from);
+
+      multiply_step <= multiply_step == 4'd11 ? 4'd0 : multiply_step + 1'b1;
+      if (multiply_step == 4'd0) begin
+        multiply_lsb <= lsb;
+        multiply_jump <= span_jump;
+        multiply_high <= '0;
+        multiply_low <= '0;
+      end else if (multiply_step <= 4'd10) begin
+        multiply_lsb <= multiply_lsb >> 1;
+        multiply_high <= multiply_sum >>> 1;
+        multiply_low <= {multiply_sum[0], multiply_low[9:1]};
+      end else begin
+        jump_offset <= 25'($signed({multiply_high, multiply_low}) >>> 1);
+      end
+
+      // LSB in ppm, x 25 / 32
+      lsb_triple <= 12'(lsb) + 12'({lsb, 1'b0});
+      lsb_scaled <= 16'(({5'd0, lsb_triple, 3'd0} + 20'(lsb)) >> 5);
+
       // a quotient of 512 or more puts the target outside 0 to 255 either way
       if (|quotient[23:9])
         target <= divide_negative ? 25'sd1023 : -25'sd1024;
@@ -314,6 +371,25 @@ module freq_detector (
     end
   end
 
+  // A count is nearer the target than a stored distance when it lies strictly
+  // between the target less and plus that distance, so the band step's
+  // compares are bounds registered long before the next window.
+  logic signed [15:0] lower_floor, lower_ceiling, upper_floor, upper_ceiling;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      lower_floor <= '0;
+      lower_ceiling <= '0;
+      upper_floor <= '0;
+      upper_ceiling <= '0;
+    end else begin
+      lower_floor <= 16'(BAND_TARGET) - $signed({2'b00, lower_distance});
+      lower_ceiling <= 16'(BAND_TARGET) + $signed({2'b00, lower_distance});
+      upper_floor <= 16'(BAND_TARGET) - $signed({2'b00, upper_distance});
+      upper_ceiling <= 16'(BAND_TARGET) + $signed({2'b00, upper_distance});
+    end
+  end
+
   function automatic logic [13:0] distance(input logic [13:0] value);
     return value > 14'(BAND_TARGET) ? value - 14'(BAND_TARGET) : 14'(BAND_TARGET) - value;
   endfunction
@@ -353,7 +429,6 @@ module freq_detector (
       too_few <= 1'b0;
       rising <= 1'b0;
       error <= '0;
-      span_jump <= '0;
       lsb <= LSB_NOMINAL;
       dividend <= '0;
       quotient <= '0;
@@ -362,6 +437,9 @@ module freq_detector (
       divide_bit <= '0;
       divide_negative <= 1'b0;
       jump_carry <= 1'b0;
+      jump_from <= '0;
+      nearer_than_lower <= 1'b0;
+      farther_than_upper <= 1'b0;
     end else begin
       band_done <= 1'b0;
       fine_done <= 1'b0;
@@ -428,6 +506,8 @@ module freq_detector (
           band_floor <= count < 14'(BAND_TARGET / 4);
           band_within <= count <= 14'(BAND_TARGET);
           count_distance <= distance(count);
+          nearer_than_lower <= $signed({2'b00, count}) > lower_floor && $signed({2'b00, count}) < lower_ceiling;
+          farther_than_upper <= $signed({2'b00, count}) < upper_floor || $signed({2'b00, count}) > upper_ceiling;
           step <= BAND_STEP;
         end
 
@@ -462,7 +542,7 @@ module freq_detector (
               BAND_UPPER: begin
                 upper_distance <= count_distance;
                 if (lower_known) begin
-                  band <= count_distance < lower_distance ? band : band_best;
+                  band <= nearer_than_lower ? band : band_best;
                   band_done <= 1'b1;
                   step <= IDLE;
                 end else begin
@@ -472,7 +552,7 @@ module freq_detector (
               end
 
               default: begin
-                band <= upper_distance < count_distance ? band + 1'b1 : band;
+                band <= farther_than_upper ? band + 1'b1 : band;
                 band_done <= 1'b1;
                 step <= IDLE;
               end
@@ -549,8 +629,8 @@ module freq_detector (
 
         DIVIDE: begin
           dividend <= dividend << 1;
-          if (remainder_next >= 11'(divisor)) begin
-            remainder <= 10'(remainder_next - 11'(divisor));
+          if (!remainder_short) begin
+            remainder <= 10'(remainder_less);
             quotient <= {quotient[22:0], 1'b1};
           end else begin
             remainder <= 10'(remainder_next);
@@ -599,7 +679,7 @@ module freq_detector (
             FINE_PROBE: begin
               if (!span_running || span_timer >= 11'(HALF - COUNT_DELAY - 1)) begin
                 fine <= clamped;
-                span_jump <= 9'(clamped) - 9'(fine);
+                jump_from <= fine;
                 phase <= FINE_SPAN;
                 step <= SPAN_WAIT;
               end
@@ -611,7 +691,7 @@ module freq_detector (
                 step <= IDLE;
               end else begin
                 fine <= clamped;
-                lsb_ppm <= 16'((20'(lsb) * 20'd25) >> 5);
+                lsb_ppm <= lsb_scaled;
                 dividend <= 24'(KP_RULE);
                 divisor <= lsb;
                 purpose <= FOR_KP;
@@ -639,7 +719,7 @@ module freq_detector (
           window_count <= 16'(span_count);
           error <= span_error;
           ppm_pending <= 1'b1;
-          if (check_error >= 16'sd0 ? check_error >= 16'(CHECK_BOUND) : -check_error >= 16'(CHECK_BOUND)) begin
+          if (check_failed) begin
             fine_range <= 1'b1;
             step <= IDLE;
           end else begin
