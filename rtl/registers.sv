@@ -157,37 +157,40 @@ module registers (
   assign setup = psel && !penable;
   assign pready = 1'b1;
 
-  // read data
+  // read data, a table indexed by the word address so that paddr's bits
+  // select through a mux tree instead of a full decode per register
+  logic [31:0] read_table [32];
   logic [31:0] read_data;
   logic        known;
 
   always_comb begin
-    known = 1'b1;
-    read_data = '0;
-    case (paddr)
-      CONTROL:     read_data = {27'd0, prbs31, mode_written, 2'b00};
-      STATUS:      read_data = {16'd0, lost_data, lost_lock, clock_ok, prbs_synced, state, failure, 2'b00, locked,
-                                ready};
-      CODES:       read_data = {13'd0, boost, fine, 4'd0, band};
-      START_CODES: read_data = {13'd0, written.start_boost, written.start_fine, 4'd0, written.start_band};
-      OVERRIDE:    read_data = {5'd0, written.boost_override, written.fine_override, written.band_override, 5'd0,
-                                written.override_boost, written.override_fine, 4'd0, written.override_band};
-      LOOP:        read_data = {written.kp_force, written.imbalance_bound, written.eye_bound, written.lock_bound,
-                                4'd0, written.ki_shift};
-      TIMEOUT:     read_data = {ctle_timeout, lock_timeout, fine_timeout, band_timeout};
-      START_HOLD:  read_data = {24'd0, start_hold};
-      FINE_LSB:    read_data = {8'd0, kp, lsb_ppm};
-      FINE_ERROR:  read_data = {{16{error_ppm[15]}}, error_ppm};
-      WINDOW:      read_data = {16'd0, window_count};
-      LOCK_STATS:  read_data = {5'd0, lock_invalid, 5'd0, lock_crossings};
-      CTLE_RESULT: read_data = {19'd0, ctle_done, ctle_eye_closed, ctle_boost, ctle_open};
-      LOCK_TIME:   read_data = lock_cycles;
-      READY_TIME:  read_data = ready_cycles;
-      PRBS_ERRORS: read_data = prbs_errors;
-      PRBS_BITS:   read_data = prbs_bits;
-      default:     known = 1'b0;
-    endcase
+    for (int index = 0; index < 32; index++)
+      read_table[index] = '0;
+    read_table[CONTROL[6:2]]     = {27'd0, prbs31, mode_written, 2'b00};
+    read_table[STATUS[6:2]]      = {16'd0, lost_data, lost_lock, clock_ok, prbs_synced, state, failure, 2'b00,
+                                    locked, ready};
+    read_table[CODES[6:2]]       = {13'd0, boost, fine, 4'd0, band};
+    read_table[START_CODES[6:2]] = {13'd0, written.start_boost, written.start_fine, 4'd0, written.start_band};
+    read_table[OVERRIDE[6:2]]    = {5'd0, written.boost_override, written.fine_override, written.band_override,
+                                    5'd0, written.override_boost, written.override_fine, 4'd0,
+                                    written.override_band};
+    read_table[LOOP[6:2]]        = {written.kp_force, written.imbalance_bound, written.eye_bound,
+                                    written.lock_bound, 4'd0, written.ki_shift};
+    read_table[TIMEOUT[6:2]]     = {ctle_timeout, lock_timeout, fine_timeout, band_timeout};
+    read_table[START_HOLD[6:2]]  = {24'd0, start_hold};
+    read_table[FINE_LSB[6:2]]    = {8'd0, kp, lsb_ppm};
+    read_table[FINE_ERROR[6:2]]  = {{16{error_ppm[15]}}, error_ppm};
+    read_table[WINDOW[6:2]]      = {16'd0, window_count};
+    read_table[LOCK_STATS[6:2]]  = {5'd0, lock_invalid, 5'd0, lock_crossings};
+    read_table[CTLE_RESULT[6:2]] = {19'd0, ctle_done, ctle_eye_closed, ctle_boost, ctle_open};
+    read_table[LOCK_TIME[6:2]]   = lock_cycles;
+    read_table[READY_TIME[6:2]]  = ready_cycles;
+    read_table[PRBS_ERRORS[6:2]] = prbs_errors;
+    read_table[PRBS_BITS[6:2]]   = prbs_bits;
   end
+
+  assign known = paddr[1:0] == 2'b00 && paddr <= PRBS_BITS;
+  assign read_data = known ? read_table[paddr[6:2]] : '0;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -196,6 +199,21 @@ module registers (
     end else if (setup) begin
       prdata <= pwrite ? 32'd0 : read_data;
       pslverr <= !known;
+    end
+  end
+
+  // The address and data are taken in the setup phase, which APB holds into
+  // the access phase, so a write does not wait on paddr's decode.
+  logic [7:0]  write_address;
+  logic [31:0] write_data;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      write_address <= '0;
+      write_data <= '0;
+    end else if (setup) begin
+      write_address <= paddr;
+      write_data <= pwdata;
     end
   end
 
@@ -215,40 +233,40 @@ module registers (
     end else begin
       train <= 1'b0;
       if (write) begin
-        case (paddr)
+        case (write_address)
           CONTROL: begin
-            train <= pwdata[0];
-            mode_written <= pwdata[3:2];
-            prbs31 <= pwdata[4];
-            prbs_clear <= pwdata[5];
+            train <= write_data[0];
+            mode_written <= write_data[3:2];
+            prbs31 <= write_data[4];
+            prbs_clear <= write_data[5];
           end
           START_CODES: begin
-            written.start_band <= pwdata[3:0];
-            written.start_fine <= pwdata[15:8];
-            written.start_boost <= pwdata[18:16];
+            written.start_band <= write_data[3:0];
+            written.start_fine <= write_data[15:8];
+            written.start_boost <= write_data[18:16];
           end
           OVERRIDE: begin
-            written.override_band <= pwdata[3:0];
-            written.override_fine <= pwdata[15:8];
-            written.override_boost <= pwdata[18:16];
-            written.band_override <= pwdata[24];
-            written.fine_override <= pwdata[25];
-            written.boost_override <= pwdata[26];
+            written.override_band <= write_data[3:0];
+            written.override_fine <= write_data[15:8];
+            written.override_boost <= write_data[18:16];
+            written.band_override <= write_data[24];
+            written.fine_override <= write_data[25];
+            written.boost_override <= write_data[26];
           end
           LOOP: begin
-            written.ki_shift <= limit4(pwdata[3:0], 4'd0, KI_SHIFT_HIGHEST);
-            written.lock_bound <= limit4(pwdata[11:8], BOUND_LOWEST, BOUND_HIGHEST);
-            written.eye_bound <= limit4(pwdata[15:12], BOUND_LOWEST, BOUND_HIGHEST);
-            written.imbalance_bound <= limit8(pwdata[23:16], 8'd0, IMBALANCE_HIGHEST);
-            written.kp_force <= pwdata[31:24];
+            written.ki_shift <= limit4(write_data[3:0], 4'd0, KI_SHIFT_HIGHEST);
+            written.lock_bound <= limit4(write_data[11:8], BOUND_LOWEST, BOUND_HIGHEST);
+            written.eye_bound <= limit4(write_data[15:12], BOUND_LOWEST, BOUND_HIGHEST);
+            written.imbalance_bound <= limit8(write_data[23:16], 8'd0, IMBALANCE_HIGHEST);
+            written.kp_force <= write_data[31:24];
           end
           TIMEOUT: begin
-            band_timeout <= limit8(pwdata[7:0], TIMEOUT_LOWEST, 8'hFF);
-            fine_timeout <= limit8(pwdata[15:8], TIMEOUT_LOWEST, 8'hFF);
-            lock_timeout <= limit8(pwdata[23:16], TIMEOUT_LOWEST, 8'hFF);
-            ctle_timeout <= limit8(pwdata[31:24], TIMEOUT_LOWEST, 8'hFF);
+            band_timeout <= limit8(write_data[7:0], TIMEOUT_LOWEST, 8'hFF);
+            fine_timeout <= limit8(write_data[15:8], TIMEOUT_LOWEST, 8'hFF);
+            lock_timeout <= limit8(write_data[23:16], TIMEOUT_LOWEST, 8'hFF);
+            ctle_timeout <= limit8(write_data[31:24], TIMEOUT_LOWEST, 8'hFF);
           end
-          START_HOLD: start_hold <= pwdata[7:0];
+          START_HOLD: start_hold <= write_data[7:0];
           default: ;
         endcase
       end
@@ -261,7 +279,7 @@ module registers (
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n)
       trained <= DEFAULTS;
-    else if (write && paddr == CONTROL && pwdata[0])
+    else if (write && write_address == CONTROL && write_data[0])
       trained <= written;
   end
 

@@ -111,14 +111,20 @@ module sequencer (
     end
   end
 
+  // The time-out is registered from the state, so it is a cycle late on
+  // entering a state. Every state that times out is entered with state_us at
+  // zero and every limit is at least one, so expired reads the same.
   logic [7:0] limit;
-  always_comb begin
-    case (state)
-      BAND:    limit = band_timeout;
-      FINE:    limit = fine_timeout;
-      CTLE:    limit = ctle_timeout;
-      default: limit = lock_timeout;
-    endcase
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      limit <= '0;
+    else
+      case (state)
+        BAND:    limit <= band_timeout;
+        FINE:    limit <= fine_timeout;
+        CTLE:    limit <= ctle_timeout;
+        default: limit <= lock_timeout;
+      endcase
   end
 
   logic expired;
