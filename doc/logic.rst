@@ -287,19 +287,33 @@ gives 500 counts a microsecond against the reference. Every window starts
 after 8 reference cycles of settling.
 
 Each edge has a five-bit count. Its low bit is a prescaler flop that toggles
-on every edge, and the four bits above it step on every other edge, taking an
-increment registered on the edge between. The Gray code of the whole count
-is registered on the same edge and changes one bit per edge, so a reference
-sample taken while it changes is off by one edge at most, and one count is
-still one edge. A plain divide-by-two would make a count two edges, 400 ppm
+on every edge, and the four bits above it step on every other edge. The
+increment is registered on the edge after a step and the count takes it on
+the edge after that, so after edges 2m and 2m + 1 the count reads m and both
+registers load on every edge without an enable. The Gray code of the whole
+count is registered on the same edge (its low bit toggles on odd edges) and
+changes one bit per edge, so a reference sample taken while it changes is off
+by one edge at most, and one count is still one edge. No counter path holds
+more than a four-bit increment or an exclusive-or, for the 2.5 ns of
+``clk250_count``. A plain divide-by-two would make a count two edges, 400 ppm
 over the 10 us span, and the hand-over could then reach 575 ppm. Five bits
 hold the at most seven edges of one kind that a reference cycle sees at
-800 MHz of ring. The search's span arithmetic is spread over its steps: the
-mid-span jump's share of the span (the jump times half an LSB) is formed
-continuously long before the span ends, an end window's count is scaled
-and compared in two steps of its own, a jump's target code has a step of its
-own, and ``FINE_ERROR`` (the error times 25/32, saturated) is worked out
-bit-serially and follows the error 31 reference cycles later.
+800 MHz of ring. The counters' reset synchroniser is released from a
+register of its own on ``ref_clk``, because the reference side's reset tree
+is too slow for the ring side's 3.7 ns bound.
+
+The search's arithmetic is kept out of its steps wherever the inputs are
+still. The mid-span jump's share of the span (the jump times half an LSB) is
+multiplied one LSB bit a cycle and refreshed every 12 cycles, long before the
+span ends. The span's error and its second-half check are registered from
+the count on every cycle, ready when SPAN_END reads them a cycle after the
+count stops. The probe's error comes from a second counter that starts at
+minus the probe's target. The band step compares each count against bounds
+registered from the stored distances, and the LSB in ppm is formed in two
+steps. An end window's count is scaled and compared in two steps of its own,
+a jump's target code has a step of its own, and ``FINE_ERROR`` (the error
+times 25/32, saturated) is worked out bit-serially and follows the error 31
+reference cycles later. None of this moves a window or a code by a cycle.
 
 Band search is a successive approximation over the four band bits at the
 fine code of ``START_CODES`` (128 at reset), with windows of 32 reference cycles (0.256 us, 128
@@ -691,6 +705,12 @@ invalid patterns on a quarter of its crossings, so a lock or eye bound of
 4/16 or more would pass it. Every boost code of the synthetic 30 dB channel
 read an imbalance of 141 to 311, so a bound above 128 would pass that
 channel. A time-out of 0 would fail its state at once.
+
+The register block takes ``paddr`` and ``pwdata`` in the setup phase and
+writes from those copies at the end of the access phase, which APB allows
+because the master holds both through the transfer. Read data is registered
+at the end of the setup phase, so ``prdata`` is still for the whole access
+phase.
 
 ``benches/rx_logic_apb.svh`` holds these addresses, the ``CONTROL`` and
 ``STATUS`` fields, the state and failure codes, and ``apb_write`` and

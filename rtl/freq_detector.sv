@@ -139,6 +139,7 @@ module freq_detector (
   logic [10:0] span_timer;
   logic [14:0] span_count, half_count;
   logic signed [15:0] probe_offset;    // span count less the probe's target
+  logic signed [15:0] check_error;     // second half's count less its target
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -147,6 +148,7 @@ module freq_detector (
       span_count <= '0;
       half_count <= '0;
       probe_offset <= '0;
+      check_error <= '0;
     end else if (restart) begin
       span_running <= 1'b0;
     end else if (span_start) begin
@@ -158,8 +160,11 @@ module freq_detector (
       span_count <= span_count + 15'(cycle_edges);
       probe_offset <= probe_offset + 16'(cycle_edges);
       span_timer <= span_timer + 1'b1;
-      if (span_timer == 11'(HALF))
+      check_error <= check_error + 16'(cycle_edges);
+      if (span_timer == 11'(HALF)) begin
         half_count <= span_count;
+        check_error <= 16'(cycle_edges) - 16'(CHECK_TARGET);
+      end
       if (span_timer == 11'(SPAN - 1))
         span_running <= 1'b0;
     end
@@ -220,50 +225,49 @@ module freq_detector (
   // errors of the probe, scaled by 2.5 to the span, and of the whole span
   // less the first half's offset from the mid-span jump
   logic signed [24:0] probe_error, span_error, jump_offset;
-  logic signed [15:0] check_error;
   logic               check_failed;
   logic signed [15:0] probe_scaled;
   assign probe_scaled = probe_offset + (probe_offset <<< 2);
   assign probe_error = {{2{probe_scaled[15]}}, probe_scaled, 7'd0};
 
-  // The span's error and check are registered from the count on every cycle.
-  // The count stops a cycle before SPAN_END reads them, and the jump's offset
-  // and the half count long before.
+  // The span's error and check are registered from the counts on every
+  // cycle. The counts stop a cycle before SPAN_END reads them, and the jump's
+  // offset settles long before.
   logic signed [16:0] span_base, span_error_high;
-  logic [15:0]        check_base;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       span_base <= '0;
       span_error_high <= '0;
-      check_base <= '0;
-      check_error <= '0;
+      check_failed <= 1'b0;
     end else begin
       span_base <= jump_offset[24:8] - 17'(SPAN_TARGET);
       span_error_high <= 17'(span_count) + span_base;
-      check_base <= 16'(half_count) + 16'(CHECK_TARGET);
-      check_error <= 16'(span_count) - check_base;
+      check_failed <= check_error >= 16'sd0 ? check_error >= 16'(CHECK_BOUND)
+                                            : -check_error >= 16'(CHECK_BOUND);
     end
   end
 
   assign span_error = {span_error_high, jump_offset[7:0]};
-  assign check_failed = check_error >= 16'sd0 ? check_error >= 16'(CHECK_BOUND) : -check_error >= 16'(CHECK_BOUND);
 
-  // fine code after the jump, before clamping, registered in TARGET
+  // fine code after the jump, before clamping, registered in TARGET from a
+  // copy of fine, which holds through the divide
   logic signed [24:0] target;
+  logic [7:0]         fine_held;
   logic signed [10:0] target_near, target_up, target_down, quotient_near;
   logic [7:0]         clamped;
 
   assign quotient_near = $signed({2'b00, quotient[8:0]});
-  assign target_up = $signed({3'b000, fine}) + quotient_near;
-  assign target_down = $signed({3'b000, fine}) - quotient_near;
+  assign target_up = $signed({3'b000, fine_held}) + quotient_near;
+  assign target_down = $signed({3'b000, fine_held}) - quotient_near;
   assign target_near = divide_negative ? target_up : target_down;
   assign clamped = target < 0 ? 8'd0 : target > 255 ? 8'd255 : 8'(target);
 
   // The mid-span jump's share of the span is ready long before the span ends,
   // so it is multiplied one bit of the LSB a cycle and refreshed every 12
   // cycles. The jump itself is taken from fine a cycle after the jump.
-  logic [7:0]         jump_from;
+  logic [7:0]         jump_from, jump_to;
+  logic [9:0]         lsb_held;
   logic [3:0]         multiply_step;
   logic [9:0]         multiply_lsb, multiply_low;
   logic signed [8:0]  multiply_jump;
@@ -275,6 +279,9 @@ module freq_detector (
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
+      jump_to <= '0;
+      fine_held <= '0;
+      lsb_held <= '0;
       span_jump <= '0;
       multiply_step <= '0;
       multiply_lsb <= '0;
@@ -286,7 +293,10 @@ module freq_detector (
       lsb_scaled <= '0;
       target <= '0;
     end else begin
-      span_jump <= 9'(fine) - 9'(jump_from);
+      jump_to <= fine;
+      span_jump <= 9'(jump_to) - 9'(jump_from);
+      fine_held <= fine;
+      lsb_held <= lsb;
 
       multiply_step <= multiply_step == 4'd11 ? 4'd0 : multiply_step + 1'b1;
       if (multiply_step == 4'd0) begin
@@ -303,8 +313,8 @@ module freq_detector (
       end
 
       // LSB in ppm, x 25 / 32
-      lsb_triple <= 12'(lsb) + 12'({lsb, 1'b0});
-      lsb_scaled <= 16'(({5'd0, lsb_triple, 3'd0} + 20'(lsb)) >> 5);
+      lsb_triple <= 12'(lsb_held) + 12'({lsb_held, 1'b0});
+      lsb_scaled <= 16'(({5'd0, lsb_triple, 3'd0} + 20'(lsb_held)) >> 5);
 
       // a quotient of 512 or more puts the target outside 0 to 255 either way
       if (|quotient[23:9])
@@ -373,20 +383,29 @@ module freq_detector (
 
   // A count is nearer the target than a stored distance when it lies strictly
   // between the target less and plus that distance, so the band step's
-  // compares are bounds registered long before the next window.
-  logic signed [15:0] lower_floor, lower_ceiling, upper_floor, upper_ceiling;
+  // compares are bounds registered long before the next window. A band
+  // window holds at most 32 x 15 counts, so the bounds are clipped to ten bits.
+  logic [9:0] lower_lowest, lower_highest, upper_lowest, upper_highest;
+
+  function automatic logic [9:0] below(input logic [13:0] value, input logic [13:0] distance);
+    return distance >= value ? 10'd0 : 10'(value - distance);
+  endfunction
+
+  function automatic logic [9:0] above(input logic [13:0] value, input logic [13:0] distance);
+    return distance >= 14'd1023 - value ? 10'd1023 : 10'(value + distance);
+  endfunction
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      lower_floor <= '0;
-      lower_ceiling <= '0;
-      upper_floor <= '0;
-      upper_ceiling <= '0;
+      lower_lowest <= '0;
+      lower_highest <= '0;
+      upper_lowest <= '0;
+      upper_highest <= '0;
     end else begin
-      lower_floor <= 16'(BAND_TARGET) - $signed({2'b00, lower_distance});
-      lower_ceiling <= 16'(BAND_TARGET) + $signed({2'b00, lower_distance});
-      upper_floor <= 16'(BAND_TARGET) - $signed({2'b00, upper_distance});
-      upper_ceiling <= 16'(BAND_TARGET) + $signed({2'b00, upper_distance});
+      lower_lowest <= below(14'(BAND_TARGET + 1), lower_distance);
+      lower_highest <= above(14'(BAND_TARGET - 1), lower_distance);
+      upper_lowest <= below(14'(BAND_TARGET), upper_distance);
+      upper_highest <= above(14'(BAND_TARGET), upper_distance);
     end
   end
 
@@ -506,8 +525,8 @@ module freq_detector (
           band_floor <= count < 14'(BAND_TARGET / 4);
           band_within <= count <= 14'(BAND_TARGET);
           count_distance <= distance(count);
-          nearer_than_lower <= $signed({2'b00, count}) > lower_floor && $signed({2'b00, count}) < lower_ceiling;
-          farther_than_upper <= $signed({2'b00, count}) < upper_floor || $signed({2'b00, count}) > upper_ceiling;
+          nearer_than_lower <= count[9:0] >= lower_lowest && count[9:0] <= lower_highest;
+          farther_than_upper <= count[9:0] < upper_lowest || count[9:0] > upper_highest;
           step <= BAND_STEP;
         end
 
