@@ -17,6 +17,20 @@ module edge_counter (
 
   synchronizer count_reset (.clk(clk250), .rst_n(rst_n), .d(1'b1), .q(count_rst_n));
 
+  // The falling-edge counter has a reset synchroniser of its own on the falling
+  // edge, so its release is timed over a whole cycle instead of half of one.
+  logic fall_reset_meta, fall_rst_n;
+
+  always_ff @(negedge clk250 or negedge rst_n) begin
+    if (!rst_n) begin
+      fall_reset_meta <= 1'b0;
+      fall_rst_n <= 1'b0;
+    end else begin
+      fall_reset_meta <= 1'b1;
+      fall_rst_n <= fall_reset_meta;
+    end
+  end
+
   // After edge 2m and 2m + 1 the count reads m, and after 2m - 1 and 2m the
   // increment reads m, so each takes the other on every edge. The low Gray
   // bit toggles on odd edges, where the prescaler was low.
@@ -43,8 +57,8 @@ module edge_counter (
   logic       fall_prescaler;
   logic [3:0] fall_count, fall_next;
 
-  always_ff @(negedge clk250 or negedge count_rst_n) begin
-    if (!count_rst_n) begin
+  always_ff @(negedge clk250 or negedge fall_rst_n) begin
+    if (!fall_rst_n) begin
       fall_prescaler <= 1'b0;
       fall_count <= '0;
       fall_next <= '0;
