@@ -1378,6 +1378,55 @@ The counters' clock reached the mission registers
    the counters read -1.46 ns at slow and +0.75 ns at fast (flow bench,
    today's RTL, extracted routing).
 
+The frequency detector's span arithmetic missed the reference clock
+   At the start of this round the detector's worst paths on ``ref_clk`` ran
+   from the span count through the span error's 25-bit sum and the
+   second-half check into the search step, -2.13 ns, and from the LSB and the
+   jump through the jump offset's two products, -2.08 and -1.92 ns (stock flow
+   to the clock tree, slow library, adder map off, RTL of aabca06). The
+   values these paths compute are still for many cycles before they are
+   read, so the arithmetic now runs outside the search steps. The jump offset
+   is multiplied one LSB bit a cycle, the span error is registered from the
+   count on every cycle, the second-half check is a counter of its own that
+   starts at the middle of the span, the probe's error comes from a counter
+   that starts at minus its target, the band step compares each count
+   against bounds registered from the stored distances, and the LSB in ppm,
+   the jump and the target take registered copies of their inputs. No window
+   or code moved by a cycle: an Icarus bench ran the old and new detectors
+   side by side on one ring whose frequency follows the old detector's codes,
+   over 150 random band and fine searches with restarts, and every output
+   matched on every reference cycle, as did the span error and check at every
+   span end.
+
+The counters' reset synchroniser released from the reference reset's tree
+   The synchroniser's flops took their reset from the reference side's
+   synchronised reset, whose tree reaches every register on ``ref_clk``, and
+   missed the 3.7 ns crossing bound by 0.53 ns (same run). They now take it
+   from a register of their own on ``ref_clk``, so the counters leave reset
+   one reference cycle later.
+
+The edge counters' enables were not needed
+   The increment holds for two edges and the count for two edges, offset by
+   one, so the count can take the increment on every edge and the Gray bits
+   can load on every edge. The enables, the prescaler copies and their
+   multiplexers are gone, and the old and new counters gave the same Gray
+   codes on 17,000 edges of a randomly timed clock with resets between
+   (Icarus). In the first flow run after it the hold repair put a 1.5 ns
+   delay gate on the counters' reset, which then missed its recovery on
+   ``clk250_count`` by 0.16 ns, and the falling-edge flops met theirs over a
+   half cycle by only 0.11 ns. The falling-edge counter now has a reset
+   synchroniser of its own on the falling edge.
+
+The synthesis maps for no clock period
+   The stock flow takes the first ``-period`` in the constraints (8.0, the
+   reference clock) as ``ABC_CLOCK_PERIOD_IN_PS`` and passes it to ABC as
+   ``-D 8.0``, which ABC reads in picoseconds. The speed script
+   (``abc_speed.script``) holds no ``{D}``, so the target is never used and
+   the mapping is delay-driven against the typical library
+   (``tt_025C_1v80``) whatever the period. Setting the period to the mission
+   clock would change nothing, and the adder map stays the setting that
+   matters.
+
 Model
 -----
 

@@ -381,6 +381,20 @@ module freq_detector (
     end
   end
 
+  // Unsigned a < b as a tree over bit pairs. Written as a plain compare it maps
+  // to a ripple of majority gates, 0.7 ns a bit at the slow library.
+  function automatic logic less(input logic [15:0] a, input logic [15:0] b);
+    logic [15:0] below, equal;
+    below = ~a & b;
+    equal = ~(a ^ b);
+    for (int span = 1; span < 16; span *= 2)
+      for (int low = 0; low < 16; low += 2 * span) begin
+        below[low] = below[low + span] | equal[low + span] & below[low];
+        equal[low] = equal[low + span] & equal[low];
+      end
+    return below[0];
+  endfunction
+
   // A count is nearer the target than a stored distance when it lies strictly
   // between the target less and plus that distance, so the band step's
   // compares are bounds registered long before the next window. A band
@@ -525,8 +539,8 @@ module freq_detector (
           band_floor <= count < 14'(BAND_TARGET / 4);
           band_within <= count <= 14'(BAND_TARGET);
           count_distance <= distance(count);
-          nearer_than_lower <= count[9:0] >= lower_lowest && count[9:0] <= lower_highest;
-          farther_than_upper <= count[9:0] < upper_lowest || count[9:0] > upper_highest;
+          nearer_than_lower <= !less(16'(count[9:0]), 16'(lower_lowest)) && !less(16'(lower_highest), 16'(count[9:0]));
+          farther_than_upper <= less(16'(count[9:0]), 16'(upper_lowest)) || less(16'(upper_highest), 16'(count[9:0]));
           step <= BAND_STEP;
         end
 
@@ -589,7 +603,7 @@ module freq_detector (
           scaled_error <= scaled - 16'(SPAN_TARGET);
           scaled_rise <= scaled - low_scaled;
           too_few <= scaled < 16'(SPAN_TARGET / 4);
-          rising <= scaled > low_scaled;
+          rising <= less(low_scaled ^ 16'h8000, scaled ^ 16'h8000);
           step <= FINE_STEP;
         end
 
