@@ -212,6 +212,16 @@ module freq_detector (
   logic        divide_negative;
   logic        jump_carry;
 
+  // |error| + lsb / 2 is added six bits at a time over JUMP and JUMP_HIGH,
+  // and the top twelve bits are taken as they are or from their increment,
+  // prepared in JUMP.
+  logic [11:0] jump_high_next;
+  logic [5:0]  jump_middle;
+  logic        jump_middle_carry;
+
+  assign {jump_middle_carry, jump_middle} = {1'b0, divide_negative ? ~error[11:6] : error[11:6]}
+                                            + 7'(lsb[9:7]) + 7'(jump_carry);
+
   // The dividend shifts out its top bit and the quotient shifts in, so no
   // step selects a bit by its index.
   assign remainder_next = {remainder, dividend[23]};
@@ -470,6 +480,7 @@ module freq_detector (
       divide_bit <= '0;
       divide_negative <= 1'b0;
       jump_carry <= 1'b0;
+      jump_high_next <= '0;
       jump_from <= '0;
       nearer_than_lower <= 1'b0;
       farther_than_upper <= 1'b0;
@@ -643,10 +654,10 @@ module freq_detector (
         end
 
         // set up the jump by error over LSB, rounded
-        // |error| + lsb / 2 in two halves, as the one's complement plus one
+        // |error| as the one's complement plus one
         JUMP: begin
-          {jump_carry, dividend[11:0]} <= {1'b0, error < 0 ? ~error[11:0] : error[11:0]}
-                                          + 13'(lsb >> 1) + 13'(error < 0);
+          {jump_carry, dividend[5:0]} <= {1'b0, error < 0 ? ~error[5:0] : error[5:0]} + 7'(lsb[6:1]) + 7'(error < 0);
+          jump_high_next <= (error < 0 ? ~error[23:12] : error[23:12]) + 1'b1;
           divisor <= lsb;
           divide_negative <= error < 0;
           purpose <= FOR_JUMP;
@@ -656,7 +667,8 @@ module freq_detector (
         end
 
         JUMP_HIGH: begin
-          dividend[23:12] <= (divide_negative ? ~error[23:12] : error[23:12]) + 12'(jump_carry);
+          dividend[11:6] <= jump_middle;
+          dividend[23:12] <= jump_middle_carry ? jump_high_next : divide_negative ? ~error[23:12] : error[23:12];
           step <= DIVIDE;
         end
 
