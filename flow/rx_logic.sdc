@@ -99,8 +99,10 @@ if {$::clock_tree_built} {
   set_false_path -from [get_clocks clk250_count] -through $ring_outputs
   set_false_path -from [get_clocks clk250_count] -to $ring_registers
 
-  # The counters take nothing from ref_clk (their reset synchroniser releases from rst_n),
-  # so every ref_clk path that clk250_count captures ends in a mission register
+  # The counters take nothing from ref_clk but the release of their reset synchronisers,
+  # a register of the detector's own whose path the crossing bound below times at the
+  # mission clock, so every other ref_clk path that clk250_count captures ends in a
+  # mission register
   set_false_path -from [get_clocks ref_clk] -to [get_clocks clk250_count]
 }
 

@@ -137,7 +137,7 @@ module freq_detector (
   // Span counter, free of the search steps so that no edge is lost
   logic        span_start, span_running;
   logic [10:0] span_timer;
-  logic [14:0] span_count, half_count;
+  logic [14:0] span_count;
   logic signed [15:0] probe_offset;    // span count less the probe's target
   logic signed [15:0] check_error;     // second half's count less its target
 
@@ -146,7 +146,6 @@ module freq_detector (
       span_running <= 1'b0;
       span_timer <= '0;
       span_count <= '0;
-      half_count <= '0;
       probe_offset <= '0;
       check_error <= '0;
     end else if (restart) begin
@@ -162,7 +161,6 @@ module freq_detector (
       span_timer <= span_timer + 1'b1;
       check_error <= check_error + 16'(cycle_edges);
       if (span_timer == 11'(HALF)) begin
-        half_count <= span_count;
         check_error <= 16'(cycle_edges) - 16'(CHECK_TARGET);
       end
       if (span_timer == 11'(SPAN - 1))
@@ -205,7 +203,8 @@ module freq_detector (
   // Sequential divider: quotient = dividend / divisor
   logic [23:0] dividend, quotient;
   logic [9:0]  remainder;
-  logic [10:0] remainder_next, remainder_less;
+  logic [10:0] remainder_next;
+  logic [9:0]  remainder_less;
   logic        remainder_short;
   logic [9:0]  divisor;
   logic [4:0]  divide_bit;
@@ -225,7 +224,9 @@ module freq_detector (
   // The dividend shifts out its top bit and the quotient shifts in, so no
   // step selects a bit by its index.
   assign remainder_next = {remainder, dividend[23]};
-  assign {remainder_short, remainder_less} = {1'b0, remainder_next} - {2'b00, divisor};
+  // The remainder stays under the divisor, so the difference lies within
+  // +-1023 and its top bit is the borrow.
+  assign {remainder_short, remainder_less} = remainder_next - {1'b0, divisor};
 
   // end window's count on the span's scale, and its error
   // registered in SCALE and COMPARE, ahead of FINE_STEP
@@ -675,7 +676,7 @@ module freq_detector (
         DIVIDE: begin
           dividend <= dividend << 1;
           if (!remainder_short) begin
-            remainder <= 10'(remainder_less);
+            remainder <= remainder_less;
             quotient <= {quotient[22:0], 1'b1};
           end else begin
             remainder <= 10'(remainder_next);
