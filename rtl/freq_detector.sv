@@ -392,20 +392,6 @@ module freq_detector (
     end
   end
 
-  // Unsigned a < b as a tree over bit pairs. Written as a plain compare it maps
-  // to a ripple of majority gates, 0.7 ns a bit at the slow library.
-  function automatic logic less(input logic [15:0] a, input logic [15:0] b);
-    logic [15:0] below, equal;
-    below = ~a & b;
-    equal = ~(a ^ b);
-    for (int span = 1; span < 16; span *= 2)
-      for (int low = 0; low < 16; low += 2 * span) begin
-        below[low] = below[low + span] | equal[low + span] & below[low];
-        equal[low] = equal[low + span] & equal[low];
-      end
-    return below[0];
-  endfunction
-
   // A count is nearer the target than a stored distance when it lies strictly
   // between the target less and plus that distance, so the band step's
   // compares are bounds registered long before the next window. A band
@@ -419,6 +405,17 @@ module freq_detector (
   function automatic logic [9:0] above(input logic [13:0] value, input logic [13:0] distance);
     return distance >= 14'd1023 - value ? 10'd1023 : 10'(value + distance);
   endfunction
+
+  // The compares are trees over bit pairs with every level kept. A plain compare,
+  // or a tree that synthesis may restructure, maps to a ripple of majority
+  // gates, 0.85 ns a bit at the slow library.
+  logic under_lower, over_lower, under_upper, over_upper, scaled_above;
+
+  less_tree #(.WIDTH(10)) under_lower_compare (.a(count[9:0]), .b(lower_lowest), .less(under_lower));
+  less_tree #(.WIDTH(10)) over_lower_compare (.a(lower_highest), .b(count[9:0]), .less(over_lower));
+  less_tree #(.WIDTH(10)) under_upper_compare (.a(count[9:0]), .b(upper_lowest), .less(under_upper));
+  less_tree #(.WIDTH(10)) over_upper_compare (.a(upper_highest), .b(count[9:0]), .less(over_upper));
+  less_tree #(.WIDTH(16)) rising_compare (.a(low_scaled ^ 16'h8000), .b(scaled ^ 16'h8000), .less(scaled_above));
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -551,8 +548,8 @@ module freq_detector (
           band_floor <= count < 14'(BAND_TARGET / 4);
           band_within <= count <= 14'(BAND_TARGET);
           count_distance <= distance(count);
-          nearer_than_lower <= !less(16'(count[9:0]), 16'(lower_lowest)) && !less(16'(lower_highest), 16'(count[9:0]));
-          farther_than_upper <= less(16'(count[9:0]), 16'(upper_lowest)) || less(16'(upper_highest), 16'(count[9:0]));
+          nearer_than_lower <= !under_lower && !over_lower;
+          farther_than_upper <= under_upper || over_upper;
           step <= BAND_STEP;
         end
 
@@ -615,7 +612,7 @@ module freq_detector (
           scaled_error <= scaled - 16'(SPAN_TARGET);
           scaled_rise <= scaled - low_scaled;
           too_few <= scaled < 16'(SPAN_TARGET / 4);
-          rising <= less(low_scaled ^ 16'h8000, scaled ^ 16'h8000);
+          rising <= scaled_above;
           step <= FINE_STEP;
         end
 
@@ -795,5 +792,40 @@ module freq_detector (
       end
     end
   end
+
+endmodule
+
+// Unsigned a < b as a tree over bit pairs, each level kept through synthesis
+module less_tree #(
+  parameter int WIDTH = 16
+) (
+  input  logic [WIDTH-1:0] a,
+  input  logic [WIDTH-1:0] b,
+  output logic             less
+);
+
+  localparam int LEVELS = $clog2(WIDTH);
+  localparam int SIZE = 1 << LEVELS;
+
+  (* keep *) logic [SIZE-1:0] below [LEVELS+1];
+  (* keep *) logic [SIZE-1:0] equal [LEVELS+1];
+
+  logic [SIZE-1:0] a_wide, b_wide;
+
+  assign a_wide = SIZE'(a);
+  assign b_wide = SIZE'(b);
+  assign below[0] = ~a_wide & b_wide;
+  assign equal[0] = ~(a_wide ^ b_wide);
+
+  for (genvar level = 0; level < LEVELS; level++) begin : levels
+    for (genvar pair = 0; pair < SIZE >> (level + 1); pair++) begin : pairs
+      assign below[level + 1][pair] = below[level][2 * pair + 1] | equal[level][2 * pair + 1] & below[level][2 * pair];
+      assign equal[level + 1][pair] = equal[level][2 * pair + 1] & equal[level][2 * pair];
+    end
+    assign below[level + 1][SIZE-1:SIZE >> (level + 1)] = '0;
+    assign equal[level + 1][SIZE-1:SIZE >> (level + 1)] = '0;
+  end
+
+  assign less = below[LEVELS][0];
 
 endmodule
