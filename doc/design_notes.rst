@@ -1423,9 +1423,15 @@ The synthesis maps for no clock period
    ``-D 8.0``, which ABC reads in picoseconds. The speed script
    (``abc_speed.script``) holds no ``{D}``, so the target is never used and
    the mapping is delay-driven against the typical library
-   (``tt_025C_1v80``) whatever the period. Setting the period to the mission
-   clock would change nothing, and the adder map stays the setting that
-   matters.
+   (``tt_025C_1v80``) whatever the period. ABC knows no clocks either. It
+   maps for the depth of the deepest path in the whole logic and then
+   recovers area on every path shorter than that, so a compare on the
+   reference side came back as a ripple of eight ``maj3`` cells (6.9 ns at
+   the slow library) even when the RTL wrote it as a tree. The detector's
+   band and rising compares are now a small module (``less_tree``) whose
+   levels carry ``keep``, so ABC maps each level alone. Setting the period to
+   the mission clock would change nothing here, and the adder map stays the
+   setting that matters.
 
 Model
 -----

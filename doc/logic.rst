@@ -310,7 +310,12 @@ the count on every cycle, ready when SPAN_END reads them a cycle after the
 count stops. The probe's error comes from a second counter that starts at
 minus the probe's target. The band step compares each count against bounds
 registered from the stored distances, and the LSB in ppm is formed in two
-steps. An end window's count is scaled and compared in two steps of its own,
+steps. Those compares and the end windows' rising test are trees over bit
+pairs (``less_tree``) whose levels synthesis keeps, because the stock
+synthesis otherwise maps every compare as a ripple. The jump's dividend,
+the error's magnitude plus half an LSB, is added six bits in each of JUMP
+and JUMP_HIGH, and its top twelve bits are taken either as they are or from
+an increment prepared in JUMP. An end window's count is scaled and compared in two steps of its own,
 a jump's target code has a step of its own, and ``FINE_ERROR`` (the error
 times 25/32, saturated) is worked out bit-serially and follows the error 31
 reference cycles later. None of this moves a window or a code by a cycle.

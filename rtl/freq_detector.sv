@@ -146,25 +146,34 @@ module freq_detector (
       span_running <= 1'b0;
       span_timer <= '0;
       span_count <= '0;
-      probe_offset <= '0;
-      check_error <= '0;
     end else if (restart) begin
       span_running <= 1'b0;
     end else if (span_start) begin
       span_running <= 1'b1;
       span_timer <= '0;
       span_count <= '0;
-      probe_offset <= -16'(4 * PROBE);
     end else if (span_running) begin
       span_count <= span_count + 15'(cycle_edges);
-      probe_offset <= probe_offset + 16'(cycle_edges);
       span_timer <= span_timer + 1'b1;
-      check_error <= check_error + 16'(cycle_edges);
-      if (span_timer == 11'(HALF)) begin
-        check_error <= 16'(cycle_edges) - 16'(CHECK_TARGET);
-      end
       if (span_timer == 11'(SPAN - 1))
         span_running <= 1'b0;
+    end
+  end
+
+  // The probe and check counts are read only at the probe and at SPAN_END of
+  // a span that ran unbroken, so they skip the restart's priority.
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      probe_offset <= '0;
+      check_error <= '0;
+    end else begin
+      if (span_start)
+        probe_offset <= -16'(4 * PROBE);
+      else if (span_running)
+        probe_offset <= probe_offset + 16'(cycle_edges);
+
+      if (span_running)
+        check_error <= (span_timer == 11'(HALF) ? -16'(CHECK_TARGET) : check_error) + 16'(cycle_edges);
     end
   end
 
