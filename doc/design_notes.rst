@@ -1433,6 +1433,22 @@ The synthesis maps for no clock period
    the mission clock would change nothing here, and the adder map stays the
    setting that matters.
 
+Reference-side attempts that did not close
+   Each figure is the worst setup slack of that group at the slow library
+   through the stock flow to the clock tree with the adder map off.
+
+   * Band compares against registered signed bounds: -0.96 ns, and -1.96 ns
+     in the next run, from ``count`` to the compare flags (a ripple of
+     ``maj3``).
+   * The same compares as a tree written in a function: -0.97 ns, mapped
+     back into the ripple. The kept tree (``less_tree``) cleared them.
+   * The read data as a table indexed by ``paddr[6:2]`` instead of a case on
+     the whole address: -1.15 ns before, -0.67 to -0.90 ns over three runs
+     after, from ``paddr`` (2 ns input delay) into ``prdata``.
+   * The span error as a 17-bit sum registered from the count: passed in one
+     run and read -1.18 and -0.39 ns in others. It passed again in the run
+     after the kept trees, and the cause of the spread was not isolated.
+
 Model
 -----
 
