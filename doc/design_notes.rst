@@ -1394,9 +1394,12 @@ The frequency detector's span arithmetic missed the reference clock
    the jump and the target take registered copies of their inputs. No window
    or code moved by a cycle: an Icarus bench ran the old and new detectors
    side by side on one ring whose frequency follows the old detector's codes,
-   over 150 random band and fine searches with restarts, and every output
-   matched on every reference cycle, as did the span error and check at every
-   span end.
+   over 150 random band and fine searches with restarts (final RTL, 128 span
+   ends, 640 divides), and every output matched on every reference cycle, as
+   did the span error and check at every span end and the dividend at every
+   divide. ``less_tree`` gave the same answer as ``<`` on 200,000 random
+   pairs at 10 and at 16 bits. With the jump offset deliberately halved the
+   same bench reported 35,976 mismatched cycles.
 
 The counters' reset synchroniser released from the reference reset's tree
    The synchroniser's flops took their reset from the reference side's

@@ -223,12 +223,11 @@ module freq_detector (
   // |error| + lsb / 2 is added six bits at a time over JUMP and JUMP_HIGH,
   // and the top twelve bits are taken as they are or from their increment,
   // prepared in JUMP.
-  logic [11:0] jump_high_next;
-  logic [5:0]  jump_middle;
+  logic [11:0] jump_high, jump_high_next;
+  logic [5:0]  jump_middle, jump_middle_magnitude;
   logic        jump_middle_carry;
 
-  assign {jump_middle_carry, jump_middle} = {1'b0, divide_negative ? ~error[11:6] : error[11:6]}
-                                            + 7'(lsb[9:7]) + 7'(jump_carry);
+  assign {jump_middle_carry, jump_middle} = {1'b0, jump_middle_magnitude} + 7'(lsb[9:7]) + 7'(jump_carry);
 
   // The dividend shifts out its top bit and the quotient shifts in, so no
   // step selects a bit by its index.
@@ -487,7 +486,9 @@ module freq_detector (
       divide_bit <= '0;
       divide_negative <= 1'b0;
       jump_carry <= 1'b0;
+      jump_high <= '0;
       jump_high_next <= '0;
+      jump_middle_magnitude <= '0;
       jump_from <= '0;
       nearer_than_lower <= 1'b0;
       farther_than_upper <= 1'b0;
@@ -664,6 +665,8 @@ module freq_detector (
         // |error| as the one's complement plus one
         JUMP: begin
           {jump_carry, dividend[5:0]} <= {1'b0, error < 0 ? ~error[5:0] : error[5:0]} + 7'(lsb[6:1]) + 7'(error < 0);
+          jump_middle_magnitude <= error < 0 ? ~error[11:6] : error[11:6];
+          jump_high <= error < 0 ? ~error[23:12] : error[23:12];
           jump_high_next <= (error < 0 ? ~error[23:12] : error[23:12]) + 1'b1;
           divisor <= lsb;
           divide_negative <= error < 0;
@@ -675,7 +678,7 @@ module freq_detector (
 
         JUMP_HIGH: begin
           dividend[11:6] <= jump_middle;
-          dividend[23:12] <= jump_middle_carry ? jump_high_next : divide_negative ? ~error[23:12] : error[23:12];
+          dividend[23:12] <= jump_middle_carry ? jump_high_next : jump_high;
           step <= DIVIDE;
         end
 
