@@ -68,7 +68,8 @@ range, at most about 540 MHz of ring, hence the 3.7 ns mission clock. These
 =======================================  =============================================
 register                                 purpose
 =======================================  =============================================
-``edge_counter.count_reset``             reset synchroniser of the edge counters
+``edge_counter.count_reset``             reset synchroniser of the rising-edge counter
+``edge_counter.fall_rst_n``              falling-edge reset synchroniser (with ``fall_reset_meta``)
 ``edge_counter.rise_*``, ``fall_*``      prescalers, counts, increments, Gray codes
 ``clk250_reset``                         mission reset synchroniser, held in reset
 =======================================  =============================================
@@ -298,9 +299,11 @@ more than a four-bit increment or an exclusive-or, for the 2.5 ns of
 ``clk250_count``. A plain divide-by-two would make a count two edges, 400 ppm
 over the 10 us span, and the hand-over could then reach 575 ppm. Five bits
 hold the at most seven edges of one kind that a reference cycle sees at
-800 MHz of ring. The counters' reset synchroniser is released from a
-register of its own on ``ref_clk``, because the reference side's reset tree
-is too slow for the ring side's 3.7 ns bound.
+800 MHz of ring. The counters' reset synchronisers are released from a
+register of their own on ``ref_clk`` (``count_release``), because the
+reference side's reset tree is too slow for the ring side's 3.7 ns bound.
+The falling-edge counter has its own synchroniser on the falling edge, so
+its release is timed over a whole cycle.
 
 The search's arithmetic is kept out of its steps wherever the inputs are
 still. The mid-span jump's share of the span (the jump times half an LSB) is
