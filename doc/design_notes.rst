@@ -1388,7 +1388,7 @@ The flow ran over its CPU budget
    same pin access took 202 CPU s inside one run and 259 and 267 s when run
    alone twenty minutes later.
 
-   ====================================================  ==========================================================
+   ====================================================  ===================================================
    change                                                measured effect
    ====================================================  ==========================================================
    first detailed route without pin access               same first pass as with it (5,187 violations on an earlier
@@ -1421,6 +1421,80 @@ The flow ran over its CPU budget
    on three threads (first detailed route 511 CPU s, one antenna round 404 s,
    global routing 305 s of which pin access 207 s, flow bench's configuration
    run by hand with the constraints above), against 2,364 s before.
+=======
+The frequency detector's span arithmetic missed the reference clock
+   At the start of this round the detector's worst paths on ``ref_clk`` ran
+   from the span count through the span error's 25-bit sum and the
+   second-half check into the search step, -2.13 ns, and from the LSB and the
+   jump through the jump offset's two products, -2.08 and -1.92 ns (stock flow
+   to the clock tree, slow library, adder map off, RTL of aabca06). The
+   values these paths compute are still for many cycles before they are
+   read, so the arithmetic now runs outside the search steps. The jump offset
+   is multiplied one LSB bit a cycle, the span error is registered from the
+   count on every cycle, the second-half check is a counter of its own that
+   starts at the middle of the span, the probe's error comes from a counter
+   that starts at minus its target, the band step compares each count
+   against bounds registered from the stored distances, and the LSB in ppm,
+   the jump and the target take registered copies of their inputs. No window
+   or code moved by a cycle: an Icarus bench ran the old and new detectors
+   side by side on one ring whose frequency follows the old detector's codes,
+   over 150 random band and fine searches with restarts (final RTL, 128 span
+   ends, 640 divides), and every output matched on every reference cycle, as
+   did the span error and check at every span end and the dividend at every
+   divide. ``less_tree`` gave the same answer as ``<`` on 200,000 random
+   pairs at 10 and at 16 bits. With the jump offset deliberately halved the
+   same bench reported 35,976 mismatched cycles.
+
+The counters' reset synchroniser released from the reference reset's tree
+   The synchroniser's flops took their reset from the reference side's
+   synchronised reset, whose tree reaches every register on ``ref_clk``, and
+   missed the 3.7 ns crossing bound by 0.53 ns (same run). They now take it
+   from a register of their own on ``ref_clk``, so the counters leave reset
+   one reference cycle later.
+
+The edge counters' enables were not needed
+   The increment holds for two edges and the count for two edges, offset by
+   one, so the count can take the increment on every edge and the Gray bits
+   can load on every edge. The enables, the prescaler copies and their
+   multiplexers are gone, and the old and new counters gave the same Gray
+   codes on 17,000 edges of a randomly timed clock with resets between
+   (Icarus). In the first flow run after it the hold repair put a 1.5 ns
+   delay gate on the counters' reset, which then missed its recovery on
+   ``clk250_count`` by 0.16 ns, and the falling-edge flops met theirs over a
+   half cycle by only 0.11 ns. The falling-edge counter now has a reset
+   synchroniser of its own on the falling edge.
+
+The synthesis maps for no clock period
+   The stock flow takes the first ``-period`` in the constraints (8.0, the
+   reference clock) as ``ABC_CLOCK_PERIOD_IN_PS`` and passes it to ABC as
+   ``-D 8.0``, which ABC reads in picoseconds. The speed script
+   (``abc_speed.script``) holds no ``{D}``, so the target is never used and
+   the mapping is delay-driven against the typical library
+   (``tt_025C_1v80``) whatever the period. ABC knows no clocks either. It
+   maps for the depth of the deepest path in the whole logic and then
+   recovers area on every path shorter than that, so a compare on the
+   reference side came back as a ripple of eight ``maj3`` cells (6.9 ns at
+   the slow library) even when the RTL wrote it as a tree. The detector's
+   band and rising compares are now a small module (``less_tree``) whose
+   levels carry ``keep``, so ABC maps each level alone. Setting the period to
+   the mission clock would change nothing here, and the adder map stays the
+   setting that matters.
+
+Reference-side attempts that did not close
+   Each figure is the worst setup slack of that group at the slow library
+   through the stock flow to the clock tree with the adder map off.
+
+   * Band compares against registered signed bounds: -0.96 ns, and -1.96 ns
+     in the next run, from ``count`` to the compare flags (a ripple of
+     ``maj3``).
+   * The same compares as a tree written in a function: -0.97 ns, mapped
+     back into the ripple. The kept tree (``less_tree``) cleared them.
+   * The read data as a table indexed by ``paddr[6:2]`` instead of a case on
+     the whole address: -1.15 ns before, -0.67 to -0.90 ns over three runs
+     after, from ``paddr`` (2 ns input delay) into ``prdata``.
+   * The span error as a 17-bit sum registered from the count: passed in one
+     run and read -1.18 and -0.39 ns in others. It passed again in the run
+     after the kept trees, and the cause of the spread was not isolated.
 
 Model
 -----
