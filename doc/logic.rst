@@ -35,7 +35,15 @@ cycle in which it is low is the ``word_enable`` cycle, where the loop's
 integral path and lock detector, the CTLE search, the PRBS checker and the
 status copy take one word pair. Modules with many enabled flops keep their
 own copies of the phase flop, which toggle in step from the same reset, so
-that no single net drives hundreds of enables.
+that no single net drives hundreds of enables. The PRBS checker takes its
+word enable as a port and predicts it instead: each of its copies is the
+inverse of the one before, which holds because the enable alternates.
+
+A register that moves only on ``word_enable`` holds for two cycles, so logic
+that reads only such registers can do its work on the cycle between. The
+split accumulators, the PRBS generator and the checker's clean flags and
+segment flags use this, and their results on every ``word_enable`` edge are
+the same as if the whole step ran in one cycle.
 
 ``clk125`` leaves the logic only as the word clock of ``rx_word``. It is a
 register that copies the phase flop, so it rises on the ``word_enable`` edge,
@@ -446,8 +454,10 @@ ends the training with ``no data``.
 
 The window's sums are split accumulators: a pair's counts enter the low bits
 on ``word_enable`` and the carry reaches the high bits on the next cycle.
-The low sum is formed from the registers alone, and the restart and add
-flags, which arrive late through their decodes, only select the result. A
+The low bits' sum is formed in two halves on the cycle before, from the held
+counts and low bits, and the ``word_enable`` edge only joins the halves.
+The restart and add flags, which arrive late through their decodes, only
+select the result. A
 closed window is judged bit-serially over the next 16 pairs, least
 significant bit first, so the products by the bounds and the compares cost a
 few gates a cycle. A verdict lands 17 pairs (136 ns) after its window closed.
@@ -474,8 +484,9 @@ The search runs with the loop tracking. For each boost code from 0 to 7 it
 waits 32 word pairs and then adds the votes of the first 256 crossings that
 follow a run (the two bits before the crossing are equal) and of the first
 256 that follow a single bit, for at most 128 pairs. The imbalance is the
-difference of the two vote sums, which is accumulated as one signed sum so
-that its sign is known at the end. A well equalised eye puts both kinds of
+difference of the two vote sums. The sums are kept apart, and once a code's
+pairs are in, the difference is taken four bits a pair over three pairs
+before the judgement starts. A well equalised eye puts both kinds of
 crossing in the same place, so its imbalance is near zero. A code's eye is
 open when both kinds reached 256, invalid patterns stay under the eye bound
 and the imbalance is at most ``LOOP.imbalance_bound`` (96 at reset). The open
@@ -576,7 +587,10 @@ reaches the error counter seven words after the checker takes it. The error coun
 a 5-bit low part whose carry reaches nine 3-bit segments a cycle later, and
 ``errors`` follows the two only while no carry is pending. The bit counter
 counts words in seven 4-bit segments that all step on one edge. The error and bit counters count in self-check mode only, saturate, and
-clear when ``CONTROL.prbs_clear`` rises.
+clear when ``CONTROL.prbs_clear`` rises. The generator forms its next word
+on the cycle between two words and holds it in a register, and the
+self-check's two wide ORs, the low part's sum and the segments' carry flags
+are registered on the cycle between as well.
 
 Registers
 ---------

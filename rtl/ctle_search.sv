@@ -52,16 +52,15 @@ module ctle_search (
   logic [2:0]  best_code;
   logic        any_open;
 
-  // Sums of a code. The run and single votes enter as one difference,
-  // registered a pair ahead of its sum, so its sign is known when it is judged.
-  logic               clearing, gathering, deciding, run_open, single_open, run_full, single_full;
+  // Sums of a code. The run and single votes are summed apart, and their
+  // difference is taken four bits a pair in the judgement's first pairs.
+  logic        clearing, gathering, deciding, run_open, single_open, run_full, single_full;
   /* verilator lint_off UNUSEDSIGNAL */
-  logic [9:0]         run_count, single_count;   // the reach flags stand in for them
+  logic [9:0]  run_count, single_count;   // the reach flags stand in for them
   /* verilator lint_on UNUSEDSIGNAL */
-  logic [11:0]        crossing_count, invalid_count;
-  logic [10:0]        difference;
-  logic signed [6:0]  difference_step;
-  logic               gathered;
+  logic [11:0] crossing_count, invalid_count;
+  logic [10:0] run_vote_total, single_vote_total;
+  logic        gathered;
 
   assign clearing = step == SETTLE_WAIT;
   assign gathered = run_full && single_full;
@@ -89,31 +88,29 @@ module ctle_search (
     .value(single_crossings), .total(single_count), .reached(single_full));
 
   /* verilator lint_off PINCONNECTEMPTY */
-  pair_accumulator #(.WIDTH(11), .LOW(8), .INPUT(7), .SIGNED(1'b1)) difference_sum (
-    .clk250(clk250), .rst_n(rst_n), .restart(clearing), .add(1'b1),
-    .value(difference_step), .total(difference), .reached());
+  pair_accumulator #(.WIDTH(11), .LOW(8), .INPUT(6), .SIGNED(1'b1)) run_vote_sum (
+    .clk250(clk250), .rst_n(rst_n), .restart(clearing), .add(run_open),
+    .value(run_vote), .total(run_vote_total), .reached());
+
+  pair_accumulator #(.WIDTH(11), .LOW(8), .INPUT(6), .SIGNED(1'b1)) single_vote_sum (
+    .clk250(clk250), .rst_n(rst_n), .restart(clearing), .add(single_open),
+    .value(single_vote), .total(single_vote_total), .reached());
   /* verilator lint_on PINCONNECTEMPTY */
 
-  // The four differences are formed from the votes alone, and the late
-  // open flags only pick one.
-  logic signed [6:0] both_step, run_step, single_step;
+  // Run votes less single votes, four bits a pair, least significant first
+  logic [11:0] minuend, subtrahend, difference;
+  logic        subtract_carry;
+  logic [4:0]  digit;
 
-  assign both_step = 7'(run_vote) - 7'(single_vote);
-  assign run_step = 7'(run_vote);
-  assign single_step = -7'(single_vote);
-
-  always_ff @(posedge clk250 or negedge rst_n) begin
-    if (!rst_n)
-      difference_step <= '0;
-    else if (word_enable[0])
-      difference_step <= run_open ? (single_open ? both_step : run_step) : (single_open ? single_step : 7'sd0);
-  end
+  assign digit = {1'b0, minuend[3:0]} + {1'b0, ~subtrahend[3:0]} + 5'(subtract_carry);
 
   // Serial judgement over 17 pairs, least significant bit first: 16 x invalid
   // against crossings x eye_bound, |difference| against imbalance_bound and
   // against the best so far. A compare takes the later bits' verdict wherever
-  // they differ.
+  // they differ. The difference is complete after the second pair, so its
+  // compares run from the fourth pair to the fourteenth.
   localparam int JUDGE_BITS = 17;
+  localparam int MAGNITUDE_FIRST = 3;
 
   logic [4:0]  judge_count;
   logic [16:0] crossing_bits, invalid_bits;
@@ -133,6 +130,7 @@ module ctle_search (
     open = was_gathered && eye_clean && within_bound;
   end
 
+  // Control, and on its own copy of the enable the serial judgement's registers
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n) begin
       step <= IDLE;
@@ -147,22 +145,8 @@ module ctle_search (
       best_imbalance <= '1;
       best_code <= '0;
       any_open <= 1'b0;
-      judge_count <= '0;
-      crossing_bits <= '0;
-      invalid_bits <= '0;
-      difference_bits <= '0;
-      bound_bits <= '0;
-      best_bits <= '0;
-      magnitude <= '0;
-      crossing_history <= '0;
-      eye_carry <= '0;
-      negative <= 1'b0;
-      seen_one <= 1'b0;
       was_gathered <= 1'b0;
-      eye_clean <= 1'b1;
-      within_bound <= 1'b1;
-      better <= 1'b0;
-    end else if (word_enable[1]) begin
+    end else if (word_enable[0]) begin
       case (step)
         IDLE: begin
           if (run_sync) begin
@@ -199,44 +183,9 @@ module ctle_search (
           end
         end
 
-        // the sums hold from here, and the last difference step is in
-        JUDGE: begin
-          crossing_bits <= 17'(crossing_count);
-          invalid_bits <= {1'b0, invalid_count, 4'd0};
-          difference_bits <= difference;
-          negative <= difference[10];
-          bound_bits <= 11'(imbalance_bound);
-          best_bits <= best_imbalance;
-          seen_one <= 1'b0;
-          crossing_history <= '0;
-          eye_carry <= '0;
-          eye_clean <= 1'b1;
-          within_bound <= 1'b1;
-          better <= 1'b0;
-          judge_count <= '0;
-          step <= CHOOSE;
-        end
+        JUDGE: step <= CHOOSE;
 
         CHOOSE: begin
-          judge_count <= judge_count + 1'b1;
-          crossing_bits <= crossing_bits >> 1;
-          invalid_bits <= invalid_bits >> 1;
-          difference_bits <= {difference_bits[10], difference_bits[10:1]};
-          bound_bits <= bound_bits >> 1;
-          best_bits <= best_bits >> 1;
-          crossing_history <= {crossing_history[1:0], crossing_bit};
-          seen_one <= seen_one || difference_bits[0];
-          eye_carry <= eye_sum >> 1;
-          if (invalid_bit != eye_sum[0])
-            eye_clean <= eye_sum[0];
-          if (judge_count < 5'd11) begin
-            magnitude <= {magnitude_bit, magnitude[10:1]};
-            if (magnitude_bit != bound_bits[0])
-              within_bound <= bound_bits[0];
-            if (magnitude_bit != best_bits[0])
-              better <= best_bits[0];
-          end
-
           if (judge_count == 5'(JUDGE_BITS)) begin
             if (open) begin
               open_codes[code] <= 1'b1;
@@ -267,6 +216,93 @@ module ctle_search (
         end
 
         default: step <= IDLE;
+      endcase
+    end
+  end
+
+  always_ff @(posedge clk250 or negedge rst_n) begin
+    if (!rst_n) begin
+      minuend <= '0;
+      subtrahend <= '0;
+      difference <= '0;
+      subtract_carry <= 1'b0;
+      judge_count <= '0;
+      crossing_bits <= '0;
+      invalid_bits <= '0;
+      difference_bits <= '0;
+      bound_bits <= '0;
+      best_bits <= '0;
+      magnitude <= '0;
+      crossing_history <= '0;
+      eye_carry <= '0;
+      negative <= 1'b0;
+      seen_one <= 1'b0;
+      eye_clean <= 1'b1;
+      within_bound <= 1'b1;
+      better <= 1'b0;
+    end else if (word_enable[1]) begin
+      case (step)
+        GATHER: begin
+          if (deciding) begin
+            minuend <= 12'($signed(run_vote_total));
+            subtrahend <= 12'($signed(single_vote_total));
+            subtract_carry <= 1'b1;
+          end
+        end
+
+        // the sums hold from here
+        JUDGE: begin
+          difference <= {digit[3:0], difference[11:4]};
+          minuend <= minuend >> 4;
+          subtrahend <= subtrahend >> 4;
+          subtract_carry <= digit[4];
+          crossing_bits <= 17'(crossing_count);
+          invalid_bits <= {1'b0, invalid_count, 4'd0};
+          bound_bits <= 11'(imbalance_bound);
+          best_bits <= best_imbalance;
+          seen_one <= 1'b0;
+          crossing_history <= '0;
+          eye_carry <= '0;
+          eye_clean <= 1'b1;
+          within_bound <= 1'b1;
+          better <= 1'b0;
+          judge_count <= '0;
+        end
+
+        CHOOSE: begin
+          judge_count <= judge_count + 1'b1;
+          crossing_bits <= crossing_bits >> 1;
+          invalid_bits <= invalid_bits >> 1;
+          crossing_history <= {crossing_history[1:0], crossing_bit};
+          eye_carry <= eye_sum >> 1;
+          if (invalid_bit != eye_sum[0])
+            eye_clean <= eye_sum[0];
+
+          if (judge_count < 5'(MAGNITUDE_FIRST - 1)) begin
+            difference <= {digit[3:0], difference[11:4]};
+            minuend <= minuend >> 4;
+            subtrahend <= subtrahend >> 4;
+            subtract_carry <= digit[4];
+          end
+          if (judge_count == 5'(MAGNITUDE_FIRST - 1)) begin
+            difference_bits <= difference[10:0];
+            negative <= difference[10];
+          end
+
+          if (judge_count >= 5'(MAGNITUDE_FIRST) && judge_count < 5'(MAGNITUDE_FIRST + 11)) begin
+            difference_bits <= {difference_bits[10], difference_bits[10:1]};
+            bound_bits <= bound_bits >> 1;
+            best_bits <= best_bits >> 1;
+            seen_one <= seen_one || difference_bits[0];
+            magnitude <= {magnitude_bit, magnitude[10:1]};
+            if (magnitude_bit != bound_bits[0])
+              within_bound <= bound_bits[0];
+            if (magnitude_bit != best_bits[0])
+              better <= best_bits[0];
+          end
+        end
+
+        default: ;
       endcase
     end
   end

@@ -211,13 +211,27 @@ module gearbox (
       latest_duos[i] = count_duo(latest_data[2*i +: 2], latest_edges[2*i +: 2], latest_data[2*i-2 +: 2]);
   end
 
-  votes_t older_votes, newer_votes;
+  // A word's votes are summed on every cycle into a register without an
+  // enable, which keeps the select off the sum's path, and the older word's
+  // are copied on the cycle before word_enable.
+  votes_t older_votes, word_votes;
+
+  // A copy of the phase flop for the vote registers. It toggles itself, so
+  // synthesis keeps it apart from the phase flop and its load stays small.
+  logic vote_phase;
+
+  always_ff @(posedge clk250 or negedge rst_n) begin
+    if (!rst_n)
+      vote_phase <= 1'b0;
+    else
+      vote_phase <= !vote_phase;
+  end
 
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n) begin
       duos <= '0;
+      word_votes <= '0;
       older_votes <= '0;
-      newer_votes <= '0;
       vote <= '0;
       crossings <= '0;
       invalid <= '0;
@@ -227,17 +241,17 @@ module gearbox (
       single_vote <= '0;
     end else begin
       duos <= latest_duos;
-      if (phase) begin
-        newer_votes <= add_duos(duos);
+      word_votes <= add_duos(duos);
+      if (vote_phase) begin
+        older_votes <= word_votes;
       end else begin
-        older_votes <= add_duos(duos);
-        vote <= 6'(older_votes.vote) + 6'(newer_votes.vote);
-        crossings <= 5'(older_votes.crossings) + 5'(newer_votes.crossings);
-        invalid <= 5'(older_votes.invalid) + 5'(newer_votes.invalid);
-        run_crossings <= 5'(older_votes.run_crossings) + 5'(newer_votes.run_crossings);
-        run_vote <= 6'(older_votes.run_vote) + 6'(newer_votes.run_vote);
-        single_crossings <= 5'(older_votes.single_crossings) + 5'(newer_votes.single_crossings);
-        single_vote <= 6'(older_votes.single_vote) + 6'(newer_votes.single_vote);
+        vote <= 6'(older_votes.vote) + 6'(word_votes.vote);
+        crossings <= 5'(older_votes.crossings) + 5'(word_votes.crossings);
+        invalid <= 5'(older_votes.invalid) + 5'(word_votes.invalid);
+        run_crossings <= 5'(older_votes.run_crossings) + 5'(word_votes.run_crossings);
+        run_vote <= 6'(older_votes.run_vote) + 6'(word_votes.run_vote);
+        single_crossings <= 5'(older_votes.single_crossings) + 5'(word_votes.single_crossings);
+        single_vote <= 6'(older_votes.single_vote) + 6'(word_votes.single_vote);
       end
     end
   end

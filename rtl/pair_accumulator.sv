@@ -1,8 +1,9 @@
-// Accumulator for the 125 MHz logic on clk250. A value is added to the low
-// bits on every other cycle, in step with the gearbox's word_enable, and the
-// carry reaches the high bits on the cycle between, so no clk250 path holds
-// more than a short adder. The total is exact on every word_enable edge.
-// Restart loads the value, or zero when add is low.
+// Accumulator for the 125 MHz logic on clk250. The value and the low bits
+// hold for two cycles, so the low bits' add is formed in two halves on the
+// cycle before a pair is taken, and the pair's edge only joins the halves and
+// selects. The carry reaches the high bits on the cycle between, so no clk250
+// path holds more than a few bits of add. The total is exact on every
+// word_enable edge. Restart loads the value, or zero when add is low.
 module pair_accumulator #(
   parameter int WIDTH = 12,
   parameter int LOW = 6,
@@ -19,22 +20,26 @@ module pair_accumulator #(
   output logic             reached
 );
 
+  localparam int LOWER = LOW / 2;
+  localparam int UPPER = LOW - LOWER;
+
   logic [LOW-1:0]       low;
   logic [WIDTH-LOW-1:0] high;
   logic signed [1:0]    carry;
-  logic [LOW:0]         low_sum;
+  logic [LOWER:0]       lower_sum;
+  logic [UPPER:0]       upper_sum, upper_total;
   logic                 negative;
 
   logic [LOW-1:0]       extended;
   logic                 enabled;
 
-  // The sum is formed from the registers alone, and add and restart, which
-  // come late through their decodes, only select at the end.
+  // The value comes from a register that moves only on word_enable edges, so
+  // the halves taken a cycle early are those of the pair's own value. Add and
+  // restart, which come late through their decodes, only select at the end.
   assign negative = SIGNED && value[INPUT-1];
   assign extended = {{(LOW - INPUT){negative}}, value};
-  assign low_sum = {1'b0, low} + {1'b0, extended};
+  assign upper_total = {1'b0, upper_sum[UPPER-1:0]} + (UPPER + 1)'(lower_sum[LOWER]);
 
-  // a negative value adds all ones above the low bits, that is one less
   // Its own copy of word_enable keeps the enable's load small. The copy
   // toggles from the gearbox's reset, so it stays in step with the original.
   always_ff @(posedge clk250 or negedge rst_n) begin
@@ -49,10 +54,14 @@ module pair_accumulator #(
       low <= '0;
       high <= '0;
       carry <= '0;
+      lower_sum <= '0;
+      upper_sum <= '0;
     end else if (enabled) begin
       if (add) begin
-        low <= restart ? extended : low_sum[LOW-1:0];
-        carry <= $signed({1'b0, low_sum[LOW] && !restart}) - $signed({1'b0, negative});
+        low <= restart ? extended : {upper_total[UPPER-1:0], lower_sum[LOWER-1:0]};
+        // a negative value adds all ones above the low bits, that is one less
+        carry <= $signed({1'b0, (upper_sum[UPPER] || upper_total[UPPER]) && !restart})
+                 - $signed({1'b0, negative});
       end else begin
         low <= restart ? '0 : low;
         carry <= '0;
@@ -60,6 +69,8 @@ module pair_accumulator #(
       if (restart)
         high <= '0;
     end else begin
+      lower_sum <= {1'b0, low[LOWER-1:0]} + {1'b0, extended[LOWER-1:0]};
+      upper_sum <= {1'b0, low[LOW-1:LOWER]} + {1'b0, extended[LOW-1:LOWER]};
       high <= high + (WIDTH-LOW)'(carry);
       carry <= '0;
     end

@@ -6,7 +6,9 @@
 // one error. Four words in a row with 6 or more errors drop the sync. A word's
 // errors are added up over four stages, and the counters are built from short
 // segments, because the mission clock leaves room for about a 4-bit add a
-// cycle at the slow library.
+// cycle at the slow library. word_enable alternates, so every register that
+// moves with it holds for two cycles, and the work that only reads such
+// registers is done on the cycle between.
 module prbs_check (
   input  logic        clk250,
   input  logic        rst_n,
@@ -25,21 +27,36 @@ module prbs_check (
   synchronizer #(.WIDTH(3)) control_sync (
     .clk(clk250), .rst_n(rst_n), .d({enable, prbs31, clear}), .q({enable_sync, prbs31_sync, clear_sync}));
 
+  // Local copies of word_enable, each with a small load. Each copy inverts
+  // the one before, which predicts word_enable because it alternates, and
+  // keeps synthesis from merging them into one flop.
+  logic [3:0] taking;
+
+  always_ff @(posedge clk250 or negedge rst_n) begin
+    if (!rst_n)
+      taking <= '1;
+    else
+      taking <= ~{taking[2:0], word_enable};
+  end
+
   // The last 64 bits received, oldest in bit 0, so the newest word is in
   // bits 63:48 and every check below starts from registers.
   logic [63:0] received;
   logic [15:0] reference, reference_held;
   logic        load;
-  logic        long;
+  logic        long, generator_long;
 
-  // The mode in use, a cycle after the synchroniser. A change of mode drops
-  // the sync, and this copy is settled long before four clean words can load
-  // the generator again.
+  // The mode in use, a cycle after the synchroniser, and the generator's copy
+  // a cycle later still. A change of mode drops the sync, and both copies are
+  // settled long before four clean words can load the generator again.
   always_ff @(posedge clk250 or negedge rst_n) begin
-    if (!rst_n)
+    if (!rst_n) begin
       long <= 1'b0;
-    else
+      generator_long <= 1'b0;
+    end else begin
       long <= prbs31_sync;
+      generator_long <= long;
+    end
   end
 
   // The newest word is checked a cycle after it arrives, and the load is
@@ -54,7 +71,7 @@ module prbs_check (
       seed[k] = received[47-k];
 
   prbs_gen generator (
-    .clk(clk250), .rst_n(rst_n), .enable(word_enable), .prbs31(long), .load(load),
+    .clk(clk250), .rst_n(rst_n), .enable(taking[0]), .prbs31(generator_long), .load(load),
     .seed(seed), .word(reference));
 
   // Self-synchronous prediction by each polynomial, registered apart and
@@ -63,26 +80,48 @@ module prbs_check (
   // look clean. An all-zero history is never clean and never brings the sync
   // back.
   logic short_clean, long_clean;
-  logic short_clean_next, long_clean_next;
+  logic short_wrong_any, long_wrong_any, short_live, long_live;
+  logic [15:0] short_wrong, long_wrong;
+  logic [46:0] stream;
+
   always_comb begin
-    logic [46:0] stream;
-    logic [15:0] short_wrong, long_wrong;
     stream = received[63:17];
     for (int j = 31; j < 47; j++) begin
       short_wrong[j-31] = stream[j-7] ^ stream[j-6] ^ stream[j];
       long_wrong[j-31] = stream[j-31] ^ stream[j-28] ^ stream[j];
     end
-    short_clean_next = short_wrong == '0 && stream[46:24] != '0;
-    long_clean_next = long_wrong == '0 && stream != '0;
+  end
+
+  // on the cycle between, from the history that the next word_enable edge sees
+  always_ff @(posedge clk250 or negedge rst_n) begin
+    if (!rst_n) begin
+      short_wrong_any <= 1'b0;
+      long_wrong_any <= 1'b0;
+      short_live <= 1'b0;
+      long_live <= 1'b0;
+    end else begin
+      short_wrong_any <= short_wrong != '0;
+      long_wrong_any <= long_wrong != '0;
+      short_live <= stream[46:24] != '0;
+      long_live <= stream != '0;
+    end
   end
 
   logic       clean_last;
   logic [1:0] clean_streak;
   logic       restart;
 
-  assign clean_last = long ? long_clean : short_clean;
-
-  assign load = !synced && clean_last && clean_streak == 2'd3;
+  // Both are formed on the cycle between two words. A change of mode between
+  // them restarts the checker on the next word, so the stale mode is never used.
+  always_ff @(posedge clk250 or negedge rst_n) begin
+    if (!rst_n) begin
+      clean_last <= 1'b0;
+      load <= 1'b0;
+    end else begin
+      clean_last <= long ? long_clean : short_clean;
+      load <= !synced && (long ? long_clean : short_clean) && clean_streak == 2'd3;
+    end
+  end
   assign restart = prbs31_sync != prbs31_last;
 
   // Errors of a word against the reference, in four stages
@@ -95,7 +134,13 @@ module prbs_check (
   logic [1:0]      bad_streak;
   logic            drop, counting;
 
-  assign drop = checked[4] && bad_word && bad_streak == 2'd3;
+  // drop reads registers that move with word_enable alone
+  always_ff @(posedge clk250 or negedge rst_n) begin
+    if (!rst_n)
+      drop <= 1'b0;
+    else
+      drop <= checked[4] && bad_word && bad_streak == 2'd3;
+  end
 
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n) begin
@@ -115,12 +160,12 @@ module prbs_check (
       bad_word <= 1'b0;
       checked <= '0;
       counting <= 1'b0;
-    end else if (word_enable) begin
+    end else if (taking[1]) begin
       clear_last <= clear_sync;
       prbs31_last <= prbs31_sync;
       received <= {word, received[63:16]};
-      short_clean <= short_clean_next;
-      long_clean <= long_clean_next;
+      short_clean <= !short_wrong_any && short_live;
+      long_clean <= !long_wrong_any && long_live;
 
       reference_held <= reference;
       wrong_bits <= reference_held ^ received[31:16];
@@ -169,13 +214,21 @@ module prbs_check (
   logic [ERROR_SEGMENTS-1:0]                     errors_full, errors_below;
   logic                                          clear_now;
 
-  // every segment below this one full
-  always_comb
-    for (int i = 0; i < ERROR_SEGMENTS; i++)
-      errors_below[i] = &(errors_full | ~ERROR_SEGMENTS'((1 << i) - 1));
+  assign clear_now = taking[2] && clear_sync && !clear_last;
 
-  assign clear_now = word_enable && clear_sync && !clear_last;
-  assign low_sum = 6'(errors_low) + 6'(word_errors);
+  // The low sum is formed on the cycle between two words, and the segments'
+  // flags on the cycle between two carries, a carry being at most every
+  // other cycle.
+  always_ff @(posedge clk250 or negedge rst_n) begin
+    if (!rst_n) begin
+      low_sum <= '0;
+      errors_below <= '0;
+    end else begin
+      low_sum <= 6'(errors_low) + 6'(word_errors);
+      for (int i = 0; i < ERROR_SEGMENTS; i++)
+        errors_below[i] <= &(errors_full | ~ERROR_SEGMENTS'((1 << i) - 1));
+    end
+  end
 
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n) begin
@@ -192,7 +245,7 @@ module prbs_check (
       errors <= '0;
     end else begin
       errors_carry <= 1'b0;
-      if (word_enable && counting) begin
+      if (taking[3] && counting) begin
         if (low_sum[5] && &errors_full)
           errors_low <= 5'h1F;
         else begin
@@ -221,13 +274,21 @@ module prbs_check (
 
   logic [WORD_SEGMENTS-1:0][WORD_SEGMENT-1:0] words;
   logic [WORD_SEGMENTS-1:0]                   words_full, words_below;
+  logic                                       words_stopped;
 
   assign bits = {words, 4'd0};
 
-  // every segment below this one full
-  always_comb
-    for (int i = 0; i < WORD_SEGMENTS; i++)
-      words_below[i] = &(words_full | ~WORD_SEGMENTS'((1 << i) - 1));
+  // every segment below this one full, formed on the cycle between two words
+  always_ff @(posedge clk250 or negedge rst_n) begin
+    if (!rst_n) begin
+      words_below <= '0;
+      words_stopped <= 1'b0;
+    end else begin
+      for (int i = 0; i < WORD_SEGMENTS; i++)
+        words_below[i] <= &(words_full | ~WORD_SEGMENTS'((1 << i) - 1));
+      words_stopped <= &words_full;
+    end
+  end
 
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n) begin
@@ -236,7 +297,7 @@ module prbs_check (
     end else if (clear_now) begin
       words <= '0;
       words_full <= '0;
-    end else if (word_enable && counting && !(&words_full)) begin
+    end else if (taking[3] && counting && !words_stopped) begin
       for (int i = 0; i < WORD_SEGMENTS; i++) begin
         if (words_below[i]) begin
           words[i] <= words[i] + 1'b1;

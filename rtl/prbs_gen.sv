@@ -1,4 +1,6 @@
-// PRBS7 (x^7 + x^6 + 1) and PRBS31 (x^31 + x^28 + 1), 16 bits a cycle, oldest bit in bit 0
+// PRBS7 (x^7 + x^6 + 1) and PRBS31 (x^31 + x^28 + 1), 16 bits a word, oldest bit in bit 0.
+// The state moves at most every other cycle, so the next word is formed on
+// the cycle between and held in a register.
 module prbs_gen (
   input  logic        clk,
   input  logic        rst_n,
@@ -29,15 +31,19 @@ module prbs_gen (
     return shifted;
   endfunction
 
-  assign word = next_word(state, prbs31);
-
+  // The state resets to zero, which a load always replaces before its words
+  // are used, because a set flop is 0.4 ns slower at the slow corner.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
-      state <= '1;
-    else if (enable && load)
-      state <= seed;
-    else if (enable)
-      state <= shift_in(state[14:0], word);
+    if (!rst_n) begin
+      state <= '0;
+      word <= '0;
+    end else begin
+      word <= next_word(state, prbs31);
+      if (enable && load)
+        state <= seed;
+      else if (enable)
+        state <= shift_in(state[14:0], word);
+    end
   end
 
 endmodule
