@@ -1378,6 +1378,77 @@ The counters' clock reached the mission registers
    the counters read -1.46 ns at slow and +0.75 ns at fast (flow bench,
    today's RTL, extracted routing).
 
+The ring-side sums still missed the mission clock after the first re-timing
+   Through the stock flow to the clock tree with the adder map off (slow
+   library, 5 % derate), the ring-side paths of the RTL of aabca06 read
+   -2.65 ns in the CTLE search's difference sum, -2.19 ns into its difference
+   step, -2.0 to -1.3 ns in the other split accumulators' low adds (the
+   loop's vote sum -2.36 ns), -1.97 ns from the phase flop through the PRBS
+   bit counter's enable, -1.97 ns in the PRBS generator's state, -1.86 ns in
+   the checker's error count and -1.41 ns in the gearbox's word counts. Most
+   of these registers move only on ``word_enable`` edges, so each path really
+   has two cycles, which the timing cannot see. The work is now split so that
+   the cycle between the edges does half of it into registers, and the
+   result on every ``word_enable`` edge is unchanged: the split accumulators
+   add the held value to their low bits in two halves before the edge, the
+   PRBS generator registers its next word, the checker registers its
+   predictions, zero flags, load decision, drop, low sum and segment flags,
+   and the gearbox sums each word into a register without an enable, with
+   its vote counts offset by 2 per pair of positions, so every sum adds
+   unsigned counts. The CTLE search sums the run and single votes apart and
+   takes their difference four bits a pair in the judgement's first three
+   pairs, and the magnitude compares start three pairs later within the same
+   17, so a code takes exactly as long as before. Each module was run side by
+   side with the old one in Icarus: the split accumulators over 2,000,000
+   cycles of random values, add and restart flags (0 differences on every
+   cycle, signed and with a reach flag), the gearbox over 100,000 cycles of
+   random data and edges (0 differences on every output and cycle), the PRBS
+   checker over 600,000 cycles of PRBS7 and PRBS31 with errors, random words,
+   zeros, mode changes, clears and enables (0 differences in ``synced``,
+   ``errors`` and ``bits`` on every cycle, counts up to 4,865 errors) and the
+   CTLE search over 400 searches with per-code synthetic votes (270 ending
+   open, 130 closed, the same boost, open codes and eye flag in all, ``done``
+   on the same cycle). The logic bench printed the same line for all 31
+   cases as on aabca06 (RTL, no corner).
+
+A size cast made the CTLE difference wrong
+   The first serial subtraction read ``5'(~subtrahend[3:0])``, which widens
+   the operand before the inversion, so every digit carried a stray 16 and
+   the differences came out 240 to 272 off. The side-by-side run of the two
+   searches caught it on its first search (boost 5 against 4). The operand
+   is now written as ``{1'b0, ~subtrahend[3:0]}``.
+
+The CTLE search first ended three pairs a code later
+   With the subtraction in three pairs of its own ahead of the judgement, the
+   search ended 192 ns later, and so did ``ready``. That moved the
+   measurement window of ``dither_lsb200``, which then read 0.0528 UI instead
+   of 0.0552 UI with every earlier figure unchanged (logic bench, RTL). The
+   subtraction now runs inside the judgement's first pairs, so ``ready``
+   comes on the same cycle as before.
+
+The PRBS checker predicts its enable instead of copying the phase flop
+   A local copy that toggles from reset only stays in step with
+   ``word_enable`` when both leave reset together, which ``rx_logic`` gives
+   but the checker's own known-answer bench does not. The checker's copies
+   are the inverse of ``word_enable`` a cycle earlier, each taken from the
+   one before, which is right whenever the enable alternates and keeps
+   synthesis from merging them. The generator resets to zero, because its
+   set flops took 1.30 ns from clock to output at the slow library against
+   0.9 ns for a reset flop, and a load always replaces the state before its
+   words count.
+
+Mapping for the slow library did not help
+   Synthesis maps with ABC on the typical library (the platform's
+   ``LIB_FILES``), and its clock period is taken from the first period in
+   the constraints, which is ``ref_clk``'s 8.0. The speed script holds no
+   ``{D}``, so that value reaches nothing. Carries come out as ``maj3`` cells,
+   0.75 to 0.96 ns each at the slow library. Mapping with the slow library
+   (``LIB_FILES`` set to ss_100C_1v60 on the command line) used 141 ``maj3``
+   against 145, and the run read -1.88 ns on ``clk250`` and -1.59 ns on
+   ``ref_clk`` against -1.95 and -1.73 ns on the same RTL with the typical
+   library, inside the run-to-run spread (stock flow to the clock tree,
+   adder map off).
+
 Model
 -----
 

@@ -24,31 +24,37 @@ module gearbox (
   output logic signed [5:0] single_vote
 );
 
-  // Counts of two bit positions
+  // Counts of two bit positions. A vote count is held with an offset of 2
+  // per pair of positions, so it is a count of set flags and every sum below
+  // adds unsigned numbers. The offset of 16 comes off in the pair's sum.
   typedef struct packed {
-    logic signed [2:0] vote;
-    logic [1:0]        crossings;
-    logic [1:0]        invalid;
-    logic [1:0]        run_crossings;
-    logic signed [2:0] run_vote;
-    logic [1:0]        single_crossings;
-    logic signed [2:0] single_vote;
+    logic [2:0] vote;
+    logic [1:0] crossings;
+    logic [1:0] invalid;
+    logic [1:0] run_crossings;
+    logic [2:0] run_vote;
+    logic [1:0] single_crossings;
+    logic [2:0] single_vote;
   } duo_t;
 
   // Counts of one word
   typedef struct packed {
-    logic signed [4:0] vote;
-    logic [3:0]        crossings;
-    logic [3:0]        invalid;
-    logic [3:0]        run_crossings;
-    logic signed [4:0] run_vote;
-    logic [3:0]        single_crossings;
-    logic signed [4:0] single_vote;
+    logic [4:0] vote;
+    logic [3:0] crossings;
+    logic [3:0] invalid;
+    logic [3:0] run_crossings;
+    logic [4:0] run_vote;
+    logic [3:0] single_crossings;
+    logic [4:0] single_vote;
   } votes_t;
 
-  function automatic logic signed [2:0] balance(input logic [1:0] late, input logic [1:0] counted);
-    return $signed({2'b00, late[0]}) + $signed({2'b00, late[1]})
-           - $signed({2'b00, counted[0] && !late[0]}) - $signed({2'b00, counted[1] && !late[1]});
+  // No crossings, with the offsets, for the reset
+  localparam duo_t NO_DUO = {3'd2, 2'd0, 2'd0, 2'd0, 3'd2, 2'd0, 3'd2};
+  localparam votes_t NO_VOTES = {5'd8, 4'd0, 4'd0, 4'd0, 5'd8, 4'd0, 5'd8};
+
+  // late crossings less early ones, plus 2
+  function automatic logic [2:0] balance(input logic [1:0] late, input logic [1:0] counted);
+    return 3'(late[0]) + 3'(late[1]) + 3'(!(counted[0] && !late[0])) + 3'(!(counted[1] && !late[1]));
   endfunction
 
   // Votes of two positions, given the two bits before them. A vote is +1
@@ -229,9 +235,9 @@ module gearbox (
 
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n) begin
-      duos <= '0;
-      word_votes <= '0;
-      older_votes <= '0;
+      duos <= {4{NO_DUO}};
+      word_votes <= NO_VOTES;
+      older_votes <= NO_VOTES;
       vote <= '0;
       crossings <= '0;
       invalid <= '0;
@@ -245,13 +251,13 @@ module gearbox (
       if (vote_phase) begin
         older_votes <= word_votes;
       end else begin
-        vote <= 6'(older_votes.vote) + 6'(word_votes.vote);
+        vote <= 6'(older_votes.vote) + 6'(word_votes.vote) - 6'd16;
         crossings <= 5'(older_votes.crossings) + 5'(word_votes.crossings);
         invalid <= 5'(older_votes.invalid) + 5'(word_votes.invalid);
         run_crossings <= 5'(older_votes.run_crossings) + 5'(word_votes.run_crossings);
-        run_vote <= 6'(older_votes.run_vote) + 6'(word_votes.run_vote);
+        run_vote <= 6'(older_votes.run_vote) + 6'(word_votes.run_vote) - 6'd16;
         single_crossings <= 5'(older_votes.single_crossings) + 5'(word_votes.single_crossings);
-        single_vote <= 6'(older_votes.single_vote) + 6'(word_votes.single_vote);
+        single_vote <= 6'(older_votes.single_vote) + 6'(word_votes.single_vote) - 6'd16;
       end
     end
   end

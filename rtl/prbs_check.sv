@@ -80,8 +80,9 @@ module prbs_check (
   // look clean. An all-zero history is never clean and never brings the sync
   // back.
   logic short_clean, long_clean;
-  logic short_wrong_any, long_wrong_any, short_live, long_live;
-  logic [15:0] short_wrong, long_wrong;
+  logic [15:0] short_wrong, long_wrong, short_wrong_held, long_wrong_held;
+  logic [2:0]  short_live;
+  logic [5:0]  long_live;
   logic [46:0] stream;
 
   always_comb begin
@@ -92,18 +93,21 @@ module prbs_check (
     end
   end
 
+  // The predictions and the history's nonzero flags in bytes are registered
   // on the cycle between, from the history that the next word_enable edge sees
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n) begin
-      short_wrong_any <= 1'b0;
-      long_wrong_any <= 1'b0;
-      short_live <= 1'b0;
-      long_live <= 1'b0;
+      short_wrong_held <= '0;
+      long_wrong_held <= '0;
+      short_live <= '0;
+      long_live <= '0;
     end else begin
-      short_wrong_any <= short_wrong != '0;
-      long_wrong_any <= long_wrong != '0;
-      short_live <= stream[46:24] != '0;
-      long_live <= stream != '0;
+      short_wrong_held <= short_wrong;
+      long_wrong_held <= long_wrong;
+      short_live <= {stream[46:40] != '0, stream[39:32] != '0, stream[31:24] != '0};
+      for (int k = 0; k < 5; k++)
+        long_live[k] <= stream[8*k +: 8] != '0;
+      long_live[5] <= stream[46:40] != '0;
     end
   end
 
@@ -164,8 +168,8 @@ module prbs_check (
       clear_last <= clear_sync;
       prbs31_last <= prbs31_sync;
       received <= {word, received[63:16]};
-      short_clean <= !short_wrong_any && short_live;
-      long_clean <= !long_wrong_any && long_live;
+      short_clean <= short_wrong_held == '0 && short_live != '0;
+      long_clean <= long_wrong_held == '0 && long_live != '0;
 
       reference_held <= reference;
       wrong_bits <= reference_held ^ received[31:16];
