@@ -1445,9 +1445,17 @@ Mapping for the slow library did not help
    0.75 to 0.96 ns each at the slow library. Mapping with the slow library
    (``LIB_FILES`` set to ss_100C_1v60 on the command line) used 141 ``maj3``
    against 145, and the run read -1.88 ns on ``clk250`` and -1.59 ns on
-   ``ref_clk`` against -1.95 and -1.73 ns on the same RTL with the typical
-   library, inside the run-to-run spread (stock flow to the clock tree,
-   adder map off).
+   ``ref_clk`` against -1.95 and -1.73 ns with the typical library, on RTL
+   that differed only in the width of one operand, which is inside the
+   run-to-run spread (stock flow to the clock tree, adder map off).
+
+The gearbox's word sums kept a select and a signed carry
+   Taking the older word's sum without a separate newer register first moved
+   only part of the miss: the sum's enable select (0.63 ns) came off, and the
+   unsigned fields' paths gained about 1.1 ns, but the top bits of the signed
+   vote sums still read -1.74 ns (same flow, RTL of 238d2e8). The vote counts
+   are now offset counts of set flags, so all seven sums are unsigned, and
+   the offset comes off when the older word is copied.
 
 Model
 -----

@@ -99,7 +99,11 @@ of a pair in the ``word_enable`` cycle and the newer one in the next, and
 every word also goes through one capture register for the vote counts. The
 counts are registered three times, two bit positions at a time, for the word
 and for the pair, so the 125 MHz logic takes the votes of a pair five
-``clk250`` cycles after its newer word was captured.
+``clk250`` cycles after its newer word was captured. Inside the gearbox a
+vote count carries an offset of 2 for every two positions, so it counts set
+flags (late crossings, and positions without an early one) and the word sums
+add unsigned numbers. The offset of 16 comes off the older word's copy,
+and the pair's votes leave the gearbox as signed numbers.
 
 Beside the word, the gearbox captures one early flag and one late flag for
 each of the eight positions. They are formed on the input path, between the
@@ -484,9 +488,10 @@ The search runs with the loop tracking. For each boost code from 0 to 7 it
 waits 32 word pairs and then adds the votes of the first 256 crossings that
 follow a run (the two bits before the crossing are equal) and of the first
 256 that follow a single bit, for at most 128 pairs. The imbalance is the
-difference of the two vote sums. The sums are kept apart, and once a code's
-pairs are in, the difference is taken four bits a pair over three pairs
-before the judgement starts. A well equalised eye puts both kinds of
+difference of the two vote sums. The sums are kept apart, and the
+difference is taken four bits a pair in the judgement's first three pairs,
+so the compares of its magnitude start three pairs into the judgement and a
+code takes as long as with a single sum. A well equalised eye puts both kinds of
 crossing in the same place, so its imbalance is near zero. A code's eye is
 open when both kinds reached 256, invalid patterns stay under the eye bound
 and the imbalance is at most ``LOOP.imbalance_bound`` (96 at reset). The open

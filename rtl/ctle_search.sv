@@ -112,6 +112,9 @@ module ctle_search (
   localparam int JUDGE_BITS = 17;
   localparam int MAGNITUDE_FIRST = 3;
 
+  // the judgement's phases, registered from the count a pair ahead
+  logic subtracting, difference_loading, comparing, judged;
+
   logic [4:0]  judge_count;
   logic [16:0] crossing_bits, invalid_bits;
   logic [10:0] difference_bits, bound_bits, best_bits, magnitude;
@@ -186,7 +189,7 @@ module ctle_search (
         JUDGE: step <= CHOOSE;
 
         CHOOSE: begin
-          if (judge_count == 5'(JUDGE_BITS)) begin
+          if (judged) begin
             if (open) begin
               open_codes[code] <= 1'b1;
               any_open <= 1'b1;
@@ -227,6 +230,10 @@ module ctle_search (
       difference <= '0;
       subtract_carry <= 1'b0;
       judge_count <= '0;
+      subtracting <= 1'b0;
+      difference_loading <= 1'b0;
+      comparing <= 1'b0;
+      judged <= 1'b0;
       crossing_bits <= '0;
       invalid_bits <= '0;
       difference_bits <= '0;
@@ -267,10 +274,18 @@ module ctle_search (
           within_bound <= 1'b1;
           better <= 1'b0;
           judge_count <= '0;
+          subtracting <= 1'b1;
+          difference_loading <= 1'b0;
+          comparing <= 1'b0;
+          judged <= 1'b0;
         end
 
         CHOOSE: begin
           judge_count <= judge_count + 1'b1;
+          subtracting <= judge_count < 5'(MAGNITUDE_FIRST - 2);
+          difference_loading <= judge_count == 5'(MAGNITUDE_FIRST - 2);
+          comparing <= judge_count >= 5'(MAGNITUDE_FIRST - 1) && judge_count < 5'(MAGNITUDE_FIRST + 10);
+          judged <= judge_count == 5'(JUDGE_BITS - 1);
           crossing_bits <= crossing_bits >> 1;
           invalid_bits <= invalid_bits >> 1;
           crossing_history <= {crossing_history[1:0], crossing_bit};
@@ -278,18 +293,18 @@ module ctle_search (
           if (invalid_bit != eye_sum[0])
             eye_clean <= eye_sum[0];
 
-          if (judge_count < 5'(MAGNITUDE_FIRST - 1)) begin
+          if (subtracting) begin
             difference <= {digit[3:0], difference[11:4]};
             minuend <= minuend >> 4;
             subtrahend <= subtrahend >> 4;
             subtract_carry <= digit[4];
           end
-          if (judge_count == 5'(MAGNITUDE_FIRST - 1)) begin
+          if (difference_loading) begin
             difference_bits <= difference[10:0];
             negative <= difference[10];
           end
 
-          if (judge_count >= 5'(MAGNITUDE_FIRST) && judge_count < 5'(MAGNITUDE_FIRST + 11)) begin
+          if (comparing) begin
             difference_bits <= {difference_bits[10], difference_bits[10:1]};
             bound_bits <= bound_bits >> 1;
             best_bits <= best_bits >> 1;

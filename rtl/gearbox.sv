@@ -26,7 +26,7 @@ module gearbox (
 
   // Counts of two bit positions. A vote count is held with an offset of 2
   // per pair of positions, so it is a count of set flags and every sum below
-  // adds unsigned numbers. The offset of 16 comes off in the pair's sum.
+  // adds unsigned numbers. The offset of 16 comes off the older word's copy.
   typedef struct packed {
     logic [2:0] vote;
     logic [1:0] crossings;
@@ -219,8 +219,21 @@ module gearbox (
 
   // A word's votes are summed on every cycle into a register without an
   // enable, which keeps the select off the sum's path, and the older word's
-  // are copied on the cycle before word_enable.
-  votes_t older_votes, word_votes;
+  // are copied on the cycle before word_enable, with the pair's offset of 16
+  // taken off its vote counts there.
+  votes_t word_votes;
+
+  typedef struct packed {
+    logic signed [5:0] vote;
+    logic [3:0]        crossings;
+    logic [3:0]        invalid;
+    logic [3:0]        run_crossings;
+    logic signed [5:0] run_vote;
+    logic [3:0]        single_crossings;
+    logic signed [5:0] single_vote;
+  } older_t;
+
+  older_t older_votes;
 
   // A copy of the phase flop for the vote registers. It toggles itself, so
   // synthesis keeps it apart from the phase flop and its load stays small.
@@ -237,7 +250,7 @@ module gearbox (
     if (!rst_n) begin
       duos <= {4{NO_DUO}};
       word_votes <= NO_VOTES;
-      older_votes <= NO_VOTES;
+      older_votes <= {-6'sd8, 4'd0, 4'd0, 4'd0, -6'sd8, 4'd0, -6'sd8};
       vote <= '0;
       crossings <= '0;
       invalid <= '0;
@@ -249,15 +262,21 @@ module gearbox (
       duos <= latest_duos;
       word_votes <= add_duos(duos);
       if (vote_phase) begin
-        older_votes <= word_votes;
+        older_votes.vote <= 6'(word_votes.vote) - 6'd16;
+        older_votes.crossings <= word_votes.crossings;
+        older_votes.invalid <= word_votes.invalid;
+        older_votes.run_crossings <= word_votes.run_crossings;
+        older_votes.run_vote <= 6'(word_votes.run_vote) - 6'd16;
+        older_votes.single_crossings <= word_votes.single_crossings;
+        older_votes.single_vote <= 6'(word_votes.single_vote) - 6'd16;
       end else begin
-        vote <= 6'(older_votes.vote) + 6'(word_votes.vote) - 6'd16;
+        vote <= older_votes.vote + 6'(word_votes.vote);
         crossings <= 5'(older_votes.crossings) + 5'(word_votes.crossings);
         invalid <= 5'(older_votes.invalid) + 5'(word_votes.invalid);
         run_crossings <= 5'(older_votes.run_crossings) + 5'(word_votes.run_crossings);
-        run_vote <= 6'(older_votes.run_vote) + 6'(word_votes.run_vote) - 6'd16;
+        run_vote <= older_votes.run_vote + 6'(word_votes.run_vote);
         single_crossings <= 5'(older_votes.single_crossings) + 5'(word_votes.single_crossings);
-        single_vote <= 6'(older_votes.single_vote) + 6'(word_votes.single_vote) - 6'd16;
+        single_vote <= older_votes.single_vote + 6'(word_votes.single_vote);
       end
     end
   end

@@ -1,6 +1,6 @@
 // PRBS7 (x^7 + x^6 + 1) and PRBS31 (x^31 + x^28 + 1), 16 bits a word, oldest bit in bit 0.
-// The state moves at most every other cycle, so the next word is formed on
-// the cycle between and held in a register.
+// The state moves at most every other cycle, so the next word of each
+// polynomial is formed on the cycle between and held in a register.
 module prbs_gen (
   input  logic        clk,
   input  logic        rst_n,
@@ -12,6 +12,9 @@ module prbs_gen (
 );
 
   logic [30:0] state;
+  logic [15:0] short_word, long_word;
+
+  assign word = prbs31 ? long_word : short_word;
 
   // history[i] is the bit i + 1 places before the word, so state[0] is the newest bit
   function automatic logic [15:0] next_word(input logic [30:0] history, input logic long);
@@ -36,9 +39,11 @@ module prbs_gen (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= '0;
-      word <= '0;
+      short_word <= '0;
+      long_word <= '0;
     end else begin
-      word <= next_word(state, prbs31);
+      short_word <= next_word(state, 1'b0);
+      long_word <= next_word(state, 1'b1);
       if (enable && load)
         state <= seed;
       else if (enable)
