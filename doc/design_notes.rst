@@ -1409,7 +1409,12 @@ The ring-side sums still missed the mission clock after the first re-timing
    CTLE search over 400 searches with per-code synthetic votes (270 ending
    open, 130 closed, the same boost, open codes and eye flag in all, ``done``
    on the same cycle). The logic bench printed the same line for all 31
-   cases as on aabca06 (RTL, no corner).
+   cases as on aabca06 (RTL, no corner). The same flow then read -1.60 ns on
+   ``clk250`` and -1.57 ns on ``ref_clk``, with the ring-side paths at worst
+   -1.60 ns in the gearbox's word sums, -1.14 ns in its pair sums, -1.12 ns
+   in the checker's low sum, -0.51 ns in its saturation check and -0.45 ns
+   in the CTLE search, and every check at the fast library met (RTL of
+   8644ad3, the paths of the PRBS generator no longer among the misses).
 
 A size cast made the CTLE difference wrong
    The first serial subtraction read ``5'(~subtrahend[3:0])``, which widens
