@@ -126,6 +126,7 @@ module prbs_check (
       load <= !synced && (long ? long_clean : short_clean) && clean_streak == 2'd3;
     end
   end
+
   assign restart = prbs31_sync != prbs31_last;
 
   // Errors of a word against the reference, in four stages
