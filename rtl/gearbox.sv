@@ -24,31 +24,37 @@ module gearbox (
   output logic signed [5:0] single_vote
 );
 
-  // Counts of two bit positions
+  // Counts of two bit positions. A vote count is held with an offset of 2
+  // per pair of positions, so it is a count of set flags and every sum below
+  // adds unsigned numbers. The offset of 16 comes off the older word's copy.
   typedef struct packed {
-    logic signed [2:0] vote;
-    logic [1:0]        crossings;
-    logic [1:0]        invalid;
-    logic [1:0]        run_crossings;
-    logic signed [2:0] run_vote;
-    logic [1:0]        single_crossings;
-    logic signed [2:0] single_vote;
+    logic [2:0] vote;
+    logic [1:0] crossings;
+    logic [1:0] invalid;
+    logic [1:0] run_crossings;
+    logic [2:0] run_vote;
+    logic [1:0] single_crossings;
+    logic [2:0] single_vote;
   } duo_t;
 
   // Counts of one word
   typedef struct packed {
-    logic signed [4:0] vote;
-    logic [3:0]        crossings;
-    logic [3:0]        invalid;
-    logic [3:0]        run_crossings;
-    logic signed [4:0] run_vote;
-    logic [3:0]        single_crossings;
-    logic signed [4:0] single_vote;
+    logic [4:0] vote;
+    logic [3:0] crossings;
+    logic [3:0] invalid;
+    logic [3:0] run_crossings;
+    logic [4:0] run_vote;
+    logic [3:0] single_crossings;
+    logic [4:0] single_vote;
   } votes_t;
 
-  function automatic logic signed [2:0] balance(input logic [1:0] late, input logic [1:0] counted);
-    return $signed({2'b00, late[0]}) + $signed({2'b00, late[1]})
-           - $signed({2'b00, counted[0] && !late[0]}) - $signed({2'b00, counted[1] && !late[1]});
+  // No crossings, with the offsets, for the reset
+  localparam duo_t NO_DUO = {3'd2, 2'd0, 2'd0, 2'd0, 3'd2, 2'd0, 3'd2};
+  localparam votes_t NO_VOTES = {5'd8, 4'd0, 4'd0, 4'd0, 5'd8, 4'd0, 5'd8};
+
+  // late crossings less early ones, plus 2
+  function automatic logic [2:0] balance(input logic [1:0] late, input logic [1:0] counted);
+    return 3'(late[0]) + 3'(late[1]) + 3'(!(counted[0] && !late[0])) + 3'(!(counted[1] && !late[1]));
   endfunction
 
   // Votes of two positions, given the two bits before them. A vote is +1
@@ -211,13 +217,40 @@ module gearbox (
       latest_duos[i] = count_duo(latest_data[2*i +: 2], latest_edges[2*i +: 2], latest_data[2*i-2 +: 2]);
   end
 
-  votes_t older_votes, newer_votes;
+  // A word's votes are summed on every cycle into a register without an
+  // enable, which keeps the select off the sum's path, and the older word's
+  // are copied on the cycle before word_enable, with the pair's offset of 16
+  // taken off its vote counts there.
+  votes_t word_votes;
+
+  typedef struct packed {
+    logic signed [5:0] vote;
+    logic [3:0]        crossings;
+    logic [3:0]        invalid;
+    logic [3:0]        run_crossings;
+    logic signed [5:0] run_vote;
+    logic [3:0]        single_crossings;
+    logic signed [5:0] single_vote;
+  } older_t;
+
+  older_t older_votes;
+
+  // A copy of the phase flop for the vote registers. It toggles itself, so
+  // synthesis keeps it apart from the phase flop and its load stays small.
+  logic vote_phase;
+
+  always_ff @(posedge clk250 or negedge rst_n) begin
+    if (!rst_n)
+      vote_phase <= 1'b0;
+    else
+      vote_phase <= !vote_phase;
+  end
 
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n) begin
-      duos <= '0;
-      older_votes <= '0;
-      newer_votes <= '0;
+      duos <= {4{NO_DUO}};
+      word_votes <= NO_VOTES;
+      older_votes <= {-6'sd8, 4'd0, 4'd0, 4'd0, -6'sd8, 4'd0, -6'sd8};
       vote <= '0;
       crossings <= '0;
       invalid <= '0;
@@ -227,17 +260,23 @@ module gearbox (
       single_vote <= '0;
     end else begin
       duos <= latest_duos;
-      if (phase) begin
-        newer_votes <= add_duos(duos);
+      word_votes <= add_duos(duos);
+      if (vote_phase) begin
+        older_votes.vote <= 6'(word_votes.vote) - 6'd16;
+        older_votes.crossings <= word_votes.crossings;
+        older_votes.invalid <= word_votes.invalid;
+        older_votes.run_crossings <= word_votes.run_crossings;
+        older_votes.run_vote <= 6'(word_votes.run_vote) - 6'd16;
+        older_votes.single_crossings <= word_votes.single_crossings;
+        older_votes.single_vote <= 6'(word_votes.single_vote) - 6'd16;
       end else begin
-        older_votes <= add_duos(duos);
-        vote <= 6'(older_votes.vote) + 6'(newer_votes.vote);
-        crossings <= 5'(older_votes.crossings) + 5'(newer_votes.crossings);
-        invalid <= 5'(older_votes.invalid) + 5'(newer_votes.invalid);
-        run_crossings <= 5'(older_votes.run_crossings) + 5'(newer_votes.run_crossings);
-        run_vote <= 6'(older_votes.run_vote) + 6'(newer_votes.run_vote);
-        single_crossings <= 5'(older_votes.single_crossings) + 5'(newer_votes.single_crossings);
-        single_vote <= 6'(older_votes.single_vote) + 6'(newer_votes.single_vote);
+        vote <= older_votes.vote + 6'(word_votes.vote);
+        crossings <= 5'(older_votes.crossings) + 5'(word_votes.crossings);
+        invalid <= 5'(older_votes.invalid) + 5'(word_votes.invalid);
+        run_crossings <= 5'(older_votes.run_crossings) + 5'(word_votes.run_crossings);
+        run_vote <= older_votes.run_vote + 6'(word_votes.run_vote);
+        single_crossings <= 5'(older_votes.single_crossings) + 5'(word_votes.single_crossings);
+        single_vote <= older_votes.single_vote + 6'(word_votes.single_vote);
       end
     end
   end
