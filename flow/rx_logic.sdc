@@ -58,14 +58,29 @@ source /opt/signoff/sdc.tcl
 
 set register_bus [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set register_out [get_ports {prdata[*] pready pslverr}]
-set slice_codes [get_ports {band[*] fine[*] boost[*] start}]
 set status [get_ports {ready locked failure[*] state[*]}]
 
 set reference [at_mean_arrival ref_clk]
 set_input_delay {*}$reference -max 2.0 $register_bus
 set_input_delay {*}$reference -min 0.1 $register_bus
-set_output_delay {*}$reference -max 2.0 [concat $register_out $slice_codes $status]
-set_output_delay {*}$reference -min 0.0 [concat $register_out $slice_codes $status]
+set_output_delay {*}$reference -max 2.0 [concat $register_out $status]
+set_output_delay {*}$reference -min 0.0 [concat $register_out $status]
+
+# The codes to the slice set current switches in its bias and CTLE, which no clock captures,
+# so each is timed against the clock that launches it and must reach its switches within a
+# cycle of it. The 0.5 ns outside the logic is a budget for about 100 um of wire to the slice
+# (15 fF at 0.15 fF/um) and the switches' gates and inverters. The DAC's own settling is not in
+# it: the fine DAC's bias node takes about 10 ns after a 16-code step, longer than any cycle,
+# and the loop sees that as part of the ring's response. fine and boost come from clk250
+# registers in mission mode, and the reference side's codes reach them within the crossing
+# bound below. band and start come from ref_clk registers only.
+set ring_codes [get_ports {fine[*] boost[*]}]
+set reference_codes [get_ports {band[*] start}]
+set ring_side [at_mean_arrival clk250]
+set_output_delay {*}$ring_side -max 0.5 $ring_codes
+set_output_delay {*}$ring_side -min 0.0 $ring_codes
+set_output_delay {*}$reference -max 0.5 $reference_codes
+set_output_delay {*}$reference -min 0.0 $reference_codes
 
 # rx_word counts from the clk125 port, a forwarded clock, once it exists
 if {$::clock_tree_built} {

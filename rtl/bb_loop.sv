@@ -21,8 +21,8 @@ module bb_loop (
   input  logic [3:0]        lock_bound,
   input  logic [3:0]        eye_bound,
   input  logic signed [5:0] vote,
-  input  logic              vote_up,
-  input  logic              vote_down,
+  input  logic [7:0]        data,
+  input  logic [7:0]        edges,
   input  logic [4:0]        crossings,
   input  logic [4:0]        invalid,
   output logic              active,
@@ -41,6 +41,7 @@ module bb_loop (
 
   logic run_sync, hold_sync, eye_check_sync, eye_check_last;
   logic [1:0] word_enable;
+  logic [7:0] start_code;
 
   // Copies of the gearbox's word_enable, each with a small load. They toggle
   // from the gearbox's reset, so they stay in step with it.
@@ -54,51 +55,58 @@ module bb_loop (
   synchronizer #(.WIDTH(3)) control_sync (
     .clk(clk250), .rst_n(rst_n), .d({run, hold, eye_check}), .q({run_sync, hold_sync, eye_check_sync}));
 
+  // The start code is settled on the reference side before run is raised,
+  // and run takes two more cycles through its synchroniser, so a plain copy
+  // here is safe and keeps the crossing to one register.
+  always_ff @(posedge clk250 or negedge rst_n) begin
+    if (!rst_n)
+      start_code <= '0;
+    else
+      start_code <= start_fine;
+  end
+
   // Integral path: a code and ten fraction bits. The integral moves on
   // word_enable only, so the fraction's step and the carry into the code are
   // registered on the cycle between, and the code's increment on the next.
   logic [7:0]  integral_code;
   logic [9:0]  integral_fraction;
   logic [10:0] step;
+  logic [9:0]  below_step, from_step;
   logic [9:0]  up_fraction, down_fraction;
   logic        up_carry, down_borrow, at_top, at_bottom;
   logic        pushed_up, pushed_down, clamped;
 
-  // The fraction plus or minus a step of one set bit. Each carry or borrow
-  // is an OR of runs of ones or zeros above the step, which synthesis keeps
-  // shallow where an adder's carry chain would not be.
+  // The fraction plus or minus a step of one set bit. The carry or borrow
+  // into bit i is a run of ones or zeros from the step up to bit i - 1, so it
+  // is written as one wide AND with the bits below the step masked, which
+  // synthesis builds as a tree. Written as a chain it came out as a ripple.
   function automatic logic [10:0] step_fraction(input logic [9:0] fraction, input logic [10:0] increment,
+                                                input logic [9:0] below, input logic [9:0] above,
                                                 input logic down);
     logic [10:0] result;
-    logic        carry, chain;
+    logic [9:0]  ones;
+    ones = (down ? ~fraction : fraction) | below;
     for (int i = 0; i <= 10; i++) begin
-      carry = 1'b0;
-      for (int j = 0; j < i; j++) begin
-        chain = increment[j];
-        for (int k = j; k < i; k++)
-          chain = chain && (fraction[k] != down);
-        carry = carry || chain;
-      end
+      logic carry;
+      carry = i > 0 && above[i - 1] && &(ones | (10'h3FF << i));
       result[i] = (i < 10 && fraction[i]) ^ increment[i] ^ carry;
     end
     return result;
   endfunction
 
-  // the code one up or one down, as prefix terms
+  // the code one up or one down, each bit's carry a wide AND of the bits below
   function automatic logic [7:0] next_code(input logic [7:0] code, input logic down);
     logic [7:0] result;
-    logic       chain;
-    chain = 1'b1;
-    for (int i = 0; i < 8; i++) begin
-      result[i] = code[i] ^ chain;
-      chain = chain && (code[i] != down);
-    end
+    for (int i = 0; i < 8; i++)
+      result[i] = code[i] ^ &((down ? ~code : code) | (8'hFF << i));
     return result;
   endfunction
 
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n) begin
       step <= '0;
+      below_step <= '0;
+      from_step <= '0;
       up_fraction <= '0;
       down_fraction <= '0;
       up_carry <= 1'b0;
@@ -107,16 +115,32 @@ module bb_loop (
       at_bottom <= 1'b0;
     end else begin
       step <= ki_shift <= 4'd10 ? 11'd1 << (4'd10 - ki_shift) : 11'd0;
-      {up_carry, up_fraction} <= step_fraction(integral_fraction, step, 1'b0);
-      {down_borrow, down_fraction} <= step_fraction(integral_fraction, step, 1'b1);
+      below_step <= ki_shift <= 4'd10 ? ~(10'h3FF << (4'd10 - ki_shift)) : 10'h3FF;
+      from_step <= ki_shift <= 4'd10 ? 10'h3FF << (4'd10 - ki_shift) : 10'h000;
+      {up_carry, up_fraction} <= step_fraction(integral_fraction, step, below_step, from_step, 1'b0);
+      {down_borrow, down_fraction} <= step_fraction(integral_fraction, step, below_step, from_step, 1'b1);
       at_top <= integral_code == 8'd255;
       at_bottom <= integral_code == 8'd0;
     end
   end
 
+  // The pair's vote is registered by the gearbox two cycles before the
+  // integral takes it, so its sign is registered here on the cycle between.
+  logic vote_above, vote_below;
+
+  always_ff @(posedge clk250 or negedge rst_n) begin
+    if (!rst_n) begin
+      vote_above <= 1'b0;
+      vote_below <= 1'b0;
+    end else begin
+      vote_above <= vote > 0;
+      vote_below <= vote < 0;
+    end
+  end
+
   // votes pushing the integral path past code 0 or 255
-  assign pushed_up = vote > 0 && at_top && up_carry;
-  assign pushed_down = vote < 0 && at_bottom && down_borrow;
+  assign pushed_up = vote_above && at_top && up_carry;
+  assign pushed_down = vote_below && at_bottom && down_borrow;
   assign clamped = active && !hold_sync && (pushed_up || pushed_down);
 
   always_ff @(posedge clk250 or negedge rst_n) begin
@@ -129,12 +153,12 @@ module bb_loop (
         active <= 1'b0;
       end else if (!active) begin
         active <= 1'b1;
-        integral_code <= start_fine;
+        integral_code <= start_code;
         integral_fraction <= 10'h200;
-      end else if (!hold_sync && vote > 0) begin
+      end else if (!hold_sync && vote_above) begin
         integral_code <= pushed_up ? 8'd255 : up_carry ? next_code(integral_code, 1'b0) : integral_code;
         integral_fraction <= pushed_up ? 10'h3FF : up_fraction;
-      end else if (!hold_sync && vote < 0) begin
+      end else if (!hold_sync && vote_below) begin
         integral_code <= pushed_down ? 8'd0 : down_borrow ? next_code(integral_code, 1'b1) : integral_code;
         integral_fraction <= pushed_down ? 10'h000 : down_fraction;
       end
@@ -165,6 +189,24 @@ module bb_loop (
   choice_t           up_choice, down_choice, still_choice;
   logic              shaping;
   logic [2:0]        residue;
+
+  // Six bits of eighths plus or minus kp's low six bits, as two three-bit
+  // halves. The upper half is formed for both carries and picked by the
+  // lower one, because a six-bit ripple of full-adder cells missed the cycle.
+  function automatic logic [6:0] add_low(input logic [2:0] code, input logic [2:0] eighths,
+                                         input logic [5:0] kp_low, input logic down);
+    logic [3:0] lower, upper_plain, upper_carried;
+    if (down) begin
+      lower = {1'b0, eighths} - {1'b0, kp_low[2:0]};
+      upper_plain = {1'b0, code} - {1'b0, kp_low[5:3]};
+      upper_carried = {1'b0, code} - {1'b0, kp_low[5:3]} - 4'd1;
+    end else begin
+      lower = {1'b0, eighths} + {1'b0, kp_low[2:0]};
+      upper_plain = {1'b0, code} + {1'b0, kp_low[5:3]};
+      upper_carried = {1'b0, code} + {1'b0, kp_low[5:3]} + 4'd1;
+    end
+    return lower[3] ? {upper_carried, lower[2:0]} : {upper_plain, lower[2:0]};
+  endfunction
 
   function automatic logic [7:0] clamp_code(input logic signed [10:0] code);
     return code < 0 ? 8'd0 : code > 11'sd255 ? 8'd255 : 8'(code);
@@ -202,8 +244,8 @@ module bb_loop (
     end else begin
       // low six bits of the eighths, with their carries
       kp_held <= kp;
-      {up_low_carry, up_low} <= {1'b0, integral_code[2:0], integral_fraction[9:7]} + {1'b0, kp_held[5:0]};
-      {down_low_borrow, down_low} <= {1'b0, integral_code[2:0], integral_fraction[9:7]} - {1'b0, kp_held[5:0]};
+      {up_low_carry, up_low} <= add_low(integral_code[2:0], integral_fraction[9:7], kp_held[5:0], 1'b0);
+      {down_low_borrow, down_low} <= add_low(integral_code[2:0], integral_fraction[9:7], kp_held[5:0], 1'b1);
       integral_high <= integral_code[7:3];
       kp_high <= kp_held[7:6];
       still_eighths <= {integral_code, integral_fraction[9:7]};
@@ -241,17 +283,21 @@ module bb_loop (
   // pick is made after the registers. fine moves on the same edge as it
   // would from a register of its own, with the select's few gates after it.
   logic [1:0]  shaping_delay;
+  logic        vote_up, vote_down;
   logic        steering, steer_up, steer_down;
   logic [10:0] held, next_up, next_down, next_still;
   logic [10:0] candidate_up, candidate_down, candidate_still;
 
   always_comb begin
     steering = shaping_delay[1] && !hold_sync;
-    held = shaping_delay[1] ? {still_choice.code, residue} : {start_fine, 3'd0};
+    held = shaping_delay[1] ? {still_choice.code, residue} : {start_code, 3'd0};
     next_up = steering ? shaped_up : held;
     next_down = steering ? shaped_down : held;
     next_still = steering ? shaped_still : held;
   end
+
+  vote_sign word_sign (
+    .clk250(clk250), .rst_n(rst_n), .data(data), .edges(edges), .up(vote_up), .down(vote_down));
 
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n) begin
@@ -475,6 +521,92 @@ module bb_loop (
         end
       end
     end
+  end
+
+endmodule
+
+
+// Sign of a word's eight Alexander votes for the loop's proportional path,
+// from the slice's data and edge samples. We keep our own capture registers
+// instead of reading the gearbox's flags, and each holds one pair of
+// positions' balance as a thermometer formed on the input path. The cycle
+// after the capture then holds two AND-OR steps: the halves' thermometers
+// and the sign. A vote is +1 for a late crossing and -1 for an early one.
+module vote_sign (
+  input  logic       clk250,
+  input  logic       rst_n,
+  input  logic [7:0] data,
+  input  logic [7:0] edges,
+  output logic       up,
+  output logic       down
+);
+
+  // bit 4j + i of pair is set when the balance of positions 2j and 2j+1 is at least i - 1
+  logic        last_bit;
+  logic [15:0] pair_next, pair;
+
+  always_comb begin
+    for (int j = 0; j < 4; j++) begin
+      logic [1:0] late, early;
+      for (int m = 0; m < 2; m++) begin
+        logic older, crossing;
+        older = 2 * j + m == 0 ? last_bit : data[2 * j + m - 1];
+        crossing = data[2 * j + m] != older;
+        late[m] = crossing && edges[2 * j + m] == data[2 * j + m];
+        early[m] = crossing && edges[2 * j + m] != data[2 * j + m];
+      end
+      pair_next[4 * j]     = !(early[0] && early[1]);
+      pair_next[4 * j + 1] = !(early[0] && !late[1]) && !(early[1] && !late[0]);
+      pair_next[4 * j + 2] = (late[0] && !early[1]) || (late[1] && !early[0]);
+      pair_next[4 * j + 3] = late[0] && late[1];
+    end
+  end
+
+  // the reset value is a balance of zero, as the gearbox's cleared flags give
+  always_ff @(posedge clk250 or negedge rst_n) begin
+    if (!rst_n) begin
+      last_bit <= 1'b0;
+      pair <= {4{4'b0011}};
+    end else begin
+      last_bit <= data[7];
+      pair <= pair_next;
+    end
+  end
+
+  // a pair's balance is always at least -2 and never above 2
+  function automatic logic pair_at_least(input logic [3:0] bits, input int level);
+    return level <= -2 ? 1'b1 : level >= 3 ? 1'b0 : bits[level + 1];
+  endfunction
+
+  // a half's balance is at least t when one pair reaches s and the other t - s
+  function automatic logic [8:0] half_balance(input logic [3:0] low, input logic [3:0] high);
+    logic [8:0] result;
+    for (int t = -4; t <= 4; t++) begin
+      result[t + 4] = 1'b0;
+      for (int s = -2; s <= 2; s++)
+        result[t + 4] = result[t + 4] || (pair_at_least(low, s) && pair_at_least(high, t - s));
+    end
+    return result;
+  endfunction
+
+  function automatic logic half_at_least(input logic [8:0] bits, input int level);
+    return level <= -4 ? 1'b1 : level >= 5 ? 1'b0 : bits[level + 4];
+  endfunction
+
+  logic [8:0] low_half, high_half;
+  logic       positive, not_negative;
+
+  always_comb begin
+    low_half = half_balance(pair[3:0], pair[7:4]);
+    high_half = half_balance(pair[11:8], pair[15:12]);
+    positive = 1'b0;
+    not_negative = 1'b0;
+    for (int t = -4; t <= 4; t++) begin
+      positive = positive || (half_at_least(low_half, t) && half_at_least(high_half, 1 - t));
+      not_negative = not_negative || (half_at_least(low_half, t) && half_at_least(high_half, -t));
+    end
+    up = positive;
+    down = !not_negative;
   end
 
 endmodule

@@ -55,10 +55,9 @@ module rx_logic (
   synchronizer reference_reset (.clk(ref_clk), .rst_n(rst_n), .d(1'b1), .q(ref_rst_n));
 
   // Ring clock domain
-  logic        ring_run_q, ring_rst_n, clk250_rst_n, word_enable;
+  logic        ring_run_q, ring_rst_n, word_enable;
   logic [15:0] word, word_q;
   logic signed [5:0] vote, run_vote, single_vote;
-  logic        vote_up, vote_down;
   logic [4:0]  crossings, invalid, run_crossings, single_crossings;
 
   logic        loop_active, loop_locked, no_data, eye_bad, loop_railed;
@@ -137,7 +136,7 @@ module rx_logic (
   end
 
   // Everything on clk250 except the edge counters stays in reset until band
-  // search is over, because the ring may then run far above 500 MHz. Its one
+  // search is over, because the ring may then run far above 500 MHz. Its
   // reset synchroniser is released on clk250 and its removal is timed at the
   // mission clock.
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
@@ -149,18 +148,41 @@ module rx_logic (
 
   assign ring_rst_n = rst_n && ring_run_q;
 
-  synchronizer clk250_reset (.clk(clk250), .rst_n(ring_rst_n), .d(1'b1), .q(clk250_rst_n));
+  // Mission reset: a shared first stage, then a second stage for each ring-side
+  // block, so no single net reaches every register. The copies load from the
+  // first stage on the same edge, so every block and every enable copy leaves
+  // reset together. Each copy holds itself once set, because synthesis
+  // merges identical registers and would make them one again.
+  typedef enum int {WORDS, GEARBOX, LOOP, EQUALISER, PATTERN, RING_BLOCKS} ring_block_t;
 
+  logic                   clk250_reset_meta;
+  logic [RING_BLOCKS-1:0] clk250_rst_n;
+
+  /* verilator lint_off SYNCASYNCNET */
+  always_ff @(posedge clk250 or negedge ring_rst_n) begin
+    if (!ring_rst_n) begin
+      clk250_reset_meta <= 1'b0;
+      clk250_rst_n <= '0;
+    end else begin
+      clk250_reset_meta <= 1'b1;
+      clk250_rst_n <= clk250_rst_n | {RING_BLOCKS{clk250_reset_meta}};
+    end
+  end
+  /* verilator lint_on SYNCASYNCNET */
+
+  // the loop takes its sign from its own capture of data and edges
+  /* verilator lint_off PINCONNECTEMPTY */
   gearbox deserialized (
-    .clk250(clk250), .rst_n(clk250_rst_n), .data(data), .edges(edges),
-    .word_enable(word_enable), .clk125(clk125), .word(word), .vote_up(vote_up), .vote_down(vote_down),
+    .clk250(clk250), .rst_n(clk250_rst_n[GEARBOX]), .data(data), .edges(edges),
+    .word_enable(word_enable), .clk125(clk125), .word(word), .vote_up(), .vote_down(),
     .vote(vote), .crossings(crossings), .invalid(invalid), .run_crossings(run_crossings), .run_vote(run_vote),
     .single_crossings(single_crossings), .single_vote(single_vote));
+  /* verilator lint_on PINCONNECTEMPTY */
 
   // clk125 rises with word_enable's edge, so rx_word moves half a clk125
   // cycle away from it and is stable around its rising edge.
-  always_ff @(posedge clk250 or negedge clk250_rst_n) begin
-    if (!clk250_rst_n) begin
+  always_ff @(posedge clk250 or negedge clk250_rst_n[WORDS]) begin
+    if (!clk250_rst_n[WORDS]) begin
       word_q <= '0;
       rx_word <= '0;
     end else if (word_enable) begin
@@ -171,16 +193,16 @@ module rx_logic (
   end
 
   bb_loop loop (
-    .clk250(clk250), .rst_n(clk250_rst_n),
+    .clk250(clk250), .rst_n(clk250_rst_n[LOOP]),
     .run(loop_run), .hold(mode == 2'd2), .eye_check(eye_check),
     .start_fine(fine_override ? override_fine : search_fine), .kp(kp), .ki_shift(ki_shift),
     .lock_bound(lock_bound), .eye_bound(eye_bound),
-    .vote(vote), .vote_up(vote_up), .vote_down(vote_down), .crossings(crossings), .invalid(invalid),
+    .vote(vote), .data(data), .edges(edges), .crossings(crossings), .invalid(invalid),
     .active(loop_active), .fine(loop_fine), .locked(loop_locked), .no_data(no_data), .eye_bad(eye_bad),
     .railed(loop_railed), .window_crossings(lock_crossings), .window_invalid(lock_invalid));
 
   ctle_search equaliser (
-    .clk250(clk250), .rst_n(clk250_rst_n), .run(ctle_run), .eye_bound(eye_bound),
+    .clk250(clk250), .rst_n(clk250_rst_n[EQUALISER]), .run(ctle_run), .eye_bound(eye_bound),
     .imbalance_bound(imbalance_bound),
     .crossings(crossings), .invalid(invalid),
     .run_crossings(run_crossings), .run_vote(run_vote),
@@ -189,7 +211,7 @@ module rx_logic (
     .open_codes(ctle_open));
 
   prbs_check pattern_check (
-    .clk250(clk250), .rst_n(clk250_rst_n), .word_enable(word_enable), .enable(mode == 2'd1), .prbs31(prbs31),
+    .clk250(clk250), .rst_n(clk250_rst_n[PATTERN]), .word_enable(word_enable), .enable(mode == 2'd1), .prbs31(prbs31),
     .clear(prbs_clear), .word(word_q), .synced(prbs_synced), .errors(prbs_errors), .bits(prbs_bits));
 
   // Codes to the slice. Each switch-over happens when the new source
@@ -207,8 +229,8 @@ module rx_logic (
 
   // The copy is due on the cycle before the word_enable it happens on, so its
   // wide enable comes straight from a flop.
-  always_ff @(posedge clk250 or negedge clk250_rst_n) begin
-    if (!clk250_rst_n) begin
+  always_ff @(posedge clk250 or negedge clk250_rst_n[WORDS]) begin
+    if (!clk250_rst_n[WORDS]) begin
       shadow_timer <= '0;
       shadow_due <= 1'b0;
       shadow_toggle <= 1'b0;
