@@ -1378,6 +1378,58 @@ The counters' clock reached the mission registers
    the counters read -1.46 ns at slow and +0.75 ns at fast (flow bench,
    today's RTL, extracted routing).
 
+The loop still missed the mission clock after its first re-timing
+   The proportional path, the kp add, the integral's steps and the lock
+   detector's still check missed 3.7 ns by 1.3 to 2.3 ns, the slice codes
+   were timed against ``ref_clk`` with a 2 ns output delay they never see,
+   and the mission reset's recovery missed because one net reached every
+   ring-side register. Each change below was run through the stock flow to
+   the clock tree and its repair at the slow library with the platform's
+   adder map off (``ADDER_MAP_FILE`` empty), in scratch runs 0 to 3 of this
+   work (run 0 on the RTL before it, and run 1 for the still compare and the
+   port's select), and the logic bench printed the same figures for every case after
+   each. Placement moves a path by up to 0.8 ns from run to run, so single
+   readings judge a change only roughly.
+
+   =====================================================  =====================================  ======  ===========================
+   change                                                 path                                   before  after
+   =====================================================  =====================================  ======  ===========================
+   ABC's delay target 3.7 ns, not the first clock's 8 ns  whole logic, ``clk250``                -2.652  -2.652 (run 0)
+   sign from the loop's own pair thermometers             flags to ``steer_up``                  -1.35   -1.28, -1.85 (runs 1, 2)
+   pair's vote sign registered a cycle early              vote to ``integral_code``              -1.91   -1.03 (run 2)
+   fraction step and code increment as wide ANDs          step to ``up_carry``                   -2.03   -0.77 (run 2)
+   kp add's low six bits as two halves, one cycle         kp to ``down_low_borrow``              -1.98   -2.20 (run 1)
+   every kp add as generate terms over wide ANDs          kp to ``down_low_borrow``              -2.20   -2.02 (run 2)
+   every kp add formed for both carries a step early      kp to the prepared codes               -2.02   -1.88 (run 4)
+   still-integral compare registered a cycle early        ``integral_code`` to the compare       -2.29   -1.70 (run 2)
+   start code copied on the ring side                     start code to ``integral_code``        -0.58   +0.31 (run 2)
+   one mission reset copy for each ring-side block        recovery                               -0.04   +0.43, +0.04 (runs 1, 2)
+   inverted copy of ``active`` selects the port's code    ``active`` to ``fine``                 -1.22   off the worst paths (run 2)
+   codes timed against their own clock, 0.5 ns outside    ``steer_up`` to ``fine``               -2.19   -0.71 (run 2)
+   =====================================================  =====================================  ======  ===========================
+
+   ABC read the same result with either delay target, to the picosecond,
+   because the flow's speed script holds no ``{D}`` for Yosys to fill in.
+   The two attempts at the kp add without registers between its halves
+   failed for the same reason: ABC rebuilt a ripple of ``maj3`` cells from
+   every form of the sum, at 0.85 to 0.95 ns a cell. The sign flags still
+   miss because the last gate of the sign, an ``o2111ai`` or ``or4``, drives
+   about 90 fF of wire to ``steer_up``, which placement puts beside the code
+   select it feeds (0.99 ns for the gate and 0.62 ns of setup behind its
+   slow edge, run 2). The
+   mission reset's copies each hold themselves once set, because Yosys
+   merged plain copies into one register even with ``keep`` on them.
+
+   Run 3, on the RTL with every kp add prepared for both carries, stopped
+   twice at the same step: OpenSTA failed an assertion (a ``sta::Delay``
+   vector read out of range) at the 230th move of the repair after the clock
+   tree, with the adder map off. The same RTL ran through with the stock
+   configuration and its adder map (run 4), reading -3.84 ns on ``clk250``,
+   -2.93 ns on ``ref_clk`` and -0.11 ns on ``clk250_count``, against -3.95,
+   -3.87 and -0.14 ns before this work. Its figure for the prepared kp adds
+   (-1.88 ns) comes from that run, with the map, so it is not comparable with
+   the runs above.
+
 Model
 -----
 

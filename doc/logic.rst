@@ -70,13 +70,20 @@ register                                 purpose
 =======================================  =============================================
 ``edge_counter.count_reset``             reset synchroniser of the edge counters
 ``edge_counter.rise_*``, ``fall_*``      prescalers, counts, increments, Gray codes
-``clk250_reset``                         mission reset synchroniser, held in reset
+``clk250_reset_meta``, ``clk250_rst_n``   mission reset synchroniser, held in reset
 =======================================  =============================================
 
-The mission logic has one reset synchroniser on ``clk250``
-(``clk250_reset``). It is asserted with the reference side's reset or while
-the sequencer holds the ring side (``ring_run`` low), and it is released on
-``clk250``, so its removal is timed like any other path on the mission clock.
+The mission logic has one reset synchroniser on ``clk250``. It is asserted
+with the reference side's reset or while the sequencer holds the ring side
+(``ring_run`` low), and it is released on ``clk250``, so its removal is timed
+like any other path on the mission clock. Its first stage
+(``clk250_reset_meta``) is shared, and its second stage has one register for
+each ring-side block (``clk250_rst_n``: the word and shadow registers, the
+gearbox, the loop, the CTLE search and the PRBS checker), so no one net
+reaches every register. The copies load from the first stage on the same
+edge, so every block, and every copy of ``word_enable`` in them, leaves reset
+on the same edge. Each copy holds itself once set, because synthesis merges
+identical registers and would make the copies one again.
 
 Signals cross between the reference side and the ring side through two-flop
 ``synchronizer`` modules, and the ring counts cross as two Gray codes. Wider
@@ -127,7 +134,8 @@ Ports
      - from the slice, ``data[0]`` oldest, ``edges[k]`` the crossing just before ``data[k]``
    * - ``band[3:0]``, ``fine[7:0]``, ``boost[2:0]``
      - out
-     - codes to the slice
+     - codes to the slice, each to arrive within 0.5 ns before the next edge of the clock that launches it
+       (``clk250`` for ``fine`` and ``boost``, ``ref_clk`` for ``band`` and ``start``)
    * - ``start``
      - out
      - high holds the ring, its fall starts it
@@ -383,22 +391,36 @@ candidates on every cycle, and the word's sign is registered beside them as
 two flags (``steer_up``, ``steer_down``). ``fine`` and the shaper's eighths
 are then a three-way select of the candidates by those flags, after the
 registers. The code reaches the ring on the same ``clk250`` edge as it would
-from a register of its own, a select later.
+from a register of its own, a select later. Until the loop runs, the port
+carries the start code instead, picked in the loop by an inverted copy of
+``active`` (``idle``) so that the select has a net of its own.
 
-The sign is found without adding the votes. Each half word's four flags give
-its balance as a thermometer (at least -3, at least -2, ... at least +4), and
-the word's sum is positive when the low half reaches t and the high half
-1 - t for some t, and negative alike. So the cycle from the capture holds a
-count of up to four set bits, one AND-OR for the halves' thermometers and one
-for the sign.
+The sign is found without adding the votes, in the loop's own
+``vote_sign`` module. It captures ``data`` and ``edges`` itself rather than
+reading the gearbox's flags, and on the input path, ahead of its capture
+registers, it forms each pair of positions' balance as a thermometer (at
+least -1, 0, +1 and +2). From those 16 registers the cycle holds two AND-OR
+steps. The first gives each half word's balance (at least -3, ... at least
++4) from the pairs that can make it up, and the second finds the word's sum
+positive when the low half reaches t and the high half 1 - t for some t, and
+negative alike. For example, a word whose low half is +2 and high half -1 is
+positive through t = 2. The gearbox's own ``vote_up`` and ``vote_down`` are left unused.
 
 The integral path keeps ten fraction bits. Its step (one set bit,
 2^-ki_shift of an LSB) and the carry into its code are registered on the
 cycle between two ``word_enable`` cycles, and the code moves by one on the
-next, both written as runs of ones or zeros above the step rather than as an
-adder's carry chain. The integral reaches ``fine`` four ``clk250`` cycles
-after it moves. ``kp`` is registered on the reference side and copied again
-on the ring side before the loop adds it.
+next. Each carry or borrow is a run of ones or zeros from the step up, so it
+is written as one wide AND with the bits below the step masked, which
+synthesis builds as a tree rather than an adder's carry chain. The pair's
+vote reaches the loop two cycles before the integral takes it, so its sign
+is registered on the cycle between. The integral reaches ``fine`` four
+``clk250`` cycles after it moves. ``kp`` is registered on the reference side
+and copied again on the ring side before the loop adds it. The first step
+forms every add for both carries into it (three bits of eighths, three bits
+of code and the five bits above, plus and minus Kp), and the second only
+picks by the lower carries, so no step holds more than a five-bit add. The start code is copied on the ring side as well, since it is
+settled before ``run`` rises and ``run`` takes two cycles through its
+synchroniser.
 
 The latency sets the dither. The bang-bang limit cycle is
 (2D + 1) x 16 UI x Kp x LSB, with the latency D in ``clk125`` cycles, and the

@@ -72,15 +72,19 @@ set_output_delay {*}$reference -min 0.0 [concat $register_out $status]
 # (15 fF at 0.15 fF/um) and the switches' gates and inverters. The DAC's own settling is not in
 # it: the fine DAC's bias node takes about 10 ns after a 16-code step, longer than any cycle,
 # and the loop sees that as part of the ring's response. fine and boost come from clk250
-# registers in mission mode, and the reference side's codes reach them within the crossing
-# bound below. band and start come from ref_clk registers only.
+# registers in mission mode and from ref_clk registers (overrides, searches, start codes)
+# otherwise, so they carry a budget against each. band and start come from ref_clk only.
 set ring_codes [get_ports {fine[*] boost[*]}]
-set reference_codes [get_ports {band[*] start}]
 set ring_side [at_mean_arrival clk250]
 set_output_delay {*}$ring_side -max 0.5 $ring_codes
 set_output_delay {*}$ring_side -min 0.0 $ring_codes
-set_output_delay {*}$reference -max 0.5 $reference_codes
-set_output_delay {*}$reference -min 0.0 $reference_codes
+set_output_delay {*}$reference -max 0.5 -add_delay [get_ports {band[*] fine[*] boost[*] start}]
+set_output_delay {*}$reference -min 0.0 -add_delay [get_ports {band[*] fine[*] boost[*] start}]
+
+# A code launched by one clock is held at the switches against that clock alone, because no
+# register captures it on the other side
+set_false_path -from [get_clocks ref_clk] -through $ring_codes -to [get_clocks clk250]
+set_false_path -from [get_clocks clk250] -through $ring_codes -to [get_clocks ref_clk]
 
 # rx_word counts from the clk125 port, a forwarded clock, once it exists
 if {$::clock_tree_built} {

@@ -27,6 +27,7 @@ module bb_loop (
   input  logic [4:0]        invalid,
   output logic              active,
   output logic [7:0]        fine,
+  output logic [7:0]        slice_fine,
   output logic              locked,
   output logic              no_data,
   output logic              eye_bad,
@@ -177,11 +178,10 @@ module bb_loop (
     logic [2:0] eighths;
   } choice_t;
 
-  logic [5:0]        up_low, down_low;
-  logic              up_low_carry, down_low_borrow;
-  logic [4:0]        integral_high;
   logic [7:0]        kp_held;
-  logic [1:0]        kp_high;
+  logic [3:0]        up_lower, up_upper, up_upper_carried, down_lower, down_upper, down_upper_borrowed;
+  logic [7:0]        up_top, up_top_carried, down_top, down_top_borrowed;
+  logic              up_middle_carry, down_middle_borrow;
   logic [10:0]       still_eighths;
   logic signed [7:0] up_high, down_high;
   logic [5:0]        up_low_q, down_low_q;
@@ -190,22 +190,12 @@ module bb_loop (
   logic              shaping;
   logic [2:0]        residue;
 
-  // Six bits of eighths plus or minus kp's low six bits, as two three-bit
-  // halves. The upper half is formed for both carries and picked by the
-  // lower one, because a six-bit ripple of full-adder cells missed the cycle.
-  function automatic logic [6:0] add_low(input logic [2:0] code, input logic [2:0] eighths,
-                                         input logic [5:0] kp_low, input logic down);
-    logic [3:0] lower, upper_plain, upper_carried;
-    if (down) begin
-      lower = {1'b0, eighths} - {1'b0, kp_low[2:0]};
-      upper_plain = {1'b0, code} - {1'b0, kp_low[5:3]};
-      upper_carried = {1'b0, code} - {1'b0, kp_low[5:3]} - 4'd1;
-    end else begin
-      lower = {1'b0, eighths} + {1'b0, kp_low[2:0]};
-      upper_plain = {1'b0, code} + {1'b0, kp_low[5:3]};
-      upper_carried = {1'b0, code} + {1'b0, kp_low[5:3]} + 4'd1;
-    end
-    return lower[3] ? {upper_carried, lower[2:0]} : {upper_plain, lower[2:0]};
+  // the code plus one, each bit's carry a wide AND of the bits below
+  function automatic logic [10:0] increment(input logic [10:0] code);
+    logic [10:0] result;
+    for (int i = 0; i < 11; i++)
+      result[i] = code[i] ^ &(code | (11'h7FF << i));
+    return result;
   endfunction
 
   function automatic logic [7:0] clamp_code(input logic signed [10:0] code);
@@ -217,7 +207,7 @@ module bb_loop (
     logic signed [10:0] code;
     code = $signed({high, low[5:3]});
     result.code = clamp_code(code);
-    result.code_next = clamp_code(code + 11'sd1);
+    result.code_next = clamp_code($signed(increment(code)));
     result.eighths = low[2:0];
     return result;
   endfunction
@@ -225,12 +215,16 @@ module bb_loop (
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n) begin
       kp_held <= '0;
-      up_low_carry <= 1'b0;
-      down_low_borrow <= 1'b0;
-      up_low <= '0;
-      down_low <= '0;
-      integral_high <= '0;
-      kp_high <= '0;
+      up_lower <= '0;
+      up_upper <= '0;
+      up_upper_carried <= '0;
+      up_top <= '0;
+      up_top_carried <= '0;
+      down_lower <= '0;
+      down_upper <= '0;
+      down_upper_borrowed <= '0;
+      down_top <= '0;
+      down_top_borrowed <= '0;
       still_eighths <= '0;
       up_high <= '0;
       down_high <= '0;
@@ -242,19 +236,27 @@ module bb_loop (
       still_choice <= '0;
       shaping <= 1'b0;
     end else begin
-      // low six bits of the eighths, with their carries
+      // Every add is formed for both carries into it, three bits of eighths,
+      // three bits of code and the five bits above, so the next step only
+      // picks. A six-bit add with its carry into the top did not fit a cycle.
       kp_held <= kp;
-      {up_low_carry, up_low} <= add_low(integral_code[2:0], integral_fraction[9:7], kp_held[5:0], 1'b0);
-      {down_low_borrow, down_low} <= add_low(integral_code[2:0], integral_fraction[9:7], kp_held[5:0], 1'b1);
-      integral_high <= integral_code[7:3];
-      kp_high <= kp_held[7:6];
+      up_lower <= {1'b0, integral_fraction[9:7]} + {1'b0, kp_held[2:0]};
+      up_upper <= {1'b0, integral_code[2:0]} + {1'b0, kp_held[5:3]};
+      up_upper_carried <= {1'b0, integral_code[2:0]} + {1'b0, kp_held[5:3]} + 4'd1;
+      up_top <= {3'b000, integral_code[7:3]} + {6'd0, kp_held[7:6]};
+      up_top_carried <= {3'b000, integral_code[7:3]} + {6'd0, kp_held[7:6]} + 8'd1;
+      down_lower <= {1'b0, integral_fraction[9:7]} - {1'b0, kp_held[2:0]};
+      down_upper <= {1'b0, integral_code[2:0]} - {1'b0, kp_held[5:3]};
+      down_upper_borrowed <= {1'b0, integral_code[2:0]} - {1'b0, kp_held[5:3]} - 4'd1;
+      down_top <= {3'b000, integral_code[7:3]} - {6'd0, kp_held[7:6]};
+      down_top_borrowed <= {3'b000, integral_code[7:3]} - {6'd0, kp_held[7:6]} - 8'd1;
       still_eighths <= {integral_code, integral_fraction[9:7]};
 
-      // high bits, signed so that the ends of the range can be clamped
-      up_high <= $signed({3'b000, integral_high}) + $signed({6'd0, kp_high}) + $signed({7'd0, up_low_carry});
-      down_high <= $signed({3'b000, integral_high}) - $signed({6'd0, kp_high}) - $signed({7'd0, down_low_borrow});
-      up_low_q <= up_low;
-      down_low_q <= down_low;
+      // the lower carries pick, high bits signed so that the ends of the range can be clamped
+      up_low_q <= {up_lower[3] ? up_upper_carried[2:0] : up_upper[2:0], up_lower[2:0]};
+      down_low_q <= {down_lower[3] ? down_upper_borrowed[2:0] : down_upper[2:0], down_lower[2:0]};
+      up_high <= up_middle_carry ? up_top_carried : up_top;
+      down_high <= down_middle_borrow ? down_top_borrowed : down_top;
       still_q <= still_eighths;
 
       up_choice <= choose(up_high, up_low_q);
@@ -265,6 +267,9 @@ module bb_loop (
       shaping <= active;
     end
   end
+
+  assign up_middle_carry = up_lower[3] ? up_upper_carried[3] : up_upper[3];
+  assign down_middle_borrow = down_lower[3] ? down_upper_borrowed[3] : down_upper[3];
 
   function automatic logic [10:0] shape(input choice_t choice, input logic [2:0] carried);
     logic [3:0] sum;
@@ -319,6 +324,20 @@ module bb_loop (
 
   assign {fine, residue} = steer_up ? candidate_up : steer_down ? candidate_down : candidate_still;
 
+  // The code to the slice is the start code until the loop runs. An inverted
+  // copy of active makes that select, so it has a net of its own: synthesis
+  // merges an identical copy but keeps an inverted one.
+  logic idle;
+
+  always_ff @(posedge clk250 or negedge rst_n) begin
+    if (!rst_n)
+      idle <= 1'b1;
+    else if (word_enable[0])
+      idle <= !run_sync;
+  end
+
+  assign slice_fine = idle ? start_fine : fine;
+
   // Lock detector. Sums run over windows of 64 pairs, and each window is
   // judged bit-serially over the next 16 pairs, so its multiplies and
   // compares cost a few gates a cycle.
@@ -340,6 +359,7 @@ module bb_loop (
   logic [2:0]         clean_carry, eye_carry;
   logic               clean, eye_clean, balanced;
   logic               holding, good;
+  logic               still_now;
 
   /* verilator lint_off PINCONNECTEMPTY */
   pair_accumulator #(.WIDTH(11), .LOW(6), .INPUT(5)) crossing_sum (
@@ -380,6 +400,17 @@ module bb_loop (
     // window from declaring or keeping lock.
     holding = enough && !window_clamped && (eye_check_sync ? eye_clean : clean);
     good = holding && (locked || (balanced && window_still));
+  end
+
+  // integral_code and integral_last hold through the cycle before a window
+  // closes, so their comparison is registered on that cycle
+  always_ff @(posedge clk250 or negedge rst_n) begin
+    if (!rst_n)
+      still_now <= 1'b0;
+    else
+      still_now <= integral_code == integral_last
+                   || (integral_last != 8'd255 && integral_code == next_code(integral_last, 1'b0))
+                   || (integral_code != 8'd255 && integral_last == next_code(integral_code, 1'b0));
   end
 
   always_ff @(posedge clk250 or negedge rst_n) begin
@@ -470,9 +501,7 @@ module bb_loop (
           window_crossings <= sum_crossings;
           window_invalid <= sum_invalid;
           window_clamped <= sum_clamped;
-          window_still <= integral_code == integral_last
-                          || (integral_last != 8'd255 && integral_code == integral_last + 8'd1)
-                          || (integral_code != 8'd255 && integral_last == integral_code + 8'd1);
+          window_still <= still_now;
           enough <= sum_crossings >= 11'(FLOOR);
           crossing_bits <= {5'd0, sum_crossings};
           invalid_bits <= {1'b0, sum_invalid, 4'd0};

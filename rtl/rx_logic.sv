@@ -61,7 +61,7 @@ module rx_logic (
   logic [4:0]  crossings, invalid, run_crossings, single_crossings;
 
   logic        loop_active, loop_locked, no_data, eye_bad, loop_railed;
-  logic [7:0]  loop_fine;
+  logic [7:0]  loop_fine, loop_slice_fine;
   logic [10:0] lock_crossings, lock_invalid;
   logic        ctle_active, ctle_done, ctle_eye_closed;
   logic [2:0]  ctle_boost;
@@ -198,7 +198,7 @@ module rx_logic (
     .start_fine(fine_override ? override_fine : search_fine), .kp(kp), .ki_shift(ki_shift),
     .lock_bound(lock_bound), .eye_bound(eye_bound),
     .vote(vote), .data(data), .edges(edges), .crossings(crossings), .invalid(invalid),
-    .active(loop_active), .fine(loop_fine), .locked(loop_locked), .no_data(no_data), .eye_bad(eye_bad),
+    .active(loop_active), .fine(loop_fine), .slice_fine(loop_slice_fine), .locked(loop_locked), .no_data(no_data), .eye_bad(eye_bad),
     .railed(loop_railed), .window_crossings(lock_crossings), .window_invalid(lock_invalid));
 
   ctle_search equaliser (
@@ -215,9 +215,10 @@ module rx_logic (
     .clear(prbs_clear), .word(word_q), .synced(prbs_synced), .errors(prbs_errors), .bits(prbs_bits));
 
   // Codes to the slice. Each switch-over happens when the new source
-  // already holds the old value, so the codes never glitch.
+  // already holds the old value, so the codes never glitch. The loop picks
+  // between its own code and the start code.
   assign band = band_override ? override_band : search_band;
-  assign fine = loop_active ? loop_fine : fine_override ? override_fine : search_fine;
+  assign fine = loop_slice_fine;
   assign boost = boost_override ? override_boost : ctle_active ? ctle_boost : start_boost;
 
   // Status from the ring side, copied every 16 pairs and held while the reference side takes it
