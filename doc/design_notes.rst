@@ -1385,9 +1385,9 @@ The loop still missed the mission clock after its first re-timing
    and the mission reset's recovery missed because one net reached every
    ring-side register. Each change below was run through the stock flow to
    the clock tree and its repair at the slow library with the platform's
-   adder map off (``ADDER_MAP_FILE`` empty), in scratch runs 0 to 3 of this
-   work (run 0 on the RTL before it, and run 1 for the still compare and the
-   port's select), and the logic bench printed the same figures for every case after
+   adder map off (``ADDER_MAP_FILE`` empty), in scratch runs 0 to 5 of this
+   work (run 0 on the RTL before it, run 1 for the still compare and the
+   port's select, and the run before for a row that follows another), and the logic bench printed the same figures for every case after
    each. Placement moves a path by up to 0.8 ns from run to run, so single
    readings judge a change only roughly.
 
@@ -1395,17 +1395,19 @@ The loop still missed the mission clock after its first re-timing
    change                                                 path                                   before  after
    =====================================================  =====================================  ======  ===========================
    ABC's delay target 3.7 ns, not the first clock's 8 ns  whole logic, ``clk250``                -2.652  -2.652 (run 0)
-   sign from the loop's own pair thermometers             flags to ``steer_up``                  -1.35   -1.28, -1.85 (runs 1, 2)
+   sign from the loop's own pair thermometers             flags to ``steer_up``                  -1.35   -1.28, -1.85, -1.84 (runs 1, 2, 5)
    pair's vote sign registered a cycle early              vote to ``integral_code``              -1.91   -1.03 (run 2)
    fraction step and code increment as wide ANDs          step to ``up_carry``                   -2.03   -0.77 (run 2)
    kp add's low six bits as two halves, one cycle         kp to ``down_low_borrow``              -1.98   -2.20 (run 1)
    every kp add as generate terms over wide ANDs          kp to ``down_low_borrow``              -2.20   -2.02 (run 2)
-   every kp add formed for both carries a step early      kp to the prepared codes               -2.02   -1.88 (run 4)
+   every kp add formed for both carries a step early      kp to the prepared codes               -2.02   -0.52 (run 5)
    still-integral compare registered a cycle early        ``integral_code`` to the compare       -2.29   -1.70 (run 2)
+   integral_last's neighbours registered beside it        ``integral_last`` to the compare       -1.70   -0.68 (run 5)
+   each choice shaped with all three residues             into the candidates                    -1.71   -1.89 (run 5)
    start code copied on the ring side                     start code to ``integral_code``        -0.58   +0.31 (run 2)
-   one mission reset copy for each ring-side block        recovery                               -0.04   +0.43, +0.04 (runs 1, 2)
+   one mission reset copy for each ring-side block        recovery                               -0.04   +0.43, +0.04, +0.05 (runs 1, 2, 5)
    inverted copy of ``active`` selects the port's code    ``active`` to ``fine``                 -1.22   off the worst paths (run 2)
-   codes timed against their own clock, 0.5 ns outside    ``steer_up`` to ``fine``               -2.19   -0.71 (run 2)
+   codes timed against their own clock, 0.5 ns outside    sign flags to ``fine``                 -2.19   -0.71, -0.95 (runs 2, 5)
    =====================================================  =====================================  ======  ===========================
 
    ABC read the same result with either delay target, to the picosecond,
@@ -1427,8 +1429,18 @@ The loop still missed the mission clock after its first re-timing
    configuration and its adder map (run 4), reading -3.84 ns on ``clk250``,
    -2.93 ns on ``ref_clk`` and -0.11 ns on ``clk250_count``, against -3.95,
    -3.87 and -0.14 ns before this work. Its figure for the prepared kp adds
-   (-1.88 ns) comes from that run, with the map, so it is not comparable with
-   the runs above.
+   (-1.88 ns) was taken with the map. Run 5, on the final RTL with the map
+   off, ran through and read -2.43 ns on ``clk250`` (the CTLE search's
+   difference sum), -2.18 ns on ``ref_clk`` and +0.09 ns on
+   ``clk250_count``, with hold at slow +0.22 ns and setup and hold at fast
+   +0.71 and +0.07 ns. Of the loop's own paths the sign flags read -1.96 ns,
+   the shaping into the candidates -1.89 ns, the integral's fraction step
+   -1.65 ns, the integral code's update -0.84 ns and the codes to the slice
+   -0.95 ns. Shaping each choice with all three residues moved the shaper's
+   add in front of the sign's pick rather than out of the cycle, so the path
+   now starts at the candidates' eighths. The ``fine`` port's worst path ends
+   in an unsized ``o21ai_0`` (0.94 ns) and a ``clkdlybuf4s15_1`` port buffer
+   (0.77 ns).
 
 Model
 -----

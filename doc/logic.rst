@@ -390,7 +390,9 @@ code of each. These three results (code and eighths) are registered as
 candidates on every cycle, and the word's sign is registered beside them as
 two flags (``steer_up``, ``steer_down``). ``fine`` and the shaper's eighths
 are then a three-way select of the candidates by those flags, after the
-registers. The code reaches the ring on the same ``clk250`` edge as it would
+registers. The shaper carries the eighths of whichever candidate was
+picked, so each next candidate is shaped with the eighths of all three and
+the flags pick among them, and the flags drive only selects. The code reaches the ring on the same ``clk250`` edge as it would
 from a register of its own, a select later. Until the loop runs, the port
 carries the start code instead, picked in the loop by an inverted copy of
 ``active`` (``idle``) so that the select has a net of its own.

@@ -277,12 +277,6 @@ module bb_loop (
     return {sum[3] ? choice.code_next : choice.code, sum[2:0]};
   endfunction
 
-  logic [10:0] shaped_up, shaped_down, shaped_still;
-
-  assign shaped_up = shape(up_choice, residue);
-  assign shaped_down = shape(down_choice, residue);
-  assign shaped_still = shape(still_choice, residue);
-
   // Everything but the vote's sign is settled from registers, so the sign
   // is registered on its own beside the three values it may pick, and the
   // pick is made after the registers. fine moves on the same edge as it
@@ -293,12 +287,28 @@ module bb_loop (
   logic [10:0] held, next_up, next_down, next_still;
   logic [10:0] candidate_up, candidate_down, candidate_still;
 
+  // The shaper carries the residue of whichever candidate the sign picked,
+  // so each choice is shaped with all three residues and the sign picks last.
+  // Shaping after the pick put the sign flags in front of an add.
+  function automatic logic [10:0] shape_picked(input choice_t choice, input logic up, input logic down,
+                                               input logic [2:0] up_residue, input logic [2:0] down_residue,
+                                               input logic [2:0] still_residue);
+    logic [10:0] after_up, after_down, after_still;
+    after_up = shape(choice, up_residue);
+    after_down = shape(choice, down_residue);
+    after_still = shape(choice, still_residue);
+    return up ? after_up : down ? after_down : after_still;
+  endfunction
+
   always_comb begin
     steering = shaping_delay[1] && !hold_sync;
     held = shaping_delay[1] ? {still_choice.code, residue} : {start_code, 3'd0};
-    next_up = steering ? shaped_up : held;
-    next_down = steering ? shaped_down : held;
-    next_still = steering ? shaped_still : held;
+    next_up = steering ? shape_picked(up_choice, steer_up, steer_down, candidate_up[2:0], candidate_down[2:0],
+                                      candidate_still[2:0]) : held;
+    next_down = steering ? shape_picked(down_choice, steer_up, steer_down, candidate_up[2:0], candidate_down[2:0],
+                                        candidate_still[2:0]) : held;
+    next_still = steering ? shape_picked(still_choice, steer_up, steer_down, candidate_up[2:0], candidate_down[2:0],
+                                         candidate_still[2:0]) : held;
   end
 
   vote_sign word_sign (
@@ -360,6 +370,7 @@ module bb_loop (
   logic               clean, eye_clean, balanced;
   logic               holding, good;
   logic               still_now;
+  logic [7:0]         last_above, last_below;
 
   /* verilator lint_off PINCONNECTEMPTY */
   pair_accumulator #(.WIDTH(11), .LOW(6), .INPUT(5)) crossing_sum (
@@ -403,14 +414,20 @@ module bb_loop (
   end
 
   // integral_code and integral_last hold through the cycle before a window
-  // closes, so their comparison is registered on that cycle
+  // closes, so their comparison is registered on that cycle. integral_last
+  // holds for a whole window, so its neighbours are registered beside it.
   always_ff @(posedge clk250 or negedge rst_n) begin
-    if (!rst_n)
+    if (!rst_n) begin
+      last_above <= '0;
+      last_below <= '0;
       still_now <= 1'b0;
-    else
+    end else begin
+      last_above <= next_code(integral_last, 1'b0);
+      last_below <= next_code(integral_last, 1'b1);
       still_now <= integral_code == integral_last
-                   || (integral_last != 8'd255 && integral_code == next_code(integral_last, 1'b0))
-                   || (integral_code != 8'd255 && integral_last == next_code(integral_code, 1'b0));
+                   || (integral_last != 8'd255 && integral_code == last_above)
+                   || (integral_last != 8'd0 && integral_code == last_below);
+    end
   end
 
   always_ff @(posedge clk250 or negedge rst_n) begin
