@@ -843,7 +843,8 @@ sign reversed in both paths of the loop) 12 of the 18 earlier cases fail:
 none of the lock cases reaches ``ready``, and the loop-hold, PRBS and drift
 cases never get there either. Of the 31 cases 23 fail. Every new case that
 needs a locked loop fails too, and only the two refused overrides, which end
-before the loop runs, still pass.
+before the loop runs, still pass. On the RTL of the loop's second re-timing, and on
+the RTL just before it, 24 of the 31 fail.
 
 The loop's re-timing for the mission clock (early and late flags ahead of
 the capture register, the sign from four-vote thermometers, the pick of
@@ -863,6 +864,20 @@ Four cases then failed on other rules of the checker, on both RTLs alike:
 drift_to_rail and dead_link_prbs7 (``failure_justified``, failure 10 from
 state 7) and both refused band overrides (``state_graph``, state 1 to 8).
 With the planted fault applied to the same copy, 26 of the 31 cases failed.
+
+The loop's second re-timing (its own vote sign, the prepared kp adds and
+still check, the shaping with all three residues, the mission reset's
+copies) keeps every cycle as well. Each of the 31 case logs of the logic
+bench printed the same figures as on the RTL before it, with the rule
+checker bound (57 CPU s for the run, 56.3 s user and 4.9 s system). The new
+loop and the old one also ran side by side in Verilator for 2,000,000
+``clk250`` cycles of random words and edge samples, with Kp, the integral
+shift, the bounds, run, hold and the eye check changed every 20,000 cycles,
+and every output matched on every cycle after the first. On that first
+cycle after reset the loop's own code reads 0 instead of the start code,
+because the start code's ring-side copy is still clear, while the port
+carries the start code until the loop runs. The same run with the vote-sign
+fault applied to the new loop differed on 1,638,996 cycles.
 
 The hand-over and the dither on each corner's own ring table are rows of the
 ``model`` bench (``signoff sim signoff/kosrin.toml model --corner C``), which
