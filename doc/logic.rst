@@ -79,13 +79,20 @@ register                                 purpose
 ``edge_counter.count_reset``             reset synchroniser of the rising-edge counter
 ``edge_counter.fall_rst_n``              falling-edge reset synchroniser (with ``fall_reset_meta``)
 ``edge_counter.rise_*``, ``fall_*``      prescalers, counts, increments, Gray codes
-``clk250_reset``                         mission reset synchroniser, held in reset
+``clk250_reset_meta``, ``clk250_rst_n``   mission reset synchroniser, held in reset
 =======================================  =============================================
 
-The mission logic has one reset synchroniser on ``clk250``
-(``clk250_reset``). It is asserted with the reference side's reset or while
-the sequencer holds the ring side (``ring_run`` low), and it is released on
-``clk250``, so its removal is timed like any other path on the mission clock.
+The mission logic has one reset synchroniser on ``clk250``. It is asserted
+with the reference side's reset or while the sequencer holds the ring side
+(``ring_run`` low), and it is released on ``clk250``, so its removal is timed
+like any other path on the mission clock. Its first stage
+(``clk250_reset_meta``) is shared, and its second stage has one register for
+each ring-side block (``clk250_rst_n``: the word and shadow registers, the
+gearbox, the loop, the CTLE search and the PRBS checker), so no one net
+reaches every register. The copies load from the first stage on the same
+edge, so every block, and every copy of ``word_enable`` in them, leaves reset
+on the same edge. Each copy holds itself once set, because synthesis merges
+identical registers and would make the copies one again.
 
 Signals cross between the reference side and the ring side through two-flop
 ``synchronizer`` modules, and the ring counts cross as two Gray codes. Wider
@@ -140,7 +147,8 @@ Ports
      - from the slice, ``data[0]`` oldest, ``edges[k]`` the crossing just before ``data[k]``
    * - ``band[3:0]``, ``fine[7:0]``, ``boost[2:0]``
      - out
-     - codes to the slice
+     - codes to the slice, each to arrive within 0.5 ns before the next edge of the clock that launches it
+       (``clk250`` for ``fine`` and ``boost``, ``ref_clk`` for ``band`` and ``start``)
    * - ``start``
      - out
      - high holds the ring, its fall starts it
@@ -416,23 +424,39 @@ code of each. These three results (code and eighths) are registered as
 candidates on every cycle, and the word's sign is registered beside them as
 two flags (``steer_up``, ``steer_down``). ``fine`` and the shaper's eighths
 are then a three-way select of the candidates by those flags, after the
-registers. The code reaches the ring on the same ``clk250`` edge as it would
-from a register of its own, a select later.
+registers. The shaper carries the eighths of whichever candidate was
+picked, so each next candidate is shaped with the eighths of all three and
+the flags pick among them, and the flags drive only selects. The code reaches the ring on the same ``clk250`` edge as it would
+from a register of its own, a select later. Until the loop runs, the port
+carries the start code instead, picked in the loop by an inverted copy of
+``active`` (``idle``) so that the select has a net of its own.
 
-The sign is found without adding the votes. Each half word's four flags give
-its balance as a thermometer (at least -3, at least -2, ... at least +4), and
-the word's sum is positive when the low half reaches t and the high half
-1 - t for some t, and negative alike. So the cycle from the capture holds a
-count of up to four set bits, one AND-OR for the halves' thermometers and one
-for the sign.
+The sign is found without adding the votes, in the loop's own
+``vote_sign`` module. It captures ``data`` and ``edges`` itself rather than
+reading the gearbox's flags, and on the input path, ahead of its capture
+registers, it forms each pair of positions' balance as a thermometer (at
+least -1, 0, +1 and +2). From those 16 registers the cycle holds two AND-OR
+steps. The first gives each half word's balance (at least -3, ... at least
++4) from the pairs that can make it up, and the second finds the word's sum
+positive when the low half reaches t and the high half 1 - t for some t, and
+negative alike. For example, a word whose low half is +2 and high half -1 is
+positive through t = 2. The gearbox's own ``vote_up`` and ``vote_down`` are left unused.
 
 The integral path keeps ten fraction bits. Its step (one set bit,
 2^-ki_shift of an LSB) and the carry into its code are registered on the
 cycle between two ``word_enable`` cycles, and the code moves by one on the
-next, both written as runs of ones or zeros above the step rather than as an
-adder's carry chain. The integral reaches ``fine`` four ``clk250`` cycles
-after it moves. ``kp`` is registered on the reference side and copied again
-on the ring side before the loop adds it.
+next. Each carry or borrow is a run of ones or zeros from the step up, so it
+is written as one wide AND with the bits below the step masked, which
+synthesis builds as a tree rather than an adder's carry chain. The pair's
+vote reaches the loop two cycles before the integral takes it, so its sign
+is registered on the cycle between. The integral reaches ``fine`` four
+``clk250`` cycles after it moves. ``kp`` is registered on the reference side
+and copied again on the ring side before the loop adds it. The first step
+forms every add for both carries into it (three bits of eighths, three bits
+of code and the five bits above, plus and minus Kp), and the second only
+picks by the lower carries, so no step holds more than a five-bit add. The start code is copied on the ring side as well, since it is
+settled before ``run`` rises and ``run`` takes two cycles through its
+synchroniser.
 
 The latency sets the dither. The bang-bang limit cycle is
 (2D + 1) x 16 UI x Kp x LSB, with the latency D in ``clk125`` cycles, and the
@@ -866,7 +890,8 @@ sign reversed in both paths of the loop) 12 of the 18 earlier cases fail:
 none of the lock cases reaches ``ready``, and the loop-hold, PRBS and drift
 cases never get there either. Of the 31 cases 23 fail. Every new case that
 needs a locked loop fails too, and only the two refused overrides, which end
-before the loop runs, still pass.
+before the loop runs, still pass. On the RTL of the loop's second re-timing, and on
+the RTL just before it, 24 of the 31 fail.
 
 The loop's re-timing for the mission clock (early and late flags ahead of
 the capture register, the sign from four-vote thermometers, the pick of
@@ -886,6 +911,20 @@ Four cases then failed on other rules of the checker, on both RTLs alike:
 drift_to_rail and dead_link_prbs7 (``failure_justified``, failure 10 from
 state 7) and both refused band overrides (``state_graph``, state 1 to 8).
 With the planted fault applied to the same copy, 26 of the 31 cases failed.
+
+The loop's second re-timing (its own vote sign, the prepared kp adds and
+still check, the shaping with all three residues, the mission reset's
+copies) keeps every cycle as well. Each of the 31 case logs of the logic
+bench printed the same figures as on the RTL before it, with the rule
+checker bound (57 CPU s for the run, 56.3 s user and 4.9 s system). The new
+loop and the old one also ran side by side in Verilator for 2,000,000
+``clk250`` cycles of random words and edge samples, with Kp, the integral
+shift, the bounds, run, hold and the eye check changed every 20,000 cycles,
+and every output matched on every cycle after the first. On that first
+cycle after reset the loop's own code reads 0 instead of the start code,
+because the start code's ring-side copy is still clear, while the port
+carries the start code until the loop runs. The same run with the vote-sign
+fault applied to the new loop differed on 1,638,996 cycles.
 
 The hand-over and the dither on each corner's own ring table are rows of the
 ``model`` bench (``signoff sim signoff/kosrin.toml model --corner C``), which
