@@ -11,6 +11,10 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(addprefix $(KOSRIN_ROOT)/,$(shell cat $(KOSRIN_ROOT)/rtl/files.f))
 export SDC_FILE = $(KOSRIN_ROOT)/flow/rx_logic.sdc
 
+# The platform's adder map builds every add from full-adder cells, whose carry takes
+# 0.7 to 0.9 ns at the slow library; Yosys's own mapping read 0.75 to 1.4 ns better
+export ADDER_MAP_FILE :=
+
 # The flow deletes SDC_FILE after floorplan, so the post-tree script reads it by its own name
 export KOSRIN_SDC = $(SDC_FILE)
 
