@@ -137,22 +137,26 @@ changes have not yet been read as a design review.
      - Band search runs the divided clock well above the 250 MHz at which
        the logic is timed.
      - serious
-     - The ``clk250`` counters are to be constrained at the fastest ring
-       frequency of any corner, and the other ring-clocked logic held in
-       reset during band search.
+     - The ``clk250`` edge counters sit in their own module and are timed
+       alone on ``clk250_count`` at 2.5 ns, the fastest ring of any corner.
+       The other ring-clocked logic is held in reset during band search and
+       timed at the 3.7 ns mission clock.
      - The logic bench's case at a 400 MHz ``clk250`` (edge counts exact,
        ``clk125`` stopped during band search), and the ``clock_path``
        bench, which runs the ring at band 15, fine 255 in the slice and
        finds ``clk250`` at exactly half the ring (649 to 794 MHz) at every
-       corner and both temperatures. Pending: the flow's constraints.
+       corner and both temperatures. The ``flow`` bench's slack on
+       ``clk250_count``, printed with the other clocks.
    * - C3
      - The timing between the deserializer's outputs and the gearbox is
        undefined.
      - serious
      - ``data`` and ``edge`` change on the falling edge of ``clk250``, so the
        gearbox captures on the rising edge with half a period either side.
-     - The deserializer's block bench. Pending: its delays measured at every
-       corner as the flow's input delays.
+     - The ``deserializer_timing`` bench at every corner and both
+       temperature ends, whose rows ``deserializer_earliest`` and
+       ``deserializer_latest`` hold the measured changes inside the input
+       delays of ``flow/interface.sdc``.
    * - R10
      - The sampler's offset is about 70 mV at 3 sigma (21.5 mV sigma for the
        MS sampler and 24.6 mV for the MSM in a 30-sample run at tt).
@@ -240,8 +244,11 @@ changes have not yet been read as a design review.
      - serious
      - R3's hand-over and R4's dither run in the ``model`` bench at each corner.
        The logic bench keeps its corner-free cases on stated synthetic tables.
+       The flow takes committed input-delay budgets with a stated 20 fF pin
+       load, and a deck checks them at every corner.
      - The ``model`` bench's hand-over and dither rows (hand-over 56 to 293 ppm and dither 0.038 to 0.052 UI), and the
-       ``logic`` bench's cases on tables of 200 and 350 ppm.
+       ``logic`` bench's cases on tables of 200 and 350 ppm. The
+       ``deserializer_timing`` bench's two rows.
    * - R22
      - The ``vbp`` driver count would read 2 or 4 on an extracted
        ``delay_ring``.
