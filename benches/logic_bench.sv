@@ -185,6 +185,21 @@ module logic_bench;
     return (table_mhz(int'(band), int'(fine)) * 4.0 * ui_ps * 1e-6 - 1.0) * 1e6;
   endfunction
 
+  // Mission logic out of reset with the ring above the mission clock's bound,
+  // in clk250 edges. The ring's frequency is the table's at the codes, or the
+  // bench clock's.
+  localparam real MISSION_MHZ = 540.5;
+  int overspeed_edges = 0;
+  real overspeed_mhz = 0.0;
+
+  always @(posedge clk250) begin
+    automatic real ring_mhz = clock_source == FROM_BENCH ? 1.0e6 / bench_half_ps : table_mhz(int'(band), int'(fine));
+    if (|dut.clk250_rst_n && ring_mhz > MISSION_MHZ) begin
+      overspeed_edges++;
+      if (ring_mhz > overspeed_mhz) overspeed_mhz = ring_mhz;
+    end
+  end
+
   // clk250 rising edges after lock, for the dither
   string edges_path;
   int    edges_file = 0;
@@ -476,9 +491,71 @@ module logic_bench;
         training_figures();
       end
 
+      // one copy of word_enable holds its value over one clk250 edge after the mission reset's release
+      "slip": begin
+        automatic logic held;
+        pattern = 2'd1;
+        train(start_band);
+        wait (&dut.clk250_rst_n);
+        repeat (3) @(posedge clk250);
+        @(negedge clk250);
+        held = dut.loop.word_enable[1];
+        force dut.loop.word_enable[1] = held;
+        @(posedge clk250);
+        #(1);
+        release dut.loop.word_enable[1];
+        figure("slipped", 1);
+        wait_outcome(LIMIT_PS);
+        training_figures();
+      end
+
+      // overrides and start codes on a cold, fast ring table
+      "cold": begin
+        automatic int override_band = -1;
+        automatic int override_fine = -1;
+        automatic int start_fine = 128;
+        void'($value$plusargs("override_band=%d", override_band));
+        void'($value$plusargs("override_fine=%d", override_fine));
+        void'($value$plusargs("start_fine=%d", start_fine));
+        pattern = 2'd1;
+        if (override_band >= 0)
+          apb_write(RX_OVERRIDE, {5'd0, 1'b0, 1'(override_fine >= 0), 1'b1, 5'd0, 3'd0,
+                                  8'(override_fine >= 0 ? override_fine : 0), 4'd0, 4'(override_band)});
+        apb_write(RX_START_CODES, {13'd0, 3'd0, 8'(start_fine), 4'd0, 4'(start_band)});
+        @(posedge ref_clk);
+        train_ps = $realtime;
+        apb_write(RX_CONTROL, RX_TRAIN);
+        wait (state == 4'(RX_STATE_START));
+        wait_outcome(LIMIT_PS);
+        #(2.0e6);
+        training_figures();
+        figure("end_mhz", table_mhz(int'(band), int'(fine)));
+      end
+
+      // a fine search cut short by its time-out, after which the codes hold
+      "frozen": begin
+        automatic int changes = 0;
+        automatic logic [11:0] codes;
+        pattern = 2'd1;
+        apb_read(RX_TIMEOUT, word);
+        apb_write(RX_TIMEOUT, {word[31:16], 8'd1, word[7:0]});
+        train(start_band);
+        wait_outcome(LIMIT_PS);
+        codes = {band, fine};
+        repeat (2500) begin
+          @(posedge ref_clk);
+          if ({band, fine} != codes) changes++;
+          codes = {band, fine};
+        end
+        training_figures();
+        figure("changes_failed", changes);
+      end
+
       default: $fatal(1, "unknown case %s", name);
     endcase
 
+    figure("overspeed_edges", overspeed_edges);
+    figure("overspeed_mhz", overspeed_mhz);
     figure("end_us", since_train_us($realtime));
     $display("done");
     $finish;

@@ -12,6 +12,7 @@
 module bb_loop (
   input  logic              clk250,
   input  logic              rst_n,
+  input  logic              next_word_enable,
   input  logic              run,
   input  logic              hold,
   input  logic              eye_check,
@@ -44,13 +45,13 @@ module bb_loop (
   logic [1:0] word_enable;
   logic [7:0] start_code;
 
-  // Copies of the gearbox's word_enable, each with a small load. They toggle
-  // from the gearbox's reset, so they stay in step with it.
+  // Copies of the gearbox's word_enable, each with a small load. They load
+  // the gearbox's next value, so a copy that slips heals on the next edge.
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n)
       word_enable <= '1;
     else
-      word_enable <= ~word_enable;
+      word_enable <= {2{next_word_enable}};
   end
 
   synchronizer #(.WIDTH(3)) control_sync (
@@ -374,15 +375,15 @@ module bb_loop (
 
   /* verilator lint_off PINCONNECTEMPTY */
   pair_accumulator #(.WIDTH(11), .LOW(6), .INPUT(5)) crossing_sum (
-    .clk250(clk250), .rst_n(rst_n), .restart(window_end || !active),
+    .clk250(clk250), .rst_n(rst_n), .next_enable(next_word_enable), .restart(window_end || !active),
     .add(active), .value(crossings), .total(sum_crossings), .reached());
 
   pair_accumulator #(.WIDTH(11), .LOW(6), .INPUT(5)) invalid_sum (
-    .clk250(clk250), .rst_n(rst_n), .restart(window_end || !active),
+    .clk250(clk250), .rst_n(rst_n), .next_enable(next_word_enable), .restart(window_end || !active),
     .add(active), .value(invalid), .total(sum_invalid), .reached());
 
   pair_accumulator #(.WIDTH(12), .LOW(7), .INPUT(6), .SIGNED(1'b1)) vote_sum (
-    .clk250(clk250), .rst_n(rst_n), .restart(window_end || !active),
+    .clk250(clk250), .rst_n(rst_n), .next_enable(next_word_enable), .restart(window_end || !active),
     .add(active), .value(vote), .total(sum_vote), .reached());
   /* verilator lint_on PINCONNECTEMPTY */
 

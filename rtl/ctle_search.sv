@@ -7,6 +7,7 @@
 module ctle_search (
   input  logic              clk250,
   input  logic              rst_n,
+  input  logic              next_word_enable,
   input  logic              run,
   input  logic [3:0]        eye_bound,
   input  logic [7:0]        imbalance_bound,
@@ -31,15 +32,15 @@ module ctle_search (
 
   synchronizer run_synchronizer (.clk(clk250), .rst_n(rst_n), .d(run), .q(run_sync));
 
-  // Copies of the gearbox's word_enable, each with a small load. They toggle
-  // from the gearbox's reset, so they stay in step with it.
+  // Copies of the gearbox's word_enable, each with a small load. They load
+  // the gearbox's next value, so a copy that slips heals on the next edge.
   logic [1:0] word_enable;
 
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n)
       word_enable <= '1;
     else
-      word_enable <= ~word_enable;
+      word_enable <= {2{next_word_enable}};
   end
 
   typedef enum logic [2:0] {IDLE, SETTLE_WAIT, GATHER, JUDGE, CHOOSE, FINISHED} step_t;
@@ -71,29 +72,29 @@ module ctle_search (
 
   /* verilator lint_off PINCONNECTEMPTY */
   pair_accumulator #(.WIDTH(12), .LOW(6), .INPUT(5)) crossing_sum (
-    .clk250(clk250), .rst_n(rst_n), .restart(clearing), .add(gathering),
+    .clk250(clk250), .rst_n(rst_n), .next_enable(next_word_enable), .restart(clearing), .add(gathering),
     .value(crossings), .total(crossing_count), .reached());
 
   pair_accumulator #(.WIDTH(12), .LOW(6), .INPUT(5)) invalid_sum (
-    .clk250(clk250), .rst_n(rst_n), .restart(clearing), .add(gathering),
+    .clk250(clk250), .rst_n(rst_n), .next_enable(next_word_enable), .restart(clearing), .add(gathering),
     .value(invalid), .total(invalid_count), .reached());
   /* verilator lint_on PINCONNECTEMPTY */
 
   pair_accumulator #(.WIDTH(10), .LOW(6), .INPUT(5), .REACH(SAMPLES)) run_sum (
-    .clk250(clk250), .rst_n(rst_n), .restart(clearing), .add(run_open),
+    .clk250(clk250), .rst_n(rst_n), .next_enable(next_word_enable), .restart(clearing), .add(run_open),
     .value(run_crossings), .total(run_count), .reached(run_full));
 
   pair_accumulator #(.WIDTH(10), .LOW(6), .INPUT(5), .REACH(SAMPLES)) single_sum (
-    .clk250(clk250), .rst_n(rst_n), .restart(clearing), .add(single_open),
+    .clk250(clk250), .rst_n(rst_n), .next_enable(next_word_enable), .restart(clearing), .add(single_open),
     .value(single_crossings), .total(single_count), .reached(single_full));
 
   /* verilator lint_off PINCONNECTEMPTY */
   pair_accumulator #(.WIDTH(11), .LOW(8), .INPUT(6), .SIGNED(1'b1)) run_vote_sum (
-    .clk250(clk250), .rst_n(rst_n), .restart(clearing), .add(run_open),
+    .clk250(clk250), .rst_n(rst_n), .next_enable(next_word_enable), .restart(clearing), .add(run_open),
     .value(run_vote), .total(run_vote_total), .reached());
 
   pair_accumulator #(.WIDTH(11), .LOW(8), .INPUT(6), .SIGNED(1'b1)) single_vote_sum (
-    .clk250(clk250), .rst_n(rst_n), .restart(clearing), .add(single_open),
+    .clk250(clk250), .rst_n(rst_n), .next_enable(next_word_enable), .restart(clearing), .add(single_open),
     .value(single_vote), .total(single_vote_total), .reached());
   /* verilator lint_on PINCONNECTEMPTY */
 

@@ -23,6 +23,8 @@ module freq_detector (
   output logic               no_clock,
   output logic               fine_range,
   output logic               clock_ok,
+  output logic               monitor_done,
+  output logic               too_fast,
   output logic [15:0]        lsb_ppm,
   output logic [7:0]         kp,
   output logic signed [15:0] error_ppm,
@@ -34,6 +36,11 @@ module freq_detector (
   localparam int BAND_WINDOW = 32;
   localparam int BAND_TARGET = 128;
   localparam int MONITOR_WINDOW = 32;
+
+  // The mission clock's bound of 540 MHz of ring is 138.2 edges a monitor
+  // window. A window counts the edges it holds rounded either way, so 138 is
+  // always reached from 539.1 MHz and can be reached from 535.2 MHz.
+  localparam int TOO_FAST_EDGES = 138;
 
   // Fine counts are scaled to the 10 us span, where the target is 5000
   // counts and one count is 200 ppm.
@@ -123,10 +130,14 @@ module freq_detector (
       monitor_cycles <= '0;
       monitor_edges <= '0;
       clock_ok <= 1'b0;
+      monitor_done <= 1'b0;
+      too_fast <= 1'b0;
     end else begin
       monitor_cycles <= monitor_cycles + 1'b1;
+      monitor_done <= monitor_cycles == 5'(MONITOR_WINDOW - 1);
       if (monitor_cycles == 5'(MONITOR_WINDOW - 1)) begin
         clock_ok <= monitor_edges + 14'(cycle_edges) >= 14'(BAND_TARGET / 4);
+        too_fast <= monitor_edges + 14'(cycle_edges) >= 14'(TOO_FAST_EDGES);
         monitor_edges <= '0;
       end else begin
         monitor_edges <= monitor_edges + 14'(cycle_edges);

@@ -11,6 +11,7 @@ module gearbox (
   input  logic [7:0]        data,
   input  logic [7:0]        edges,
   output logic              word_enable,
+  output logic              next_word_enable,
   output logic              clk125,
   output logic [15:0]       word,
   output logic              vote_up,
@@ -235,15 +236,15 @@ module gearbox (
 
   older_t older_votes;
 
-  // A copy of the phase flop for the vote registers. It toggles itself, so
-  // synthesis keeps it apart from the phase flop and its load stays small.
+  // A copy of the phase flop for the vote registers. It loads the phase
+  // flop's own D, so a slip in either heals on the next edge.
   logic vote_phase;
 
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n)
       vote_phase <= 1'b0;
     else
-      vote_phase <= !vote_phase;
+      vote_phase <= !phase;
   end
 
   always_ff @(posedge clk250 or negedge rst_n) begin
@@ -281,7 +282,10 @@ module gearbox (
     end
   end
 
+  // Every copy of word_enable elsewhere loads next_word_enable, the value
+  // word_enable takes on the next edge, instead of toggling itself.
   assign word_enable = !phase;
+  assign next_word_enable = phase;
   assign word = {newer_data, older_word};
 
 endmodule

@@ -13,6 +13,7 @@ module pair_accumulator #(
 ) (
   input  logic             clk250,
   input  logic             rst_n,
+  input  logic             next_enable,
   input  logic             restart,
   input  logic             add,
   input  logic [INPUT-1:0] value,
@@ -40,13 +41,13 @@ module pair_accumulator #(
   assign extended = {{(LOW - INPUT){negative}}, value};
   assign upper_total = {1'b0, upper_sum[UPPER-1:0]} + (UPPER + 1)'(lower_sum[LOWER]);
 
-  // Its own copy of word_enable keeps the enable's load small. The copy
-  // toggles from the gearbox's reset, so it stays in step with the original.
+  // Its own copy of word_enable, loaded from the gearbox's next value so
+  // that a copy knocked out of step heals on the next edge
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n)
       enabled <= 1'b1;
     else
-      enabled <= !enabled;
+      enabled <= next_enable;
   end
 
   always_ff @(posedge clk250 or negedge rst_n) begin

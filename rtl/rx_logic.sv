@@ -43,7 +43,7 @@ module rx_logic (
   logic [7:0] band_timeout, fine_timeout, lock_timeout, ctle_timeout, start_hold;
 
   logic        follow, band_go, fine_go, ring_run, loop_run, eye_check, ctle_run;
-  logic        band_done, fine_done, no_clock, fine_range, clock_ok;
+  logic        band_done, fine_done, no_clock, fine_range, clock_ok, monitor_done, too_fast;
   logic [3:0]  search_band;
   logic [7:0]  search_fine;
   logic [15:0] lsb_ppm, window_count;
@@ -55,7 +55,7 @@ module rx_logic (
   synchronizer reference_reset (.clk(ref_clk), .rst_n(rst_n), .d(1'b1), .q(ref_rst_n));
 
   // Ring clock domain
-  logic        ring_run_q, ring_rst_n, word_enable;
+  logic        ring_rst_n, word_enable, next_word_enable;
   logic [15:0] word, word_q;
   logic signed [5:0] vote, run_vote, single_vote;
   logic [4:0]  crossings, invalid, run_crossings, single_crossings;
@@ -110,7 +110,7 @@ module rx_logic (
     .band_override(band_override), .fine_override(fine_override), .boost_override(boost_override),
     .override_band(override_band),
     .band_done(band_done), .fine_done(fine_done), .no_clock(no_clock), .fine_range(fine_range),
-    .clock_ok(clock_ok), .loop_locked(loop_locked), .no_data(no_data), .eye_bad(eye_bad),
+    .clock_ok(clock_ok), .monitor_done(monitor_done), .too_fast(too_fast), .loop_locked(loop_locked), .no_data(no_data), .eye_bad(eye_bad),
     .loop_railed(loop_railed), .ctle_done(ctle_done), .ctle_eye_closed(ctle_eye_closed),
     .state(state), .failure(failure), .ready(ready), .locked(locked), .lost_lock(lost_lock),
     .lost_data(lost_data), .start(start), .restart(restart), .ctle_closed(ctle_closed),
@@ -124,8 +124,22 @@ module rx_logic (
     .start_band(start_band), .start_fine(start_fine),
     .band(search_band), .fine(search_fine),
     .band_done(band_done), .fine_done(fine_done), .no_clock(no_clock), .fine_range(fine_range),
-    .clock_ok(clock_ok), .lsb_ppm(lsb_ppm), .kp(measured_kp), .error_ppm(error_ppm),
+    .clock_ok(clock_ok), .monitor_done(monitor_done), .too_fast(too_fast), .lsb_ppm(lsb_ppm), .kp(measured_kp), .error_ppm(error_ppm),
     .window_count(window_count));
+
+  // Loop-hold and the checker's enable come from the sequencer's ready
+  // through mode, so they are registered before their clk250 synchronisers.
+  logic loop_hold, prbs_enable;
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      loop_hold <= 1'b0;
+      prbs_enable <= 1'b0;
+    end else begin
+      loop_hold <= mode == 2'd2;
+      prbs_enable <= mode == 2'd1;
+    end
+  end
 
   // kp is registered before the ring side takes it, which copies it again
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
@@ -135,18 +149,12 @@ module rx_logic (
       kp <= kp_force != 0 ? kp_force : measured_kp;
   end
 
-  // Everything on clk250 except the edge counters stays in reset until band
-  // search is over, because the ring may then run far above 500 MHz. Its
-  // reset synchroniser is released on clk250 and its removal is timed at the
-  // mission clock.
-  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
-    if (!ref_rst_n)
-      ring_run_q <= 1'b0;
-    else
-      ring_run_q <= ring_run;
-  end
-
-  assign ring_rst_n = rst_n && ring_run_q;
+  // Everything on clk250 except the edge counters stays in reset until the
+  // sequencer has seen the ring below the mission clock in CDR lock, because
+  // the ring may run far above 500 MHz before. ring_run is a sequencer flop.
+  // The reset synchroniser is released on clk250 and its removal is timed at
+  // the mission clock.
+  assign ring_rst_n = rst_n && ring_run;
 
   // Mission reset: a shared first stage, then a second stage for each ring-side
   // block, so no single net reaches every register. The copies load from the
@@ -174,7 +182,7 @@ module rx_logic (
   /* verilator lint_off PINCONNECTEMPTY */
   gearbox deserialized (
     .clk250(clk250), .rst_n(clk250_rst_n[GEARBOX]), .data(data), .edges(edges),
-    .word_enable(word_enable), .clk125(clk125), .word(word), .vote_up(), .vote_down(),
+    .word_enable(word_enable), .next_word_enable(next_word_enable), .clk125(clk125), .word(word), .vote_up(), .vote_down(),
     .vote(vote), .crossings(crossings), .invalid(invalid), .run_crossings(run_crossings), .run_vote(run_vote),
     .single_crossings(single_crossings), .single_vote(single_vote));
   /* verilator lint_on PINCONNECTEMPTY */
@@ -193,8 +201,8 @@ module rx_logic (
   end
 
   bb_loop loop (
-    .clk250(clk250), .rst_n(clk250_rst_n[LOOP]),
-    .run(loop_run), .hold(mode == 2'd2), .eye_check(eye_check),
+    .clk250(clk250), .rst_n(clk250_rst_n[LOOP]), .next_word_enable(next_word_enable),
+    .run(loop_run), .hold(loop_hold), .eye_check(eye_check),
     .start_fine(fine_override ? override_fine : search_fine), .kp(kp), .ki_shift(ki_shift),
     .lock_bound(lock_bound), .eye_bound(eye_bound),
     .vote(vote), .data(data), .edges(edges), .crossings(crossings), .invalid(invalid),
@@ -202,7 +210,7 @@ module rx_logic (
     .railed(loop_railed), .window_crossings(lock_crossings), .window_invalid(lock_invalid));
 
   ctle_search equaliser (
-    .clk250(clk250), .rst_n(clk250_rst_n[EQUALISER]), .run(ctle_run), .eye_bound(eye_bound),
+    .clk250(clk250), .rst_n(clk250_rst_n[EQUALISER]), .next_word_enable(next_word_enable), .run(ctle_run), .eye_bound(eye_bound),
     .imbalance_bound(imbalance_bound),
     .crossings(crossings), .invalid(invalid),
     .run_crossings(run_crossings), .run_vote(run_vote),
@@ -211,7 +219,7 @@ module rx_logic (
     .open_codes(ctle_open));
 
   prbs_check pattern_check (
-    .clk250(clk250), .rst_n(clk250_rst_n[PATTERN]), .word_enable(word_enable), .enable(mode == 2'd1), .prbs31(prbs31),
+    .clk250(clk250), .rst_n(clk250_rst_n[PATTERN]), .word_enable(word_enable), .enable(prbs_enable), .prbs31(prbs31),
     .clear(prbs_clear), .word(word_q), .synced(prbs_synced), .errors(prbs_errors), .bits(prbs_bits));
 
   // Codes to the slice. Each switch-over happens when the new source

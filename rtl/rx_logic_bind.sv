@@ -22,6 +22,7 @@ bind rx_logic rx_logic_checks checks (
   // evidence as the sequencer reads it, after its synchronisers
   .no_clock(no_clock),
   .clock_ok(clock_ok),
+  .too_fast(too_fast),
   .fine_range(fine_range),
   .no_data(training.no_data_sync),
   .locked(training.locked_sync),
@@ -44,4 +45,16 @@ bind edge_counter edge_counter_checks count_checks (
   .rst_n(count_rst_n),
   .rise_gray(rise_gray),
   .fall_gray(fall_gray)
+);
+
+// Every local copy of word_enable, and the gearbox's own copies of its phase
+bind rx_logic word_enable_checks enable_checks (
+  .clk(clk250),
+  .rst_n(&clk250_rst_n),
+  .phase(deserialized.phase),
+  .copies({loop.word_enable, loop.crossing_sum.enabled, loop.invalid_sum.enabled, loop.vote_sum.enabled,
+           equaliser.word_enable, equaliser.crossing_sum.enabled, equaliser.invalid_sum.enabled,
+           equaliser.run_sum.enabled, equaliser.single_sum.enabled, equaliser.run_vote_sum.enabled,
+           equaliser.single_vote_sum.enabled}),
+  .phase_copies({deserialized.vote_phase, deserialized.clk125})
 );

@@ -32,6 +32,7 @@ module rx_logic_checks #(
 
   input logic                                  no_clock,
   input logic                                  clock_ok,
+  input logic                                  too_fast,
   input logic                                  fine_range,
   input logic                                  no_data,
   input logic                                  locked,
@@ -102,17 +103,18 @@ module rx_logic_checks #(
   };
 
   // Evidence, one bit each
-  localparam int CAUSES = 10;
-  localparam logic [CAUSES-1:0] TIMED_OUT      = 10'h001;  // the state's time-out ran out
-  localparam logic [CAUSES-1:0] NO_CLOCK_SEEN  = 10'h002;  // the detector saw no clk250
-  localparam logic [CAUSES-1:0] CLOCK_LOST     = 10'h004;  // the clock monitor dropped clock_ok
-  localparam logic [CAUSES-1:0] OUT_OF_RANGE   = 10'h008;  // the fine search found no code
-  localparam logic [CAUSES-1:0] RAILED_AT_END  = 10'h010;  // loop railed when the time-out ran out
-  localparam logic [CAUSES-1:0] DATA_MISSING   = 10'h020;
-  localparam logic [CAUSES-1:0] EYE_BAD_AT_END = 10'h040;  // invalid patterns when the time-out ran out
-  localparam logic [CAUSES-1:0] NO_OPEN_CODE   = 10'h080;  // the CTLE search ended with its eye closed
-  localparam logic [CAUSES-1:0] LOCK_MISSING   = 10'h100;  // the loop is not locked
-  localparam logic [CAUSES-1:0] BAND_OUTSIDE   = 10'h200;  // an overridden band the logic is not timed for
+  localparam int CAUSES = 11;
+  localparam logic [CAUSES-1:0] TIMED_OUT      = 11'h001;  // the state's time-out ran out
+  localparam logic [CAUSES-1:0] NO_CLOCK_SEEN  = 11'h002;  // the detector saw no clk250
+  localparam logic [CAUSES-1:0] CLOCK_LOST     = 11'h004;  // the clock monitor dropped clock_ok
+  localparam logic [CAUSES-1:0] OUT_OF_RANGE   = 11'h008;  // the fine search found no code
+  localparam logic [CAUSES-1:0] RAILED_AT_END  = 11'h010;  // loop railed when the time-out ran out
+  localparam logic [CAUSES-1:0] DATA_MISSING   = 11'h020;
+  localparam logic [CAUSES-1:0] EYE_BAD_AT_END = 11'h040;  // invalid patterns when the time-out ran out
+  localparam logic [CAUSES-1:0] NO_OPEN_CODE   = 11'h080;  // the CTLE search ended with its eye closed
+  localparam logic [CAUSES-1:0] LOCK_MISSING   = 11'h100;  // the loop is not locked
+  localparam logic [CAUSES-1:0] BAND_OUTSIDE   = 11'h200;  // an overridden band the logic is not timed for
+  localparam logic [CAUSES-1:0] RING_TOO_FAST  = 11'h400;  // the clock monitor saw the ring above the mission clock
 
   // Failure rules: a failure code may be entered from these states on any of
   // these causes, seen in the cycle before FAILED.
@@ -122,7 +124,7 @@ module rx_logic_checks #(
     logic [CAUSES-1:0] causes;
   } rule_t;
 
-  localparam int RULES = 14;
+  localparam int RULES = 15;
   localparam rule_t RULE [RULES] = '{
     '{NO_CLOCK,       one(BAND) | one(FINE),                            NO_CLOCK_SEEN},
     '{NO_CLOCK,       one(LOCK) | one(CTLE) | one(RELOCK) | one(READY), CLOCK_LOST},
@@ -137,7 +139,8 @@ module rx_logic_checks #(
     '{CTLE_TIMEOUT,   one(CTLE),                                        TIMED_OUT},
     '{RELOCK_TIMEOUT, one(RELOCK),                                      TIMED_OUT},
     '{LINK_LOST,      one(READY),                                       LOCK_MISSING | DATA_MISSING},
-    '{BAND_REFUSED,   one(START),                                       BAND_OUTSIDE}
+    '{BAND_REFUSED,   one(START),                                       BAND_OUTSIDE},
+    '{BAND_REFUSED,   one(LOCK) | one(CTLE) | one(RELOCK) | one(READY), RING_TOO_FAST}
   };
 
   // Time in state, 0 in its first cycle
@@ -181,7 +184,7 @@ module rx_logic_checks #(
                   (fine_range ? OUT_OF_RANGE : '0) | (railed && timed_out ? RAILED_AT_END : '0) |
                   (no_data ? DATA_MISSING : '0) | (eye_bad && timed_out ? EYE_BAD_AT_END : '0) |
                   (ctle_done && ctle_eye_closed ? NO_OPEN_CODE : '0) | (!locked ? LOCK_MISSING : '0) |
-                  (band_outside ? BAND_OUTSIDE : '0);
+                  (band_outside ? BAND_OUTSIDE : '0) | (too_fast ? RING_TOO_FAST : '0);
 
   function automatic logic justified(logic [3:0] from, logic [3:0] code, logic [CAUSES-1:0] seen);
     for (int k = 0; k < RULES; k++)
@@ -289,5 +292,32 @@ module edge_counter_checks #(
   fall_one_bit: assert property (@(negedge clk) disable iff (!rst_n)
     $countones(fall_gray ^ $past(fall_gray)) <= 1)
     else $error("edge_counter_checks: fall_one_bit (%b to %b)", $past(fall_gray), fall_gray);
+
+endmodule
+
+// Copies of the gearbox's word_enable and phase on clk250. Every copy must
+// agree with the gearbox on every edge, and a copy knocked out of step must
+// be back on the next edge.
+module word_enable_checks #(
+  parameter int COPIES = 13,
+  parameter int PHASE_COPIES = 2
+) (
+  input logic                    clk,
+  input logic                    rst_n,
+  input logic                    phase,
+  input logic [COPIES-1:0]       copies,
+  input logic [PHASE_COPIES-1:0] phase_copies
+);
+
+  logic agree;
+  assign agree = copies == {COPIES{!phase}} && phase_copies == {PHASE_COPIES{phase}};
+
+  word_enable_agree: assert property (@(posedge clk) disable iff (!rst_n) agree)
+    else $error("word_enable_checks: word_enable_agree (phase %b, copies %b, phase copies %b)",
+                phase, copies, phase_copies);
+
+  word_enable_heals: assert property (@(posedge clk) disable iff (!rst_n) !agree |=> agree)
+    else $error("word_enable_checks: word_enable_heals (phase %b, copies %b, phase copies %b)",
+                phase, copies, phase_copies);
 
 endmodule

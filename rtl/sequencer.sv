@@ -23,6 +23,8 @@ module sequencer (
   input  logic        no_clock,
   input  logic        fine_range,
   input  logic        clock_ok,
+  input  logic        monitor_done,
+  input  logic        too_fast,
   input  logic        loop_locked,
   input  logic        no_data,
   input  logic        eye_bad,
@@ -72,8 +74,10 @@ module sequencer (
   localparam logic [3:0] BAND_REFUSED   = 4'd11;
 
   // Bands whose fine range holds 500 MHz widened by the ring's 6 % spread at
-  // some corner and temperature. The mission logic is timed for the ring of
-  // these bands only, so an override outside them is refused.
+  // some corner and temperature. An override outside them is refused at
+  // once. Inside them the clock monitor's too-fast verdict decides, because
+  // the set is a union over corners and a cold, fast part can run band 7 to 9
+  // above the mission clock.
   localparam logic [3:0] BAND_LOWEST  = 4'd3;
   localparam logic [3:0] BAND_HIGHEST = 4'd9;
 
@@ -142,12 +146,42 @@ module sequencer (
   assign ready = state == READY;
   assign locked = locked_sync && tracking;
   assign start = state == START;
-  assign restart = state == START;
+  // A failed training stops the detector too, so the codes stay those of the failure.
+  assign restart = state == START || state == FAILED;
   assign follow = state == IDLE || state == START;
-  assign ring_run = state >= FINE && state <= READY;
-  assign loop_run = tracking;
-  assign eye_check = state == RELOCK || state == READY;
-  assign ctle_run = state >= CTLE && state <= READY && !boost_override;
+
+  // Ring check. The mission logic stays in reset in the tracking states
+  // until two monitor windows have closed in them, the second a whole window
+  // at the codes it will start on, and the ring was not too fast in the last.
+  logic [1:0] windows_seen;
+  logic       ring_checked;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      windows_seen <= '0;
+    else if (!tracking)
+      windows_seen <= '0;
+    else if (monitor_done && windows_seen != 2'd2)
+      windows_seen <= windows_seen + 1'b1;
+  end
+
+  assign ring_checked = windows_seen == 2'd2;
+
+  // Run outputs, registered so that no decode glitch reaches a clk250
+  // synchroniser
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ring_run <= 1'b0;
+      loop_run <= 1'b0;
+      eye_check <= 1'b0;
+      ctle_run <= 1'b0;
+    end else begin
+      ring_run <= tracking && ring_checked && !too_fast && fault == 0 && !train;
+      loop_run <= tracking;
+      eye_check <= state == RELOCK || state == READY;
+      ctle_run <= state >= CTLE && state <= READY && !boost_override;
+    end
+  end
 
   // Next state, or the failure that ends the training
   logic [3:0] next_state;
@@ -194,6 +228,8 @@ module sequencer (
         next_state = boost_override ? RELOCK : CTLE;
         if (clock_lost)
           fault = NO_CLOCK;
+        else if (ring_checked && too_fast)
+          fault = BAND_REFUSED;
         else if (no_data_sync)
           fault = NO_DATA;
         else if (locked_sync)
@@ -206,6 +242,8 @@ module sequencer (
         next_state = RELOCK;
         if (clock_lost)
           fault = NO_CLOCK;
+        else if (ring_checked && too_fast)
+          fault = BAND_REFUSED;
         else if (ctle_taken && ctle_closed)
           fault = EYE_CLOSED;
         else if (ctle_taken)
@@ -218,6 +256,8 @@ module sequencer (
         next_state = READY;
         if (clock_lost)
           fault = NO_CLOCK;
+        else if (ring_checked && too_fast)
+          fault = BAND_REFUSED;
         else if (no_data_sync)
           fault = NO_DATA;
         else if (locked_sync && dwell >= 8'(RELOCK_DWELL))
@@ -229,6 +269,8 @@ module sequencer (
       READY: begin
         if (clock_lost)
           fault = NO_CLOCK;
+        else if (ring_checked && too_fast)
+          fault = BAND_REFUSED;
         else if (!locked_sync || no_data_sync)
           fault = LINK_LOST;
       end

@@ -91,6 +91,7 @@ CHECKER = [
     ("band_refused_highest", {"failure_justified"}, "band_refused_above"),
     ("band_refused_lowest", {"failure_justified"}, "band_refused_legal"),
     ("band_refused_without_override", {"failure_justified"}, "band_refused_legal"),
+    ("band_refused_in_lock", {"failure_justified"}, "band_refused_too_fast"),
     ("link_lost_while_locked", {"failure_justified"}, "link_lost_legal"),
     ("link_lost_from_relock", {"failure_justified"}, "link_lost_data_legal"),
     ("link_lost_without_status", {"link_lost_status"}, "link_lost_legal"),
@@ -114,6 +115,33 @@ def test_checker_fires(checker, sequence, fires, legal):
 @pytest.mark.parametrize("sequence", ["", "+sequence=no_such_sequence"])
 def test_checker_driver_refuses_bad_sequence(checker, sequence):
     names, ended, text = run(checker, *([sequence] if sequence else []))
+    assert not ended and "%Fatal" in text
+
+
+# word_enable copies: one edge out of step is seen once and heals, and a copy that toggles inverted,
+# as the old self-toggling copies did after a slip, is seen as one that does not heal
+
+@pytest.fixture(scope="module")
+def enable_checker(tmp_path_factory):
+    return build(tmp_path_factory.mktemp("enable"), "word_enable_checks_driver",
+                 [ROOT / "rtl" / "rx_logic_checks.sv", CASES / "word_enable_checks_driver.sv"])
+
+
+@pytest.mark.parametrize("sequence, fires", [
+    ("in_step", set()),
+    ("slip_one_edge", {"word_enable_agree"}),
+    ("toggle_inverted", {"word_enable_agree", "word_enable_heals"}),
+])
+def test_word_enable_checks(enable_checker, sequence, fires):
+    names, ended, text = run(enable_checker, f"+sequence={sequence}")
+    assert names == fires, text
+    assert ended, text
+    if sequence == "slip_one_edge":
+        assert text.count("word_enable_agree (") == 1, text
+
+
+def test_word_enable_driver_refuses_bad_sequence(enable_checker):
+    names, ended, text = run(enable_checker, "+sequence=no_such_sequence")
     assert not ended and "%Fatal" in text
 
 

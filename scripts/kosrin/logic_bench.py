@@ -25,11 +25,12 @@ DITHER_UI = 0.07              # locked dither at the smallest LSB
 TIMEOUT_FIGURES = {2: "timeout_band_us", 3: "timeout_fine_us", 4: "timeout_lock_us", 5: "timeout_ctle_us",
                    6: "timeout_lock_us"}    # sequencer state: its time-out register field
 TIMEOUT_SLACK_US = 0.05       # the time-out's own registers and the state watcher, a few reference cycles
-NO_CLOCK, FINE_RANGE, NO_DATA, EYE_CLOSED, LINK_LOST, BAND_REFUSED = 1, 3, 5, 7, 10, 11
+NO_CLOCK, FINE_RANGE, FINE_TIMEOUT, NO_DATA, EYE_CLOSED, LINK_LOST, BAND_REFUSED = 1, 3, 4, 5, 7, 10, 11
 START_STATE, BAND_STATE, FINE_STATE, LOCK_STATE, CTLE_STATE, FAILED_STATE = 1, 2, 3, 4, 5, 8
 DEAD_LINK_US = 2.5            # five lock windows of 0.512 us; loss of lock takes four, no data one
 BAND_WINDOW_US = 0.256
 FINE_WINDOW_US = 1.0
+MISSION_MHZ = 540.0           # the ring bench's mission figure bound, which the 3.7 ns mission clock times
 
 
 class LogicBenchError(RuntimeError):
@@ -46,14 +47,20 @@ class Case:
     ppm: float = 0.0
     options: dict = field(default_factory=dict)
     short_span: bool = False
+    cold_fast: bool = False
+    fires: dict = field(default_factory=dict)
 
     def params_name(self):
         short = "_short_span" if self.short_span else ""
-        return f"synthetic_lsb{self.lsb_ppm}_{self.channel_db}db{short}.params"
+        cold = "_cold_fast" if self.cold_fast else ""
+        return f"synthetic_lsb{self.lsb_ppm}_{self.channel_db}db{short}{cold}.params"
 
     def plusargs(self, params, edges):
         arguments = [f"+case={self.kind}", f"+start_band={self.start_band}", f"+ppm={self.ppm}",
                      f"+model_params={params}", f"+model_seed={SEED}", f"+edges={edges}"]
+        # a case that expects assertions to fire must run on past them
+        if self.fires:
+            arguments.append("+verilator+error+limit+1000")
         return arguments + [f"+{key}={value}" for key, value in self.options.items()]
 
 
@@ -89,6 +96,16 @@ def cases():
             listed.append(Case(f"hold_with_training_lsb{lsb}_{sign}300", "hold_train", lsb, ppm=ppm))
     for band in (2, 10):
         listed.append(Case(f"band_override_{band}_refused", "refused", 200, options={"override_band": band}))
+
+    # The slipped copy disagrees on exactly one edge and must agree again on the next.
+    listed.append(Case("word_enable_slip", "slip", 200, ppm=300, fires={"word_enable_agree": 1}))
+    for band in (7, 8, 9):
+        listed.append(Case(f"cold_band_{band}", "cold", 200, cold_fast=True, options={"override_band": band}))
+        listed.append(Case(f"cold_band_{band}_fine128", "cold", 200, cold_fast=True,
+                           options={"override_band": band, "override_fine": 128}))
+    for fine in (0, 255):
+        listed.append(Case(f"cold_start_fine_{fine}", "cold", 200, cold_fast=True, options={"start_fine": fine}))
+    listed.append(Case("fine_timeout_frozen", "frozen", 200, ppm=300))
     return listed
 
 
@@ -118,6 +135,21 @@ def short_span_params(lsb_ppm, channel_db=16):
     short = params["ring_mhz"]
     if np.any((short.min(axis=1) <= TARGET_MHZ) & (short.max(axis=1) >= TARGET_MHZ)):
         raise LogicBenchError("the short-span table reaches 500 MHz in some band")
+    return params
+
+
+# Cold, fast ring: band 7 at fine 0 is 532 MHz, so only bands up to 5 hold 500 MHz and an override of
+# band 7 to 9 runs the ring above the mission clock
+
+COLD_BAND7_FINE0_MHZ = 532.0
+
+
+def cold_fast_params(lsb_ppm, channel_db=16):
+    """synthetic(lsb_ppm) shifted up so that band 7 at fine 0 is COLD_BAND7_FINE0_MHZ."""
+    step = 255 * lsb_ppm * 1e-6 / 1.3
+    offset = 1 + np.log(COLD_BAND7_FINE0_MHZ / (TARGET_MHZ * (1 - lsb_ppm * 1e-6 * 128))) / np.log(1 + step)
+    params = model_params.synthetic(lsb_ppm, channel_db=channel_db, band_offset_steps=offset)
+    params["corner"] += "_cold_fast"
     return params
 
 
@@ -279,6 +311,35 @@ def judge_refused(figures, states):
     return passed, f"{summary}, refused in state {state}", {}
 
 
+def judge_slip(figures):
+    """The slipped copy heals: training reaches ready as in any lock case."""
+    slipped, ready, failure, lock_us = need(figures, "slipped", "ready", "failure", "lock_us")
+    passed = slipped == 1 and ready == 1 and failure == 0 and 0 < lock_us <= LOCK_US
+    return passed, f"one copy slipped, ready {ready:.0f}, failure {failure:.0f}, lock {lock_us:.2f} us", {}
+
+
+def judge_cold(figures, states):
+    """On the cold, fast table a training ends in ready inside the mission bound, or refused by the guard
+    (or by the fine search, which runs with the mission logic held in reset), never with the mission logic
+    out of reset above the bound."""
+    ready, failure, end_mhz, overspeed = need(figures, "ready", "failure", "end_mhz", "overspeed_edges")
+    in_range = ready == 1 and failure == 0 and end_mhz <= MISSION_MHZ
+    refused = ready == 0 and failure in (BAND_REFUSED, FINE_RANGE)
+    passed = overspeed == 0 and (in_range or refused)
+    state, _ = failure_time(states)
+    summary = (f"ready {ready:.0f}, failure {failure:.0f}" + (f" in state {state}" if state is not None else "")
+               + f", ring {end_mhz:.1f} MHz at the end, {overspeed:.0f} edges above the bound out of reset")
+    return passed, summary, {}
+
+
+def judge_frozen(figures, states):
+    """The fine search's time-out, and no code change in the 20 us after it."""
+    failure, changes = need(figures, "failure", "changes_failed")
+    state, _ = failure_time(states)
+    passed = failure == FINE_TIMEOUT and state == FINE_STATE and changes == 0
+    return passed, f"failure {failure:.0f} in state {state}, {changes:.0f} code changes after it", {}
+
+
 def judge_retrain(figures, state_wanted, failure_wanted=0):
     """A training written in the wanted state (after the wanted failure) reaches ready as a first one would."""
     first_state, first_failure, ready, failure, lock_us, mhz = need(
@@ -364,18 +425,27 @@ def build(folder):
 def run_case(binary, folder, case):
     params = folder / case.params_name()
     if not params.exists():
-        make = short_span_params if case.short_span else model_params.synthetic
+        make = short_span_params if case.short_span else cold_fast_params if case.cold_fast else model_params.synthetic
         model_params.write(params, make(case.lsb_ppm, channel_db=case.channel_db))
     edges = folder / f"{case.name}.edges"
     result = subprocess.run([str(binary)] + case.plusargs(params, edges), capture_output=True, text=True,
                             timeout=600, cwd=folder)
     (folder / f"{case.name}.log").write_text(result.stdout + result.stderr)
-    fired = re.findall(r"%Error: .*Assertion failed in (.*)$", result.stdout + result.stderr, re.M)
-    if fired:
-        return False, f"assertion fired in {fired[0]}", {}
+    fired = re.findall(r"%Error: .*Assertion failed in (\S+?):", result.stdout + result.stderr, re.M)
+    counts = {}
+    for path in fired:
+        name = path.rsplit(".", 1)[-1]
+        counts[name] = counts.get(name, 0) + 1
+    if counts != case.fires:
+        if not fired:
+            return False, f"no assertion fired, expected {case.fires}", {}
+        return False, f"assertion fired in {fired[0]} ({counts}, expected {case.fires or 'none'})", {}
     if result.returncode != 0:
         raise LogicBenchError(f"{case.name}: the simulation stopped ({result.returncode}), see {case.name}.log")
     figures, states = parse(result.stdout)
+    overspeed, = need(figures, "overspeed_edges")
+    if overspeed > 0:
+        return False, f"mission logic out of reset for {overspeed:.0f} edges above {MISSION_MHZ:.0f} MHz", {}
 
     ui_ps = NOMINAL_UI_PS / (1 + case.ppm * 1e-6)
     if case.name.startswith("dither"):
@@ -396,6 +466,12 @@ def run_case(binary, folder, case):
         return judge_hold_train(figures, case.lsb_ppm)
     if case.kind == "refused":
         return judge_refused(figures, states)
+    if case.kind == "slip":
+        return judge_slip(figures)
+    if case.kind == "cold":
+        return judge_cold(figures, states)
+    if case.kind == "frozen":
+        return judge_frozen(figures, states)
     if case.kind == "unreachable":
         return judge_unreachable(FINE_STATE)(figures, states)
     if case.kind == "rail":

@@ -22,6 +22,7 @@ module rx_logic_checks_driver;
   logic [7:0] ctle_timeout = 8'd7;
   logic       no_clock = 1'b0;
   logic       clock_ok = 1'b1;
+  logic       too_fast = 1'b0;
   logic       fine_range = 1'b0;
   logic       no_data = 1'b0;
   logic       locked = 1'b0;
@@ -398,6 +399,27 @@ module rx_logic_checks_driver;
         band_override = 1'b1;
         override_band = 4'd3;
         training(1);
+        enter(FAILED, 4'd11);
+        cycles(2);
+      end
+      // failure 11 in CDR lock, with and without the monitor's too-fast verdict
+      "band_refused_too_fast": begin
+        band_override = 1'b1;
+        override_band = 4'd8;
+        training(1);
+        enter(LOCK);
+        cycles(3);
+        too_fast = 1'b1;
+        cycles(1);
+        enter(FAILED, 4'd11);
+        cycles(2);
+      end
+      "band_refused_in_lock": begin
+        band_override = 1'b1;
+        override_band = 4'd8;
+        training(1);
+        enter(LOCK);
+        cycles(4);
         enter(FAILED, 4'd11);
         cycles(2);
       end
