@@ -200,6 +200,59 @@ module logic_bench;
     end
   end
 
+  // One bit of the loop's status word held back a reference cycle after each
+  // change, as a skewed crossing would deliver it
+  int         lag_bit = -1;
+  int         lagged = 0;
+  logic [3:0] status_seen = '0;
+
+  logic [3:0] lagged_word;
+
+  // The word is held 15 clk250 cycles after a change, so forcing the whole of
+  // it for a reference cycle moves only the lagging bit.
+  always @(dut.loop_status) begin
+    if (lag_bit >= 0 && dut.loop_status[lag_bit] != status_seen[lag_bit]) begin
+      lagged_word = dut.loop_status;
+      lagged_word[lag_bit] = status_seen[lag_bit];
+      status_seen = dut.loop_status;
+      force dut.loop_status = lagged_word;
+      lagged++;
+      #(2.0 * REFERENCE_HALF_PS);
+      release dut.loop_status;
+    end else begin
+      status_seen = dut.loop_status;
+    end
+  end
+
+  // Shortest phases of the word clock against the clk250 period of the moment,
+  // and clk125's level at each mission reset
+  real  clk125_edge_ps = -1.0;
+  real  clk250_edge_ps = -1.0;
+  real  clk250_period_ps = 0.0;
+  real  clk125_high_ratio = 1.0e9;
+  real  clk125_low_ratio = 1.0e9;
+  int   reset_clk125_high = 0;
+  int   reset_clk125_low = 0;
+
+  always @(posedge clk250) begin
+    if (clk250_edge_ps >= 0) clk250_period_ps = $realtime - clk250_edge_ps;
+    clk250_edge_ps = $realtime;
+  end
+
+  always @(clk125) begin
+    if (clk125_edge_ps >= 0 && clk250_period_ps > 0) begin
+      automatic real ratio = ($realtime - clk125_edge_ps) / clk250_period_ps;
+      if (clk125 == 1'b0 && ratio < clk125_high_ratio) clk125_high_ratio = ratio;
+      if (clk125 == 1'b1 && ratio < clk125_low_ratio) clk125_low_ratio = ratio;
+    end
+    clk125_edge_ps = $realtime;
+  end
+
+  always @(negedge dut.clk250_rst_n[0]) begin
+    if (clk125) reset_clk125_high++;
+    else reset_clk125_low++;
+  end
+
   // clk250 rising edges after lock, for the dither
   string edges_path;
   int    edges_file = 0;
@@ -234,6 +287,7 @@ module logic_bench;
     void'($value$plusargs("start_band=%d", start_band));
     void'($value$plusargs("ppm=%f", ppm));
     void'($value$plusargs("edges=%s", edges_path));
+    void'($value$plusargs("lag_bit=%d", lag_bit));
     ui_ps = 500.0 / (1.0 + ppm * 1e-6);
 
     #(100000) rst_n = 1'b1;
@@ -551,9 +605,37 @@ module logic_bench;
         figure("changes_failed", changes);
       end
 
+      // trainings written from ready with clk125 high and then low, then a dead link
+      "word_clock": begin
+        pattern = 2'd1;
+        train(start_band);
+        wait_outcome(LIMIT_PS);
+        // clk125 runs within 300 ppm of the reference clock, so its level at the reference edge that
+        // drops ring_run drifts slowly, and each training waits for the level it wants
+        for (int level = 1; level >= 0; level--) begin
+          automatic int same = 0;
+          for (int k = 0; k < 40000 && same < 8; k++) begin
+            @(posedge ref_clk);
+            same = clk125 == 1'(level) ? same + 1 : 0;
+          end
+          train(start_band);
+          wait_outcome(LIMIT_PS);
+        end
+        figure("reset_clk125_high", reset_clk125_high);
+        figure("reset_clk125_low", reset_clk125_low);
+        #(1.0e6);
+        force tx_bit = 1'b0;
+        pattern = 2'd0;
+        #(5.0e6);
+        training_figures();
+        figure("clk125_high_ratio", clk125_high_ratio);
+        figure("clk125_low_ratio", clk125_low_ratio);
+      end
+
       default: $fatal(1, "unknown case %s", name);
     endcase
 
+    figure("lagged", lagged);
     figure("overspeed_edges", overspeed_edges);
     figure("overspeed_mhz", overspeed_mhz);
     figure("end_us", since_train_us($realtime));

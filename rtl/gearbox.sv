@@ -111,7 +111,6 @@ module gearbox (
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n) begin
       phase <= 1'b0;
-      clk125 <= 1'b0;
       older_data <= '0;
       newer_data <= '0;
       older_word <= '0;
@@ -120,7 +119,6 @@ module gearbox (
       preceding <= '0;
     end else begin
       phase <= !phase;
-      clk125 <= !phase;
       latest_data <= data;
       latest_edges <= edges;
       preceding <= latest_data[7:6];
@@ -132,6 +130,14 @@ module gearbox (
       end
     end
   end
+
+  // The word clock out has no asynchronous reset, so it only ever changes on
+  // a clk250 edge and every phase is a whole clk250 period. Reset holds its D
+  // low, so it stops low after its next fall. Reset's assertion can change D
+  // only while clk125 is low and due to rise, so a late decision at that edge
+  // can drop or delay that one rise but never cuts a phase short.
+  always_ff @(posedge clk250)
+    clk125 <= !phase && rst_n;
 
   // The sign of the word captured last drives the proportional path on the
   // next cycle, because the loop's dither grows with every cycle of latency.

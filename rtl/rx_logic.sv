@@ -61,6 +61,8 @@ module rx_logic (
   logic [4:0]  crossings, invalid, run_crossings, single_crossings;
 
   logic        loop_active, loop_locked, no_data, eye_bad, loop_railed;
+  logic [3:0]  loop_status, status_hold;
+  logic        loop_status_toggle;
   logic [7:0]  loop_fine, loop_slice_fine;
   logic [10:0] lock_crossings, lock_invalid;
   logic        ctle_active, ctle_done, ctle_eye_closed;
@@ -110,8 +112,8 @@ module rx_logic (
     .band_override(band_override), .fine_override(fine_override), .boost_override(boost_override),
     .override_band(override_band),
     .band_done(band_done), .fine_done(fine_done), .no_clock(no_clock), .fine_range(fine_range),
-    .clock_ok(clock_ok), .monitor_done(monitor_done), .too_fast(too_fast), .loop_locked(loop_locked), .no_data(no_data), .eye_bad(eye_bad),
-    .loop_railed(loop_railed), .ctle_done(ctle_done), .ctle_eye_closed(ctle_eye_closed),
+    .clock_ok(clock_ok), .monitor_done(monitor_done), .too_fast(too_fast), .loop_status(loop_status),
+    .loop_status_toggle(loop_status_toggle), .ctle_done(ctle_done), .ctle_eye_closed(ctle_eye_closed),
     .state(state), .failure(failure), .ready(ready), .locked(locked), .lost_lock(lost_lock),
     .lost_data(lost_data), .start(start), .restart(restart), .ctle_closed(ctle_closed),
     .follow(follow), .band_go(band_go), .fine_go(fine_go), .ring_run(ring_run),
@@ -208,6 +210,23 @@ module rx_logic (
     .vote(vote), .data(data), .edges(edges), .crossings(crossings), .invalid(invalid),
     .active(loop_active), .fine(loop_fine), .slice_fine(loop_slice_fine), .locked(loop_locked), .no_data(no_data), .eye_bad(eye_bad),
     .railed(loop_railed), .window_crossings(lock_crossings), .window_invalid(lock_invalid));
+
+  // The loop's flags cross as one word. A change is taken with a toggle and
+  // then held for 15 cycles, longer than the toggle's synchroniser and the
+  // sequencer's read at any ring frequency.
+  always_ff @(posedge clk250 or negedge clk250_rst_n[LOOP]) begin
+    if (!clk250_rst_n[LOOP]) begin
+      loop_status <= '0;
+      loop_status_toggle <= 1'b0;
+      status_hold <= '0;
+    end else if (status_hold != 0) begin
+      status_hold <= status_hold - 1'b1;
+    end else if ({loop_locked, no_data, eye_bad, loop_railed} != loop_status) begin
+      loop_status <= {loop_locked, no_data, eye_bad, loop_railed};
+      loop_status_toggle <= ~loop_status_toggle;
+      status_hold <= 4'd15;
+    end
+  end
 
   ctle_search equaliser (
     .clk250(clk250), .rst_n(clk250_rst_n[EQUALISER]), .next_word_enable(next_word_enable), .run(ctle_run), .eye_bound(eye_bound),

@@ -25,10 +25,8 @@ module sequencer (
   input  logic        clock_ok,
   input  logic        monitor_done,
   input  logic        too_fast,
-  input  logic        loop_locked,
-  input  logic        no_data,
-  input  logic        eye_bad,
-  input  logic        loop_railed,
+  input  logic [3:0]  loop_status,
+  input  logic        loop_status_toggle,
   input  logic        ctle_done,
   input  logic        ctle_eye_closed,
   output logic [3:0]  state,
@@ -91,10 +89,27 @@ module sequencer (
   logic       timing;
   logic [31:0] elapsed;
 
-  synchronizer #(.WIDTH(5)) status_sync (
-    .clk(ref_clk), .rst_n(rst_n),
-    .d({loop_locked, no_data, eye_bad, loop_railed, ctle_done}),
-    .q({locked_sync, no_data_sync, eye_bad_sync, railed_sync, ctle_done_sync}));
+  logic status_toggle_sync, status_toggle_last;
+
+  synchronizer #(.WIDTH(2)) status_sync (
+    .clk(ref_clk), .rst_n(rst_n), .d({loop_status_toggle, ctle_done}), .q({status_toggle_sync, ctle_done_sync}));
+
+  // Loop status handshake. The loop's flags {locked, no_data, eye_bad,
+  // railed} come as one word with a toggle, and the word holds for 15 clk250
+  // cycles after the toggle, so it is taken whole on the cycle after the
+  // toggle arrives. The flags read zero while the ring side is in reset.
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      status_toggle_last <= 1'b0;
+      {locked_sync, no_data_sync, eye_bad_sync, railed_sync} <= '0;
+    end else begin
+      status_toggle_last <= status_toggle_sync;
+      if (!ring_run)
+        {locked_sync, no_data_sync, eye_bad_sync, railed_sync} <= '0;
+      else if (status_toggle_sync != status_toggle_last)
+        {locked_sync, no_data_sync, eye_bad_sync, railed_sync} <= loop_status;
+    end
+  end
 
   // CTLE result handshake. The search holds its result from done until its
   // run input falls, so done and eye_closed are taken together a cycle after

@@ -106,6 +106,13 @@ def cases():
     for fine in (0, 255):
         listed.append(Case(f"cold_start_fine_{fine}", "cold", 200, cold_fast=True, options={"start_fine": fine}))
     listed.append(Case("fine_timeout_frozen", "frozen", 200, ppm=300))
+
+    # one status bit held back a reference cycle at the crossing
+    listed.append(Case("loop_rail_railed_late", "rail", 200, short_span=True,
+                       options={"override_band": 7, "override_fine": 255, "lag_bit": 0}))
+    listed.append(Case("dead_link_no_data_late", "dead_link", 200, ppm=100, options={"lag_bit": 2}))
+    listed.append(Case("word_clock_stops", "word_clock", 200, ppm=300))
+    return listed
     return listed
 
 
@@ -340,6 +347,22 @@ def judge_frozen(figures, states):
     return passed, f"failure {failure:.0f} in state {state}, {changes:.0f} code changes after it", {}
 
 
+CLK125_PHASE_MARGIN = 0.9     # of a clk250 period, for the ring's jitter and the loop's code steps
+
+
+def judge_word_clock(figures):
+    """Mission resets met with clk125 high and low, the link lost, and no clk125 phase shorter than a clk250
+    period less the margin."""
+    high, low, failure, high_ratio, low_ratio = need(
+        figures, "reset_clk125_high", "reset_clk125_low", "failure",
+        "clk125_high_ratio", "clk125_low_ratio")
+    passed = (high >= 1 and low >= 1 and failure == LINK_LOST
+              and min(high_ratio, low_ratio) >= CLK125_PHASE_MARGIN)
+    summary = (f"resets with clk125 high {high:.0f} and low {low:.0f}, then failure {failure:.0f}, shortest "
+               f"high {high_ratio:.3f} and low {low_ratio:.3f} clk250 periods")
+    return passed, summary, {}
+
+
 def judge_retrain(figures, state_wanted, failure_wanted=0):
     """A training written in the wanted state (after the wanted failure) reaches ready as a first one would."""
     first_state, first_failure, ready, failure, lock_us, mhz = need(
@@ -443,7 +466,9 @@ def run_case(binary, folder, case):
     if result.returncode != 0:
         raise LogicBenchError(f"{case.name}: the simulation stopped ({result.returncode}), see {case.name}.log")
     figures, states = parse(result.stdout)
-    overspeed, = need(figures, "overspeed_edges")
+    overspeed, lagged = need(figures, "overspeed_edges", "lagged")
+    if "lag_bit" in case.options and lagged < 1:
+        return False, "no status change to hold back", {}
     if overspeed > 0:
         return False, f"mission logic out of reset for {overspeed:.0f} edges above {MISSION_MHZ:.0f} MHz", {}
 
@@ -472,6 +497,8 @@ def run_case(binary, folder, case):
         return judge_cold(figures, states)
     if case.kind == "frozen":
         return judge_frozen(figures, states)
+    if case.kind == "word_clock":
+        return judge_word_clock(figures)
     if case.kind == "unreachable":
         return judge_unreachable(FINE_STATE)(figures, states)
     if case.kind == "rail":
