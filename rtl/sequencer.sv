@@ -182,22 +182,6 @@ module sequencer (
 
   assign ring_checked = windows_seen == 2'd2;
 
-  // Run outputs, registered so that no decode glitch reaches a clk250
-  // synchroniser
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      ring_run <= 1'b0;
-      loop_run <= 1'b0;
-      eye_check <= 1'b0;
-      ctle_run <= 1'b0;
-    end else begin
-      ring_run <= tracking && ring_checked && !too_fast && fault == 0 && !train;
-      loop_run <= tracking;
-      eye_check <= state == RELOCK || state == READY;
-      ctle_run <= state >= CTLE && state <= READY && !boost_override;
-    end
-  end
-
   // Next state, or the failure that ends the training
   logic [3:0] next_state;
   logic [3:0] fault;
@@ -292,6 +276,22 @@ module sequencer (
 
       default: ;
     endcase
+  end
+
+  // Run outputs, registered so that no decode glitch reaches a clk250
+  // synchroniser
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ring_run <= 1'b0;
+      loop_run <= 1'b0;
+      eye_check <= 1'b0;
+      ctle_run <= 1'b0;
+    end else begin
+      ring_run <= tracking && ring_checked && !too_fast && fault == 0 && !train;
+      loop_run <= tracking;
+      eye_check <= state == RELOCK || state == READY;
+      ctle_run <= state >= CTLE && state <= READY && !boost_override;
+    end
   end
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
