@@ -1421,7 +1421,7 @@ The flow ran over its CPU budget
    on three threads (first detailed route 511 CPU s, one antenna round 404 s,
    global routing 305 s of which pin access 207 s, flow bench's configuration
    run by hand with the constraints above), against 2,364 s before.
-=======
+
 The frequency detector's span arithmetic missed the reference clock
    At the start of this round the detector's worst paths on ``ref_clk`` ran
    from the span count through the span error's 25-bit sum and the
@@ -1495,7 +1495,7 @@ Reference-side attempts that did not close
    * The span error as a 17-bit sum registered from the count: passed in one
      run and read -1.18 and -0.39 ns in others. It passed again in the run
      after the kept trees, and the cause of the spread was not isolated.
-=======
+
 The ring-side sums still missed the mission clock after the first re-timing
    Through the stock flow to the clock tree with the adder map off (slow
    library, 5 % derate), the ring-side paths of the RTL of aabca06 read
@@ -1579,7 +1579,7 @@ The gearbox's word sums kept a select and a signed carry
    vote sums still read -1.74 ns (same flow, RTL of 238d2e8). The vote counts
    are now offset counts of set flags, so all seven sums are unsigned, and
    the offset comes off when the older word is copied.
-=======
+
 The loop still missed the mission clock after its first re-timing
    The proportional path, the kp add, the integral's steps and the lock
    detector's still check missed 3.7 ns by 1.3 to 2.3 ns, the slice codes
@@ -1643,6 +1643,76 @@ The loop still missed the mission clock after its first re-timing
    now starts at the candidates' eighths. The ``fine`` port's worst path ends
    in an unsized ``o21ai_0`` (0.94 ns) and a ``clkdlybuf4s15_1`` port buffer
    (0.77 ns).
+
+The word-enable copies kept their phase only through one reset edge
+   Each copy of ``word_enable`` (the loop's, the CTLE search's, one in every
+   split accumulator, and the gearbox's vote phase) toggled itself, so a copy
+   that left reset one edge late stayed out of phase until the next training,
+   and with the loop's copy one edge off every lock case ended in ``no data``.
+   Every copy now loads ``next_word_enable``, the D of the gearbox's phase
+   flop, and heals on the next edge. Synthesis merges the copies of one block
+   into a single register, since they share a D and a reset, so the enable
+   load is one register per block. The ``word_enable_slip`` case holds the
+   loop's copy over one edge after the mission reset's release and reaches
+   ``ready`` (lock 16.98 us, logic bench, RTL on the slice model), and the
+   rule checker sees the one disagreement and no copy that fails to heal.
+
+The mission logic ran before anything showed the ring inside its clock
+   The ring side left reset at FINE, and a band override accepted by the
+   bands 3 to 9 set could run it well above 540 MHz on a cold, fast part.
+   The ring side now leaves reset in LOCK, after two monitor windows have
+   closed there and the last one counted fewer than 138 edges (540 MHz is
+   138.2 edges a window). In any tracking state a window of 138 or more ends
+   the training in ``band refused`` (11). On a cold, fast table (band 7 at
+   fine 0 is 532 MHz) band overrides 7 to 9 end in ``fine out of range`` from
+   FINE, the same with fine 128 end in 11 from LOCK, and start fine codes 0
+   and 255 reach ``ready`` at 500 MHz, with no ``clk250`` edge above
+   540.5 MHz while the mission logic was out of reset (eight ``cold_*``
+   cases, logic bench, RTL on the slice model). The wait moved the lock
+   cases' ``lock_us`` from 16.62 to 16.97 us. The fixed set stays as a first
+   screen, because a band outside it holds 500 MHz at no corner and is
+   refused before the ring runs.
+
+The detector kept searching after a failure
+   ``restart`` was high only in START, so a training that failed in FINE
+   left the search stepping the slice codes in FAILED. It is now also high
+   in FAILED. With a 1 us fine time-out the ``fine_timeout_frozen`` case
+   ends in failure 4 and the codes do not change in the 20 us after it.
+
+The loop's flags crossed one bit at a time
+   ``locked``, ``no data``, ``eye bad`` and ``railed`` went through separate
+   synchroniser bits, so a failure code decided in the cycle between two of
+   them could be wrong. The ring side now sends them as one word with a
+   toggle and holds the word 15 ``clk250`` cycles after each change, and the
+   sequencer takes it the cycle after the toggle arrives. The
+   ``loop_rail_railed_late`` and ``dead_link_no_data_late`` cases hold one
+   bit back a reference cycle after every change and still end in failure 3
+   and in ``link lost`` with ``lost data``. ``eye bad`` never changes in the
+   rail case, so ``railed`` is the bit held back there.
+
+The word clock could be cut short by the mission reset
+   ``clk125`` was a flop on the asynchronous mission reset, so a training or
+   failure with ``clk125`` high ended its high phase at any time. The flop
+   now has no reset and loads ``!phase && rst_n``, so it changes only on
+   ``clk250`` edges and stops low. In ``word_clock_stops`` the mission reset
+   met ``clk125`` high once and low once, a dead link followed, and the
+   shortest high and low phases were each 1.000 ``clk250`` periods.
+
+The sequencer's run and hold outputs were decodes of its state
+   ``ring_run``, ``loop_run``, ``eye_check``, ``ctle_run`` and the two mode
+   decodes (loop-hold and the PRBS checker's enable) reached ``clk250``
+   synchronisers through gates and could glitch into them. They are now
+   registered on ``ref_clk``. The loop, the CTLE search and the eye check
+   start one reference cycle (8 ns) later, and ``ring_run`` keeps its old
+   timing because it replaces the register that used to copy it.
+
+The counters' reset comment
+   The constraints say the counters take nothing from ``ref_clk`` but the
+   release of their reset synchronisers. That holds on this RTL:
+   ``count_release`` is a detector register reset from the reference side's
+   synchroniser, and its path to ``count_reset`` and ``fall_reset_meta`` is
+   timed by the 3.7 ns crossing bound under ``clk250``. The comment needed
+   no change.
 
 Model
 -----

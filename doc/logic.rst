@@ -34,8 +34,10 @@ The gearbox holds a phase flop that toggles on every ``clk250`` edge. The
 cycle in which it is low is the ``word_enable`` cycle, where the loop's
 integral path and lock detector, the CTLE search, the PRBS checker and the
 status copy take one word pair. Modules with many enabled flops keep their
-own copies of the phase flop, which toggle in step from the same reset, so
-that no single net drives hundreds of enables. The PRBS checker takes its
+own copies of ``word_enable``, so that no single net drives hundreds of
+enables. Every copy loads ``next_word_enable``, the D of the phase flop,
+rather than toggling itself, so a copy knocked out of step is back on the
+next edge. The PRBS checker takes its
 word enable as a port and predicts it instead: each of its copies is the
 inverse of the one before, which holds because the enable alternates.
 
@@ -45,14 +47,17 @@ split accumulators, the PRBS generator and the checker's clean flags and
 segment flags use this, and their results on every ``word_enable`` edge are
 the same as if the whole step ran in one cycle.
 
-``clk125`` leaves the logic only as the word clock of ``rx_word``. It is a
-register that copies the phase flop, so it rises on the ``word_enable`` edge,
+``clk125`` leaves the logic only as the word clock of ``rx_word``, and it
+runs only while the mission logic is out of reset, from LOCK to READY. It is
+a register that copies the phase flop, so it rises on the ``word_enable`` edge,
 and ``rx_word`` changes on the next ``clk250`` edge, half a ``clk125`` period
 away from its rising edge. A receiver samples ``rx_word`` on the rise of
 ``clk125``. The constraints time ``rx_word`` against a clock generated on the
 ``clk125`` port once the clock tree is built, and its hold check is moved
 back one word clock, because ``rx_word`` never moves on the ``clk250`` edge
-where ``clk125`` rises.
+where ``clk125`` rises. The ``clk125`` register has no asynchronous reset.
+The mission reset holds its D low, so the word clock stops low after its
+next fall and every high or low phase lasts a whole ``clk250`` period.
 
 The constraints time two clocks on the ``clk250`` port, beside ``ref_clk``.
 
@@ -69,9 +74,8 @@ when the ring may be anywhere in its range (up to about 800 MHz at the fast
 corner, so ``clk250`` near 400 MHz). They live in their own module,
 ``edge_counter``, instantiated as ``frequency/edge_counter``, so the
 constraints can name them. Everything else on ``clk250`` is held in reset
-until band search is over and from then on sees only the chosen band's fine
-range, at most about 540 MHz of ring, hence the 3.7 ns mission clock. These
-``clk250`` registers run during band search:
+until the clock monitor has shown the ring below 540 MHz in CDR lock, hence
+the 3.7 ns mission clock. These ``clk250`` registers run during the searches:
 
 =======================================  =============================================
 register                                 purpose
@@ -84,22 +88,32 @@ register                                 purpose
 
 The mission logic has one reset synchroniser on ``clk250``. It is asserted
 with the reference side's reset or while the sequencer holds the ring side
-(``ring_run`` low), and it is released on ``clk250``, so its removal is timed
-like any other path on the mission clock. Its first stage
+(``ring_run``, a sequencer register, low), and it is released on ``clk250``,
+so its removal is timed like any other path on the mission clock. Its first stage
 (``clk250_reset_meta``) is shared, and its second stage has one register for
 each ring-side block (``clk250_rst_n``: the word and shadow registers, the
 gearbox, the loop, the CTLE search and the PRBS checker), so no one net
 reaches every register. The copies load from the first stage on the same
-edge, so every block, and every copy of ``word_enable`` in them, leaves reset
-on the same edge. Each copy holds itself once set, because synthesis merges
-identical registers and would make the copies one again.
+edge, so every block normally leaves reset on the same edge, and a
+``word_enable`` copy that misses it heals on the next. Each reset copy holds
+itself once set, because synthesis merges identical registers and would make
+the copies one again.
+
+Every input that a ``clk250`` synchroniser takes from the reference side is
+a register output (``ring_run``, ``loop_run``, ``eye_check``, ``ctle_run``,
+loop-hold and the PRBS checker's enable), never a decode, so no glitch can
+reach a synchroniser.
 
 Signals cross between the reference side and the ring side through two-flop
 ``synchronizer`` modules, and the ring counts cross as two Gray codes. Wider
 status from the ring side (the loop's fine code, lock statistics, PRBS
 counters) is copied into a shadow register every 16 word pairs, held, and
 taken on the reference side when a toggle flag arrives through a
-synchroniser.
+synchroniser. The loop's four flags (``locked``, ``no data``, ``eye bad``,
+``railed``) cross the same way as one word. A change is sent with a toggle
+and the word then holds for 15 ``clk250`` cycles, and the sequencer takes it
+on the cycle after the toggle arrives, so the flags always arrive together.
+The sequencer reads them as zero while the ring side is in reset.
 
 The gearbox captures ``data`` and ``edges`` on the rising edge of ``clk250``,
 half a period after they change on the falling edge. It takes the older word
@@ -226,8 +240,21 @@ time-out, counted from its entry and set in ``TIMEOUT`` at twice its budget.
 START holds the frequency detector in its idle state and clears its flags
 (``no clock``, ``fine out of range``) and its span counter, so a training
 written during band or fine search, or after ``no clock``, starts the search
-afresh. The ring-side logic other than the edge counters is in reset in
-IDLE, START, BAND and FAILED.
+afresh. FAILED holds the detector idle in the same way, so the codes stay
+those of the failure. The ring-side logic other than the edge counters is in
+reset in IDLE, START, BAND, FINE and FAILED, and in LOCK until the ring check
+below has passed.
+
+The clock monitor counts ``clk250`` edges over windows of 32 reference
+cycles, 128 edges at 500 MHz of ring. It flags the ring too fast when a
+window holds 138 edges or more. 540 MHz gives 138.2 edges, and a window
+counts the edges it holds rounded either way, so the flag is certain from
+539.1 MHz and possible from 535.2 MHz. On entering LOCK the sequencer waits
+for two windows to close, the second a whole window at the codes the loop
+starts from, and raises ``ring_run`` only if that window was not too fast.
+A too-fast window in LOCK, CTLE, RELOCK or READY ends the training in
+``band refused`` (11), which drops ``ring_run`` at once. The check adds two
+windows (up to 0.5 us) to every lock time.
 
 The next table gives every move of the sequencer. A write of ``train``
 moves any state to START, and that move is left out of the table. A state
@@ -254,16 +281,16 @@ that reaches FAILED sets one of the failure codes listed beside it.
      - 1, 3, 4
    * - LOCK
      - CTLE, or RELOCK with the boost overridden, FAILED
-     - 1, 3, 5, 6, 7
+     - 1, 3, 5, 6, 7, 11
    * - CTLE
      - RELOCK, FAILED
-     - 1, 7, 8
+     - 1, 7, 8, 11
    * - RELOCK
      - READY, FAILED
-     - 1, 3, 5, 7, 9
+     - 1, 3, 5, 7, 9, 11
    * - READY
      - FAILED
-     - 1, 10
+     - 1, 10, 11
    * - FAILED
      - START (``train`` only)
      - none
@@ -293,10 +320,13 @@ the written code instead. A band override must lie in bands 3 to 9, the bands
 whose fine range holds 500 MHz widened by the ring's 6 % spread at some corner
 and temperature (the ring bench's derived bands in the clean-clone CI run of
 201e29a were 3 to 6 at ff, -40 C, 4 to 7 at ss, -40 C, 4 to 6 at tt, -40 C and
-6 to 9 at every corner at 125 C). The mission logic is timed for the ring in
-those bands only, so the sequencer refuses any other band override in START
-with ``band refused`` (11). The ring then runs at the written band, but only
-the edge counters, which are timed for every band, see it. With the fine code overridden, the loop starts from
+6 to 9 at every corner at 125 C). The sequencer refuses any other band
+override in START with ``band refused`` (11), before the ring side runs.
+Because the set is a union over corners, a band inside it can still run a
+cold, fast part above 540 MHz (bands 7 to 9 at -40 C), so the ring check in
+LOCK decides on the part itself. It covers band overrides, band and fine
+overrides together, which go from START straight to LOCK, and low
+``start_fine`` codes. With the fine code overridden, the loop starts from
 it with the Kp of the last fine search (2 after reset), unless ``LOOP`` forces
 one.
 
@@ -596,7 +626,7 @@ Failure codes
      - in state 7, ``locked`` fell or a lock window held fewer than 128 crossings (``STATUS`` bits 14 and 15 tell which)
    * - 11
      - band refused
-     - a band override outside bands 3 to 9, refused in state 1
+     - a band override outside bands 3 to 9, refused in state 1, or the ring above 540 MHz in states 4 to 7 (the clock monitor's too-fast window)
 
 ``ready`` is high in state 7 alone and ``failure`` is nonzero in state 8
 alone, so no failure ever comes with ``ready``.
@@ -828,6 +858,21 @@ A case passes when:
      - ``CONTROL`` written with ``train`` and loop-hold together, on both tables at +-300 ppm: ``fine`` moves while the loop trains, ``ready`` comes, no code moves in 4 us after it, and the frozen ring lies within the table's LSB plus 50 ppm of the transmitter
    * - band_override_2_refused, band_override_10_refused
      - a band override of 2 or 10 ends the training in failure 11 in state 1, never ``locked`` or ``ready``
+   * - word_enable_slip
+     - the loop's ``word_enable`` copy holds its value over one ``clk250`` edge after the mission reset's release: ``word_enable_agree`` fires exactly once, ``word_enable_heals`` never, and the training reaches ``ready`` as a lock case
+   * - cold_band_7 to 9, with and without fine 128, cold_start_fine_0 and 255 (8 cases)
+     - on the cold, fast table (band 7 at fine 0 is 532 MHz, so only band 5 holds 500 MHz) the training ends in ``ready`` with the ring at most 540 MHz, or in failure 11 or 3, with no ``clk250`` edge above 540.5 MHz while the mission logic is out of reset
+   * - fine_timeout_frozen
+     - with a 1 us fine time-out the training ends in failure 4 in state 3, and ``band`` and ``fine`` do not change in the 20 us after it
+   * - loop_rail_railed_late, dead_link_no_data_late
+     - as loop_rail and dead_link_prbs7, with ``railed`` or ``no data`` held back a reference cycle at the status word after every change
+   * - word_clock_stops
+     - trainings written from ``ready`` with ``clk125`` high and then low at the mission reset, then a dead link ending in failure 10: no ``clk125`` high or low phase shorter than 0.9 of the ``clk250`` period
+
+Every case also fails if any ``clk250`` edge comes with the mission logic out
+of reset and the bench's ring (the table's frequency at the codes, or the
+bench clock) above 540.5 MHz, and if an assertion fires that the case does
+not expect.
 
 Results of ``signoff sim signoff/kosrin.toml logic``, run on 2026-12-21 with
 Kp x LSB of at least 860 ppm, on the slice model and the synthetic tables
@@ -892,6 +937,20 @@ cases never get there either. Of the 31 cases 23 fail. Every new case that
 needs a locked loop fails too, and only the two refused overrides, which end
 before the loop runs, still pass. On the RTL of the loop's second re-timing, and on
 the RTL just before it, 24 of the 31 fail.
+
+The ring check, the status word, the registered run outputs, the healing
+``word_enable`` copies and the synchronous word clock came next. In the run
+of ``signoff sim signoff/kosrin.toml logic`` on 2026-12-21 with these
+changes, all 44 cases passed in 64 CPU s (38 s of wall time on two threads,
+the Verilator build included). The 31 earlier cases printed the same
+outcomes. The ring check moved ``lock_us`` from 16.62 to 16.97 us in the
+lock cases (17.49 us worst, in dither_lsb200), the hand-overs stayed at
+-26 and -152 ppm and the dither read 0.048 to 0.058 UI. On the cold, fast
+table the band overrides 7, 8 and 9 ended in ``fine out of range`` in
+state 3, the same overrides with fine 128 ended in ``band refused`` in
+state 4 without the mission logic leaving reset, and ``start_fine`` 0 and
+255 reached ``ready`` at 499.6 MHz. The planted vote-sign fault failed 30 of
+the 44 cases.
 
 The loop's re-timing for the mission clock (early and late flags ahead of
 the capture register, the sign from four-vote thermometers, the pick of
@@ -1037,9 +1096,18 @@ register's microseconds, less 2 reference cycles.
    * - 11
      - START
      - a band override outside bands 3 to 9
+   * - 11
+     - LOCK, CTLE, RELOCK, READY
+     - the clock monitor's too-fast window
 
 START moves to FAILED only with code 11. The sequencer refuses the band in
 START's first cycle, so a refused training never releases the ring.
+
+``word_enable_checks`` is bound beside the rule checker on ``clk250``. On
+every edge after the mission reset, every copy of ``word_enable`` must equal
+the inverse of the gearbox's phase and the vote phase and ``clk125`` must
+equal it (``word_enable_agree``), and a copy that disagrees must agree on the
+next edge (``word_enable_heals``).
 
 The hold latency of ``codes_held`` was measured. Loop-hold reaches the loop
 through its two-flop synchroniser on ``clk250``, and in the five cases that
