@@ -228,3 +228,26 @@ def test_bench_stops_on_fatal_without_assertion(tmp_path):
     case = logic_bench.Case("idle_transmitter", "idle", 200)
     with pytest.raises(logic_bench.LogicBenchError):
         logic_bench.run_case(binary, tmp_path, case)
+
+
+SLIP_FIGURES = "\n".join(f"figure {name} {value}" for name, value in (
+    ("slipped", 1), ("ready", 1), ("failure", 0), ("lock_us", 16.98), ("lagged", 0), ("overspeed_edges", 0)))
+AGREE = ("[17000000] %Error: rx_logic_checks.sv:330: Assertion failed in logic_bench.dut.enable_checks."
+         "word_enable_agree: word_enable_checks: word_enable_agree (phase 1, copies 1, phase copies 11)")
+
+
+@pytest.mark.parametrize("firings, passes", [(1, True), (0, False), (2, False)])
+def test_bench_counts_the_firings_a_case_expects(tmp_path, firings, passes):
+    binary = fake_binary(tmp_path, "\n".join(["state 1 at 0.000 us"] + [AGREE] * firings + [SLIP_FIGURES, "done"]),
+                         0)
+    case = logic_bench.Case("word_enable_slip", "slip", 200, ppm=300, fires={"word_enable_agree": 1})
+    passed, summary, _ = logic_bench.run_case(binary, tmp_path, case)
+    assert passed == passes, summary
+
+
+def test_bench_fails_a_case_with_the_mission_logic_above_its_clock(tmp_path):
+    figures = SLIP_FIGURES.replace("overspeed_edges 0", "overspeed_edges 3")
+    binary = fake_binary(tmp_path, "\n".join(["state 1 at 0.000 us", AGREE, figures, "done"]), 0)
+    case = logic_bench.Case("word_enable_slip", "slip", 200, ppm=300, fires={"word_enable_agree": 1})
+    passed, summary, _ = logic_bench.run_case(binary, tmp_path, case)
+    assert not passed and "3 edges" in summary

@@ -365,3 +365,92 @@ def test_skewed_result_fails_unless_held_back_closed_and_in_the_ctle_state():
     assert not skew(skewed=0.0)
     assert not skew(failure=0.0, ready=1.0, ready_us=26.4)
     assert not skew(states=((1, 0.024), (2, 0.096), (3, 1.7), (4, 14.8), (8, 20.0)))
+
+
+# Judgement of the repair cases
+
+def test_cold_fast_table_puts_band_7_fine_0_at_532_mhz():
+    params = bench.cold_fast_params(200)
+    table = np.asarray(params["ring_mhz"])
+    holds = (table.min(axis=1) <= 500.0) & (table.max(axis=1) >= 500.0)
+
+    assert table[7, 0] == pytest.approx(532.0, rel=1e-9)
+    assert list(np.flatnonzero(holds)) == [5]
+    assert table[9, -1] > 600.0
+
+
+def test_case_list_holds_the_repair_cases():
+    listed = {case.name: case for case in bench.cases()}
+
+    for band in (7, 8, 9):
+        assert listed[f"cold_band_{band}"].cold_fast
+        assert listed[f"cold_band_{band}_fine128"].options == {"override_band": band, "override_fine": 128}
+    assert listed["cold_start_fine_0"].options == {"start_fine": 0}
+    assert listed["cold_start_fine_255"].options == {"start_fine": 255}
+    assert listed["word_enable_slip"].fires == {"word_enable_agree": 1}
+    assert "+verilator+error+limit+1000" in listed["word_enable_slip"].plusargs("p", "e")
+    assert "+verilator+error+limit+1000" not in listed["loop_rail"].plusargs("p", "e")
+    for name in ("fine_timeout_frozen", "loop_rail_railed_late", "dead_link_no_data_late", "word_clock_stops"):
+        assert name in listed
+
+
+COLD = {"ready": 1.0, "failure": 0.0, "end_mhz": 499.6, "overspeed_edges": 0.0}
+
+
+def test_cold_passes_in_ready_inside_the_bound_or_refused():
+    assert bench.judge_cold(COLD, [])[0]
+    refused = {**COLD, "ready": 0.0, "failure": 11.0, "end_mhz": 567.4}
+    assert bench.judge_cold(refused, [(1, 0.0), (4, 0.1), (8, 0.5)])[0]
+    out_of_range = {**COLD, "ready": 0.0, "failure": 3.0, "end_mhz": 552.9}
+    assert bench.judge_cold(out_of_range, [(1, 0.0), (3, 0.1), (8, 15.0)])[0]
+
+
+@pytest.mark.parametrize("change", [{"overspeed_edges": 1.0}, {"end_mhz": 541.0}, {"ready": 0.0, "failure": 5.0},
+                                    {"ready": 0.0, "failure": 0.0}])
+def test_cold_fails_above_the_bound_or_on_another_code(change):
+    assert not bench.judge_cold({**COLD, **change}, [(1, 0.0), (4, 0.1), (8, 0.5)])[0]
+
+
+def test_cold_without_its_figures_fails():
+    with pytest.raises(bench.LogicBenchError, match="overspeed_edges"):
+        bench.judge_cold({"ready": 1.0, "failure": 0.0, "end_mhz": 500.0}, [])
+
+
+def test_frozen_needs_the_fine_time_out_and_no_change():
+    states = [(1, 0.0), (2, 0.1), (3, 0.5), (8, 1.5)]
+
+    assert bench.judge_frozen({"failure": 4.0, "changes_failed": 0.0}, states)[0]
+    assert not bench.judge_frozen({"failure": 4.0, "changes_failed": 2.0}, states)[0]
+    assert not bench.judge_frozen({"failure": 3.0, "changes_failed": 0.0}, states)[0]
+    assert not bench.judge_frozen({"failure": 4.0, "changes_failed": 0.0}, [(1, 0.0), (2, 0.1), (8, 0.5)])[0]
+    with pytest.raises(bench.LogicBenchError, match="changes_failed"):
+        bench.judge_frozen({"failure": 4.0}, states)
+
+
+WORD_CLOCK = {"reset_clk125_high": 1.0, "reset_clk125_low": 1.0, "failure": 10.0, "clk125_high_ratio": 1.0,
+              "clk125_low_ratio": 0.98}
+
+
+def test_word_clock_passes_with_both_levels_and_whole_phases():
+    assert bench.judge_word_clock(WORD_CLOCK)[0]
+
+
+@pytest.mark.parametrize("change", [{"reset_clk125_low": 0.0}, {"reset_clk125_high": 0.0}, {"failure": 0.0},
+                                    {"clk125_high_ratio": 0.45}, {"clk125_low_ratio": 0.45}])
+def test_word_clock_fails_on_a_short_phase_or_a_missing_level(change):
+    assert not bench.judge_word_clock({**WORD_CLOCK, **change})[0]
+
+
+def test_word_clock_without_its_figures_fails():
+    with pytest.raises(bench.LogicBenchError, match="clk125_low_ratio"):
+        bench.judge_word_clock({key: value for key, value in WORD_CLOCK.items() if key != "clk125_low_ratio"})
+
+
+def test_slip_needs_ready_after_the_slip():
+    figures = {"slipped": 1.0, "ready": 1.0, "failure": 0.0, "lock_us": 16.98}
+
+    assert bench.judge_slip(figures)[0]
+    assert not bench.judge_slip({**figures, "ready": 0.0, "failure": 5.0})[0]
+    assert not bench.judge_slip({**figures, "slipped": 0.0})[0]
+    with pytest.raises(bench.LogicBenchError, match="slipped"):
+        bench.judge_slip({"ready": 1.0, "failure": 0.0, "lock_us": 16.98})
