@@ -1704,7 +1704,13 @@ The sequencer's run and hold outputs were decodes of its state
    synchronisers through gates and could glitch into them. They are now
    registered on ``ref_clk``. The loop, the CTLE search and the eye check
    start one reference cycle (8 ns) later, and ``ring_run`` keeps its old
-   timing because it replaces the register that used to copy it.
+   timing because it replaces the register that used to copy it. Through the
+   stock flow to the clock tree at the slow library (scratch runs of the
+   merged RTL and of this one, same configuration), the decode's paths into
+   the PRBS checker's and the loop's synchronisers read -0.88 and -0.56 ns
+   against the 3.7 ns crossing bound before, and no longer appear among the
+   worst twelve after. The worst ``ref_clk`` to ``clk250`` path is now a
+   static setting (``eye_bound`` into the loop's eye check, -0.32 ns).
 
 The counters' reset comment
    The constraints say the counters take nothing from ``ref_clk`` but the

@@ -254,7 +254,12 @@ for two windows to close, the second a whole window at the codes the loop
 starts from, and raises ``ring_run`` only if that window was not too fast.
 A too-fast window in LOCK, CTLE, RELOCK or READY ends the training in
 ``band refused`` (11), which drops ``ring_run`` at once. The check adds two
-windows (up to 0.5 us) to every lock time.
+windows (up to 0.5 us) to every lock time. Codes that are still when the
+mission logic starts are covered before it runs. If the loop itself drove
+the ring above 540 MHz later, the mission logic would run above its clock
+until the end of the first whole window above it, and then for the counts'
+three cycles through the Gray synchroniser and two more to the reset, about
+0.55 us at most.
 
 The next table gives every move of the sequencer. A write of ``train``
 moves any state to START, and that move is left out of the table. A state

@@ -112,7 +112,8 @@ if {$::clock_tree_built} {
   set_false_path -from [get_clocks clk250_count] -to [get_clocks clk250]
   set_false_path -from [get_clocks clk250] -to [get_clocks clk250_count]
 
-  # The mission registers are held in reset while the ring may run at clk250_count, so
+  # The mission registers are held in reset until the clock monitor has counted the ring
+  # below 540 MHz in CDR lock, and a monitor window above it ends the training, so
   # nothing that clk250_count launches from them or captures in them is real
   set ring_outputs [get_pins -of_objects $ring_registers -filter "direction == output"]
   set_false_path -from [get_clocks clk250_count] -through $ring_outputs

@@ -136,8 +136,10 @@ module gearbox (
   // low, so it stops low after its next fall. Reset's assertion can change D
   // only while clk125 is low and due to rise, so a late decision at that edge
   // can drop or delay that one rise but never cuts a phase short.
+  /* verilator lint_off SYNCASYNCNET */
   always_ff @(posedge clk250)
     clk125 <= !phase && rst_n;
+  /* verilator lint_on SYNCASYNCNET */
 
   // The sign of the word captured last drives the proportional path on the
   // next cycle, because the loop's dither grows with every cycle of latency.
