@@ -1669,7 +1669,7 @@ The mission logic ran before anything showed the ring inside its clock
    and 255 reach ``ready`` at 500 MHz, with no ``clk250`` edge above
    540.5 MHz while the mission logic was out of reset (eight ``cold_*``
    cases, logic bench, RTL on the slice model). The wait moved the lock
-   cases' ``lock_us`` from 16.62 to 16.97 us. The fixed set stays as a first
+   cases' ``lock_us`` from 16.62 to 16.98 us. The fixed set stays as a first
    screen, because a band outside it holds 500 MHz at no corner and is
    refused before the ring runs.
 
@@ -1711,6 +1711,21 @@ The sequencer's run and hold outputs were decodes of its state
    against the 3.7 ns crossing bound before, and no longer appear among the
    worst twelve after. The worst ``ref_clk`` to ``clk250`` path is now a
    static setting (``eye_bound`` into the loop's eye check, -0.32 ns).
+
+The word clock case met clk125 high at every reset
+   Its first version wrote eight trainings from ``ready`` a little later each
+   time, and the mission reset met ``clk125`` high in all eight, because the
+   write lands on a reference edge and ``clk125`` runs within 300 ppm of the
+   reference, so its level there drifts by only about 8 ns a training. The
+   case now waits until ``clk125`` reads the wanted level at eight reference
+   edges in a row before each write.
+
+The reset test stopped on the registered run outputs
+   Icarus refused the sequencer's run-output register because it read the
+   fault decode above its declaration, which Verilator and slang accept. The
+   register now follows the decode. The word clock's flop, which takes the
+   mission reset as data, carries Verilator's waiver for a signal used both
+   ways, as the reset synchroniser does.
 
 The counters' reset comment
    The constraints say the counters take nothing from ``ref_clk`` but the

@@ -946,11 +946,12 @@ the RTL just before it, 24 of the 31 fail.
 The ring check, the status word, the registered run outputs, the healing
 ``word_enable`` copies and the synchronous word clock came next. In the run
 of ``signoff sim signoff/kosrin.toml logic`` on 2026-12-21 with these
-changes, all 44 cases passed in 64 CPU s (38 s of wall time on two threads,
-the Verilator build included). The 31 earlier cases printed the same
-outcomes. The ring check moved ``lock_us`` from 16.62 to 16.97 us in the
-lock cases (17.49 us worst, in dither_lsb200), the hand-overs stayed at
--26 and -152 ppm and the dither read 0.048 to 0.058 UI. On the cold, fast
+changes, all 44 cases passed in 69 CPU s (64 s user and 5 s system, 41 s
+of wall time, the Verilator build included). The 31 earlier cases ended as
+before. The ring check moved ``lock_us`` from 16.62 to 16.98 us in the lock
+cases (17.49 us in dither_lsb200), the hand-overs stayed at -26 and -152 ppm
+and the dither read 0.051 to 0.058 UI. The idle transmitter's ``no data``
+came 1.04 us into state 4, because the loop now starts after the check. On the cold, fast
 table the band overrides 7, 8 and 9 ended in ``fine out of range`` in
 state 3, the same overrides with fine 128 ended in ``band refused`` in
 state 4 without the mission logic leaving reset, and ``start_fine`` 0 and
