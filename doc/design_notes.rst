@@ -1709,8 +1709,10 @@ The sequencer's run and hold outputs were decodes of its state
    merged RTL and of this one, same configuration), the decode's paths into
    the PRBS checker's and the loop's synchronisers read -0.88 and -0.56 ns
    against the 3.7 ns crossing bound before, and no longer appear among the
-   worst twelve after. The worst ``ref_clk`` to ``clk250`` path is now a
-   static setting (``eye_bound`` into the loop's eye check, -0.32 ns).
+   worst twelve after, in two runs of the changed RTL. The worst ``ref_clk``
+   to ``clk250`` path is now a static setting (``eye_bound`` into the loop's
+   eye check, -0.32 and -0.004 ns in the two runs), and the mission reset's
+   recovery read +0.05 and +0.10 ns against -0.16 ns before.
 
 The word clock case met clk125 high at every reset
    Its first version wrote eight trainings from ``ready`` a little later each
