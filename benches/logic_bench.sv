@@ -185,6 +185,74 @@ module logic_bench;
     return (table_mhz(int'(band), int'(fine)) * 4.0 * ui_ps * 1e-6 - 1.0) * 1e6;
   endfunction
 
+  // Mission logic out of reset with the ring above the mission clock's bound,
+  // in clk250 edges. The ring's frequency is the table's at the codes, or the
+  // bench clock's.
+  localparam real MISSION_MHZ = 540.5;
+  int overspeed_edges = 0;
+  real overspeed_mhz = 0.0;
+
+  always @(posedge clk250) begin
+    automatic real ring_mhz = clock_source == FROM_BENCH ? 1.0e6 / bench_half_ps : table_mhz(int'(band), int'(fine));
+    if (|dut.clk250_rst_n && ring_mhz > MISSION_MHZ) begin
+      overspeed_edges++;
+      if (ring_mhz > overspeed_mhz) overspeed_mhz = ring_mhz;
+    end
+  end
+
+  // One bit of the loop's status word held back a reference cycle after each
+  // change, as a skewed crossing would deliver it
+  int         lag_bit = -1;
+  int         lagged = 0;
+  logic [3:0] status_seen = '0;
+
+  logic [3:0] lagged_word;
+
+  // The word is held 15 clk250 cycles after a change, so forcing the whole of
+  // it for a reference cycle moves only the lagging bit.
+  always @(dut.loop_status) begin
+    if (lag_bit >= 0 && dut.loop_status[lag_bit] != status_seen[lag_bit]) begin
+      lagged_word = dut.loop_status;
+      lagged_word[lag_bit] = status_seen[lag_bit];
+      status_seen = dut.loop_status;
+      force dut.loop_status = lagged_word;
+      lagged++;
+      #(2.0 * REFERENCE_HALF_PS);
+      release dut.loop_status;
+    end else begin
+      status_seen = dut.loop_status;
+    end
+  end
+
+  // Shortest phases of the word clock against the clk250 period of the moment,
+  // and clk125's level at each mission reset
+  real  clk125_edge_ps = -1.0;
+  real  clk250_edge_ps = -1.0;
+  real  clk250_period_ps = 0.0;
+  real  clk125_high_ratio = 1.0e9;
+  real  clk125_low_ratio = 1.0e9;
+  int   reset_clk125_high = 0;
+  int   reset_clk125_low = 0;
+
+  always @(posedge clk250) begin
+    if (clk250_edge_ps >= 0) clk250_period_ps = $realtime - clk250_edge_ps;
+    clk250_edge_ps = $realtime;
+  end
+
+  always @(clk125) begin
+    if (clk125_edge_ps >= 0 && clk250_period_ps > 0) begin
+      automatic real ratio = ($realtime - clk125_edge_ps) / clk250_period_ps;
+      if (clk125 == 1'b0 && ratio < clk125_high_ratio) clk125_high_ratio = ratio;
+      if (clk125 == 1'b1 && ratio < clk125_low_ratio) clk125_low_ratio = ratio;
+    end
+    clk125_edge_ps = $realtime;
+  end
+
+  always @(negedge dut.clk250_rst_n[0]) begin
+    if (clk125) reset_clk125_high++;
+    else reset_clk125_low++;
+  end
+
   // clk250 rising edges after lock, for the dither
   string edges_path;
   int    edges_file = 0;
@@ -219,6 +287,7 @@ module logic_bench;
     void'($value$plusargs("start_band=%d", start_band));
     void'($value$plusargs("ppm=%f", ppm));
     void'($value$plusargs("edges=%s", edges_path));
+    void'($value$plusargs("lag_bit=%d", lag_bit));
     ui_ps = 500.0 / (1.0 + ppm * 1e-6);
 
     #(100000) rst_n = 1'b1;
@@ -476,9 +545,99 @@ module logic_bench;
         training_figures();
       end
 
+      // one copy of word_enable holds its value over one clk250 edge after the mission reset's release
+      "slip": begin
+        automatic logic held;
+        pattern = 2'd1;
+        train(start_band);
+        wait (&dut.clk250_rst_n);
+        repeat (3) @(posedge clk250);
+        @(negedge clk250);
+        held = dut.loop.word_enable[1];
+        force dut.loop.word_enable[1] = held;
+        @(posedge clk250);
+        #(1);
+        release dut.loop.word_enable[1];
+        figure("slipped", 1);
+        wait_outcome(LIMIT_PS);
+        training_figures();
+      end
+
+      // overrides and start codes on a cold, fast ring table
+      "cold": begin
+        automatic int override_band = -1;
+        automatic int override_fine = -1;
+        automatic int start_fine = 128;
+        void'($value$plusargs("override_band=%d", override_band));
+        void'($value$plusargs("override_fine=%d", override_fine));
+        void'($value$plusargs("start_fine=%d", start_fine));
+        pattern = 2'd1;
+        if (override_band >= 0)
+          apb_write(RX_OVERRIDE, {5'd0, 1'b0, 1'(override_fine >= 0), 1'b1, 5'd0, 3'd0,
+                                  8'(override_fine >= 0 ? override_fine : 0), 4'd0, 4'(override_band)});
+        apb_write(RX_START_CODES, {13'd0, 3'd0, 8'(start_fine), 4'd0, 4'(start_band)});
+        @(posedge ref_clk);
+        train_ps = $realtime;
+        apb_write(RX_CONTROL, RX_TRAIN);
+        wait (state == 4'(RX_STATE_START));
+        wait_outcome(LIMIT_PS);
+        #(2.0e6);
+        training_figures();
+        figure("end_mhz", table_mhz(int'(band), int'(fine)));
+      end
+
+      // a fine search cut short by its time-out, after which the codes hold
+      "frozen": begin
+        automatic int changes = 0;
+        automatic logic [11:0] codes;
+        pattern = 2'd1;
+        apb_read(RX_TIMEOUT, word);
+        apb_write(RX_TIMEOUT, {word[31:16], 8'd1, word[7:0]});
+        train(start_band);
+        wait_outcome(LIMIT_PS);
+        codes = {band, fine};
+        repeat (2500) begin
+          @(posedge ref_clk);
+          if ({band, fine} != codes) changes++;
+          codes = {band, fine};
+        end
+        training_figures();
+        figure("changes_failed", changes);
+      end
+
+      // trainings written from ready with clk125 high and then low, then a dead link
+      "word_clock": begin
+        pattern = 2'd1;
+        train(start_band);
+        wait_outcome(LIMIT_PS);
+        // clk125 runs within 300 ppm of the reference clock, so its level at the reference edge that
+        // drops ring_run drifts slowly, and each training waits for the level it wants
+        for (int level = 1; level >= 0; level--) begin
+          automatic int same = 0;
+          for (int k = 0; k < 40000 && same < 8; k++) begin
+            @(posedge ref_clk);
+            same = clk125 == 1'(level) ? same + 1 : 0;
+          end
+          train(start_band);
+          wait_outcome(LIMIT_PS);
+        end
+        figure("reset_clk125_high", reset_clk125_high);
+        figure("reset_clk125_low", reset_clk125_low);
+        #(1.0e6);
+        force tx_bit = 1'b0;
+        pattern = 2'd0;
+        #(5.0e6);
+        training_figures();
+        figure("clk125_high_ratio", clk125_high_ratio);
+        figure("clk125_low_ratio", clk125_low_ratio);
+      end
+
       default: $fatal(1, "unknown case %s", name);
     endcase
 
+    figure("lagged", lagged);
+    figure("overspeed_edges", overspeed_edges);
+    figure("overspeed_mhz", overspeed_mhz);
     figure("end_us", since_train_us($realtime));
     $display("done");
     $finish;

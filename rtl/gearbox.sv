@@ -11,6 +11,7 @@ module gearbox (
   input  logic [7:0]        data,
   input  logic [7:0]        edges,
   output logic              word_enable,
+  output logic              next_word_enable,
   output logic              clk125,
   output logic [15:0]       word,
   output logic              vote_up,
@@ -110,7 +111,6 @@ module gearbox (
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n) begin
       phase <= 1'b0;
-      clk125 <= 1'b0;
       older_data <= '0;
       newer_data <= '0;
       older_word <= '0;
@@ -119,7 +119,6 @@ module gearbox (
       preceding <= '0;
     end else begin
       phase <= !phase;
-      clk125 <= !phase;
       latest_data <= data;
       latest_edges <= edges;
       preceding <= latest_data[7:6];
@@ -131,6 +130,16 @@ module gearbox (
       end
     end
   end
+
+  // The word clock out has no asynchronous reset, so it only ever changes on
+  // a clk250 edge and every phase is a whole clk250 period. Reset holds its D
+  // low, so it stops low after its next fall. Reset's assertion can change D
+  // only while clk125 is low and due to rise, so a late decision at that edge
+  // can drop or delay that one rise but never cuts a phase short.
+  /* verilator lint_off SYNCASYNCNET */
+  always_ff @(posedge clk250)
+    clk125 <= !phase && rst_n;
+  /* verilator lint_on SYNCASYNCNET */
 
   // The sign of the word captured last drives the proportional path on the
   // next cycle, because the loop's dither grows with every cycle of latency.
@@ -235,15 +244,15 @@ module gearbox (
 
   older_t older_votes;
 
-  // A copy of the phase flop for the vote registers. It toggles itself, so
-  // synthesis keeps it apart from the phase flop and its load stays small.
+  // A copy of the phase flop for the vote registers. It loads the phase
+  // flop's own D, so a slip in either heals on the next edge.
   logic vote_phase;
 
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n)
       vote_phase <= 1'b0;
     else
-      vote_phase <= !vote_phase;
+      vote_phase <= !phase;
   end
 
   always_ff @(posedge clk250 or negedge rst_n) begin
@@ -281,7 +290,10 @@ module gearbox (
     end
   end
 
+  // Every copy of word_enable elsewhere loads next_word_enable, the value
+  // word_enable takes on the next edge, instead of toggling itself.
   assign word_enable = !phase;
+  assign next_word_enable = phase;
   assign word = {newer_data, older_word};
 
 endmodule
