@@ -12,9 +12,10 @@ part names that test and stays on ``signoff/pending`` until it exists.
 
 The drawn lane, the logic and the model were read once more (R24 to R35),
 the revised plan after them (R36 to R40), and a noise run of the delay cell
-added R41. R28 to R34, R37 and R40 belong to the logic's re-timing and R33
-to the error-rate estimate, which come later, so their rows name the tests
-still to be written.
+added R41. R33 belongs to the error-rate estimate, which comes later, so its row
+names the test still to be written. The logic's re-timing, which repairs
+R28 to R32, R34, R37 and R40, changed a clock and the sequencer's paths, so
+it was read once more (L1 to L8, at the end).
 
 The fixes of R3 and R4 now differ from the reviewed plan: the fine search
 measures its LSB over the whole fine range and ends on a 10 us span, and the
@@ -330,11 +331,18 @@ changes have not yet been read as a design review.
      - The logic misses timing by up to 17 ns at the slow library with the
        5 % derate, and routing ends with 2,706 violations.
      - blocking
-     - Not repaired yet. The plan re-times the ring-side logic (a 125 MHz
-       enable on ``clk250``, an adder tree for the votes, registered window
-       sums, a prescaler read with the edge counts).
-     - Pending: the ``flow`` bench's setup and hold slack at slow and fast
-       and ``route_violations``.
+     - ``clk125`` is a 125 MHz word enable on ``clk250`` and leaves the
+       logic only as ``rx_word``'s clock. Votes are counted in registered
+       steps, the window sums are split accumulators, the lock detector and
+       the CTLE search judge bit-serially, the frequency detector's
+       arithmetic is spread over registered steps, the PRBS checker and
+       generator are pipelined, and the flow maps adds with Yosys's own
+       cells instead of the platform's full-adder map. The flow routes with
+       no violation and no antenna, and meets hold at both corners and setup
+       at fast. Setup at slow still misses on ``clk250`` and ``ref_clk``
+       after three rounds of re-timing, so ``flow_setup_slow`` stays on
+       ``signoff/pending`` with its best figure.
+     - The ``flow`` bench's six rows and ``flow_antennas``.
    * - R29
      - A closed eye can still end in ready when ``ctle_done`` and
        ``ctle_eye_closed`` cross a cycle apart.
@@ -409,13 +417,18 @@ changes have not yet been read as a design review.
    * - R37
      - The proportional path can't be one cycle at 2.5 ns.
      - serious
-     - Not repaired yet. The ring-side logic other than the edge counters is
-       to be timed at the mission clock of the bands that hold 500 MHz, and
-       a band override outside them refused.
-     - Pending: the flow's slacks with both constraints and the ring-bench
-       figure of the mission clock. Logic-bench cases
-       ``band_override_2_refused`` and ``band_override_10_refused`` end in
-       ``band refused`` (11) in START.
+     - The ring-side logic other than the edge counters leaves reset in
+       LOCK, once the clock monitor has seen the ring under 540 MHz, and is
+       timed at a 3.7 ns mission clock. The ring bench prints the highest
+       frequency a part reaches over the fine range of a band the search
+       can choose for it (537.6 MHz at worst, ff, -40 C). A band override
+       outside bands 3 to 9 is refused, and a ring above the mission range
+       in LOCK or later ends the training in ``band refused`` (11). The
+       proportional path stays one ``clk250`` cycle.
+     - ``ring_mission_clock`` at every corner and temperature end, the
+       ``flow`` bench's slack on ``clk250``, and the logic-bench cases
+       ``band_override_2_refused``, ``band_override_10_refused`` and the
+       cold, fast table's overrides (L1 below).
    * - R38
      - The sampler rows would never see the spine, because the sampler bench
        and the characterisation instantiate ``clock_buffer`` directly.
@@ -443,9 +456,12 @@ changes have not yet been read as a design review.
      - A plain divide-by-two prescaler would make a count 400 ppm and break
        the hand-over row.
      - serious
-     - Not repaired yet. The prescaler's state is to be read with the count.
-     - Pending: the model bench's ``model_handover`` row and the logic
-       bench's hand-over cases once the prescaler is in.
+     - Each edge of ``clk250`` has a five-bit count whose low bit is the
+       prescaler, and the Gray code of the whole count crosses to
+       ``ref_clk``, so one count is still one edge.
+     - The model bench's ``model_handover`` row at every corner, the logic
+       bench's hand-over cases, and the rule checker's one-bit Gray steps
+       on the counters' own edges.
    * - R41
      - The model states the ring's jitter at 0.2 ps rms a cycle, six to nine
        times under the cells' own noise (1.28 ps at tt, 1.78 ps at ss,
@@ -544,3 +560,81 @@ stopping at ss, where the faulty band DAC trained the ring to fine 0 and the
 ring-noise run had no code below it for ``vbp``'s slope. The slope is now
 read from codes shifted inward at the range's ends
 (``tests/test_ring_noise.py``).
+
+Reading of the re-timed logic
+-----------------------------
+
+The re-timing moved ``clk125`` into an enable, put the edge counters on a
+clock of their own and changed the sequencer's restart and failure paths,
+so the logic was read once more for faults between the parts before it
+was merged. The reading covered the RTL, the constraints, the logic bench,
+the deserializer deck and the ring bench's mission figure, with small
+Icarus runs on a behavioural ring and logic-bench runs of scratch copies.
+It did not read the flow scripts, most of the rule checker or the model
+bench. L8 came from the flow's path reports during the re-timing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The mission logic left reset at FINE, before anything showed the
+       ring inside its clock. On a cold, fast ring, band overrides 7 to 9
+       (accepted by the set of bands 3 to 9) ran it at up to 639 MHz of
+       ring for 12.7 us.
+     - serious
+     - The mission logic leaves reset in LOCK, after two monitor windows
+       under 138 edges (540 MHz). A window above it from LOCK on ends the
+       training in ``band refused``. The fixed set stays as a first screen.
+     - Logic-bench cases on a cold, fast table: band overrides 7, 8 and 9
+       with and without a fine override, ``start_fine`` 0 and 255, with a
+       bench check that no ``clk250`` edge above 540.5 MHz of ring reaches
+       the mission logic out of reset.
+   * - L2
+     - The copies of the word enable held their phase only through one
+       common reset edge. One copy a cycle late failed 25 of 31 cases.
+     - serious
+     - Every copy loads the gearbox phase flop's own input, so a slip heals
+       on the next edge.
+     - Properties ``word_enable_agree`` and ``word_enable_heals``, and the
+       case ``word_enable_slip``.
+   * - L3
+     - ``fine`` and ``boost`` were timed against ``ref_clk``'s 2 ns output
+       delay, though ``clk250`` launches them.
+     - minor
+     - Both are timed against ``clk250`` with 0.5 ns outside for the wire
+       to the slice, and ``band`` and ``start`` against ``ref_clk``.
+     - The ``flow`` bench's slack.
+   * - L4
+     - ``clk125`` could be cut short by the asynchronous mission reset.
+     - minor
+     - The word clock's flop has no asynchronous reset and stops low.
+     - Case ``word_clock_stops`` (shortest phases one ``clk250`` period).
+   * - L5
+     - The loop's flags crossed one bit at a time into one failure code.
+     - minor
+     - They cross as one word behind a toggle.
+     - Cases ``dead_link_no_data_late`` and ``loop_rail_railed_late``.
+   * - L6
+     - A failed training left the frequency detector moving the codes.
+     - minor
+     - The detector restarts in FAILED as well as in START.
+     - Case ``fine_timeout_frozen``.
+   * - L7
+     - A comment in the constraints said that the counters take nothing
+       from ``ref_clk``.
+     - minor
+     - Their reset is released from a register of the detector, timed by
+       the crossing bound, as the comment now says.
+     - Reading of ``flow/rx_logic.sdc``.
+   * - L8
+     - The sequencer's run and hold decodes fed ``clk250`` synchronisers
+       without a register, so a glitch could cross.
+     - minor
+     - They are registered in the sequencer and in ``rx_logic``.
+     - The ``flow`` bench's crossing slack, and the logic bench.
