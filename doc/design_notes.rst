@@ -1644,6 +1644,46 @@ The loop still missed the mission clock after its first re-timing
    in an unsized ``o21ai_0`` (0.94 ns) and a ``clkdlybuf4s15_1`` port buffer
    (0.77 ns).
 
+Flow settings for setup at the slow library
+   With the re-timed RTL the stock flow still missed ``clk250`` by 1.93 ns at
+   the slow library (flow bench, merged RTL of 13,091 synthesised cells,
+   extracted routing, 1,347 CPU s). Each line below is one full run of the
+   flow bench, with the bench's printed worst setup slack at the slow library
+   and the flow's CPU seconds.
+
+   * Timing-driven global placement: -1.151 ns (``clk250``; ``ref_clk``
+     +0.153), hold at slow -0.018 ns, 1,498 CPU s (global placement 101 s
+     against 41 s). Kept.
+   * The same with ten weak cells in ``DONT_USE_CELLS`` and a hold-only
+     repair pass: -1.022 ns (``clk250``; ``ref_clk`` +0.320), hold at slow
+     +0.100 ns, 1,903 CPU s. Kept. The CPU rise is detailed routing (1,140
+     s against 775 s), which needed an antenna diode round, not the settings.
+
+   The setup repair after the tree was not given more moves or a margin. In
+   the stock run its worst slack sat at -1.457 ns from its 652nd iteration to
+   its last (1,307th), so more moves do not reach the worst endpoint, and a
+   margin only widens the set of endpoints it works on. Pin placement was not
+   tried either, because the pins already follow a first global placement
+   and none of the worst paths touch a port. Synthesis against the slow
+   library with a real delay target was not run again. The stock flow picks
+   ABC's script from its own scripts folder (speed or area, by ``ABC_AREA``),
+   so a design can only name a script by replacing the whole synthesis
+   script (``SYNTH_SCRIPT``). The platform sets ``LIB_FILES`` after the
+   design's configuration, so only the command line changes the mapping
+   library. Both levers were measured earlier (above) inside the run-to-run
+   spread. The worst paths left are the loop's candidate carries, two
+   ``maj3`` cells of 0.65 ns each, which are logic depth.
+
+Timing-driven placement left the counters' reset removal short
+   With timing-driven placement the falling-edge counters' reset
+   synchroniser drove 13 reset pins with a 0.71 ns slew, their removal time
+   grew to 1.08 ns, and hold at the slow library read -0.018 ns. The repair
+   after the tree stopped at -0.003 ns (RSZ-0064), because a buffer there
+   costs recovery slack on the same net. ``flow/post_cts.tcl`` now runs a
+   hold-only pass that may spend setup slack, and hold at slow read +0.100 ns
+   with the counters' recovery still +0.349 ns (flow bench, extracted
+   routing).
+
 Model
 -----
 

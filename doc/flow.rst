@@ -34,11 +34,12 @@ setting                           value     reason
 ``PLACE_DENSITY``                 0.35      spreads the cells evenly over the core
 ``CELL_PAD_IN_SITES_*``           1 site    room for pin access beside every cell
 ``FASTROUTE_TCL``                 own file  withholds 80 % of metal 1 and 50 % of metal 2 from global routing
-``GPL_TIMING_DRIVEN``             0         skipped to save time while the slack is this far negative
+``GPL_TIMING_DRIVEN``             1         the slow corner's worst setup slack rose by 0.78 ns for about 60 CPU s
 ``REMOVE_ABC_BUFFERS``            1         the floorplan's timing repair ran for thousands of moves
 ``SKIP_CTS_REPAIR_TIMING``        1         timing is repaired in ``flow/post_cts.tcl`` instead
 ``KOSRIN_REPAIR_ITERATIONS``      400       bounds the one timing repair, after the clock tree
 ``HOLD_SLACK_MARGIN``             0.05 ns   hold repair aims a little past zero
+``DONT_USE_CELLS``                10 cells  drive-0 cells and the slowest drive-1 OR, majority and ``a2111o`` cells, which took 0.6 to 1.1 ns on the worst paths
 ``SKIP_INCREMENTAL_REPAIR``       1         no second repair after global routing
 ``SKIP_LAST_GASP``                1         no last-gasp sizing pass
 ``DETAILED_ROUTE_END_ITERATION``  20        bounds detailed routing by count
@@ -51,7 +52,23 @@ Port budgets and crossings must follow the built clock tree, so the flow
 skips its own repair after the tree. ``flow/post_cts.tcl`` sets
 ``clock_tree_built``, reads the constraints again by the path in
 ``KOSRIN_SDC`` (the flow has dropped ``SDC_FILE`` by then), repairs setup and
-hold, and legalises the placement.
+hold, and legalises the placement. A second pass repairs hold alone and may
+spend setup slack. It exists for the falling-edge counters' reset, whose
+removal check the first pass can leave short because a buffer there costs
+recovery slack on the same net.
+
+Settings tried for setup at the slow library, each one full run of the
+``flow`` bench on the merged RTL:
+
+=========================================  ===========  ============  =========  ======
+run                                        setup, slow  ``ref_clk``   hold slow  CPU s
+=========================================  ===========  ============  =========  ======
+stock settings                             -1.927 ns    -0.908 ns     +0.033 ns  1,347
+timing-driven global placement             -1.151 ns    +0.153 ns     -0.018 ns  1,498
+the same, ``DONT_USE_CELLS``, hold pass    -1.022 ns    +0.320 ns     +0.100 ns  1,903
+=========================================  ===========  ============  =========  ======
+
+The last run's CPU includes an antenna diode round in detailed routing.
 
 Pin access is the costliest step of routing on this library, and the stock
 flow computes it in global routing and again in every detailed route.

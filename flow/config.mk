@@ -24,6 +24,14 @@ export SLOW_LIB_FILES = $(KOSRIN_LIBS)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KOSRIN_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.05
 
+# Drive-0 cells and the slowest drive-1 ORs and majority gates took 0.6 to 1.1 ns each on the
+# worst paths at the slow library, where the repair after the tree left them unsized
+export DONT_USE_CELLS = \
+    sky130_fd_sc_hd__a2111oi_0 sky130_fd_sc_hd__a21boi_0 sky130_fd_sc_hd__and2_0 \
+    sky130_fd_sc_hd__o21ai_0 sky130_fd_sc_hd__o311ai_0 sky130_fd_sc_hd__or2_0 \
+    sky130_fd_sc_hd__or3_1 sky130_fd_sc_hd__or4_1 sky130_fd_sc_hd__maj3_1 \
+    sky130_fd_sc_hd__a2111o_1
+
 # floorplan and placement. With today's slack the floorplan's timing repair runs for
 # thousands of moves, so it only takes out the synthesis buffers.
 export REMOVE_ABC_BUFFERS = 1
@@ -31,7 +39,7 @@ export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.35
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
-export GPL_TIMING_DRIVEN = 0
+export GPL_TIMING_DRIVEN = 1
 
 # timing repair once the tree is built
 export SKIP_CTS_REPAIR_TIMING = 1
