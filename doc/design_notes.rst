@@ -1388,7 +1388,7 @@ The flow ran over its CPU budget
    same pin access took 202 CPU s inside one run and 259 and 267 s when run
    alone twenty minutes later.
 
-   ====================================================  =====================================
+   ====================================================  ==========================================================
    change                                                measured effect
    ====================================================  ==========================================================
    first detailed route without pin access               same first pass as with it (5,187 violations on an earlier
