@@ -96,40 +96,43 @@ clock              period    registers
 ``ref_clk``        8.0 ns    APB registers, sequencer, frequency detector's windows
 ``clk250``         3.7 ns    every register on the ring clock (the mission clock)
 ``clk250_count``   2.5 ns    the frequency detector's edge counters only
-``clk125``         7.4 ns    generated on the divider register, loop, CTLE search, PRBS checker
+``clk125``         7.4 ns    generated on the ``clk125`` port, for ``rx_word`` only
 =================  ========  ==========================================================
 
-``clk250`` is the fastest ring that any band the sequencer allows reaches over
-its fine range (about 540 MHz, so 270 MHz at the port). During band search the
-ring may run anywhere in its range, up to about 800 MHz at the fast corner,
-but only the edge counters run then. ``clk250_count`` is a second clock on the
-same port at that speed. It is created only once the clock tree is built,
-because the tree builder stops on two clocks at one port.
+``clk250`` is the fastest ring that a band the search can choose reaches over
+its fine range. The ring bench prints it as ``mission_mhz`` (537.6 MHz at
+worst, ff, -40 C), under the 540.5 MHz that 3.7 ns allows. During band and
+fine search the ring may run anywhere in its range, up to about 800 MHz at
+the fast corner, but only the edge counters run then. The mission logic
+leaves reset in CDR lock, after the clock monitor has counted the ring under
+540 MHz, and a monitor window above it ends the training. ``clk250_count``
+is a second clock on the same port at the fastest ring. It is created only
+once the clock tree is built, because the tree builder stops on two clocks
+at one port.
 
 The exceptions, each with its reason beside it in the file:
 
 - ``clk250`` and ``clk250_count`` are the one ring clock in two modes, so no
-  path runs between them (false paths both ways, and from ``clk125``).
-- Paths that ``clk250_count`` launches into any register other than the
-  counters are false, because those registers are held in reset while the
-  ring may run that fast.
-- Crossings between ``ref_clk`` and the ring clocks are bounded by
+  path runs between them.
+- Paths that ``clk250_count`` launches from or captures in any register
+  other than the counters are false, because those registers are in reset
+  whenever the ring may run that fast.
+- Crossings between ``ref_clk`` and ``clk250`` are bounded by
   ``set_max_delay -ignore_clock_latency`` on the data path (3.7 ns, one
   mission cycle) with ``set_false_path -hold``. The Gray counts from the
   counters are bounded at 2.5 ns, so the bits of a sampled count differ by at
   most one count.
 - ``rst_n`` is asserted asynchronously and released through a synchroniser
   in each domain, so it is bounded at 3.7 ns without a hold check.
+- ``rx_word`` changes only on the ``clk250`` edge where ``clk125`` falls, so
+  its hold check moves back one word clock (a multicycle of 1 on hold).
 
-The counters are named once, in ``counter_patterns``. When they move into
-their own module, that line becomes ``{frequency.*edge_counter*}`` and nothing
-else changes. ``clk125`` goes with the divider, and its output word clock is
-then a generated clock on a gate after the register that drives the port.
-
-The interface engineer's ``flow/interface.sdc`` gives the ``data`` and
-``edges`` input delays, against the falling edge of ``clk250``. The register
-bus and the outputs are timed against ``ref_clk`` (2.0 ns in and out), and
-``rx_word`` against ``clk125`` (1.0 ns), each counted from the clock's mean
+``flow/interface.sdc`` gives the ``data`` and ``edges`` input delays against
+the falling edge of ``clk250``, with the 20 fF pin load they assume. The
+register bus, the status outputs, ``band`` and ``start`` are timed against
+``ref_clk``. ``fine`` and ``boost`` are launched on ``clk250`` and timed
+against it with 0.5 ns outside for the wire to the slice. ``rx_word`` is
+timed against ``clk125`` (1.0 ns). Each delay counts from the clock's mean
 arrival at the registers once the tree is built.
 
 Results
