@@ -38,7 +38,7 @@ An eye width is the span of sampling phases at which every sent bit reads right,
 
 ## Logic and model
 
-`doc/logic.rst` describes the logic: its clocks, ports, register map, training states, time-outs and failure codes. A training pulses `start`, binary-searches the band against the 125 MHz reference, measures the fine LSB and jumps to the 500 MHz code, closes a second-order bang-bang loop on the Alexander votes, picks the CTLE boost code by the imbalance between crossings after a run and after a single bit, locks again and asserts `ready`. A training that can't succeed (no clock, no data, a closed eye, a ring that can't reach 500 MHz) ends in its own failure code and never asserts `ready`. After `ready`, a loss of lock or of data drops `ready` into a failure code of its own, and a band override outside the bands that hold 500 MHz (3 to 9) is refused.
+`doc/logic.rst` describes the logic: its clocks, ports, register map, training states, time-outs and failure codes. A training pulses `start`, binary-searches the band against the 125 MHz reference, measures the fine LSB and jumps to the 500 MHz code, closes a second-order bang-bang loop on the Alexander votes, picks the CTLE boost code by the imbalance between crossings after a run and after a single bit, locks again and asserts `ready`. A training that can't succeed (no clock, no data, a closed eye, a ring that can't reach 500 MHz) ends in its own failure code and never asserts `ready`. After `ready`, a loss of lock or of data drops `ready` into a failure code of its own. A band override outside the bands that hold 500 MHz at some corner (3 to 9) is refused, and the ring-side logic leaves reset only in CDR lock, once the clock monitor has counted the ring under the 540 MHz at which that logic is timed; a ring above it from then on ends the training in the same failure code. The logic goes through the kit's stock OpenROAD flow by `make flow` (`doc/flow.rst`), at a 3.7 ns mission clock for the ring side, 2.5 ns for the frequency detector's edge counters and 8 ns for `ref_clk`.
 
 The flow times `data` and `edges` against fixed input delays after the fall of `clk250`, kept in `flow/interface.sdc` with the 20 fF pin load they assume. The `deserializer_timing` bench runs the deserializer on its own clock path at every corner and both temperature ends and holds its earliest and latest output change inside those delays (design notes, Deserializer).
 
