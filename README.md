@@ -46,7 +46,7 @@ The model (`model/`, one block a file) forms the CTLE output as the sum of one c
 
 ## Results
 
-Run: `.ci/run` on a clean clone of commit 201e29a, started 2026-12-21 04:15 UTC with an empty HOME and `../shared` beside the clone, pinned to six cores (`taskset -c 2-7`, so `signoff run` took `-j 6`), which ended in 41 min 18 s and 183 CPU minutes (10,830 s user and 170 s system, `/usr/bin/time -v`): SIGNOFF OPEN for `signoff/kosrin.toml`, with 48 of 56 spec items passed and the eight failing ones on `signoff/pending` (the six rows of the logic's flow, `model_dither` and `ring_vbp_settling`), the three faults caught and the lock equal, and SIGNOFF PASS for `signoff/delay_ring.toml`. Transistor figures come from the extraction of `delay_ring` (capacitance only) and the schematics of the other cells (kit transistors, junction areas and estimated wire loads between blocks, the clock spine as a distributed RC estimate). Model figures come from the real-number model, characterised in the same run from the corner's cells, with the logic trained on it. They are estimates with the transmitter's stated 1 ps rms and the ring jitter, sampler noise and offset sigma that the characterisation measured at that corner.
+Run: `.ci/run` on a clean clone of commit d749d76, started 2026-12-21 09:43 UTC with an empty HOME, `../shared` beside the clone and all eight cores (`signoff run -j 8`), which ended in 42 min 15 s and 266 CPU minutes (15,684 s user and 277 s system, `/usr/bin/time -v`) with exit 0: SIGNOFF OPEN for `signoff/kosrin.toml`, with 57 of 60 spec items passed and the three failing ones on `signoff/pending` (`flow_setup_slow`, `model_dither` and `ring_vbp_settling`), the three faults caught and the lock equal, and SIGNOFF PASS for `signoff/delay_ring.toml`. The lane read 0 errors at every corner (312, 304 and 312 bits compared at tt, ss and ff). The tables of the lane and of the block benches below come from the earlier clean-clone run of 201e29a, whose circuits this run shares. The tables of the model, the logic, the flow and the CPU come from the run of d749d76. Transistor figures come from the extraction of `delay_ring` (capacitance only) and the schematics of the other cells (kit transistors, junction areas and estimated wire loads between blocks, the clock spine as a distributed RC estimate). Model figures come from the real-number model, characterised in the same run from the corner's cells, with the logic trained on it. They are estimates with the transmitter's stated 1 ps rms and the ring jitter, sampler noise and offset sigma that the characterisation measured at that corner.
 
 ### The lane on transistors, with the codes the logic found on the model
 
@@ -102,22 +102,26 @@ The sampler's offset over 30 fixed-seed mismatch samples at tt spans -20.8 to +1
 
 | figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | specification |
 | --- | --- | --- | --- | --- |
-| lock from the worst start band at +-300 ppm (`model.lock_us`) | 17.41 us | 17.41 us | 17.41 us | at most 40 |
-| 1 MHz jitter tolerance (`model.jtol_1mhz_uipp`), about 100,000 bits an amplitude | 0.60 UIpp | 0.60 UIpp | 0.60 UIpp | at least 0.3 |
+| lock from the worst start band at +-300 ppm (`model.lock_us`) | 18.12 us | 18.12 us | 18.12 us | at most 40 |
+| 1 MHz jitter tolerance (`model.jtol_1mhz_uipp`), about 100,000 bits an amplitude | 0.60 UIpp | 0.65 UIpp | 0.60 UIpp | at least 0.3 |
 | ring's period jitter from the cells' and `vbp`'s noise, characterised (`model.ring_jitter_ps`) | 3.57 ps rms | 3.59 ps rms | 3.74 ps rms | |
-| locked dither, worst peak to peak in 19 windows of 1024 UI | 0.143 UI | 0.158 UI | 0.159 UI | project row, at most 0.07 (pending) |
+| locked dither, worst peak to peak in 19 windows of 1024 UI | 0.150 UI | 0.180 UI | 0.179 UI | at most 0.07 (pending) |
 | estimated error rate at the locked phase (`model.ber_log10`) | under -40 | under -40 | under -40 | stretch, at most -12 |
-| frequency detector's hand-over against 500 MHz | 196 ppm | 257 ppm | 295 ppm | project row, at most 500 |
-| fine LSB the logic measured, and its Kp | 266 ppm, 3.25 | 235 ppm, 3.75 | 289 ppm, 3.0 | |
+| frequency detector's hand-over against 500 MHz | 196 ppm | 257 ppm | -217 ppm | at most 500 |
+| fine LSB the logic measured, and its Kp | 266 ppm, 3.25 | 242 ppm, 3.625 | 297 ppm, 3.0 | |
 | sampler offset sigma and noise, characterised | 5.68 mV, 0.57 mV rms | 6.28 mV, 0.71 mV rms | 5.57 mV, 0.50 mV rms | |
 | sampler regeneration time constant and aperture after the ring's edge, characterised | 62.6 ps, 42.0 ps | 86.9 ps, 56.2 ps | 48.0 ps, 30.5 ps | |
 | `clk250` after the ring's falling edge, and outputs after `clk250` falls, characterised | 635 ps, 303 ps | 791 ps, 390 ps | 518 ps, 241 ps | |
-| CPU seconds of the characterisation in the model bench | 256 | 270 | 279 | budget: 180 |
-| model bits a CPU second, with the logic | 802,000 | 803,000 | 644,000 | budget: 1,000,000 |
+| CPU seconds of the characterisation in the model bench | 382 | 406 | 414 | budget: 180 |
+| model bits a CPU second, with the logic | 502,000 | 434,000 | 433,000 | budget: 1,000,000 |
 
 The ring's jitter is mostly the noise on `vbp`, which every cell sees at once (3.4 ps of the 3.6 at tt), and it comes about equally from the replica's amplifier and from the bias block's `vbn` chain. With it the loop's dither is two to three times its row, so `model_dither` stands on `signoff/pending` (see Open items). The regeneration time constant is fitted at the second latch, which now sits behind the slow stage between the latches, so it reads slower than the first latch's own.
 
-The logic bench (Verilator, loops closed on the model with stated synthetic ring tables of 200 and 350 ppm) ran 18 cases with no failure: lock from band 0 and band 15 at +-300 ppm with the hand-over within 186 ppm, the locked dither at 200 ppm (0.052 UI, Kp 4.5), an idle transmitter, a 30 dB channel, a stopped `clk250`, a ring that can't reach 500 MHz and a loop held at a rail (each ending in its own failure code with `ready` low), loop-hold, PRBS31 self-check counting exactly 5 injected errors, and the `clk250` counters at 400 MHz. The reset test (Icarus) found no unknown bit among the 77 output bits of `rx_logic`. Yosys reads the RTL with `read_slang` with no error.
+The logic bench (Verilator, loops closed on the model with stated synthetic ring tables of 200 and 350 ppm, the rule checker bound in) ran 44 cases with no failure and no assertion fired: lock from band 0 and band 15 at +-300 ppm with the hand-over within 152 ppm and lock within 17.49 us, the locked dither at 200 ppm (0.058 UI), an idle transmitter, a 30 dB channel, a stopped `clk250`, a ring that can't reach 500 MHz and a loop held at a rail (each ending in its own failure code with `ready` low), loop-hold, PRBS31 self-check counting exactly 5 injected errors, the `clk250` counters at 400 MHz, the sequences of the re-timed logic (a CTLE result that crosses skewed, retraining after "no clock" and in BAND and FINE, a dead link after ready, loop-hold written with the training, refused band overrides, a cold and fast ring under band and fine overrides, a word enable knocked out of step, the word clock's shortest phases, flags crossing skewed and a frozen detector after a failure). The reset test (Icarus) found no unknown bit among the 77 output bits of `rx_logic`.
+
+The flow (`make flow`, `doc/flow.rst`) placed and routed the logic's 13,136 synthesised cells (13,612 after the tree and repair, 2,788 flops) with no route violation and no antenna violation, with the 5 % derate applied in the final session. Setup slack at ss_100C_1v60 is -1.055 ns on `clk250` at 3.7 ns (`ref_clk` +0.143, `clk250_count` +0.370, `clk125` +0.366), hold +0.206 ns; at ff_n40C_1v95 setup is +0.853 ns and hold +0.060 ns. The flow took 1,441 CPU s and 15 min 15 s of wall time on three threads. The deserializer timing deck read its outputs changing 0.205 to 0.530 ns after the fall of `clk250` over the corners and both temperature ends, inside the 0.10 and 0.63 ns of `flow/interface.sdc`, and the ring bench's mission figure was 537.6 MHz at worst (ff, -40 C) against the 540.5 MHz of the 3.7 ns clock.
+
+![Routed logic](doc/rx_logic_routed.png)
 
 The channel loses 16.00 dB at 1 GHz (18.00 dB for the stretch variant), and its transient pulse agrees with the inverse FFT of its S21 within 0.11 % of the peak (`tests/test_channel.py`).
 
@@ -131,28 +135,29 @@ The channel loses 16.00 dB at 1 GHz (18.00 dB for the stretch variant), and its 
 
 ### CPU
 
-CPU seconds a bench in the same run, over all its corners, samples and fault reruns, read from the processes' own accounting every second. The budget is the plan's, which keeps room for the logic's flow and the 18 dB lane still to come.
+CPU minutes a bench, over all its corners, samples and fault reruns, read from the processes' own accounting every second, in the run of d749d76 on eight cores and the earlier run of 201e29a on six, against the plan's budget.
 
-| bench | this run, six cores (201e29a) | run pinned to two cores (62d8fc6) | budget |
+| bench | d749d76, eight cores | 201e29a, six cores | budget |
 | --- | --- | --- | --- |
-| lane, three corners | 52.3 | 47.2 | 45 |
-| model, three corners, and the bias fault's three reruns | 15.9 + 13.6 | 16.2 + 11.9 | 20 |
-| ring, six corner and temperature pairs | 48.7 | 50.4 | 20 |
-| ring spread and replica margin, 30 mismatch samples each | 9.1 | 7.7 | 15 |
-| clock path, six pairs | 5.8 | 5.9 | 8 |
-| taps, sampler (with its margin runs and 30 offset samples), operating point, pad | 25.7 | 24.4 | 15 |
-| logic, reset, vote-sign and sampler faults | 2.2 | 2.4 | 8 |
-| `delay_ring` configuration (line bench, layout fault) | 5.1 | 3.9 | 6 |
-| tests, layout, install and the sign-off command itself | 1.4 | 1.4 | 3 |
-| flow, lane18 | not built | not built | 25, 15 |
-| total from the processes, and from `/usr/bin/time -v` | 179.7, 183.3 | 171.2, 174.7 | 180, at most 200 |
-| wall time | 41 min 18 s | 1 h 29 min 14 s | 120 min on two cores |
+| lane, three corners | 62.2 | 52.3 | 45 |
+| model, three corners, and the bias fault's three reruns | 23.7 + 8.2 | 15.9 + 13.6 | 20 |
+| ring, six corner and temperature pairs | 79.3 | 48.7 | 20 |
+| ring spread and replica margin, 30 mismatch samples each | 12.7 | 9.1 | 15 |
+| clock path, six pairs | 5.9 | 5.8 | 8 |
+| taps, sampler (with its margin runs and 30 offset samples), operating point, pad, deserializer timing | 36.7 | 25.7 | 15 |
+| logic, reset, vote-sign and sampler faults | 2.6 | 2.2 | 8 |
+| flow | 23.2 | not built | 25 |
+| `delay_ring` configuration (line bench, layout fault) | 2.8 | 5.1 | 6 |
+| tests, layout, install and the sign-off command itself | 1.5 | 1.4 | 3 |
+| lane18 | not built | not built | 15 |
+| total from the processes, and from `/usr/bin/time -v` | 258, 266 | 179.7, 183.3 | 180, at most 200 |
+| wall time | 42 min 15 s | 41 min 18 s | 30 min on eight cores, 120 min on two |
 
-The run pinned to two cores was made at 62d8fc6 with the other run on the remaining six cores. Its `signoff/kosrin.toml` ended SIGNOFF FAIL, because the bias fault's model bench stopped at ss in a ring sweep that waited too little for the slower replica (see the design notes' Model section), which 201e29a mends; its `signoff/delay_ring.toml` ended SIGNOFF PASS. The run at 201e29a shared its six cores with one lane run at a crossed corner for its first 17 minutes. The whole run is under the 200 CPU minutes, but it leaves 17 minutes for the flow and the 18 dB lane, which the plan gives 40.
+The run of d749d76 is 266 CPU minutes against the plan's 200, and the benches that did not change since 201e29a (the ring bench by 63 %, the sampler, the lane's characterisation) took far more CPU than in that run. The machine's load stood at 10 to 13 for most of the run, because the flow runs three threads in one of the eight job slots, so part of the rise is likely contention between the runs, but that was not measured. No run pinned to two cores was made of this commit; at this CPU it would not finish inside CI's 120 minutes on two cores, so the total stands as `ci_cpu` on `signoff/pending`.
 
 ### Open items
 
-Two rows that were met before are now pending, each with its attempts recorded in `doc/design_notes.rst`. `ring_vbp_settling` misses at the hot end (8.9 ns at ff, 11.5 ns at tt, over 14 ns at ss, and 9.0 ns at ss, -40 C), because the compensation that holds 45 deg of phase margin at the cold corners with res and cap low leaves the loop crossing 0 dB four times lower at 125 C, and about 30 trials of compensation, replica stages, follower and pair size found no point that holds both. `model_dither` misses at every corner because the ring's jitter, now measured from the cells' noise instead of stated, is 3.5 to 3.7 ps a period, mostly from `vbp`. The rows of the logic's flow, the deserializer's timing deck, the packaged model, the datasheet and the 18 dB lane are not built yet. The CPU budgets of the lane, the ring bench, the characterisation, the model bench and the model's speed are not held, as the table above shows. Each stands on `signoff/pending` with its reason and best figure.
+Three spec rows stand on `signoff/pending`, each with its attempts recorded in `doc/design_notes.rst`. `flow_setup_slow` misses by 1.06 ns on `clk250`, the 3.7 ns mission clock, after three rounds of re-timing and a round of flow settings; the worst paths are the loop's carries and the gearbox's word sums at the slow library, and the proportional path is kept at one cycle because a register more raised the dither. `ring_vbp_settling` misses at the hot end (8.9 ns at ff, 11.5 ns at tt, over 14 ns at ss, and 9.0 ns at ss, -40 C), because the compensation that holds 45 deg of phase margin at the cold corners with res and cap low leaves the loop crossing 0 dB four times lower at 125 C. `model_dither` misses at every corner because the ring's jitter, measured from the cells' noise, is 3.6 to 3.7 ps a period, mostly from `vbp`. The packaged model, the datasheet and the 18 dB lane are not built yet. The CPU budgets of the whole run, the lane, the ring bench, the characterisation, the model bench and the model's speed are not held, as the table above shows. Each stands on `signoff/pending` with its reason and best figure.
 
 ## Sign-off
 
