@@ -389,8 +389,9 @@ changes have not yet been read as a design review.
        when ``train`` is written, and the mode is not. ki_shift, the lock,
        eye and imbalance bounds and the time-outs are clamped to their
        ranges when written.
-     - The reset and logic benches pass with the copy in place. The flow's
-       crossing constraints are still to come.
+     - The reset and logic benches pass with the copy in place, and the
+       flow bounds every ``ref_clk`` to ``clk250`` crossing at one mission
+       cycle (``flow/rx_logic.sdc``).
    * - R35
      - CI had no room for a loaded or a two-core machine (285 and 297 CPU
        minutes, 2 h 33 min pinned to two cores).

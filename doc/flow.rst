@@ -138,69 +138,54 @@ arrival at the registers once the tree is built.
 Results
 -------
 
-The figures below come from one run of the ``flow`` bench on today's RTL
-(``signoff sim``, run folder ``spec/flow/tt_025C_1v80``; the bench takes no
-process corner and times its own slow and fast libraries on the extracted
-routing). Timing fails, as expected before the logic is re-timed.
+The figures below come from the ``flow`` bench in the clean-clone CI run of
+d749d76 (run folder ``spec/flow/tt_025C_1v80``; the bench takes no process
+corner and times its own slow and fast libraries on the extracted routing).
 
 ==================================  ===========  ===========
 figure                              slow         fast
 ==================================  ===========  ===========
-worst setup slack                   -18.02 ns    -2.51 ns
-worst hold slack                    -1.75 ns     -1.91 ns
-setup, ``ref_clk``                  -17.67 ns    +0.27 ns
-setup, ``clk250``                   -16.42 ns    -2.51 ns
-setup, ``clk125``                   -18.02 ns    -2.47 ns
-setup, ``clk250_count``             -1.46 ns     +0.75 ns
-hold, ``clk125``                    -1.75 ns     -1.91 ns
+worst setup slack                   -1.055 ns    +0.853 ns
+worst hold slack                    +0.206 ns    +0.060 ns
+setup, ``ref_clk``                  +0.143 ns    +2.160 ns
+setup, ``clk250``                   -1.055 ns    +0.853 ns
+setup, ``clk250_count``             +0.370 ns    +1.591 ns
+setup, ``clk125``                   +0.366 ns    +2.292 ns
 ==================================  ===========  ===========
 
-The derate applied in the final session is 5 %, and detailed routing ends
-with no violations (3,490 after its first pass, then 1,174, 850, 83, 33, 5,
-3, 3 and 0, plus two short rounds after antenna diodes went in). The logic
-is 10,154 cells after synthesis and 10,690 after placement, the tree and
-repair (fill and taps aside), with 1,382 flops, on a core of
-322,189 um2 (about 568 um square) at 37 % utilisation.
-
-The ``clk125`` hold misses are the divided clock's own latency. The
-register that divides ``clk125`` is clocked by ``clk250``, so every
-``clk250`` to ``clk125`` path (the gearbox's word into ``rx_word``, for
-example) sees about 2 ns of extra capture latency, and hold repair gave up
-rather than break setup further. The setup misses are the long single-cycle
-paths that the re-timing takes apart: the frequency detector's span error on
-``ref_clk``, the vote chain into the loop's ``fine`` on ``clk250`` and the
-lock detector's sums on ``clk125``. The edge counters miss by 1.46 ns at
-2.5 ns.
+The derate applied in the final session is 5 %, detailed routing ends with
+no violation, and the final antenna check finds no net over the rule. The
+logic is 13,136 cells after synthesis and 13,612 after placement, the tree
+and repair (fill and taps aside), with 2,788 flops. Setup at the slow
+library still misses on ``clk250``. The worst paths are the loop's candidate
+carries and the gearbox's word sums, where a carry cell takes 0.65 to 0.9 ns
+at ss_100C_1v60. Three rounds of re-timing and the settings above are
+recorded in ``doc/design_notes.rst``, and the row stands on
+``signoff/pending``.
 
 CPU
 ---
 
-The whole flow took 1,793 CPU s and 15 min 49 s of wall time on three
-threads (``/usr/bin/time -v``) on the merged RTL of 10,345 synthesised cells,
-against the 25 CPU minutes (1,500 s) that the plan's CPU table gives it. The
-run used this configuration, with the constraints that name the edge
-counters by instance and put ``clk125`` on its port. It routed with no
-violations, and the final report's antenna check found no net over the rule.
-Per stage, from the flow's own timer:
+In the same run the flow took 1,441 CPU s and 15 min 15 s of wall time on
+three threads (``/usr/bin/time -v``), against the 25 CPU minutes (1,500 s)
+that the plan's CPU table gives it, while the other benches shared the
+machine. Per stage, from the flow's own logs:
 
 ========================  ========  ========
 stage                     wall s    CPU s
 ========================  ========  ========
-synthesis                 30.6      31.3
-floorplan                 15.3      16.9
-placement                 62.7      93.2
-clock tree and repair     68.0      119.6
-global routing            121.2     304.6
-detailed routing          387.3     989.6
-fill, merge and report    58.7      77.2
+synthesis                 68        39
+floorplan                 19        15
+global placement          146       173
+resizing and detailed     57        60
+clock tree and repair     88        114
+global routing            147       293
+detailed routing          248       596
+report                    38        58
 ========================  ========  ========
 
-The stages add up to 1,632 CPU s, and the other 160 s are the flow's own
-make and bookkeeping between them. Pin access took 207 CPU s in global
-routing. The first detailed route, which reuses it, took 511 CPU s and
-closed in five passes (2,228 violations after the first). Detailed routing
-then found 3 antenna violations, and that round cost 252 CPU s of pin
-access for the 3 new diodes and 152 s of routing. Without that round the
-flow would have taken about 1,390 CPU s. The same run on this machine moves
-by about a quarter with the other work on it, so these figures are for one
-run only. The flow stays over its budget and stands on ``signoff/pending``.
+Detailed routing needed no antenna round in this run. In one earlier run
+with the same settings a single antenna diode after detailed routing cost a
+second pin access and reroute, and the flow took 1,903 CPU s, so the spread
+between runs crosses the budget and ``flow_cpu`` stays on
+``signoff/pending``.
