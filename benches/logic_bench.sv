@@ -545,7 +545,8 @@ module logic_bench;
         training_figures();
       end
 
-      // one copy of word_enable holds its value over one clk250 edge after the mission reset's release
+      // one copy of word_enable holds its value over one clk250 edge after the mission reset's
+      // release (the copy's flop holds the enable's inverse)
       "slip": begin
         automatic logic held;
         pattern = 2'd1;
@@ -553,11 +554,11 @@ module logic_bench;
         wait (&dut.clk250_rst_n);
         repeat (3) @(posedge clk250);
         @(negedge clk250);
-        held = dut.loop.word_enable[1];
-        force dut.loop.word_enable[1] = held;
+        held = dut.loop.word_wait[1];
+        force dut.loop.word_wait[1] = held;
         @(posedge clk250);
         #(1);
-        release dut.loop.word_enable[1];
+        release dut.loop.word_wait[1];
         figure("slipped", 1);
         wait_outcome(LIMIT_PS);
         training_figures();

@@ -1777,6 +1777,68 @@ Timing-driven placement left the counters' reset removal short
    with the counters' recovery still +0.349 ns (flow bench, extracted
    routing).
 
+A fourth round of re-timing for setup at the slow library
+   After the clean-clone CI run of d749d76 (-1.055 ns on ``clk250``) the
+   worst paths were read from the flow's own timing session after the clock
+   tree and its repair, with placement parasitics (scratch runs of the stock
+   flow outside the bench, same configuration). Four groups stood within
+   0.3 ns of the worst: the shaper's loop (a 3-bit add of eighths, two
+   majority gates of 0.65 ns, then the carry picking eight code bits through
+   a buffer), the integral path's fraction step (a ripple of ten AOI gates),
+   the gearbox's word sums, and the lock detector's and CTLE search's wide
+   enables, several starting at flops with a set (1.3 to 1.4 ns from the
+   clock against 0.8 ns for a reset flop). The changes:
+
+   * The shaper's candidates keep both codes and the carry between them, and
+     the carry picks the code after the register.
+   * The fraction step is formed in two registered halves of five bits, the
+     upper half for each carry out of the lower, which picks after the
+     registers. An exhaustive check of the halves against the old ten-bit
+     step (every fraction, ``ki_shift`` 0 to 15, both directions) found one
+     mismatch first, an upper half that took a carry where the step lay
+     below it, and none once the upper half takes its own step only when the
+     step lies in it.
+   * The integral code's neighbours are registered on the cycle between
+     ``word_enable`` edges, as the fraction's step is.
+   * The ``word_enable`` copies hold the enable's inverse, so that they reset
+     to 0.
+   * The lock detector's restart is decided on the cycle before each
+     ``word_enable`` (``doc/logic.rst``, Loop).
+   * ``DONT_USE_CELLS`` refuses every majority gate, every four-input mux and
+     every flop with a set; synthesis then builds a register that resets to
+     1 from a reset flop between two inverters.
+
+   The first four changes keep the loop's outputs cycle for cycle. An
+   Icarus co-simulation of the old and new ``bb_loop`` (random votes and
+   words, and ``kp``, ``ki_shift``, the start code, ``run``, ``hold`` and the
+   eye check drawn afresh every 3,000 cycles) found no mismatch on any
+   output over 120,000 cycles at each of three seeds with the shaper, the
+   halves and the enable copies changed, and over 45,000 cycles at each of
+   two seeds with all five RTL changes and the eye check held at 0. The
+   co-simulation bench was a scratch file and is not committed.
+   The logic bench's 44 cases read the same figures as before (hand-over
+   -152 ppm, lock 17.49 us, dither 0.0579 UI). Through the whole stock flow
+   (scratch runs, extracted routing, worst setup slack at the slow library):
+
+   =====================================================  ===========  ============
+   run                                                    setup, slow  endpoints < 0
+   =====================================================  ===========  ============
+   shaper, fraction halves, enable copies, no majority    -0.800 ns    not counted
+   the same, detector restart, no set flop, no 4-mux      -0.460 ns    95
+   the same, the integral code's neighbours registered    -0.545 ns    111
+   =====================================================  ===========  ============
+
+   The last two differ by the run-to-run spread of placement (a path such as
+   ``locked`` moved from -0.04 to -0.54 ns between them); the integral code
+   left the worst list after its change. What is left is spread over four
+   groups: the vote sign into ``steer_up`` and ``steer_down`` (-0.38 to
+   -0.47 ns), which the dither budget keeps at one cycle, the gearbox's word
+   sums (-0.38 to -0.53 ns), the shaper's loop (-0.28 to -0.37 ns) and the
+   lock detector's streaks (up to -0.54 ns in one run). ABC builds the
+   shaper's loop with the sign's select ahead of the add whichever way the
+   RTL orders them. Hold stayed above +0.03 ns at both libraries and the
+   routes closed with no violation in all three runs.
+
 Model
 -----
 

@@ -39,7 +39,7 @@ setting                           value     reason
 ``SKIP_CTS_REPAIR_TIMING``        1         timing is repaired in ``flow/post_cts.tcl`` instead
 ``KOSRIN_REPAIR_ITERATIONS``      400       bounds the one timing repair, after the clock tree
 ``HOLD_SLACK_MARGIN``             0.05 ns   hold repair aims a little past zero
-``DONT_USE_CELLS``                10 cells  drive-0 cells and the slowest drive-1 OR, majority and ``a2111o`` cells, which took 0.6 to 1.1 ns on the worst paths
+``DONT_USE_CELLS``                23 cells  drive-0 cells, the slowest drive-1 OR and ``a2111o`` cells, every majority gate and four-input mux, which took 0.6 to 1.1 ns on the worst paths, and every flop with a set (1.3 ns from its clock against 0.8 ns)
 ``SKIP_INCREMENTAL_REPAIR``       1         no second repair after global routing
 ``SKIP_LAST_GASP``                1         no last-gasp sizing pass
 ``DETAILED_ROUTE_END_ITERATION``  20        bounds detailed routing by count
@@ -69,6 +69,10 @@ the same, ``DONT_USE_CELLS``, hold pass    -1.022 ns    +0.320 ns     +0.100 ns 
 =========================================  ===========  ============  =========  ======
 
 The last run's CPU includes an antenna diode round in detailed routing.
+
+A fourth round of re-timing followed, with the majority gates, four-input
+muxes and set flops added to ``DONT_USE_CELLS``. Its three scratch runs of
+the whole flow read -0.800, -0.460 and -0.545 ns (design notes, Logic).
 
 Pin access is the costliest step of routing on this library, and the stock
 flow computes it in global routing and again in every detailed route.

@@ -454,12 +454,13 @@ The proportional path is one ``clk250`` cycle long, from the word's capture
 register to ``fine``, as it was when the integral path ran on ``clk125``.
 Everything but the vote sign is prepared ahead. The integral path plus Kp,
 minus Kp and alone are formed in three registered steps, each as the pair of
-codes either side of it and its eighths, and the shaper's carry picks the
-code of each. These three results (code and eighths) are registered as
-candidates on every cycle, and the word's sign is registered beside them as
-two flags (``steer_up``, ``steer_down``). ``fine`` and the shaper's eighths
-are then a three-way select of the candidates by those flags, after the
-registers. The shaper carries the eighths of whichever candidate was
+codes either side of it and its eighths. These three results are
+registered as candidates on every cycle, each as its two codes, the shaper's
+carry between them and the eighths carried on, and the word's sign is
+registered beside them as two flags (``steer_up``, ``steer_down``). After the
+registers each candidate's carry picks its code, and ``fine`` and the
+shaper's eighths are a three-way select of the candidates by those flags, so
+the carry's fanout of eight stays out of the shaper's one-cycle loop. The shaper carries the eighths of whichever candidate was
 picked, so each next candidate is shaped with the eighths of all three and
 the flags pick among them, and the flags drive only selects. The code reaches the ring on the same ``clk250`` edge as it would
 from a register of its own, a select later. Until the loop runs, the port
@@ -546,6 +547,11 @@ select the result. A
 closed window is judged bit-serially over the next 16 pairs, least
 significant bit first, so the products by the bounds and the compares cost a
 few gates a cycle. A verdict lands 17 pairs (136 ns) after its window closed.
+The detector starts afresh when the loop stops or the eye check is switched
+on or off. That decision, and the eye-check setting that the pair then
+uses, are registered on the cycle before each ``word_enable``, so a switch
+reaches the detector up to one ``clk250`` cycle later than its synchroniser
+gives it.
 
 Note that the first lock needs that still integral path, so a training under
 strong sinusoidal jitter can end in ``no lock``. The tolerance after ``ready``

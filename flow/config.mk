@@ -25,12 +25,20 @@ export FAST_LIB_FILES = $(KOSRIN_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.05
 
 # Drive-0 cells and the slowest drive-1 ORs and majority gates took 0.6 to 1.1 ns each on the
-# worst paths at the slow library, where the repair after the tree left them unsized
+# worst paths at the slow library, where the repair after the tree left them unsized. Every
+# majority gate took 0.65 ns in a carry, and a four-input mux 1.1 ns, against about 0.3 ns for
+# the AOI gates that ABC takes in their place. A flop with a set took 1.3 to 1.4 ns from its
+# clock against 0.8 ns for one with a reset, so none is used: a register that resets to 1 is a
+# reset flop between two inverters, which synthesis builds where the set flops are refused.
 export DONT_USE_CELLS = \
     sky130_fd_sc_hd__a2111oi_0 sky130_fd_sc_hd__a21boi_0 sky130_fd_sc_hd__and2_0 \
     sky130_fd_sc_hd__o21ai_0 sky130_fd_sc_hd__o311ai_0 sky130_fd_sc_hd__or2_0 \
-    sky130_fd_sc_hd__or3_1 sky130_fd_sc_hd__or4_1 sky130_fd_sc_hd__maj3_1 \
-    sky130_fd_sc_hd__a2111o_1
+    sky130_fd_sc_hd__or3_1 sky130_fd_sc_hd__or4_1 sky130_fd_sc_hd__a2111o_1 \
+    sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__maj3_2 sky130_fd_sc_hd__maj3_4 \
+    sky130_fd_sc_hd__mux4_1 sky130_fd_sc_hd__mux4_2 sky130_fd_sc_hd__mux4_4 \
+    sky130_fd_sc_hd__dfstp_1 sky130_fd_sc_hd__dfstp_2 sky130_fd_sc_hd__dfstp_4 \
+    sky130_fd_sc_hd__dfsbp_1 sky130_fd_sc_hd__dfsbp_2 \
+    sky130_fd_sc_hd__dfbbp_1 sky130_fd_sc_hd__dfbbn_1 sky130_fd_sc_hd__dfbbn_2
 
 # floorplan and placement. With today's slack the floorplan's timing repair runs for
 # thousands of moves, so it only takes out the synthesis buffers.

@@ -41,17 +41,22 @@ module bb_loop (
   localparam int FLOOR = 128;       // crossings in a window, an eighth of the bits
   localparam int JUDGE_BITS = 16;   // serial judgement of a window, one bit a pair
 
-  logic run_sync, hold_sync, eye_check_sync, eye_check_last;
-  logic [1:0] word_enable;
+  logic run_sync, hold_sync, eye_check_sync, eye_check_last, eye_check_pair, steady;
+  // Each copy holds the enable's inverse, whose reset value of 0 takes a
+  // reset flop: a set flop's output came 1.37 ns after the clock at the
+  // slow library, against 0.78 ns for a reset flop.
+  logic [1:0] word_enable, word_wait;
+
+  assign word_enable = ~word_wait;
   logic [7:0] start_code;
 
   // Copies of the gearbox's word_enable, each with a small load. They load
   // the gearbox's next value, so a copy that slips heals on the next edge.
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n)
-      word_enable <= '1;
+      word_wait <= '0;
     else
-      word_enable <= {2{next_word_enable}};
+      word_wait <= {2{!next_word_enable}};
   end
 
   synchronizer #(.WIDTH(3)) control_sync (
@@ -70,28 +75,37 @@ module bb_loop (
   // Integral path: a code and ten fraction bits. The integral moves on
   // word_enable only, so the fraction's step and the carry into the code are
   // registered on the cycle between, and the code's increment on the next.
+  // The step is formed in two halves of five bits, the upper half for each
+  // carry out of the lower, and the lower half's carry picks after the
+  // registers: one ten-bit carry came out as a ripple of ten gates, 1.1 ns
+  // over the mission clock at the slow library.
   logic [7:0]  integral_code;
   logic [9:0]  integral_fraction;
   logic [10:0] step;
-  logic [9:0]  below_step, from_step;
+  logic [9:0]  below_step;
+  logic [4:0]  from_step, upper_from_step;
+  logic [4:0]  up_part_low, up_part_high, up_part_carried, down_part_low, down_part_high, down_part_borrowed;
+  logic        up_part_low_carry, up_part_high_carry, up_part_carried_carry;
+  logic        down_part_low_borrow, down_part_high_borrow, down_part_borrowed_borrow;
   logic [9:0]  up_fraction, down_fraction;
   logic        up_carry, down_borrow, at_top, at_bottom;
+  logic [7:0]  code_above, code_below;
   logic        pushed_up, pushed_down, clamped;
 
-  // The fraction plus or minus a step of one set bit. The carry or borrow
-  // into bit i is a run of ones or zeros from the step up to bit i - 1, so it
-  // is written as one wide AND with the bits below the step masked, which
-  // synthesis builds as a tree. Written as a chain it came out as a ripple.
-  function automatic logic [10:0] step_fraction(input logic [9:0] fraction, input logic [10:0] increment,
-                                                input logic [9:0] below, input logic [9:0] above,
-                                                input logic down);
-    logic [10:0] result;
-    logic [9:0]  ones;
+  // Five bits of the fraction plus or minus one set bit of the step, or a
+  // carry into its lowest bit. The carry into bit i is a run of ones or
+  // zeros from the step up to bit i - 1, so it is written as one wide AND
+  // with the bits below the step masked.
+  function automatic logic [5:0] step_half(input logic [4:0] fraction, input logic [4:0] increment,
+                                           input logic [4:0] below, input logic [4:0] above,
+                                           input logic down);
+    logic [5:0] result;
+    logic [4:0] ones;
     ones = (down ? ~fraction : fraction) | below;
-    for (int i = 0; i <= 10; i++) begin
+    for (int i = 0; i <= 5; i++) begin
       logic carry;
-      carry = i > 0 && above[i - 1] && &(ones | (10'h3FF << i));
-      result[i] = (i < 10 && fraction[i]) ^ increment[i] ^ carry;
+      carry = i > 0 && above[i - 1] && &(ones | (5'h1F << i));
+      result[i] = (i < 5 && fraction[i]) ^ (i < 5 && increment[i]) ^ carry;
     end
     return result;
   endfunction
@@ -109,22 +123,50 @@ module bb_loop (
       step <= '0;
       below_step <= '0;
       from_step <= '0;
-      up_fraction <= '0;
-      down_fraction <= '0;
-      up_carry <= 1'b0;
-      down_borrow <= 1'b0;
+      upper_from_step <= '0;
+      {up_part_low_carry, up_part_low} <= '0;
+      {up_part_high_carry, up_part_high} <= '0;
+      {up_part_carried_carry, up_part_carried} <= '0;
+      {down_part_low_borrow, down_part_low} <= '0;
+      {down_part_high_borrow, down_part_high} <= '0;
+      {down_part_borrowed_borrow, down_part_borrowed} <= '0;
       at_top <= 1'b0;
       at_bottom <= 1'b0;
+      code_above <= '0;
+      code_below <= '0;
     end else begin
       step <= ki_shift <= 4'd10 ? 11'd1 << (4'd10 - ki_shift) : 11'd0;
       below_step <= ki_shift <= 4'd10 ? ~(10'h3FF << (4'd10 - ki_shift)) : 10'h3FF;
-      from_step <= ki_shift <= 4'd10 ? 10'h3FF << (4'd10 - ki_shift) : 10'h000;
-      {up_carry, up_fraction} <= step_fraction(integral_fraction, step, below_step, from_step, 1'b0);
-      {down_borrow, down_fraction} <= step_fraction(integral_fraction, step, below_step, from_step, 1'b1);
+      from_step <= ki_shift <= 4'd10 ? 5'(10'h3FF << (4'd10 - ki_shift)) : 5'h00;
+      // the upper half's own step only when the step lies in it; else it moves only by a carry
+      upper_from_step <= ki_shift <= 4'd5 ? 5'h1F << (4'd5 - ki_shift) : 5'h00;
+      {up_part_low_carry, up_part_low} <= step_half(integral_fraction[4:0], step[4:0], below_step[4:0],
+                                          from_step, 1'b0);
+      {up_part_high_carry, up_part_high} <= step_half(integral_fraction[9:5], step[9:5], below_step[9:5],
+                                            upper_from_step, 1'b0);
+      {up_part_carried_carry, up_part_carried} <= step_half(integral_fraction[9:5], 5'b00001, 5'b00000,
+                                                            5'b11111, 1'b0);
+      {down_part_low_borrow, down_part_low} <= step_half(integral_fraction[4:0], step[4:0], below_step[4:0],
+                                               from_step, 1'b1);
+      {down_part_high_borrow, down_part_high} <= step_half(integral_fraction[9:5], step[9:5], below_step[9:5],
+                                                 upper_from_step, 1'b1);
+      {down_part_borrowed_borrow, down_part_borrowed} <= step_half(integral_fraction[9:5], 5'b00001, 5'b00000,
+                                                                   5'b11111, 1'b1);
       at_top <= integral_code == 8'd255;
+      // the code's neighbours, registered on the cycle between word_enables like the fraction's step
+      code_above <= next_code(integral_code, 1'b0);
+      code_below <= next_code(integral_code, 1'b1);
       at_bottom <= integral_code == 8'd0;
     end
   end
+
+  // A step in the upper half leaves the lower half without a carry, so the
+  // upper half takes either its own step or the carry, never both. A step
+  // of a whole LSB (ki_shift 0) moves the code alone.
+  assign up_fraction = {up_part_low_carry ? up_part_carried : up_part_high, up_part_low};
+  assign up_carry = step[10] || (up_part_low_carry ? up_part_carried_carry : up_part_high_carry);
+  assign down_fraction = {down_part_low_borrow ? down_part_borrowed : down_part_high, down_part_low};
+  assign down_borrow = step[10] || (down_part_low_borrow ? down_part_borrowed_borrow : down_part_high_borrow);
 
   // The pair's vote is registered by the gearbox two cycles before the
   // integral takes it, so its sign is registered here on the cycle between.
@@ -158,10 +200,10 @@ module bb_loop (
         integral_code <= start_code;
         integral_fraction <= 10'h200;
       end else if (!hold_sync && vote_above) begin
-        integral_code <= pushed_up ? 8'd255 : up_carry ? next_code(integral_code, 1'b0) : integral_code;
+        integral_code <= pushed_up ? 8'd255 : up_carry ? code_above : integral_code;
         integral_fraction <= pushed_up ? 10'h3FF : up_fraction;
       end else if (!hold_sync && vote_below) begin
-        integral_code <= pushed_down ? 8'd0 : down_borrow ? next_code(integral_code, 1'b1) : integral_code;
+        integral_code <= pushed_down ? 8'd0 : down_borrow ? code_below : integral_code;
         integral_fraction <= pushed_down ? 10'h000 : down_fraction;
       end
     end
@@ -272,44 +314,58 @@ module bb_loop (
   assign up_middle_carry = up_lower[3] ? up_upper_carried[3] : up_upper[3];
   assign down_middle_borrow = down_lower[3] ? down_upper_borrowed[3] : down_upper[3];
 
-  function automatic logic [10:0] shape(input choice_t choice, input logic [2:0] carried);
+  // The shaper's step: a choice's eighths plus the residue carried, whose
+  // carry picks the choice's next code.
+  typedef struct packed {
+    logic       carry;
+    logic [2:0] residue;
+  } shaped_t;
+
+  function automatic shaped_t shape(input logic [2:0] eighths, input logic [2:0] carried);
     logic [3:0] sum;
-    sum = {1'b0, choice.eighths} + {1'b0, carried};
-    return {sum[3] ? choice.code_next : choice.code, sum[2:0]};
+    sum = {1'b0, eighths} + {1'b0, carried};
+    return sum;
   endfunction
 
   // Everything but the vote's sign is settled from registers, so the sign
   // is registered on its own beside the three values it may pick, and the
   // pick is made after the registers. fine moves on the same edge as it
   // would from a register of its own, with the select's few gates after it.
+  // Each candidate keeps its choice's two codes and the shaper's carry
+  // between them, so the carry picks the code after the register too: a
+  // pick before it put a carry's fanout of eight into the shaper's loop.
   logic [1:0]  shaping_delay;
   logic        vote_up, vote_down;
   logic        steering, steer_up, steer_down;
-  logic [10:0] held, next_up, next_down, next_still;
-  logic [10:0] candidate_up, candidate_down, candidate_still;
+  logic [7:0]  held_code;
+  logic [2:0]  held_residue;
+  shaped_t     next_up, next_down, next_still;
+  shaped_t     shaped_up, shaped_down, shaped_still;
+  logic [7:0]  code_up, code_down, code_still, code_next_up, code_next_down, code_next_still;
 
   // The shaper carries the residue of whichever candidate the sign picked,
   // so each choice is shaped with all three residues and the sign picks last.
   // Shaping after the pick put the sign flags in front of an add.
-  function automatic logic [10:0] shape_picked(input choice_t choice, input logic up, input logic down,
-                                               input logic [2:0] up_residue, input logic [2:0] down_residue,
-                                               input logic [2:0] still_residue);
-    logic [10:0] after_up, after_down, after_still;
-    after_up = shape(choice, up_residue);
-    after_down = shape(choice, down_residue);
-    after_still = shape(choice, still_residue);
+  function automatic shaped_t shape_picked(input logic [2:0] eighths, input logic up, input logic down,
+                                           input logic [2:0] up_residue, input logic [2:0] down_residue,
+                                           input logic [2:0] still_residue);
+    shaped_t after_up, after_down, after_still;
+    after_up = shape(eighths, up_residue);
+    after_down = shape(eighths, down_residue);
+    after_still = shape(eighths, still_residue);
     return up ? after_up : down ? after_down : after_still;
   endfunction
 
   always_comb begin
     steering = shaping_delay[1] && !hold_sync;
-    held = shaping_delay[1] ? {still_choice.code, residue} : {start_code, 3'd0};
-    next_up = steering ? shape_picked(up_choice, steer_up, steer_down, candidate_up[2:0], candidate_down[2:0],
-                                      candidate_still[2:0]) : held;
-    next_down = steering ? shape_picked(down_choice, steer_up, steer_down, candidate_up[2:0], candidate_down[2:0],
-                                        candidate_still[2:0]) : held;
-    next_still = steering ? shape_picked(still_choice, steer_up, steer_down, candidate_up[2:0], candidate_down[2:0],
-                                         candidate_still[2:0]) : held;
+    held_code = shaping_delay[1] ? still_choice.code : start_code;
+    held_residue = shaping_delay[1] ? residue : 3'd0;
+    next_up = steering ? shape_picked(up_choice.eighths, steer_up, steer_down, shaped_up.residue,
+                                      shaped_down.residue, shaped_still.residue) : {1'b0, held_residue};
+    next_down = steering ? shape_picked(down_choice.eighths, steer_up, steer_down, shaped_up.residue,
+                                        shaped_down.residue, shaped_still.residue) : {1'b0, held_residue};
+    next_still = steering ? shape_picked(still_choice.eighths, steer_up, steer_down, shaped_up.residue,
+                                         shaped_down.residue, shaped_still.residue) : {1'b0, held_residue};
   end
 
   vote_sign word_sign (
@@ -320,20 +376,39 @@ module bb_loop (
       shaping_delay <= '0;
       steer_up <= 1'b0;
       steer_down <= 1'b0;
-      candidate_up <= {8'd128, 3'd0};
-      candidate_down <= {8'd128, 3'd0};
-      candidate_still <= {8'd128, 3'd0};
+      shaped_up <= '0;
+      shaped_down <= '0;
+      shaped_still <= '0;
+      code_up <= 8'd128;
+      code_down <= 8'd128;
+      code_still <= 8'd128;
+      code_next_up <= 8'd128;
+      code_next_down <= 8'd128;
+      code_next_still <= 8'd128;
     end else begin
       shaping_delay <= {shaping_delay[0], shaping};
       steer_up <= vote_up;
       steer_down <= vote_down;
-      candidate_up <= next_up;
-      candidate_down <= next_down;
-      candidate_still <= next_still;
+      shaped_up <= next_up;
+      shaped_down <= next_down;
+      shaped_still <= next_still;
+      code_up <= steering ? up_choice.code : held_code;
+      code_down <= steering ? down_choice.code : held_code;
+      code_still <= steering ? still_choice.code : held_code;
+      code_next_up <= up_choice.code_next;
+      code_next_down <= down_choice.code_next;
+      code_next_still <= still_choice.code_next;
     end
   end
 
-  assign {fine, residue} = steer_up ? candidate_up : steer_down ? candidate_down : candidate_still;
+  // each candidate's code, its carry picking between its two codes
+  logic [7:0] fine_up, fine_down, fine_still;
+
+  assign fine_up = shaped_up.carry ? code_next_up : code_up;
+  assign fine_down = shaped_down.carry ? code_next_down : code_down;
+  assign fine_still = shaped_still.carry ? code_next_still : code_still;
+  assign fine = steer_up ? fine_up : steer_down ? fine_down : fine_still;
+  assign residue = steer_up ? shaped_up.residue : steer_down ? shaped_down.residue : shaped_still.residue;
 
   // The code to the slice is the start code until the loop runs. An inverted
   // copy of active makes that select, so it has a net of its own: synthesis
@@ -410,7 +485,7 @@ module bb_loop (
     // data rate slips cycles with the integral path pinned at a rail, where
     // the votes still balance now and then, so one clamped step keeps a
     // window from declaring or keeping lock.
-    holding = enough && !window_clamped && (eye_check_sync ? eye_clean : clean);
+    holding = enough && !window_clamped && (eye_check_pair ? eye_clean : clean);
     good = holding && (locked || (balanced && window_still));
   end
 
@@ -434,6 +509,8 @@ module bb_loop (
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n) begin
       eye_check_last <= 1'b0;
+      eye_check_pair <= 1'b0;
+      steady <= 1'b0;
       window_cycles <= '0;
       window_end <= 1'b0;
       sum_clamped <= 1'b0;
@@ -465,7 +542,7 @@ module bb_loop (
       eye_clean <= 1'b1;
       balanced <= 1'b1;
     end else if (word_enable[1]) begin
-      eye_check_last <= eye_check_sync;
+      eye_check_last <= eye_check_pair;
       judged <= 1'b0;
 
       // Serial judgement: 16 x invalid against crossings x bound, and
@@ -492,7 +569,7 @@ module bb_loop (
         end
       end
 
-      if (!active || eye_check_sync != eye_check_last) begin
+      if (!steady) begin
         window_cycles <= '0;
         window_end <= 1'b0;
         integral_last <= integral_code;
@@ -538,7 +615,7 @@ module bb_loop (
 
         if (judged) begin
           no_data <= !enough;
-          eye_bad <= enough && !(eye_check_sync ? eye_clean : clean);
+          eye_bad <= enough && !(eye_check_pair ? eye_clean : clean);
 
           // A ring held at a rail slips cycles, and the slips leave about one
           // window in four unclamped, so railed holds until four windows in a
@@ -567,6 +644,14 @@ module bb_loop (
           end
         end
       end
+    end else begin
+      // On the cycle before each word_enable the detector's restart is
+      // decided and registered, with the eye-check setting that the pair
+      // uses, so the restart reaches its many registers from a flop. Decoded
+      // on the word_enable cycle it took 0.55 ns over the mission clock at
+      // the slow library. active and eye_check_last move only on word_enable.
+      eye_check_pair <= eye_check_sync;
+      steady <= active && eye_check_sync == eye_check_last;
     end
   end
 

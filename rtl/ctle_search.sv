@@ -34,13 +34,18 @@ module ctle_search (
 
   // Copies of the gearbox's word_enable, each with a small load. They load
   // the gearbox's next value, so a copy that slips heals on the next edge.
-  logic [1:0] word_enable;
+  // Each copy holds the enable's inverse, whose reset value of 0 takes a
+  // reset flop: a set flop's output came 1.37 ns after the clock at the
+  // slow library, against 0.78 ns for a reset flop.
+  logic [1:0] word_enable, word_wait;
+
+  assign word_enable = ~word_wait;
 
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n)
-      word_enable <= '1;
+      word_wait <= '0;
     else
-      word_enable <= {2{next_word_enable}};
+      word_wait <= {2{!next_word_enable}};
   end
 
   typedef enum logic [2:0] {IDLE, SETTLE_WAIT, GATHER, JUDGE, CHOOSE, FINISHED} step_t;

@@ -32,7 +32,10 @@ module pair_accumulator #(
   logic                 negative;
 
   logic [LOW-1:0]       extended;
-  logic                 enabled;
+  logic                 enabled, waiting;
+
+  // the copy holds the enable's inverse, so that its reset value 0 takes a reset flop
+  assign enabled = !waiting;
 
   // The value comes from a register that moves only on word_enable edges, so
   // the halves taken a cycle early are those of the pair's own value. Add and
@@ -45,9 +48,9 @@ module pair_accumulator #(
   // that a copy knocked out of step heals on the next edge
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n)
-      enabled <= 1'b1;
+      waiting <= 1'b0;
     else
-      enabled <= next_enable;
+      waiting <= !next_enable;
   end
 
   always_ff @(posedge clk250 or negedge rst_n) begin
