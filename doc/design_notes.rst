@@ -1839,6 +1839,19 @@ A fourth round of re-timing for setup at the slow library
    RTL orders them. Hold stayed above +0.03 ns at both libraries and the
    routes closed with no violation in all three runs.
 
+The flow ran past its time-out on two cores
+   In the run of ``.ci/run`` pinned to two cores (clean clone of 7b4e330,
+   ``taskset -c 0,1``), the flow bench started 107 minutes into sign-off
+   beside one other job and was stopped at its 35-minute time-out in
+   detailed routing, which alone had run 19 minutes at 133 % of a core
+   (1,528 CPU s, against 596 s in the eight-core run of d749d76). Its three
+   threads shared two cores with the other job, and the threads past its
+   share spun. The flow now runs ``NUM_CORES`` threads on six cores or more
+   and one thread a pair of cores below that (``flow_threads`` in
+   ``scripts/kosrin/flow.py``), and its time-out is 70 minutes, which holds
+   the 1,441 to 1,903 CPU s of the eight-core runs at half a core. No run
+   pinned to two cores was made after the change.
+
 Model
 -----
 

@@ -137,3 +137,13 @@ def test_final_report_reads_slack_by_clock():
     assert figures["setup_slack_slow_clk250_count_ns"] == -1.3734
     assert figures["hold_slack_fast_clk125_ns"] == 0.0434
     assert figures["setup_slack_slow_ns"] == -17.0312
+
+
+@pytest.mark.parametrize("available, threads", [(8, 3), (6, 3), (5, 2), (4, 2), (3, 1), (2, 1), (1, 1)])
+def test_flow_threads_follow_the_cores(available, threads):
+    assert flow.flow_threads(available) == threads
+
+
+def test_flow_threads_without_cores_fail():
+    with pytest.raises(flow.FlowError):
+        flow.flow_threads(0)

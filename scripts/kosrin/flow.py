@@ -10,7 +10,16 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "flow" / "config.mk"
-NUM_CORES = 3
+NUM_CORES = 3                 # threads on a machine of six cores or more
+
+
+def flow_threads(available):
+    """Threads for the flow. Sign-off runs one job a core, so on a small machine the flow
+    shares its cores with other benches, and threads past its share only spin: on two cores
+    three threads took 1,528 CPU s of detailed routing at 133 % and ran past the time-out."""
+    if available < 1:
+        raise FlowError(f"{available} cores are available")
+    return NUM_CORES if available >= 6 else max(1, available // 2)
 CORNERS = ("slow", "fast")
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 UNCONSTRAINED = 1e20          # OpenSTA's worst slack where no path is timed
@@ -170,7 +179,8 @@ def run(work):
     work.mkdir(parents=True, exist_ok=True)
     environment = dict(os.environ, TMPDIR="/tmp")     # abc hangs under a long TMPDIR
     command = [str(timer), "-v", "-o", str(work / "time.txt"), "make", "-C", flow_home,
-               f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"NUM_CORES={NUM_CORES}"]
+               f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
+               f"NUM_CORES={flow_threads(len(os.sched_getaffinity(0)))}"]
     with open(work / "flow.log", "w") as log:
         result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=environment, cwd=work)
     if result.returncode != 0:
