@@ -1849,8 +1849,12 @@ The flow ran past its time-out on two cores
    share spun. The flow now runs ``NUM_CORES`` threads on six cores or more
    and one thread a pair of cores below that (``flow_threads`` in
    ``scripts/kosrin/flow.py``), and its time-out is 70 minutes, which holds
-   the 1,441 to 1,903 CPU s of the eight-core runs at half a core. No run
-   pinned to two cores was made after the change.
+   the 1,441 to 1,903 CPU s of the eight-core runs at half a core. The same
+   run had the ring bench's pairs at 880 to 1,060 CPU s and up to 19 minutes
+   each against a 20-minute time-out, and a run on six cores of a loaded
+   machine (8ce64ce, beside the two-core run) stopped one pair at 20 minutes,
+   so the ring's time-out is now 40 minutes. No run pinned to two cores was
+   made after these changes.
 
 Model
 -----
