@@ -1828,8 +1828,10 @@ A fourth round of re-timing for setup at the slow library
    the same, the integral code's neighbours registered    -0.545 ns    111
    =====================================================  ===========  ============
 
-   The last two differ by the run-to-run spread of placement (a path such as
-   ``locked`` moved from -0.04 to -0.54 ns between them); the integral code
+   The last two differ by the spread of placement between netlists that
+   differ slightly (a path such as ``locked`` moved from -0.04 to -0.54 ns
+   between them; the CI run of 62429bf placed the last netlist again and
+   read the same -0.545 ns); the integral code
    left the worst list after its change. What is left is spread over four
    groups: the vote sign into ``steer_up`` and ``steer_down`` (-0.38 to
    -0.47 ns), which the dither budget keeps at one cycle, the gearbox's word

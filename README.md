@@ -153,11 +153,11 @@ CPU minutes a bench, over all its corners, samples and fault reruns, read from t
 | total from the processes, and from `/usr/bin/time -v` | 258, 266 | 179.7, 183.3 | 180, at most 200 |
 | wall time | 42 min 15 s | 41 min 18 s | 30 min on eight cores, 120 min on two |
 
-The run of d749d76 is 266 CPU minutes against the plan's 200, and the benches that did not change since 201e29a (the ring bench by 63 %, the sampler, the lane's characterisation) took far more CPU than in that run. The machine's load stood at 10 to 13 for most of the run, because the flow runs three threads in one of the eight job slots, so part of the rise is likely contention between the runs, but that was not measured. No run pinned to two cores was made of this commit; at this CPU it would not finish inside CI's 120 minutes on two cores, so the total stands as `ci_cpu` on `signoff/pending`.
+The run of d749d76 is 266 CPU minutes against the plan's 200, and the benches that did not change since 201e29a (the ring bench by 63 %, the sampler, the lane's characterisation) took far more CPU than in that run. The machine's load stood at 10 to 13 for most of the run, because the flow runs three threads in one of the eight job slots, so part of the rise is likely contention between the runs, but that was not measured. A run of 7b4e330 pinned to two cores (`taskset -c 0,1`, while trial runs of the flow used the machine's other cores) took 3 h 41 min 42 s and 370 CPU minutes and ended SIGNOFF FAIL, because the flow bench's three threads shared the two cores with another job and it ran past its 35-minute time-out in detailed routing; its ring pairs took up to 19 of their 20 minutes. The flow now runs one thread a pair of cores below six cores, and the time-outs of the flow (70 minutes) and the ring (40) hold them at half a core (design notes, Logic). No two-core run was made after those changes, and the total stands as `ci_cpu` on `signoff/pending`.
 
 ### Open items
 
-Three spec rows stand on `signoff/pending`, each with its attempts recorded in `doc/design_notes.rst`. `flow_setup_slow` misses by 1.06 ns on `clk250`, the 3.7 ns mission clock, after three rounds of re-timing and a round of flow settings; the worst paths are the loop's carries and the gearbox's word sums at the slow library, and the proportional path is kept at one cycle because a register more raised the dither. `ring_vbp_settling` misses at the hot end (8.9 ns at ff, 11.5 ns at tt, over 14 ns at ss, and 9.0 ns at ss, -40 C), because the compensation that holds 45 deg of phase margin at the cold corners with res and cap low leaves the loop crossing 0 dB four times lower at 125 C. `model_dither` misses at every corner because the ring's jitter, measured from the cells' noise, is 3.6 to 3.7 ps a period, mostly from `vbp`. The packaged model, the datasheet and the 18 dB lane are not built yet. The CPU budgets of the whole run, the lane, the ring bench, the characterisation, the model bench and the model's speed are not held, as the table above shows. Each stands on `signoff/pending` with its reason and best figure.
+Three spec rows stand on `signoff/pending`, each with its attempts recorded in `doc/design_notes.rst`. `flow_setup_slow` missed by 1.06 ns on `clk250`, the 3.7 ns mission clock, in the run of d749d76, after three rounds of re-timing and a round of flow settings. A fourth round since (design notes, Logic) read -0.800, -0.460 and -0.545 ns in three scratch runs of the whole flow; what is left is the vote sign into the steer flags, which stays one cycle because a register more raised the dither, the gearbox's word sums, the shaper's loop and the lock detector's streaks, each within the spread of about 0.5 ns a path between placements of slightly different netlists; the CI run of 62429bf read -0.545 ns. `ring_vbp_settling` misses at the hot end (8.9 ns at ff, 11.5 ns at tt, over 14 ns at ss, and 9.0 ns at ss, -40 C), because the compensation that holds 45 deg of phase margin at the cold corners with res and cap low leaves the loop crossing 0 dB four times lower at 125 C. `model_dither` misses at every corner because the ring's jitter, measured from the cells' noise, is 3.6 to 3.7 ps a period, mostly from `vbp`. The packaged model, the datasheet and the 18 dB lane are not built yet. The CPU budgets of the whole run, the lane, the ring bench, the characterisation, the model bench and the model's speed are not held, as the table above shows. Each stands on `signoff/pending` with its reason and best figure.
 
 ## Sign-off
 
