@@ -143,37 +143,40 @@ Results
 -------
 
 The figures below come from the ``flow`` bench in the clean-clone CI run of
-d749d76 (run folder ``spec/flow/tt_025C_1v80``; the bench takes no process
-corner and times its own slow and fast libraries on the extracted routing).
+62429bf on six cores (run folder ``spec/flow/tt_025C_1v80``; the bench takes
+no process corner and times its own slow and fast libraries on the extracted
+routing).
 
 ==================================  ===========  ===========
 figure                              slow         fast
 ==================================  ===========  ===========
-worst setup slack                   -1.055 ns    +0.853 ns
-worst hold slack                    +0.206 ns    +0.060 ns
-setup, ``ref_clk``                  +0.143 ns    +2.160 ns
-setup, ``clk250``                   -1.055 ns    +0.853 ns
-setup, ``clk250_count``             +0.370 ns    +1.591 ns
-setup, ``clk125``                   +0.366 ns    +2.292 ns
+worst setup slack                   -0.545 ns    +0.810 ns
+worst hold slack                    +0.118 ns    +0.039 ns
+setup, ``ref_clk``                  +0.331 ns    +2.158 ns
+setup, ``clk250``                   -0.545 ns    +0.810 ns
+setup, ``clk250_count``             +0.323 ns    +1.586 ns
+setup, ``clk125``                   +0.421 ns    +2.265 ns
 ==================================  ===========  ===========
 
 The derate applied in the final session is 5 %, detailed routing ends with
 no violation, and the final antenna check finds no net over the rule. The
-logic is 13,136 cells after synthesis and 13,612 after placement, the tree
-and repair (fill and taps aside), with 2,788 flops. Setup at the slow
-library still misses on ``clk250``. The worst paths are the loop's candidate
-carries and the gearbox's word sums, where a carry cell takes 0.65 to 0.9 ns
-at ss_100C_1v60. Three rounds of re-timing and the settings above are
+logic is 13,298 cells after synthesis and 13,640 after placement, the tree
+and repair (fill and taps aside), with 2,843 flops. Setup at the slow
+library still misses on ``clk250``. The worst paths are the vote sign into
+the steer flags, the gearbox's word sums, the shaper's loop and the lock
+detector's streaks. Four rounds of re-timing and the settings above are
 recorded in ``doc/design_notes.rst``, and the row stands on
 ``signoff/pending``.
 
 CPU
 ---
 
-In the same run the flow took 1,441 CPU s and 15 min 15 s of wall time on
+In the same run the flow took 3,371 CPU s and 31 min 16 s of wall time on
 three threads (``/usr/bin/time -v``), against the 25 CPU minutes (1,500 s)
-that the plan's CPU table gives it, while the other benches shared the
-machine. Per stage, from the flow's own logs:
+that the plan's CPU table gives it, on six cores that the other benches
+shared while another run held the machine's other two. In the eight-core
+run of d749d76 it took 1,441 CPU s and 15 min 15 s; per stage, from the
+flow's own logs in that run:
 
 ========================  ========  ========
 stage                     wall s    CPU s

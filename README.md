@@ -119,7 +119,7 @@ The ring's jitter is mostly the noise on `vbp`, which every cell sees at once (3
 
 The logic bench (Verilator, loops closed on the model with stated synthetic ring tables of 200 and 350 ppm, the rule checker bound in) ran 44 cases with no failure and no assertion fired: lock from band 0 and band 15 at +-300 ppm with the hand-over within 152 ppm and lock within 17.49 us, the locked dither at 200 ppm (0.058 UI), an idle transmitter, a 30 dB channel, a stopped `clk250`, a ring that can't reach 500 MHz and a loop held at a rail (each ending in its own failure code with `ready` low), loop-hold, PRBS31 self-check counting exactly 5 injected errors, the `clk250` counters at 400 MHz, the sequences of the re-timed logic (a CTLE result that crosses skewed, retraining after "no clock" and in BAND and FINE, a dead link after ready, loop-hold written with the training, refused band overrides, a cold and fast ring under band and fine overrides, a word enable knocked out of step, the word clock's shortest phases, flags crossing skewed and a frozen detector after a failure). The reset test (Icarus) found no unknown bit among the 77 output bits of `rx_logic`.
 
-The flow (`make flow`, `doc/flow.rst`) placed and routed the logic's 13,136 synthesised cells (13,612 after the tree and repair, 2,788 flops) with no route violation and no antenna violation, with the 5 % derate applied in the final session. Setup slack at ss_100C_1v60 is -1.055 ns on `clk250` at 3.7 ns (`ref_clk` +0.143, `clk250_count` +0.370, `clk125` +0.366), hold +0.206 ns; at ff_n40C_1v95 setup is +0.853 ns and hold +0.060 ns. The flow took 1,441 CPU s and 15 min 15 s of wall time on three threads. The deserializer timing deck read its outputs changing 0.205 to 0.530 ns after the fall of `clk250` over the corners and both temperature ends, inside the 0.10 and 0.63 ns of `flow/interface.sdc`, and the ring bench's mission figure was 537.6 MHz at worst (ff, -40 C) against the 540.5 MHz of the 3.7 ns clock.
+The flow (`make flow`, `doc/flow.rst`) placed and routed the logic's 13,298 synthesised cells (13,640 after the tree and repair, 2,843 flops) with no route violation and no antenna violation, with the 5 % derate applied in the final session, in the clean-clone CI run of 62429bf on six cores. Setup slack at ss_100C_1v60 is -0.545 ns on `clk250` at 3.7 ns (`ref_clk` +0.331, `clk250_count` +0.323, `clk125` +0.421), hold +0.118 ns; at ff_n40C_1v95 setup is +0.810 ns and hold +0.039 ns. The flow took 3,371 CPU s and 31 min 16 s of wall time on three threads in that run, on a loaded machine (1,441 CPU s in the eight-core run of d749d76). The deserializer timing deck read its outputs changing 0.205 to 0.530 ns after the fall of `clk250` over the corners and both temperature ends in the run of d749d76, inside the 0.10 and 0.63 ns of `flow/interface.sdc`, and the ring bench's mission figure was 537.6 MHz at worst (ff, -40 C) against the 540.5 MHz of the 3.7 ns clock.
 
 ![Routed logic](doc/rx_logic_routed.png)
 
