@@ -73,8 +73,9 @@ module bb_loop (
   end
 
   // Integral path: a code and ten fraction bits. The integral moves on
-  // word_enable only, so the fraction's step and the carry into the code are
-  // registered on the cycle between, and the code's increment on the next.
+  // word_enable only, so the fraction's step, the carry into the code and
+  // the code's two neighbours are registered on the cycle between, and the
+  // word_enable edge only picks among them.
   // The step is formed in two halves of five bits, the upper half for each
   // carry out of the lower, and the lower half's carry picks after the
   // registers: one ten-bit carry came out as a ripple of ten gates, 1.1 ns
