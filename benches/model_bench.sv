@@ -8,6 +8,8 @@ module model_bench;
   localparam real LIMIT_PS = 80.0e6;
   localparam real SJ_PERIOD_PS = 1.0e6;
   localparam real TARGET_MHZ = 500.0;
+  localparam real DRIFT_STEP_PS = 100.0e3;
+  localparam real DRIFT_HOLD_PS = 20.0e6;
 
   // reference clock, reset and APB
   logic        ref_clk = 1'b0;
@@ -159,6 +161,39 @@ module model_bench;
     bits = word;
   endtask
 
+  // ready and the fine code while the ring drifts to the second table. A failure resets the ring side, the
+  // PRBS checker with it, a reference cycle after ready falls, so its counts are kept as they stood while
+  // ready held.
+  bit  drift_watch = 0;
+  bit  drift_ramp = 0;
+  bit  drift_held = 1;
+  real drift_lost_ps = -1.0;
+  int  drift_fine_low;
+  int  drift_fine_high;
+  longint unsigned drift_errors_seen = 0;
+  longint unsigned drift_bits_seen = 0;
+
+  always @(ready) begin
+    if (drift_watch && !ready && drift_held) begin
+      drift_held = 0;
+      drift_lost_ps = $realtime;
+    end
+  end
+
+  always @(fine) begin
+    if (drift_ramp && ready) begin
+      if (fine < drift_fine_low) drift_fine_low = fine;
+      if (fine > drift_fine_high) drift_fine_high = fine;
+    end
+  end
+
+  always @(dut.prbs_errors, dut.prbs_bits) begin
+    if (drift_watch && ready) begin
+      drift_errors_seen = dut.prbs_errors;
+      drift_bits_seen = dut.prbs_bits;
+    end
+  end
+
   initial begin
     string step;
     logic [31:0] word;
@@ -170,6 +205,9 @@ module model_bench;
     real sj_length_ps;
     real settle_ps;
     int  cases;
+    real drift_length_ps;
+    real drift_start_ps;
+    int  drift_steps;
 
     if (!$value$plusargs("step=%s", step)) $fatal(1, "no +step= given");
     void'($value$plusargs("edges=%s", edges_path));
@@ -193,8 +231,9 @@ module model_bench;
         end
       end
 
-      // training at 0 ppm, then the dither, then sinusoidal jitter at 1 MHz in rising steps
-      "jtol", "train": begin
+      // training at 0 ppm, then the dither, then sinusoidal jitter at 1 MHz in rising steps; or the ring
+      // drifting to its second table
+      "jtol", "train", "drift": begin
         pattern = 2'd1;
         ui_ps = BIT_PS;
         train(8);
@@ -218,6 +257,51 @@ module model_bench;
           figure("fine", fine);
           figure("ring_mhz", table_mhz(band, fine));
           figure("line_cell_ps", slice.cell_delay_ps);
+          $display("done");
+          $finish;
+        end
+        if (step == "drift") begin
+          if (!ring_drift_loaded) $fatal(1, "the drift step needs ring_drift_mhz in %s", params_path);
+          drift_length_ps = 300.0;
+          void'($value$plusargs("drift_us=%f", drift_length_ps));
+          drift_length_ps *= 1e6;
+          drift_steps = int'($ceil(drift_length_ps / DRIFT_STEP_PS));
+          figure("drift_us", drift_length_ps * 1e-6);
+
+          // PRBS7 self-check, as the transmitter sends
+          apb_write(RX_CONTROL, RX_MODE_PRBS | RX_PRBS_CLEAR);
+          apb_write(RX_CONTROL, RX_MODE_PRBS);
+
+          // linear ramp, then a hold at the second table
+          drift_fine_low = fine;
+          drift_fine_high = fine;
+          drift_start_ps = $realtime;
+          drift_watch = 1;
+          drift_ramp = 1;
+          for (int k = 1; k <= drift_steps; k++) begin
+            #(drift_length_ps / drift_steps);
+            ring_drift_weight = real'(k) / drift_steps;
+          end
+          drift_ramp = 0;
+          #(DRIFT_HOLD_PS);
+          drift_watch = 0;
+
+          if (drift_held) begin
+            apb_read(RX_PRBS_ERRORS, word);
+            drift_errors_seen = word;
+            apb_read(RX_PRBS_BITS, word);
+            drift_bits_seen = word;
+          end else begin
+            figure("drift_lost_us", (drift_lost_ps - drift_start_ps) * 1e-6);
+          end
+          figure("drift_held", drift_held);
+          $display("figure drift_errors %0d", drift_errors_seen);
+          $display("figure drift_bits %0d", drift_bits_seen);
+          figure("drift_fine_min", drift_fine_low);
+          figure("drift_fine_max", drift_fine_high);
+          figure("drift_band", band);
+          figure("drift_state", state);
+          figure("drift_failure", failure);
           $display("done");
           $finish;
         end

@@ -576,6 +576,59 @@ The mission clock
    just under 500 MHz, because there the whole 6 % spread is allowed. The
    margin to 540 MHz is 2.4 MHz at ff, -40 C.
 
+A trained link was lost as the die warmed or cooled
+   Band and boost are held after training and only the fine code tracks.
+   Its span is about 1.4 band steps (about 7 %), while the ring at a held
+   code runs 6.1 % faster at -40 C and 8.4 % slower at 125 C than at 25 C
+   (model tables from the schematic bias and the extracted ``delay_ring``,
+   band 6, fine 87, tt). The model bench now trains the link at its corner's
+   temperature and then moves the ring linearly over 300 us to its tables
+   at the two other temperatures, in PRBS7 self-check. At tt the loop railed
+   and ``ready`` fell with ``link lost`` 116 us into the drift to -40 C (about
+   25 C of cooling) and 155 us into the drift to 125 C (about 52 C of
+   warming), with 109 errors in 308,832 bits before the second one fell.
+   The rows ``model_temperature_drift_errors`` and
+   ``model_temperature_drift_held`` stay on ``signoff/pending``.
+
+   Two attempts at a temperature law on the ring's tail current were made
+   and neither was kept. The first degenerated every NMOS mirror of the
+   bias block by 150 mV and copied ``iref`` twice from n-diffusion into
+   high_po (tc1 1.42e-3 against 0.51e-3), with the coarse PMOS mirror twice
+   as wide for headroom. It held the ring at a held code within -1.2 to
+   0 % of its 25 C frequency at tt, -1.8 to +0.4 % at ss and -0.3 to -1.2 %
+   at ff (scratch ring runs at bands 4, 6 and 9, extraction, with the coarse
+   mirror four times as wide). The model bench on it held both drifts at tt
+   (0 errors in 1,279,904 bits, fine 123 to 160) and at ff (fine 195 to
+   253), but at ss the training took band 7 at fine 227 and the drift to
+   -40 C railed at 255. The ring bench at tt met every row but ``vbp``
+   settling, which read 14 ns at both ends because the 3 pF on the new gate
+   line slowed the band changes before each step. A reading of the change
+   for faults between the parts then found the replica's swing at band 15,
+   fine 255 at ff, 125 C, 1.89 V 5.4 % high against 3 %, because the law
+   raised that code's tail current from 192 to 231 uA, the replica loop's
+   margin at ss, -40 C, 1.89 V, band 0 down to 46.4 deg (44.3 deg over 30
+   mismatch samples), the ring's frequency tied to the ratio of two sheet
+   resistances that the kit's corners move together (ss read 5 to 8 % slow
+   against tt at 25 C), and the ``vbn`` mirror's mismatch sigma up from 1.1
+   to 2.0 %. The second took the input resistors from p-diffusion, whose
+   spread and curvature follow high_po more closely. In scratch runs it left
+   the ring at a held code within +1.0 to -0.5 % at tt, +0.3 to -0.6 % at ss
+   and +1.7 to -0.9 % at ff, and the ring at band 6, fine 128 within 3 % of
+   tt at ss and ff, but the top code's tail current at 125 C still rose to
+   211, 192 and 224 uA at tt, ss and ff against 190, 180 and 195 uA, and
+   band 0 fell to 65, 62 and 68 uA at -40 C against 70, 68 and 71 uA.
+
+   Any law that cancels the ring's drift moves band 0 about 10 % lower when
+   cold and band 15 about 10 % higher when hot, outside the range over which
+   the replica now holds its swing and its margin, and the bands can't be
+   narrowed by that much without losing 400 to 600 MHz with the 6 % spread.
+   The next attempt needs the replica to hold that wider range (its
+   amplifier biased without the law, its loads sized for about 235 uA) or a
+   band step in READY that the loop rides through. In the first attempt the
+   band DAC's steps also moved from 0.66 to 1.35 of the mean to 0.88 to
+   1.12, because the wider coarse mirror no longer left the legs in triode at
+   the top bands.
+
 Drawn delay_ring
 ----------------
 

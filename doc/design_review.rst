@@ -478,6 +478,12 @@ changes have not yet been read as a design review.
        pending until the replica's noise is cut.
      - ``ring_jitter_ps`` and ``dither_ui`` in the ``model`` bench at every
        corner, ``tests/test_ring_noise.py``, and the design notes' runs.
+   * - R42
+     - A link trained at 25 C is lost after 25 C of cooling or 52 C of
+       warming, as the held ring drifts 14 % and fine spans 7 %.
+     - blocking
+     - None yet (design notes).
+     - Model bench drift rows, pending.
 
 Reading of the repairs
 ----------------------

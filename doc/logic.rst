@@ -11,6 +11,12 @@ in a failure code, never in ``ready``. After training the loop keeps tracking
 in mission mode, checks a received PRBS in self-check mode, or freezes every
 code in loop-hold mode.
 
+The loop tracks only the fine code, whose span covers about 7 % of the
+ring's frequency, and the ring at a held code drifts by about 14 % from -40
+to 125 C. A link trained at one temperature is therefore lost after about
+40 C of change (in the model bench at tt, 25 C of cooling or 52 C of
+warming), ends in ``link lost`` and has to be trained again.
+
 The RTL is in ``rtl/``, one synthesisable module a file, read in the order of
 ``rtl/files.f``. The top is ``rx_logic``.
 

@@ -8,9 +8,11 @@ package model_pkg;
   localparam int STEP_POINTS_MAX = 16384;
   localparam int TAILS_MAX = 8;
 
-  // ring
+  // ring, and its optional table at another temperature, which the ring follows by ring_drift_weight
   int  ring_fine_codes[$];
   real ring_mhz[$];
+  real ring_drift_mhz[$];
+  real ring_drift_weight = 0.0;
   real ring_settle_ps;
   real ring_jitter_ps;
 
@@ -78,6 +80,7 @@ package model_pkg;
                          "step_points", "sampler_offset_mv", "sampler_noise_mv", "sampler_tau_ps",
                          "sampler_window_ps", "sampler_aperture_ps", "clk250_delay_ps", "output_delay_ps", "end"};
     int ring_rows = 0;
+    int drift_rows = 0;
     int step_rows = 0;
     int tail_rows = 0;
 
@@ -107,6 +110,13 @@ package model_pkg;
           require(index == ring_rows, $sformatf("ring_mhz rows must run from band 0 in order, got band %0d", index));
           repeat (ring_fine_codes.size()) ring_mhz.push_back(read_real(fd, key));
           ring_rows++;
+        end
+        "ring_drift_mhz": begin
+          require(ring_fine_codes.size() > 0, "ring_drift_mhz comes before ring_fine_codes");
+          index = read_int(fd, key);
+          require(index == drift_rows, $sformatf("ring_drift_mhz rows must run from band 0 in order, got band %0d", index));
+          repeat (ring_fine_codes.size()) ring_drift_mhz.push_back(read_real(fd, key));
+          drift_rows++;
         end
         "ring_settle_ps": ring_settle_ps = read_real(fd, key);
         "ring_jitter_ps": ring_jitter_ps = read_real(fd, key);
@@ -156,6 +166,7 @@ package model_pkg;
     // presence and range
     foreach (needed[k]) require(seen.exists(needed[k]), $sformatf("'%s' is missing", needed[k]));
     require(ring_rows == BANDS, $sformatf("ring_mhz has %0d bands, not %0d", ring_rows, BANDS));
+    require(drift_rows == 0 || drift_rows == BANDS, $sformatf("ring_drift_mhz has %0d bands, not %0d", drift_rows, BANDS));
     require(step_rows == BOOSTS, $sformatf("step has %0d boost codes, not %0d", step_rows, BOOSTS));
     require(tail_rows == BOOSTS, $sformatf("tail_mv has %0d boost codes, not %0d", tail_rows, BOOSTS));
     for (int b = 0; b < BOOSTS; b++) require(settled_mv[b] > 1, $sformatf("boost %0d settles at %g mV", b, settled_mv[b]));
@@ -165,6 +176,8 @@ package model_pkg;
     for (int k = 1; k < ring_fine_codes.size(); k++)
       require(ring_fine_codes[k] > ring_fine_codes[k - 1], "ring_fine_codes must rise");
     foreach (ring_mhz[k]) require(ring_mhz[k] > 50 && ring_mhz[k] < 5000, $sformatf("ring_mhz %g is out of range", ring_mhz[k]));
+    foreach (ring_drift_mhz[k])
+      require(ring_drift_mhz[k] > 50 && ring_drift_mhz[k] < 5000, $sformatf("ring_drift_mhz %g is out of range", ring_drift_mhz[k]));
     require(ring_settle_ps > 0 && ring_settle_ps < 1e5, "ring_settle_ps out of range");
     require(ring_jitter_ps >= 0 && ring_jitter_ps < 50, "ring_jitter_ps out of range");
     require(buffer_delay_ps > 0 && buffer_delay_ps < 1000, "buffer_delay_ps out of range");
@@ -184,8 +197,10 @@ package model_pkg;
     loaded = 1;
   endfunction
 
-  // Ring frequency at every code, linear in fine between the table's codes
+  // Ring frequency at every code, linear in fine between the table's codes, and the range of both tables
   real ring_code_mhz[BANDS * 256];
+  real ring_drift_code_mhz[BANDS * 256];
+  bit  ring_drift_loaded;
   real ring_lowest_mhz;
   real ring_highest_mhz;
 
@@ -194,26 +209,36 @@ package model_pkg;
     int k;
     real low;
     real high;
+    real value;
+
+    // the table, then the second one when it is loaded
+    ring_drift_loaded = ring_drift_mhz.size() > 0;
     ring_lowest_mhz = ring_mhz[0];
     ring_highest_mhz = ring_mhz[0];
-    foreach (ring_mhz[k]) begin
-      if (ring_mhz[k] < ring_lowest_mhz) ring_lowest_mhz = ring_mhz[k];
-      if (ring_mhz[k] > ring_highest_mhz) ring_highest_mhz = ring_mhz[k];
-    end
-    for (int band = 0; band < BANDS; band++) begin
-      k = 0;
-      for (int fine = 0; fine < 256; fine++) begin
-        while (k < count - 2 && fine > ring_fine_codes[k + 1]) k++;
-        low = ring_mhz[band * count + k];
-        high = ring_mhz[band * count + k + 1];
-        ring_code_mhz[band * 256 + fine] = low + (high - low) * (fine - ring_fine_codes[k]) /
-                                           (ring_fine_codes[k + 1] - ring_fine_codes[k]);
+    for (int drift = 0; drift <= int'(ring_drift_loaded); drift++) begin
+      for (int index = 0; index < BANDS * count; index++) begin
+        value = drift ? ring_drift_mhz[index] : ring_mhz[index];
+        if (value < ring_lowest_mhz) ring_lowest_mhz = value;
+        if (value > ring_highest_mhz) ring_highest_mhz = value;
+      end
+      for (int band = 0; band < BANDS; band++) begin
+        k = 0;
+        for (int fine = 0; fine < 256; fine++) begin
+          while (k < count - 2 && fine > ring_fine_codes[k + 1]) k++;
+          low = drift ? ring_drift_mhz[band * count + k] : ring_mhz[band * count + k];
+          high = drift ? ring_drift_mhz[band * count + k + 1] : ring_mhz[band * count + k + 1];
+          value = low + (high - low) * (fine - ring_fine_codes[k]) / (ring_fine_codes[k + 1] - ring_fine_codes[k]);
+          if (drift) ring_drift_code_mhz[band * 256 + fine] = value;
+          else ring_code_mhz[band * 256 + fine] = value;
+        end
       end
     end
   endfunction
 
   function automatic real table_mhz(int band, int fine);
-    return ring_code_mhz[band * 256 + fine];
+    int code = band * 256 + fine;
+    if (!ring_drift_loaded) return ring_code_mhz[code];
+    return (1.0 - ring_drift_weight) * ring_code_mhz[code] + ring_drift_weight * ring_drift_code_mhz[code];
   endfunction
 
   function automatic real magnitude(real value);

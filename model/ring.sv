@@ -21,10 +21,11 @@ module ring (
     frequency_mhz = f_code_mhz + (frequency_mhz - f_code_mhz) * $exp(-time_ps / ring_settle_ps);
     cell_delay_ps = line_delay_ratio * 1e6 / (16 * frequency_mhz);
 
-    // The lag only moves between codes of the table, so a frequency outside
-    // it means a broken table or a broken integration.
+    // The lag only moves between codes of the tables, and a weighted code lies
+    // between its two tables, so a frequency outside both means a broken table
+    // or a broken integration.
     ring_in_table: assert (frequency_mhz >= ring_lowest_mhz * (1 - 1e-9) && frequency_mhz <= ring_highest_mhz * (1 + 1e-9))
-      else $error("ring: %g MHz outside the table's %g to %g MHz", frequency_mhz, ring_lowest_mhz, ring_highest_mhz);
+      else $error("ring: %g MHz outside the tables' %g to %g MHz", frequency_mhz, ring_lowest_mhz, ring_highest_mhz);
   endfunction
 
   // frequency at the loop's codes, which must lie inside the table's declared fine codes

@@ -198,6 +198,23 @@ def test_ring_quiet_over_every_code(ring):
     assert names == set() and ended, text
 
 
+def test_ring_follows_the_weighted_second_table(ring, tmp_path):
+    binary, params = ring
+    table = model_params.read(params)
+    drift = model_params.write(tmp_path / "drift.params", dict(table, ring_drift_mhz=0.9 * table["ring_mhz"]))
+    names, ended, text = run(binary, f"+model_params={drift}", "+sequence=drift")
+    assert names == set() and ended, text
+    code_mhz = model_params.ring_mhz(table, 8, 128)
+    rows = [[float(word) for word in line.split()[1::2]] for line in text.splitlines() if line.startswith("weight ")]
+    assert [row[0] for row in rows] == [0.0, 0.25, 0.5, 0.75, 1.0]
+    for weight, weighted, _ in rows:
+        assert weighted == pytest.approx((1 - 0.1 * weight) * code_mhz, rel=1e-6)
+    assert rows[-1][2] == pytest.approx(0.9 * code_mhz, rel=1e-4)
+    low, high = (float(word) for word in re.search(r"^range (\S+) (\S+)$", text, re.M).groups())
+    assert low == pytest.approx(0.9 * table["ring_mhz"].min(), rel=1e-6)
+    assert high == pytest.approx(table["ring_mhz"].max(), rel=1e-6)
+
+
 def test_ring_refuses_missing_table(ring, tmp_path):
     binary, _ = ring
     names, ended, text = run(binary, f"+model_params={tmp_path / 'missing.params'}", "+sequence=codes_legal")

@@ -214,6 +214,66 @@ def test_bias_block_reads_every_code_and_drops_each_plot(tmp_path, monkeypatch):
         assert table[band, fine] == pytest.approx(law(band, fine), rel=1e-9)
 
 
+# Ring table at another temperature
+
+HEADER = """* tt_025C_1v80
+.lib /pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.option seed=1 reltol=1e-4 tnom=27
+.temp 25
+.param vdd=1.8
+"""
+
+
+def test_header_rewritten_to_another_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    assert characterise.header_temperature(header) == 25
+    copy = characterise.temperature_header(header, -40, tmp_path / "cold.spice")
+    assert characterise.header_temperature(copy) == -40
+    assert copy.read_text() == HEADER.replace(".temp 25", ".temp -40")
+    assert header.read_text() == HEADER
+
+
+def test_header_temperature_as_an_option(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER.replace(".temp 25\n", "").replace("reltol=1e-4", "reltol=1e-4\n+ temp=125"))
+    assert characterise.header_temperature(header) == 125
+    copy = characterise.temperature_header(header, 25, tmp_path / "warm.spice")
+    assert "+ temp=25 tnom=27" in copy.read_text()
+
+
+@pytest.mark.parametrize("text", [HEADER.replace(".temp 25\n", ""),
+                                  HEADER + ".temp 125\n",
+                                  HEADER.replace("tnom=27", "temp=27"),
+                                  HEADER.replace(".temp 25", ".temp 25 125"),
+                                  HEADER.replace(".temp 25", ".temp {t_hot}")])
+def test_header_without_exactly_one_temperature_fails(tmp_path, text):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.temperature_header(header, -40, tmp_path / "cold.spice")
+    assert not (tmp_path / "cold.spice").exists()
+
+
+def test_temperature_labels():
+    assert [characterise.temperature_label(value) for value in (-40.0, 25.0, 125)] == ["n40", "25", "125"]
+
+
+def test_other_temperature_takes_the_corners_pin_scale():
+    currents = linear_currents()
+    law = lambda current: 500 * (current / 100e-6) ** 0.8
+    points = {code: law(currents[code]) for code in characterise.ring_codes(currents)}
+    pin_code = characterise.target_code(points, currents)
+    free = characterise.ring_params(points, currents)["ring_mhz"]
+    pinned = characterise.ring_params(points, currents, pin=(pin_code, 1.004 * free[pin_code]))
+    assert pinned["ring_check"]["pin_ratio"] == pytest.approx(1.004, rel=1e-12)
+
+    # the ring 8 % slower at every current, scaled as the corner's pin scaled its own
+    slow = {code: 0.92 * value for code, value in points.items()}
+    table = characterise.temperature_table(slow, currents, pinned["ring_check"])["ring_mhz"]
+    assert table / pinned["ring_mhz"] == pytest.approx(np.full_like(free, 0.92), rel=1e-9)
+
+
 def test_target_code_takes_the_nearest_across_a_gap():
     currents = linear_currents(step=5e-9)
     law = lambda current: 500 * (current / 100e-6) ** 0.8

@@ -143,3 +143,58 @@ def test_a_case_without_hand_over_is_left_out():
                                                   "handover_ppm nan state 8 failure 3\ncase band 6", 1)
     rows = model_bench.case_rows(text, model_bench.LOCK_ROW)
     assert model_bench.lock_figures(rows) == (model_bench.LIMIT_US, 120.0, 1)
+
+
+def drift_run(held=1, errors=0, bits=640000, low=120, high=140, **more):
+    printed = dict(ready=1, failure=0, drift_us=300, drift_held=held, drift_errors=errors, drift_bits=bits,
+                   drift_fine_min=low, drift_fine_max=high, drift_band=7, drift_state=7 if held else 8,
+                   drift_failure=0 if held else 10)
+    if not held:
+        printed["drift_lost_us"] = 120.5
+    printed.update(more)
+    return printed
+
+
+def test_drift_figures_sum_and_take_the_smaller_held():
+    held, lost = drift_run(errors=0, bits=640000), drift_run(held=0, errors=35, bits=58096, low=101, high=255)
+    for runs in ({-40.0: held, 125.0: lost}, {-40.0: lost, 125.0: held}):
+        figures = model_bench.drift_figures(runs)
+        assert figures["drift_held"] == 0
+        assert figures["drift_errors"] == 35
+        assert figures["drift_bits"] == 640000 + 58096
+    figures = model_bench.drift_figures({-40.0: held, 125.0: lost})
+    assert figures["drift_to_n40_held"] == 1 and figures["drift_to_125_held"] == 0
+    assert (figures["drift_to_125_fine_min"], figures["drift_to_125_fine_max"]) == (101, 255)
+    assert figures["drift_to_125_lost_us"] == 120.5 and "drift_to_n40_lost_us" not in figures
+    assert model_bench.drift_figures({-40.0: held, 25.0: held})["drift_held"] == 1
+
+
+@pytest.mark.parametrize("name", model_bench.DRIFT_FIGURES + ["ready"])
+def test_drift_figures_refuse_a_missing_figure(name):
+    printed = drift_run()
+    del printed[name]
+    with pytest.raises(model_bench.ModelBenchError):
+        model_bench.drift_figures({-40.0: drift_run(), 125.0: printed})
+
+
+@pytest.mark.parametrize("garbled", [dict(drift_held=0.5), dict(drift_bits=0), dict(drift_errors=-1),
+                                     dict(drift_fine_min=150), dict(drift_fine_max=256), dict(drift_held=0)])
+def test_drift_figures_refuse_garbled_figures(garbled):
+    with pytest.raises(model_bench.ModelBenchError):
+        model_bench.drift_figures({-40.0: drift_run(), 125.0: drift_run(**garbled)})
+    with pytest.raises(model_bench.ModelBenchError):
+        model_bench.drift_figures({})
+
+
+def test_no_drift_figures_without_training():
+    assert model_bench.drift_figures({-40.0: drift_run(ready=0, failure=6), 125.0: drift_run()}) == {}
+
+
+@pytest.mark.parametrize("temperature, targets", [(25, (-40, 125)), (125, (-40, 25)), (-40, (125, 25))])
+def test_drift_targets_from_the_header(tmp_path, temperature, targets):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* corner\n.option seed=1\n.temp {temperature}\n.param vdd=1.8\n")
+    assert model_bench.drift_targets(header) == (temperature, targets)
+    header.write_text(".temp 85\n")
+    with pytest.raises(model_bench.ModelBenchError):
+        model_bench.drift_targets(header)

@@ -18,6 +18,30 @@ def test_round_trip(tmp_path, params):
     assert back["line_delay_ratio"] == params["line_delay_ratio"]
 
 
+def test_round_trip_with_a_second_ring_table(tmp_path, params):
+    assert "ring_drift_mhz" not in model_params.read(model_params.write(tmp_path / "a.params", params))
+    drift = 0.92 * np.asarray(params["ring_mhz"])
+    path = model_params.write(tmp_path / "b.params", dict(params, ring_drift_mhz=drift))
+    back = model_params.read(path)
+    assert np.allclose(back["ring_drift_mhz"], drift, rtol=1e-8)
+    assert np.allclose(back["ring_mhz"], params["ring_mhz"], rtol=1e-8)
+    assert model_params.write(tmp_path / "c.params", back).read_text() == path.read_text()
+
+
+def test_garbled_second_ring_table_fails(tmp_path, params):
+    with pytest.raises(model_params.ParamsError):
+        model_params.check(dict(params, ring_drift_mhz=np.asarray(params["ring_mhz"])[:15]))
+    path = model_params.write(tmp_path / "a.params", dict(params, ring_drift_mhz=1.05 * np.asarray(params["ring_mhz"])))
+    lines = path.read_text().splitlines()
+    (tmp_path / "short.params").write_text("\n".join(line for line in lines if not line.startswith("ring_drift_mhz 15 ")))
+    with pytest.raises(model_params.ParamsError):
+        model_params.read(tmp_path / "short.params")
+    (tmp_path / "order.params").write_text("\n".join(line.replace("ring_drift_mhz 3 ", "ring_drift_mhz 4 ")
+                                                     for line in lines))
+    with pytest.raises(model_params.ParamsError):
+        model_params.read(tmp_path / "order.params")
+
+
 def test_garbled_file_fails(tmp_path, params):
     path = model_params.write(tmp_path / "a.params", params)
     text = path.read_text()

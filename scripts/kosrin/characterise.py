@@ -1,5 +1,6 @@
 """Model parameters of one corner, measured from its cells."""
 
+import copy
 import json
 import math
 import os
@@ -62,7 +63,7 @@ def bias_codes():
     return codes + [(0, fine) for fine in range(256)]
 
 
-def bias_block(corner, folder):
+def bias_block(corner, folder, name="bias"):
     """The current one delay-cell tail draws at every code, from operating points of the bias block.
 
     Every fine code is measured in band 0 and the other bands at both fine ends. A code's current is its band's
@@ -82,7 +83,7 @@ def bias_block(corner, folder):
         runs += ["op", f"print i(vsense) >> {results}", "destroy all"]
     deck = spice.fill(BENCHES / "char_bias.sp", header=corner.header, netlist=corner.netlist, vdd=corner.vdd,
                       codes=stimulus.code_sources(corner.vdd, band=0, fine=0), tail_v=TAIL_V, runs="\n".join(runs))
-    spice.run(deck, folder, "bias")
+    spice.run(deck, folder, name)
     return tail_currents(dict(zip(codes, read_currents(results, len(codes)))))
 
 
@@ -130,13 +131,13 @@ def ring_codes(currents, count=RING_POINTS):
     return [(index // 256, index % 256) for index in picks]
 
 
-def ring_block(corner, folder, currents):
+def ring_block(corner, folder, currents, name="ring"):
     """Ring frequency at codes spread over the tail current range, in one stepped transient."""
     codes = ring_codes(currents)
-    frequencies = ring.sweep(corner.header, corner.netlist, folder, corner.vdd, codes, "ring", release=RING_RELEASE,
+    frequencies = ring.sweep(corner.header, corner.netlist, folder, corner.vdd, codes, name, release=RING_RELEASE,
                              startup=RING_STARTUP, settle=RING_SETTLE, window=RING_WINDOW)
     points = {code: float(value) for code, value in zip(codes, frequencies)}
-    log("ring: " + ", ".join(f"band {band} fine {fine} {value:.2f} MHz" for (band, fine), value in points.items()))
+    log(f"{name}: " + ", ".join(f"band {band} fine {fine} {value:.2f} MHz" for (band, fine), value in points.items()))
     return points
 
 
@@ -182,13 +183,16 @@ def ring_params(points, currents, pin=None):
         if not 50 < value < 5000:
             raise CharacteriseError(f"a ring frequency of {value} MHz")
     table = frequency_of_current(points, currents)(currents)
+    ratio = 1.0
     if pin is not None:
-        table = table * (pin[1] / table[pin[0]])
+        ratio = pin[1] / table[pin[0]]
+        table = table * ratio
     for band, row in enumerate(table):
         if np.any(np.diff(row) <= 0):
             raise CharacteriseError(f"band {band}: the ring does not speed up with every fine code")
     return dict(ring_fine_codes=list(range(256)), ring_mhz=table,
-                ring_check=dict(measured={f"{band},{fine}": value for (band, fine), value in measured.items()}))
+                ring_check=dict(measured={f"{band},{fine}": value for (band, fine), value in measured.items()},
+                                pin_ratio=float(ratio)))
 
 
 def target_code(points, currents, target_mhz=TARGET_MHZ):
@@ -207,6 +211,91 @@ def target_code(points, currents, target_mhz=TARGET_MHZ):
         _, _, band, fine = min(candidates)
         log(f"no code comes within 0.2 % of {target_mhz} MHz; the line bench runs at band {band} fine {fine}")
     return band, fine
+
+
+# Ring table at another temperature of the same corner
+
+TEMPERATURE_VALUE = r"\s*=?\s*(\S+)\s*"
+TEMPERATURE_OPTION = re.compile(r"(?<![\w.])temp\s*=\s*([^\s,]+)", re.I)
+
+
+def temperature_settings(text):
+    """Every place where a header sets the simulation temperature, as (start, end) of its value in text: the
+    .temp cards and temp= in .option cards, their continuation lines included."""
+    settings = []
+    card = None
+    offset = 0
+    for line in text.splitlines(keepends=True):
+        start = offset
+        offset += len(line)
+        body = re.sub(r"(^|\s)[$;].*", "", line.rstrip("\r\n"))
+        if not body.strip() or body.lstrip().startswith("*"):
+            continue
+        found = re.match(r"\s*(\+|\S+)(.*)", body)
+        word, rest, rest_at = found.group(1), found.group(2), start + found.start(2)
+        if word != "+":
+            card = word.lower()
+        elif card == ".temp":
+            raise CharacteriseError(f"a .temp card continues on '{body.strip()}', which is not read here")
+        if card == ".temp":
+            value = re.fullmatch(TEMPERATURE_VALUE, rest)
+            if not value:
+                raise CharacteriseError(f"the card '{body.strip()}' does not set one temperature")
+            settings.append((rest_at + value.start(1), rest_at + value.end(1)))
+        elif card in (".option", ".options", ".opt", ".opts"):
+            settings += [(rest_at + setting.start(1), rest_at + setting.end(1))
+                         for setting in TEMPERATURE_OPTION.finditer(rest)]
+    return settings
+
+
+def header_setting(text, header):
+    """The one temperature setting of a header: its value's place and the value."""
+    settings = temperature_settings(text)
+    if len(settings) != 1:
+        raise CharacteriseError(f"{header} sets the temperature {len(settings)} times, not once")
+    start, end = settings[0]
+    try:
+        return start, end, float(text[start:end])
+    except ValueError:
+        raise CharacteriseError(f"{header} sets the temperature to '{text[start:end]}', not a number") from None
+
+
+def header_temperature(header):
+    return header_setting(Path(header).read_text(), header)[2]
+
+
+def temperature_header(header, temperature, path):
+    """A copy of a corner's header at another temperature, at path."""
+    text = Path(header).read_text()
+    start, end, _ = header_setting(text, header)
+    Path(path).write_text(text[:start] + f"{temperature:g}" + text[end:])
+    return Path(path)
+
+
+def temperature_label(temperature):
+    """-40 as n40, 125 as 125: a temperature in file and figure names."""
+    return f"n{-temperature:g}" if temperature < 0 else f"{temperature:g}"
+
+
+def temperature_points(corner, folder, temperature):
+    """Tail currents and ring points of the corner at another temperature, through a copy of its header."""
+    folder = Path(folder)
+    label = temperature_label(temperature)
+    shifted = copy.copy(corner)
+    shifted.header = temperature_header(corner.header, temperature, folder / f"header_{label}.spice")
+    currents = bias_block(shifted, make(folder / "char_bias"), f"bias_{label}")
+    points = ring_block(shifted, make(folder / "char_ring"), currents, f"ring_{label}")
+    return points, currents
+
+
+def temperature_table(points, currents, ring_check):
+    """The 16 x 256 table at another temperature, scaled as the corner's own table was pinned."""
+    table = ring_params(points, currents)
+    # The line bench that pins the corner's table runs at the corner's own temperature only, so this table takes
+    # the same scale: the corner's pinned over its unpinned value at the pin's code.
+    table["ring_mhz"] = table["ring_mhz"] * ring_check["pin_ratio"]
+    table["ring_check"]["pin_ratio"] = ring_check["pin_ratio"]
+    return table
 
 
 # Channel, pad and CTLE
@@ -1123,8 +1212,9 @@ def make(folder):
     return folder
 
 
-def characterise(corner):
-    """Measure the model's parameters at one corner and write model.params in its folder."""
+def characterise(corner, temperatures=()):
+    """Measure the model's parameters at one corner and write model.params in its folder, and the ring's table at
+    each of temperatures, by temperature in ring_drift."""
     folder = Path(corner.folder)
     folder.mkdir(parents=True, exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -1148,7 +1238,11 @@ def characterise(corner):
     with ThreadPoolExecutor(JOBS) as pool:
         futures = [pool.submit(ring_and_line), pool.submit(ctle_block, corner, make(folder / "char_ctle")),
                    pool.submit(sampler_block, corner, make(folder / "char_sampler"))]
+        drifts = {temperature: pool.submit(temperature_points, corner,
+                                           make(folder / f"char_{temperature_label(temperature)}"), temperature)
+                  for temperature in temperatures}
         results = [future.result() for future in futures]
+        drift_points = {temperature: future.result() for temperature, future in drifts.items()}
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
@@ -1158,6 +1252,18 @@ def characterise(corner):
     params["sampler_window_ps"] = sampler_window_ps(params["sampler_tau_ps"], params.pop("sampler_smallest_mv"),
                                                     params["tap_swing_mv"])
     path = model_params.write(folder / "model.params", params)
+
+    # the ring at the other temperatures
+    params["ring_drift"], params["ring_drift_check"] = {}, {}
+    pin_code = tuple(params["line_check"]["code"])
+    for temperature, (points, currents) in drift_points.items():
+        table = temperature_table(points, currents, params["ring_check"])
+        params["ring_drift"][temperature] = table["ring_mhz"]
+        params["ring_drift_check"][temperature_label(temperature)] = dict(temperature=temperature, **table["ring_check"])
+        moved = table["ring_mhz"][pin_code] / params["ring_mhz"][pin_code] - 1
+        log(f"ring at {temperature:g} C: {table['ring_mhz'][pin_code]:.2f} MHz at band {pin_code[0]} fine {pin_code[1]}, "
+            f"{moved * 100:+.2f} % from the corner's")
+
     checks = {key: value for key, value in params.items() if key.endswith("_check")}
     blocks = {name: round(seconds - runs_before.get(name, 0.0), 1) for name, seconds in spice.CPU_SECONDS.items()
               if seconds > runs_before.get(name, 0.0)}
@@ -1166,6 +1272,8 @@ def characterise(corner):
                                                          indent=1, default=str))
     log(f"characterised {corner.name} in {cpu_s:.0f} CPU s ({', '.join(f'{name} {value:.0f}' for name, value in blocks.items())}): {path}")
     params["char_cpu_s"] = cpu_s
+    drift_runs = [f"{block}_{temperature_label(temperature)}" for temperature in temperatures for block in ("bias", "ring")]
+    params["drift_char_cpu_s"] = sum(blocks[name] for name in drift_runs)
     params["params_path"] = path
     return params
 

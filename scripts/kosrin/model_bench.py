@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, measure, model_params, prbs
+from . import characterise, measure, model_params, prbs, spice
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "model_bench.sv"
@@ -27,6 +27,12 @@ SJ_STEP_UIPP = 0.05
 SJ_COUNT_US = 50.0
 LIMIT_US = 80.0            # the bench's wait for lock, as in model_bench.sv
 RUN_MINUTES = 20
+
+# A link trained at the corner's temperature, then the ring moved to its table at each of two others
+DRIFT_US = 300.0
+DRIFT_TARGETS = {25.0: (-40.0, 125.0), 125.0: (-40.0, 25.0), -40.0: (125.0, 25.0)}
+DRIFT_FIGURES = ["drift_held", "drift_errors", "drift_bits", "drift_fine_min", "drift_fine_max", "drift_us",
+                 "drift_band", "drift_state", "drift_failure"]
 
 # BER estimate: the sampling instant's jitter besides the dither, and the tails it reaches
 BER_SIGMAS = 7.0
@@ -76,17 +82,28 @@ def build(folder):
     return folder / "obj" / f"V{TOP}"
 
 
+# CPU seconds of every run by its name
+CPU_SECONDS = {}
+
+
 def simulate(binary, folder, name, params_path, *plusargs):
     """One run of the bench; its printout, or an error when it stops early or prints nothing final."""
     arguments = [str(binary), f"+model_params={params_path}", f"+model_seed={SEED}", *plusargs]
-    try:
-        result = subprocess.run(arguments, capture_output=True, text=True, cwd=folder, timeout=RUN_MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise ModelBenchError(f"{name}: the simulation ran past {RUN_MINUTES} minutes") from None
-    (Path(folder) / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "done" not in result.stdout.splitlines():
-        raise ModelBenchError(f"{name}: the simulation stopped ({result.returncode}), see {name}.log")
-    return result.stdout
+    folder = Path(folder)
+    outputs = folder / f"{name}.stdout", folder / f"{name}.stderr"
+    with outputs[0].open("w") as out, outputs[1].open("w") as err:
+        process = subprocess.Popen(arguments, stdout=out, stderr=err, cwd=folder)
+        returncode, cpu_s = spice.wait(process, RUN_MINUTES)
+    stdout, stderr = (path.read_text(errors="replace") for path in outputs)
+    for path in outputs:
+        path.unlink()
+    (folder / f"{name}.log").write_text(stdout + stderr)
+    CPU_SECONDS[name] = CPU_SECONDS.get(name, 0.0) + cpu_s
+    if returncode is None:
+        raise ModelBenchError(f"{name}: the simulation ran past {RUN_MINUTES} minutes")
+    if returncode != 0 or "done" not in stdout.splitlines():
+        raise ModelBenchError(f"{name}: the simulation stopped ({returncode}), see {name}.log")
+    return stdout
 
 
 def figures_of(text):
@@ -235,6 +252,58 @@ def ber_estimate(params, boost, dither, offset_ui=0.0, bits=None):
     return max(worst, BER_FLOOR)
 
 
+def drift_targets(header):
+    """The corner's temperature, read from its header, and the two that its link drifts to."""
+    start = characterise.header_temperature(header)
+    if start not in DRIFT_TARGETS:
+        raise ModelBenchError(f"no drift temperatures for a corner at {start:g} C")
+    return start, DRIFT_TARGETS[start]
+
+
+def drift_figures(runs):
+    """Figures of the drift runs, from each run's printed figures by its target temperature: errors and bits
+    summed over the runs, the smaller held, and each run's own.
+
+    A run whose training never reached ready measures no drift. Then no drift figure is given, so the rows fail
+    as not measured, as the jitter tolerance's do.
+    """
+    if not runs:
+        raise ModelBenchError("no drift run")
+    figures = {}
+    for temperature, printed in runs.items():
+        label = characterise.temperature_label(temperature)
+        if "ready" not in printed:
+            raise ModelBenchError(f"the drift run to {temperature:g} C printed no ready")
+        if printed["ready"] != 1:
+            log(f"the training before the drift to {temperature:g} C ended in failure "
+                f"{printed.get('failure', -1):.0f}: no drift figures")
+            return {}
+        missing = [name for name in DRIFT_FIGURES if name not in printed]
+        if printed.get("drift_held") == 0 and "drift_lost_us" not in printed:
+            missing.append("drift_lost_us")
+        if missing:
+            raise ModelBenchError(f"the drift run to {temperature:g} C printed no {', '.join(missing)}")
+        held, errors, bits, low, high = (printed[name] for name in DRIFT_FIGURES[:5])
+        if any(value != int(value) for value in (errors, bits, low, high)) or held not in (0, 1) or errors < 0 \
+                or not bits > 0 or not 0 <= low <= high <= 255:
+            raise ModelBenchError(f"the drift run to {temperature:g} C printed held {held:g}, {errors:g} errors in "
+                                  f"{bits:g} bits and fine {low:g} to {high:g}")
+        outcome = "held ready" if held else f"lost ready after {printed['drift_lost_us']:.1f} us " \
+                                            f"(state {printed['drift_state']:.0f}, failure {printed['drift_failure']:.0f})"
+        log(f"drift to {temperature:g} C over {printed['drift_us']:g} us: {outcome}, {errors:.0f} errors in "
+            f"{bits:.0f} bits, band {printed['drift_band']:.0f}, fine {low:.0f} to {high:.0f}")
+        figures.update({f"drift_to_{label}_held": held, f"drift_to_{label}_errors": errors,
+                        f"drift_to_{label}_bits": bits, f"drift_to_{label}_fine_min": low,
+                        f"drift_to_{label}_fine_max": high})
+        if not held:
+            figures[f"drift_to_{label}_lost_us"] = printed["drift_lost_us"]
+    labels = [characterise.temperature_label(temperature) for temperature in runs]
+    figures["drift_errors"] = sum(figures[f"drift_to_{label}_errors"] for label in labels)
+    figures["drift_bits"] = sum(figures[f"drift_to_{label}_bits"] for label in labels)
+    figures["drift_held"] = min(figures[f"drift_to_{label}_held"] for label in labels)
+    return figures
+
+
 # The lane's calls
 
 def train(corner, params_path):
@@ -280,16 +349,28 @@ MEASURED_SAMPLER = ["sampler_noise_mv", "sampler_tau_ps", "sampler_window_ps", "
 
 
 def run_bench(corner):
-    params = characterise.characterise(corner)
-    figures = model_figures(params, params["params_path"], Path(corner.folder))
+    start, targets = drift_targets(corner.header)
+    log(f"the corner runs at {start:g} C, and its link drifts to {' and '.join(f'{value:g}' for value in targets)} C")
+    params = characterise.characterise(corner, targets)
+
+    # one parameter file a drift: the corner's, with the ring's table at the target as the second
+    drifts = {}
+    for temperature, table in params["ring_drift"].items():
+        path = Path(corner.folder) / f"model_drift_{characterise.temperature_label(temperature)}.params"
+        drifts[temperature] = model_params.write(path, dict(params, ring_drift_mhz=table))
+
+    figures = model_figures(params, params["params_path"], Path(corner.folder), drifts)
     measured = {name: params[name] for name in MEASURED_SAMPLER}
     measured["sampler_offset_sigma_mv"] = max(params["sampler_check"]["offset_sigma_mv"].values())
     measured["ring_jitter_ps"] = params["ring_jitter_ps"]
-    return dict(char_cpu_s=params["char_cpu_s"], **measured, **figures)
+    return dict(char_cpu_s=params["char_cpu_s"], drift_char_cpu_s=params["drift_char_cpu_s"], **measured, **figures)
 
 
-def model_figures(params, params_path, folder):
-    """Every figure of the bench from one corner's parameters: the build, the runs and their measurements."""
+def model_figures(params, params_path, folder, drifts=None):
+    """Every figure of the bench from one corner's parameters: the build, the runs and their measurements.
+
+    drifts, a parameter file by target temperature, adds a drift run for each.
+    """
     started = time.time()
     binary = build(folder / "model_build")
     build_s = time.time() - started
@@ -303,6 +384,9 @@ def model_figures(params, params_path, folder):
     for spacing in (0.45, 0.55):
         runs[f"jtol_spacing{spacing:.2f}"] = (spacing_params(params, folder, spacing), "+step=jtol",
                                              f"+edges={folder / f'locked_{spacing:.2f}.edges'}", *sj)
+    drift_runs = {temperature: f"drift_to_{characterise.temperature_label(temperature)}" for temperature in drifts or {}}
+    for temperature, name in drift_runs.items():
+        runs[name] = (drifts[temperature], "+step=drift", f"+drift_us={DRIFT_US:g}")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(JOBS) as pool:
         futures = {name: pool.submit(simulate, binary, folder, name, *arguments) for name, arguments in runs.items()}
@@ -316,6 +400,12 @@ def model_figures(params, params_path, folder):
     # lock from every band, and the hand-over
     lock_us, handover, unlocked = lock_figures(case_rows(texts["lock"], LOCK_ROW))
     figures.update(lock_us=lock_us, unlocked_cases=unlocked)
+
+    # the trained link while the ring drifts
+    if drift_runs:
+        figures.update(drift_figures({temperature: figures_of(texts[name]) for temperature, name in drift_runs.items()}))
+        figures["drift_sim_cpu_s"] = sum(CPU_SECONDS[name] for name in drift_runs.values())
+
     trained = figures_of(texts["jtol"])
     if trained.get("ready") != 1:
         # A link that does not train tolerates no jitter. The figures of a locked link stay unprinted, so their

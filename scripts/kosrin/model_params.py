@@ -13,6 +13,10 @@ SCALARS = ["ring_settle_ps", "ring_jitter_ps", "buffer_delay_ps", "line_delay_ra
            "cell_tau_ratio", "tap_swing_mv", "step_dt_ps", "tail_start_ps", "ctle_limit_mv", "sampler_noise_mv", "sampler_tau_ps",
            "sampler_window_ps", "sampler_aperture_ps", "clk250_delay_ps", "output_delay_ps"]
 
+# The ring's table, and optionally a second one at another temperature with the same fine codes, towards which
+# the model's ring moves as the bench raises its weight
+RING_TABLES = ["ring_mhz", "ring_drift_mhz"]
+
 # Time constants of the step responses' exponential tails
 TAIL_TAUS_PS = [250.0, 700.0, 2000.0, 6000.0]
 TAIL_FIT_ERROR = 0.01
@@ -40,9 +44,10 @@ def check(params):
     codes = list(params["ring_fine_codes"])
     if codes[0] != 0 or codes[-1] != 255 or any(b <= a for a, b in zip(codes, codes[1:])):
         raise ParamsError(f"ring_fine_codes must rise from 0 to 255, got {codes}")
-    table = np.asarray(params["ring_mhz"], float)
-    if table.shape != (BANDS, len(codes)) or not np.all(np.isfinite(table)) or table.min() <= 50:
-        raise ParamsError(f"ring_mhz must be {BANDS} rows of {len(codes)} frequencies above 50 MHz")
+    for key in [key for key in RING_TABLES if key in params]:
+        table = np.asarray(params[key], float)
+        if table.shape != (BANDS, len(codes)) or not np.all(np.isfinite(table)) or table.min() <= 50:
+            raise ParamsError(f"{key} must be {BANDS} rows of {len(codes)} frequencies above 50 MHz")
     steps = np.asarray(params["step_mv"], float)
     if steps.ndim != 2 or steps.shape[0] != BOOSTS or steps.shape[1] < 2 or not np.all(np.isfinite(steps)):
         raise ParamsError(f"step_mv must be {BOOSTS} step responses of equal length")
@@ -73,8 +78,9 @@ def write(path, params):
     lines = ["# Kosrin slice model parameters, written by kosrin.model_params",
              f"corner {params['corner']}",
              f"ring_fine_codes {len(params['ring_fine_codes'])} " + " ".join(str(int(c)) for c in params["ring_fine_codes"])]
-    for band, row in enumerate(np.asarray(params["ring_mhz"], float)):
-        lines.append(f"ring_mhz {band} " + " ".join(f"{value:.6f}" for value in row))
+    for key in RING_TABLES:
+        for band, row in enumerate(np.asarray(params.get(key, []), float)):
+            lines.append(f"{key} {band} " + " ".join(f"{value:.6f}" for value in row))
     for key in SCALARS:
         lines.append(f"{key} {float(params[key]):.6g}")
     lines.append(f"tail_tau_ps {len(params['tail_tau_ps'])} " + " ".join(f"{tau:.6g}" for tau in params["tail_tau_ps"]))
@@ -109,7 +115,7 @@ def read(path):
         except ValueError:
             raise ParamsError(f"{path}: garbled number in {chunk}") from None
 
-    rows, steps, tails, points = [], [], [], None
+    rows, drift_rows, steps, tails, points = [], [], [], [], None
     while position < len(words):
         key = words[position]
         position += 1
@@ -126,6 +132,11 @@ def read(path):
             if band != len(rows):
                 raise ParamsError(f"{path}: ring_mhz rows out of order at band {band}")
             rows.append(take(len(params["ring_fine_codes"])))
+        elif key == "ring_drift_mhz":
+            band = int(take()[0])
+            if "ring_fine_codes" not in params or band != len(drift_rows):
+                raise ParamsError(f"{path}: ring_drift_mhz rows out of order at band {band}")
+            drift_rows.append(take(len(params["ring_fine_codes"])))
         elif key == "tail_tau_ps":
             count = int(take()[0])
             params["tail_tau_ps"] = take(count)
@@ -150,6 +161,8 @@ def read(path):
     else:
         raise ParamsError(f"{path}: no 'end' line")
     params["ring_mhz"] = np.array(rows)
+    if drift_rows:
+        params["ring_drift_mhz"] = np.array(drift_rows)
     params["step_mv"] = np.array(steps)
     params["tail_mv"] = np.array(tails)
     return check(params)

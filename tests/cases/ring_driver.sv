@@ -61,6 +61,16 @@ module ring_driver;
         #20ns;
       end
 
+      // the ring moved from its table to the second one and held there
+      "drift": begin
+        for (int step = 0; step <= 4; step++) begin
+          ring_drift_weight = 0.25 * step;
+          #40ns;
+          $display("weight %.2f table %.6f ring %.6f", ring_drift_weight, table_mhz(8, 128), frequency_mhz);
+        end
+        $display("range %.6f %.6f", ring_lowest_mhz, ring_highest_mhz);
+      end
+
       default: $fatal(1, "unknown sequence '%s'", sequence_name);
     endcase
     $display("done");
