@@ -583,15 +583,17 @@ A trained link was lost as the die warmed or cooled
    (model tables from the schematic bias and the extracted ``delay_ring``,
    band 6, fine 87, tt). The model bench now trains the link at its corner's
    temperature and then moves the ring linearly over 300 us to its tables
-   at the two other temperatures, in PRBS7 self-check. At tt the loop railed
-   and ``ready`` fell with ``link lost`` 116 us into the drift to -40 C (about
-   25 C of cooling) and 155 us into the drift to 125 C (about 52 C of
-   warming), with 109 errors in 308,832 bits before the second one fell.
-   The rows ``model_temperature_drift_errors`` and
-   ``model_temperature_drift_held`` stay on ``signoff/pending``.
+   at the two other temperatures, in PRBS7 self-check. In the clean-clone CI
+   run of 800ed61 the loop railed and ``ready`` fell with ``link lost`` in
+   every run. At tt it fell 116 us into the drift to -40 C (about 25 C of
+   cooling) and 155 us into the drift to 125 C (about 52 C of warming), at ss
+   after about 21 C of cooling, and at ff after about 13 C of warming, with
+   108, 156 and 185 errors counted before it fell. The rows
+   ``model_temperature_drift_errors`` and ``model_temperature_drift_held``
+   stay on ``signoff/pending``.
 
-   Two attempts at a temperature law on the ring's tail current were made
-   and neither was kept. The first degenerated every NMOS mirror of the
+   Three attempts at a temperature law on the ring's tail current were made
+   and none was kept. The first degenerated every NMOS mirror of the
    bias block by 150 mV and copied ``iref`` twice from n-diffusion into
    high_po (tc1 1.42e-3 against 0.51e-3), with the coarse PMOS mirror twice
    as wide for headroom. It held the ring at a held code within -1.2 to
@@ -616,7 +618,15 @@ A trained link was lost as the die warmed or cooled
    and +1.7 to -0.9 % at ff, and the ring at band 6, fine 128 within 3 % of
    tt at ss and ff, but the top code's tail current at 125 C still rose to
    211, 192 and 224 uA at tt, ss and ff against 190, 180 and 195 uA, and
-   band 0 fell to 65, 62 and 68 uA at -40 C against 70, 68 and 71 uA.
+   band 0 fell to 65, 62 and 68 uA at -40 C against 70, 68 and 71 uA. The
+   third kept that law and narrowed the bands so that the replica sees its
+   old range, with the base leg 8 % stronger and the band step 25 % smaller
+   (the fine span then 1.8 band steps). The top code's tail current at 125 C
+   came back to 188, 175 and 198 uA and band 0's at -40 C to 70, 66 and
+   73 uA, but the top of the bands at ss fell to 632.5 MHz at 25 C and
+   630.6 MHz at 125 C, 592.8 MHz with the 6 % spread against 600 (scratch
+   ring runs, extraction). The law leaves ss 3 % slower than tt, and the
+   narrowed bands have no room for it.
 
    Any law that cancels the ring's drift moves band 0 about 10 % lower when
    cold and band 15 about 10 % higher when hot, outside the range over which
