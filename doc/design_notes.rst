@@ -587,7 +587,7 @@ A trained link was lost as the die warmed or cooled
    run of 800ed61 the loop railed and ``ready`` fell with ``link lost`` in
    every run. At tt it fell 116 us into the drift to -40 C (about 25 C of
    cooling) and 155 us into the drift to 125 C (about 52 C of warming), at ss
-   after about 21 C of cooling, and at ff after about 13 C of warming, with
+   after about 21 C of cooling, and at ff after about 11 to 13 C of warming, with
    108, 156 and 185 errors counted before it fell. The rows
    ``model_temperature_drift_errors`` and ``model_temperature_drift_held``
    stay on ``signoff/pending``.

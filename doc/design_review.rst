@@ -479,7 +479,7 @@ changes have not yet been read as a design review.
      - ``ring_jitter_ps`` and ``dither_ui`` in the ``model`` bench at every
        corner, ``tests/test_ring_noise.py``, and the design notes' runs.
    * - R42
-     - A trained link is lost after 13 to 52 C of change (model), as the
+     - A trained link is lost after 11 to 52 C of change (model), as the
        held ring drifts 14 % over temperature and fine spans 7 %.
      - blocking
      - None yet (design notes).

@@ -14,10 +14,10 @@ code in loop-hold mode.
 The loop tracks only the fine code, whose span covers about 7 % of the
 ring's frequency, and the ring at a held code drifts by about 14 % from -40
 to 125 C. A link trained at one temperature is therefore lost once the die
-has moved by a few tens of degrees, ends in ``link lost`` and has to be
-trained again. In the model bench the link trained at 25 C (tt) was lost
+has moved by 11 to 52 C, ends in ``link lost`` and has to be trained
+again. In the model bench the link trained at 25 C (tt) was lost
 after 25 C of cooling or 52 C of warming, at 125 C (ss) after 21 C of
-cooling, and at -40 C (ff) after 13 C of warming.
+cooling, and at -40 C (ff) after 11 to 13 C of warming.
 
 The RTL is in ``rtl/``, one synthesisable module a file, read in the order of
 ``rtl/files.f``. The top is ``rx_logic``.

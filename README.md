@@ -115,7 +115,7 @@ The sampler's offset over 30 fixed-seed mismatch samples at tt spans -20.8 to +1
 | CPU seconds of the characterisation in the model bench | 382 | 406 | 414 | budget: 180 |
 | model bits a CPU second, with the logic | 502,000 | 434,000 | 433,000 | budget: 1,000,000 |
 
-The model bench also trains the link at its corner's temperature and then moves the ring linearly over 300 us to its tables at the two other temperatures of -40, 25 and 125 C, with band and boost held, in PRBS7 self-check. In the clean-clone CI run of 800ed61 `ready` fell with `link lost` in all six runs: at tt after about 25 C of cooling and 52 C of warming, at ss after about 21 C of cooling, and at ff after about 13 C of warming, with 108, 156 and 185 errors counted before it fell (model estimates). The fine code spans about 7 % of the ring's frequency, and the ring at a held code drifts by about 14 % over the temperature range, so `model_temperature_drift_errors` and `model_temperature_drift_held` stand on `signoff/pending`.
+The model bench also trains the link at its corner's temperature and then moves the ring linearly over 300 us to its tables at the two other temperatures of -40, 25 and 125 C, with band and boost held, in PRBS7 self-check. In the clean-clone CI run of 800ed61 `ready` fell with `link lost` in all six runs: at tt after about 25 C of cooling and 52 C of warming, at ss after about 21 C of cooling, and at ff after about 11 to 13 C of warming, with 108, 156 and 185 errors counted before it fell (model estimates). The fine code spans about 7 % of the ring's frequency, and the ring at a held code drifts by about 14 % over the temperature range, so `model_temperature_drift_errors` and `model_temperature_drift_held` stand on `signoff/pending`.
 
 The ring's jitter is mostly the noise on `vbp`, which every cell sees at once (3.4 ps of the 3.6 at tt), and it comes about equally from the replica's amplifier and from the bias block's `vbn` chain. With it the loop's dither is two to three times its row, so `model_dither` stands on `signoff/pending` (see Open items). The regeneration time constant is fitted at the second latch, which now sits behind the slow stage between the latches, so it reads slower than the first latch's own.
 
@@ -159,7 +159,7 @@ The run of d749d76 is 266 CPU minutes against the plan's 200, and the benches th
 
 ### Open items
 
-Five spec rows stand on `signoff/pending`, each with its attempts recorded in `doc/design_notes.rst`. `flow_setup_slow` missed by 1.06 ns on `clk250`, the 3.7 ns mission clock, in the run of d749d76, after three rounds of re-timing and a round of flow settings. A fourth round since (design notes, Logic) read -0.800, -0.460 and -0.545 ns in three scratch runs of the whole flow; what is left is the vote sign into the steer flags, which stays one cycle because a register more raised the dither, the gearbox's word sums, the shaper's loop and the lock detector's streaks, each within the spread of about 0.5 ns a path between placements of slightly different netlists; the CI run of 62429bf read -0.545 ns. `ring_vbp_settling` misses at the hot end (8.9 ns at ff, 11.5 ns at tt, over 14 ns at ss, and 9.0 ns at ss, -40 C), because the compensation that holds 45 deg of phase margin at the cold corners with res and cap low leaves the loop crossing 0 dB four times lower at 125 C. `model_dither` misses at every corner because the ring's jitter, measured from the cells' noise, is 3.6 to 3.7 ps a period, mostly from `vbp`. A link trained at one temperature is lost after 13 to 52 C of change and has to be trained again, and three attempts at a temperature law on the ring's tail current are recorded in the design notes (Delay line, ring and bias). The packaged model, the datasheet and the 18 dB lane are not built yet. The CPU budgets of the whole run, the lane, the ring bench, the characterisation, the model bench and the model's speed are not held, as the table above shows. Each stands on `signoff/pending` with its reason and best figure.
+Five spec rows stand on `signoff/pending`, each with its attempts recorded in `doc/design_notes.rst`. `flow_setup_slow` missed by 1.06 ns on `clk250`, the 3.7 ns mission clock, in the run of d749d76, after three rounds of re-timing and a round of flow settings. A fourth round since (design notes, Logic) read -0.800, -0.460 and -0.545 ns in three scratch runs of the whole flow; what is left is the vote sign into the steer flags, which stays one cycle because a register more raised the dither, the gearbox's word sums, the shaper's loop and the lock detector's streaks, each within the spread of about 0.5 ns a path between placements of slightly different netlists; the CI run of 62429bf read -0.545 ns. `ring_vbp_settling` misses at the hot end (8.9 ns at ff, 11.5 ns at tt, over 14 ns at ss, and 9.0 ns at ss, -40 C), because the compensation that holds 45 deg of phase margin at the cold corners with res and cap low leaves the loop crossing 0 dB four times lower at 125 C. `model_dither` misses at every corner because the ring's jitter, measured from the cells' noise, is 3.6 to 3.7 ps a period, mostly from `vbp`. A link trained at one temperature is lost after 11 to 52 C of change and has to be trained again, and three attempts at a temperature law on the ring's tail current are recorded in the design notes (Delay line, ring and bias). The packaged model, the datasheet and the 18 dB lane are not built yet. The CPU budgets of the whole run, the lane, the ring bench, the characterisation, the model bench and the model's speed are not held, as the table above shows. Each stands on `signoff/pending` with its reason and best figure.
 
 ## Sign-off
 
