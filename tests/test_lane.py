@@ -168,3 +168,48 @@ def test_lane_deck_uses_the_ring_sweeps_solver_and_step(monkeypatch, tmp_path):
     assert "klu" in lane.ring.DECK.split(".options", 1)[1].splitlines()[0]
     tran = [line.split() for line in lines if line.startswith("tran ")]
     assert len(tran) == 1 and tran[0][4] == lane.ring.MAX_STEP == lane.MAX_STEP
+
+
+def test_prbs31_stretch_starts_from_its_register():
+    # the register 1 followed by 30 zeros: the stretch continues with a lone 1 and 27 zeros, then 1, 0, 0, 1
+    bits = "".join(map(str, lane.prbs31_stretch(0x40000000, 66)))
+    assert bits == "1" + "0" * 30 + "1" + "0" * 27 + "1001" + "000"
+    # the stretch agrees with PRBS31 from its usual seed where that holds 17 zeros and 1, 0, 1
+    stream = lane.prbs.prbs31(184640)
+    assert list(lane.prbs31_stretch(0x7400015D, 40)) == list(stream[184586:184626])
+    with pytest.raises(ValueError, match="shorter than the register"):
+        lane.prbs31_stretch(1, 30)
+
+
+def test_long_run_data_holds_the_longest_runs_of_prbs31():
+    bits = lane.main_bits("long_runs")
+    text = "".join(map(str, bits))
+    assert "1" + "0" * 30 + "1" in text and "0" * 31 not in text
+    assert "0" + "1" * 31 + "0" in text and "1" * 32 not in text
+    assert "1" + "0" * 17 + "101" in text
+    assert len(bits) == lane.LONG_BASE_BITS + sum(count for _, _, count in lane.LONG_RUNS)
+    assert list(lane.main_bits("prbs7")) == list(lane.prbs.prbs7(lane.MAIN_BITS))
+    with pytest.raises(lane.LaneError, match="unknown data"):
+        lane.main_bits("prbs15")
+
+
+def test_inserts_go_before_their_place_and_in_order():
+    base = np.zeros(10, dtype=int)
+    bits = lane.with_long_runs(base, [(2, 0x7FFFFFFF, 31), (5, 0x7FFFFFFF, 31)])
+    assert list(bits[:2]) == [0, 0] and list(bits[2:33]) == [1] * 31
+    assert list(bits[33:36]) == [0, 0, 0] and list(bits[36:67]) == [1] * 31 and bits.size == 72
+    with pytest.raises(ValueError, match="out of order"):
+        lane.with_long_runs(base, [(5, 0x7FFFFFFF, 31), (2, 0x7FFFFFFF, 31)])
+    with pytest.raises(ValueError, match="out of order"):
+        lane.with_long_runs(base, [(11, 0x7FFFFFFF, 31)])
+
+
+def test_run_before_known_answers():
+    bits = [1, 0, 0, 0, 1, 1, 0]
+    assert lane.run_before(bits, 4) == 3
+    assert lane.run_before(bits, 6) == 2
+    assert lane.run_before(bits, 1) == 1
+    with pytest.raises(ValueError, match="no bit before it"):
+        lane.run_before(bits, 0)
+    with pytest.raises(ValueError, match="no bit before it"):
+        lane.run_before(bits, 7)

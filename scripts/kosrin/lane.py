@@ -1,5 +1,6 @@
 """Transistor lane at one corner on the codes that the logic found on the model: pilot run and main run."""
 
+import argparse
 import json
 import os
 import resource
@@ -26,6 +27,14 @@ PILOT_CYCLES = 20
 MAIN_BITS = 320
 TAIL = 4e-9             # the last word or so stays in the deserializer, and over 300 bits are still compared
 COMPARE_AFTER = 10e-9   # words after this long past the first PRBS crossing hold no preamble bits
+
+# Long runs: stretches of PRBS31, each named by the register's content at its first bit (oldest bit first) and its
+# length, put into PRBS7 at these places. They hold a run of 17 zeros followed by 1, 0, 1; PRBS31's longest
+# run of zeros, 30, with a lone 1 after it and then 27 zeros and 1, 0, 0, 1; and its longest run of ones, 31,
+# followed by 28 zeros and three ones.
+LONG_BASE_BITS = 240
+LONG_RUNS = ((50, 0x7400015D, 40), (120, 0x40000000, 66), (190, 0x3FFFFFFF, 66))
+DATA = ("prbs7", "long_runs")
 # The model's ring table is swept at this same step. Both rings move with it, 550 ppm faster at 5 ps and
 # 2,200 ppm slower at 20 ps than at 10 ps, and nearly every time step of the lane sits at this bound.
 MAX_STEP = ring.MAX_STEP
@@ -33,6 +42,35 @@ MAX_STEP = ring.MAX_STEP
 
 class LaneError(RuntimeError):
     pass
+
+
+def prbs31_stretch(seed, count):
+    """count bits of PRBS31 that begin with the register's content seed, oldest bit first."""
+    if count < 31:
+        raise ValueError(f"a stretch of {count} bits is shorter than the register it starts from")
+    history = [(seed >> (30 - k)) & 1 for k in range(31)]
+    return np.concatenate([history, prbs.prbs31(count - 31, seed)]).astype(np.int64)
+
+
+def with_long_runs(base, inserts):
+    """base with each (place, seed, count) stretch of PRBS31 put in before base[place], places rising."""
+    parts, last = [], 0
+    for place, seed, count in inserts:
+        if not last <= place <= len(base):
+            raise ValueError(f"insert at {place} is out of order or past the {len(base)} base bits")
+        parts += [base[last:place], prbs31_stretch(seed, count)]
+        last = place
+    parts.append(base[last:])
+    return np.concatenate(parts).astype(np.int64)
+
+
+def main_bits(data):
+    """The main run's bits: PRBS7 alone, or PRBS7 with PRBS31's long runs put in."""
+    if data == "prbs7":
+        return prbs.prbs7(MAIN_BITS)
+    if data == "long_runs":
+        return with_long_runs(prbs.prbs7(LONG_BASE_BITS), LONG_RUNS)
+    raise LaneError(f"unknown data {data!r}; the lane sends one of {', '.join(DATA)}")
 
 
 class Corner:
@@ -157,14 +195,13 @@ def receive(data, t_from, vdd):
     return words.reshape(-1), edges.reshape(-1)
 
 
-def main_run(corner, codes, period, edge, latency, aperture):
+def main_run(corner, codes, period, edge, latency, aperture, sent):
     ui = period / 4
     t0 = PREAMBLE_END + (edge - aperture - latency - PREAMBLE_END) % ui
     head = stimulus.preamble(int(PREAMBLE_END / T0))
-    sent = prbs.prbs7(MAIN_BITS)
     starts = stimulus.segments((0.0, T0, head), (t0, ui, sent))
     arrival = t0 + latency
-    stop = arrival + MAIN_BITS * ui + TAIL
+    stop = arrival + len(sent) * ui + TAIL
     log(f"main run: UI {ui * 1e12:.4f} ps, PRBS from {t0 * 1e9:.5f} ns, latency {latency * 1e9:.4f} ns")
     data = lane_run(corner, "main", codes, starts, stop, SAVE_MAIN)
     figures = analyse(data, corner.vdd, sent, ui, t0, latency, period)
@@ -172,11 +209,21 @@ def main_run(corner, codes, period, edge, latency, aperture):
     return figures
 
 
+def run_before(bits, k):
+    """Length of the run of equal bits that ends just before bits[k]."""
+    if not 0 < k < len(bits):
+        raise ValueError(f"bit {k} has no bit before it among {len(bits)}")
+    n = 1
+    while k - 1 - n >= 0 and bits[k - 1 - n] == bits[k - 1]:
+        n += 1
+    return n
+
+
 def analyse(data, vdd, sent, ui, t0, latency, period):
     """The main run's figures from its waveforms."""
     t = data["time"]
     arrival = t0 + latency
-    end = arrival + MAIN_BITS * ui
+    end = arrival + len(sent) * ui
     window = (arrival + 10e-9, end - 1e-9)
     figures = {}
 
@@ -185,6 +232,8 @@ def analyse(data, vdd, sent, ui, t0, latency, period):
     shift, errors, compared = measure.align_bits(sent, bits, 64)
     figures["errors"] = errors
     figures["bits"] = compared
+    for k in np.nonzero(bits[:compared] != sent[shift:shift + compared])[0]:
+        log(f"wrong bit: sent bit {shift + k} ({sent[shift + k]}) after a run of {run_before(sent, shift + k)}")
 
     # phase from the edge samplers' votes on tap 1's crossing spread
     late, early, invalid = measure.votes(bits[:compared], edges[:compared])
@@ -220,9 +269,13 @@ def analyse(data, vdd, sent, ui, t0, latency, period):
     figures["tap3_eye_ui"] = measure.eye_width(t, tap3, sent[skip:], first + skip * ui, ui)
     figures["tap3_latency_ns"] = (first - t0) * 1e9
 
-    # mean tap spacing, tap 0 to tap 3 over three gaps
+    # mean tap spacing, tap 0 to tap 3 over three gaps; a line that drops a crossing has none, and the
+    # row that reads it fails on the missing figure
     tap0 = data["v(xslice.t0p)"] - data["v(xslice.t0n)"]
-    figures["tap_spacing_ps"] = measure.mean_delay(t, tap0, tap3, 3 * ui / 2, *window) / 3 * 1e12
+    try:
+        figures["tap_spacing_ps"] = measure.mean_delay(t, tap0, tap3, 3 * ui / 2, *window) / 3 * 1e12
+    except ValueError as error:
+        figures["tap_spacing_error"] = str(error)
 
     # energy over the compared window
     window = (window[0], window[0] + int((window[1] - window[0]) / ui) * ui)
@@ -276,12 +329,13 @@ def agreement_pct(model, transistors):
     return abs(model - transistors) / transistors * 100
 
 
-def lane(corner, timer):
+def lane(corner, timer, data="prbs7"):
     """The pilot and main run on the logic's codes, and the model against them.
 
     The codes are never retuned here: the transmitter follows whatever ring the pilot measures, and the
     rate bound in main() catches a ring too far from 500 MHz.
     """
+    sent = main_bits(data)
     corner.folder.mkdir(parents=True, exist_ok=True)
     codes, trained, params = logic_codes(corner, timer)
 
@@ -289,11 +343,11 @@ def lane(corner, timer):
         period, edge, latency, aperture = pilot(corner, codes)
     log(f"pilot: ring {1e-6 / period:.3f} MHz, model {trained['ring_mhz']:.3f} MHz")
     with timer.part("main"):
-        figures = main_run(corner, codes, period, edge, latency, aperture)
+        figures = main_run(corner, codes, period, edge, latency, aperture, sent)
 
     # model against transistors, same codes, bits and bit time
     with timer.part("model_eye"):
-        model_eye = model_bench.ctle_eye_mv(params, codes["boost"], prbs.prbs7(MAIN_BITS), period / 4)
+        model_eye = model_bench.ctle_eye_mv(params, codes["boost"], sent, period / 4)
     figures["model_eye_mv"] = model_eye
     figures["model_tap_spacing_ps"] = trained["tap_spacing_ps"]
     figures["model_ring_mhz"] = trained["ring_mhz"]
@@ -308,11 +362,14 @@ def lane(corner, timer):
     return figures
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--data", choices=DATA, default="prbs7", help="the main run's bits")
+    data = parser.parse_args(argv).data
     try:
         corner = Corner()
         timer = Timer()
-        figures = lane(corner, timer)
+        figures = lane(corner, timer, data)
     except (RuntimeError, ValueError, FileNotFoundError) as error:
         log(f"lane failed: {error}")
         return 2
@@ -320,7 +377,7 @@ def main():
     for part, seconds in timer.parts.items():
         figures[f"cpu_s_{part}"] = seconds
     figures["cpu_s"] = timer.now()
-    figures["cpu_s_per_bit"] = timer.parts["main"] / MAIN_BITS
+    figures["cpu_s_per_bit"] = timer.parts["main"] / len(main_bits(data))
     (corner.folder / "lane_figures.json").write_text(json.dumps(figures, indent=1, default=float))
     for name, value in figures.items():
         if isinstance(value, str):
