@@ -73,8 +73,9 @@ The first CTLE had 7 dB of DC loss
    With 40 um input pairs at 1 mA the first stage's sources sat at 0.34 V,
    leaving too much overdrive and too little gm against the degeneration.
    Pairs of 100 um, a 420 ohm first load and 240 ohm of second-stage
-   degeneration, with the capacitors scaled to keep the zeros, bring the DC
-   gain to +0.2 dB.
+   degeneration, with the capacitors scaled to keep the zeros, brought the
+   DC gain to +0.2 dB. The shelf added since (below) puts DC 4.2 dB under
+   the band above it.
 
 The return-loss measure saved nothing
    A ``.meas`` that named a node only inside ``vdb()`` left ngspice with no
@@ -82,6 +83,61 @@ The return-loss measure saved nothing
    explicitly. Because ``.meas`` can't take a minimum of ``-vdb``, the deck
    drives through -50 ohm a side behind 1 F blocks, so the measured node is
    the inverse of the reflection coefficient.
+
+A lone bit after a long run was lost in the line
+   The lane on PRBS7 with three stretches of PRBS31 put in (``lane_long``)
+   read 1 error in 400 bits at ff, 125 C, 1.89 V with res and cap low, on
+   the codes of its training on the model (band 8, fine 64, boost 5). The
+   lost bit was the 1 after 27 zeros, which follow PRBS31's longest run of
+   zeros and a lone 1. The boost zeros sat at 250 MHz and above, while the
+   cable's skin loss brings about 40 % of a step in after its first
+   nanosecond (the CTLE's step run at that corner, code 5), so after a long
+   run the lone bit left the CTLE narrow and low (CTLE eye 138 mV and 0.51
+   UI over that data). Each limiting line cell then shortened it further,
+   and tap 3's eye was shut. The boost search balances crossings after two
+   or more equal bits against those after a single bit, and short runs set
+   that balance, so no code it could pick was enough. In the model's CTLE
+   output at ff, -40 C, a crossing after ten or more equal bits still came
+   60 ps late at code 7.
+
+   Stage 1 now carries a shelf in its degeneration, 350 ohm bypassed by
+   5.5 pF, which puts DC 4.2 dB under the band above 300 MHz (ac, tt).
+   Both boost banks shrank to 0.6 of their size, so that the search's
+   balance sits at codes 3 to 5, away from both ends of the range. The
+   table gives the lane before and after, from scratch runs of the working
+   tree (``signoff sim``, ``delay_ring`` extracted, codes from each run's
+   own training on the model).
+
+   ===========================  ====================  ====================
+   run                          before the shelf      with the shelf
+   ===========================  ====================  ====================
+   ``lane_long``, ff, 125 C     1 / 400, tap 3 eye    0 / 400, tap 3 eye
+                                0 UI, CTLE eye        0.79 UI, CTLE eye
+                                138 mV, 0.51 UI       202 mV, 0.84 UI
+   ``lane_long``, ff, -40 C     0 / 400, tap 3 eye    0 / 400, tap 3 eye
+                                0.17 UI               0.82 UI
+   ``lane_long``, ss, 125 C     0 / 400, tap 3 eye    0 / 400, tap 3 eye
+                                0.36 UI               0.85 UI
+   ``lane``, ss, 125 C (PRBS7)  0 / 304 in CI, CTLE   0 / 304, CTLE eye
+                                eye 347 mV, 0.79 UI   354 mV, 0.95 UI
+   ===========================  ====================  ====================
+
+   The shelf's larger drop at DC costs a first-stage tail its headroom
+   during a long run at ss, 125 C. Its drain then sits at 205 mV against a
+   saturation voltage of 221 mV, and it loses 13 % of its current (an
+   operating-point run of the change), where it had 21 mV to spare before.
+   The long-run lane at that corner reads as the table shows.
+
+   The model did not show the loss. Its line takes only the CTLE output's
+   crossing times, so a narrow bit enters its cells as a full-swing one,
+   and the model read no error in 800,000 bits of PRBS31 at code 5 before
+   the shelf. With the shelf the slow part of a step outlasts the 20 ns
+   step run. Fitted with the four tail time constants of 0.25 to 6 ns, the
+   tails followed the run within 1 %, but the model's PRBS eye then read
+   1.7 to 4.6 % over the transistors' even with no compression, so no
+   compression matched it. The characterisation now fits measured steps
+   with a fifth time constant of 20 ns, and the compression is found at
+   every corner.
 
 Delay line, ring and bias
 -------------------------

@@ -484,6 +484,12 @@ changes have not yet been read as a design review.
      - blocking
      - None yet (design notes).
      - Model bench drift rows, pending.
+   * - R43
+     - A lone bit after a long run was lost at ff, 125 C, because the CTLE
+       left the cable's slow tail.
+     - blocking
+     - A shelf in stage 1's degeneration, and the boost banks at 0.6.
+     - ``long_runs_fast_hot`` rows.
 
 Reading of the repairs
 ----------------------
@@ -567,6 +573,26 @@ stopping at ss, where the faulty band DAC trained the ring to fine 0 and the
 ring-noise run had no code below it for ``vbp``'s slope. The slope is now
 read from codes shifted inward at the range's ends
 (``tests/test_ring_noise.py``).
+
+The CTLE's shelf (R43) changed a block's topology, so it was read once more
+for faults between the parts before it was merged. The reading covered the
+diff of the CTLE, the characterisation, the model's parameters, the lane
+bench and the configuration, the lane and model logs of the change, and
+short runs of its own: the first stage's operating point, the pad's return
+loss at every code, the boost search's judgements on the model at the
+locked and crossed corners, and trainings on a 0.6 m cable (11.6 dB). It did
+not run a transistor lane. It found the fifth tail time constant missing
+from the characterisation in the tree, which is now in. It found the fitted
+tail settling 2.5 to 4.5 % above the step run's own DC level, and the fit
+now holds that level. A lane that dropped a crossing stopped before it
+printed its errors, and it now prints them. Two comments that runs
+contradicted were corrected, and the shelf's capacitors now alternate,
+with their bottom plates carried as 26 fF a side. The search's imbalance
+moves 140 to 340 votes a code near its balance against a window of 192, so
+one code is open at every corner, and on the 11.6 dB cable two of six
+seeds ended in ``eye closed``. That finding and the new bench's CPU stand
+on ``signoff/pending``. A first-stage tail that leaves saturation during a
+long run at ss is recorded in the design notes.
 
 Reading of the re-timed logic
 -----------------------------

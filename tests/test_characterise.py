@@ -628,3 +628,35 @@ def test_converter_delay_known_answer():
     silent["v(ck500)"] = np.zeros_like(silent["time"])
     with pytest.raises(characterise.CharacteriseError):
         characterise.converter_delay(silent, 1.8, 2e-9)
+
+
+def test_compression_limit_known_answer():
+    # eye = 1000 / S reads 10 mV at S = 100 and 50 mV at S = 20
+    assert characterise.compression_limit(10.0, lambda s: 1000.0 / s, 10.0, 1000.0) == pytest.approx(100.0, rel=0.01)
+    assert characterise.compression_limit(50.0, lambda s: 1000.0 / s, 10.0, 1000.0) == pytest.approx(20.0, rel=0.01)
+
+
+def test_compression_limit_takes_the_linear_end_just_under_it():
+    # the least compression's eye is 1 mV, and 0.995 mV lies 0.5 % under it
+    assert characterise.compression_limit(0.995, lambda s: 1000.0 / s, 10.0, 1000.0) == 1000.0
+
+
+@pytest.mark.parametrize("target", [0.98, 150.0])
+def test_compression_limit_refuses_a_target_out_of_reach(target):
+    # 0.98 mV is 2 % under the least compression's 1 mV, and 150 mV over the most compression's 100 mV
+    with pytest.raises(characterise.CharacteriseError, match="no CTLE compression"):
+        characterise.compression_limit(target, lambda s: 1000.0 / s, 10.0, 1000.0)
+
+
+def test_ctle_fit_holds_the_settled_level_of_the_run_before_the_step(monkeypatch):
+    # a 40 % tail of 20 ns leaves the run short of its level, and the fit keeps the DC level the run starts from
+    dt = 2.0
+    t = np.arange(0, 19500.0, dt)
+    age = np.maximum(t - 6000.0, 0)
+    rise = np.where(age > 0, 1 - 0.6 * np.exp(-age / 300.0) - 0.4 * np.exp(-age / 20000.0), 0.0)
+    steps = np.array([-200.0 + 400.0 * rise] * model_params.BOOSTS)
+    monkeypatch.setattr(characterise, "prbs_eye_mv", lambda t, v, bits: 100.0)
+    params = characterise.ctle_params(steps, dt, (t * 1e-12, steps[0]), np.array([0, 1] * 50))
+    limit = params["ctle_limit_mv"]
+    assert params["tail_mv"][0][0] == pytest.approx(2 * limit * np.arctanh(200.0 / limit), rel=1e-6)
+    assert 2 * limit * np.arctanh(200.0 / limit) > 400.0

@@ -93,7 +93,12 @@ def fake_lane(monkeypatch, tmp_path, error_ppm, eye_mv=300.0, spacing_ps=250.0, 
 
     def main_run(corner, codes, period, *found):
         simulated.append(dict(codes))
-        return {"errors": 0, "ctle_eye_mv": eye_mv, "tap_spacing_ps": spacing_ps, "ui_ps": period / 4 * 1e12}
+        figures = {"errors": 0, "ctle_eye_mv": eye_mv, "ui_ps": period / 4 * 1e12}
+        if spacing_ps is None:
+            figures["tap_spacing_error"] = "the crossing at 1e-07 has 0 matches near 7.5e-10 s later"
+        else:
+            figures["tap_spacing_ps"] = spacing_ps
+        return figures
 
     class Corner:
         folder = tmp_path
@@ -114,6 +119,13 @@ def test_lane_runs_and_prints_the_logic_codes_without_retuning(monkeypatch, tmp_
     assert simulated == [trained]
     assert {name: figures[name] for name in trained} == trained
     assert figures["pilot_mhz"] == pytest.approx(500 * (1 + error_ppm * 1e-6))
+
+
+def test_a_dropped_crossing_leaves_the_errors_and_no_tap_agreement(monkeypatch, tmp_path):
+    figures, _, _ = fake_lane(monkeypatch, tmp_path, 0, spacing_ps=None)
+    assert figures["errors"] == 0
+    assert "tap_agreement_pct" not in figures and "tap_spacing_ps" not in figures
+    assert "0 matches" in figures["tap_spacing_error"]
 
 
 def test_agreement_figures_known_answers(monkeypatch, tmp_path):

@@ -83,6 +83,17 @@ def test_compress_recovers_exponential_tail():
     assert table.size == int(3000 / dt) + 51
 
 
+def test_measured_steps_fit_a_tail_slower_than_their_run():
+    # 40 % of the step arrives with a 20 ns time constant over a 20 ns run
+    dt = 2.0
+    t = np.arange(0, 20000.0, dt)
+    step = 300 * (1 - 0.6 * np.exp(-t / 700.0) - 0.4 * np.exp(-t / 20000.0))
+    _, tail = model_params.compress(step, dt, 3000.0, model_params.MEASURED_TAIL_TAUS_PS)
+    assert tail[0] == pytest.approx(300, rel=1e-3)
+    with pytest.raises(model_params.ParamsError, match="not 1 %"):
+        model_params.compress(step, dt, 3000.0)
+
+
 def test_compress_refuses_a_short_step():
     with pytest.raises(model_params.ParamsError):
         model_params.compress(np.linspace(0, 1, 1000), 2.0, 1500.0)

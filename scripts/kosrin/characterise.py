@@ -33,6 +33,7 @@ PRBS_SKIP = 10e-9        # bits left out of the eye while the channel's memory f
 STEP_MAX = 20e-12        # twice the lane's step; at tt the tables stay within 1.9 mV of a 10 ps run
 LIMIT_RANGE = (1.005, 20.0)
 LIMIT_STEPS = 14
+LINEAR_EYE_EXCESS = 0.01   # ss, 125 C reads 0.05 % under the linear sum with the settled level held
 
 # ring: frequency against tail current at a few codes, then the table from every code's current
 TARGET_MHZ = 500.0
@@ -376,9 +377,14 @@ def ctle_params(steps_mv, dt_ps, prbs_wave, prbs_bits):
         linear = np.array([linearise(row, limit_mv) for row in steps_mv])
         arrivals = [np.argmax(np.abs(row) > 0.1 * row[-1]) * dt_ps for row in linear]
         tail_start_ps = round(max(arrivals) + TAIL_AFTER * 1e12)
-        tables, tails = zip(*(model_params.compress(linear[boost], dt_ps, tail_start_ps) for boost in boosts))
+        # The cable's slow tail outlasts the step run, so its last level is not the settled one. The run
+        # starts at the DC level of a long run of zeros, and a long run of ones settles at its mirror.
+        taus = model_params.MEASURED_TAIL_TAUS_PS
+        settled = [-2 * limit_mv * np.arctanh(np.clip(row[0] / limit_mv, -0.999, 0.999)) for row in steps_mv]
+        tables, tails = zip(*(model_params.compress(linear[boost], dt_ps, tail_start_ps, taus, settled[boost])
+                              for boost in boosts))
         return dict(step_dt_ps=dt_ps, step_mv=np.array(tables), tail_start_ps=float(tail_start_ps),
-                    tail_tau_ps=list(model_params.TAIL_TAUS_PS), tail_mv=np.array(tails), ctle_limit_mv=limit_mv)
+                    tail_tau_ps=list(taus), tail_mv=np.array(tails), ctle_limit_mv=limit_mv)
 
     t, v = prbs_wave
     target = prbs_eye_mv(t, v * 1e-3, prbs_bits)
@@ -388,22 +394,34 @@ def ctle_params(steps_mv, dt_ps, prbs_wave, prbs_bits):
         model_t, model_v = model_params.ctle_waveform(params, 0, prbs_bits, PRBS_UI, start_s=0.0)
         return prbs_eye_mv(model_t, model_v, prbs_bits)
 
-    low, high = settled * LIMIT_RANGE[0], settled * LIMIT_RANGE[1]
-    eye_low, eye_high = model_eye(low), model_eye(high)
+    limit_mv = compression_limit(target, model_eye, settled * LIMIT_RANGE[0], settled * LIMIT_RANGE[1])
+    params = fitted(limit_mv, range(model_params.BOOSTS))
+    params["ctle_check"] = dict(prbs_eye_mv=target, model_eye_mv=model_eye(limit_mv), settled_mv=settled)
+    log(f"CTLE: PRBS eye {target:.1f} mV at boost {PRBS_BOOST}, compression {limit_mv:.1f} mV")
+    return params
+
+
+def compression_limit(target, eye_of, low, high):
+    """The compression S between low and high at which eye_of(S), which falls as S rises, reads target.
+
+    With the shelf the second stage hardly limits on PRBS7, and the transistors' eye can sit a little
+    under the linear sum's. Up to LINEAR_EYE_EXCESS under the least compression's eye takes high.
+    """
+    eye_low, eye_high = eye_of(low), eye_of(high)
+    if eye_high > target >= eye_high / (1 + LINEAR_EYE_EXCESS):
+        log(f"CTLE: the transistors' PRBS eye of {target:.1f} mV is {(eye_high / target - 1) * 100:.2f} % under "
+            f"the least compression's, so the compression stays at {high:.0f} mV")
+        return high
     if not eye_high <= target <= eye_low:
         raise CharacteriseError(f"no CTLE compression gives the transistors' PRBS eye of {target:.1f} mV: "
                                 f"{eye_high:.1f} to {eye_low:.1f} mV")
     for _ in range(LIMIT_STEPS):
         middle = 0.5 * (low + high)
-        if model_eye(middle) > target:
+        if eye_of(middle) > target:
             low = middle
         else:
             high = middle
-    limit_mv = 0.5 * (low + high)
-    params = fitted(limit_mv, range(model_params.BOOSTS))
-    params["ctle_check"] = dict(prbs_eye_mv=target, model_eye_mv=model_eye(limit_mv), settled_mv=settled)
-    log(f"CTLE: PRBS eye {target:.1f} mV at boost {PRBS_BOOST}, compression {limit_mv:.1f} mV")
-    return params
+    return 0.5 * (low + high)
 
 
 def prbs_eye_mv(t, v, bits):

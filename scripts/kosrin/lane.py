@@ -353,7 +353,8 @@ def lane(corner, timer, data="prbs7"):
     figures["model_ring_mhz"] = trained["ring_mhz"]
     figures["pilot_mhz"] = 1e-6 / period
     figures["eye_agreement_pct"] = agreement_pct(model_eye, figures["ctle_eye_mv"])
-    figures["tap_agreement_pct"] = agreement_pct(trained["tap_spacing_ps"], figures["tap_spacing_ps"])
+    if "tap_spacing_ps" in figures:
+        figures["tap_agreement_pct"] = agreement_pct(trained["tap_spacing_ps"], figures["tap_spacing_ps"])
     figures["ring_model_error_pct"] = agreement_pct(trained["ring_mhz"], figures["pilot_mhz"])
 
     # the codes printed are the ones both runs simulated

@@ -19,6 +19,8 @@ RING_TABLES = ["ring_mhz", "ring_drift_mhz"]
 
 # Time constants of the step responses' exponential tails
 TAIL_TAUS_PS = [250.0, 700.0, 2000.0, 6000.0]
+# A measured step adds one for the cable's slow tail, which outlasts the 20 ns step run
+MEASURED_TAIL_TAUS_PS = TAIL_TAUS_PS + [20000.0]
 TAIL_FIT_ERROR = 0.01
 
 # Stated jitter and noise of every model run
@@ -211,23 +213,29 @@ def step_response(params, boost, age_s):
     return 1e-3 * np.where(age_ps < start, np.interp(age_ps, table_ps, table, left=0.0), tail)
 
 
-def compress(step_mv, dt_ps, tail_start_ps):
+def compress(step_mv, dt_ps, tail_start_ps, taus_ps=TAIL_TAUS_PS, settled_mv=None):
     """Split a long step response into a table up to tail_start_ps plus 100 ps, and exponentials after it.
 
     Returns (table, settled and amplitudes). The fit must follow the response within 1 % of its settled
-    value, or the model would misplace the line's slow part.
+    value, or the model would misplace the line's slow part. A settled_mv known from elsewhere is kept,
+    and only the amplitudes are fitted.
     """
     step_mv = np.asarray(step_mv, float)
     t = np.arange(step_mv.size) * dt_ps
     first = int(round(tail_start_ps / dt_ps))
-    if first < 1 or t[-1] - tail_start_ps < 4 * max(TAIL_TAUS_PS[:2]):
+    if first < 1 or t[-1] - tail_start_ps < 4 * max(taus_ps[:2]):
         raise ParamsError(f"the step response of {t[-1]:.0f} ps is too short for a tail from {tail_start_ps:.0f} ps")
     age = t[first:] - t[first]
-    columns = [np.ones_like(age)] + [-np.exp(-age / tau) for tau in TAIL_TAUS_PS]
+    columns = [np.ones_like(age)] + [-np.exp(-age / tau) for tau in taus_ps]
     matrix = np.array(columns).T
     weights = np.ones_like(age)
     weights[0] = 30.0
-    solution, *_ = np.linalg.lstsq(matrix * weights[:, None], step_mv[first:] * weights, rcond=None)
+    if settled_mv is None:
+        solution, *_ = np.linalg.lstsq(matrix * weights[:, None], step_mv[first:] * weights, rcond=None)
+    else:
+        rest = step_mv[first:] - settled_mv
+        amplitudes, *_ = np.linalg.lstsq(matrix[:, 1:] * weights[:, None], rest * weights, rcond=None)
+        solution = np.r_[settled_mv, amplitudes]
     error = np.max(np.abs(matrix @ solution - step_mv[first:]))
     if not solution[0] > 1 or error > TAIL_FIT_ERROR * solution[0]:
         raise ParamsError(f"the step's tail fits within {error:.2f} mV of {solution[0]:.1f} mV, not 1 %")

@@ -18,7 +18,7 @@ The slice is trained by the SystemVerilog logic in `rtl/` (top `rx_logic`), whic
 | `padp`, `padn` | in | the line, terminated in 2 × 50 ohm to `vcm` (2/3 of vdd), DC-coupled |
 | `iref` | in | 50 uA reference current, sunk by the slice |
 | `band[3:0]`, `fine[7:0]` | in | ring and line tail current, 1.8 V logic |
-| `boost[2:0]` | in | CTLE peaking, code 0 flat |
+| `boost[2:0]` | in | CTLE peaking above the first stage's fixed shelf, code 0 the shelf alone |
 | `start` | in | high holds the ring while the bias settles, its fall starts it in the fundamental mode |
 | `data[7:0]`, `edge[7:0]` | out | data0 is the oldest bit, `edge[k]` the crossing just before `data[k]`, changing on the falling edge of `clk250` |
 | `clk250` | out | the ring clock divided by two |
@@ -33,6 +33,8 @@ The transistor lane holds its codes, so nothing in it sets the sampling phase or
 3. The main run repeats the same start-up, then sends 320 bits of PRBS7 at a quarter of the ring's period, started so that tap 1's crossings sit where the samplers decide. It compares the bits at `data[7:0]` with those sent and prints the phase from the edge samplers' votes, the rate against the ring and against 2 GBd, the eyes, the mean tap spacing and the energy.
 
 The model then runs the same bits at the same bit time through its CTLE, and the bench prints the model against the transistors: CTLE eye height (`eye_agreement_pct`), mean tap spacing (`tap_agreement_pct`) and the ring frequency at the trained codes against the pilot's (`ring_model_error_pct`), each as a magnitude in per cent.
+
+The `lane_long` bench runs the same three steps at the ff corner at 125 C, where this data lost a bit before the CTLE had its shelf (`doc/design_notes.rst`, Pad and CTLE). Its main run is 240 bits of PRBS7 with three stretches of PRBS31 put in (172 bits): 17 zeros followed by 1, 0, 1, the longest run of zeros (30) with a lone 1 and 27 zeros after it, and the longest run of ones (31) followed by 28 zeros. A single bit after a long run is the hardest pattern for the CTLE and the limiting line cells, and PRBS7's runs of at most seven bits never show it.
 
 An eye width is the span of sampling phases at which every sent bit reads right, with exactly one crossing near every sent transition, so a closed or offset eye reads 0. The bench exits non-zero when the pilot can't place the phase, or when `phase_ui`, `tx_ppm` or `rate_pct` is out of its bound, since its errors would then say nothing about the design. A ring that the model's table puts off 500 MHz is not corrected on the transistors: the transmitter follows it and the 1 % bound on the rate decides.
 
