@@ -48,28 +48,28 @@ The model (`model/`, one block a file) forms the CTLE output as the sum of one c
 
 ## Results
 
-Run: `.ci/run` on a clean clone of commit d749d76, started 2026-12-21 09:43 UTC with an empty HOME, `../shared` beside the clone and all eight cores (`signoff run -j 8`), which ended in 42 min 15 s and 266 CPU minutes (15,684 s user and 277 s system, `/usr/bin/time -v`) with exit 0: SIGNOFF OPEN for `signoff/kosrin.toml`, with 57 of 60 spec items passed and the three failing ones on `signoff/pending` (`flow_setup_slow`, `model_dither` and `ring_vbp_settling`), the three faults caught and the lock equal, and SIGNOFF PASS for `signoff/delay_ring.toml`. The lane read 0 errors at every corner (312, 304 and 312 bits compared at tt, ss and ff). The tables of the lane and of the block benches below come from the earlier clean-clone run of 201e29a, whose circuits this run shares. The tables of the model, the logic, the flow and the CPU come from the run of d749d76. Transistor figures come from the extraction of `delay_ring` (capacitance only) and the schematics of the other cells (kit transistors, junction areas and estimated wire loads between blocks, the clock spine as a distributed RC estimate). Model figures come from the real-number model, characterised in the same run from the corner's cells, with the logic trained on it. They are estimates with the transmitter's stated 1 ps rms and the ring jitter, sampler noise and offset sigma that the characterisation measured at that corner.
+Run: `.ci/run` on a clean clone of commit 614feaf, started 2026-12-22 06:00 UTC with an empty HOME, `../shared` beside the clone and six cores (`taskset -c 2-7`, so `signoff run -j 6`), while a second clean clone ran pinned to the machine's other two cores. It ended in 41 min 14 s and 197 CPU minutes (11,563 s user and 234 s system, `/usr/bin/time -v`) with exit 0: SIGNOFF OPEN for `signoff/kosrin.toml`, with 59 of 64 spec items passed and the five failing ones on `signoff/pending` (`flow_setup_slow`, `model_dither`, `ring_vbp_settling` and the two temperature drift rows), the three faults caught and the lock equal, and SIGNOFF PASS for `signoff/delay_ring.toml`. The lane read 0 errors at every corner (312, 312 and 304 bits compared at tt, ss and ff), and `lane_long` 0 in 400 bits at ff, 125 C. The tables of the lane and of the model, and the pad's return loss and the operating point in the block benches' table, come from this run. The other block benches' figures come from the earlier clean-clone run of 201e29a, whose cells they share, since none of those benches holds the CTLE. The tables of the logic and the flow come from the run of d749d76, whose logic this run shares. Transistor figures come from the extraction of `delay_ring` (capacitance only) and the schematics of the other cells (kit transistors, junction areas and estimated wire loads between blocks, the clock spine as a distributed RC estimate). Model figures come from the real-number model, characterised in the same run from the corner's cells, with the logic trained on it. They are estimates with the transmitter's stated 1 ps rms and the ring jitter, sampler noise and offset sigma that the characterisation measured at that corner.
 
 ### The lane on transistors, with the codes the logic found on the model
 
 | figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | specification |
 | --- | --- | --- | --- | --- |
-| codes from the training, band, fine, boost | 6, 86, 4 | 8, 70, 3 | 5, 46, 5 | |
+| codes from the training, band, fine, boost | 6, 86, 4 | 8, 70, 3 | 4, 217, 5 | |
 | bit errors (`lane.errors`) | 0 | 0 | 0 | 0 |
-| bits compared (`lane.bits`) | 312 | 304 | 312 | at least 250 |
-| sampling phase from the edge votes (`lane.phase_ui`) | 0.000 UI | -0.001 UI | +0.002 UI | bench bound 0.1 UI |
-| transmitter against four times the ring (`lane.tx_ppm`) | -10.5 ppm | -1.3 ppm | -4.8 ppm | bench bound 100 ppm |
-| rate against 2 GBd (`lane.rate_pct`) | -0.006 % | +0.010 % | -0.024 % | bench bound 1 % |
-| CTLE output eye height (`lane.ctle_eye_mv`) | 311 mVppd | 347 mVppd | 287 mVppd | at least 90 at ss |
-| CTLE output eye width (`lane.ctle_eye_ui`) | 0.80 UI | 0.79 UI | 0.78 UI | at least 0.45 at ss |
-| tap 3 eye width (`lane.tap3_eye_ui`) | 0.79 UI | 0.78 UI | 0.77 UI | at least 0.40 at ss, extracted |
+| bits compared (`lane.bits`) | 312 | 312 | 304 | at least 250 |
+| sampling phase from the edge votes (`lane.phase_ui`) | -0.007 UI | -0.013 UI | -0.005 UI | bench bound 0.1 UI |
+| transmitter against four times the ring (`lane.tx_ppm`) | -11.2 ppm | -4.3 ppm | -11.0 ppm | bench bound 100 ppm |
+| rate against 2 GBd (`lane.rate_pct`) | -0.006 % | +0.009 % | -0.015 % | bench bound 1 % |
+| CTLE output eye height (`lane.ctle_eye_mv`) | 333 mVppd | 354 mVppd | 302 mVppd | at least 90 at ss |
+| CTLE output eye width (`lane.ctle_eye_ui`) | 0.96 UI | 0.95 UI | 0.96 UI | at least 0.45 at ss |
+| tap 3 eye width (`lane.tap3_eye_ui`) | 0.96 UI | 0.95 UI | 0.96 UI | at least 0.40 at ss, extracted |
 | energy per bit (`lane.energy_pj`) | 30.2 pJ | 28.7 pJ | 31.8 pJ | at most 90 at tt |
-| model against transistors, CTLE eye height (`lane.eye_agreement_pct`) | 9.9 % | 11.5 % | 5.8 % | at most 20 % |
-| model against transistors, mean tap spacing (`lane.tap_agreement_pct`) | 0.15 % | 0.08 % | 0.28 % | at most 20 % |
+| model against transistors, CTLE eye height (`lane.eye_agreement_pct`) | 8.8 % | 7.1 % | 9.9 % | at most 20 % |
+| model against transistors, mean tap spacing (`lane.tap_agreement_pct`) | 0.12 % | 0.01 % | 0.26 % | at most 20 % |
 | model's ring at the codes against the pilot's (`lane.ring_model_error_pct`) | 0.001 % | 0.008 % | 0.006 % | project row, at most 0.4 % |
-| CPU seconds of the whole bench, and of the main run a bit | 1025, 1.51 | 1048, 1.44 | 1088, 1.51 | budget: 900 and 1 |
+| CPU seconds of the whole bench, and of the main run a bit | 899, 1.19 | 882, 1.44 | 857, 1.11 | budget: 900 and 1 |
 
-The lane is a short run of 320 bits with no noise, so it shows the eye is open at that corner and proves no low error rate. Outside CI, from a scratch copy with an extra corner, the lane at ff, 125 C, 1.89 V with res and cap low, the corner where the falling-edge samplers used to race, read 0 errors in 304 bits on its own training's codes (band 8, fine 65, boost 5), with a phase of -0.015 UI and a tap 3 eye of 0.754 UI (commit 62d8fc6).
+The lane is a short run of 320 bits with no noise, so it shows the eye is open at that corner and proves no low error rate. The `lane_long` bench at ff, 125 C, 1.89 V with res and cap low read 0 errors in 400 bits on its training's codes (band 8, fine 64, boost 5), with a phase of -0.012 UI, a CTLE eye of 202 mVppd and 0.84 UI, a tap 3 eye of 0.79 UI and 824 CPU s. Before the CTLE's shelf the same data lost one bit there (design notes, Pad and CTLE).
 
 ### Block benches on transistors
 
@@ -92,10 +92,10 @@ The lane is a short run of 320 bits with no noise, so it shows the eye is open a
 | slave margin over its master's reopening, -40 and 125 C | 104.2, 102.4 ps | 130.1, 133.9 ps | 81.8, 62.2 ps | project row, at least 15 |
 | skew between the four taps' latch clocks over the spine, -40 and 125 C | 1.09, 1.01 ps | 1.08, 1.02 ps | 1.08, 1.01 ps | project row, at most 10 |
 | duty-cycle error at the latches, -40 and 125 C | 0.10, 0.09 ps | 0.11, 0.03 ps | 0.20, 0.21 ps | project row, at most 15 |
-| worst differential return loss to 1 GHz with the CTLE attached (`pad.rl_min_db`) | 24.1 dB | 19.2 dB | 20.3 dB | at least 10 dB |
+| worst differential return loss to 1 GHz with the CTLE attached (`pad.rl_min_db`) | 24.5 dB | 19.2 dB | 20.4 dB | at least 10 dB |
 | ring over `clk250` at band 15, fine 255 (`clock_path.divide_ratio`) | 2.0000 | 2.0000 | 2.0000 | project row, 2 |
 | drivers of `vbp` in the `delay_ring` schematic (`slice_op.vbp_drivers`) | 1 | 1 | 1 | project row, 1 |
-| tap 0 swing against taps 1 to 3 (`slice_op.tap0_swing_error_pct`) | -0.12 % | -0.03 % | -0.03 % | project row, within 10 % |
+| tap 0 swing against taps 1 to 3 (`slice_op.tap0_swing_error_pct`) | -1.01 % | -2.39 % | -0.22 % | project row, within 10 % |
 | drawn block alone, largest tap pair's distance from 250 ps (`line.spacing_error_pct`, `signoff/delay_ring.toml`) | 2.7 % | 2.9 % | 2.1 % | at most 10 % |
 
 The sampler's offset over 30 fixed-seed mismatch samples at tt spans -20.8 to +17.5 mV (3 sigma about the mean) for the rising-edge (MS) sampler and -21.3 to +18.8 mV for the falling-edge (MSM) one, against the specification's 30 mV. The ring's spread over 30 mismatch samples at tt, band 8, fine 64, on the extraction is 1.10 % sigma over the mean, under the 2 % that the stated 6 % bound on 3 sigma allows. The replica loop's margin over 30 mismatch samples at tt, -40 C, band 0, fine 0 is 59.7 to 64.8 deg. A grid outside CI over process, supply, res and cap, temperature, bands 0 and 15 and fine 0 and 255 read 49.1 deg at least (ss, -40 C, 1.89 V, res and cap low), and 46.2 to 52.1 deg over 30 samples there (`doc/design_notes.rst`).
@@ -104,20 +104,20 @@ The sampler's offset over 30 fixed-seed mismatch samples at tt spans -20.8 to +1
 
 | figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | specification |
 | --- | --- | --- | --- | --- |
-| lock from the worst start band at +-300 ppm (`model.lock_us`) | 18.12 us | 18.12 us | 18.12 us | at most 40 |
-| 1 MHz jitter tolerance (`model.jtol_1mhz_uipp`), about 100,000 bits an amplitude | 0.60 UIpp | 0.65 UIpp | 0.60 UIpp | at least 0.3 |
+| lock from the worst start band at +-300 ppm (`model.lock_us`) | 18.12 us | 17.10 us | 17.61 us | at most 40 |
+| 1 MHz jitter tolerance (`model.jtol_1mhz_uipp`), about 100,000 bits an amplitude | 0.70 UIpp | 0.70 UIpp | 0.70 UIpp | at least 0.3 |
 | ring's period jitter from the cells' and `vbp`'s noise, characterised (`model.ring_jitter_ps`) | 3.57 ps rms | 3.59 ps rms | 3.74 ps rms | |
-| locked dither, worst peak to peak in 19 windows of 1024 UI | 0.150 UI | 0.180 UI | 0.179 UI | at most 0.07 (pending) |
+| locked dither, worst peak to peak in 19 windows of 1024 UI | 0.157 UI | 0.184 UI | 0.144 UI | at most 0.07 (pending) |
 | estimated error rate at the locked phase (`model.ber_log10`) | under -40 | under -40 | under -40 | stretch, at most -12 |
-| frequency detector's hand-over against 500 MHz | 196 ppm | 257 ppm | -217 ppm | at most 500 |
+| frequency detector's hand-over against 500 MHz | 193 ppm | 18 ppm | -213 ppm | at most 500 |
 | fine LSB the logic measured, and its Kp | 266 ppm, 3.25 | 242 ppm, 3.625 | 297 ppm, 3.0 | |
 | sampler offset sigma and noise, characterised | 5.68 mV, 0.57 mV rms | 6.28 mV, 0.71 mV rms | 5.57 mV, 0.50 mV rms | |
 | sampler regeneration time constant and aperture after the ring's edge, characterised | 62.6 ps, 42.0 ps | 86.9 ps, 56.2 ps | 48.0 ps, 30.5 ps | |
 | `clk250` after the ring's falling edge, and outputs after `clk250` falls, characterised | 635 ps, 303 ps | 791 ps, 390 ps | 518 ps, 241 ps | |
-| CPU seconds of the characterisation in the model bench | 382 | 406 | 414 | budget: 180 |
-| model bits a CPU second, with the logic | 502,000 | 434,000 | 433,000 | budget: 1,000,000 |
+| CPU seconds of the characterisation in the model bench | 412 | 420 | 419 | budget: 180 |
+| model bits a CPU second, with the logic | 573,000 | 654,000 | 689,000 | budget: 1,000,000 |
 
-The model bench also trains the link at its corner's temperature and then moves the ring linearly over 300 us to its tables at the two other temperatures of -40, 25 and 125 C, with band and boost held, in PRBS7 self-check. In the clean-clone CI run of 800ed61 `ready` fell with `link lost` in all six runs: at tt after about 25 C of cooling and 52 C of warming, at ss after about 21 C of cooling, and at ff after about 11 to 13 C of warming, with 108, 156 and 185 errors counted before it fell (model estimates). The fine code spans about 7 % of the ring's frequency, and the ring at a held code drifts by about 14 % over the temperature range, so `model_temperature_drift_errors` and `model_temperature_drift_held` stand on `signoff/pending`.
+The model bench also trains the link at its corner's temperature and then moves the ring linearly over 300 us to its tables at the two other temperatures of -40, 25 and 125 C, with band and boost held, in PRBS7 self-check. In the clean-clone CI run of 614feaf `ready` fell with `link lost` in all six runs: at tt after about 25 C of cooling and 52 C of warming, at ss after about 21 C of cooling, and at ff after about 11 to 13 C of warming, with 105, 173 and 249 errors counted before it fell (model estimates). The fine code spans about 7 % of the ring's frequency, and the ring at a held code drifts by about 14 % over the temperature range, so `model_temperature_drift_errors` and `model_temperature_drift_held` stand on `signoff/pending`.
 
 The ring's jitter is mostly the noise on `vbp`, which every cell sees at once (3.4 ps of the 3.6 at tt), and it comes about equally from the replica's amplifier and from the bias block's `vbn` chain. With it the loop's dither is two to three times its row, so `model_dither` stands on `signoff/pending` (see Open items). The regeneration time constant is fitted at the second latch, which now sits behind the slow stage between the latches, so it reads slower than the first latch's own.
 
@@ -157,11 +157,11 @@ CPU minutes a bench, over all its corners, samples and fault reruns, read from t
 | total from the processes, and from `/usr/bin/time -v` | 258, 266 | 179.7, 183.3 | 180, at most 200 |
 | wall time | 42 min 15 s | 41 min 18 s | 30 min on eight cores, 120 min on two |
 
-The run of d749d76 is 266 CPU minutes against the plan's 200, and the benches that did not change since 201e29a (the ring bench by 63 %, the sampler, the lane's characterisation) took far more CPU than in that run. The machine's load stood at 10 to 13 for most of the run, because the flow runs three threads in one of the eight job slots, so part of the rise is likely contention between the runs, but that was not measured. A run of 7b4e330 pinned to two cores (`taskset -c 0,1`, while trial runs of the flow used the machine's other cores) took 3 h 41 min 42 s and 370 CPU minutes and ended SIGNOFF FAIL, because the flow bench's three threads shared the two cores with another job and it ran past its 35-minute time-out in detailed routing; its ring pairs took up to 19 of their 20 minutes. The flow now runs one thread a pair of cores below six cores, and the time-outs of the flow (70 minutes) and the ring (40) hold them at half a core (design notes, Logic). No two-core run was made after those changes, and the total stands as `ci_cpu` on `signoff/pending`.
+The clean-clone run of 614feaf took 197 CPU minutes on six cores and, pinned to two cores (`taskset -c 0,1`) at the same time, 1 h 40 min 6 s and 193 CPU minutes with exit 0, inside CI's 120 minutes and 200 CPU minutes; its new `lane_long` bench took 824 and 851 CPU s, and the lane 857 to 899 CPU s a corner. The run of d749d76 is 266 CPU minutes against the plan's 200, and the benches that did not change since 201e29a (the ring bench by 63 %, the sampler, the lane's characterisation) took far more CPU than in that run. The machine's load stood at 10 to 13 for most of the run, because the flow runs three threads in one of the eight job slots, so part of the rise is likely contention between the runs, but that was not measured. A run of 7b4e330 pinned to two cores (`taskset -c 0,1`, while trial runs of the flow used the machine's other cores) took 3 h 41 min 42 s and 370 CPU minutes and ended SIGNOFF FAIL, because the flow bench's three threads shared the two cores with another job and it ran past its 35-minute time-out in detailed routing; its ring pairs took up to 19 of their 20 minutes. The flow now runs one thread a pair of cores below six cores, and the time-outs of the flow (70 minutes) and the ring (40) hold them at half a core (design notes, Logic). No two-core run was made after those changes, and the total stands as `ci_cpu` on `signoff/pending`.
 
 ### Open items
 
-Five spec rows stand on `signoff/pending`, each with its attempts recorded in `doc/design_notes.rst`. `flow_setup_slow` missed by 1.06 ns on `clk250`, the 3.7 ns mission clock, in the run of d749d76, after three rounds of re-timing and a round of flow settings. A fourth round since (design notes, Logic) read -0.800, -0.460 and -0.545 ns in three scratch runs of the whole flow; what is left is the vote sign into the steer flags, which stays one cycle because a register more raised the dither, the gearbox's word sums, the shaper's loop and the lock detector's streaks, each within the spread of about 0.5 ns a path between placements of slightly different netlists; the CI run of 62429bf read -0.545 ns. `ring_vbp_settling` misses at the hot end (8.9 ns at ff, 11.5 ns at tt, over 14 ns at ss, and 9.0 ns at ss, -40 C), because the compensation that holds 45 deg of phase margin at the cold corners with res and cap low leaves the loop crossing 0 dB four times lower at 125 C. `model_dither` misses at every corner because the ring's jitter, measured from the cells' noise, is 3.6 to 3.7 ps a period, mostly from `vbp`. A link trained at one temperature is lost after 11 to 52 C of change and has to be trained again, and three attempts at a temperature law on the ring's tail current are recorded in the design notes (Delay line, ring and bias). The packaged model, the datasheet and the 18 dB lane are not built yet. The CPU budgets of the whole run, the lane, the ring bench, the characterisation, the model bench and the model's speed are not held, as the table above shows. Each stands on `signoff/pending` with its reason and best figure.
+Five spec rows stand on `signoff/pending`, each with its attempts recorded in `doc/design_notes.rst`. `flow_setup_slow` missed by 1.06 ns on `clk250`, the 3.7 ns mission clock, in the run of d749d76, after three rounds of re-timing and a round of flow settings. A fourth round since (design notes, Logic) read -0.800, -0.460 and -0.545 ns in three scratch runs of the whole flow; what is left is the vote sign into the steer flags, which stays one cycle because a register more raised the dither, the gearbox's word sums, the shaper's loop and the lock detector's streaks, each within the spread of about 0.5 ns a path between placements of slightly different netlists; the CI run of 62429bf read -0.545 ns. `ring_vbp_settling` misses at the hot end (8.9 ns at ff, 11.5 ns at tt, over 14 ns at ss, and 9.0 ns at ss, -40 C), because the compensation that holds 45 deg of phase margin at the cold corners with res and cap low leaves the loop crossing 0 dB four times lower at 125 C. `model_dither` misses at every corner (0.144 to 0.184 UI in the run of 614feaf) because the ring's jitter, measured from the cells' noise, is 3.6 to 3.7 ps a period, mostly from `vbp`. A link trained at one temperature is lost after 11 to 52 C of change and has to be trained again, and three attempts at a temperature law on the ring's tail current are recorded in the design notes (Delay line, ring and bias). With the CTLE's shelf the boost search's imbalance moves 140 to 340 votes a code near its balance, against the window of 192 that the imbalance bound leaves, so one code is open at every corner on the 16 dB channel, and on a 0.6 m cable (11.6 dB) two of six trainings on the model ended in `eye closed` (`ctle_search_window`). The model's line takes only the CTLE output's crossing times, so it does not shorten a narrow bit as the transistor line does (`model_line_pulse`). The packaged model, the datasheet and the 18 dB lane are not built yet. The CPU budgets of the whole run, the lane, the ring bench, the characterisation, the model bench and the model's speed are not held, as the table above shows. Each stands on `signoff/pending` with its reason and best figure.
 
 ## Sign-off
 
