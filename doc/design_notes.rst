@@ -106,7 +106,12 @@ A lone bit after a long run was lost in the line
    balance sits at codes 3 to 5, away from both ends of the range. The
    table gives the lane before and after, from scratch runs of the working
    tree (``signoff sim``, ``delay_ring`` extracted, codes from each run's
-   own training on the model).
+   own training on the model). The run before the shelf at ff, 125 C stopped
+   on its missing tap spacing, so its figures come from its saved waveforms
+   read again by the bench's analysis. In the waveforms of the clean-clone
+   CI run of 614feaf the lost bit is 421 ps wide at the CTLE (95 mV peak)
+   and 396 ps at tap 3, against 257 ps at the CTLE, 202 ps at tap 0, 112 ps
+   at tap 1 and no crossing at tap 3 before.
 
    ===========================  ====================  ====================
    run                          before the shelf      with the shelf

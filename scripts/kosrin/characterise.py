@@ -33,7 +33,7 @@ PRBS_SKIP = 10e-9        # bits left out of the eye while the channel's memory f
 STEP_MAX = 20e-12        # twice the lane's step; at tt the tables stay within 1.9 mV of a 10 ps run
 LIMIT_RANGE = (1.005, 20.0)
 LIMIT_STEPS = 14
-LINEAR_EYE_EXCESS = 0.01   # ss, 125 C reads 0.05 % under the linear sum with the settled level held
+LINEAR_EYE_EXCESS = 0.01   # ss, 125 C reads 0.06 % under the linear sum with the settled level held
 
 # ring: frequency against tail current at a few codes, then the table from every code's current
 TARGET_MHZ = 500.0
