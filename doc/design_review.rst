@@ -479,8 +479,10 @@ changes have not yet been read as a design review.
      - ``ring_jitter_ps`` and ``dither_ui`` in the ``model`` bench at every
        corner, ``tests/test_ring_noise.py``, and the design notes' runs.
    * - R42
-     - A trained link is lost after 11 to 52 C of change (model), as the
-       held ring drifts 14 % over temperature and fine spans 7 %.
+     - A trained link is lost once drift takes fine past its range (model:
+       11 to 52 C from the corners' own trainings on 300 us ramps, less from
+       a fine code near 16 or 239), as the held ring drifts 14 % over
+       temperature and fine spans 7 %.
      - blocking
      - None yet (design notes).
      - Model bench drift rows, pending.

@@ -13,11 +13,18 @@ code in loop-hold mode.
 
 The loop tracks only the fine code, whose span covers about 7 % of the
 ring's frequency, and the ring at a held code drifts by about 14 % from -40
-to 125 C. A link trained at one temperature is therefore lost once the die
-has moved by 11 to 52 C, ends in ``link lost`` and has to be trained
-again. In the model bench the link trained at 25 C (tt) was lost
-after 25 C of cooling or 52 C of warming, at 125 C (ss) after 21 C of
-cooling, and at -40 C (ff) after 11 to 13 C of warming.
+to 125 C. A link trained at one temperature is therefore lost once the die's
+temperature has moved the fine code past an end of its range, ends in
+``link lost`` and has to be trained again. How far that is depends on the
+code that training handed over and on how fast the die moves. The search
+hands over at about code 16 to 239 unless it has moved band once, or the
+band is overridden or at 0 or 15 (Frequency detector), and 16 codes at the
+nominal LSB of 275 ppm are 0.44 % of the ring's frequency, so a link trained
+near code 16 or 239 can be lost after a few degrees. The model bench's drift
+runs, which train at each corner's own temperature and move the ring over
+300 us, lost the link trained at 25 C (tt) after 25 C of cooling or 52 C of
+warming, at 125 C (ss) after 21 C of cooling, and at -40 C (ff) after 11 to
+13 C of warming.
 
 The RTL is in ``rtl/``, one synthesisable module a file, read in the order of
 ``rtl/files.f``. The top is ``rx_logic``.

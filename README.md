@@ -161,7 +161,7 @@ The clean-clone run of 614feaf took 197 CPU minutes on six cores and, pinned to 
 
 ### Open items
 
-Five spec rows stand on `signoff/pending`, each with its attempts recorded in `doc/design_notes.rst`. `flow_setup_slow` missed by 1.06 ns on `clk250`, the 3.7 ns mission clock, in the run of d749d76, after three rounds of re-timing and a round of flow settings. A fourth round since (design notes, Logic) read -0.800, -0.460 and -0.545 ns in three scratch runs of the whole flow; what is left is the vote sign into the steer flags, which stays one cycle because a register more raised the dither, the gearbox's word sums, the shaper's loop and the lock detector's streaks, each within the spread of about 0.5 ns a path between placements of slightly different netlists; the CI run of 62429bf read -0.545 ns. `ring_vbp_settling` misses at the hot end (8.9 ns at ff, 11.5 ns at tt, over 14 ns at ss, and 9.0 ns at ss, -40 C), because the compensation that holds 45 deg of phase margin at the cold corners with res and cap low leaves the loop crossing 0 dB four times lower at 125 C. `model_dither` misses at every corner (0.144 to 0.184 UI in the run of 614feaf) because the ring's jitter, measured from the cells' noise, is 3.6 to 3.7 ps a period, mostly from `vbp`. A link trained at one temperature is lost after 11 to 52 C of change and has to be trained again, and three attempts at a temperature law on the ring's tail current are recorded in the design notes (Delay line, ring and bias). With the CTLE's shelf the boost search's imbalance moves 140 to 340 votes a code near its balance, against the window of 192 that the imbalance bound leaves, so one code is open at every corner on the 16 dB channel, and on a 0.6 m cable (11.6 dB) two of six trainings on the model ended in `eye closed` (`ctle_search_window`). The model's line takes only the CTLE output's crossing times, so it does not shorten a narrow bit as the transistor line does (`model_line_pulse`). The packaged model, the datasheet and the 18 dB lane are not built yet. The CPU budgets of the whole run, the lane, the ring bench, the characterisation, the model bench and the model's speed are not held, as the table above shows. Each stands on `signoff/pending` with its reason and best figure.
+Five spec rows stand on `signoff/pending`, each with its attempts recorded in `doc/design_notes.rst`. `flow_setup_slow` missed by 1.06 ns on `clk250`, the 3.7 ns mission clock, in the run of d749d76, after three rounds of re-timing and a round of flow settings. A fourth round since (design notes, Logic) read -0.800, -0.460 and -0.545 ns in three scratch runs of the whole flow; what is left is the vote sign into the steer flags, which stays one cycle because a register more raised the dither, the gearbox's word sums, the shaper's loop and the lock detector's streaks, each within the spread of about 0.5 ns a path between placements of slightly different netlists; the CI run of 62429bf read -0.545 ns. `ring_vbp_settling` misses at the hot end (8.9 ns at ff, 11.5 ns at tt, over 14 ns at ss, and 9.0 ns at ss, -40 C), because the compensation that holds 45 deg of phase margin at the cold corners with res and cap low leaves the loop crossing 0 dB four times lower at 125 C. `model_dither` misses at every corner (0.144 to 0.184 UI in the run of 614feaf) because the ring's jitter, measured from the cells' noise, is 3.6 to 3.7 ps a period, mostly from `vbp`. A link trained at one temperature is lost once the ring's drift takes the fine code past 0 or 255, which can take only a few degrees when training left the fine code near 16 or 239, and it then has to be trained again; three attempts at a temperature law on the ring's tail current are recorded in the design notes (Delay line, ring and bias). With the CTLE's shelf the boost search's imbalance moves 140 to 340 votes a code near its balance, against the window of 192 that the imbalance bound leaves, so one code is open at every corner on the 16 dB channel, and on a 0.6 m cable (11.6 dB) two of six trainings on the model ended in `eye closed` (`ctle_search_window`). The model's line takes only the CTLE output's crossing times, so it does not shorten a narrow bit as the transistor line does (`model_line_pulse`). The packaged model, the datasheet and the 18 dB lane are not built yet. The CPU budgets of the whole run, the lane, the ring bench, the characterisation, the model bench and the model's speed are not held, as the table above shows. Each stands on `signoff/pending` with its reason and best figure.
 
 ## Sign-off
 
